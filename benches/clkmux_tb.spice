@@ -1,0 +1,91 @@
+clkmux testbench: bench clock at three duties, static main data, lane loads
+.param duty=0.42 edge=50p code=128
+.param period=800p ramp={edge/0.6}
+.param sgn={code>=128 ? 1 : 0}
+.param mag={code>=128 ? code-128 : min(128-code, 127)}
+.param therm={floor(mag/16)} bin={mag-16*floor(mag/16)}
+
+* supplies and bias
+VCLK VDDCLK 0 {vdd}
+VMUX VDDMUX 0 {vdd}
+VLD VDDLD 0 {vdd}
+IREF VDDLD NBIAS 100u
+XBD NBIAS NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* bench clock through 50 ohm
+VCKP CKPS 0 PULSE({vdd-0.6} {vdd} 100p {ramp} {ramp} {duty*period-ramp} {period})
+VCKN CKNS 0 PULSE({vdd} {vdd-0.6} 100p {ramp} {ramp} {duty*period-ramp} {period})
+RCKP CKPS CKP 50
+RCKN CKNS CKN 50
+
+* trim code as static levels
+VT0 DCCT0 0 {therm>0 ? vdd : 0}
+VT1 DCCT1 0 {therm>1 ? vdd : 0}
+VT2 DCCT2 0 {therm>2 ? vdd : 0}
+VT3 DCCT3 0 {therm>3 ? vdd : 0}
+VT4 DCCT4 0 {therm>4 ? vdd : 0}
+VT5 DCCT5 0 {therm>5 ? vdd : 0}
+VT6 DCCT6 0 {therm>6 ? vdd : 0}
+VB0 DCCB0 0 {floor(bin/1)-2*floor(bin/2)>0.5 ? vdd : 0}
+VB1 DCCB1 0 {floor(bin/2)-2*floor(bin/4)>0.5 ? vdd : 0}
+VB2 DCCB2 0 {floor(bin/4)-2*floor(bin/8)>0.5 ? vdd : 0}
+VB3 DCCB3 0 {floor(bin/8)>0.5 ? vdd : 0}
+VSG SIGN 0 {sgn>0.5 ? vdd : 0}
+
+* main mux data A=1, B=0 and post A=0, B=1 through 50 ohm
+VMH MH 0 {vdd}
+VML ML 0 {vdd-0.6}
+RMAP MH MAP 50
+RMAN ML MAN 50
+RMBP ML MBP 50
+RMBN MH MBN 50
+RPAP ML PAP 50
+RPAN MH PAN 50
+RPBP MH PBP 50
+RPBN ML PBN 50
+
+XDUT CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
++ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
+
+* predriver input pairs, 20 fF a side
+XPM1 VDDLD MAINP PTM 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XPM2 VDDLD MAINN PTM 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XPMT PTM NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XPP1 VDDLD POSTP PTP 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XPP2 VDDLD POSTN PTP 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XPPT PTP NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* estimated wire load, mux to predriver
+CWM1 MAINP 0 20f
+CWM2 MAINN 0 20f
+CWP1 POSTP 0 20f
+CWP2 POSTN 0 20f
+
+* clock loads outside the block: seven latch clock pairs (five retiming, two in div2cml)
+XLK1 VDDLD CK LT 0 sg13_lv_nmos w=4u l=0.13u m=7 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XLK2 VDDLD CKB LT 0 sg13_lv_nmos w=4u l=0.13u m=7 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XLKT LT NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=42 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* dutysense input
+XDS1 0 CK 0 0 sg13_lv_nmos w=1u l=0.5u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XDS2 0 CKB 0 0 sg13_lv_nmos w=1u l=0.5u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* estimated wire load, lane clock net
+CWK1 CK 0 30f
+CWK2 CKB 0 30f
+
+.control
+set filetype=binary
+tran 1p 12n 0 2p
+let vmain = v(mainp)-v(mainn)
+let vck = v(ck)-v(ckb)
+let vdac = v(xdut.dacp)-v(xdut.dacn)
+write clkmux_tb.raw vmain vck vdac v(ck) v(ckb) v(mainp) v(mainn) v(postp) v(postn) v(xdut.dacp) v(xdut.dacn) i(vclk) i(vmux)
+meas tran r1 when vmain=0 rise=10
+meas tran f1 when vmain=0 fall=10
+meas tran r2 when vmain=0 rise=14
+meas tran f2 when vmain=0 fall=14
+meas tran iclk avg i(vclk) from=4n to=12n
+meas tran imux avg i(vmux) from=4n to=12n
+meas tran ckhi max v(ck) from=8n to=12n
+meas tran cklo min v(ck) from=8n to=12n
+meas tran mainhi max v(mainp) from=8n to=12n
+meas tran mainlo min v(mainp) from=8n to=12n
+.endc

@@ -1,0 +1,25 @@
+// Simulation-only wrapper of lane_logic for the ngspice d_cosim bridge (Icarus)
+`timescale 1ps / 1ps
+
+// The bridge hands a vector over most significant bit first, so the first node of the d_cosim input
+// list is CONTROLS[1] (CK312) and the first node of the output list is OUTPUTS[8] (SER[0]).
+module lane_cosim (
+    input  logic [1:0] CONTROLS,
+    output logic [8:0] OUTPUTS
+);
+
+    logic [7:0] ser;
+    logic       wclk;
+
+    lane_logic logic_top (
+        .CK312 (CONTROLS[1]),
+        .RST   (CONTROLS[0]),
+        .SER   (ser),
+        .WCLK  (wclk)
+    );
+
+    // The 300 ps stand for the synthesised logic's estimated clock-to-Q and routing. They are a
+    // property of the logic, not a timing source of the bench.
+    assign #300 OUTPUTS = {ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7], wclk};
+
+endmodule

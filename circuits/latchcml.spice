@@ -1,0 +1,31 @@
+* CML latch, transparent while CKP is above CKN
+.subckt latchcml DP DN CKP CKN QP QN NBIAS VDD VSS
+
+* tail
+* 6x bias unit: 0.6 mA, 0.6 V swing over 1 kohm at best-case rppd
+XMT tail NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=6 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* clock pair
+* Wide so that the stacked Vgs leaves the tail 0.27 V at the cold corner; 4 fingers share inner diffusions
+XMC1 track CKP tail VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=3.6p ad=2.4p ps=25.8u pd=17.2u
+* matches the track device
+XMC2 hold CKN tail VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=3.6p ad=2.4p ps=25.8u pd=17.2u
+
+* input pair
+* low Vgs at 0.6 mA for headroom, about 15 fF a side to the driver; 4 fingers share inner diffusions
+XMD1 QN DP track VSS sg13_lv_nmos w=12u l=0.13u ng=4 m=1 as=2.7p ad=1.8p ps=19.8u pd=13.2u
+* matches XMD1
+XMD2 QP DN track VSS sg13_lv_nmos w=12u l=0.13u ng=4 m=1 as=2.7p ad=1.8p ps=19.8u pd=13.2u
+
+* regenerative pair
+* loop gain about 3 at 0.3 mA a side; 2 fingers share the drain
+XMX1 QN QP hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=1.8p ad=0.9p ps=13.2u pd=6.6u
+* matches XMX1
+XMX2 QP QN hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=1.8p ad=0.9p ps=13.2u pd=6.6u
+
+* loads
+* 1.0 kohm best case, 1.11 kohm typical
+XRP VDD QP VSS rppd w=1u l=4u b=0 m=1
+* matches XRP
+XRN VDD QN VSS rppd w=1u l=4u b=0 m=1
+.ends

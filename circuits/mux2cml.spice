@@ -1,0 +1,29 @@
+* half-rate CML 2:1 mux, select pair at the bottom
+.subckt mux2cml AP AN BP BN CK CKB YP YN NBIAS VDD VSS
+
+* loads
+* 552 ohm typ (rppd 2 sq plus heads): 1.2 mA gives 0.6 V at best-case sheet
+XRP VDD YP VSS rppd w=2u l=4u b=0 m=1
+* matched to XRP
+XRN VDD YN VSS rppd w=2u l=4u b=0 m=1
+
+* data pairs, two fingers each, drain strip shared
+* 8 um: full steering of 1.2 mA at 0.6 V swing, in triode when the output is low
+XAP YN AP SA VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+* matched to XAP
+XAN YP AN SA VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+* matched to XAP
+XBP YN BP SB VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+* matched to XAP
+XBN YP BN SB VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+
+* select pair, four fingers, inner strips shared
+* W.L = 5 um2: 3.9 mV.um per device gives 2.5 mV sigma across the pair
+XSA SA CK TAIL VSS sg13_lv_nmos w=20u l=0.25u ng=4 m=1 as=4.5p ad=3.0p ps=31.8u pd=21.2u
+* matched to XSA
+XSB SB CKB TAIL VSS sg13_lv_nmos w=20u l=0.25u ng=4 m=1 as=4.5p ad=3.0p ps=31.8u pd=21.2u
+
+* tail
+* 15 units of the bias diode: 1.2 mA at the 80 % the mirror keeps with 0.3 V under the select pair
+XT TAIL NBIAS VSS VSS sg13_lv_nmos w=4u l=1u m=15 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+.ends

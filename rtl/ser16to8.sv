@@ -1,0 +1,35 @@
+// 16:8 stage on CK312 and the /2 flop that makes WCLK from it. A word launched on the rising edge of
+// WCLK is taken on the next rising edge of CK312, one whole CK312 period later, while WCLK is high.
+// That edge sends word bits 0..7 to SER and keeps bits 8..15, which follow on the edge after, and
+// SER[0] is always the earliest bit of its cycle. WCLK resets high, so the first CK312 edge after
+// reset already sends the reset word of the WCLK logic.
+module ser16to8 (
+    input  logic        CK312,
+    input  logic        RST,
+    input  logic [15:0] WORD,
+    output logic [7:0]  SER,
+    output logic        WCLK
+);
+
+    logic [7:0] upper;
+
+    // Divider
+    always_ff @(posedge CK312 or posedge RST)
+        if (RST)
+            WCLK <= 1'b1;
+        else
+            WCLK <= ~WCLK;
+
+    // Word capture and byte select
+    always_ff @(posedge CK312 or posedge RST)
+        if (RST) begin
+            SER <= '0;
+            upper <= '0;
+        end else if (WCLK) begin
+            SER <= WORD[7:0];
+            upper <= WORD[15:8];
+        end else begin
+            SER <= upper;
+        end
+
+endmodule

@@ -1,0 +1,95 @@
+"""Corner model cards and ngspice runs on the SG13G2 kit."""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "tx.limits.toml"
+
+# Same sections as the sign-off header, so hand runs and signed runs see one model set
+SECTIONS = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}", "CAP": "cap_{cap}",
+            "HBT": "hbt_{hbt}"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root)
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    found = {}
+    for entry in table["corner"]:
+        found[entry["name"]] = {"process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"],
+                                "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"),
+                                "hbt": entry.get("hbt", "typ")}
+    return found
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+    return table[name]
+
+
+def header(name, seed=None):
+    """Model cards, temperature and vdd of a corner, as signoff's header gives them."""
+    values = corner(name)
+    folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+    mismatch = "_mismatch" if seed else ""
+    lines = [f".lib {folder}/corner{part}.lib {section.format(**values)}{mismatch}" for part, section in SECTIONS.items()]
+    dio = values["process"] if values["process"] in ("ss", "ff") else "tt"
+    lines += [f".lib {folder}/cornerDIO.lib dio_{dio}", f".include {folder}/sg13g2_bondpad.lib"]
+    lines += [f".option seed={seed or 1}", f".temp {values['temp']}", f".param vdd={values['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted((pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def circuits(exclude=("lane.spice",)):
+    """Every leaf cell netlist, as one text, for runs outside sign-off."""
+    files = sorted(path for path in (ROOT / "circuits").glob("*.spice") if path.name not in exclude)
+    return "\n".join(path.read_text() for path in files)
+
+
+def run(deck_text, folder, name="run", minutes=30):
+    """Run one deck in its own folder with one thread; return the log text or raise on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text if deck_text.rstrip().lower().endswith(".end") else deck_text + "\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice had not finished {deck} after {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = [line for line in text.splitlines() if _fatal(line)]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"ngspice failed on {deck}: {(problems or ['exit code %d' % done.returncode])[0]}")
+    return text
+
+
+def _fatal(line):
+    lowered = line.strip().lower()
+    return (lowered.startswith(("error", "fatal")) or "timestep too small" in lowered
+            or "simulation(s) aborted" in lowered or "no such command" in lowered
+            or "could not find" in lowered or lowered.startswith("unable to open"))
