@@ -15,6 +15,11 @@ Xothers toth nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=160 as=1.2p ad=1.2p ps=8.6u
 * estimated wire load
 Cwire nbias 0 0.5p
 
+* one unit with Vds equal to NBIAS, the mirror's ideal copy
+Eunit tunit_src 0 nbias 0 1
+Vunit tunit_src tunit 0
+Xunit tunit nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
 .tran 20p 300n
 .control
 run
@@ -27,9 +32,12 @@ let settle_2mv = t_in_2mv - 10n
 meas tran nbias_peak max v(nbias) from=10n to=300n
 meas tran supply_current avg i(vsupply) from=250n to=300n
 meas tran tail_current avg i(vothers) from=250n to=300n
+meas tran unit_current avg i(vunit) from=250n to=300n
+meas tran reference_gate avg v(iref) from=250n to=300n
 let supply_ua = -supply_current*1e6
-let unit_tail_ua = -tail_current/160*1e6
-print nbias_final settle_1pct settle_2mv nbias_peak supply_ua unit_tail_ua
-wrdata tb_bias_wave v(nbias) v(xbias.boostb) v(xbias.hold)
+let unit_at_vgs_ua = unit_current*1e6
+let unit_at_250mv_ua = -tail_current/160*1e6
+let nbias_error_mv = (nbias_final-reference_gate)*1e3
+print nbias_final nbias_error_mv settle_1pct settle_2mv nbias_peak supply_ua unit_at_vgs_ua unit_at_250mv_ua
 .endc
 .end

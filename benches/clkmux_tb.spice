@@ -1,8 +1,8 @@
 clkmux testbench: bench clock at three duties, static main data, lane loads
-.param duty=0.42 edge=50p code=128
+.param duty=0.42 edge=50p code=65
 .param period=800p ramp={edge/0.6}
-.param sgn={code>=128 ? 1 : 0}
-.param mag={code>=128 ? code-128 : min(128-code, 127)}
+.param polarity={code>127.5 ? 1 : 0}
+.param mag={code>127.5 ? code-128 : min(128-code, 127)}
 .param therm={floor(mag/16)} bin={mag-16*floor(mag/16)}
 
 * supplies and bias
@@ -30,7 +30,7 @@ VB0 DCCB0 0 {floor(bin/1)-2*floor(bin/2)>0.5 ? vdd : 0}
 VB1 DCCB1 0 {floor(bin/2)-2*floor(bin/4)>0.5 ? vdd : 0}
 VB2 DCCB2 0 {floor(bin/4)-2*floor(bin/8)>0.5 ? vdd : 0}
 VB3 DCCB3 0 {floor(bin/8)>0.5 ? vdd : 0}
-VSG SIGN 0 {sgn>0.5 ? vdd : 0}
+VSG SIGN 0 {polarity>0.5 ? vdd : 0}
 
 * main mux data A=1, B=0 and post A=0, B=1 through 50 ohm
 VMH MH 0 {vdd}
@@ -78,14 +78,20 @@ let vmain = v(mainp)-v(mainn)
 let vck = v(ck)-v(ckb)
 let vdac = v(xdut.dacp)-v(xdut.dacn)
 write clkmux_tb.raw vmain vck vdac v(ck) v(ckb) v(mainp) v(mainn) v(postp) v(postn) v(xdut.dacp) v(xdut.dacn) i(vclk) i(vmux)
-meas tran r1 when vmain=0 rise=10
-meas tran f1 when vmain=0 fall=10
-meas tran r2 when vmain=0 rise=14
-meas tran f2 when vmain=0 fall=14
-meas tran iclk avg i(vclk) from=4n to=12n
-meas tran imux avg i(vmux) from=4n to=12n
-meas tran ckhi max v(ck) from=8n to=12n
-meas tran cklo min v(ck) from=8n to=12n
-meas tran mainhi max v(mainp) from=8n to=12n
-meas tran mainlo min v(mainp) from=8n to=12n
+meas tran rise1 when vmain=0 rise=11
+meas tran fall1 when vmain=0 fall=11
+meas tran rise2 when vmain=0 rise=12
+let evenodd_ps = 1e12*((fall1-rise1)-(rise2-fall1))
+print evenodd_ps
+meas tran clk_ma avg i(vclk) from=7.2n to=12n
+meas tran mux_ma avg i(vmux) from=7.2n to=12n
+let clk_supply_ma = -1e3*clk_ma
+let mux_supply_ma = -1e3*mux_ma
+print clk_supply_ma mux_supply_ma
+meas tran ck_high max v(ck) from=7.2n to=12n
+meas tran ck_low min v(ck) from=7.2n to=12n
+meas tran ckb_high max v(ckb) from=7.2n to=12n
+meas tran ckb_low min v(ckb) from=7.2n to=12n
+meas tran main_high max v(mainp) from=7.2n to=12n
+meas tran main_low min v(mainp) from=7.2n to=12n
 .endc

@@ -41,12 +41,14 @@ CW625 CK625 0 15f
 * estimated wire load, CK312 net with the logic's clock pins
 CW312 CK312 0 25f
 
-.tran 1p 60n
+.save v(ck) v(ckb) v(d625) v(d625b) v(ck625) v(ck312) i(vdiv) i(vc2c) i(vdvc) v(xdiv.mtail) v(vdddvc)
+.tran 5p 60n
 .control
 run
 let ckd = v(ck) - v(ckb)
 let dd = v(d625) - v(d625b)
-let vmid = vdd/2
+let c625 = v(ck625) - v(vdddvc)/2
+let c312 = v(ck312) - v(vdddvc)/2
 meas tran div_supply avg i(vdiv) from=20n to=60n
 meas tran c2c_supply avg i(vc2c) from=20n to=60n
 meas tran dvc_supply avg i(vdvc) from=20n to=60n
@@ -55,19 +57,14 @@ meas tran d625_low min v(d625) from=40n to=60n
 meas tran tail_low min v(xdiv.mtail) from=40n to=60n
 meas tran r1 when dd=0 rise=20
 meas tran r2 when dd=0 rise=30
-meas tran ckr when ckd=0 rise=46
-meas tran dr when dd=0 rise=23
-meas tran ckf when ckd=0 fall=46
-meas tran df when dd=0 fall=23
-meas tran c1 when v(ck625)=vmid rise=20
-meas tran c2 when v(ck625)=vmid rise=30
-meas tran cf when v(ck625)=vmid fall=20
-meas tran c3 when v(ck625)=vmid rise=21
-meas tran cr when v(ck625)=vmid rise=23
-meas tran q1 when v(ck312)=vmid rise=8
-meas tran q2 when v(ck312)=vmid rise=13
-meas tran qf when v(ck312)=vmid fall=8
-meas tran q3 when v(ck312)=vmid rise=9
+meas tran c1 when c625=0 rise=20
+meas tran c2 when c625=0 rise=30
+meas tran cf when c625=0 fall=20
+meas tran c3 when c625=0 rise=21
+meas tran q1 when c312=0 rise=8
+meas tran q2 when c312=0 rise=13
+meas tran qf when c312=0 fall=8
+meas tran q3 when c312=0 rise=9
 let d625_mhz = 10/(r2-r1)/1e6
 let d625_swing = d625_high - d625_low
 let div_ma = -div_supply*1e3
@@ -78,6 +75,5 @@ let ck625_duty = (cf-c1)/(c3-c1)
 let ck312_mhz = 5/(q2-q1)/1e6
 let ck312_duty = (qf-q1)/(q3-q1)
 print div_ma d625_mhz d625_high d625_swing tail_low c2c_ma ck625_mhz ck625_duty dvc_ma ck312_mhz ck312_duty
-print ckr dr ckf df cr
 .endc
 .end

@@ -107,8 +107,13 @@ meas tran idrv12 avg i(vdrv) from=2n to=14.2n
 let deemph_db = 20 * log10((wt1 - wt0) / (ws1 - ws0))
 let transition_mv = (wt1 - wt0) * 1000
 let steady_mv = (ws1 - ws0) * 1000
+meas tran emain trig v(min_d) val=0 rise=1 targ v(mout_d) val=0 rise=1
+meas tran epost trig v(pin_d) val=0 rise=1 targ v(pout_d) val=0 rise=1
+meas tran emainf trig v(min_d) val=0 fall=1 targ v(mout_d) val=0 fall=1
+meas tran epostf trig v(pin_d) val=0 fall=1 targ v(pout_d) val=0 fall=1
 let i_driver12_ma = -idrv12 * 1000
-print deemph_db transition_mv steady_mv i_driver12_ma
+let delay_diff12_ps = (emain + emainf - epost - epostf) / 2 * 1e12
+print deemph_db transition_mv steady_mv i_driver12_ma delay_diff12_ps
 wrdata code12.txt v(pad)
 .endc
 .end

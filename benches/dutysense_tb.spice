@@ -39,22 +39,25 @@ Cwireb cmpb 0 5f
 .ic v(xa.firstp)={vdd-swing/2} v(xa.firstn)={vdd-swing/2} v(xa.inp)={vdd-swing/2} v(xa.inn)={vdd-swing/2}
 .ic v(xb.firstp)={vdd-swing/2} v(xb.firstn)={vdd-swing/2} v(xb.inp)={vdd-swing/2} v(xb.inn)={vdd-swing/2}
 
-.tran 2p 500n
+.tran 20p 500n
 .control
 run
 meas tran ones_a_chop_low avg v(cmpa) from=200n to=300n
 meas tran ones_a_chop_high avg v(cmpa) from=400n to=500n
 meas tran ones_b_chop_low avg v(cmpb) from=200n to=300n
 meas tran ones_b_chop_high avg v(cmpb) from=400n to=500n
-let fraction_a_low = ones_a_chop_low/vdd
-let fraction_a_high = ones_a_chop_high/vdd
-let fraction_b_low = ones_b_chop_low/vdd
-let fraction_b_high = ones_b_chop_high/vdd
+meas tran supply_level avg v(vdda) from=200n to=500n
+let fraction_a_low = ones_a_chop_low/supply_level
+let fraction_a_high = ones_a_chop_high/supply_level
+let fraction_b_low = ones_b_chop_low/supply_level
+let fraction_b_high = ones_b_chop_high/supply_level
 print fraction_a_low fraction_a_high fraction_b_low fraction_b_high
 
 * strobe to CMP, at the flips that follow CHOP
-meas tran flip_fall when v(cmpa)=vdd/2 fall=last from=300n to=500n
-meas tran flip_rise when v(cmpb)=vdd/2 rise=last from=300n to=500n
+let cmpa_mid = v(cmpa) - v(vdda)/2
+let cmpb_mid = v(cmpb) - v(vddb)/2
+meas tran flip_fall when cmpa_mid=0 fall=last from=300n to=500n
+meas tran flip_rise when cmpb_mid=0 rise=last from=300n to=500n
 let strobe_fall = 100.05n + 6.4n*floor((flip_fall-100.05n)/6.4n)
 let strobe_rise = 100.05n + 6.4n*floor((flip_rise-100.05n)/6.4n)
 let delay_fall_ps = (flip_fall-strobe_fall)*1e12
@@ -64,7 +67,8 @@ print delay_fall_ps delay_rise_ps flip_after_chop_ns
 
 * averages and current
 meas tran avg_inp avg v(xa.inp) from=250n to=299.2n
-meas tran avg_difference avg v(xa.inp,xa.inn) from=250n to=299.2n
+let difference = v(xa.inp) - v(xa.inn)
+meas tran avg_difference avg difference from=250n to=299.2n
 meas tran current_a avg i(vdda) from=200n to=500n
 let common_mode = avg_inp
 let difference_mv = avg_difference*1e3

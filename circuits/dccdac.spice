@@ -8,13 +8,13 @@ XREF PREF NBIAS VSS VSS sg13_lv_nmos w=1u l=1u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * matched to XPD: 25 uA into the LSB diode
 XPM NLSB PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* 9 units share 25 uA, so one unit on NLSB sinks 2.8 uA (one LSB, about 2 ps at typical)
-XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=9 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 11 units share 25 uA, so one unit on NLSB sinks 2.3 uA (one LSB, about 2.4 ps at typical)
+XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=11 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * thermometer cells
 * 16 units each: 16 LSB
 XT0 CT0 NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=16 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* small switch: 45 uA at most, keeps the summing node light
+* small switch: 37 uA at most, keeps the summing node light
 XS0 MAG DCCT0 CT0 VSS sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * as XT0
 XT1 CT1 NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=16 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -60,7 +60,7 @@ XB3 CB3 NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XW3 MAG DCCB3 CB3 VSS sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * sign steering
-* 2 um: 350 uA full scale at under 60 mV drop
+* 2 um: 290 uA full scale at under 50 mV drop
 XSP OUTP SIGN MAG VSS sg13_lv_nmos w=2u l=0.13u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * matched to XSP
 XSN OUTN SIGNB MAG VSS sg13_lv_nmos w=2u l=0.13u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u

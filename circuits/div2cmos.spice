@@ -39,19 +39,25 @@ XNS4 QB clkn slave VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps
 * as XNM4
 XPS4 QB clkp slave VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* output NOR with reset
-* series pair, wide enough to lift about 40 fF of CK312 net in 60 ps at typical
-XPR1 norp RST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* reset NOR
+* series pair at twice the NMOS width, for even edges on a light internal node
+XPR1 norp RST VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
 * as XPR1
-XPR2 Q slave norp VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* a third of the series PMOS width, balanced edges
-XNR1 Q slave VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XPR2 qi slave norp VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+* a quarter of the series PMOS width
+XNR1 qi slave VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * as XNR1
-XNR2 Q RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XNR2 qi RST VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
-* complement, also the toggle input and slave keeper
-* drives both gates and the QB pin
-XPQ QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* complement, also the toggle input and the slave keeper
+* drives the master, the keeper, the Q buffer and the QB pin
+XPQB QB qi VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
 * half the PMOS width
-XNQ QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNQB QB qi VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+
+* output buffer
+* about 65 fF of CK312 net: four 8:4 cells, the logic and the wire
+XPQ Q QB VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+* half the PMOS width
+XNQ Q QB VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u
 .ends

@@ -1,6 +1,7 @@
 """Corner model cards and ngspice runs on the SG13G2 kit."""
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -82,10 +83,19 @@ def run(deck_text, folder, name="run", minutes=30):
         raise SimulationError(f"ngspice had not finished {deck} after {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    problems = [line for line in text.splitlines() if _fatal(line)]
+    problems = [line for line in text.splitlines() if _fatal(line) and not REVERSAL.search(line)]
     if done.returncode != 0 or problems:
         raise SimulationError(f"ngspice failed on {deck}: {(problems or ['exit code %d' % done.returncode])[0]}")
+    late = max((float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)), default=0.0)
+    if late > REVERSAL_LIMIT:
+        raise SimulationError(f"the logic ran {late * 1e12:.1f} ps ahead of ngspice in {deck}")
     return text
+
+
+# The Icarus shim reports it when ngspice rejects a step that the logic has already passed. The logic
+# then takes its inputs that much late, which is harmless while it is a few ps against a 3.2 ns cycle.
+REVERSAL = re.compile(r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 20e-12
 
 
 def _fatal(line):

@@ -14,7 +14,7 @@ UNIT_INTERVAL = 400e-12
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
 BIT_RATE = 1 / UNIT_INTERVAL
 BENCH_DUTY = 0.42
-EDGE = 100e-12  # 0-100 %, about 60 ps 20-80 %
+EDGE = 50e-12 / 0.6  # 0-100 % ramp of a 50 ps 20-80 % edge, as the trim sweep uses
 RESET_RELEASE = 12e-9
 CHECK_START = 45e-9
 CHECKED_BITS = 140
@@ -27,7 +27,7 @@ SUPPLIES = {
     "latchcml x5": "vddlat", "predriver": "vddpre", "driver": "vdddrv", "padesd x2": "vddpad",
 }
 CLOCK_NETS = {"ck": ("xlane.ck", "xlane.ckb"), "d625": ("xlane.d625", "xlane.d625b"),
-              "ck625": ("xlane.ck625", None), "ck312": ("xlane.ck312", None), "wclk": ("wclk", None)}
+              "ck625": ("xlane.ck625", None), "ck312": ("ck312", None), "wclk": ("wclk", None)}
 
 
 class LaneError(RuntimeError):
@@ -82,7 +82,7 @@ def saved_vectors():
 def deck(header, netlist, code, vvp):
     channel = kit.ROOT / "channel" / "channel.spice"
     lane = kit.ROOT / "circuits" / "lane.spice"
-    control = [".control", "set filetype=binary", f"tran 2p {stop_time():.4g}",
+    control = [".control", "set filetype=binary", f"tran 10p {stop_time():.4g}",
                "write lane.raw " + " ".join(saved_vectors()), ".endc"]
     return "\n".join(["* slotdriver lane at one corner", header, netlist, lane.read_text(), channel.read_text(),
                       bench_lines(code, vvp), ".save " + " ".join(saved_vectors()),

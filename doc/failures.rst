@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each entry is a design failure met while the first cut of the lane was built, with its cause and the
+fix that went in. Open ones say so.
+
+Clock path
+----------
+
+Two-stage clock buffer switched partly with the trim applied
+   With the DAC offset on, the output stage saw only about 0.3 V in the weak phase, and the sensor
+   read 54 mV at the true null, about 22 codes off. We added a 0.8 mA limiter between the slow first
+   stage and the output stage, which brings it to 2 to 4 mV. clkbuf has three stages for this reason.
+
+First-stage pole too slow with a wide output pair
+   The 48 um output pair's gate capacitance stretched the first stage's 20-80 % to 170 ps. A smaller
+   cap_cmim and the limiter, which isolates those gates, set it back to about 130 ps.
+
+Clock edge target of 80 ps not met (open)
+   CK reaches 93 to 135 ps (20-80 %) into the lane's clock load. The first stage's slope is capped by
+   its 100 ps pole and the headroom left with the trim offset, and the output stage's gain is low with
+   its tail at 0.4 V. A cross-coupled load and wider pairs gave nothing. It costs no bit at typical,
+   and is tracked with the headroom report.
+
+Sensor null about two codes from the true null (open)
+   Unequal rise and fall edges of the trimmed clock leave 2 to 4 mV between the averages of CK and CKB
+   at the true null, about 5 ps of even/odd. The dccmc bench will carry this term.
+
+Bench parameter named after a built-in function
+   A deck parameter called ``sgn`` is an ngspice function, so SIGN stayed low for every code with no
+   error. It is named ``polarity`` now.
+
+Bias and duty sensor
+--------------------
+
+Diode-only bias settled too slowly
+   100 uA into about 12 pF of tail gates is a 76 ns slew. The bias now mirrors the reference 1:3 into
+   a three-unit line diode and has a start-up boost that is off once NBIAS is within about 20 mV.
+
+PMOS mirror of the bias left the copy NMOS starved
+   An 8u/1u PMOS needed 0.89 V of Vsg, so NBIAS came out 20 mV low. A 16u/0.3u device runs at 0.60 V.
+
+Boost sense balanced at the cold corner
+   Unequal device widths in the replica made the boost stay half on at cold. The replica ratio is set
+   by device count (5:6) now, with a high-threshold inverter.
+
+SR latch on the StrongARM outputs locked its decision
+   A NAND latch loaded the two outputs differently after each decision and held CMP at 0 for both
+   signs of a 1.4 mV input. Inverters skewed to switch near 0.3 V now sit in front of a NOR latch,
+   since both outputs first dip to about 0.45 V together.
+
+First sensor filter split its poles and let ripple through
+   25 kohm with 400 fF and 50 kohm with 120 fF gave poles of 17.8 and 4.8 ns and 80 uV of ripple. 20
+   kohm with 540 fF and 59 kohm with 150 fF give 20 and 6.5 ns and about 50 uV.
+
+Output stage
+------------
+
+Driver tails 14 % high
+   A single 11.6u/1u device for 2.9 units copied too much, because the 4 um reference has a narrow
+   width offset. Every tail is built from 4.2u/1u devices now, three to a unit.
+
+Driver switches too small
+   2 um switches dropped 0.41 V, so the tail sat at 0.26 V and gave 79 % of its current at slow, and
+   the off switch conducted. The switches are 3 um now.
+
+Predriver tail starved and too slow
+   A 16 um input pair at 3 mA left its tail at 0.25 V, and at 4 mA the main predriver took 118 ps
+   into the driver's gates. A 32 um pair with 48 and 12 tail units fixes both, at 5.4 mA against the
+   4 mA budget (open, inside the energy limit).
+
+Main and post predriver delays 10 ps apart
+   The post buffer was faster, and its delay moved with the code. The 48:12 tail split leaves +3.0
+   and -1.9 ps at codes 0 and 12.
+
+Logic and channel
+-----------------
+
+PRBS generator stayed unknown in its first testbench
+   A variable set when it was declared gave Icarus no edge, and the clock did not run in reset. The
+   testbench now raises RST after 100 ps and holds CK312, as the lane does.
+
+Channel pulse check wrapped its tail
+   A linear 50 MHz grid for the FFT of S21 left a -14 mV baseline because the skin branches' slow tail
+   wrapped round the 20 ns window. The check uses a log sweep with the line delay taken off, put on a
+   1 MHz grid.
+
+Transient pulse 40 ps too wide
+   The fall of the test pulse started after the rise ramp, so it was 440 ps wide at 50 %. The fall now
+   starts one UI after the rise starts.
+
+Channel 0.5 m long could not reach 14 dB
+   Plausible FR4 figures give 14 dB at 1.25 GHz only for about 1 m of stripline, so the length is
+   solved for the loss.
+
+Lane
+----
+
+Lane transient limited to 2 ps steps
+   The first lane deck asked for a 2 ps print step, which also capped ngspice's time step, and ran at
+   40 ms a step. A 10 ps print step lets the step grow between edges and cuts the run by about four.
+
+Icarus shim reports time reversal
+   When ngspice rejects a step that the logic has already passed, the Icarus shim prints a time
+   reversal error and goes on, so the logic takes its inputs a few ps late. The lane bench accepts it
+   up to 20 ps, and fails above that.
