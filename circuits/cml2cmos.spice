@@ -30,8 +30,8 @@ XN4 OUT inv1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=0.9p ad=0.9p ps=6.6u 
 XP5 inv2 inv1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * balanced against XP5
 XN5 inv2 inv1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* as XP4
+* drives its pin only, about 15 fF
 XP6 OUTB inv2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* as XN4
+* half the PMOS width
 XN6 OUTB inv2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 .ends

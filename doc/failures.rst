@@ -53,6 +53,30 @@ First sensor filter split its poles and let ripple through
    25 kohm with 400 fF and 50 kohm with 120 fF gave poles of 17.8 and 4.8 ns and 80 uV of ripple. 20
    kohm with 540 fF and 59 kohm with 150 fF give 20 and 6.5 ns and about 50 uV.
 
+Clock division and CMOS tree
+----------------------------
+
+cml2cmos duty 48 % with a skewed first inverter
+   The first inverter was skewed on the assumption that the amplifier swings only part of the rail,
+   but it swings nearly rail to rail. A balanced, larger inverter gives 50.5 %.
+
+mux2cmos too slow from clock to output
+   The first cell had seven gates between CLK and Y, so CK625 to E took 345 to 390 ps and left 205 ps
+   of handoff setup. The selector now serves as the A slave and as B's half-cycle latch, which gives
+   about 150 ps. The YB selector takes its B input one gate later, to avoid a race with the new B bit.
+
+div2cmos drove the CK312 net from its NOR gate
+   About 65 fF of CK312 wiring and cell load on the NOR gave 400 ps from clock to Q and slow edges,
+   and the SER launch raced CK312. A QB inverter and a 5/2.5 Q buffer fix it.
+
+CK to E and O slower than planned (open)
+   The handoff delay is 365 ps at typical against the 260 ps of the plan (about 60 ps div2cml, 140
+   ps cml2cmos, 150 to 180 ps mux2cmos), so setup is 436 ps, not 540. It is still 324 ps at slow.
+
+Latch tails short of headroom at cold (open)
+   With 16 um clock pairs, needed for headroom elsewhere, the latch tail sits at about 0.2 V at cold
+   and gives 0.51 mA of its 0.6 mA. The swing is still 0.71 V there. The headroom report will track it.
+
 Output stage
 ------------
 

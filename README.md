@@ -38,4 +38,99 @@ Longer runs are make targets: `make channel` (channel loss and its plot), `make 
 budget), `make dccsweep` (trim code law of clkmux), `make handoff` (handoff setup and hold), each
 with `CORNER=typ|slow|cold|fast`.
 
-DESIGN_SECTIONS
+## How the slice works
+
+The lane's RTL makes a PRBS7 word of 16 bits every word clock (WCLK, 156.25 MHz) and splits it into
+8 bits at 312.5 MHz (SER[7:0]). Four static CMOS 2:1 cells on CK312 and two on CK625 turn those into
+two 1.25 Gb/s streams, E and O. Five CML latches retime them on the 1.25 GHz clock CK, and the main
+mux sends E while CK is high and O while it is low. The post mux sends the same stream one bit later,
+so the driver can subtract a post-cursor. Every clock is made by dividing CK, so the bit order is fixed
+by construction and only the latency depends on start-up. The fastest clock in the slice is CK at
+1.25 GHz, and the lane bench measures the frequency of every clock net to show it.
+
+| Latch | Transparent while CK is | Input | Output |
+|---|---|---|---|
+| 1 | low | E (CMOS level) | main A |
+| 2 | low | O (CMOS level) | latch 3 |
+| 3 | high | latch 2 | main B |
+| 4 | low | main B | post A |
+| 5 | high | main A | post B |
+
+Both CMOS-input latches close on the same rising edge of CK, so the handoff from the CMOS tree keeps
+a whole clock period. The 8:4 cells are wired so that SER0 to SER7 leave the pad in that order
+(circuits/lane.spice).
+
+The final muxes select on the two phases of CK, so a duty error of CK becomes a difference between
+even and odd UIs at the pad. The clock buffer's first stage has a deliberate pole of about 100 ps, and
+a sign-magnitude DAC (an 8-bit offset-binary code, 127 steps a side) steers an offset current into its
+loads, which moves its crossings. A 42 % bench clock leaves about 137 ps of even/odd untrimmed at
+typical, and the DAC moves it by about 2.5 ps a code. The duty sensor averages both mux clock pins
+through a two-pole rhigh and cap_cmim filter, and a StrongARM comparator strobed by WCLK decides which
+is higher. The logic swaps its inputs (CHOP) between two searches, so the mean code cancels the
+comparator's offset.
+
+The driver has 48 current cells of 0.29 mA, 14 mA in all, into 50 ohm of rppd a side. The 13-bit
+thermometer post code moves cells from the main pair to the inverted post pair, so the current stays
+constant and de-emphasis is 20 log10(48 / (48 - 2k)). Code 12 (6.0 dB) is the reset value and is used
+in the lane. Each pad has the kit's 2 kV ESD diodes and an explicit plate capacitance, 200 fF a side in
+all, since the kit's bondpad model is empty.
+
+Block ports are in [doc/blocks.rst](doc/blocks.rst). Every block is one hand-written subcircuit in
+circuits/, each device with the reason for its size beside it, and circuits/lane.spice joins them with
+estimated wire loads.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| lane (signoff command) | The trim sweep of clkmux with the 42 % clock, then the whole transistor lane with the RTL in d_cosim (Icarus), pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits after settling | bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power, evenodd_ps at the main mux output, clock frequencies |
+| handoff (signoff command) | Clock buffer at the untrimmed code with the 42 % clock, dividers, CMOS tree and both CMOS-input latches | setup_ps, hold_ps |
+| benches/channel_loss.spice | .ac of the channel with 100 ohm terminations | loss_db at 1.25 GHz |
+| unit decks in benches/ | each block with its next stage as load | swings, currents, delays |
+
+The lane bench reads the corner's models from `$SIGNOFF_HEADER` and the cells from `$SIGNOFF_NETLIST`,
+and fails with a clear message and a non-zero exit on a missing file, an unknown corner or a failed
+simulation. The bench clock is 1.25 GHz at 42 % duty and the reference current 100 uA, each through 50
+ohm with real edges.
+
+Until the search logic and the real-number model exist, the lane takes its trim code from a transistor
+sweep of clkmux with the same 42 % clock: the code with the least even/odd at the main mux output. The
+specification asks for the code that the logic finds on the model, so this stands in signoff/pending
+(lane-dcc-from-model).
+
+The logic runs in ngspice's d_cosim with Icarus, clocked by the lane's own CK312 through an
+adc_bridge. A simulation-only wrapper (benches/lane_cosim.sv) delays SER and WCLK by 0.3 ns as an
+estimate of the logic's clock-to-output, and the dac_bridges have 80 ps edges. The DCC, post code,
+driver enable and CHOP lines are static levels from the bench in this cut, standing for the register
+outputs.
+
+## Channel
+
+channel/channel.spice is the bench's own model of about 1 m of FR4-class stripline, 100 ohm
+differential, with skin and dielectric loss fitted by RL and RC branches in 40 lumped sections, the
+delay carried by ideal T lines (rel=10), and a package (1 nH, 0.3 pF) at each end. It is generated by
+`python3 -m slotdriver.channel --netlist`. Its loss is 14.0 dB at 1.25 GHz, and its transient pulse
+matches an FFT of its S21 from .ac within 0.02 % of the peak (tests/test_channel.py). No compliance
+with a standard is claimed.
+
+![Channel loss](doc/img/channel_loss.png)
+
+## Records
+
+- [doc/design_review.rst](doc/design_review.rst): each finding of the design review with its fix and
+  the test or run that covers it.
+- [doc/failures.rst](doc/failures.rst): the design failures met so far, with cause and fix.
+- [signoff/pending](signoff/pending): every row, bench, fault and part not met or not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and lane.spice, the top |
+| channel/ | the channel model |
+| benches/ | plain ngspice decks and the d_cosim wrapper |
+| rtl/ | synthesisable SystemVerilog of the logic |
+| slotdriver/ | the Python package: lane and handoff benches, trim sweep, measurements, budget, channel |
+| tests/ | pytest tests, with own inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | block ports, review table, failures and plots |
