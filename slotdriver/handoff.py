@@ -35,9 +35,10 @@ VC2C VDDC2C 0 {{vdd}}
 VDVC VDDDVC 0 {{vdd}}
 VTREE VDDTREE 0 {{vdd}}
 VLAT VDDLAT 0 {{vdd}}
-VLD VDDLD 0 {{vdd}}
-IREF VDDLD NBIAS 100u
-XBD NBIAS NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+VBIAS VDDBIAS 0 {{vdd}}
+IIREF 0 IREFS PWL(0 0 2n 100u)
+RIREF IREFS IREF 50
+XBIAS IREF NBIAS VDDBIAS 0 bias
 * estimated wire load
 CWNB NBIAS 0 50f
 
@@ -52,7 +53,7 @@ VSIGN SIGN 0 {{vdd}}
 VHIGH HIGH 0 {{vdd}}
 
 * reset released early
-VRST RSTS 0 PWL(0 {{vdd}} 2n {{vdd}} 2.1n 0)
+VRST RSTS 0 PWL(0 {{vdd}} 12n {{vdd}} 12.1n 0)
 RRST RSTS RST 50
 
 * clock buffer and both final muxes

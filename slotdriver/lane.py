@@ -75,7 +75,7 @@ def bench_lines(code, vvp):
 
 def saved_vectors():
     nets = ["padp", "padn", "farp", "farn", "ck312", "wclk", "xlane.ck", "xlane.ckb", "xlane.mainp", "xlane.mainn",
-            "xlane.d625", "xlane.d625b", "xlane.ck625", "xlane.e", "xlane.o", "cmp"]
+            "xlane.d625", "xlane.d625b", "xlane.ck625", "xlane.e", "xlane.o", "cmp", "xlane.nbias"]
     return [f"v({net})" for net in nets] + [f"i(v{net})" for net in SUPPLIES.values()]
 
 
@@ -99,9 +99,13 @@ def figures(vectors, vdd, code, folder):
     far = vectors["v(farp)"] - vectors["v(farn)"]
     start, stop = CHECK_START, CHECK_START + CHECKED_BITS * UNIT_INTERVAL
 
-    eye = measure.eye(time, far, UNIT_INTERVAL, start, stop)
-    received = measure.sample(time, far, UNIT_INTERVAL, eye.phase, start, CHECKED_BITS)
+    # Slice at the sign-based eye's best phase, line the bits up with PRBS7, then measure the eye
+    # against the bits sent, so that a wrong bit closes it
+    sliced = measure.eye(time, far, UNIT_INTERVAL, start, stop)
+    received = measure.sample(time, far, UNIT_INTERVAL, sliced.phase, start, CHECKED_BITS)
     match = prbs.align(received)
+    sent = numpy.roll(prbs.prbs7(prbs.PERIOD), -match.offset)[numpy.arange(CHECKED_BITS) % prbs.PERIOD]
+    eye = measure.eye_known(time, far, UNIT_INTERVAL, start, sent, sliced.phase)
 
     power = {name: -vdd * average(time, vectors[f"i(v{net})"], start, stop) for name, net in SUPPLIES.items()}
     total = sum(power.values())

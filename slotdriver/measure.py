@@ -211,6 +211,44 @@ def eye(time, value, unit_interval, start, stop, phase=None):
     return Eye(height=float(height), width_ui=float(width), phase=float(chosen))
 
 
+def eye_known(time, value, unit_interval, start, bits, phase):
+    """Eye opening of a differential waveform against the bits that were sent.
+
+    Bit k is sampled at start + phase + k * unit_interval. At each offset from `phase`, within half a UI
+    either way, the height is the least sample of the ones less the greatest sample of the zeros, so a
+    bit received wrong closes the eye and the height goes negative. The returned height is the largest
+    over the offsets, and the width is the span of offsets around that best one where the height stays
+    above 0, in UI (0 when the eye is closed).
+    """
+    time, value = _arrays(time, value)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a 1-D array of 0 and 1")
+    if bits.all() or not bits.any():
+        raise ValueError("bits hold only ones or only zeros")
+    if not unit_interval > 0:
+        raise ValueError(f"unit interval must be positive, got {unit_interval!r}")
+    offsets = (np.arange(POINTS_PER_UI) - POINTS_PER_UI // 2) * (unit_interval / POINTS_PER_UI)
+    instants = start + phase + unit_interval * np.arange(len(bits))
+    if instants[0] + offsets[0] < time[0] or instants[-1] + offsets[-1] > time[-1]:
+        raise ValueError("the sampling instants of the bits lie outside the waveform")
+
+    samples = np.interp(instants[None, :] + offsets[:, None], time, value)
+    ones = bits.astype(bool)
+    heights = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return Eye(height=float(heights[best]), width_ui=0.0, phase=float(phase + offsets[best]))
+    low = best
+    while low > 0 and heights[low - 1] > 0:
+        low -= 1
+    high = best
+    while high < len(heights) - 1 and heights[high + 1] > 0:
+        high += 1
+    width = (high - low + 1) / POINTS_PER_UI
+    return Eye(height=float(heights[best]), width_ui=float(width), phase=float(phase + offsets[best]))
+
+
 def sample(time, value, unit_interval, phase, start, count):
     """Bits sliced at 0 V at start + phase + k * unit_interval for k in range(count)."""
     time, value = _arrays(time, value)

@@ -275,3 +275,62 @@ def test_evenodd_data_needs_both_parities():
     time, data, clock = mux_output(0.42, 40e-12, [1, 1, 0, 0] * 50)
     with pytest.raises(ValueError):
         measure.evenodd_data_ps(time, data, clock, 2e-9, 70e-9)
+
+
+# Eye against the bits that were sent
+
+def ramp_nrz(bits, unit_interval=400e-12, edge=100e-12, step=1e-12, swing=0.1, skew=0.0):
+    """Differential NRZ with linear edges of `edge` (0-100 %), centred on each UI boundary, odd boundaries `skew` late."""
+    time = np.arange(-unit_interval, (len(bits) + 1) * unit_interval, step)
+    levels = np.where(np.asarray(bits) > 0, swing, -swing)
+    index = np.clip(np.floor(time / unit_interval).astype(int), 0, len(bits) - 1)
+    value = levels[index]
+    for k in range(1, len(bits)):
+        centre = k * unit_interval + skew * (k % 2)
+        ramp = (time > centre - edge / 2) & (time < centre + edge / 2)
+        share = (time[ramp] - (centre - edge / 2)) / edge
+        value[ramp] = levels[k - 1] + (levels[k] - levels[k - 1]) * share
+    return time, value
+
+
+def test_eye_known_open_eye():
+    bits = prbs7(127)
+    time, value = ramp_nrz(bits)
+    found = measure.eye_known(time, value, 400e-12, 0.0, bits, 200e-12)
+    assert found.height == pytest.approx(0.2, abs=2e-3)
+    assert found.width_ui == pytest.approx(1.0, abs=0.02)
+
+    # Odd boundaries 40 ps late spread the crossings over 40 ps of the 400 ps UI
+    time, value = ramp_nrz(bits, skew=40e-12)
+    found = measure.eye_known(time, value, 400e-12, 0.0, bits, 200e-12)
+    assert found.width_ui == pytest.approx(0.9, abs=0.02)
+
+
+def test_eye_known_error_closes_the_eye():
+    bits = prbs7(127)
+    time, value = ramp_nrz(bits)
+    wrong = bits.copy()
+    wrong[40] ^= 1
+    found = measure.eye_known(time, value, 400e-12, 0.0, wrong, 200e-12)
+    # The wrong bit sits on the far side at every offset but its own edge, where it reaches 0 V
+    assert found.height <= 1e-3
+    assert found.width_ui == 0.0
+
+
+def test_eye_known_finds_the_best_offset_either_side():
+    bits = prbs7(127)
+    time, value = ramp_nrz(bits)
+    early = measure.eye_known(time, value, 400e-12, 0.0, bits, 120e-12)
+    late = measure.eye_known(time, value, 400e-12, 0.0, bits, 280e-12)
+    assert early.height == pytest.approx(late.height, abs=2e-3)
+    assert 0.0 < early.phase < 400e-12 and 0.0 < late.phase < 400e-12
+
+
+def test_eye_known_rejects_bad_bits():
+    time, value = ramp_nrz(prbs7(20))
+    with pytest.raises(ValueError):
+        measure.eye_known(time, value, 400e-12, 0.0, np.ones(20, dtype=int), 200e-12)
+    with pytest.raises(ValueError):
+        measure.eye_known(time, value, 400e-12, 0.0, np.full(20, 2), 200e-12)
+    with pytest.raises(ValueError):
+        measure.eye_known(time, value, 400e-12, 0.0, prbs7(40), 200e-12)
