@@ -47,23 +47,25 @@ RPBN ML PBN 50
 XDUT CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
 
-* predriver input pairs, 20 fF a side
-XPM1 VDDLD MAINP PTM 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XPM2 VDDLD MAINN PTM 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XPMT PTM NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XPP1 VDDLD POSTP PTP 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XPP2 VDDLD POSTN PTP 0 sg13_lv_nmos w=13u l=0.13u m=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XPPT PTP NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* the predriver as the muxes' load, its outputs on the driver's gate load
+XPRE MAINP MAINN POSTP POSTN MOP MON POP PON NBIAS VDDLD 0 predriver
+CMOP MOP 0 300f
+CMON MON 0 300f
+CPOP POP 0 80f
+CPON PON 0 80f
 * estimated wire load, mux to predriver
 CWM1 MAINP 0 20f
 CWM2 MAINN 0 20f
 CWP1 POSTP 0 20f
 CWP2 POSTN 0 20f
 
-* clock loads outside the block: seven latch clock pairs (five retiming, two in div2cml)
-XLK1 VDDLD CK LT 0 sg13_lv_nmos w=4u l=0.13u m=7 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XLK2 VDDLD CKB LT 0 sg13_lv_nmos w=4u l=0.13u m=7 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XLKT LT NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=42 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* clock loads outside the block: the five retiming latches, clocked as in the lane, and the divider
+XL1 MH ML CKB CK L1P L1N NBIAS VDDLD 0 latchcml
+XL2 MH ML CKB CK L2P L2N NBIAS VDDLD 0 latchcml
+XL3 MH ML CK CKB L3P L3N NBIAS VDDLD 0 latchcml
+XL4 MH ML CKB CK L4P L4N NBIAS VDDLD 0 latchcml
+XL5 MH ML CK CKB L5P L5N NBIAS VDDLD 0 latchcml
+XDIV CK CKB D625 D625B NBIAS VDDLD 0 div2cml
 * dutysense input
 XDS1 0 CK 0 0 sg13_lv_nmos w=1u l=0.5u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XDS2 0 CKB 0 0 sg13_lv_nmos w=1u l=0.5u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

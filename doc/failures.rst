@@ -69,6 +69,15 @@ div2cmos drove the CK312 net from its NOR gate
    About 65 fF of CK312 wiring and cell load on the NOR gave 400 ps from clock to Q and slow edges,
    and the SER launch raced CK312. A QB inverter and a 5/2.5 Q buffer fix it.
 
+div2cml started late at the slow corner
+   While the bias line ramps, the divider sits in its balanced state with both data gates at
+   mid-rail. With 12 um data pairs the tail node fell to 0.2 V at slow, so the clock's low level still
+   left the idle clock device on, both latches were partly transparent and the loop idled at small
+   swing. The lane at slow locked only after 60 to 70 ns and lost 56 of 140 bits. Data pairs of 24 um
+   and cross pairs of 16 um keep the tail node high and regenerate faster, and the start-up bench
+   (benches/div2cml_startup.spice) now locks by 15.7 ns at slow and 11 ns or less elsewhere. The
+   clock-to-D625 delay grew by about 35 ps.
+
 CK to E and O slower than planned (open)
    The handoff delay is 365 ps at typical against the 260 ps of the plan (about 60 ps div2cml, 140
    ps cml2cmos, 150 to 180 ps mux2cmos), so setup is 436 ps, not 540. It is still 324 ps at slow.
@@ -87,6 +96,13 @@ Driver tails 14 % high
 Driver switches too small
    2 um switches dropped 0.41 V, so the tail sat at 0.26 V and gave 79 % of its current at slow, and
    the off switch conducted. The switches are 3 um now.
+
+Driver tail gates settled in 60 ns through the enable switch
+   DRVEN passed NBIAS to the driver's 5 pF of tail gates through a 2 um transmission gate, whose two
+   devices sit near threshold with NBIAS at mid-rail. The driver current was still 13.3 of 14 mA at
+   100 ns in the lane, so the eye and the energy were taken on a moving baseline. An 80 um gate
+   settles it within 20 ns at typical. At cold the current still creeps by a few percent after 45 ns
+   (open, with the headroom report).
 
 Predriver tail starved and too slow
    A 16 um input pair at 3 mA left its tail at 0.25 V, and at 4 mA the main predriver took 118 ps
@@ -119,6 +135,11 @@ Channel 0.5 m long could not reach 14 dB
 
 Lane
 ----
+
+Eye sliced by its own sign read open with bit errors
+   The first eye measurement sorted samples into ones and zeros by their sign, so a lane that lost
+   56 bits at slow still read a 62 mV eye. The eye is now measured against the bits that were sent,
+   after lining the received bits up with PRBS7, and a wrong bit closes it.
 
 Lane transient limited to 2 ps steps
    The first lane deck asked for a 2 ps print step, which also capped ngspice's time step, and ran at
