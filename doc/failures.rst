@@ -26,6 +26,14 @@ Sensor null about two codes from the true null (open)
    Unequal rise and fall edges of the trimmed clock leave 2 to 4 mV between the averages of CK and CKB
    at the true null, about 5 ps of even/odd. The dccmc bench will carry this term.
 
+Trim sweep bench lighter than the lane
+   The clkmux bench that picks the lane's trim code loaded CK with seven 4 um pairs and the muxes
+   with small pairs, where the lane has 16 um latch and divider clock pairs and a 32 um predriver
+   pair. Its code left 6 ps of even/odd in the lane at typical and 21 ps at slow. The bench now loads
+   clkmux with the real latches, divider and predriver, which moves the code by three steps. A few
+   ps between the bench's 1010 pattern and the lane's data remain (open, the model's code-to-even/odd
+   table and its side-by-side print will carry it).
+
 Bench parameter named after a built-in function
    A deck parameter called ``sgn`` is an ngspice function, so SIGN stayed low for every code with no
    error. It is named ``polarity`` now.

@@ -16,7 +16,52 @@ trims the half-rate clock, so that its duty error does not become an even/odd UI
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (the kit's models, no layout extracted yet) unless it
+says otherwise. "Sign-off run" is `signoff run signoff/tx.toml`, which `make test` runs, at the
+typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 105 C), cold (ss, 1.14 V, -40 C) and fast (ff, 1.26
+V, -40 C) corners. The lane uses the trim code of a transistor sweep of clkmux (below).
+
+| Figure | Typical | Slow | Cold | Fast | Limit | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors at the far-end pad, 42 % bench clock | 0 | 0 | 0 | 0 | 0 | sign-off run, bench lane |
+| PRBS7 bits compared after settling | 140 | 140 | 140 | 140 | at least 127 | sign-off run, bench lane |
+| Far-end eye height (mV) | 132 | 100 | 107 | 141 | at least 60 at slow, extracted | sign-off run, bench lane |
+| Far-end eye width (UI) | 0.83 | 0.80 | 0.75 | 0.82 | at least 0.55 at slow, extracted | sign-off run, bench lane |
+| Energy (pJ/bit), block by block | 14.49 | 11.32 | 12.13 | 17.11 | at most 22 at typical | sign-off run, bench lane |
+| Even/odd UI difference at the main mux output (ps) | -0.6 | 11.9 | -2.0 | -9.9 | 16 after trim on the mismatch run (not built yet) | sign-off run, bench lane |
+| Trim code from the clkmux sweep | 68 | 78 | 59 | 66 | | sign-off run, bench lane |
+| Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
+| Least handoff setup at the CMOS-input latches (ps) | 391 | 273 | 286 | 469 | above 0 | sign-off run, bench handoff |
+| Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
+
+The eye figures at slow meet the specification's numbers on the schematic, but the specification
+sets them on the extracted layout, which comes once clkmux is drawn. The far-end eye at typical,
+written by `make lane` (schematic, trim code 68, 140 bits after 45 ns):
+
+![Far-end eye at typical](doc/img/eye_typ.png)
+
+The numpy budget (`make budget`, ideal edges, channel pulse response, worst-case pattern) gives a
+far-end eye of 105 mV and 0.67 UI at post code 12, against the 132 mV and 0.83 UI measured. The
+budget's worst-case pattern sums every post-cursor of the channel's long tail at once, which the
+140-bit PRBS7 window does not reach, so the measured eye is the larger. Power by block, each from
+its own supply, in the lane at typical (`make lane`, schematic) beside the architecture's budget:
+
+| Block | Supply | Measured (mW) | Budget (mW) |
+|---|---|---|---|
+| driver | vdddrv | 16.61 | 16.8 |
+| predriver | vddpre | 6.17 | 4.8 |
+| mux2cml x2 | vddmux | 2.85 | 2.9 |
+| latchcml x5 | vddlat | 3.24 | 3.6 |
+| clkbuf and dccdac | vddclk | 4.80 | 5.0 |
+| div2cml | vdddiv | 1.32 | 1.4 |
+| cml2cmos | vddc2c | 0.38 | 0.6 |
+| div2cmos and mux2cmos x6 | vdddvc, vddtree | 0.29 | 1.2 |
+| bias | vddbias | 0.52 | 0.6 |
+| dutysense | vddsns | 0.03 | |
+| padesd x2 | vddpad | 0.00 | |
+| total | | 36.23 (14.49 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
+
+The synthesised logic is not in this sum. Its power from the flow comes with the flow script.
 
 Only a run of `signoff run signoff/tx.toml` that ends in SIGNOFF PASS is signed off. The slice is
 not signed off yet: the run ends SIGNOFF OPEN, and every row and part still open is listed, with its
