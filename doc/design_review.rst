@@ -42,8 +42,9 @@ is marked pending, and the same item stands in the open-items list (signoff/pend
        never simulated.
      - Costs headroom
      - 0.6 V swing at the best-case resistor corner, the locked cold corner, and a 64 WCLK wait a step.
-     - Pending: operating-point report of every tail and swing at all four corners, and the lane at
-       fast and cold.
+     - Pending: operating-point report of every tail and swing at all four corners. The lane already
+       runs at fast and cold with no bit error (sign-off run, schematic), and
+       benches/div2cml_startup.spice shows the divider locking at every corner.
    * - DR5
      - The sensor cannot see the select pair's own offset, 3.7 ps sigma with a small pair.
      - Costs the trimmed row
@@ -56,8 +57,8 @@ is marked pending, and the same item stands in the open-items list (signoff/pend
      - Breaks the handoff at slow
      - Five latches, both CMOS-input latches transparent while CK is low (circuits/lane.spice).
      - Handoff bench (bench handoff, row handoff_setup) with both CMOS-input latches and the
-       untrimmed 42 % clock, run by signoff at all four corners: least setup 435 ps at typical, 324 ps
-       at slow, 336 ps at cold and 506 ps at fast (schematic). The lane at slow is pending.
+       untrimmed 42 % clock, run by signoff at all four corners: least setup 391 ps at typical, 273 ps
+       at slow, 286 ps at cold and 469 ps at fast (schematic). The lane runs at slow with no bit error.
    * - DR7
      - A 1 % mismatch of the second clkbuf stage's loads reads as 2.7 ps of even/odd that the loop
        then builds in.

@@ -87,8 +87,8 @@ div2cml started late at the slow corner
    clock-to-D625 delay grew by about 35 ps.
 
 CK to E and O slower than planned (open)
-   The handoff delay is 365 ps at typical against the 260 ps of the plan (about 60 ps div2cml, 140
-   ps cml2cmos, 150 to 180 ps mux2cmos), so setup is 436 ps, not 540. It is still 324 ps at slow.
+   The handoff delay is about 400 ps at typical against the 260 ps of the plan (about 95 ps div2cml, 140
+   ps cml2cmos, 150 to 180 ps mux2cmos), so setup is 391 ps, not 540. It is still 273 ps at slow.
 
 Latch tails short of headroom at cold (open)
    With 16 um clock pairs, needed for headroom elsewhere, the latch tail sits at about 0.2 V at cold
