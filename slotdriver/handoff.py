@@ -1,15 +1,7 @@
-"""CMOS-to-CML handoff: setup and hold of the two retiming latches that take E and O.
-
-The untrimmed 42 % bench clock runs through the clock buffer, both dividers and the CMOS mux tree into
-latches 1 and 2, loaded as in the lane. We take every CK rising edge (the edge that closes both latches)
-late in the run and print the least setup and hold over both streams. Under sign-off the header and
-netlist come from SIGNOFF_HEADER and SIGNOFF_NETLIST; by hand, --corner builds them from the kit.
-"""
+"""Setup and hold of the two CMOS-input retiming latches, 42 % untrimmed clock, loaded as in the lane."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -172,23 +164,11 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder for a hand run")
     options = parser.parse_args(argv)
 
-    if options.corner:
-        header = kit.header(options.corner)
-        netlist = kit.circuits()
-        folder = Path(options.out or kit.ROOT / "build" / "run" / f"handoff-{options.corner}")
-    else:
-        try:
-            header = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
-            netlist = f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            print(f"handoff: {missing.args[0]} is not set; use --corner for a hand run", file=sys.stderr)
-            return 2
-
     try:
+        header, netlist, folder, _ = kit.bench_inputs("handoff", options.corner, options.out)
         kit.run(deck(header, netlist), folder, "handoff")
         figures = measure(folder / "handoff.raw")
-    except (kit.SimulationError, HandoffError, ValueError, KeyError) as error:
+    except (kit.SimulationError, HandoffError, OSError, ValueError, KeyError) as error:
         print(f"handoff: {error}", file=sys.stderr)
         return 1
 

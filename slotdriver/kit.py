@@ -61,6 +61,22 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def bench_inputs(bench, corner_name=None, out=None):
+    """Header text, netlist text, run folder and vdd of a command bench.
+
+    Under sign-off they come from SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. A hand run
+    at a corner builds them from the kit and every leaf cell, in build/run/BENCH-CORNER unless `out` is given.
+    """
+    if corner_name:
+        folder = Path(out or ROOT / "build" / "run" / f"{bench}-{corner_name}")
+        return header(corner_name), circuits(), folder, corner(corner_name)["vdd"]
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    if missing := [name for name in names if not os.environ.get(name)]:
+        raise SimulationError(f"{', '.join(missing)} not set: run under signoff, or give --corner")
+    return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            Path(os.environ["SIGNOFF_DIR"]) / bench, float(os.environ["SIGNOFF_VDD"]))
+
+
 def circuits(exclude=("lane.spice",)):
     """Every leaf cell netlist, as one text, for runs outside sign-off."""
     files = sorted(path for path in (ROOT / "circuits").glob("*.spice") if path.name not in exclude)

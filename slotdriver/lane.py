@@ -4,7 +4,6 @@ import argparse
 import os
 import shutil
 import sys
-from pathlib import Path
 
 import numpy
 
@@ -28,10 +27,6 @@ SUPPLIES = {
 }
 CLOCK_NETS = {"ck": ("xlane.ck", "xlane.ckb"), "d625": ("xlane.d625", "xlane.d625b"),
               "ck625": ("xlane.ck625", None), "ck312": ("ck312", None), "wclk": ("wclk", None)}
-
-
-class LaneError(RuntimeError):
-    pass
 
 
 def stop_time():
@@ -144,18 +139,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        if options.corner:
-            header, netlist = kit.header(options.corner), kit.circuits()
-            folder = Path(options.out or kit.ROOT / "build" / "run" / f"lane-{options.corner}")
-            vdd = kit.corner(options.corner)["vdd"]
-        else:
-            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-            if missing:
-                raise LaneError(f"{', '.join(missing)} not set: run under signoff, or give --corner")
-            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            folder = Path(os.environ["SIGNOFF_DIR"]) / "lane"
-            vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out)
         folder.mkdir(parents=True, exist_ok=True)
 
         code = dccsweep.best_code(header, netlist, folder / "dcc", duty=BENCH_DUTY)[0]
@@ -163,7 +147,7 @@ def main(argv=None):
         kit.run(deck(header, netlist, code, vvp), folder, "lane", minutes=35)
         vectors = waves.read_raw(folder / "lane.raw")
         values, eye = figures(vectors, vdd, code, folder)
-    except (kit.SimulationError, LaneError, OSError, ValueError, KeyError) as problem:
+    except (kit.SimulationError, OSError, ValueError, KeyError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         return 1
 
