@@ -12,10 +12,13 @@ build:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/lane_logic.vvp rtl/*.sv
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL rtl/*.sv --top-module lane_logic
+	iverilog -g2012 -Wall -s tx_logic -o build/rtl/tx_logic.vvp rtl/*.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL rtl/*.sv --top-module tx_logic
+	iverilog -g2012 -Wall -Wno-timescale -s dcc_top -o build/rtl/dcc_top.vvp model/dcc_clock.sv model/dcc_sensor.sv model/dcc_top.sv rtl/*.sv
 
-# Whole transistor lane at one corner, far-end eye PNG
+# Model, then the whole transistor lane at its code (CODE=N skips the model), far-end eye PNG
 lane: build
-	$(PYTHON) -m slotdriver.lane --corner $(CORNER) --out build/run/lane-$(CORNER) --plot doc/img/eye_$(CORNER).png
+	$(PYTHON) -m slotdriver.lane --corner $(CORNER) --out build/run/lane-$(CORNER) $(if $(CODE),--code $(CODE)) --plot doc/img/eye_$(CORNER).png
 
 # Own tests, then every sign-off configuration, then the open items
 test: build unit signoff pending
@@ -48,3 +51,10 @@ handoff:
 
 clean:
 	rm -rf build
+
+# Trimmed even/odd with mismatch in the select pairs only, the clkbuf stage-2 loads only and
+# everywhere, and the nominal circuit with XR2P 1 % high (doc/dccmc.rst); 2 runs at once
+.PHONY: dccmc-split
+dccmc-split: SAMPLES ?= 10
+dccmc-split:
+	$(PYTHON) -m slotdriver.dccmc --corner $(CORNER) --study $(SAMPLES) --jobs 2 --out build/run/dccmc-split-$(CORNER)

@@ -157,3 +157,49 @@ Icarus shim reports time reversal
    When ngspice rejects a step that the logic has already passed, the Icarus shim prints a time
    reversal error and goes on, so the logic takes its inputs a few ps late. The lane bench accepts it
    up to 20 ps, and fails above that.
+
+Model
+-----
+
+Far-end response still settling at the end of its run
+   The one-bit response through the channel is 36 ns long, and at its end the step it sums to still
+   lacks 23 mV of its 327 mV final level at typical, a tail of about 66 ns from the skin branches.
+   Holding the last value would have dropped that area onto a single UI. Past the window the model
+   now continues the step as one pole towards the level of the run of zeros before the bit, with the
+   slope of the response's last point, and sums it over every past bit as a one-pole filter.
+
+Far-end superposition too slow in Icarus
+   Summing every bit's response at every sample through interpolating functions took 53 s of CPU for
+   508 bits. The model now builds the response of one even and one odd bit on the sample grid once and
+   adds them bit by bit, which takes about 14 s.
+
+Driver pulse run at 2 ps steps
+   The first pulse deck printed every 2 ps, which also capped ngspice's step, and cost 104 s of CPU
+   at typical. A 10 ps print step costs 25 s and moves the far-end response by at most 0.43 mV.
+
+Comparator decisions near the flip point not monotonic
+   On a mismatch sample with about 12 mV of offset, inputs 0.1 mV apart near the flip gave decisions
+   in no order over a band of about 0.5 mV, because each strobe's kickback leaves its mark on the next.
+   The bisection reads the fourth strobe and ends inside that band, so the offset holds to about
+   0.3 mV, a fifth of a trim step.
+
+Logic
+-----
+
+Time-out flagged a word clock before the code was parked
+   The sequencer set DCC_FAIL on the edge that asked the search to park, so for one word clock STATUS
+   read DCC_FAIL while DCC_CODE still held a trial code, and the model read that code. The search now
+   parks on the edge that sets DCC_FAIL.
+
+A 25 mV comparator offset passes the spread check (open)
+   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code. The provisional
+   typical tables give about 1.7 mV a code near the nulls, so a 25 mV offset puts the two searches
+   only 29 or 30 codes apart, and calibration passes at the right code where the logic bench expects
+   DCC_FAIL. A limit of 20 codes (twice the largest expected offset of 10 mV at the measured gain) makes
+   every 25 mV case time out and leaves the 10 mV cases 11 or 12 codes apart.
+
+Chopped mean 1.3 codes off at 42 % with 10 mV of offset (open)
+   The 42 % table steps the wrong way by 0.3 ps between codes 64 and 65, where the magnitude goes from
+   four thermometer units to three units and 15 LSB. With 10 mV of offset the two searches end at 60
+   and 72, on either side of that step, so their mean is 66 against a null at 67.3. With a monotonic
+   code law of even steps the mean lies within one code of the null by construction.

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import nnls
 
 from . import kit, waves
 
@@ -52,30 +53,6 @@ class ChannelError(kit.SimulationError):
 
 # Branch fit
 
-def nnls(matrix, target, iterations=200):
-    """Non-negative least squares (Lawson and Hanson)."""
-    columns = matrix.shape[1]
-    active = np.zeros(columns, dtype=bool)
-    solution = np.zeros(columns)
-    gradient = matrix.T @ (target - matrix @ solution)
-    for _ in range(iterations):
-        if active.all() or np.max(np.where(active, -np.inf, gradient)) <= 1e-12 * np.abs(gradient).max():
-            return solution
-        active[np.argmax(np.where(active, -np.inf, gradient))] = True
-        while True:
-            trial = np.zeros(columns)
-            trial[active] = np.linalg.lstsq(matrix[:, active], target, rcond=None)[0]
-            if np.all(trial[active] > 0):
-                solution = trial
-                break
-            falling = active & (trial <= 0)
-            step = np.min(solution[falling] / (solution[falling] - trial[falling]))
-            solution = solution + step * (trial - solution)
-            active &= solution > 1e-15
-        gradient = matrix.T @ (target - matrix @ solution)
-    raise ChannelError("branch fit did not converge")
-
-
 def branch_fit():
     """Corner time constants and weights of the R-L and R-C branches.
 
@@ -89,8 +66,8 @@ def branch_fit():
     tau = 1 / (2 * np.pi * np.logspace(math.log10(CORNER_LOW), math.log10(CORNER_HIGH), BRANCHES))
     shape = (omega[:, None] * tau) ** 2 / (1 + (omega[:, None] * tau) ** 2)
 
-    skin = nnls(shape / np.sqrt(frequency)[:, None], np.ones_like(frequency))
-    dielectric = nnls(shape / omega[:, None], np.ones_like(frequency))
+    skin = nnls(shape / np.sqrt(frequency)[:, None], np.ones_like(frequency))[0]
+    dielectric = nnls(shape / omega[:, None], np.ones_like(frequency))[0]
 
     band = (frequency >= 1e7) & (frequency <= 1e10)
     skin_error = np.abs(shape[band] @ skin / np.sqrt(frequency[band]) - 1).max()

@@ -42,9 +42,51 @@ def corner(name):
     return table[name]
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+def crossed(name, process=None, vdd=None, temp=None, res=None, cap=None):
+    """A named corner with some of its values replaced, for hand runs at crossings outside the locked corners."""
+    values = dict(corner(name))
+    changes = {"process": process, "vdd": vdd, "temp": temp, "res": res, "cap": cap}
+    values.update({key: value for key, value in changes.items() if value is not None})
+    if values["process"] not in PROCESSES:
+        raise SimulationError(f"unknown process {values['process']!r}; the processes are {', '.join(PROCESSES)}")
+    for key in ("res", "cap"):
+        if values[key] not in PASSIVES:
+            raise SimulationError(f"unknown {key} corner {values[key]!r}; they are {', '.join(PASSIVES)}")
+    values["name"] = f"{values['process']}-{values['vdd']:g}v-{values['temp']:g}c-{values['res']}-{values['cap']}"
+    return values
+
+
+def add_crossing_options(parser):
+    """--process, --vdd, --temp, --res and --cap, each replacing that value of --corner."""
+    group = parser.add_argument_group("crossed corner (hand runs only)")
+    group.add_argument("--process", choices=PROCESSES)
+    group.add_argument("--vdd", type=float)
+    group.add_argument("--temp", type=float)
+    group.add_argument("--res", choices=PASSIVES)
+    group.add_argument("--cap", choices=PASSIVES)
+
+
+def chosen_corner(options):
+    """The --corner name, or the crossed corner's values when any crossing option is given."""
+    changes = {key: getattr(options, key, None) for key in ("process", "vdd", "temp", "res", "cap")}
+    if all(value is None for value in changes.values()):
+        return options.corner
+    if not options.corner:
+        raise SimulationError("a crossed corner needs --corner for the values it keeps")
+    return crossed(options.corner, **changes)
+
+
+def corner_label(chosen):
+    return chosen if isinstance(chosen, str) else chosen["name"]
+
+
 def header(name, seed=None):
-    """Model cards, temperature and vdd of a corner, as signoff's header gives them."""
-    values = corner(name)
+    """Model cards, temperature and vdd of a corner (a name or crossed values), as signoff's header gives them."""
+    values = corner(name) if isinstance(name, str) else name
     folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     mismatch = "_mismatch" if seed else ""
     lines = [f".lib {folder}/corner{part}.lib {section.format(**values)}{mismatch}" for part, section in SECTIONS.items()]
@@ -56,7 +98,9 @@ def header(name, seed=None):
 
 def spiceinit(folder):
     osdi = sorted((pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    # Decks name their includes from the project root (.include circuits/lane.spice)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"set sourcepath = ( {ROOT} )"]
     lines += [f"osdi {path}" for path in osdi]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -68,8 +112,9 @@ def bench_inputs(bench, corner_name=None, out=None):
     at a corner builds them from the kit and every leaf cell, in build/run/BENCH-CORNER unless `out` is given.
     """
     if corner_name:
-        folder = Path(out or ROOT / "build" / "run" / f"{bench}-{corner_name}")
-        return header(corner_name), circuits(), folder, corner(corner_name)["vdd"]
+        values = corner(corner_name) if isinstance(corner_name, str) else corner_name
+        folder = Path(out or ROOT / "build" / "run" / f"{bench}-{corner_label(corner_name)}")
+        return header(values), circuits(), folder, values["vdd"]
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     if missing := [name for name in names if not os.environ.get(name)]:
         raise SimulationError(f"{', '.join(missing)} not set: run under signoff, or give --corner")

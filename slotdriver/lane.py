@@ -1,23 +1,28 @@
-"""The whole transistor lane at one corner: PRBS7 from the RTL through pads and channel, bits compared."""
+"""The whole transistor lane at one corner, at the trim code that the logic finds on the model."""
 
 import argparse
 import os
+import resource
 import shutil
 import sys
 
 import numpy
 
-from . import dcc, dccsweep, kit, measure, prbs, rtl, waves
+from . import dcc, kit, measure, prbs, rtl, run, waves
 
+DECK = kit.ROOT / "benches" / "lane.spice"
 UNIT_INTERVAL = 400e-12
-CLOCK_PERIOD = 2 * UNIT_INTERVAL
 BIT_RATE = 1 / UNIT_INTERVAL
-BENCH_DUTY = 0.42
-EDGE = 50e-12 / 0.6  # 0-100 % ramp of a 50 ps 20-80 % edge, as the trim sweep uses
-RESET_RELEASE = 12e-9
 CHECK_START = 45e-9
 CHECKED_BITS = 140
 POST_CODE = 12
+
+# tx_logic's own settle count: the search does not start within the run, so CHOP stays low and the
+# DCC lines carry only the override code
+LOGIC_SETTLE = 256
+
+# NBIAS is averaged over five clock periods at each end of the check window
+DRIFT_SPAN = 4e-9
 
 # Block supplies of circuits/lane.spice, in the order of the power table
 SUPPLIES = {
@@ -27,72 +32,95 @@ SUPPLIES = {
 }
 CLOCK_NETS = {"ck": ("xlane.ck", "xlane.ckb"), "d625": ("xlane.d625", "xlane.d625b"),
               "ck625": ("xlane.ck625", None), "ck312": ("ck312", None), "wclk": ("wclk", None)}
+DCC_LINES = ["sign", *(f"dcct{index}" for index in range(7)), *(f"dccb{index}" for index in range(4))]
+DRIVER_LINES = [*(f"postt{index}" for index in range(13)), "drven"]
 
 
-def stop_time():
-    return CHECK_START + (CHECKED_BITS + 8) * UNIT_INTERVAL
+def check_stop():
+    return CHECK_START + CHECKED_BITS * UNIT_INTERVAL
 
 
-def bench_lines(code, vvp):
-    """Sources, loads, codes and the logic around the lane subcircuit."""
-    bits = dcc.decode(code)
-    high_time = BENCH_DUTY * CLOCK_PERIOD - EDGE
-    low_level, high_level = "{vdd-0.6}", "{vdd}"
-    lines = ["* block supplies"]
-    lines += [f"v{net} {net} 0 {{vdd}}" for net in SUPPLIES.values()]
-
-    lines += ["* bench clock, 42 % duty, through 50 ohm",
-              f"vckp ckps 0 pulse({low_level} {high_level} 1n {EDGE} {EDGE} {high_time} {CLOCK_PERIOD})",
-              f"vckn ckns 0 pulse({high_level} {low_level} 1n {EDGE} {EDGE} {high_time} {CLOCK_PERIOD})",
-              "rckp ckps ckp 50", "rckn ckns ckn 50"]
-
-    lines += ["* reference current and reset, through 50 ohm",
-              "iiref 0 irefs pwl(0 0 2n 100u)", "riref irefs iref 50",
-              f"vrst rsts 0 pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + 100e-12} 0)", "rrst rsts rst 50"]
-
-    static = {f"dcct{index}": bit for index, bit in enumerate(bits["thermometer"])}
-    static |= {f"dccb{index}": bit for index, bit in enumerate(bits["binary"])}
-    static |= {"sign": bits["sign"], "drven": 1, "chop": 0}
-    static |= {f"postt{index}": int(index < POST_CODE) for index in range(13)}
-    lines += ["* register levels"] + [f"vs{net} {net} 0 {'{vdd}' if level else 0}" for net, level in static.items()]
-
-    ports = ["ckp", "ckn", "iref", "rst", *(f"ser{index}" for index in range(8)), "ck312", "wclk", "chop", "cmp",
-             *(f"dcct{index}" for index in range(7)), *(f"dccb{index}" for index in range(4)), "sign",
-             *(f"postt{index}" for index in range(13)), "drven", "padp", "padn", *SUPPLIES.values(), "0"]
-    lines += ["* the slice", "xlane " + " ".join(ports) + " lane"]
-
-    lines += ["* channel and far-end receiver", "xchannel padp padn farp farn channel",
-              "rfar farp farn 100", "cfarp farp 0 200f", "cfarn farn 0 200f"]
-
-    lines += ["* logic", rtl.spice_lines(vvp, "ck312", "rst", [f"ser{index}" for index in range(8)], "wclk")]
-    return "\n".join(lines)
-
-
-def saved_vectors():
-    nets = ["padp", "padn", "farp", "farn", "ck312", "wclk", "xlane.ck", "xlane.ckb", "xlane.mainp", "xlane.mainn",
-            "xlane.d625", "xlane.d625b", "xlane.ck625", "xlane.e", "xlane.o", "cmp", "xlane.nbias"]
-    return [f"v({net})" for net in nets] + [f"i(v{net})" for net in SUPPLIES.values()]
-
-
-def deck(header, netlist, code, vvp):
-    channel = kit.ROOT / "channel" / "channel.spice"
-    lane = kit.ROOT / "circuits" / "lane.spice"
-    control = [".control", "set filetype=binary", f"tran 10p {stop_time():.4g}",
-               "write lane.raw " + " ".join(saved_vectors()), ".endc"]
-    return "\n".join(["* slotdriver lane at one corner", header, netlist, lane.read_text(), channel.read_text(),
-                      bench_lines(code, vvp), ".save " + " ".join(saved_vectors()),
-                      ".options method=gear reltol=1e-3", *control, ".end"])
+def deck(header, netlist):
+    return run.assemble(DECK.read_text(), header, netlist)
 
 
 def average(time, value, start, stop):
     keep = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(keep) < 2:
+        raise ValueError(f"fewer than 2 samples from {start:.4g} s to {stop:.4g} s")
     return float(numpy.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
-def figures(vectors, vdd, code, folder):
+def drift(time, value, start, stop, span):
+    """Mean over the last `span` of the window less the mean over its first `span`."""
+    time, value = measure._arrays(time, value)
+    if not 0 < span <= (stop - start) / 2:
+        raise ValueError(f"span {span:.4g} s does not fit twice in the window {start:.4g} s to {stop:.4g} s")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:.4g} s to {stop:.4g} s lies outside the waveform")
+    return average(time, value, stop - span, stop) - average(time, value, start, start + span)
+
+
+def ck_duty_pct(time, ck, ckb, start, stop):
+    """Share of whole periods in which CK lies above CKB, in percent."""
+    return 100 * measure.duty(time, numpy.asarray(ck) - numpy.asarray(ckb), 0.0, start, stop)
+
+
+def settled_at(time, value, threshold, high):
+    """Time from which a logic line stays on its expected side of `threshold` to the end of the run.
+
+    Raises when the line ends on the wrong side.
+    """
+    time, value = measure._arrays(time, value)
+    wrong = (value > threshold) != bool(high)
+    if wrong[-1]:
+        raise ValueError(f"ends {'low' if high else 'high'}")
+    index = numpy.flatnonzero(wrong)
+    return float(time[index[-1] + 1]) if len(index) else float(time[0])
+
+
+def expected_levels(code, post):
+    bits = dcc.decode(code)
+    levels = {"sign": bits["sign"]}
+    levels |= {f"dcct{index}": bit for index, bit in enumerate(bits["thermometer"])}
+    levels |= {f"dccb{index}": bit for index, bit in enumerate(bits["binary"])}
+    levels |= {f"postt{index}": int(index < post) for index in range(13)}
+    levels |= {"drven": 1}
+    return levels
+
+
+def lines_settled(vectors, vdd, code, post, names):
+    """Latest time at which the named register lines reach the levels of the code and post code."""
+    levels = expected_levels(code, post)
+    latest = 0.0
+    for name in names:
+        try:
+            latest = max(latest, settled_at(vectors["time"], vectors[f"v({name})"], vdd / 2, levels[name]))
+        except ValueError as problem:
+            raise ValueError(f"{name.upper()} {problem}, code {code} and post code {post} need it "
+                             f"{'high' if levels[name] else 'low'}") from None
+    return latest
+
+
+def model_error_pct(model, transistor):
+    if not transistor > 0:
+        raise ValueError(f"the transistor eye is closed ({transistor * 1e3:.1f} mV), so the model can't be compared")
+    return 100 * abs(model - transistor) / transistor
+
+
+def figures(vectors, vdd, code, folder, predicted=None):
     time = vectors["time"]
     far = vectors["v(farp)"] - vectors["v(farn)"]
-    start, stop = CHECK_START, CHECK_START + CHECKED_BITS * UNIT_INTERVAL
+    start, stop = CHECK_START, check_stop()
+    if time[-1] < stop + 8 * UNIT_INTERVAL:
+        raise ValueError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the check window and its margin")
+
+    # The logic must hold the code and the driver lines before the window opens
+    dcc_settled = lines_settled(vectors, vdd, code, POST_CODE, DCC_LINES)
+    driver_settled = lines_settled(vectors, vdd, code, POST_CODE, DRIVER_LINES)
+    if max(dcc_settled, driver_settled) > start:
+        raise ValueError(f"the register lines reach their levels at {max(dcc_settled, driver_settled) * 1e9:.1f} ns, "
+                         f"after the check window opens at {start * 1e9:.1f} ns")
 
     # Slice at the sign-based eye's best phase, line the bits up with PRBS7, then measure the eye
     # against the bits sent, so that a wrong bit closes it
@@ -105,9 +133,9 @@ def figures(vectors, vdd, code, folder):
     power = {name: -vdd * average(time, vectors[f"i(v{net})"], start, stop) for name, net in SUPPLIES.items()}
     total = sum(power.values())
 
-    clock = vectors["v(xlane.ck)"] - vectors["v(xlane.ckb)"]
+    clock_wave = vectors["v(xlane.ck)"] - vectors["v(xlane.ckb)"]
     mux = vectors["v(xlane.mainp)"] - vectors["v(xlane.mainn)"]
-    evenodd = measure.evenodd_data_ps(time, mux, clock, start, stop)
+    evenodd = measure.evenodd_data_ps(time, mux, clock_wave, start, stop)
 
     frequencies = {}
     for name, (plus, minus) in CLOCK_NETS.items():
@@ -118,7 +146,17 @@ def figures(vectors, vdd, code, folder):
         "bit_errors": match.errors, "bits_checked": match.checked,
         "eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width_ui,
         "energy_pj": total / BIT_RATE * 1e12, "power_mw": total * 1e3,
-        "evenodd_ps": evenodd, "dcc_code": code,
+    }
+    if predicted is not None:
+        values |= {"model_eye_height_mv": predicted["eye_height_mv"],
+                   "model_eye_error_pct": model_error_pct(predicted["eye_height_mv"] * 1e-3, eye.height)}
+    values |= {"evenodd_ps": evenodd}
+    if predicted is not None:
+        values |= {"evenodd_predicted_ps": predicted["evenodd_ps"]}
+    values |= {
+        "ck_duty_pct": ck_duty_pct(time, vectors["v(xlane.ck)"], vectors["v(xlane.ckb)"], start, stop),
+        "nbias_drift_mv": drift(time, vectors["v(xlane.nbias)"], start, stop, DRIFT_SPAN) * 1e3,
+        "dcc_code": code, "dcc_settled_ns": dcc_settled * 1e9,
         "max_clock_ghz": max(frequencies.values()) / 1e9,
     }
     values |= {f"power_{name.split()[0].split('+')[0]}_mw": watts * 1e3 for name, watts in power.items()}
@@ -131,33 +169,53 @@ def figures(vectors, vdd, code, folder):
     return values, eye
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
     parser.add_argument("--out", help="run folder of a hand run")
+    parser.add_argument("--code", type=int, help="hand run at this trim code, without the model")
     parser.add_argument("--plot", help="also copy the far-end eye PNG here")
     options = parser.parse_args(argv)
+    if options.code is not None and not options.corner:
+        parser.error("--code is for hand runs and needs --corner")
 
     try:
         header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out)
         folder.mkdir(parents=True, exist_ok=True)
 
-        code = dccsweep.best_code(header, netlist, folder / "dcc", duty=BENCH_DUTY)[0]
-        vvp = rtl.compile_cosim(folder)
-        kit.run(deck(header, netlist, code, vvp), folder, "lane", minutes=35)
+        predicted = None
+        code = options.code
+        if code is None:
+            from . import model
+            predicted = model.run_model(header, netlist, folder / "model", vdd)
+            code = int(predicted["code"])
+        model_cpu = cpu_seconds()
+
+        rtl.compile_tx(folder, code, LOGIC_SETTLE)
+        (folder / "lane.raw").unlink(missing_ok=True)
+        kit.run(deck(header, netlist), folder, "lane", minutes=40)
         vectors = waves.read_raw(folder / "lane.raw")
-        values, eye = figures(vectors, vdd, code, folder)
-    except (kit.SimulationError, OSError, ValueError, KeyError) as problem:
+        values, eye = figures(vectors, vdd, code, folder, predicted)
+    except (RuntimeError, OSError, ValueError, KeyError, ImportError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         return 1
 
     from . import plot
     title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, schematic"
     plot.eye_png(vectors["time"], vectors["v(farp)"] - vectors["v(farn)"], UNIT_INTERVAL, CHECK_START,
-                 CHECK_START + CHECKED_BITS * UNIT_INTERVAL, folder / "eye.png", title)
+                 check_stop(), folder / "eye.png", title)
     if options.plot:
         shutil.copyfile(folder / "eye.png", options.plot)
     sys.stderr.write((folder / "power.md").read_text())
+    if predicted is not None:
+        values |= {"model_cpu_s": model_cpu}
+    values |= {"cpu_s": cpu_seconds()}
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

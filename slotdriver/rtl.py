@@ -16,6 +16,8 @@ RTL = ("prbs7.sv", "ser16to8.sv", "lane_logic.sv")
 WRAPPER = Path("benches") / "lane_cosim.sv"
 VVP_NAME = "lane_cosim.vvp"
 SMOKE_DECK = Path("benches") / "cosim_smoke.spice"
+TX_WRAPPER = Path("benches") / "tx_cosim.sv"
+TX_VVP_NAME = "tx_cosim.vvp"
 
 # Bridge settings
 EDGE = 80e-12
@@ -54,6 +56,33 @@ def compile_cosim(folder):
     messages = (done.stdout + done.stderr).strip()
     if done.returncode != 0 or not target.is_file():
         raise CosimError(f"iverilog failed on the lane cosim wrapper:\n{messages}")
+    return target
+
+
+def tx_sources():
+    """Lane wrapper first, then every rtl file; the wrapper is the root module."""
+    return [ROOT / TX_WRAPPER] + sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def compile_tx(folder, code, settle=None):
+    """Compile tx_logic in its lane wrapper into folder, with the override code written after reset.
+
+    settle, when given, replaces tx_logic's SETTLE count. Returns the path of the .vvp, which
+    benches/lane.spice loads from its working directory.
+    """
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 255:
+        raise ValueError(f"the DCC override code must be an int in 0..255, got {code!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / TX_VVP_NAME
+    target.unlink(missing_ok=True)
+    parameters = [f"-Ptx_cosim.CODE={code}"] + ([f"-Ptx_cosim.SETTLE={int(settle)}"] if settle is not None else [])
+    command = [_tool("iverilog"), "-g2012", "-s", "tx_cosim", *parameters, "-o", str(target)]
+    command += [str(path) for path in tx_sources()]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    messages = (done.stdout + done.stderr).strip()
+    if done.returncode != 0 or not target.is_file():
+        raise CosimError(f"iverilog failed on the tx_logic lane wrapper:\n{messages}")
     return target
 
 

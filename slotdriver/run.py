@@ -1,10 +1,20 @@
 """Run a plain bench deck at one corner outside sign-off: python3 -m slotdriver.run DECK [--corner typ]."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
-from . import kit
+from . import kit, rtl
+
+CHANNEL = kit.ROOT / "channel" / "channel.spice"
+
+
+def assemble(deck_text, header, netlist):
+    """The deck with the corner's models, the leaf cells and the channel after its title line."""
+    title, _, body = deck_text.partition("\n")
+    channel = f'.include "{CHANNEL}"' if CHANNEL.exists() else ""
+    return "\n".join([title, header, netlist, channel, body])
 
 
 def main(argv=None):
@@ -13,20 +23,27 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--out", help="run folder (default build/run/DECK-CORNER)")
+    parser.add_argument("--code", type=int, default=128,
+                        help="DCC override code that tx_logic writes after reset, in a deck with the logic")
+    parser.add_argument("--settle", type=int, help="SETTLE count of tx_logic, in a deck with the logic")
+    kit.add_crossing_options(parser)
     options = parser.parse_args(argv)
 
     deck = Path(options.deck).resolve()
-    body = deck.read_text().split("\n", 1)
-    folder = Path(options.out or kit.ROOT / "build" / "run" / f"{deck.stem}-{options.corner}")
-    text = "\n".join([body[0], kit.header(options.corner, options.seed), kit.circuits(),
-                      f'.include "{kit.ROOT / "channel" / "channel.spice"}"' if (kit.ROOT / "channel/channel.spice").exists() else "",
-                      body[1] if len(body) > 1 else ""])
+    text = deck.read_text()
     try:
-        log = kit.run(text, folder, deck.stem)
-    except kit.SimulationError as error:
+        corner = kit.chosen_corner(options)
+        folder = Path(options.out or kit.ROOT / "build" / "run" / f"{deck.stem}-{kit.corner_label(corner)}")
+        # A deck with the logic in d_cosim loads it from its run folder
+        if rtl.TX_VVP_NAME in text:
+            rtl.compile_tx(folder, options.code, options.settle)
+        log = kit.run(assemble(text, kit.header(corner, options.seed), kit.circuits()), folder, deck.stem)
+    except (kit.SimulationError, rtl.CosimError, ValueError) as error:
         print(f"run: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(log)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

@@ -43,3 +43,12 @@ def test_dead_data_stream_fails():
     time, clock, _ = waves(300e-12)
     with pytest.raises(handoff.HandoffError):
         handoff.margins(time, clock, np.full_like(time, 0.6), 5e-9)
+
+
+def test_deck_is_the_bench_file_with_corner_and_cells():
+    text = handoff.deck("* corner header", "* cell netlists")
+    bench = handoff.DECK.read_text()
+    title, _, body = bench.partition("\n")
+    assert text.startswith(title + "\n* corner header\n* cell netlists\n")
+    assert text.endswith(body)
+    assert "xpre " in bench.lower() and "xdrv " in bench.lower()

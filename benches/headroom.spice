@@ -1,0 +1,76 @@
+headroom: every CML block of the lane at its DC operating point
+* CKP is held high, so CK is high, the low-transparent latches hold and the high-transparent ones pass.
+* E is high and O low at CMOS level. Trim code 128, post code 12, driver enabled. The near-end 100 ohm
+* stands for the far-end receiver, without the few ohms of the channel.
+
+* supplies, one a block
+vclk vddclk 0 {vdd}
+vmux vddmux 0 {vdd}
+vdiv vdddiv 0 {vdd}
+vc2c vddc2c 0 {vdd}
+vlat vddlat 0 {vdd}
+vpre vddpre 0 {vdd}
+vdrv vdddrv 0 {vdd}
+vpad vddpad 0 {vdd}
+vbias vddbias 0 {vdd}
+
+* reference current through 50 ohm
+iiref 0 irefs dc 100u
+riref irefs iref 50
+xbias iref nbias vddbias 0 bias
+
+* static bench clock, CML levels through 50 ohm
+vckp ckps 0 {vdd}
+vckn ckns 0 {vdd-0.6}
+rckp ckps ckp 50
+rckn ckns ckn 50
+
+* static CMOS data and register levels through 50 ohm
+ve es 0 {vdd}
+re es e 50
+veb ebs 0 0
+reb ebs eb 50
+vo os 0 0
+ro os o 50
+vob obs 0 {vdd}
+rob obs ob 50
+vsign signs 0 {vdd}
+rsign signs sign 50
+vpost posts 0 {vdd}
+rpost posts postt 50
+vdrven drvens 0 {vdd}
+rdrven drvens drven 50
+
+* clock buffer, trim DAC and both final muxes
+xclkmux ckp ckn 0 0 0 0 0 0 0 0 0 0 0 sign map man mbp mbn pap pan pbp pbn mainp mainn postp postn ck ckb
++ nbias vddclk vddmux 0 clkmux
+
+* clock division, CML part
+* The holding master latch has a balanced DC solution as well, so its state is set.
+xdiv2cml ck ckb d625 d625b nbias vdddiv 0 div2cml
+.nodeset v(xdiv2cml.mp)=1.2 v(xdiv2cml.mn)=0.6
+xcml2cmos d625 d625b ck625 ck625b nbias vddc2c 0 cml2cmos
+
+* retiming latches
+xlat1 e eb ckb ck map man nbias vddlat 0 latchcml
+xlat2 o ob ckb ck l2p l2n nbias vddlat 0 latchcml
+xlat3 l2p l2n ck ckb mbp mbn nbias vddlat 0 latchcml
+xlat4 mbp mbn ckb ck pap pan nbias vddlat 0 latchcml
+xlat5 map man ck ckb pbp pbn nbias vddlat 0 latchcml
+
+* predriver, driver and pads
+xpre mainp mainn postp postn mop mon pop pon nbias vddpre 0 predriver
+xdrv mop mon pop pon postt postt postt postt postt postt postt postt postt postt postt postt 0
++ drven txp txn nbias vdddrv 0 driver
+xpadp padp txp vddpad 0 padesd
+xpadn padn txn vddpad 0 padesd
+
+* near-end load, floating centre
+rload padp padn 100
+
+.control
+op
+write headroom.raw
+rusage everything
+.endc
+.end

@@ -1,0 +1,72 @@
+// Simulation-only wrapper of tx_logic for the ngspice d_cosim bridge in the lane bench (Icarus)
+`timescale 1ps / 1ps
+
+// The bridge hands a vector over most significant bit first, so INPUTS[2] is the first node of the
+// d_cosim input list (CK312) and OUTPUTS[35] the first node of the output list (SER[0]).
+module tx_cosim #(
+    parameter int         SETTLE = 256,
+    parameter logic [7:0] CODE   = 8'd128
+) (
+    input  logic [2:0]  INPUTS,
+    output logic [35:0] OUTPUTS
+);
+
+    localparam logic [7:0] CONTROL = 8'b0000_0111;  // PRBS, driver and DCC override enabled
+
+    logic        ck312, rst, cmp;
+    logic [2:0]  address;
+    logic [7:0]  write_data, read_data;
+    logic        write_enable;
+    logic [1:0]  step;
+    logic [7:0]  ser;
+    logic        wclk, sign, chop, drven;
+    logic [6:0]  dcct;
+    logic [3:0]  dccb;
+    logic [12:0] postt;
+
+    assign {ck312, rst, cmp} = INPUTS;
+
+    // Register writer standing for the switch: DCC_OVERRIDE first, then CONTROL, so that the DCC
+    // lines go from their reset code straight to CODE
+    always_ff @(posedge wclk or posedge rst)
+        if (rst)
+            step <= '0;
+        else if (step != 2'd2)
+            step <= step + 2'd1;
+
+    always_comb begin
+        write_enable = step != 2'd2;
+        address = step == 2'd0 ? 3'd2 : 3'd0;
+        write_data = step == 2'd0 ? CODE : CONTROL;
+    end
+
+    tx_logic #(.SETTLE(SETTLE)) logic_top (
+        .CK312 (ck312),
+        .RST   (rst),
+        .DATA  (16'h0000),
+        .CMP   (cmp),
+        .ADDR  (address),
+        .WDATA (write_data),
+        .WE    (write_enable),
+        .RDATA (read_data),
+        .SER   (ser),
+        .WCLK  (wclk),
+        .SIGN  (sign),
+        .DCCT  (dcct),
+        .DCCB  (dccb),
+        .CHOP  (chop),
+        .POSTT (postt),
+        .DRVEN (drven)
+    );
+
+    // The 300 ps stand for the synthesised logic's estimated clock-to-Q and routing. They are a
+    // property of the logic, not a timing source of the bench.
+    assign #300 OUTPUTS = {
+        ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7], wclk,
+        sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
+        dccb[0], dccb[1], dccb[2], dccb[3], chop,
+        postt[0], postt[1], postt[2], postt[3], postt[4], postt[5], postt[6],
+        postt[7], postt[8], postt[9], postt[10], postt[11], postt[12], drven
+    };
+
+endmodule

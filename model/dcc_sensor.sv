@@ -1,0 +1,55 @@
+// Duty sensor of the loop: the difference of the CK and CKB averages, Vdiff = gain * evenodd + zero,
+// through two real poles (tau1, tau2), and a comparator with its offset, inputs swapped by CHOP and
+// strobed by WCLK. The filter takes the exact step over one WCLK period with Vdiff held across it.
+`timescale 1ps / 1ps
+
+module dcc_sensor #(
+    parameter real DECISION_PS = 200.0
+) (
+    input  logic WCLK,
+    input  logic CHOP,
+    input  real  EVENODD_PS,
+    output logic CMP
+);
+
+    real gain_mv_per_ps, zero_mv, tau1_ns, tau2_ns, offset_mv;
+    real first_mv, second_mv, input_mv;
+    real last_edge_ps;
+    real chop_sign;
+
+    initial begin
+        if (!($value$plusargs("gain=%f", gain_mv_per_ps) && $value$plusargs("zero=%f", zero_mv)
+              && $value$plusargs("tau1=%f", tau1_ns) && $value$plusargs("tau2=%f", tau2_ns)
+              && $value$plusargs("offset=%f", offset_mv)))
+            $fatal(1, "dcc_sensor: +gain +zero +tau1 +tau2 +offset are all needed");
+        if (tau1_ns <= 0.0 || tau2_ns <= 0.0)
+            $fatal(1, "dcc_sensor: both time constants must be positive");
+        first_mv = 0.0;
+        second_mv = 0.0;
+        last_edge_ps = -1.0;
+        CMP = 1'b0;
+    end
+
+    assign input_mv = gain_mv_per_ps * EVENODD_PS + zero_mv;
+
+    // Filter from the last strobe to this one, then the decision
+    always @(posedge WCLK) begin
+        real step_ns, fade1, fade2, rest1, coupling;
+        if (last_edge_ps >= 0.0) begin
+            step_ns = ($realtime - last_edge_ps) / 1000.0;
+            fade1 = $exp(-step_ns / tau1_ns);
+            fade2 = $exp(-step_ns / tau2_ns);
+            rest1 = first_mv - input_mv;
+            if (tau1_ns - tau2_ns < 1e-9 * tau1_ns && tau2_ns - tau1_ns < 1e-9 * tau1_ns)
+                coupling = step_ns / tau2_ns * fade2;
+            else
+                coupling = tau1_ns / (tau1_ns - tau2_ns) * (fade1 - fade2);
+            second_mv = input_mv + (second_mv - input_mv) * fade2 + rest1 * coupling;
+            first_mv = input_mv + rest1 * fade1;
+        end
+        last_edge_ps = $realtime;
+        chop_sign = CHOP ? -1.0 : 1.0;
+        CMP <= #(DECISION_PS) (chop_sign * second_mv + offset_mv > 0.0);
+    end
+
+endmodule

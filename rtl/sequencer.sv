@@ -1,0 +1,92 @@
+// Bring-up sequencer on WCLK. After reset (or a restart request) it waits SETTLE cycles, starts
+// calibration attempts until one passes (DONE) or the cycle count from reset reaches TIMEOUT, when it
+// parks the code and flags FAIL and TIMED_OUT. Either way it then stays in the run state with READY set.
+module sequencer #(
+    parameter int SETTLE  = 256,
+    parameter int TIMEOUT = 4096
+) (
+    input  logic WCLK,
+    input  logic RST,
+    input  logic RESTART,
+    input  logic FINISHED,
+    input  logic PASSED,
+    output logic START,
+    output logic PARK,
+    output logic READY,
+    output logic DONE,
+    output logic FAIL,
+    output logic TIMED_OUT
+);
+
+    localparam int WIDTH = $clog2(TIMEOUT + 1);
+
+    typedef enum logic [1:0] {
+        SETTLING,
+        CALIBRATING,
+        RUNNING
+    } state_t;
+
+    state_t state;
+    logic [WIDTH-1:0] cycles;
+    logic expiring;
+
+    // Cycles from reset, held at TIMEOUT
+    always_ff @(posedge WCLK or posedge RST)
+        if (RST)
+            cycles <= '0;
+        else if (RESTART)
+            cycles <= '0;
+        else if (cycles != WIDTH'(TIMEOUT))
+            cycles <= cycles + 1'b1;
+
+    always_ff @(posedge WCLK or posedge RST)
+        if (RST) begin
+            state <= SETTLING;
+            START <= 1'b0;
+            DONE <= 1'b0;
+            FAIL <= 1'b0;
+            TIMED_OUT <= 1'b0;
+        end else begin
+            START <= 1'b0;
+            if (RESTART) begin
+                state <= SETTLING;
+                DONE <= 1'b0;
+                FAIL <= 1'b0;
+                TIMED_OUT <= 1'b0;
+            end else
+                case (state)
+                    SETTLING:
+                        if (cycles == WIDTH'(SETTLE - 1)) begin
+                            state <= CALIBRATING;
+                            START <= 1'b1;
+                        end
+                    CALIBRATING:
+                        if (FINISHED && PASSED) begin
+                            state <= RUNNING;
+                            DONE <= 1'b1;
+                        end else if (expiring) begin
+                            state <= RUNNING;
+                            FAIL <= 1'b1;
+                            TIMED_OUT <= 1'b1;
+                        end else if (FINISHED)
+                            START <= 1'b1;
+                    default: ;
+                endcase
+        end
+
+    assign READY = state == RUNNING;
+
+    // The search parks its code on the edge that sets FAIL, so STATUS and DCC_CODE never disagree
+    assign expiring = state == CALIBRATING && !RESTART && cycles == WIDTH'(TIMEOUT - 1);
+    assign PARK = expiring && !(FINISHED && PASSED);
+
+`ifndef SYNTHESIS
+    always @(posedge WCLK or posedge RST)
+        if (!RST) begin
+            assert (!(DONE && FAIL)) else $error("DCC_DONE and DCC_FAIL both set");
+            assert (!(state == CALIBRATING && cycles >= WIDTH'(TIMEOUT)))
+                else $error("calibration still running %0d cycles after reset", cycles);
+        end
+`endif
+
+endmodule

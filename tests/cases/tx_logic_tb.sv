@@ -1,0 +1,128 @@
+// Icarus testbench of tx_logic's register port and decoders, printing for tests/test_logic.py
+`timescale 1ps / 1ps
+
+module tx_logic_tb;
+
+    logic ck312 = 1'b0;
+    logic rst = 1'b0;
+    logic running = 1'b0;
+    logic [2:0] address = 3'd0;
+    logic [7:0] wdata = 8'h00;
+    logic we = 1'b0;
+    logic [15:0] data = 16'hC3A5;
+    logic [7:0] rdata, ser;
+    logic wclk, sign, chop, drven;
+    logic [6:0] dcct;
+    logic [3:0] dccb;
+    logic [12:0] postt;
+
+    tx_logic #(
+        .SETTLE (8)
+    ) dut (
+        .CK312 (ck312),
+        .RST   (rst),
+        .DATA  (data),
+        .CMP   (1'b0),
+        .ADDR  (address),
+        .WDATA (wdata),
+        .WE    (we),
+        .RDATA (rdata),
+        .SER   (ser),
+        .WCLK  (wclk),
+        .SIGN  (sign),
+        .DCCT  (dcct),
+        .DCCB  (dccb),
+        .CHOP  (chop),
+        .POSTT (postt),
+        .DRVEN (drven)
+    );
+
+    always #1600 if (running) ck312 = ~ck312;
+
+    task automatic write(input logic [2:0] where, input logic [7:0] value);
+        @(negedge wclk);
+        address = where;
+        wdata = value;
+        we = 1'b1;
+        @(negedge wclk);
+        we = 1'b0;
+    endtask
+
+    task automatic read(input string label, input logic [2:0] where);
+        address = where;
+        #10 $display("%s %0d %h", label, where, rdata);
+    endtask
+
+    initial begin
+        #100 rst = 1'b1;
+        #5000 rst = 1'b0;
+
+        // Reset values, with CK312 still stopped
+        for (int index = 0; index < 8; index++)
+            read("reset", 3'(index));
+        $display("lines %b %b %h %h %b %h %b", sign, dcct, dccb, postt, chop, ser, drven);
+
+        #700 running = 1'b1;
+        repeat (4) @(posedge wclk);
+
+        // DCC lines through the override, every code
+        write(3'd0, 8'b0000_0110);
+        for (int code = 0; code < 256; code++) begin
+            write(3'd2, 8'(code));
+            read("override", 3'd2);
+            $display("dcc %0d %b %b %b", code, sign, dcct, dccb);
+        end
+
+        // Post lines, every value an 8-bit write can hold up to 20
+        for (int post = 0; post <= 20; post++) begin
+            write(3'd1, 8'(post));
+            read("post", 3'd1);
+            $display("postt %0d %b", post, postt);
+        end
+        write(3'd1, 8'd255);
+        read("post", 3'd1);
+        $display("postt 255 %b", postt);
+
+        // Control bits back, restart reads as 0, status and code ignore writes
+        write(3'd0, 8'b1111_1101);
+        read("control", 3'd0);
+        $display("drven %b", drven);
+        write(3'd0, 8'b0000_0010);
+        read("control", 3'd0);
+        $display("drven %b", drven);
+        write(3'd3, 8'hFF);
+        read("status", 3'd3);
+        write(3'd4, 8'h5A);
+        read("code", 3'd4);
+
+        // Words on SER: DATA, then DATA inverted, then PRBS7
+        for (int mode = 0; mode < 3; mode++) begin
+            write(3'd0, mode == 0 ? 8'b0000_0010 : mode == 1 ? 8'b0001_0010 : 8'b0000_0011);
+            repeat (4) @(posedge wclk);
+            for (int cycle = 0; cycle < 16; cycle++) begin
+                @(posedge ck312);
+                #1000 $display("ser %0d %h %b", mode, ser, wclk);
+            end
+        end
+        // With CMP held low both searches end on a rail, so calibration times out, then again after a restart
+        for (int run = 0; run < 2; run++) begin
+            int cycles;
+            cycles = 0;
+            address = 3'd3;
+            while (rdata[2] !== 1'b1 && cycles < 5000) begin
+                @(posedge wclk);
+                #10 cycles++;
+            end
+            $display("timeout %0d %h %0d", run, rdata, cycles);
+            read("parked", 3'd4);
+            if (run == 0) begin
+                write(3'd0, 8'b0000_1010);
+                @(posedge wclk);
+                read("restarted", 3'd3);
+            end
+        end
+        $display("end");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,206 @@
+"""Lane bench: deck assembly, the logic wrapper's lines and the measurements the lane adds."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from slotdriver import dcc, lane, rtl
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTBENCH = ROOT / "tests" / "cases" / "tx_cosim_tb.sv"
+
+
+def clock_pair(duty, period=800e-12, edge=60e-12, stop=60e-9, step=5e-12):
+    """Trapezoid CK and CKB of the given duty, swinging 0.6 V about 0.9 V."""
+    time = np.arange(0, stop, step)
+    corners = [0, edge / 2, duty * period - edge / 2, duty * period + edge / 2, period - edge / 2, period]
+    high = np.interp(time % period, corners, [0.5, 1, 1, 0, 0, 0.5])
+    ck = 0.6 + 0.6 * high
+    return time, ck, 1.8 - ck
+
+
+# drift
+
+def ramp(slope, ripple=0.0):
+    time = np.arange(0, 110e-9, 2e-12)
+    return time, 0.69 + slope * time + ripple * np.sin(2 * np.pi * 1.25e9 * time)
+
+
+def test_drift_of_a_ramp():
+    time, value = ramp(1e6, ripple=0.01)
+    # 1 mV/ns between the centres of the two 4 ns spans, 52 ns apart
+    assert lane.drift(time, value, 45e-9, 101e-9, 4e-9) == pytest.approx(52e-3, abs=0.05e-3)
+
+
+def test_drift_sign_follows_the_slope():
+    time, value = ramp(-0.25e6)
+    assert lane.drift(time, value, 45e-9, 101e-9, 4e-9) == pytest.approx(-13e-3, abs=0.05e-3)
+    time, value = ramp(0.0, ripple=0.01)
+    assert abs(lane.drift(time, value, 45e-9, 101e-9, 4e-9)) < 0.05e-3
+
+
+def test_drift_rejects_bad_windows_and_garbled_input():
+    time, value = ramp(1e6)
+    with pytest.raises(ValueError):
+        lane.drift(time, value, 45e-9, 101e-9, 30e-9)
+    with pytest.raises(ValueError):
+        lane.drift(time, value, 45e-9, 120e-9, 4e-9)
+    value[10] = np.nan
+    with pytest.raises(ValueError):
+        lane.drift(time, value, 45e-9, 101e-9, 4e-9)
+
+
+# CK duty at the mux clock pins
+
+@pytest.mark.parametrize("duty", [0.42, 0.5, 0.58])
+def test_ck_duty_known_clock(duty):
+    time, ck, ckb = clock_pair(duty)
+    assert lane.ck_duty_pct(time, ck, ckb, 10e-9, 50e-9) == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_ck_duty_swapped_pins():
+    time, ck, ckb = clock_pair(0.42)
+    assert lane.ck_duty_pct(time, ckb, ck, 10e-9, 50e-9) == pytest.approx(58, abs=0.1)
+
+
+def test_ck_duty_needs_a_clock():
+    time = np.arange(0, 60e-9, 5e-12)
+    with pytest.raises(ValueError):
+        lane.ck_duty_pct(time, np.full_like(time, 1.2), np.full_like(time, 0.6), 10e-9, 50e-9)
+
+
+# register lines
+
+def step_line(time, at, high_after, vdd=1.2):
+    return np.where(time >= at, vdd if high_after else 0.0, 0.0 if high_after else vdd)
+
+
+def test_settled_at_finds_the_last_change():
+    time = np.arange(0, 100e-9, 10e-12)
+    assert lane.settled_at(time, step_line(time, 23.5e-9, True), 0.6, 1) == pytest.approx(23.5e-9, abs=10e-12)
+    assert lane.settled_at(time, step_line(time, 31e-9, False), 0.6, 0) == pytest.approx(31e-9, abs=10e-12)
+    assert lane.settled_at(time, np.zeros_like(time), 0.6, 0) == 0.0
+    with pytest.raises(ValueError):
+        lane.settled_at(time, step_line(time, 23.5e-9, True), 0.6, 0)
+
+
+def register_vectors(code, post, late_line=None, late=0.0):
+    """Lines that take the levels of code and post at 20 ns, one of them at `late`."""
+    time = np.arange(0, 100e-9, 10e-12)
+    levels = lane.expected_levels(code, post)
+    vectors = {"time": time}
+    for name, high in levels.items():
+        vectors[f"v({name})"] = step_line(time, late if name == late_line else 20e-9, high)
+    return vectors
+
+
+@pytest.mark.parametrize("code, high", [(68, ["dcct0", "dcct1", "dcct2", "dccb2", "dccb3"]),
+                                        (200, ["sign", "dcct0", "dcct1", "dcct2", "dcct3", "dccb3"])])
+def test_expected_levels_follow_the_decoder(code, high):
+    levels = lane.expected_levels(code, 12)
+    assert sorted(name for name in lane.DCC_LINES if levels[name]) == sorted(high)
+    assert [levels[f"postt{index}"] for index in range(13)] == [1] * 12 + [0]
+    assert levels["drven"] == 1
+
+
+def test_lines_settled_takes_the_latest_line():
+    vectors = register_vectors(68, 12, "dccb3", 33e-9)
+    assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DCC_LINES) == pytest.approx(33e-9, abs=10e-12)
+    vectors = register_vectors(68, 12, "postt11", 41e-9)
+    assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DCC_LINES) == pytest.approx(20e-9, abs=10e-12)
+    assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DRIVER_LINES) == pytest.approx(41e-9, abs=10e-12)
+
+
+def test_lines_settled_names_a_wrong_line():
+    vectors = register_vectors(68, 12)
+    with pytest.raises(ValueError, match="DCCB2"):
+        lane.lines_settled(vectors, 1.2, 72, 12, lane.DCC_LINES)
+    with pytest.raises(KeyError):
+        lane.lines_settled({"time": vectors["time"]}, 1.2, 68, 12, lane.DCC_LINES)
+
+
+# model agreement
+
+def test_model_error_both_ways():
+    assert lane.model_error_pct(0.12, 0.10) == pytest.approx(20.0)
+    assert lane.model_error_pct(0.08, 0.10) == pytest.approx(20.0)
+    assert lane.model_error_pct(0.10, 0.08) == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        lane.model_error_pct(0.10, -0.01)
+
+
+# deck and wrapper
+
+def deck_nodes(text, device):
+    """Bracketed node lists of one XSPICE instance in a deck, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(line for line in joined.splitlines() if line.split() and line.split()[0] == device)
+    return [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
+
+
+def wrapper_outputs():
+    body = (ROOT / rtl.TX_WRAPPER).read_text()
+    concatenation = re.search(r"assign #300 OUTPUTS = \{(.*?)\};", body, re.S).group(1)
+    return [re.sub(r"\[(\d+)\]", r"\1", name.strip()) for name in concatenation.split(",")]
+
+
+def test_deck_bridges_match_the_wrapper_and_the_lane():
+    text = lane.DECK.read_text()
+    digital, analog = deck_nodes(text, "acosim_out")
+    assert analog == wrapper_outputs()
+    assert digital == ["d" + name for name in analog]
+    assert deck_nodes(text, "acosim")[1] == digital
+    assert deck_nodes(text, "acosim_in")[0] == ["ck312", "rst", "cmp"]
+    assert {*lane.DCC_LINES, *lane.DRIVER_LINES} <= set(analog)
+
+
+def test_deck_assembly_keeps_the_title_first():
+    text = lane.deck("* HEADER\n", "* NETLIST\n")
+    lines = text.splitlines()
+    assert lines[0].startswith("Lane")
+    assert lines.index("* HEADER") < lines.index("* NETLIST") < lines.index(".include circuits/lane.spice")
+    assert any(line.startswith(".include") and line.endswith('channel.spice"') for line in lines)
+    assert f'sim_args=["./{rtl.TX_VVP_NAME}"]' in text
+
+
+def test_compile_tx_rejects_bad_codes(tmp_path):
+    for code in (-1, 256, 68.0, True):
+        with pytest.raises(ValueError):
+            rtl.compile_tx(tmp_path, code)
+
+
+def test_compile_tx_reports_errors(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module tx_logic(input logic CK312; endmodule\n")
+    monkeypatch.setattr(rtl, "tx_sources", lambda: [ROOT / rtl.TX_WRAPPER, broken])
+    with pytest.raises(rtl.CosimError):
+        rtl.compile_tx(tmp_path / "build", 68)
+    assert not (tmp_path / "build" / rtl.TX_VVP_NAME).exists()
+
+
+def test_wrapper_writes_the_code_and_enables(tmp_path):
+    target = tmp_path / "tb.vvp"
+    sources = [str(TESTBENCH)] + [str(path) for path in rtl.tx_sources()]
+    subprocess.run([shutil.which("iverilog"), "-g2012", "-s", "tx_cosim_tb", "-o", str(target)] + sources,
+                   check=True, timeout=60)
+    done = subprocess.run([shutil.which("vvp"), "-n", str(target)], check=True, capture_output=True, text=True,
+                          timeout=60)
+    rows = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("lines ")]
+    assert len(rows) == 12
+    names = wrapper_outputs()
+    levels = lane.expected_levels(68, 12)
+
+    # Code 68 and the reset post code from the third WCLK cycle on, CHOP low
+    for row in rows[2:]:
+        lines = dict(zip(names, (int(bit) for bit in row)))
+        assert {name: lines[name] for name in levels} == levels
+        assert lines["chop"] == 0
+
+    # PRBS on SER once enabled
+    serial = [int(bit) for row in rows[4:] for bit in row[:8]]
+    assert 0 < sum(serial) < len(serial)
+    assert dcc.decode(68)["sign"] == 0

@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from slotdriver import calibrate, measure, model, prbs, sensor
+
+UI = 400e-12
+
+
+# Bathtub
+
+def test_q_factor_at_1e_12():
+    assert model.q_factor(1e-12) == pytest.approx(7.034, abs=2e-3)
+
+
+def test_bathtub_without_deterministic_jitter():
+    assert model.bathtub_margin_ui(1.0, 1.2) == pytest.approx(1 - 2 * 7.034 * 1.2 / 400, abs=1e-4)
+
+
+def test_bathtub_subtracts_deterministic_jitter_and_scales_with_sigma():
+    assert model.bathtub_margin_ui(0.8, 1.2) == pytest.approx(0.8 - 0.0422, abs=2e-4)
+    assert model.bathtub_margin_ui(0.8, 2.4) == pytest.approx(0.8 - 0.0844, abs=2e-4)
+    assert model.bathtub_margin_ui(0.02, 1.2) < 0
+
+
+@pytest.mark.parametrize("width, sigma", [(-0.1, 1.2), (1.1, 1.2), (0.5, -1.0)])
+def test_bathtub_refuses_bad_inputs(width, sigma):
+    with pytest.raises(ValueError):
+        model.bathtub_margin_ui(width, sigma)
+
+
+# Far-end superposition on a ramp step: 300 ps of delay, then 100 ps up to 0.2 V
+
+DELAY = 300e-12
+RAMP = 100e-12
+LEVEL = 0.2
+
+
+def ramp_pulse(folder):
+    grid = np.arange(0.0, 3e-9, 1e-12)
+    step = LEVEL * np.clip((grid - DELAY) / RAMP, 0, 1)
+    pulse = step - LEVEL * np.clip((grid - UI - DELAY) / RAMP, 0, 1)
+    path = folder / "pulse.txt"
+    model.write_pulse(path, grid, pulse, LEVEL)
+    return path
+
+
+def test_farend_levels_follow_the_taps(tmp_path):
+    time, far, bits, start = model.farend(tmp_path, ramp_pulse(tmp_path), evenodd_ps=0.0, post=12)
+    n = model.SETTLE_BITS + np.arange(model.EYE_BITS)
+    sent = 2.0 * prbs.prbs7(n[-1] + 1) - 1
+    middle = n * UI + DELAY + RAMP + (UI - RAMP) / 2
+    expected = LEVEL * (36 / 48 * sent[n] - 12 / 48 * sent[n - 1])
+    assert np.interp(middle, time, far) == pytest.approx(expected, abs=1e-6)
+    assert np.array_equal(bits, prbs.prbs7(n[-1] + 1)[n])
+
+
+def test_farend_eye_height_of_known_levels(tmp_path):
+    time, far, bits, start = model.farend(tmp_path, ramp_pulse(tmp_path), evenodd_ps=0.0, post=12)
+    figures = model.eye_figures(time, far, bits, start)
+    # least one is main - post, greatest zero is -(main - post)
+    assert figures["eye_height_mv"] == pytest.approx(1e3 * LEVEL * 2 * 24 / 48, abs=0.1)
+
+
+def test_farend_moves_odd_bits_by_half_the_even_odd(tmp_path):
+    time, far, bits, start = model.farend(tmp_path, ramp_pulse(tmp_path), evenodd_ps=20.0, post=0)
+    edges = measure.crossings(time, far, 0.0, 0, start, start + len(bits) * UI)
+    phase = np.round(((edges - DELAY - RAMP / 2) % (2 * UI)) * 1e12, 3) % 800
+    assert set(phase) == {0.0, 410.0}
+
+
+def test_farend_refuses_an_unsettled_response(tmp_path):
+    grid = np.arange(0.0, 3e-9, 1e-12)
+    path = tmp_path / "pulse.txt"
+    model.write_pulse(path, grid, -0.01 * np.ones_like(grid), 0.2)
+    with pytest.raises(model.ModelError):
+        model.farend(tmp_path, path, 0.0)
+
+
+# Pulse file and pulse run
+
+def test_pulse_file_round_trip(tmp_path):
+    grid = np.arange(0.0, 1e-9, 1e-12)
+    model.write_pulse(tmp_path / "pulse.txt", grid, np.sin(grid * 1e9), 0.3)
+    read_grid, response, final = model.read_pulse(tmp_path / "pulse.txt")
+    assert final == 0.3
+    assert np.allclose(read_grid, grid) and np.allclose(response, np.sin(grid * 1e9))
+
+
+@pytest.mark.parametrize("broken", [
+    lambda text: text.replace("# final_v = 0.3\n", ""),
+    lambda text: text.replace("# final_v = 0.3", "# final_v = 0.3x"),
+    lambda text: text.replace("\n5.000000e-12 ", "\n5.000000e-12 volts "),
+    lambda text: text.replace("\n5.000000e-12 ", "\n5.500000e-12 "),
+    lambda text: text.split("\n", 5)[0] + "\n",
+])
+def test_pulse_file_missing_or_garbled_fails(tmp_path, broken):
+    grid = np.arange(0.0, 1e-10, 1e-12)
+    path = tmp_path / "pulse.txt"
+    model.write_pulse(path, grid, np.ones_like(grid), 0.3)
+    path.write_text(broken(path.read_text()))
+    with pytest.raises(model.ModelError):
+        model.read_pulse(path)
+
+
+def test_missing_pulse_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_pulse(tmp_path / "none.txt")
+
+
+def test_pulse_response_halves_the_rise_from_the_baseline():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    far = np.where((time > 3e-9) & (time < 3.4e-9), 0.1, -0.3)
+    grid, response, final = model.pulse_response(time, far)
+    assert final == pytest.approx(0.3)
+    assert response.max() == pytest.approx(0.2)
+    assert grid[np.argmax(response)] == pytest.approx(2e-9, abs=2e-12)
+
+
+def test_pulse_response_refuses_a_positive_baseline():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    with pytest.raises(model.ModelError):
+        model.pulse_response(time, 0.3 + 0 * time)
+
+
+def test_sensor_file_written_by_the_model_reads_back(tmp_path):
+    values = {"gain_mv_per_ps": 0.7, "zero_mv": -5.0, "tau1_ns": 20.2, "tau2_ns": 6.6, "offset_mv": -0.15}
+    calibrate.write_sensor(tmp_path / "sensor.txt", values, "python3 -m slotdriver.model")
+    assert calibrate.load_sensor(tmp_path / "sensor.txt") == pytest.approx(values)
+    text = (tmp_path / "sensor.txt").read_text()
+    (tmp_path / "missing.txt").write_text(text.replace("zero_mv = -5\n", ""))
+    (tmp_path / "garbled.txt").write_text(text.replace("zero_mv = -5", "zero_mv = -5 mV"))
+    for name in ("missing.txt", "garbled.txt"):
+        with pytest.raises(calibrate.CalibrationError):
+            calibrate.load_sensor(tmp_path / name)
+
+
+# Sensor fit and printed figures
+
+LINE_POINTS = [(60, 30.0, 0.7 * 30.0 - 5), (64, 20.0, 0.7 * 20.0 - 5), (68, 10.0, 0.7 * 10.0 - 5),
+               (70, 4.0, 0.7 * 4.0 - 5), (72, -2.0, 0.7 * -2.0 - 5), (76, -12.0, 0.7 * -12.0 - 5)]
+# far from the null the sensor bends, and these must not pull the fit
+FAR_POINTS = [(0, 190.0, 90.0), (255, -430.0, -350.0)]
+
+
+@pytest.mark.parametrize("rows", [LINE_POINTS + FAR_POINTS, list(reversed(LINE_POINTS + FAR_POINTS))])
+def test_sensor_fit_on_known_points_in_both_orders(rows):
+    gain, zero = sensor.fit(rows)
+    assert gain == pytest.approx(0.7, abs=1e-9)
+    assert zero == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_sensor_fit_refuses_a_negative_gain_and_a_flat_table():
+    with pytest.raises(ValueError):
+        sensor.fit([(0, 10.0, -5.0), (16, -10.0, 5.0)])
+    with pytest.raises(ValueError):
+        sensor.fit([(0, 10.0, 1.0), (16, 10.0, 2.0)])
+
+
+def test_printed_figures_missing_or_garbled_fail():
+    log = "offset_mv = -1.5e-01\ntau1_ns = 2.02e+01\ntau2_ns = 6.6\n"
+    assert sensor.printed(log, sensor.FIGURES) == {"offset_mv": -0.15, "tau1_ns": 20.2, "tau2_ns": 6.6}
+    with pytest.raises(ValueError):
+        sensor.printed(log.replace("tau2_ns = 6.6\n", ""), sensor.FIGURES)
+    with pytest.raises(ValueError):
+        sensor.printed(log.replace("6.6", "nan"), sensor.FIGURES)
+    with pytest.raises(ValueError):
+        sensor.printed(log.replace("6.6", "6.6.6"), sensor.FIGURES)

@@ -4,3 +4,11 @@
 into a temporary folder, so no waveform is kept in the tree. It writes a linearized transient plot
 (0.5 ns a point) followed by an ac plot (two points a decade, 1 MHz to 1 GHz), once in binary and
 once in ascii, and the tests check both against the analytic RC response.
+
+# Logic cases
+
+`dcc_table_42.txt` and `dcc_table_58.txt` are the typical code tables of the logic bench (code, even/odd
+at the main mux output in ps, CK minus CKB average in mV), and `dcc_sensor_typ.txt` holds the sensor's
+gain and zero fitted to them with the filter poles. Their first line names the command that wrote them.
+`tx_logic_tb.sv` drives tx_logic's register port for tests/test_logic.py, and `dcc_sensor_tb.sv` steps
+the model's sensor, whose filter the test compares with the analytic two-pole step.
