@@ -58,3 +58,8 @@ clean:
 dccmc-split: SAMPLES ?= 10
 dccmc-split:
 	$(PYTHON) -m slotdriver.dccmc --corner $(CORNER) --study $(SAMPLES) --jobs 2 --out build/run/dccmc-split-$(CORNER)
+
+# Tail currents, Vds and Vds - Vdsat, and CML swings at the four corners (doc/headroom.rst)
+.PHONY: headroom
+headroom:
+	$(PYTHON) -m slotdriver.headroom --out build/run/headroom

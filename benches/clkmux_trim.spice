@@ -2,7 +2,7 @@ clkmux trim bench: code stepped every 2 ns, lane loads, bias block, 42 or 58 % b
 
 * Duty, edge, run length, trim code steps and E/O data come from the stimulus include. The
 * committed one steps through every 16th code with a 42 % clock. slotdriver.trim writes its own.
-.include clkmux_trim_stimulus.spice
+.include benches/clkmux_trim_stimulus.spice
 .param period=800p ramp={edge/0.6}
 
 * block supplies, as in the lane

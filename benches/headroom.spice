@@ -1,5 +1,7 @@
-headroom: every CML block of the lane at its DC operating point
-* CKP is held high, so CK is high, the low-transparent latches hold and the high-transparent ones pass.
+headroom: every CML block of the lane at its operating point
+* A DC solution leaves the divider's holding latch balanced, so the clock runs twelve cycles first and
+* the report takes the last point, with CKP held high: CK is high, the low-transparent latches hold and
+* the high-transparent ones pass.
 * E is high and O low at CMOS level. Trim code 128, post code 12, driver enabled. The near-end 100 ohm
 * stands for the far-end receiver, without the few ohms of the channel.
 
@@ -19,9 +21,9 @@ iiref 0 irefs dc 100u
 riref irefs iref 50
 xbias iref nbias vddbias 0 bias
 
-* static bench clock, CML levels through 50 ohm
-vckp ckps 0 {vdd}
-vckn ckns 0 {vdd-0.6}
+* bench clock through 50 ohm: twelve cycles, then CKP stays high
+vckp ckps 0 pulse({vdd} {vdd-0.6} 1n 50p 50p 350p 800p 12)
+vckn ckns 0 pulse({vdd-0.6} {vdd} 1n 50p 50p 350p 800p 12)
 rckp ckps ckp 50
 rckn ckns ckn 50
 
@@ -46,9 +48,7 @@ xclkmux ckp ckn 0 0 0 0 0 0 0 0 0 0 0 sign map man mbp mbn pap pan pbp pbn mainp
 + nbias vddclk vddmux 0 clkmux
 
 * clock division, CML part
-* The holding master latch has a balanced DC solution as well, so its state is set.
 xdiv2cml ck ckb d625 d625b nbias vdddiv 0 div2cml
-.nodeset v(xdiv2cml.mp)=1.2 v(xdiv2cml.mn)=0.6
 xcml2cmos d625 d625b ck625 ck625b nbias vddc2c 0 cml2cmos
 
 * retiming latches
@@ -69,7 +69,7 @@ xpadn padn txn vddpad 0 padesd
 rload padp padn 100
 
 .control
-op
+tran 20p 20n
 write headroom.raw
 rusage everything
 .endc

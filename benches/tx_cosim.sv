@@ -1,14 +1,17 @@
 // Simulation-only wrapper of tx_logic for the ngspice d_cosim bridge in the lane bench (Icarus)
 `timescale 1ps / 1ps
 
-// The bridge hands a vector over most significant bit first, so INPUTS[2] is the first node of the
-// d_cosim input list (CK312) and OUTPUTS[35] the first node of the output list (SER[0]).
+// The bridge hands each vector over most significant bit first and the ports in their order, so
+// INPUTS[2] is the first node of the d_cosim input list (CK312), DATA_OUT[8] the first of the output
+// list (SER[0]) and CONTROL_OUT[0] the last (DRVEN). The Icarus shim reads one 32-bit word a port,
+// so no port may be wider than 32 bits.
 module tx_cosim #(
     parameter int         SETTLE = 256,
     parameter logic [7:0] CODE   = 8'd128
 ) (
     input  logic [2:0]  INPUTS,
-    output logic [35:0] OUTPUTS
+    output logic [8:0]  DATA_OUT,
+    output logic [26:0] CONTROL_OUT
 );
 
     localparam logic [7:0] CONTROL = 8'b0000_0111;  // PRBS, driver and DCC override enabled
@@ -61,7 +64,7 @@ module tx_cosim #(
 
     // The 300 ps stand for the synthesised logic's estimated clock-to-Q and routing. They are a
     // property of the logic, not a timing source of the bench.
-    assign #300 OUTPUTS = {
+    assign #300 {DATA_OUT, CONTROL_OUT} = {
         ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7], wclk,
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop,

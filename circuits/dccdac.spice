@@ -9,9 +9,10 @@ XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * matched to XPD: 25 uA into the LSB diode
 XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cascode diode, 0.5 um a unit as every cell's cascode, so each cell's drain sits at NLSB
-XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=4.5u l=0.13u m=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-* 9 units share 25 uA, so one unit sinks about 2.3 uA (one LSB, about 2.4 ps at typical)
-XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=9 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=6u l=0.13u m=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* 12 units share 25 uA, so one unit sinks about 1.8 uA (one LSB, about 2 ps at typical). A larger
+* LSB stopped the clock at code 255 with a 42 % bench clock.
+XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=12 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * The cells are cascoded and steered, so a code change moves neither their drains nor NLSB. With
 * plain switched cells a code change kicked NLSB by 2 to 4 mV, and the line, a few pF on a

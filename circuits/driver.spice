@@ -22,8 +22,8 @@ XENGP NBIASEN DRVENB NBIAS VDD sg13_lv_pmos w=80u l=0.13u ng=8 m=1 as=15p ad=12p
 XENOFF NBIASEN DRVENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * 35 fixed main units
-* three reference devices a unit; 4.2 um rather than 4 um gives 0.29 mA at the 0.34 V Vds it sees
-XTF SF NBIASEN VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 m=105 as=1.26p ad=1.26p ps=9u pd=9u
+* three bias units a unit: the bias line copies its current at this tail's Vds, so plain units give 0.29 mA
+XTF SF NBIASEN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=105 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 3 um a unit, in triode when on: leaves the tail 0.34 V at typical and 0.28 V at slow; wider costs predriver current
 XSFP TXN MP SF VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=35 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * matched to XSFP
@@ -65,13 +65,13 @@ XGPP GP POSTTB NBIASEN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps
 * matched to XGMOFF
 XGPOFF GP POSTTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * one unit, as XTF
-XTM SM GM VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 m=3 as=1.26p ad=1.26p ps=9u pd=9u
+XTM SM GM VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * unit switch, as XSFP
 XSMP TXN MP SM VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * unit switch, as XSFP
 XSMN TXP MN SM VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * one unit, as XTF
-XTP SP GP VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 m=3 as=1.26p ad=1.26p ps=9u pd=9u
+XTP SP GP VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * post pair crossed: PP high pulls TXP
 * unit switch, as XSFP
 XSPP TXP PP SP VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u

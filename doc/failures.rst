@@ -158,6 +158,12 @@ Icarus shim reports time reversal
    reversal error and goes on, so the logic takes its inputs a few ps late. The lane bench accepts it
    up to 20 ps, and fails above that.
 
+Logic outputs wider than 32 bits hung the lane
+   The first tx_logic wrapper handed all 36 of its outputs to d_cosim as one vector. The Icarus shim
+   reads one 32-bit word a port, and its loop over the changed bits never ended, so ngspice ran at
+   full CPU without getting past the first output event. The wrapper now has two output ports of 9
+   and 27 bits, and a test holds every port to 32 bits.
+
 Model
 -----
 
@@ -191,15 +197,41 @@ Time-out flagged a word clock before the code was parked
    read DCC_FAIL while DCC_CODE still held a trial code, and the model read that code. The search now
    parks on the edge that sets DCC_FAIL.
 
-A 25 mV comparator offset passes the spread check (open)
-   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code. The provisional
-   typical tables give about 1.7 mV a code near the nulls, so a 25 mV offset puts the two searches
-   only 29 or 30 codes apart, and calibration passes at the right code where the logic bench expects
-   DCC_FAIL. A limit of 20 codes (twice the largest expected offset of 10 mV at the measured gain) makes
-   every 25 mV case time out and leaves the 10 mV cases 11 or 12 codes apart.
+A 25 mV comparator offset passed the spread check
+   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code. The typical tables
+   give about 2 mV a code near the nulls, so a 25 mV offset put the two searches only 25 to 28 codes
+   apart, and calibration passed where the logic bench expects DCC_FAIL. The limit is now 20 codes,
+   twice the largest expected offset of 10 mV at the measured gain. Every 25 mV case times out, and
+   the 10 mV cases stay 10 or 11 codes apart.
 
-Chopped mean 1.3 codes off at 42 % with 10 mV of offset (open)
-   The 42 % table steps the wrong way by 0.3 ps between codes 64 and 65, where the magnitude goes from
-   four thermometer units to three units and 15 LSB. With 10 mV of offset the two searches end at 60
-   and 72, on either side of that step, so their mean is 66 against a null at 67.3. With a monotonic
-   code law of even steps the mean lies within one code of the null by construction.
+Chopped mean 1.3 codes off across a wrong-way DAC step
+   An earlier 42 % table stepped the wrong way by 0.3 ps between codes 64 and 65, where the magnitude
+   goes from four thermometer units to three units and 15 LSB. With 10 mV of offset the two searches
+   ended at 60 and 72, on either side of that step, so their mean was 66 against a null at 67.3. With
+   a monotonic code law of even steps the mean lies within one code of the null by construction, and
+   with the tables of the cascoded DAC every case lands within 0.9 code of its null.
+
+A 25 % clock no longer put its null 20 codes past the rail
+   The cascoded DAC moves the even/odd about 4.5 ps a code near code 0, so a 25 % clock's null lies
+   only 8 codes below the rail. The logic bench now takes the highest clock from 25 % down, in 1 %
+   steps, whose null lies at least 20 codes past a rail in its table (22 % with today's tables).
+
+Duty-cycle mismatch bench
+-------------------------
+
+Trimmed code read the untrimmed law
+   The first deck of the final transient raised IREF from zero, so the bias block took about 10 ns
+   and the DAC's NLSB line over 30 ns to come up. At 8 ns, code 72 still read -132 ps where about
+   -14 ps was due. Every transient of the bench now starts from the operating point with its code
+   already applied.
+
+Coarse code steps put the guessed nulls ten codes off
+   With the first DAC, a step of 32 codes kicked NLSB by about 4 mV and the even/odd took several ns
+   to settle, so the 2 ns slots of the coarse table read up to 10 ps short. The nulls guessed from it
+   fell ten codes low, outside the fine table. The coarse steps are 16 codes now, and the DAC cells
+   have since been cascoded and steered, which removes most of the kick.
+
+A mismatch sample moved with any edit of a cell
+   The kit draws each device's deviation in instance order, so a device added to dccdac gave seed 1
+   other draws (untrimmed -146.2 ps in one run and -147.9 ps in the next). The split study writes
+   the cells once and every run of it reads that copy.

@@ -1,7 +1,7 @@
 // Chopped duty search: an 8-step successive-approximation search with CHOP low, then one with CHOP
 // high, each step waiting STEP_WAIT cycles and taking the majority of three decisions (raise the code
 // when CMP XOR CHOP). Each search must end off the rails with its own decision changing between its
-// code and the next, and the two codes may differ by at most 32. The result is their mean.
+// code and the next, and the two codes may differ by at most 20. The result is their mean.
 module dccsearch #(
     parameter int STEP_WAIT = 64
 ) (
@@ -19,7 +19,9 @@ module dccsearch #(
     localparam int WIDTH = $clog2(STEP_WAIT + 3);
     localparam int LAST_SAMPLE = STEP_WAIT + 2;
     localparam logic [7:0] CENTRE = 8'd128;
-    localparam logic [8:0] LARGEST_SPREAD = 9'd32;
+    // Twice the largest expected comparator offset (10 mV) at the sensor's 2 mV a code, on both sides.
+    // Codes further apart mean a faulty sensor.
+    localparam logic [8:0] LARGEST_SPREAD = 9'd20;
 
     typedef enum logic [1:0] {
         IDLE,

@@ -73,11 +73,11 @@ def deck(header_text, netlist_text):
 
 
 def figures(vectors):
-    """Tail rows (name, nominal mA, mA, Vds, Vds - Vdsat) and swing rows (name, design V, V) from op vectors."""
+    """Tail rows (name, nominal mA, mA, Vds, Vds - Vdsat) and swing rows (name, design V, V) at the last point."""
     def value(name):
         if name not in vectors:
             raise HeadroomError(f"no vector {name} in the operating point")
-        return float(abs(vectors[name][0]) if vectors[name].dtype.kind == "c" else vectors[name][0])
+        return float(vectors[name][-1].real)
 
     def parameter(path, quantity):
         # ngspice writes a saved device parameter as i(@...[ids]) or v(@...[vds]), by its unit
@@ -122,7 +122,7 @@ def report(results):
         "Tail current (mA)\n\n" + table(["tail", "design"] + corners, current),
         "Tail Vds (V)\n\n" + table(["tail"] + corners, vds),
         "Tail Vds - Vdsat (V)\n\n" + table(["tail"] + corners, margin),
-        "Single-ended swing at DC (V)\n\n" + table(["output", "design"] + corners, swing),
+        "Single-ended swing in the held state (V)\n\n" + table(["output", "design"] + corners, swing),
     ])
 
 

@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import shutil
+import subprocess
 import sys
 
 import numpy
@@ -202,7 +203,7 @@ def main(argv=None):
         kit.run(deck(header, netlist), folder, "lane", minutes=40)
         vectors = waves.read_raw(folder / "lane.raw")
         values, eye = figures(vectors, vdd, code, folder, predicted)
-    except (RuntimeError, OSError, ValueError, KeyError, ImportError) as problem:
+    except (RuntimeError, OSError, ValueError, KeyError, ImportError, subprocess.SubprocessError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         return 1
 

@@ -17,8 +17,8 @@ OFFSETS_MV = (0.0, 1.4, -1.4, 5.0, -5.0, 10.0, -10.0)
 LARGE_OFFSET_MV = 25.0
 DUTIES = (0.42, 0.50, 0.58)
 
-# Incoming clock whose null lies past a rail, and how far past it must lie
-BAD_DUTY = 0.25
+# Incoming clocks tried for a null past a rail, from 25 % down in 1 % steps, and how far past it must lie
+PAST_RAIL_DUTIES = tuple(round(0.25 - 0.01 * step, 2) for step in range(16))
 RAIL_MARGIN = 20
 
 # Calibrated code within one code of the model's null
@@ -31,9 +31,24 @@ class Case:
     duty: float
     offset_mv: float
     succeeds: bool
+    past_rail: bool = False
 
 
-def cases():
+def rail_distance(null):
+    """Codes from the null to the nearer rail, negative when the null lies past a rail."""
+    return min(null - calibrate.LOWEST, calibrate.HIGHEST - null)
+
+
+def past_rail_duty(table42, table58, sensor):
+    """Highest incoming duty, 25 % or below, whose null lies RAIL_MARGIN codes past a rail (else 25 %)."""
+    for duty in PAST_RAIL_DUTIES:
+        table = calibrate.table_for_duty(table42, table58, duty)
+        if -rail_distance(calibrate.null_code(table, sensor)) >= RAIL_MARGIN:
+            return duty
+    return PAST_RAIL_DUTIES[0]
+
+
+def cases(past_rail=PAST_RAIL_DUTIES[0]):
     found = []
     for duty in DUTIES:
         for offset in OFFSETS_MV:
@@ -41,13 +56,8 @@ def cases():
     for duty in DUTIES:
         for offset in (LARGE_OFFSET_MV, -LARGE_OFFSET_MV):
             found.append(Case(f"duty{duty * 100:.0f}-offset{offset:+g}", duty, offset, False))
-    found.append(Case(f"duty{BAD_DUTY * 100:.0f}-offset+0", BAD_DUTY, 0.0, False))
+    found.append(Case(f"duty{past_rail * 100:.0f}-offset+0", past_rail, 0.0, False, True))
     return found
-
-
-def rail_distance(null):
-    """Codes from the null to the nearer rail, negative when the null lies past a rail."""
-    return min(null - calibrate.LOWEST, calibrate.HIGHEST - null)
 
 
 def judge(case, result, null):
@@ -83,11 +93,11 @@ def run_cases(folder, table42, table58, sensor, selected=None):
     """Run every case; return (case, result, null, problems) for each, result None where the run failed."""
     folder = Path(folder)
     outcome = []
-    for case in selected or cases():
+    for case in selected or cases(past_rail_duty(table42, table58, sensor)):
         table = calibrate.table_for_duty(table42, table58, case.duty)
         null = calibrate.null_code(table, sensor)
         problems = []
-        if case.duty == BAD_DUTY and -rail_distance(null) < RAIL_MARGIN:
+        if case.past_rail and -rail_distance(null) < RAIL_MARGIN:
             problems.append(f"null {null:.1f} lies less than {RAIL_MARGIN} codes past a rail")
         try:
             result = calibrate.run(folder, table, sensor, sensor["offset_mv"] + case.offset_mv)

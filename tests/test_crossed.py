@@ -1,47 +1,41 @@
-import argparse
-
 import pytest
 
-from slotdriver import kit
+from slotdriver import crossed
+
+LOG = """No. of Data Rows : 7601
+tail_current        =  -1.285556e-02 from=  2.500000e-07 to=  3.000000e-07
+nbias_final = 6.1512050000e-01
+settle_1pct = 2.1216030000e-08
+vs1 = 5.0e-01
+vs1 = 4.0e-01
+max_db = 6.71787e+00
+Total elapsed time (seconds) = 1.064
+db_code3 = 1.167
+cpu_s = 5.1
+"""
 
 
-def options(*arguments):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    kit.add_crossing_options(parser)
-    return parser.parse_args(list(arguments))
+def test_printed_figures_are_read():
+    found = crossed.figures(LOG)
+    assert found["nbias_final"] == pytest.approx(0.6151205)
+    assert found["settle_1pct"] == pytest.approx(21.21603e-9)
+    assert found["db_code3"] == pytest.approx(1.167)
+    assert found["cpu_s"] == pytest.approx(5.1)
 
 
-def test_crossing_keeps_the_other_values():
-    values = kit.crossed("slow", process="ff")
-    assert (values["process"], values["vdd"], values["temp"], values["res"], values["cap"]) == ("ff", 1.14, 105, "wcs", "wcs")
-    assert values["name"] == "ff-1.14v-105c-wcs-wcs"
+def test_later_value_of_a_name_wins():
+    assert crossed.figures(LOG)["vs1"] == pytest.approx(0.4)
 
 
-def test_header_carries_every_crossed_value():
-    text = kit.header(kit.crossed("typ", process="ss", vdd=1.14, res="bcs", cap="wcs", temp=-40))
-    assert "cornerMOSlv.lib mos_ss" in text
-    assert "cornerRES.lib res_bcs" in text
-    assert "cornerCAP.lib cap_wcs" in text
-    assert ".temp -40" in text
-    assert ".param vdd=1.14" in text
+def test_measure_ranges_and_prose_are_not_figures():
+    found = crossed.figures(LOG)
+    assert "tail_current" not in found
+    assert not any(" " in name for name in found)
+    assert crossed.figures("max_db = 6.7x\n") == {}
 
 
-def test_plain_corner_stays_a_name():
-    assert kit.chosen_corner(options("--corner", "cold")) == "cold"
-
-
-def test_options_build_a_crossed_corner():
-    chosen = kit.chosen_corner(options("--corner", "fast", "--vdd", "1.14", "--temp", "105"))
-    assert (chosen["process"], chosen["vdd"], chosen["temp"], chosen["res"]) == ("ff", 1.14, 105, "bcs")
-
-
-def test_bad_values_fail():
-    with pytest.raises(kit.SimulationError):
-        kit.crossed("typ", process="nokit")
-    with pytest.raises(kit.SimulationError):
-        kit.crossed("typ", res="high")
-    with pytest.raises(kit.SimulationError):
-        kit.crossed("nocorner", vdd=1.2)
-    with pytest.raises(kit.SimulationError):
-        kit.chosen_corner(options("--vdd", "1.26"))
+def test_commands_carry_the_crossing():
+    line = crossed.command("latch_tb", "ss-bcs-low", "out")
+    assert line[1:5] == ["-m", "slotdriver.run", "benches/latch_tb.spice", "--corner"]
+    assert line[5:10] == ["cold", "--res", "bcs", "--cap", "bcs"]
+    assert crossed.command("handoff", "tt-cold-high", "out")[2] == "slotdriver.handoff"

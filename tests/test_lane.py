@@ -144,8 +144,18 @@ def deck_nodes(text, device):
 
 def wrapper_outputs():
     body = (ROOT / rtl.TX_WRAPPER).read_text()
-    concatenation = re.search(r"assign #300 OUTPUTS = \{(.*?)\};", body, re.S).group(1)
+    concatenation = re.search(r"assign #300 \{DATA_OUT, CONTROL_OUT\} = \{(.*?)\};", body, re.S).group(1)
     return [re.sub(r"\[(\d+)\]", r"\1", name.strip()) for name in concatenation.split(",")]
+
+
+def test_wrapper_ports_fit_the_shim():
+    # The Icarus shim reads one 32-bit word a port, and a wider port hangs ngspice
+    body = (ROOT / rtl.TX_WRAPPER).read_text()
+    ports = re.findall(r"(input|output)\s+logic\s+\[(\d+):0\]", body)
+    widths = {direction: [int(high) + 1 for kind, high in ports if kind == direction] for direction in ("input", "output")}
+    assert max(widths["input"] + widths["output"]) <= 32
+    assert sum(widths["input"]) == 3
+    assert sum(widths["output"]) == len(wrapper_outputs()) == 36
 
 
 def test_deck_bridges_match_the_wrapper_and_the_lane():
@@ -204,3 +214,13 @@ def test_wrapper_writes_the_code_and_enables(tmp_path):
     serial = [int(bit) for row in rows[4:] for bit in row[:8]]
     assert 0 < sum(serial) < len(serial)
     assert dcc.decode(68)["sign"] == 0
+
+
+def test_main_fails_outside_signoff_without_a_corner(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert lane.main([]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        lane.main(["--code", "68"])
+    assert lane.main(["--corner", "nocorner", "--code", "68"]) == 1

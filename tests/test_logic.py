@@ -277,6 +277,12 @@ def test_search_on_model_reaches_the_null(model_folder, offset):
     assert result.cycles == pytest.approx(256 + 18 * 67, abs=8)
 
 
+def test_search_on_model_settle_count(model_folder):
+    table = linear_table(70.4)
+    assert calibrate.run(model_folder, table, SENSOR, 0.0, settle=64).cycles == \
+        calibrate.run(model_folder, table, SENSOR, 0.0).cycles - 192
+
+
 def test_search_on_model_with_shift_finds_the_shifted_null(model_folder):
     table = linear_table(70.4)
     result = calibrate.run(model_folder, table, SENSOR, 0.0, shift_ps=50.0)
@@ -311,7 +317,7 @@ def test_run_reports_a_broken_model(tmp_path):
 
 def test_judge_verdicts():
     good = logic.Case("good", 0.42, 5.0, True)
-    bad = logic.Case("bad", 0.25, 0.0, False)
+    bad = logic.Case("bad", 0.25, 0.0, False, True)
     done = calibrate.Result(code=70, cycles=1462, done=True, fail=False, evenodd_ps=0.0)
     assert logic.judge(good, done, 69.4) == []
     assert logic.judge(good, done, 68.9) != []
@@ -321,6 +327,16 @@ def test_judge_verdicts():
     assert logic.judge(bad, calibrate.Result(255, 4097, False, True, 0.0), 280.0) == []
     assert logic.judge(bad, done, -35.0) != []
     assert logic.rail_distance(-35.0) == -35.0 and logic.rail_distance(250.0) == 5.0
+
+
+def test_past_rail_duty_puts_the_null_20_codes_past_the_rail():
+    # 2.5 ps a code, 300 ps between the 42 and 58 % tables: each 1 % below 42 % moves the null 7.5 codes down
+    sensor = dict(SENSOR, zero_mv=0.0)
+    assert logic.past_rail_duty(linear_table(100.0), linear_table(220.0), sensor) == 0.25
+    # From 180 the null reaches -20 at 15.3 %
+    assert logic.past_rail_duty(linear_table(180.0), linear_table(300.0), sensor) == 0.15
+    # Out of reach down to 10 %: 25 % is kept, and the bench's margin check fails the case
+    assert logic.past_rail_duty(linear_table(255.0), linear_table(375.0), sensor) == 0.25
 
 
 ALL_CASES = logic.cases()
@@ -353,7 +369,7 @@ def test_logic_bench_lists_a_case_whose_run_failed(tmp_path, capsys, monkeypatch
         return real(folder, table, sensor, offset_mv, **options)
 
     monkeypatch.setattr(calibrate, "run", broken)
-    monkeypatch.setattr(logic, "cases", lambda: [case for case in ALL_CASES if case.duty == 0.42][:5])
+    monkeypatch.setattr(logic, "cases", lambda past_rail: [case for case in ALL_CASES if case.duty == 0.42][:5])
     assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 1
     printed = capsys.readouterr()
     assert "failures = 1" in printed.out and "cases = 5" in printed.out

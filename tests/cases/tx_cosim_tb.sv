@@ -7,8 +7,9 @@ module tx_cosim_tb;
     logic [35:0] outputs;
 
     tx_cosim #(.CODE(8'd68)) wrapper (
-        .INPUTS  ({ck312, rst, cmp}),
-        .OUTPUTS (outputs)
+        .INPUTS      ({ck312, rst, cmp}),
+        .DATA_OUT    (outputs[35:27]),
+        .CONTROL_OUT (outputs[26:0])
     );
 
     always #1600 ck312 = ~ck312;
