@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= typ
 
-.PHONY: all build lane test unit signoff pending channel budget dccsweep handoff clean
+.PHONY: all build lane test unit signoff pending channel budget trimfull handoff clean
 
 all: build
 
@@ -43,8 +43,8 @@ channel:
 budget:
 	$(PYTHON) -m slotdriver.budget
 
-dccsweep:
-	$(PYTHON) -m slotdriver.dccsweep --corner $(CORNER) --duty 0.42
+trimfull:
+	$(PYTHON) -m slotdriver.trim --full --corner $(CORNER) --out build/run/trimfull-$(CORNER)
 
 handoff:
 	$(PYTHON) -m slotdriver.handoff --corner $(CORNER) --out build/run/handoff-$(CORNER)

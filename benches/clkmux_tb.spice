@@ -9,8 +9,9 @@ clkmux testbench: bench clock at three duties, static main data, lane loads
 VCLK VDDCLK 0 {vdd}
 VMUX VDDMUX 0 {vdd}
 VLD VDDLD 0 {vdd}
-IREF VDDLD NBIAS 100u
-XBD NBIAS NBIAS 0 0 sg13_lv_nmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+IIREF 0 IREFS 100u
+RIREF IREFS IREF 50
+XBIAS IREF NBIAS VDDLD 0 bias
 
 * bench clock through 50 ohm
 VCKP CKPS 0 PULSE({vdd-0.6} {vdd} 100p {ramp} {ramp} {duty*period-ramp} {period})

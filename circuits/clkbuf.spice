@@ -2,14 +2,16 @@
 .subckt clkbuf CKP CKN DACP DACN CK CKB NBIAS VDD VSS
 
 * first stage loads and pole
-* 945 ohm typ (3.5 sq plus heads): 0.5 mA gives 0.45 V, leaving room for the trim offset
-XR1P VDD DACP VSS rppd w=2u l=7u b=0 m=1
+* 711 ohm typ (2.6 sq plus heads): 0.5 mA gives 0.36 V. At slow, with the tail near its full 0.5 mA
+* and the DAC at full scale on one side, 945 ohm pulled that side to 0.39 V and the clock stopped at
+* code 255.
+XR1P VDD DACP VSS rppd w=2u l=5.2u b=0 m=1
 * matched to XR1P
-XR1N VDD DACN VSS rppd w=2u l=7u b=0 m=1
-* 73 fF: with the limiter's gates sets tau near 100 ps over 945 ohm
-XC1P DACP VDD cap_cmim w=7u l=7u
+XR1N VDD DACN VSS rppd w=2u l=5.2u b=0 m=1
+* 103 fF: with the limiter's gates sets tau near 100 ps over 711 ohm
+XC1P DACP VDD cap_cmim w=8.3u l=8.3u
 * matched to XC1P
-XC1N DACN VDD cap_cmim w=7u l=7u
+XC1N DACN VDD cap_cmim w=8.3u l=8.3u
 
 * first stage pair
 * 4 um: steers all of 0.5 mA with the 0.6 V bench clock

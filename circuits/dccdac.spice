@@ -9,10 +9,11 @@ XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * matched to XPD: 25 uA into the LSB diode
 XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cascode diode, 0.5 um a unit as every cell's cascode, so each cell's drain sits at NLSB
-XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=6u l=0.13u m=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-* 12 units share 25 uA, so one unit sinks about 1.8 uA (one LSB, about 2 ps at typical). A larger
-* LSB stopped the clock at code 255 with a 42 % bench clock.
-XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=12 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=7.5u l=0.13u m=1 as=2.25p ad=2.25p ps=15.6u pd=15.6u
+* 15 units share 25 uA, so one unit sinks about 1.5 uA (one LSB, about 1.8 ps at typical). With 12
+* units the full scale stopped the clock at code 255 with a 42 % bench clock at the slow corner, and
+* a stopped clock stops WCLK and the search with it.
+XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=15 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * The cells are cascoded and steered, so a code change moves neither their drains nor NLSB. With
 * plain switched cells a code change kicked NLSB by 2 to 4 mV, and the line, a few pF on a

@@ -17,10 +17,26 @@ First-stage pole too slow with a wide output pair
    cap_cmim and the limiter, which isolates those gates, set it back to about 130 ps.
 
 Clock edge target of 80 ps not met (open)
-   CK reaches 93 to 135 ps (20-80 %) into the lane's clock load. The first stage's slope is capped by
+   CK reaches 118 to 137 ps (20-80 %) into the lane's clock load. The first stage's slope is capped by
    its 100 ps pole and the headroom left with the trim offset, and the output stage's gain is low with
-   its tail at 0.4 V. A cross-coupled load and wider pairs gave nothing. It costs no bit at typical,
-   and is tracked with the headroom report.
+   its tail at 0.4 V. A cross-coupled load and wider pairs gave nothing. A 150 ohm output stage at 4.2
+   mA with a 48 um pair and a 1.2 mA limiter took the clkmux bench from 137 to 114 ps at typical, and
+   120 ohm at 5.4 mA with a 1.8 mA limiter reached 106 ps, for 3.3 mA more. The limiter's output still
+   takes 100 to 160 ps, because it follows the first stage's ramp (about 4 mV/ps differential at the
+   crossing) with a gain near 2, and the output stage adds another gain near 2. Reaching 80 ps needs a
+   further gain stage. The cost is small: the muxes and latches switch on the crossing of CK and CKB,
+   which the trim places, and the unequal edges reach even/odd only through the sensor null (the next
+   entry, about 5 ps). On the handoff, div2cml and cml2cmos at slow with 150 ps clock edges instead of
+   80 ps take 2.2 ps longer from CK to CK625 (293.0 against 290.8 ps), against 273 ps of setup.
+
+Clock stopped at code 255 at slow once the tails got their current
+   With the bias line copying the unit at the tails' Vds, the first stage's tail carries 0.46 mA at
+   slow instead of 0.35, and the DAC 0.26 mA instead of 0.20. At code 255 the loaded side then fell to
+   0.39 V through 945 ohm at the worst-case sheet, the limiter and output stage swung only partly and
+   the muxes stopped, so the trim table could not be taken. A 711 ohm load with 103 fF keeps the pole
+   near 100 ps and keeps the clock running at code 255 at slow and cold and at code 0 at slow. Code
+   255 gives only 0.46 V of CK swing and -740 ps of even/odd at slow, so the DAC's range at slow (+190
+   to -740 ps with the 42 % clock) is far wider than the trim needs (open, with the trim range rows).
 
 Sensor null about two codes from the true null (open)
    Unequal rise and fall edges of the trimmed clock leave 2 to 4 mV between the averages of CK and CKB
@@ -37,6 +53,46 @@ Trim sweep bench lighter than the lane
 Bench parameter named after a built-in function
    A deck parameter called ``sgn`` is an ngspice function, so SIGN stayed low for every code with no
    error. It is named ``polarity`` now.
+
+Trim DAC code changes took nanoseconds to settle
+   The first dccdac switched its cells off at their drains. A cell switched off fell into triode, and
+   its channel charge pulled NLSB, a few pF of cell gates on a subthreshold diode, down by 2 to 4 mV.
+   The line took about 6 ns to recover, so a code table stepped every 2 ns read up to 25 ps off its
+   static values. Dump switches to VDD cut the kick to about 1 mV, but the cells' drains still
+   followed MAG. The cells are now cascoded from a cascode diode on the reference side, which holds
+   their drains at NLSB, and the sign switches went from 2 to 8 um so that MAG stays near 0.5 V and
+   the cascodes saturated at full scale. A 64-code step now leaves under 4 ps, decaying, and a 16-code
+   step about 1 ps.
+
+Trim DAC lost monotonicity at the thermometer boundaries
+   The DC sweep of the first dccdac at typical gave 0.67 uA less at code 112 than at 113 (and the
+   same at 143 and 144), since a 37 uA thermometer cell through its 0.5 um switch sat lower than the
+   15 LSB of binary cells it replaces. The thermometer switches are 2 um and the 8 LSB switch 1 um
+   now, and with the cascodes the smallest step over codes 1 to 255 is 1.2 to 1.6 uA at the four
+   corners.
+
+Full-scale trim code stopped the clock
+   With a 1.8 uA LSB, code 255 with the 42 % bench clock left CK without a single crossing at the slow
+   corner. A stopped CK stops WCLK and the search with it, so no time-out could flag it. The LSB is
+   1.5 uA now (15 diode units in place of 12), which still leaves each clock's null at least 30 codes
+   from a rail at every corner.
+
+Mux output crossings moved by the idle input (open)
+   The lane's even/odd at the main mux output was +11.9 ps at slow and -9.9 ps at fast with the codes
+   of the old sweep, while that sweep read within 0.1 ps of zero at the same codes. Loads, bias and
+   supply explain little of it: the trim bench with the bias block and the lane's loads, on the same
+   circuits and codes, reads -1.0 ps at slow and -4.4 ps at fast. The rest comes from the data. The
+   bench's 1010 pattern holds A and B still, but with PRBS data latch 3 changes B just after CK rises
+   and latch 1 changes A just after CK falls (at slow, where E arrives about 450 ps after the rising
+   edge, later still). When the idle input changes within about 100 ps of the select edge, the mux
+   crossing moves: at slow an even-opening crossing came 18 ps early (54.6 against 72.3 ps after the
+   edge) when B changed, and an odd-opening one 4 ps late when A changed. At fast both came 8 to 11
+   ps early. PRBS data on E and O timed 450 ps after CK at slow gave +25 to +39 ps, and 185 ps at fast
+   gave -3 to +2 ps, in 4 ns windows of a few transitions each. The sign and the corner trend match
+   the lane. The code table stays on the 1010 pattern, which reads the clock buffer alone, so the
+   pattern term has to be carried beside it: the lane prints the measured and predicted even/odd side
+   by side, and a bench with the CMOS tree's real E and O timing is needed to measure the term
+   before the lane.
 
 Bias and duty sensor
 --------------------
@@ -60,6 +116,29 @@ SR latch on the StrongARM outputs locked its decision
 First sensor filter split its poles and let ripple through
    25 kohm with 400 fF and 50 kohm with 120 fF gave poles of 17.8 and 4.8 ns and 80 uV of ripple. 20
    kohm with 540 fF and 59 kohm with 150 fF give 20 and 6.5 ns and about 50 uV.
+
+Bias line copied the reference at the wrong Vds
+   The line diode ran at Vds = NBIAS (0.56 to 0.71 V), while the tails sit at 0.2 to 0.35 V, and a
+   4u/1u unit is near its knee there. The tails got 75 to 91 % of the line's unit current, least at
+   slow. The 16u/0.3u PMOS mirror and the copy's unequal Vds added -6 % at slow and cold and +6 % at
+   fast. In the lane the driver drew 11.4 mA at slow, 12.2 at cold, 13.8 at typical and 15.4 at fast.
+   The reference and its copy are now cascoded at the same Vds (about 0.2 V), the mirror is built of
+   2u/0.5u fingers, and the line's units are cascoded from a gate one 3 kohm rppd drop below VDD. Their
+   Vds then follows the driver's tail node with VDD and the sheet (0.35 V at typical, 0.23 V at slow),
+   and the driver's tails are plain 4u/1u units again. benches/driver_current_tb.spice gives 14.2 mA
+   at typical, 13.5 at slow, 13.5 at cold and 14.8 at fast, and every other tail moves towards its
+   design current at slow and cold. The bias draws 1.7 mA (2 mW at typical) for the faster line below.
+
+Bias line still settling in the lane's check window
+   At slow the boost released 7 mV short of the line's value, and the three-unit line (795 ohm into
+   about 16 pF) settled the rest with a 12 ns time constant. In the lane NBIAS, averaged over 8 ns,
+   rose from 0.690 V before the window to 0.698 V at 85 ns. The boost's sense compared NBIAS with the
+   reference gate, which the line missed by the mirror error, so the release point moved by corner
+   (7 mV short at slow and further short at typical and fast). The sense now copies two line units with their cascode
+   against 7/8 of their PMOS share, and the line has twelve units (1.2 mA). bias_tb, with IREF ramped
+   at 0 to 2 ns as in the lane, settles within 1 mV by 36 ns at slow and by 13 to 21 ns elsewhere, and
+   NBIAS moves by less than 0.3 mV between 45 and 101 ns at every corner. Six line units left 2.5 mV to
+   settle at 45 ns at slow.
 
 Clock division and CMOS tree
 ----------------------------
@@ -92,14 +171,17 @@ CK to E and O slower than planned (open)
 
 Latch tails short of headroom at cold (open)
    With 16 um clock pairs, needed for headroom elsewhere, the latch tail sits at about 0.2 V at cold
-   and gives 0.51 mA of its 0.6 mA. The swing is still 0.71 V there. The headroom report will track it.
+   and gave 0.49 to 0.51 mA of its 0.6 mA. With the bias line copying the unit at the tails' Vds it
+   gives 0.54 to 0.58 mA at cold and 0.52 to 0.58 mA at slow, with 0.63 to 0.70 V of held swing, but
+   the tail still sits at 0.19 to 0.24 V. The headroom report tracks it.
 
 Output stage
 ------------
 
 Driver tails 14 % high
    A single 11.6u/1u device for 2.9 units copied too much, because the 4 um reference has a narrow
-   width offset. Every tail is built from 4.2u/1u devices now, three to a unit.
+   width offset. Every tail was built from 4.2u/1u devices, three to a unit. Since the bias line
+   copies the unit at the driver's tail Vds, plain 4u/1u units give the 0.29 mA.
 
 Driver switches too small
    2 um switches dropped 0.41 V, so the tail sat at 0.26 V and gave 79 % of its current at slow, and
@@ -109,8 +191,17 @@ Driver tail gates settled in 60 ns through the enable switch
    DRVEN passed NBIAS to the driver's 5 pF of tail gates through a 2 um transmission gate, whose two
    devices sit near threshold with NBIAS at mid-rail. The driver current was still 13.3 of 14 mA at
    100 ns in the lane, so the eye and the energy were taken on a moving baseline. An 80 um gate
-   settles it within 20 ns at typical. At cold the current still creeps by a few percent after 45 ns
-   (open, with the headroom report).
+   settles it within 20 ns at typical. The creep that remained after 45 ns at slow and cold came from
+   the bias line itself and from the channel's common mode (both below), not from this gate, whose
+   output follows NBIAS within 1 mV in every 8 ns average of the lane at slow after 37 ns.
+
+Driver supply current moved with the channel's common mode (open)
+   When the tails start, the pads' common mode falls from 1.10 V to about 0.82 V. The far-end
+   receiver floats in common mode, so the channel's common mode settles over many round trips, and
+   its charge flows through the back-termination. In the lane at slow the pads' common mode still
+   falls by 7 mV across the check window (0.829 V at 45 to 53 ns, 0.822 V at 93 to 101 ns), which moves
+   the driver's supply current by 0.28 mA while its tails stay put. The energy figure carries this
+   until the lane starts the channel at its operating point or ends its window later.
 
 Predriver tail starved and too slow
    A 16 um input pair at 3 mA left its tail at 0.25 V, and at 4 mA the main predriver took 118 ps

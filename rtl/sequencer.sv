@@ -19,6 +19,7 @@ module sequencer #(
 );
 
     localparam int WIDTH = $clog2(TIMEOUT + 1);
+    localparam int SETTLE_LAST = (SETTLE > 0) ? SETTLE - 1 : 0;
 
     typedef enum logic [1:0] {
         SETTLING,
@@ -56,7 +57,7 @@ module sequencer #(
             end else
                 case (state)
                     SETTLING:
-                        if (cycles == WIDTH'(SETTLE - 1)) begin
+                        if (cycles == WIDTH'(SETTLE_LAST)) begin
                             state <= CALIBRATING;
                             START <= 1'b1;
                         end

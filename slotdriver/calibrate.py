@@ -304,6 +304,7 @@ def bench_point(vectors):
 
 
 def provisional_table(header_text, netlist_text, folder, duty):
+    """Table of one clock from the single-code clkmux bench: every 16th code, then the codes round the null."""
     coarse = list(range(0, 256, 16)) + [255]
     rows = {}
 
@@ -315,12 +316,16 @@ def provisional_table(header_text, netlist_text, folder, duty):
 
     for code in coarse:
         simulate(code)
-    table = [(code, *rows[code]) for code in sorted(rows)]
-    codes, evenodd, vdiff = _columns(table)
-    nulls = [null_code(table, {"gain_mv_per_ps": 1.0, "zero_mv": 0.0, "tau1_ns": 1, "tau2_ns": 1, "offset_mv": 0})]
-    crossing = np.flatnonzero(np.diff(np.sign(vdiff)))
-    if len(crossing):
-        nulls.append(float(_zero(codes[crossing[0]:crossing[0] + 2], vdiff[crossing[0]:crossing[0] + 2])))
+
+    # Every code from two below the nearer null, of even/odd or of the CK minus CKB average, to two above the other
+    codes, evenodd, vdiff = _columns([(code, *rows[code]) for code in sorted(rows)])
+    nulls = []
+    for column in (evenodd, vdiff):
+        crossing = np.flatnonzero(np.diff(np.sign(column)))
+        if len(crossing):
+            nulls.append(float(_zero(codes[crossing[0]:crossing[0] + 2], column[crossing[0]:crossing[0] + 2])))
+    if not nulls:
+        raise CalibrationError(f"the {duty:g} clock's even/odd does not cross zero between codes 0 and 255")
     for code in range(max(LOWEST, math.floor(min(nulls)) - 2), min(HIGHEST, math.ceil(max(nulls)) + 2) + 1):
         if code not in rows:
             simulate(code)

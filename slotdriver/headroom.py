@@ -15,7 +15,7 @@ CORNERS = ("typ", "slow", "cold", "fast")
 # The driver's switched units are at post code 12, so unit 12 feeds the main pair and units 0 to 11
 # the post pair; one of each stands for its kind.
 TAILS = {
-    "bias line diode": ("xbias.xmline", 0.3),
+    "bias line units": ("xbias.xmline", 1.2),
     "clkbuf first stage": ("xclkmux.xbuf.xt1", 0.5),
     "clkbuf limiter": ("xclkmux.xbuf.xtl", 0.8),
     "clkbuf output stage": ("xclkmux.xbuf.xt2", 2.7),

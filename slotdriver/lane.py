@@ -113,7 +113,7 @@ def figures(vectors, vdd, code, folder, predicted=None):
     time = vectors["time"]
     far = vectors["v(farp)"] - vectors["v(farn)"]
     start, stop = CHECK_START, check_stop()
-    if time[-1] < stop + 8 * UNIT_INTERVAL:
+    if time[-1] < stop + 2 * UNIT_INTERVAL:
         raise ValueError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the check window and its margin")
 
     # The logic must hold the code and the driver lines before the window opens

@@ -196,11 +196,16 @@ def farend(folder, pulse_path, evenodd_ps, post=POST_CODE):
 
 
 def eye_figures(time, value, bits, start):
-    """Eye height (mV) and width (UI) against the bits sent, and the bathtub margin (UI)."""
+    """Eye height (mV) and width (UI) against the bits sent, and the bathtub margin (UI).
+
+    The bathtub takes its deterministic jitter from the spread of the 0 V crossings. An eye that
+    receives a bit wrong has no opening at all, whatever its crossings look like.
+    """
     known = measure.eye_known(time, value, UNIT_INTERVAL, start, bits, UNIT_INTERVAL / 2)
     crossing = measure.eye(time, value, UNIT_INTERVAL, start, start + len(bits) * UNIT_INTERVAL)
+    opening = crossing.width_ui if known.height > 0 else 0.0
     return {"eye_height_mv": known.height * 1e3, "eye_width_ui": known.width_ui,
-            "margin_ui": bathtub_margin_ui(crossing.width_ui, JITTER_RMS_PS), "jitter_rms_ps": JITTER_RMS_PS}
+            "margin_ui": bathtub_margin_ui(opening, JITTER_RMS_PS), "jitter_rms_ps": JITTER_RMS_PS}
 
 
 # Block benches and the model

@@ -21,7 +21,7 @@ STEP = 2e-9
 # The first code holds for LEAD more, while the bias, divider and clock buffer settle from the
 # operating point. Each code is then measured over the whole mux output periods from SETTLE after
 # its change to LAG after the next one, since the output follows the code through the clock buffer.
-LEAD = 2e-9
+LEAD = 3e-9
 SETTLE = 0.4e-9
 LAG = 0.2e-9
 EDGE_PS = 50.0
@@ -31,7 +31,7 @@ TABLE_CODES = list(range(0, 256, 16)) + [255]
 # the time, which the trim bench takes for its coarse tables only.
 MAX_STEP = 5e-12
 COARSE_STEP = 10e-12
-NEAR_NULL = 3
+NEAR_NULL = 4
 
 
 def _check_codes(codes):
@@ -158,8 +158,8 @@ def code_table(header, netlist, folder, duty, codes):
 def null_code(rows):
     """Fractional code where even/odd crosses zero, from a table in code order.
 
-    Even/odd falls as the code rises. A table that stays on one side gives the null beyond the rail,
-    extrapolated from the last two codes on that side.
+    Even/odd falls as the code rises. A table that stays on one side of zero gives the null from a
+    straight line through all of its codes, which for a table near one rail lies beyond it.
     """
     rows = sorted(rows)
     if len(rows) < 2:
@@ -167,11 +167,12 @@ def null_code(rows):
     for (low, low_value, *_), (high, high_value, *_) in zip(rows, rows[1:]):
         if low_value >= 0 > high_value:
             return low + low_value * (high - low) / (low_value - high_value)
-    ends = rows[:2] if rows[0][1] < 0 else rows[-2:]
-    (first, first_value, *_), (second, second_value, *_) = ends
-    if first_value == second_value:
-        raise ValueError(f"even/odd does not change between codes {first} and {second}")
-    return first + first_value * (second - first) / (first_value - second_value)
+    codes = np.array([row[0] for row in rows], dtype=float)
+    values = np.array([row[1] for row in rows], dtype=float)
+    slope, intercept = np.polyfit(codes, values, 1)
+    if slope >= 0:
+        raise ValueError(f"even/odd does not fall over codes {rows[0][0]} to {rows[-1][0]}")
+    return float(-intercept / slope)
 
 
 def codes_near(null, width=NEAR_NULL):
@@ -372,10 +373,26 @@ def write_table(path, rows, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def full_figures(header, netlist, folder, duty, currents):
+    """Every code from one long transient, against the DC sweep scaled by its own every-16th codes."""
+    codes = list(range(256))
+    rows = measure_table(simulate(header, netlist, folder, duty, codes, max_step=COARSE_STEP), codes)
+    evenodd = np.array([row[1] for row in rows])
+    measured = np.diff(evenodd[1:])
+    predicted = code_steps([rows[code] for code in TABLE_CODES], currents)
+    step, reversals = step_and_reversals(measured)
+    least, best = residual(rows)
+    return {"step_ps": step, "reversals": reversals, "residual_ps": least, "best_code": best,
+            "dc_step_ps": step_and_reversals(predicted)[0],
+            "dc_disagreement_ps": float(np.max(np.abs(measured - predicted)))}, rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
     parser.add_argument("--out", help="run folder of a hand run")
+    parser.add_argument("--full", action="store_true",
+                        help="every code from 0 to 255 in one transient for each clock (about 20 CPU minutes each)")
     parser.add_argument("--stimulus", metavar="PATH",
                         help="write the default stimulus (every 16th code, 42 %% clock) to PATH and stop")
     options = parser.parse_args(argv)
@@ -391,11 +408,21 @@ def main(argv=None):
         results = {}
         for duty in DUTIES:
             name = f"duty{round(duty * 100)}"
+            if options.full:
+                results[duty], rows = full_figures(header, netlist, folder / f"full{name[4:]}", duty, currents)
+                write_table(folder / f"full_{name}.txt", rows, "python3 -m slotdriver.trim --full")
+                for key, value in results[duty].items():
+                    print(f"full{name[4:]}_{key} = {value:.6g}")
+                continue
             results[duty], rows = clock_figures(header, netlist, folder / name, duty, currents)
             write_table(folder / f"table_{name}.txt", rows, "python3 -m slotdriver.trim")
     except (kit.SimulationError, OSError, ValueError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
+    if options.full:
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {children.ru_utime + children.ru_stime + clock.process_time() - started:.1f}")
+        return 0
 
     low, high = results[0.42], results[0.58]
     lsb = np.median(np.abs(np.diff(currents[1:])))

@@ -61,6 +61,15 @@ def test_farend_eye_height_of_known_levels(tmp_path):
     assert figures["eye_height_mv"] == pytest.approx(1e3 * LEVEL * 2 * 24 / 48, abs=0.1)
 
 
+def test_closed_eye_has_a_negative_margin(tmp_path):
+    time, far, bits, start = model.farend(tmp_path, ramp_pulse(tmp_path), evenodd_ps=0.0, post=12)
+    wrong = bits.copy()
+    wrong[5] ^= 1
+    figures = model.eye_figures(time, far, wrong, start)
+    assert figures["eye_height_mv"] <= 0
+    assert figures["margin_ui"] == pytest.approx(-2 * 7.034 * 1.2 / 400, abs=1e-4)
+
+
 def test_farend_moves_odd_bits_by_half_the_even_odd(tmp_path):
     time, far, bits, start = model.farend(tmp_path, ramp_pulse(tmp_path), evenodd_ps=20.0, post=0)
     edges = measure.crossings(time, far, 0.0, 0, start, start + len(bits) * UI)

@@ -80,10 +80,13 @@ def test_null_code_between_and_beyond():
     rows = [(64, 30.0, 0), (80, 10.0, 0), (96, -30.0, 0)]
     assert trim.null_code(rows) == pytest.approx(84.0)
     assert trim.null_code(list(reversed(rows))) == pytest.approx(84.0)
-    # every code still positive: the null lies past the top, extrapolated from the last two
+    # every code still positive: the null lies past the top, on the line through the codes
     assert trim.null_code([(200, 20.0, 0), (255, 9.0, 0)]) == pytest.approx(300.0)
+    assert trim.null_code([(209, -4.3, 0), (210, -4.1, 0), (211, -5.0, 0), (212, -6.0, 0)]) < 209
     with pytest.raises(ValueError):
         trim.null_code([(10, 5.0, 0)])
+    with pytest.raises(ValueError):
+        trim.null_code([(10, 5.0, 0), (11, 6.0, 0)])
 
 
 def test_residual_picks_least_magnitude_either_order():
@@ -100,7 +103,7 @@ def test_rail_codes():
 
 
 def test_codes_near_stay_in_range():
-    assert trim.codes_near(84.4) == [82, 83, 84, 85, 86, 87]
+    assert trim.codes_near(84.4) == [81, 82, 83, 84, 85, 86, 87, 88]
     assert trim.codes_near(-20.0)[0] == 0
     assert trim.codes_near(300.0)[-1] == 255
 
