@@ -9,11 +9,12 @@ XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * matched to XPD: 25 uA into the LSB diode
 XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cascode diode, 0.5 um a unit as every cell's cascode, so each cell's drain sits at NLSB
-XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=7.5u l=0.13u m=1 as=2.25p ad=2.25p ps=15.6u pd=15.6u
-* 15 units share 25 uA, so one unit sinks about 1.5 uA (one LSB, about 1.8 ps at typical). With 12
-* units the full scale stopped the clock at code 255 with a 42 % bench clock at the slow corner, and
-* a stopped clock stops WCLK and the search with it.
-XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=15 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=8.5u l=0.13u m=1 as=2.55p ad=2.55p ps=17.6u pd=17.6u
+* 17 units share 25 uA, so one unit sinks about 1.3 uA (one LSB, about 1.5 ps at typical). The
+* slow corner has twice the fast corner's gain, so this is set by the 5 ps step at slow near the
+* rails. With 12 units the full scale also stopped the clock at code 255 with a 42 % clock at slow,
+* and a stopped clock stops WCLK and the search with it.
+XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=17 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * The cells are cascoded and steered, so a code change moves neither their drains nor NLSB. With
 * plain switched cells a code change kicked NLSB by 2 to 4 mV, and the line, a few pF on a

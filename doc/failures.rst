@@ -326,3 +326,10 @@ A mismatch sample moved with any edit of a cell
    The kit draws each device's deviation in instance order, so a device added to dccdac gave seed 1
    other draws (untrimmed -146.2 ps in one run and -147.9 ps in the next). The split study writes
    the cells once and every run of it reads that copy.
+
+Reversed DAC sign crashed the model bench
+   The trim table places its fine codes at the null of an even/odd that falls with the code, and
+   refuses a law that rises. With the DAC's sign steering reversed the model bench therefore stopped
+   with an error, where calibration_time should read 4097. The model now places the fine codes
+   wherever the even/odd changes sign, in either direction, so the search sees the reversed law,
+   runs to a rail and times out.

@@ -210,10 +210,36 @@ def eye_figures(time, value, bits, start):
 
 # Block benches and the model
 
+def crossing_code(rows):
+    """Code where a table's even/odd changes sign, falling or rising; the end code nearer zero if it never does."""
+    rows = sorted(rows)
+    if len(rows) < 2:
+        raise ModelError("a table needs at least 2 codes to place its null")
+    for (low, low_value, *_), (high, high_value, *_) in zip(rows, rows[1:]):
+        if low_value == 0:
+            return float(low)
+        if (low_value > 0) != (high_value > 0):
+            return low + low_value * (high - low) / (low_value - high_value)
+    return float(min((rows[0], rows[-1]), key=lambda row: abs(row[1]))[0])
+
+
+def code_table(header_text, netlist_text, folder, duty):
+    """Every 16th code, then the codes around the null, from trim's code-stepping transients.
+
+    trim.table refuses a law that rises with the code, which is just what a reversed DAC sign gives.
+    The model must see that law, so that the search runs away from the null and times out, so here
+    the fine codes go where the even/odd changes sign in either direction.
+    """
+    folder = Path(folder)
+    coarse = trim.code_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES)
+    fine = trim.code_table(header_text, netlist_text, folder / "fine", duty, trim.codes_near(crossing_code(coarse)))
+    return trim.merge(coarse, fine)
+
+
 def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER_DUTY)):
     """Code tables at the given clock duties, and the sensor's parameters fitted on the lane's own table."""
     folder = Path(folder)
-    tables = {duty: trim.table(header_text, netlist_text, folder / f"table{round(duty * 100)}", duty)
+    tables = {duty: code_table(header_text, netlist_text, folder / f"table{round(duty * 100)}", duty)
               for duty in duties}
     comparator = sensor.measure(header_text, netlist_text, folder / "sensor")
     gain, zero = sensor.fit(tables[LANE_DUTY])

@@ -31,7 +31,8 @@ TABLE_CODES = list(range(0, 256, 16)) + [255]
 # the time, which the trim bench takes for its coarse tables only.
 MAX_STEP = 5e-12
 COARSE_STEP = 10e-12
-NEAR_NULL = 4
+NEAR_NULL = 3
+COARSE_LAG = 3
 
 
 def _check_codes(codes):
@@ -339,21 +340,22 @@ def bracketed(rows):
     return any(low >= 0 > high for low, high in zip(values, values[1:]))
 
 
-def clock_figures(header, netlist, folder, duty, currents):
+def clock_figures(header, netlist, folder, duty, currents, edge_ps=EDGE_PS):
     """Figures of one bench clock, and its merged code table.
 
     The step and reversals scale the DAC sweep by the coarse table's gains alone. A coarse code
     carries a few ps of the previous 16-code step's tail, about the same at every code, so the gains
     of its 16-code intervals hold, but an interval from a coarse code to a fine one would not. The
-    residual comes from the fine runs, whose one-code steps leave no tail to speak of. When the
-    coarse null misses the fine codes, one more fine run is centred on the null they point at.
+    residual comes from the fine runs, whose one-code steps leave no tail to speak of. The tail also
+    puts the coarse null 2 to 4 codes high, so the fine codes are centred COARSE_LAG below it, and
+    when they still miss the null one more fine run is centred on the null they point at.
     """
-    coarse_vectors = simulate(header, netlist, folder / "coarse", duty, TABLE_CODES, max_step=COARSE_STEP)
+    coarse_vectors = simulate(header, netlist, folder / "coarse", duty, TABLE_CODES, edge_ps, COARSE_STEP)
     coarse = measure_table(coarse_vectors, TABLE_CODES)
     runs = []
-    codes = codes_near(null_code(coarse))
+    codes = codes_near(null_code(coarse) - COARSE_LAG)
     for name in ("fine", "fine2"):
-        vectors = simulate(header, netlist, folder / name, duty, codes)
+        vectors = simulate(header, netlist, folder / name, duty, codes, edge_ps)
         runs.append((codes, vectors))
         fine = merge(*(measure_table(run_vectors, run_codes) for run_codes, run_vectors in runs))
         codes = [code for code in codes_near(null_code(fine)) if code not in {row[0] for row in fine}]
@@ -391,6 +393,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
     parser.add_argument("--out", help="run folder of a hand run")
+    parser.add_argument("--edge", type=float, default=EDGE_PS,
+                        help="bench clock 20-80 %% edge in ps (%(default)g as the lane; 25 and 100 bound it)")
     parser.add_argument("--full", action="store_true",
                         help="every code from 0 to 255 in one transient for each clock (about 20 CPU minutes each)")
     parser.add_argument("--stimulus", metavar="PATH",
@@ -414,7 +418,7 @@ def main(argv=None):
                 for key, value in results[duty].items():
                     print(f"full{name[4:]}_{key} = {value:.6g}")
                 continue
-            results[duty], rows = clock_figures(header, netlist, folder / name, duty, currents)
+            results[duty], rows = clock_figures(header, netlist, folder / name, duty, currents, options.edge)
             write_table(folder / f"table_{name}.txt", rows, "python3 -m slotdriver.trim")
     except (kit.SimulationError, OSError, ValueError) as problem:
         print(f"trim: {problem}", file=sys.stderr)

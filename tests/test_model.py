@@ -85,6 +85,20 @@ def test_farend_refuses_an_unsettled_response(tmp_path):
         model.farend(tmp_path, path, 0.0)
 
 
+# Null of a code table, either way
+
+FALLING = [(0, 180.0, 0), (16, 120.0, 0), (32, 60.0, 0), (48, -12.0, 0), (64, -70.0, 0)]
+RISING = [(0, -300.0, 0), (64, -100.0, 0), (128, -20.0, 0), (192, 60.0, 0), (255, 200.0, 0)]
+
+
+@pytest.mark.parametrize("rows, null", [(FALLING, 32 + 16 * 60 / 72), (RISING, 128 + 64 * 20 / 80),
+                                        ([(0, 50.0, 0), (255, 10.0, 0)], 255),
+                                        ([(0, -5.0, 0), (255, -300.0, 0)], 0)])
+def test_crossing_code_in_either_direction_and_order(rows, null):
+    assert model.crossing_code(rows) == pytest.approx(null)
+    assert model.crossing_code(list(reversed(rows))) == pytest.approx(null)
+
+
 # Pulse file and pulse run
 
 def test_pulse_file_round_trip(tmp_path):

@@ -103,7 +103,7 @@ def test_rail_codes():
 
 
 def test_codes_near_stay_in_range():
-    assert trim.codes_near(84.4) == [81, 82, 83, 84, 85, 86, 87, 88]
+    assert trim.codes_near(84.4) == [82, 83, 84, 85, 86, 87]
     assert trim.codes_near(-20.0)[0] == 0
     assert trim.codes_near(300.0)[-1] == 255
 
