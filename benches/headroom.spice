@@ -48,7 +48,9 @@ xclkmux ckp ckn 0 0 0 0 0 0 0 0 0 0 0 sign map man mbp mbn pap pan pbp pbn mainp
 + nbias vddclk vddmux 0 clkmux
 
 * clock division, CML part
+* The divider starts in a set state, so every corner ends with D625 high and cml2cmos's diode side on.
 xdiv2cml ck ckb d625 d625b nbias vdddiv 0 div2cml
+.ic v(xdiv2cml.mp)=1.2 v(xdiv2cml.mn)=0.6 v(d625)=1.2 v(d625b)=0.6
 xcml2cmos d625 d625b ck625 ck625b nbias vddc2c 0 cml2cmos
 
 * retiming latches

@@ -21,8 +21,9 @@ Method
 Each sample runs these steps at typical (DR8):
 
 1. A transient of clkmux, loaded as in the lane with the 42 % bench clock (benches/clkmux_trim.spice),
-   steps the code from 128 down to 48 in steps of 16, every 2 ns. Code 128 is held from the operating
-   point, so its slot gives the untrimmed even/odd.
+   steps the code every 2 ns from 128 down to 32 in steps of 16, then to 0. Code 128 is held from the
+   operating point, so its slot gives the untrimmed even/odd. Small steps keep the DAC's settling tail
+   after each step, and so the nulls guessed from this table, within a code or two.
 2. A second transient steps one code at a time through the codes within two of both nulls that the
    first one suggests (the even/odd null and the null of the CK minus CKB average).
 3. The sensor's gain and zero are fitted on the table's CK minus CKB average against its even/odd,
@@ -84,3 +85,113 @@ split compares distributions and not the same parts.
 
 For these loads (rppd, 8 um by 7 um) the kit gives 0.29 % sigma of the resistance difference of a
 pair (20 seeds), so about 0.8 ps sigma of trimmed even/odd at the gain of DR7.
+
+Split of the mismatch (DR5)
+---------------------------
+
+``make dccmc-split SAMPLES=8`` runs eight seeds with mismatch in the select pairs only, eight in the
+stage-2 loads only and eight everywhere, then the nominal circuit with and without the forced load
+below, two runs at once (about 80 CPU minutes). The figures below are from that run at typical, with the
+coarse table then reaching down to code 48 (the study writes the cells once, so all its runs share
+one netlist). One sample with mismatch
+everywhere (seed 7) ended in DCC_FAIL on the model, because its chopped search with -8.6 mV of offset
+ran below code 48, where the model holds the table's end value. The table now reaches code 0.
+
+.. list-table:: Even/odd at the main mux output, ps (signed mean and sigma, worst magnitude)
+   :header-rows: 1
+   :widths: 22 10 12 10 10 14 12
+
+   * - Mismatch in
+     - Samples
+     - Trimmed mean
+     - Sigma
+     - Worst
+     - Untrimmed mean
+     - Sigma
+   * - none (nominal)
+     - 1
+     - 9.77
+     -
+     - 9.77
+     - -143.55
+     -
+   * - select pairs only
+     - 8
+     - 10.50
+     - 1.38
+     - 13.11
+     - -143.34
+     - 1.51
+   * - stage-2 loads only
+     - 8
+     - 9.34
+     - 0.97
+     - 10.64
+     - -143.60
+     - 0.47
+   * - everywhere
+     - 7
+     - 10.07
+     - 3.46
+     - 14.05
+     - -143.33
+     - 5.01
+
+With mismatch in the select pairs only, every sample got the same code (56), because the sensor
+cannot see the pairs, and the trimmed even/odd spreads by the pairs' own 1.4 ps sigma, as budgeted
+(DR5). The loads alone spread the sensor zero by 0.31 mV sigma, about 0.4 ps, and the rest of their
+spread is the trim step (codes 56 and 57). Most of the trimmed figure is the nominal sensor zero of
+-6.7 mV, which the loop turns into +9.2 ps at typical (gain 0.73 mV a ps). It is the same in every
+split, and it stands open in the design failures log (Clock path, sensor null about two codes from
+the true null).
+
+Forced stage-2 load (DR7)
+-------------------------
+
+``python3 -m slotdriver.dccmc --corner typ --forced-load 1`` runs the nominal circuit with XR2P of
+clkbuf 1 % higher. The bench makes that copy of clkbuf from the netlist it is given, dividing the
+resistor's multiplier by 1.01 (we checked that this raises the kit's rppd by 1.0000 %), so the copy
+follows any edit of clkbuf. The same study ran it beside the nominal circuit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - Figure
+     - Nominal
+     - XR2P +1 %
+   * - sensor zero (mV)
+     - -6.68
+     - -7.97
+   * - even/odd at the sensor's null, no trim step (ps)
+     - 9.16
+     - 10.70
+   * - code found
+     - 56
+     - 55
+   * - trimmed even/odd at that code (ps)
+     - 9.77
+     - 10.18
+   * - untrimmed even/odd (ps)
+     - -143.55
+     - -145.52
+
+A 1 % load moves the sensor zero by 1.3 mV and the trimmed even/odd by 1.5 ps (at the sensor's null),
+about half of the 2.75 mV and 2.7 ps estimated in DR7. The estimate took the whole change of the
+low level as a difference of averages. In the circuit the lower low level of CK also moves the
+crossings that the mux switches on (the untrimmed even/odd moves by 2 ps), which takes up part of it.
+The trimmed even/odd at the found code moved by only 0.4 ps here, since the code moved by one step.
+With the kit's 0.29 % sigma for this pair of loads, the term is about 0.45 ps sigma.
+
+Closed loop (DR8)
+-----------------
+
+The check that the short method gives the code of the real loop, tx_logic in d_cosim around the
+transistor clkmux and sensor on three samples, has not been run. With the wait per step cut to 16
+word clocks (five of the filter's slower time constant) the two searches still take about 2 us of
+simulated time, some 80 CPU minutes a sample on the clkmux bench. Note that such a check needs the
+same device values in both methods. The kit draws a seed's values in the order of the deck's
+instances, so a closed-loop deck with other instances than benches/clkmux_trim.spice and
+benches/sensor_offset.spice holds another part. The check should therefore give the few devices that
+matter (select pairs, stage-2 loads, the comparator's input pair and latch) explicit offsets from a
+seeded draw, with mm_ok=0 everywhere, in both methods.

@@ -28,15 +28,25 @@ Clock edge target of 80 ps not met (open)
    which the trim places, and the unequal edges reach even/odd only through the sensor null (the next
    entry, about 5 ps). On the handoff, div2cml and cml2cmos at slow with 150 ps clock edges instead of
    80 ps take 2.2 ps longer from CK to CK625 (293.0 against 290.8 ps), against 273 ps of setup.
+   Measured on each net between 20 and 80 % of its own swing in the lane, CK takes 136 to 157 ps at
+   the four corners, and CKB rises in 166 to 184 ps but falls in 110 to 122 ps. The new bias and the
+   711 ohm first stage left this as it was (157 and 154 ps on CK at slow before, 155 and 155 after).
 
 Clock stopped at code 255 at slow once the tails got their current
    With the bias line copying the unit at the tails' Vds, the first stage's tail carries 0.46 mA at
    slow instead of 0.35, and the DAC 0.26 mA instead of 0.20. At code 255 the loaded side then fell to
    0.39 V through 945 ohm at the worst-case sheet, the limiter and output stage swung only partly and
    the muxes stopped, so the trim table could not be taken. A 711 ohm load with 103 fF keeps the pole
-   near 100 ps and keeps the clock running at code 255 at slow and cold and at code 0 at slow. Code
-   255 gives only 0.46 V of CK swing and -740 ps of even/odd at slow, so the DAC's range at slow (+190
-   to -740 ps with the 42 % clock) is far wider than the trim needs (open, with the trim range rows).
+   near 100 ps and keeps the clock running at code 255 at slow and cold and at code 0 at slow. With
+   the present 17-unit LSB line, code 255 at slow gives 0.55 V of CK swing and -475 ps of even/odd,
+   and code 0 gives +145 ps (42 % clock), so the range at slow is still lopsided and wider than the
+   trim needs on the negative side (open, with the trim range rows).
+
+Final mux tails squeezed at slow (open)
+   The select pairs take their gates from CK's low level, so the mux2cml tail sits at 0.14 V of Vds at
+   slow and 0.12 V at cold. With the bias line copying the unit at the driver's tail Vds it gives 0.93
+   of its 1.2 mA at slow (0.87 before) and 0.553 V of held swing (0.477 before), the least margin of
+   any CML swing in the headroom report.
 
 Sensor null about two codes from the true null (open)
    Unequal rise and fall edges of the trimmed clock leave 2 to 4 mV between the averages of CK and CKB
@@ -73,9 +83,14 @@ Trim DAC lost monotonicity at the thermometer boundaries
 
 Full-scale trim code stopped the clock
    With a 1.8 uA LSB, code 255 with the 42 % bench clock left CK without a single crossing at the slow
-   corner. A stopped CK stops WCLK and the search with it, so no time-out could flag it. The LSB is
-   1.5 uA now (15 diode units in place of 12), which still leaves each clock's null at least 30 codes
-   from a rail at every corner.
+   corner. A stopped CK stops WCLK and the search with it, so no time-out could flag it. A 1.5 uA LSB
+   kept the clock running but gave a 5.3 ps step at slow next to the rails, where the slow corner's
+   gain is about twice the fast corner's. The LSB is 1.3 uA now (17 diode units in place of 12).
+
+Trim code change on a clock edge stopped ngspice
+   With a 3 ns lead the fourth code change of a run fell on a rising edge of the bench clock, and
+   ngspice stopped with a time step too small at three corners. The lead is 2.5 ns, which keeps every
+   code change off both clock edges.
 
 Mux output crossings moved by the idle input (open)
    The lane's even/odd at the main mux output was +11.9 ps at slow and -9.9 ps at fast with the codes
@@ -127,18 +142,20 @@ Bias line copied the reference at the wrong Vds
    Vds then follows the driver's tail node with VDD and the sheet (0.35 V at typical, 0.23 V at slow),
    and the driver's tails are plain 4u/1u units again. benches/driver_current_tb.spice gives 14.2 mA
    at typical, 13.5 at slow, 13.5 at cold and 14.8 at fast, and every other tail moves towards its
-   design current at slow and cold. The bias draws 1.7 mA (2 mW at typical) for the faster line below.
+   design current at slow and cold. In the lane the driver draws 14.1 mA at typical, 13.2 at slow,
+   13.4 at cold and 14.7 at fast. The bias draws 1.7 mA (2 mW at typical) for the faster line below.
 
 Bias line still settling in the lane's check window
    At slow the boost released 7 mV short of the line's value, and the three-unit line (795 ohm into
    about 16 pF) settled the rest with a 12 ns time constant. In the lane NBIAS, averaged over 8 ns,
    rose from 0.690 V before the window to 0.698 V at 85 ns. The boost's sense compared NBIAS with the
    reference gate, which the line missed by the mirror error, so the release point moved by corner
-   (7 mV short at slow and further short at typical and fast). The sense now copies two line units with their cascode
-   against 7/8 of their PMOS share, and the line has twelve units (1.2 mA). bias_tb, with IREF ramped
-   at 0 to 2 ns as in the lane, settles within 1 mV by 36 ns at slow and by 13 to 21 ns elsewhere, and
-   NBIAS moves by less than 0.3 mV between 45 and 101 ns at every corner. Six line units left 2.5 mV to
-   settle at 45 ns at slow.
+   (7 mV short at slow and further short at typical and fast). The sense now copies two line units
+   with their cascode against 7/8 of their PMOS share, and the line has twelve units (1.2 mA). With
+   IREF ramped at 0 to 2 ns as in the lane, bias_tb settles within 1 mV by 36 ns at slow and by 13 to
+   21 ns elsewhere, and NBIAS moves by less than 0.3 mV between 45 and 101 ns at every corner. Six line
+   units left 2.5 mV to settle at 45 ns at slow. In the lane the window's NBIAS now wanders by about
+   1 mV with the data pattern at slow, with no trend.
 
 Clock division and CMOS tree
 ----------------------------
@@ -192,16 +209,18 @@ Driver tail gates settled in 60 ns through the enable switch
    devices sit near threshold with NBIAS at mid-rail. The driver current was still 13.3 of 14 mA at
    100 ns in the lane, so the eye and the energy were taken on a moving baseline. An 80 um gate
    settles it within 20 ns at typical. The creep that remained after 45 ns at slow and cold came from
-   the bias line itself and from the channel's common mode (both below), not from this gate, whose
-   output follows NBIAS within 1 mV in every 8 ns average of the lane at slow after 37 ns.
+   the bias line itself (see Bias and duty sensor) and from the channel's common mode (next entry),
+   not from this gate, whose output follows NBIAS within 1 mV in every 8 ns average of the lane at
+   slow after 37 ns.
 
 Driver supply current moved with the channel's common mode (open)
    When the tails start, the pads' common mode falls from 1.10 V to about 0.82 V. The far-end
    receiver floats in common mode, so the channel's common mode settles over many round trips, and
    its charge flows through the back-termination. In the lane at slow the pads' common mode still
    falls by 7 mV across the check window (0.829 V at 45 to 53 ns, 0.822 V at 93 to 101 ns), which moves
-   the driver's supply current by 0.28 mA while its tails stay put. The energy figure carries this
-   until the lane starts the channel at its operating point or ends its window later.
+   the driver's supply current by about 0.25 mA while its tails stay put. With the present bias it is
+   4 mV and 0.15 mA at slow. The energy figure carries this until the lane starts the channel at its
+   operating point or opens its window later.
 
 Predriver tail starved and too slow
    A 16 um input pair at 3 mA left its tail at 0.25 V, and at 4 mA the main predriver took 118 ps
@@ -279,6 +298,15 @@ Comparator decisions near the flip point not monotonic
    in no order over a band of about 0.5 mV, because each strobe's kickback leaves its mark on the next.
    The bisection reads the fourth strobe and ends inside that band, so the offset holds to about
    0.3 mV, a fifth of a trim step.
+
+Lane even/odd far from the model's at slow and cold (open)
+   At the code found on the model, the lane's main mux output reads +19.2 ps of even/odd at slow
+   against -0.6 ps predicted, and +17.9 ps against +10.2 ps at cold. Typical (+7.3 against +5.5) and
+   fast (-1.7 against +3.0) are closer. At slow the CK crossings at the mux pins give 49.6 % duty, so
+   the clock alone accounts for -6 ps, but the mux output moves 62.5 ps after a rising CK edge and 75
+   ps after a falling one, for either data direction (58 and 60 ps at typical). The code-table bench
+   holds E and O static, so its mux inputs never move, where the lane's change every clock. A table
+   bench that carries data like the lane's is the next thing to try.
 
 Logic
 -----

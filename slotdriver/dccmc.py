@@ -16,9 +16,10 @@ DUTY = 0.42
 
 # The code law: a coarse transient from the untrimmed code down, then one stepping a code at a time
 # around both nulls. The untrimmed code is held from the operating point, so its slot gives the
-# untrimmed even/odd. A step leaves a tail of a few percent of its size for some ns (the DAC's mirror
-# recovering), so coarse steps of 16 codes keep the guessed nulls within a code or two.
-COARSE = [128, 112, 96, 80, 64, 48]
+# untrimmed even/odd. Coarse steps of 16 codes keep the step's settling tail, and so the guessed
+# nulls, within a code or two. The model holds the end values beyond the table, so the table reaches
+# code 0, past where a chopped search with a large offset can end.
+COARSE = [128, 112, 96, 80, 64, 48, 32, 0]
 NEAR = 2
 # The found code is held for two slots of the same bench, and their even/odd averaged
 FINAL_SLOTS = 2
@@ -51,7 +52,7 @@ def _logical_lines(text):
 def _instance(line):
     """Instance name and model of a subcircuit call, or None for any other line."""
     words = line.split()
-    if not words or not words[0][0] in "xX":
+    if not words or words[0][0] not in "xX":
         return None
     model = next((word for word in reversed(words[1:]) if "=" not in word), None)
     return words[0], model
@@ -193,24 +194,39 @@ def study(corner, samples, jobs, folder):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         futures = {key: pool.submit(one_run, arguments, folder / f"{key[0]}-{key[1]}")
                    for key, arguments in runs.items()}
-        results = {key: future.result() for key, future in futures.items()}
+    results, failed = {}, {}
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except RuntimeError as error:
+            failed[key] = str(error)
 
     print(f"{'run':10s} {'seed':>4s} {'code':>5s} {'trimmed':>8s} {'untrimmed':>9s} {'zero_mv':>8s} {'offset_mv':>9s}")
     for (split, seed), values in results.items():
         print(f"{split:10s} {seed:4d} {values['code']:5.0f} {values['trimmed_signed_ps']:8.2f} "
               f"{values['untrimmed_signed_ps']:9.2f} {values['zero_mv']:8.2f} {values['offset_mv']:9.2f}")
+    for (split, seed), reason in failed.items():
+        print(f"{split:10s} {seed:4d} failed: {reason}")
     print()
     print("Even/odd at the main mux output (ps): mean, sigma and worst magnitude over the samples")
     for split in ("select", "loads", "all"):
-        trimmed = [results[(split, seed)]["trimmed_signed_ps"] for seed in range(1, samples + 1)]
-        untrimmed = [results[(split, seed)]["untrimmed_signed_ps"] for seed in range(1, samples + 1)]
+        done = [results[(split, seed)] for seed in range(1, samples + 1) if (split, seed) in results]
+        if not done:
+            print(f"{split:8s} no sample ran")
+            continue
+        trimmed = [values["trimmed_signed_ps"] for values in done]
+        untrimmed = [values["untrimmed_signed_ps"] for values in done]
         print(f"{split:8s} trimmed {spread(trimmed)[0]:7.2f} {spread(trimmed)[1]:6.2f} "
               f"{max(map(abs, trimmed)):6.2f}   untrimmed {spread(untrimmed)[0]:8.2f} {spread(untrimmed)[1]:6.2f} "
-              f"{max(map(abs, untrimmed)):7.2f}")
-    nominal, forced = results[("nominal", 0)], results[("forced", 0)]
-    print(f"forced +1 % XR2P: trimmed {forced['trimmed_signed_ps']:.2f} ps against {nominal['trimmed_signed_ps']:.2f}, "
-          f"sensor zero {forced['zero_mv']:.2f} mV against {nominal['zero_mv']:.2f}, "
-          f"null {forced['null_evenodd_ps']:.2f} ps against {nominal['null_evenodd_ps']:.2f}")
+              f"{max(map(abs, untrimmed)):7.2f}   {len(done)} of {samples} samples")
+    if ("nominal", 0) in results and ("forced", 0) in results:
+        nominal, forced = results[("nominal", 0)], results[("forced", 0)]
+        print(f"forced +1 % XR2P: trimmed {forced['trimmed_signed_ps']:.2f} ps against "
+              f"{nominal['trimmed_signed_ps']:.2f}, sensor zero {forced['zero_mv']:.2f} mV against "
+              f"{nominal['zero_mv']:.2f}, null {forced['null_evenodd_ps']:.2f} ps against "
+              f"{nominal['null_evenodd_ps']:.2f}")
+    if failed:
+        raise RuntimeError(f"{len(failed)} of {len(runs)} runs failed, listed above")
     return results
 
 

@@ -38,7 +38,7 @@ TAILS = {
 
 # Output pairs, with the single-ended swing each block is designed for (V, typical)
 SWINGS = {
-    "clkbuf first stage": ("xclkmux.dacp", "xclkmux.dacn", 0.45),
+    "clkbuf first stage": ("xclkmux.dacp", "xclkmux.dacn", 0.36),
     "clkbuf limiter": ("xclkmux.xbuf.lp", "xclkmux.xbuf.ln", 0.55),
     "clkbuf output (CK)": ("ck", "ckb", 0.64),
     "mux2cml main": ("mainp", "mainn", 0.66),

@@ -19,9 +19,10 @@ RAW = "clkmux_trim.raw"
 PERIOD = 800e-12
 STEP = 2e-9
 # The first code holds for LEAD more, while the bias, divider and clock buffer settle from the
-# operating point. Each code is then measured over the whole mux output periods from SETTLE after
+# operating point. LEAD keeps every code change off the bench clock's edges, since a code change on a
+# clock edge stopped ngspice with a time step too small. Each code is then measured over the whole mux output periods from SETTLE after
 # its change to LAG after the next one, since the output follows the code through the clock buffer.
-LEAD = 3e-9
+LEAD = 2.5e-9
 SETTLE = 0.4e-9
 LAG = 0.2e-9
 EDGE_PS = 50.0
@@ -32,7 +33,10 @@ TABLE_CODES = list(range(0, 256, 16)) + [255]
 MAX_STEP = 5e-12
 COARSE_STEP = 10e-12
 NEAR_NULL = 3
-COARSE_LAG = 3
+# The coarse null lies up to 6 codes above the true one for the 58 % clock and about one below it
+# for the 42 % clock, so the first fine run spans that much around it
+COARSE_BELOW = 6
+COARSE_ABOVE = 2
 
 
 def _check_codes(codes):
@@ -347,13 +351,15 @@ def clock_figures(header, netlist, folder, duty, currents, edge_ps=EDGE_PS):
     carries a few ps of the previous 16-code step's tail, about the same at every code, so the gains
     of its 16-code intervals hold, but an interval from a coarse code to a fine one would not. The
     residual comes from the fine runs, whose one-code steps leave no tail to speak of. The tail also
-    puts the coarse null 2 to 4 codes high, so the fine codes are centred COARSE_LAG below it, and
-    when they still miss the null one more fine run is centred on the null they point at.
+    moves the coarse null by a few codes, so the first fine run spans COARSE_BELOW and COARSE_ABOVE
+    codes around it, and when it still misses the null one more fine run is centred on the null it
+    points at.
     """
     coarse_vectors = simulate(header, netlist, folder / "coarse", duty, TABLE_CODES, edge_ps, COARSE_STEP)
     coarse = measure_table(coarse_vectors, TABLE_CODES)
     runs = []
-    codes = codes_near(null_code(coarse) - COARSE_LAG)
+    guess = min(max(null_code(coarse), 0.0), 255.0)
+    codes = list(range(max(0, math.floor(guess) - COARSE_BELOW), min(255, math.ceil(guess) + COARSE_ABOVE) + 1))
     for name in ("fine", "fine2"):
         vectors = simulate(header, netlist, folder / name, duty, codes, edge_ps)
         runs.append((codes, vectors))
@@ -384,9 +390,12 @@ def full_figures(header, netlist, folder, duty, currents):
     predicted = code_steps([rows[code] for code in TABLE_CODES], currents)
     step, reversals = step_and_reversals(measured)
     least, best = residual(rows)
+    # The sign change at code 128 takes two slots to settle, so the steps are also compared in pairs
+    pairs = measured[:-1] + measured[1:] - predicted[:-1] - predicted[1:]
     return {"step_ps": step, "reversals": reversals, "residual_ps": least, "best_code": best,
             "dc_step_ps": step_and_reversals(predicted)[0],
-            "dc_disagreement_ps": float(np.max(np.abs(measured - predicted)))}, rows
+            "dc_disagreement_ps": float(np.max(np.abs(measured - predicted))),
+            "dc_disagreement_pair_ps": float(np.max(np.abs(pairs)))}, rows
 
 
 def main(argv=None):

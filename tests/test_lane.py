@@ -224,3 +224,15 @@ def test_main_fails_outside_signoff_without_a_corner(monkeypatch, capsys):
     with pytest.raises(SystemExit):
         lane.main(["--code", "68"])
     assert lane.main(["--corner", "nocorner", "--code", "68"]) == 1
+
+
+def test_hand_run_compiles_the_logic_into_its_folder(tmp_path, monkeypatch):
+    from slotdriver import kit, run
+    seen = {}
+    monkeypatch.setattr(kit, "header", lambda corner, seed=None: f"* corner {corner}\n")
+    monkeypatch.setattr(kit, "circuits", lambda: "* cells\n")
+    monkeypatch.setattr(kit, "run", lambda text, folder, name: seen.setdefault("text", text) and "log\n")
+    assert run.main([str(lane.DECK), "--corner", "slow", "--code", "66", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / rtl.TX_VVP_NAME).is_file()
+    assert seen["text"].splitlines()[:2] == [lane.DECK.read_text().splitlines()[0], "* corner slow"]
+    assert run.main([str(lane.DECK), "--code", "256", "--out", str(tmp_path / "bad")]) == 1

@@ -1,0 +1,74 @@
+Duty trim code law
+==================
+
+The first clkbuf stage has a pole of about 100 ps, and dccdac steers an offset current into one of its
+two loads, which moves the stage's crossings and so the duty of CK. The code is 8-bit offset binary.
+Code 128 adds nothing, codes above it steer into DACP and codes below it into DACN, and code 0
+decodes as code 1. Even/odd at the main mux output falls as the code rises, so a 42 % clock, which
+reads about -140 ps at code 128, is nulled near code 35 at typical and a 58 % clock near code 219.
+
+The DAC has 7 thermometer cells of 16 LSB and 4 binary cells. Each cell is cascoded and steered
+between MAG and VDD, so a code change moves neither the cell drains nor the LSB gate line, and the
+code law can be stepped every 2 ns in a transient. One LSB is about 1.3 uA at typical.
+
+Trim bench
+----------
+
+The trim bench (`python3 -m slotdriver.trim`, bench trim of signoff/tx.toml) runs the deck
+benches/clkmux_trim.spice. It holds clkmux as the lane loads it: the five retiming latches wired as
+in the lane, div2cml, dutysense on the clock pins, the predriver on both muxes with the driver, pads
+and a 100 ohm receiver behind it, and the lane's estimated wire loads. Everything is biased from the
+bias block with IREF through 50 ohm, and the bench clock, E and O and the code lines are fed through
+50 ohm with real edges. E is held high and O low, so the main mux sends 1010 with the even bit high.
+
+The code lines come from a stimulus include that the bench writes into its run folder. The committed
+benches/clkmux_trim_stimulus.spice steps through every 16th code with a 42 % clock, so the deck also
+runs by hand (`python3 -m slotdriver.run benches/clkmux_trim.spice --corner typ`). Each code holds
+2 ns, and its even/odd and its CK minus CKB average (vdiff) are taken over the mux output's whole
+periods from 0.4 ns after the change to 0.2 ns after the next one.
+
+For each of the 42 % and 58 % clocks the bench runs:
+
+1. a transient through every 16th code (0 to 240, and 255);
+2. a transient stepping one code at a time through six codes around the null that the first one
+   gives, and a second one if those six miss it;
+3. a DC sweep of dccdac into the clock buffer's first stage (benches/dccdac_sweep.spice), once for
+   both clocks, which gives the DAC's output current at every code.
+
+The residual is the least |even/odd| of step 2. The step and reversals over codes 1 to 255 scale each
+pair of adjacent codes' current difference from the sweep by the gain d(evenodd)/d(current) of the
+16-code interval of step 1 that holds them. A reversal is a rising step larger than 0.1 ps. A code
+change leaves a tail of a few percent of its size that decays over several ns, so a coarse code reads
+a few ps towards the code before it. That offset is nearly the same at every coarse code and leaves
+the gains alone, but it puts the coarse null 2 to 4 codes high, and the fine codes start below it.
+
+Results
+-------
+
+Sign-off runs of bench trim (`signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`),
+schematic, 50 ps bench clock edges:
+
+RESULTS_TABLE
+
+The rail distance is counted from the null to code 1 or code 255, whichever is nearer (DR2). The
+first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `--edge 25` and
+`--edge 100` rerun the bench with the sharpest and slowest bench clock edges.
+
+Full transient at typical
+-------------------------
+
+`make trimfull CORNER=typ` steps every code from 0 to 255 for each clock in one transient (about 20
+CPU minutes each) and compares its adjacent-code steps with the DC-sweep method on the same run's
+every 16th code:
+
+FULL_TABLE
+
+Mux data pattern
+----------------
+
+The code table reads the clock buffer with the mux inputs held still. With PRBS data, latch 3
+changes the idle B input just after CK rises and latch 1 changes A just after CK falls, and a change
+of the idle input within about 100 ps of the select edge moves the mux output's crossing by up to
+18 ps at slow. This moves the lane's even/odd away from the table by a few ps to tens of ps,
+depending on the corner and on when E and O arrive (see the clock path section of the failures
+log). The lane prints its measured even/odd beside the model's prediction.
