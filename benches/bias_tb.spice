@@ -34,9 +34,10 @@ meas tran supply_current avg i(vsupply) from=160n to=200n
 meas tran driver_current avg i(vdriver) from=160n to=200n
 meas tran other_current avg i(vothers) from=160n to=200n
 meas tran line_vds avg v(xbias.linex) from=160n to=200n
+meas tran iref_v avg v(iref) from=160n to=200n
 let supply_ua = -supply_current * 1e6
 let unit_at_300mv_ua = -driver_current / 150 * 1e6
 let unit_at_250mv_ua = -other_current / 180 * 1e6
-print nbias_final settle_1mv_ns overshoot_mv nbias_drift_mv supply_ua line_vds unit_at_300mv_ua unit_at_250mv_ua
+print iref_v nbias_final settle_1mv_ns overshoot_mv nbias_drift_mv supply_ua line_vds unit_at_300mv_ua unit_at_250mv_ua
 .endc
 .end

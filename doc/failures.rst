@@ -316,12 +316,17 @@ Time-out flagged a word clock before the code was parked
    read DCC_FAIL while DCC_CODE still held a trial code, and the model read that code. The search now
    parks on the edge that sets DCC_FAIL.
 
-A 25 mV comparator offset passed the spread check
-   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code. The typical tables
-   give about 2 mV a code near the nulls, so a 25 mV offset put the two searches only 25 to 28 codes
-   apart, and calibration passed where the logic bench expects DCC_FAIL. The limit is now 20 codes,
-   twice the largest expected offset of 10 mV at the measured gain. Every 25 mV case times out, and
-   the 10 mV cases stay 10 or 11 codes apart.
+No spread limit separates a 25 mV offset from 10 mV at fast (open)
+   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code at every corner. The
+   measured sensor moves about 2 mV a code near the typical nulls and about 0.8 mV a code at fast,
+   where the trim step is about 1.4 ps and the sensor gives 0.57 mV a ps. So 25 mV of offset at
+   typical puts the two chopped searches 25 to 28 codes apart, and 10 mV at fast puts them 25 apart.
+   With a limit of 20, every 25 mV case of the logic bench timed out as it must, but the model at
+   fast ended in DCC_FAIL for both signs of 10 mV, which is inside the comparator's 3 sigma. We keep
+   the architecture's 32, because a part that fails calibration inside its offset budget is worse
+   than a sensor fault that is not flagged, so the six 25 mV cases of the logic bench calibrate and
+   stay listed as misses. The fix is a trim step that tracks the sensor over corners (a DAC unit
+   current that follows the first stage's pole), which has not been tried.
 
 Chopped mean 1.3 codes off across a wrong-way DAC step
    An earlier 42 % table stepped the wrong way by 0.3 ps between codes 64 and 65, where the magnitude
@@ -361,3 +366,9 @@ Reversed DAC sign crashed the model bench
    with an error, where calibration_time should read 4097. The model now places the fine codes
    wherever the even/odd changes sign, in either direction, so the search sees the reversed law,
    runs to a rail and times out.
+
+Chopped codes too far apart at the fast corner
+   At fast, 10 mV of comparator offset sets the two chopped searches 25 codes apart (11 and 36). With
+   a spread limit of 20 the logic retried and ended in DCC_FAIL, and model.cal_cycles read 4097 for
+   both signs. With the limit of 32 the same model run reaches DCC_DONE at code 24 in 1464 word
+   clocks. The cost is on the logic bench (above).

@@ -19,9 +19,9 @@ module dccsearch #(
     localparam int WIDTH = $clog2(STEP_WAIT + 3);
     localparam int LAST_SAMPLE = STEP_WAIT + 2;
     localparam logic [7:0] CENTRE = 8'd128;
-    // Twice the largest expected comparator offset (10 mV) at the sensor's 2 mV a code, on both sides.
-    // Codes further apart mean a faulty sensor.
-    localparam logic [8:0] LARGEST_SPREAD = 9'd20;
+    // Codes further apart than this mean a faulty sensor. 32 keeps 10 mV of comparator offset inside
+    // at the fast corner, where the sensor gives only about 0.8 mV a code.
+    localparam logic [8:0] LARGEST_SPREAD = 9'd32;
 
     typedef enum logic [1:0] {
         IDLE,
