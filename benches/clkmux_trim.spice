@@ -5,16 +5,16 @@ clkmux trim bench: code stepped every 2 ns, lane loads, bias block, 42 or 58 % b
 .include benches/clkmux_trim_stimulus.spice
 .param period=800p ramp={edge/0.6}
 
-* block supplies, as in the lane
+* block supplies, as in the lane but for dutysense and the pads
+* These two draw almost no current on their own supplies, and their branch currents stopped ngspice
+* with a time step too small at some code changes, so they share the latches' and the driver's.
 VBIAS VDDBIAS 0 {vdd}
 VCLK VDDCLK 0 {vdd}
 VMUX VDDMUX 0 {vdd}
-VSNS VDDSNS 0 {vdd}
 VDIV VDDDIV 0 {vdd}
 VLAT VDDLAT 0 {vdd}
 VPRE VDDPRE 0 {vdd}
 VDRV VDDDRV 0 {vdd}
-VPAD VDDPAD 0 {vdd}
 
 * reference current through 50 ohm, on from the operating point
 IIREF 0 IREFS 100u
@@ -70,7 +70,7 @@ XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
 
 * clock loads: duty sensor, divider and the five retiming latches wired as in the lane
-XSENSE CK CKB CHOP WCLK CMP VDDSNS 0 dutysense
+XSENSE CK CKB CHOP WCLK CMP VDDLAT 0 dutysense
 XDIV CK CKB D625 D625B NBIAS VDDDIV 0 div2cml
 XLAT1 E EB CKB CK MAP MAN NBIAS VDDLAT 0 latchcml
 XLAT2 O OB CKB CK L2P L2N NBIAS VDDLAT 0 latchcml
@@ -82,8 +82,8 @@ XLAT5 MAP MAN CK CKB PBP PBN NBIAS VDDLAT 0 latchcml
 XPRE MAINP MAINN POSTP POSTN MOP MON POP PON NBIAS VDDPRE 0 predriver
 XDRV MOP MON POP PON POSTT0 POSTT1 POSTT2 POSTT3 POSTT4 POSTT5 POSTT6 POSTT7 POSTT8 POSTT9 POSTT10 POSTT11 POSTT12
 + DRVEN TXP TXN NBIAS VDDDRV 0 driver
-XPADP PADP TXP VDDPAD 0 padesd
-XPADN PADN TXN VDDPAD 0 padesd
+XPADP PADP TXP VDDDRV 0 padesd
+XPADN PADN TXN VDDDRV 0 padesd
 * bench receiver in place of the channel
 RLOAD PADP PADN 100
 

@@ -6,19 +6,21 @@
 * below VDD, so their Vds falls with VDD and rises with the rppd sheet, as the driver's tail node does.
 * A plain diode line ran at Vds = NBIAS, and the driver then drew 11.4 mA at slow against 13.8 at typical.
 
-* reference, self-biased cascode
-* 2 kohm typ (7.7 sq): 0.2 V over the cascode's gate, so the reference unit sits near 0.2 V of Vds
-XR1 IREF REFG VSS rppd w=1u l=7.69u b=0 m=1
-* as a unit: tracks the reference's Vgs, so the reference drain stays near 0.2 V at every corner
-XMCR REFG IREF REFX VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* the slice's unit device, 4u/1u at 100 uA
-XMref REFX REFG VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* reference, low-voltage cascode
+* The reference's gate is IREF, so the pin sits one Vgs above ground and the host's current source
+* keeps about 0.5 V of compliance at slow. Every NMOS cascode takes its gate from LINEG, so the
+* reference, its copies and the line units all run at the same Vds. LINEG sits at VDD until the
+* replica draws current, so the cascodes are on from the start and no zero-current state exists.
+* as XMCL, at the same current density
+XMCR IREF LINEG REFX VSS sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* two units at 50 uA: a single unit at 100 uA runs out of saturation at 0.23 V of Vds at slow
+XMref REFX IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * copy into the PMOS mirror, 200 uA
-* two units with the reference's cascode, so the copy sees the reference's Vds
-XMCC PMIR IREF COPYX VSS sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* two units: twice the reference current charges the mirror's gates in a few ns at start-up
-XMcopy COPYX REFG VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* as XMCR, twice
+XMCC PMIR LINEG COPYX VSS sg13_lv_nmos w=8u l=1u ng=1 m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* four units of the reference: twice its current charges the mirror's gates in a few ns at start-up
+XMcopy COPYX IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * PMOS mirror, 16 fingers of 2u/0.5u a 100 uA share
 * Narrow half-micron fingers run at 0.57 V of Vsg at slow and lose about 3 % between the diode and the
@@ -30,10 +32,10 @@ XMpout NBIAS PMIR VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=192 as=0.6p ad=0.6p ps
 * line cascode gate, a replica of the driver's output drop
 * 3 kohm typ (11.5 sq) at 100 uA: puts the line units at 0.35 V of Vds at typical and 0.23 V at slow
 XRA VDD LINEG VSS rppd w=1u l=11.54u b=0 m=1
-* as XMCC
-XMCA LINEG IREF LINEGX VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* as XMcopy, one unit
-XMA LINEGX REFG VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* diode, as XMCR: the replica unit below it sits at the line units' Vds
+XMCA LINEG LINEG LINEGX VSS sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* as XMref
+XMA LINEGX IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * line
 * Twelve units at 1.2 mA settle the line's 19 pF of tail gates with a time constant of about 7 ns at
@@ -57,7 +59,8 @@ XMpullup HOLD PMIR VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=28 as=0.6p ad=0.6p ps
 * weak 0.3u/0.5u NMOS sets a high threshold, so a settled HOLD (0.3 to 0.4 V) never turns the boost on
 XMinvp BOOSTB HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMinvn BOOSTB HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* 4u/0.13u: the line reaches its value about 20 ns after IREF at slow
-XMboost NBIAS BOOSTB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 2u/0.13u: NBIAS is within 1 mV about 42 ns after IREF at slow. A stronger boost carries NBIAS
+* far past its value at typical and fast and releases it further short at slow.
+XMboost NBIAS BOOSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 .ends bias

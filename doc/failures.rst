@@ -87,10 +87,11 @@ Full-scale trim code stopped the clock
    kept the clock running but gave a 5.3 ps step at slow next to the rails, where the slow corner's
    gain is about twice the fast corner's. The LSB is 1.3 uA now (17 diode units in place of 12).
 
-Trim code change on a clock edge stopped ngspice
-   With a 3 ns lead the fourth code change of a run fell on a rising edge of the bench clock, and
-   ngspice stopped with a time step too small at three corners. The lead is 2.5 ns, which keeps every
-   code change off both clock edges.
+Idle supplies stopped the trim bench
+   Some code changes stopped ngspice with a time step too small, naming the branch of the dutysense
+   or pad supply, at three corners. Those supplies carry almost no current. Slower code edges and a
+   shunt on every node did not help. In the trim bench dutysense now shares the latches' supply and
+   the pads the driver's, which the lane's ideal supplies make no different.
 
 Mux output crossings moved by the idle input (open)
    The lane's even/odd at the main mux output was +11.9 ps at slow and -9.9 ps at fast with the codes
@@ -156,6 +157,22 @@ Bias line still settling in the lane's check window
    21 ns elsewhere, and NBIAS moves by less than 0.3 mV between 45 and 101 ns at every corner. Six line
    units left 2.5 mV to settle at 45 ns at slow. In the lane the window's NBIAS now wanders by about
    1 mV with the data pattern at slow, with no trend.
+
+IREF pin left the host's current source no compliance
+   The self-biased cascode put the reference's cascode gate on IREF, 0.2 V above the reference's own
+   gate, so the pin sat at 0.88 V at typical and 1.02 V at slow. A PMOS current source in the host chip
+   needs about 0.35 V and had 0.12 V at slow. The reference's gate is now on IREF, and the reference,
+   its copy and the LINEG replica are cascoded from LINEG like the line's units, so all of them run at
+   the line's Vds. One 4u/1u unit at 100 uA is out of saturation at that Vds at slow and needed 0.83 V
+   of Vgs, so the reference and its copies are built of units at 50 uA. IREF now sits at 0.52 V at
+   typical, 0.61 V at slow, 0.57 V at cold and 0.47 V at fast. The old reference had also been out of
+   saturation at slow, and its copy got 3.6 % too little current. With an exact copy the line runs 20
+   mV higher at slow, deeper in the unit's knee, and with the 4 um boost it was still 28 mV short 20 ns
+   after IREF, so bias_tb needed 44.5 ns to settle within 1 mV. A 2 um boost gives 42 ns at slow and
+   0.6 mV of drift over 45 to 101 ns (20 to 22 ns and under 0.01 mV elsewhere).
+   benches/driver_current_tb.spice now gives 14.3 mA at typical, 13.9 at slow, 13.6 at cold and 15.0 at
+   fast, and the bias draws 1.69 mA at typical (1.63 to 1.76 mA over the corners, up to 2.8 % more than
+   before because the line now gets its full current).
 
 Clock division and CMOS tree
 ----------------------------

@@ -19,8 +19,7 @@ RAW = "clkmux_trim.raw"
 PERIOD = 800e-12
 STEP = 2e-9
 # The first code holds for LEAD more, while the bias, divider and clock buffer settle from the
-# operating point. LEAD keeps every code change off the bench clock's edges, since a code change on a
-# clock edge stopped ngspice with a time step too small. Each code is then measured over the whole mux output periods from SETTLE after
+# operating point. Each code is then measured over the whole mux output periods from SETTLE after
 # its change to LAG after the next one, since the output follows the code through the clock buffer.
 LEAD = 2.5e-9
 SETTLE = 0.4e-9
