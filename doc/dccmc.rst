@@ -86,13 +86,54 @@ split compares distributions and not the same parts.
 For these loads (rppd, 8 um by 7 um) the kit gives 0.29 % sigma of the resistance difference of a
 pair (20 seeds), so about 0.8 ps sigma of trimmed even/odd at the gain of DR7.
 
+Twenty samples at typical
+-------------------------
+
+``signoff sim signoff/tx.toml dccmc --corner typ --samples 20 -j 2`` runs the locked rows' 20 seeds
+at typical. On the cells as committed with the cascoded DAC (nominal code near 35), 18 samples trimmed to
+within 9.1 ps and two ended in DCC_FAIL on the model, so the rows evenodd_trimmed and
+evenodd_untrimmed are not measured:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20
+
+   * - Figure
+     - Value
+   * - samples calibrated
+     - 18 of 20
+   * - trimmed even/odd, mean and sigma (signed, ps)
+     - 1.7 and 4.9
+   * - trimmed even/odd, worst magnitude (ps)
+     - 9.1 (seed 10)
+   * - untrimmed even/odd, mean and sigma (ps)
+     - -143.3 and 8.0
+   * - sensor zero, mean and sigma (mV)
+     - -1.6 and 3.4
+   * - comparator offset, sigma over the 20 seeds (mV)
+     - 6.1
+   * - codes found
+     - 25 to 44
+   * - model's even/odd at the found code against the transient
+     - within 1.8 ps
+   * - CPU a sample (s)
+     - 150 to 213, mean 179
+
+Seeds 4 and 11 have comparator offsets of +12.7 mV and -17.6 mV. Near the null the sensor moves
+about 1.0 mV a code, so the two chopped searches end some 25 and 35 codes apart, past the 20 codes
+that the logic allows between them, and every retry fails until the time-out. The offset's sigma of
+6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma allows. The trimmed figure of
+the other 18 is within both the row (16 ps) and the stretch row (8 ps) but for seeds 9 and 10 (8.4
+and 9.1 ps). Its spread is mostly the sensor zero, whose sigma of 3.4 mV is about 4.6 ps.
+
 Split of the mismatch (DR5)
 ---------------------------
 
 ``make dccmc-split SAMPLES=8`` runs eight seeds with mismatch in the select pairs only, eight in the
 stage-2 loads only and eight everywhere, then the nominal circuit with and without the forced load
-below, two runs at once (about 80 CPU minutes). The figures below are from that run at typical, with the
-coarse table then reaching down to code 48 (the study writes the cells once, so all its runs share
+below, two runs at once (about 80 CPU minutes). The figures below are from that run at typical on an earlier
+state of the cells (nominal code 56, sensor zero -6.7 mV), with the coarse table then reaching down
+to code 48 (the study writes the cells once, so all its runs share
 one netlist). One sample with mismatch
 everywhere (seed 7) ended in DCC_FAIL on the model, because its chopped search with -8.6 mV of offset
 ran below code 48, where the model holds the table's end value. The table now reaches code 0.
