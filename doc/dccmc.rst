@@ -6,8 +6,8 @@ that matters is the even/odd UI difference at the main mux output. Three terms l
 and none of them is seen by the loop:
 
 - the sensor's zero, the CK minus CKB average left when the mux output has no even/odd error. It
-  comes from the unequal rise and fall edges of the trimmed clock (about -5 mV at typical, with no
-  mismatch) and from any mismatch of the second clkbuf stage's loads (DR7);
+  comes from the unequal rise and fall edges of the trimmed clock (-1.8 mV at typical with no
+  mismatch, on the committed cells) and from any mismatch of the second clkbuf stage's loads (DR7);
 - the offset of each mux select pair, which moves the mux's switching instants but not the clock
   net's averages (DR5);
 - the trim step, since the search ends on a whole code.
@@ -84,15 +84,18 @@ nothing, the kept devices of a seed get other values than in a run with mismatch
 split compares distributions and not the same parts.
 
 For these loads (rppd, 8 um by 7 um) the kit gives 0.29 % sigma of the resistance difference of a
-pair (20 seeds), so about 0.8 ps sigma of trimmed even/odd at the gain of DR7.
+pair (20 seeds), so under 0.5 ps sigma of trimmed even/odd at the 1.0 to 1.5 ps a percent found
+below.
 
 Twenty samples at typical
 -------------------------
 
 ``signoff sim signoff/tx.toml dccmc --corner typ --samples 20 -j 2`` runs the locked rows' 20 seeds
-at typical. On the cells as committed with the cascoded DAC (nominal code near 35), 18 samples trimmed to
+at typical. The run below started on the cells with the cascoded DAC (nominal code near 35), and the
+bias, the first clkbuf stage and the logic's spread limit (20 codes, then 32) changed while it ran,
+after about seed 9, so it is a record of the method more than of one circuit. 18 samples trimmed to
 within 9.1 ps and two ended in DCC_FAIL on the model, so the rows evenodd_trimmed and
-evenodd_untrimmed are not measured:
+evenodd_untrimmed were not measured:
 
 .. list-table::
    :header-rows: 1
@@ -121,22 +124,23 @@ evenodd_untrimmed are not measured:
 
 Seeds 4 and 11 have comparator offsets of +12.7 mV and -17.6 mV. Near the null the sensor moves
 about 1.0 mV a code, so the two chopped searches end some 25 and 35 codes apart, past the 20 codes
-that the logic allows between them, and every retry fails until the time-out. The offset's sigma of
-6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma allows. The trimmed figure of
-the other 18 is within both the row (16 ps) and the stretch row (8 ps) but for seeds 9 and 10 (8.4
-and 9.1 ps). Its spread is mostly the sensor zero, whose sigma of 3.4 mV is about 4.6 ps.
+that the logic then allowed between them, and every retry failed until the time-out. With the limit
+at 32, seed 11 still fails. The offset's sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of
+10 mV at 3 sigma allows. The trimmed figure of the other 18 is within both the row (16 ps) and the
+stretch row (8 ps) but for seeds 9 and 10 (8.4 and 9.1 ps). Its spread is mostly the sensor zero,
+whose sigma of 3.4 mV is about 4.6 ps.
 
 Split of the mismatch (DR5)
 ---------------------------
 
 ``make dccmc-split SAMPLES=8`` runs eight seeds with mismatch in the select pairs only, eight in the
 stage-2 loads only and eight everywhere, then the nominal circuit with and without the forced load
-below, two runs at once (about 80 CPU minutes). The figures below are from that run at typical on an earlier
-state of the cells (nominal code 56, sensor zero -6.7 mV), with the coarse table then reaching down
-to code 48 (the study writes the cells once, so all its runs share
-one netlist). One sample with mismatch
-everywhere (seed 7) ended in DCC_FAIL on the model, because its chopped search with -8.6 mV of offset
-ran below code 48, where the model holds the table's end value. The table now reaches code 0.
+below, two runs at once (about 80 CPU minutes). The figures below are from that run at typical on an
+earlier state of the cells (nominal code 56, sensor zero -6.7 mV), with the coarse table then
+reaching down to code 48 (the study writes the cells once, so all its runs share one netlist). One
+sample with mismatch everywhere (seed 7) ended in DCC_FAIL on the model, because its chopped search
+with -8.6 mV of offset ran below code 48, where the model holds the table's end value. The table now
+reaches code 0.
 
 .. list-table:: Even/odd at the main mux output, ps (signed mean and sigma, worst magnitude)
    :header-rows: 1
@@ -181,10 +185,10 @@ ran below code 48, where the model holds the table's end value. The table now re
 With mismatch in the select pairs only, every sample got the same code (56), because the sensor
 cannot see the pairs, and the trimmed even/odd spreads by the pairs' own 1.4 ps sigma, as budgeted
 (DR5). The loads alone spread the sensor zero by 0.31 mV sigma, about 0.4 ps, and the rest of their
-spread is the trim step (codes 56 and 57). Most of the trimmed figure is the nominal sensor zero of
--6.7 mV, which the loop turns into +9.2 ps at typical (gain 0.73 mV a ps). It is the same in every
-split, and it stands open in the design failures log (Clock path, sensor null about two codes from
-the true null).
+spread is the trim step (codes 56 and 57). The mean of every split is the nominal sensor zero, -6.7
+mV on those cells, which the loop turns into +9.2 ps (gain 0.73 mV a ps). On the committed cells
+the nominal zero is -1.8 mV and the nominal trimmed even/odd 2.5 ps. The zero stands open in the
+design failures log (Clock path, sensor null about two codes from the true null).
 
 Forced stage-2 load (DR7)
 -------------------------
@@ -192,37 +196,50 @@ Forced stage-2 load (DR7)
 ``python3 -m slotdriver.dccmc --corner typ --forced-load 1`` runs the nominal circuit with XR2P of
 clkbuf 1 % higher. The bench makes that copy of clkbuf from the netlist it is given, dividing the
 resistor's multiplier by 1.01 (we checked that this raises the kit's rppd by 1.0000 %), so the copy
-follows any edit of clkbuf. The same study ran it beside the nominal circuit:
+follows any edit of clkbuf. The split study ran it beside the nominal circuit on the earlier cells,
+and two hand runs (``--corner typ`` with and without ``--forced-load 1``) on the committed ones:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 15
+   :widths: 34 13 13 13 13
 
    * - Figure
-     - Nominal
-     - XR2P +1 %
+     - Earlier, nominal
+     - Earlier, +1 %
+     - Committed, nominal
+     - Committed, +1 %
    * - sensor zero (mV)
      - -6.68
      - -7.97
+     - -1.83
+     - -2.72
    * - even/odd at the sensor's null, no trim step (ps)
      - 9.16
      - 10.70
+     - 2.66
+     - 3.67
    * - code found
      - 56
      - 55
+     - 33
+     - 32
    * - trimmed even/odd at that code (ps)
      - 9.77
      - 10.18
+     - 2.50
+     - 2.63
    * - untrimmed even/odd (ps)
      - -143.55
      - -145.52
+     - -143.99
+     - -146.08
 
-A 1 % load moves the sensor zero by 1.3 mV and the trimmed even/odd by 1.5 ps (at the sensor's null),
-about half of the 2.75 mV and 2.7 ps estimated in DR7. The estimate took the whole change of the
-low level as a difference of averages. In the circuit the lower low level of CK also moves the
-crossings that the mux switches on (the untrimmed even/odd moves by 2 ps), which takes up part of it.
-The trimmed even/odd at the found code moved by only 0.4 ps here, since the code moved by one step.
-With the kit's 0.29 % sigma for this pair of loads, the term is about 0.45 ps sigma.
+A 1 % load moves the sensor zero by 0.9 to 1.3 mV and the even/odd at the sensor's null by 1.0 to
+1.5 ps, half or less of the 2.75 mV and 2.7 ps estimated in DR7. The estimate took the whole change
+of the low level as a difference of averages. In the circuit the lower low level of CK also moves
+the crossings that the mux switches on (the untrimmed even/odd moves by 2 ps), which takes up part
+of it. The trimmed even/odd at the found code moves less, since the code moves by one step. With the
+kit's 0.29 % sigma for this pair of loads, the term is under 0.5 ps sigma.
 
 Closed loop (DR8)
 -----------------

@@ -30,17 +30,17 @@ periods from 0.4 ns after the change to 0.2 ns after the next one.
 For each of the 42 % and 58 % clocks the bench runs:
 
 1. a transient through every 16th code (0 to 240, and 255);
-2. a transient stepping one code at a time through six codes around the null that the first one
-   gives, and a second one if those six miss it;
+2. a transient stepping one code at a time from six codes below the null that the first one gives
+   to two above it, and a second one if those miss it;
 3. a DC sweep of dccdac into the clock buffer's first stage (benches/dccdac_sweep.spice), once for
    both clocks, which gives the DAC's output current at every code.
 
-The residual is the least |even/odd| of step 2. The step and reversals over codes 1 to 255 scale each
+The residual is the least magnitude of even/odd in step 2. The step and reversals over codes 1 to 255 scale each
 pair of adjacent codes' current difference from the sweep by the gain d(evenodd)/d(current) of the
 16-code interval of step 1 that holds them. A reversal is a rising step larger than 0.1 ps. A code
 change leaves a tail of a few percent of its size that decays over several ns, so a coarse code reads
 a few ps towards the code before it. That offset is nearly the same at every coarse code and leaves
-the gains alone, but it puts the coarse null 2 to 4 codes high, and the fine codes start below it.
+the gains alone, but it moves the coarse null by up to six codes, which the fine codes cover.
 
 Results
 -------
@@ -48,7 +48,28 @@ Results
 Sign-off runs of bench trim (`signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`),
 schematic, 50 ps bench clock edges:
 
-RESULTS_TABLE
+=========================================  =======  =======  =======  =======  =======
+Figure                                     Typical  Slow     Cold     Fast     Limit
+=========================================  =======  =======  =======  =======  =======
+residual, 42 % clock (ps)                  0.56     0.79     0.28     0.64     5
+residual, 58 % clock (ps)                  0.60     0.79     0.10     0.53     5
+largest step, codes 1 to 255 (ps)          2.62     4.29     2.67     2.04     5
+reversals                                  0        0        0        0        0
+null code, 42 % clock                      35.6     58.4     34.2     26.5
+null code, 58 % clock                      219.5    196.6    220.9    229.4
+codes from null to rail, 42 % clock        34.6     57.4     33.2     25.5
+codes from null to rail, 58 % clock        35.5     58.4     34.1     25.6
+first stage 20-80 % (ps)                   139      157      153      122
+DAC LSB (uA)                               1.30     1.42     1.12     1.37
+CPU (s)                                    346      323      313      298      300
+=========================================  =======  =======  =======  =======  =======
+
+The slow corner has about twice the fast corner's gain, so it sets the step and the fast corner sets
+the range. The largest steps lie next to the rails, where the clock is far from either null. With the
+sharpest bench edge at the fast corner (`python3 -m slotdriver.trim --corner fast --edge 25`) the
+nulls are at codes 26.8 and 229.2, 25.8 and 25.9 codes from the rails, the largest step is 2.03 ps
+and the first stage's 20-80 % time is 124 ps. The CPU times were taken on a machine loaded to about
+11 runs on 8 cores.
 
 The rail distance is counted from the null to code 1 or code 255, whichever is nearer (DR2). The
 first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `--edge 25` and
