@@ -37,30 +37,30 @@ Made by ``python3 -m slotdriver.crossed`` on the schematic with the kit's models
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
 ===============  ====================================  =============  ==========  ==========  ===========  ============
-bias_tb          NBIAS (V)                             settles        0.6395      0.6613      0.5666       (not run)
-bias_tb          NBIAS within 1 mV (ns)                under 45       25.97       19.96       19.91        (not run)
-latch_tb         latch swing, CMOS input (V)           at least 0.55  0.6201      0.6815      0.778        (not run)
-latch_tb         latch swing, CML input (V)            at least 0.55  0.5762      0.6219      0.7148       (not run)
-latch_tb         latch CK to Q (ps)                                   52.55       55.15       61.59        (not run)
-div2cml_startup  divider from a bias ramp (MHz)        625            625         625         625          (not run)
-div2cml_startup  divider swing (V)                     at least 0.55  0.5721      0.5608      0.7036       (not run)
-div_chain_tb     CK625 duty                            0.47 to 0.53   0.5054      0.497       0.5073       (not run)
-div_chain_tb     CK312 (MHz)                           312.5          312.5       312.5       312.5        (not run)
-mux2cmos_tb      CK625 to E (ps)                                      128.6       192.4       107.9        (not run)
-mux2cmos_tb      4:2 hold (ps)                         above 0        320         483.3       254          (not run)
-dutysense_tb     decision +1.4 mV, CHOP low            1              1           1           1            (not run)
-dutysense_tb     decision +1.4 mV, CHOP high           0              1.12e-05    -2.889e-08  5.146e-08    (not run)
-dutysense_tb     decision -1.4 mV, CHOP low            0              1.12e-05    -2.89e-08   5.144e-08    (not run)
-dutysense_tb     decision -1.4 mV, CHOP high           1              1           1           1            (not run)
-dutysense_tb     sensor slow pole (ns)                 at most 35     11.6        15.96       31.62        (not run)
-clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -40.66      -64.46      -42.26       (not run)
-padesd_cap       pad capacitance (fF)                  about 200      189.6       184.6       212.6        (not run)
-deemph           de-emphasis, code 13 (dB)             at least 6     6.654       6.41        6.724        (not run)
-deemph           largest step (dB)                     at most 1      0.7509      0.7375      0.7492       (not run)
-deemph           reversals                             0              0           0           0            (not run)
-rloss            return loss (dB)                      at least 12    17.99       19.7        18.09        (not run)
-handoff          handoff setup (ps)                    above 0        416.8       299.7       (not run)    (not run)
-handoff          handoff hold (ps)                                    367.1       483.1       (not run)    (not run)
+bias_tb          NBIAS (V)                                            0.6395      0.6613      0.5666       0.613
+bias_tb          NBIAS within 1 mV (ns)                under 45       25.97       19.96       19.91        19.51
+latch_tb         latch swing, CMOS input (V)           at least 0.55  0.6201      0.6815      0.778        0.7444
+latch_tb         latch swing, CML input (V)            at least 0.55  0.5762      0.6219      0.7148       0.6794
+latch_tb         latch CK to Q (ps)                                   52.55       55.15       61.59        58.37
+div2cml_startup  divider from a bias ramp (MHz)        625            625         625         625          625
+div2cml_startup  divider swing (V)                     at least 0.55  0.5721      0.5608      0.7036       0.6472
+div_chain_tb     CK625 duty                            0.47 to 0.53   0.5054      0.497       0.5073       0.5051
+div_chain_tb     CK312 (MHz)                           312.5          312.5       312.5       312.5        312.5
+mux2cmos_tb      CK625 to E (ps)                                      128.6       192.4       107.9        127.9
+mux2cmos_tb      4:2 hold (ps)                         above 0        320         483.3       254          309.1
+dutysense_tb     decision +1.4 mV, CHOP low            1              1.000       1.000       1.000        1.000
+dutysense_tb     decision +1.4 mV, CHOP high           0              0.000        0.000      0.000        0.000
+dutysense_tb     decision -1.4 mV, CHOP low            0              0.000        0.000      0.000        0.000
+dutysense_tb     decision -1.4 mV, CHOP high           1              1.000       1.000       1.000        1.000
+dutysense_tb     sensor slow pole (ns)                 at most 35     11.6        15.96       31.62        23.27
+clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -40.66      -64.46      -42.26       -53.83
+padesd_cap       pad capacitance (fF)                  about 200      189.6       184.6       212.6        198.2
+deemph           de-emphasis, code 13 (dB)             at least 6     6.654       6.41        6.724        6.776
+deemph           largest step (dB)                     at most 1      0.7509      0.7375      0.7492       0.7526
+deemph           reversals                             0              0           0           0            0
+rloss            return loss (dB)                      at least 12    17.99       19.7        18.09        20.27
+handoff          handoff setup (ps)                    above 0        416.8       299.7       458.2        427
+handoff          handoff hold (ps)                                    367.1       483.1       328.1        360.2
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 
 Every block works at every crossing, and the locked rows that these benches carry (deemphasis_max,
@@ -77,15 +77,15 @@ CPU time of each run in seconds, as each bench printed it (one run at a time):
 ===============  ==========  ==========  ===========  ============
 bench            ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
 ===============  ==========  ==========  ===========  ============
-bias_tb          3.9         3.7         4.4          (not run)
-latch_tb         4.4         3.1         3.8          (not run)
-div2cml_startup  62.6        61.1        63.1         (not run)
-div_chain_tb     150.9       136.8       142.4        (not run)
-mux2cmos_tb      64.6        67.4        52.3         (not run)
-dutysense_tb     140.9       135.3       135.5        (not run)
-clkmux_tb        36.6        33.9        34.3         (not run)
-padesd_cap       0.3         0.4         0.3          (not run)
-deemph           55          53.5        55           (not run)
-rloss            1.6         1.9         2.3          (not run)
-handoff          139.5       149.7       (not run)    (not run)
+bias_tb          3.9         3.7         4.4          4.9
+latch_tb         4.4         3.1         3.8          4.8
+div2cml_startup  62.6        61.1        63.1         43.6
+div_chain_tb     150.9       136.8       142.4        108.2
+mux2cmos_tb      64.6        67.4        52.3         47.7
+dutysense_tb     140.9       135.3       135.5        101.3
+clkmux_tb        36.6        33.9        34.3         30.6
+padesd_cap       0.3         0.4         0.3          0.3
+deemph           55          53.5        55           34.6
+rloss            1.6         1.9         2.3          1.9
+handoff          139.5       149.7       141.7        142.5
 ===============  ==========  ==========  ===========  ============

@@ -1,14 +1,16 @@
 Design review
 =============
 
-The plan was reviewed once, before any circuit was designed, by reviewers who worked concrete cases
-through it. Each finding below is kept with its failing case, its severity, the fix that went into
-the plan or the circuits, and the test or run that covers it. A covering test that does not exist yet
-is marked pending, and the same item stands in the open-items list (signoff/pending).
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
+through it, and the verification plan was reviewed again after the first lane (DR11 to DR14). Each
+finding below is kept with its failing case, its severity, the fix that went into the plan or the
+circuits, and the test or run that covers it. Figures are from the schematic unless they say model.
+A covering test that does not exist yet, or a figure still missed, also stands in the open-items
+list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 14 30 20
+   :widths: 6 28 12 28 26
 
    * - Finding
      - Failing case
@@ -19,67 +21,103 @@ is marked pending, and the same item stands in the open-items list (signoff/pend
      - A comparator offset of +5 mV makes both chop states agree at the mean code, so a bracket
        check there retries until time-out on about 75 % of parts.
      - Breaks calibration
-     - Each search is checked in its own chop state, the two codes may differ by at most 32, and
-       nothing is checked at the mean.
-     - Pending: logic bench on the model with offsets of 0, 1.4, 5 and 10 mV at 42, 50 and 58 %,
-       and the 25 mV and 35 % failure cases.
+     - Each search is checked in its own chop state (rtl/dccsearch.sv), the two codes may differ by
+       at most 32, and nothing is checked at the mean.
+     - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
+       of both signs at 42, 50 and 58 % on the model, all 21 reaching DCC_DONE within one code of the
+       null. Its six 25 mV cases calibrate instead of timing out, because no spread limit separates
+       them from 10 mV at fast (doc/failures.rst, Logic). Tests ``test_search_on_model_*``.
    * - DR2
      - A 42 % clock needed 56 of 64 codes a side, so a 15 mV offset or the fast corner put a chopped
        search on the rail.
      - Breaks the trim range
-     - 8-bit offset-binary code, a sign-magnitude DAC of 127 steps a side at about 2 ps a step, and a
-       range budget at the lowest-gain corner. The DAC is built that way in circuits/dccdac.spice and
-       the budget script computes the spare codes.
-     - Pending: trim bench at every corner with 42 % and 58 % clocks and the distance to each rail.
+     - 8-bit offset-binary code, a sign-magnitude DAC of 127 steps a side, comparator offset under
+       10 mV 3 sigma, and a range budget at the lowest-gain corner.
+     - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (25.5 to 58.4
+       codes, the least at fast, 25.8 with the sharpest 25 ps bench edge). Bench model runs the
+       search with 0 and plus and minus 10 mV on each corner's own table (row calibration_time).
    * - DR3
      - The DAC gain assumed a sinusoidal clock, so with sharp bench edges the reach was about half.
      - Breaks the trim range
      - The first clkbuf stage has a deliberate pole of about 100 ps and the DAC is sized from that
        stage's own slew.
-     - Pending: trim bench printing the first stage's 20-80 % time beside the code law.
+     - Bench trim prints stage1_edge_ps beside the code law at every corner (122 to 157 ps), and
+       ``python3 -m slotdriver.trim --edge 25`` reruns it with the sharpest bench edge (124 ps at
+       fast, rails 25.8 codes away). The slowest-edge run (``--edge 100``) has not been made.
    * - DR4
      - A 0.55 V typical swing is 0.49 V at fast, below what a latch needs, and the cold slow corner was
        never simulated.
      - Costs headroom
-     - 0.6 V swing at the best-case resistor corner, the locked cold corner, and a 64 WCLK wait a step.
-     - Pending: operating-point report of every tail and swing at all four corners. The lane already
-       runs at fast and cold with no bit error (sign-off run, schematic), and
-       benches/div2cml_startup.spice shows the divider locking at every corner.
+     - 0.6 V swing at the best-case resistor corner, the locked cold corner, a 64 WCLK wait a step, and
+       a bias block that copies at the tails' own Vds.
+     - ``make headroom`` (doc/headroom.rst): every tail's current, Vds and Vdsat and every CML swing
+       at all four corners. The lane runs with no bit error at fast and cold, and the crossed corners
+       (doc/corners.rst) run every block's shortest bench.
    * - DR5
      - The sensor cannot see the select pair's own offset, 3.7 ps sigma with a small pair.
      - Costs the trimmed row
      - Select pairs sized for 2.5 mV sigma in circuits/mux2cml.spice.
-     - Pending: dccmc make target with mismatch in the select pairs only, the loads only, then
-       everywhere.
+     - Bench dccmc (row evenodd_trimmed, 20 samples) and ``make dccmc-split`` with mismatch in the
+       select pairs only, the stage-2 loads only, then everywhere (doc/dccmc.rst).
    * - DR6
      - With the latches of the first plan, E and O were sampled on opposite clock phases and setup at
        slow was -98 ps.
      - Breaks the handoff at slow
      - Five latches, both CMOS-input latches transparent while CK is low (circuits/lane.spice).
-     - Handoff bench (bench handoff, row handoff_setup) with both CMOS-input latches and the
-       untrimmed 42 % clock, run by signoff at all four corners: least setup 391 ps at typical, 273 ps
-       at slow, 286 ps at cold and 469 ps at fast (schematic). The lane runs at slow with no bit error.
+     - Bench handoff (row handoff_setup, benches/handoff.spice) with both CMOS-input latches, the
+       predriver as the muxes' load and the untrimmed 42 % clock at all four corners. The lane runs
+       at slow with no bit error.
    * - DR7
      - A 1 % mismatch of the second clkbuf stage's loads reads as 2.7 ps of even/odd that the loop
        then builds in.
      - Costs the trimmed row
-     - Second-stage loads of 40 um2 or more each, to be drawn common-centroid.
-     - Pending: a deck with a forced +1 % stage-2 load, and dccmc printing each sample.
+     - Second-stage loads of 56 um2 each, to be drawn common-centroid.
+     - A deck with a +1 % stage-2 load, trimmed through the search on the model (doc/dccmc.rst), and
+       dccmc printing each sample's trimmed figure.
    * - DR8
      - A mismatch run could not afford to take each sample's code through the sensor.
      - Verification gap
      - Short transients give each sample's sensor zero, comparator offset and code law, and the RTL
        search on the model finds the code.
-     - Pending: the closed loop on three samples agreeing with the short method within one code.
+     - Bench dccmc does this for 20 samples. The closed loop with the transistor sensor on three
+       samples, which would check the short method within one code, has not been built (pending).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.
      - Verification gap
      - The rows trim_range_42 and trim_range_58 hold the least even/odd over all codes with those
        clocks.
-     - Pending: trim bench at every corner.
+     - Bench trim at all four corners: residuals of 0.10 to 0.79 ps.
    * - DR10
      - A linear code law in the model left 7 to 18 ps of even/odd in the transistor lane.
      - Costs margin
-     - The model's clock buffer is a code-to-even/odd table measured with the lane's own clocks.
-     - Pending: the lane printing measured and predicted even/odd side by side. The lane already
-       prints the measured figure (evenodd_ps).
+     - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
+       own 42 % clock and loads.
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps. They agree within 3 ps at typical
+       only. At slow and cold the lane's PRBS data moves the mux's switching instants, which the
+       table's still inputs do not (open, doc/failures.rst, Clock path).
+   * - DR11
+     - Whole-code transient tables would take CI far past 30 minutes.
+     - Breaks CI
+     - Tables at every 16th code and around the null, step and monotonicity from a DC sweep of the
+       DAC current scaled by the transient gain, and a CPU budget for each bench.
+     - Every bench prints cpu_s. ``make trimfull`` runs all 256 codes at one corner (doc/trim.rst,
+       2053 CPU s), and the sign-off run's time is recorded in the README.
+   * - DR12
+     - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
+     - Breaks calibration_time
+     - model.cal_cycles counts word clocks from reset to DCC_DONE, and DCC_FAIL prints 4097.
+     - Fault dac-sign (tests/faults/dac_sign.patch) reverses the DAC's sign steering, the search runs
+       to a rail and calibration_time reads 4097. The logic bench checks 4097 on its can't-succeed
+       cases.
+   * - DR13
+     - The can't-succeed clock (35 %) was inside the trim range, so it calibrated.
+     - Breaks logic_bench
+     - The case puts the null at least 20 codes past a rail in the table the bench uses.
+     - Bench logic picks the highest clock from 25 % down whose null lies 20 codes past a rail in
+       its table, and checks DCC_FAIL with the code parked at the rail.
+   * - DR14
+     - Codes 0 and 1 set the same DAC current, so their difference read as a random reversal.
+     - Breaks trim_monotonic
+     - Code 0 decodes as code 1 in the logic, and step and reversals are taken over codes 1 to 255.
+     - ``tests/test_logic.py::test_dcc_decoder_known_codes`` (codes 0, 1, 127, 128 and 255 through
+       the RTL) and bench trim (0 reversals at all four corners).

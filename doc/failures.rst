@@ -333,17 +333,25 @@ Time-out flagged a word clock before the code was parked
    read DCC_FAIL while DCC_CODE still held a trial code, and the model read that code. The search now
    parks on the edge that sets DCC_FAIL.
 
-No spread limit separates a 25 mV offset from 10 mV at fast (open)
-   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code at every corner. The
-   measured sensor moves about 2 mV a code near the typical nulls and about 0.8 mV a code at fast,
-   where the trim step is about 1.4 ps and the sensor gives 0.57 mV a ps. So 25 mV of offset at
-   typical puts the two chopped searches 25 to 28 codes apart, and 10 mV at fast puts them 25 apart.
-   With a limit of 20, every 25 mV case of the logic bench timed out as it must, but the model at
-   fast ended in DCC_FAIL for both signs of 10 mV, which is inside the comparator's 3 sigma. We keep
-   the architecture's 32, because a part that fails calibration inside its offset budget is worse
-   than a sensor fault that is not flagged, so the six 25 mV cases of the logic bench calibrate and
-   stay listed as misses. The fix is a trim step that tracks the sensor over corners (a DAC unit
-   current that follows the first stage's pole), which has not been tried.
+Spread limit set from the sensor's gain of one DAC
+   The spread limit of 32 codes was set for a sensor that moves 1.4 mV a code at every corner. With
+   the first cascoded DAC the sensor moved about 2 mV a code near the typical nulls and about 0.8 mV a
+   code at fast, so 25 mV at typical and 10 mV at fast both put the chopped searches about 25 codes
+   apart. A limit of 20 made every 25 mV case time out but ended the model at fast in DCC_FAIL for
+   both signs of 10 mV, inside the comparator's 3 sigma. We kept the architecture's 32, because a part
+   that fails calibration inside its offset budget is worse than a sensor fault that is not flagged.
+   The steered DAC that followed gives about 1 mV a code near the typical null, so 25 mV now sets the
+   searches about 50 codes apart and every 25 mV case times out with the limit of 32.
+
+Chopped mean up to 1.7 codes from the null (open)
+   With the typical tables of the steered DAC, 10 mV of offset at 58 % leaves the mean of the two
+   chopped codes at 218 against a null at 216.3, and the 25 mV cases park 1.1 to 2.7 codes from the
+   null, so the logic bench lists six misses. The mean lands on the null only where the code law is
+   straight across the codes the offset spans. The table is straight within each 2 ns code slot, but
+   a coarse code still carries a few ps of the previous 16-code step's tail, so the coarse points sit
+   a few ps off the fine ones around the null, and a search that ends among coarse points sees a kink.
+   Holding each coarse code longer, or reading it later in its slot, is the next thing to try. The
+   trimmed error it leaves is about 3 ps.
 
 Chopped mean 1.3 codes off across a wrong-way DAC step
    An earlier 42 % table stepped the wrong way by 0.3 ps between codes 64 and 65, where the magnitude
