@@ -122,13 +122,18 @@ evenodd_untrimmed were not measured:
    * - CPU a sample (s)
      - 150 to 213, mean 179
 
-Seeds 4 and 11 have comparator offsets of +12.7 mV and -17.6 mV. Near the null the sensor moves
-about 1.0 mV a code, so the two chopped searches end some 25 and 35 codes apart, past the 20 codes
-that the logic then allowed between them, and every retry failed until the time-out. With the limit
-at 32, seed 11 still fails. The offset's sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of
-10 mV at 3 sigma allows. The trimmed figure of the other 18 is within both the row (16 ps) and the
-stretch row (8 ps) but for seeds 9 and 10 (8.4 and 9.1 ps). Its spread is mostly the sensor zero,
-whose sigma of 3.4 mV is about 4.6 ps.
+Seeds 4 and 11 have comparator offsets of +12.7 mV and -17.6 mV, so their two chopped searches ended
+some 25 and 35 codes apart, past the 20 codes that the logic then allowed, and every retry failed
+until the time-out. The offset's sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV
+at 3 sigma allows. The trimmed figure of the other 18 is within both the row (16 ps) and the stretch
+row (8 ps) but for seeds 9 and 10 (8.4 and 9.1 ps). Its spread is mostly the sensor zero, whose
+sigma of 3.4 mV is about 4.6 ps.
+
+On the committed cells with the limit back at 32 codes, ``--samples 6`` calibrated seeds 1 to 6 with
+the worst trimmed figure 7.1 ps (seed 4, code 42), the untrimmed ones 126.7 to 161.0 ps, and 122 to
+155 CPU seconds a sample. Hand runs of seeds 10 and 11 on sign-off's cells.spice (``--corner typ
+--seed N --netlist FILE``) calibrate too, at 3.3 and 3.4 ps. Their header lacks sign-off's solver
+options, and seed 11's offset reads -16.3 mV there against -17.6 mV under sign-off.
 
 Split of the mismatch (DR5)
 ---------------------------

@@ -398,10 +398,9 @@ Chopped codes too far apart at the fast corner
    both signs. With the limit of 32 the same model run reaches DCC_DONE at code 24 in 1464 word
    clocks. The cost is on the logic bench (above).
 
-One of twenty mismatch samples fails calibration (open)
-   Seeds 4 and 11 of the dccmc bench have comparator offsets of +12.7 and -17.6 mV. With the sensor
-   moving about 1.0 mV a code near the null, their chopped searches end 25 and 35 codes apart. With
-   the spread limit at 20 codes both timed out in DCC_FAIL on the model, and at 32 seed 11 still does.
-   The offset's sigma over the 20 seeds is 6.1 mV against the 3.3 mV that the 10 mV (3 sigma) budget
-   allows. A smaller comparator offset or a larger sensor step per code would close it, while a wider
-   spread limit would let a faulty sensor through.
+Two of twenty mismatch samples failed calibration
+   Seeds 4 and 11 of the dccmc bench have comparator offsets of +12.7 and -17.6 mV, and their chopped
+   searches ended 25 and 35 codes apart. With the spread limit at 20 codes both timed out in DCC_FAIL
+   on the model. With the limit back at 32 both calibrate (7.1 and 3.4 ps), since near their nulls
+   the sensor moves more than 1 mV a code. The offset's sigma over the 20 seeds, 6.1 mV, is still
+   nearly twice the 3.3 mV that the 10 mV (3 sigma) budget allows (open).
