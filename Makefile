@@ -63,3 +63,10 @@ dccmc-split:
 .PHONY: headroom
 headroom:
 	$(PYTHON) -m slotdriver.headroom --out build/run/headroom
+
+# README figures at typical: duty training trace and far-end bathtub; the model run is made once and kept
+.PHONY: figures
+figures: MODEL_RUN ?= build/run/model-typ
+figures:
+	test -f $(MODEL_RUN)/pulse/pulse.txt || $(PYTHON) -m slotdriver.model --corner typ --out $(MODEL_RUN)
+	$(PYTHON) -m slotdriver.figures --model $(MODEL_RUN)

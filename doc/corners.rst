@@ -63,6 +63,9 @@ handoff          handoff setup (ps)                    above 0        416.8     
 handoff          handoff hold (ps)                                    367.1       483.1       328.1        360.2
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 
+The runs were made while the bias block's reference was changed to a low-voltage cascode that lowers
+the IREF pin, so some of them predate that change, and they have not been repeated since.
+
 Every block works at every crossing, and the locked rows that these benches carry (deemphasis_max,
 deemphasis_step, deemphasis_monotonic, return_loss and handoff_setup) hold at all four, so
 signoff/crossed.toml is not needed. The figures nearest their need are the divider's swing at

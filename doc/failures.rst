@@ -248,6 +248,12 @@ Main and post predriver delays 10 ps apart
    The post buffer was faster, and its delay moved with the code. The 48:12 tail split leaves +3.0
    and -1.9 ps at codes 0 and 12.
 
+Pad series resistor above the model's current density (open)
+   The operating-point runs of the headroom report print the kit's warning that the current density
+   in padesd's series rsil (10 um wide) exceeds the model's jmax at the driver's 14 mA. The rppd
+   loads at VDD also print a vmax warning at every corner. Neither was investigated. A wider rsil of
+   the same squares would halve the density at the cost of a few fF of pad capacitance.
+
 Logic and channel
 -----------------
 

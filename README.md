@@ -71,17 +71,22 @@ reason, in [signoff/pending](signoff/pending), which CI prints.
 
 The project needs the machine's tested sign-off command `signoff`, ngspice 45 with the XSPICE
 d_cosim model and its Icarus shim, Icarus Verilog 13, Verilator, python3 with numpy, and the IHP
-SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages (matplotlib, pytest) and checks
-for the rest. Two commands do the work on a fresh machine:
+SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages (matplotlib, pytest, scipy) and
+checks for the rest. Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Compiles the RTL and runs the whole transistor lane at typical: the trim sweep of clkmux, then PRBS7 through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 15 minutes on one core. |
+| `make lane` | Compiles the RTL, runs the model bench at typical (code tables, sensor, driver pulse, the logic's search on the real-number model), then the whole transistor lane at the code found: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 14 CPU minutes. `CODE=N` runs the lane alone at that code. |
 | `make test` | Builds from source, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
 
-Longer runs are make targets: `make channel` (channel loss and its plot), `make budget` (the numpy
-budget), `make dccsweep` (trim code law of clkmux), `make handoff` (handoff setup and hold), each
-with `CORNER=typ|slow|cold|fast`.
+Longer runs are make targets, each with `CORNER=typ|slow|cold|fast` where it applies: `make channel`
+(channel loss and its plot), `make budget` (the numpy budget), `make trimfull` (every trim code in one
+transient, doc/trim.rst), `make handoff` (handoff setup and hold), `make headroom` (tail currents,
+Vds and CML swings at the four corners, doc/headroom.rst), `make dccmc-split` (trimmed even/odd with
+mismatch in the select pairs only, the stage-2 loads only and everywhere, doc/dccmc.rst) and `make
+figures` (training trace and bathtub plots). `python3 -m slotdriver.crossed` runs every block's
+shortest bench at the crossed corners (doc/corners.rst), and `python3 -m slotdriver.run DECK
+--corner C` runs any deck of benches/ by hand.
 
 ## How the slice works
 
@@ -108,10 +113,11 @@ a whole clock period. The 8:4 cells are wired so that SER0 to SER7 leave the pad
 The final muxes select on the two phases of CK, so a duty error of CK becomes a difference between
 even and odd UIs at the pad. The clock buffer's first stage has a deliberate pole of about 100 ps, and
 a sign-magnitude DAC (an 8-bit offset-binary code, 127 steps a side) steers an offset current into its
-loads, which moves its crossings. A 42 % bench clock leaves about 137 ps of even/odd untrimmed at
-typical, and the DAC moves it by about 2.5 ps a code. The duty sensor averages both mux clock pins
-through a two-pole rhigh and cap_cmim filter, and a StrongARM comparator strobed by WCLK decides which
-is higher. The logic swaps its inputs (CHOP) between two searches, so the mean code cancels the
+loads, which moves its crossings. The DAC's cells are cascoded and steered to VDD when idle, so a code
+change leaves no tail on its gate lines. A 42 % bench clock leaves about 142 ps of even/odd untrimmed
+at typical, and the DAC moves it by 1.4 to 2.6 ps a code. The duty sensor averages both mux clock
+pins through a two-pole rhigh and cap_cmim filter, and a StrongARM comparator strobed by WCLK decides
+which is higher. The logic swaps its inputs (CHOP) between two searches, so the mean code cancels the
 comparator's offset.
 
 The driver has 48 current cells of 0.29 mA, 14 mA in all, into 50 ohm of rppd a side. The 13-bit
@@ -120,34 +126,104 @@ constant and de-emphasis is 20 log10(48 / (48 - 2k)). Code 12 (6.0 dB) is the re
 in the lane. Each pad has the kit's 2 kV ESD diodes and an explicit plate capacitance, 200 fF a side in
 all, since the kit's bondpad model is empty.
 
+Every CML tail is a stack of 4u/1u NMOS units on one gate line, NBIAS, from the bias block. The bias
+block copies the 100 uA reference into its line units at about the Vds of the driver's tails, so the
+driver's 14 mA holds within 7 % at every corner, and a start-up boost settles the line within 42 ns at
+slow, before the lane's check window. The IREF pin sits at one Vgs (0.52 V at typical, 0.61 V at
+slow), which leaves the host's current source at least 0.5 V.
+
 Block ports are in [doc/blocks.rst](doc/blocks.rst). Every block is one hand-written subcircuit in
 circuits/, each device with the reason for its size beside it, and circuits/lane.spice joins them with
 estimated wire loads.
 
+## Logic
+
+The logic is synthesisable SystemVerilog in rtl/, with one top, tx_logic, on CK312 and the WCLK it
+divides from it. ser16to8 and prbs7 are as in the first lane. The register block is an 8-bit
+synchronous port on WCLK:
+
+| Address | Register | Fields (reset value) |
+|---|---|---|
+| 0 | CONTROL | bit 0 PRBS enable (0), bit 1 driver enable (1), bit 2 DCC override enable (0), bit 3 restart calibration (self-clearing), bit 4 output polarity (0) |
+| 1 | POST | post code 0 to 13 (12); larger values are held at 13 |
+| 2 | DCC_OVERRIDE | code used while the override is enabled (128) |
+| 3 | STATUS | bit 0 READY, bit 1 DCC_DONE, bit 2 DCC_FAIL, bit 3 time-out (read only) |
+| 4 | DCC_CODE | code found (read only) |
+
+After reset the sequencer waits 256 word clocks for the bias and the sensor filter, then runs the
+chopped search (dccsearch). Each search is an 8-step successive approximation, MSB first. Each step
+waits 64 word clocks and takes the majority of three comparator decisions, and the decision to raise
+the code is CMP XOR CHOP. The first search runs with CHOP low, the second with CHOP high. Each is
+checked in its own chop state with one more step: it must end off the rails, and its own decision must
+change between its code and the next one. The two codes may differ by at most 32, and their mean is
+applied. Nothing is checked at the mean, where both chop states agree whenever the comparator's
+offset exceeds a step. A failed check retries, and at 4096 word clocks from reset the logic sets
+DCC_FAIL and parks the code at the last mean. Calibration takes 1464 word clocks (256 settle and two
+searches of nine steps of 67). The DAC code decodes to SIGN, seven thermometer lines of 16 LSB and
+four binary lines, with code 0 decoded as code 1 because the magnitude stops at 127. Assertions hold
+the codes in range, CHOP still within a search, DCC_DONE and DCC_FAIL never both set, and the end of
+calibration within 4096 word clocks.
+
+## Model
+
+The real-number model in model/ is SystemVerilog that Icarus runs around the real tx_logic. The clock
+buffer is a table from code to even/odd at the main mux output, measured at the same corner with the
+lane's own 42 % clock and loads (dcc_clock.sv). The sensor is its two-pole filter of the difference
+of the CK and CKB averages, Vdiff = gain x evenodd + zero, updated each word clock, and a comparator
+with its offset whose inputs CHOP swaps (dcc_sensor.sv). The far-end signal is the superposition of
+the driver's measured pulse response through pads and channel, with a main weight of (48 - k)/48 and
+an inverted post weight of k/48 one UI later, and odd bits moved by the residual even/odd (farend.sv).
+`python3 -m slotdriver.model` measures every parameter at the corner, runs the search and prints the
+code, the word clocks to DCC_DONE (4097 when it ends in DCC_FAIL), the predicted even/odd and eye, and
+a dual-Dirac estimate of the horizontal margin at 1e-12 with 1.2 ps rms of random jitter. The bit
+error rates behind that estimate come from the model alone: a transistor run of 140 bits proves no
+low error rate, and ngspice's devices are silent in transient.
+
+The logic's calibration on the model at typical, with the 42 % clock table and +5 mV of comparator
+offset, is plotted below (`make figures`, model). The CHOP-low search ends at code 36 and the
+CHOP-high search at 30, and their mean, code 33, is applied after 1464 word clocks, against a null at
+code 32.9.
+
+![Duty training on the model at typical](doc/img/training_typ.png)
+
+The dual-Dirac bathtub of the model's far-end eye at typical, at code 33 with 1.2 ps rms of random
+jitter, opens 0.805 UI at 1e-12 (`make figures`, from `python3 -m slotdriver.model --corner typ`, an
+estimate from the model).
+
+![Bathtub of the far-end eye at typical](doc/img/bathtub_typ.png)
+
 ## Benches
+
+Every bench circuit is a plain ngspice deck in benches/, which `python3 -m slotdriver.run` runs by hand
+at a corner. The Python of a command bench only adds the corner, the stimulus and the measurements,
+reads the corner's models from `$SIGNOFF_HEADER` and the cells from `$SIGNOFF_NETLIST` under sign-off,
+prints its CPU time (cpu_s), and exits non-zero on a missing file, an unknown corner or a failed
+simulation. Every bench biases its block from the slice's bias block, with IREF 100 uA through 50
+ohm, and loads it with its real next stage.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| lane (signoff command) | The trim sweep of clkmux with the 42 % clock, then the whole transistor lane with the RTL in d_cosim (Icarus), pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits after settling | bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power, evenodd_ps at the main mux output, clock frequencies |
-| handoff (signoff command) | Clock buffer at the untrimmed code with the 42 % clock, dividers, CMOS tree and both CMOS-input latches | setup_ps, hold_ps |
+| model (command) | The clkmux code table with the lane's own 42 % clock and loads (every 16th code and the codes around the null, benches/clkmux_trim.spice), the sensor's gain, zero, comparator offset and poles (benches/sensor_offset.spice), the driver's pulse through pads and channel (benches/pulse.spice), then tx_logic's search on the real-number model with 0, +10 and -10 mV of comparator offset, and the far-end eye of the model | cal_cycles, code, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps |
+| lane (command) | The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits after settling | bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power, model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv, clock frequencies |
+| trim (command) | clkmux loaded as in the lane with 42 % and 58 % clocks: every 16th code, then one code at a time round each null, and a DC sweep of the DAC (benches/dccdac_sweep.spice) | residual42_ps, residual58_ps, step_ps, reversals, stage1_edge_ps, null42_rail_codes, null58_rail_codes |
+| deemph (deck) | Predriver, driver and pads, 100 ohm and 200 fF a side at the near-end pad, post codes 0 to 13 in one transient | max_db, step_db, reversals |
+| rloss (deck) | Differential return loss of driver, pads and ESD to 1.25 GHz at post code 12, in two data states | min_db |
+| handoff (command) | Clock buffer at the untrimmed code with the 42 % clock, dividers, CMOS tree, both CMOS-input latches, and the predriver, driver and pads as the muxes' load (benches/handoff.spice) | setup_ps, hold_ps |
+| dccmc (command, 20 mismatch samples at typical) | Each sample's code table, sensor zero and comparator offset, its code from tx_logic's search on the model, then one transient at that code | evenodd_trimmed_ps, evenodd_untrimmed_ps, code, offset_mv, zero_mv |
+| logic (command) | tx_logic in Icarus around the model's clock buffer and sensor: 21 cases that must calibrate within one code of the null and 7 that must time out with DCC_FAIL | failures, cases |
+| reset (command) | tx_logic in Icarus from power-up with every flop unknown | unknown_outputs |
 | benches/channel_loss.spice | .ac of the channel with 100 ohm terminations | loss_db at 1.25 GHz |
 | unit decks in benches/ | each block with its next stage as load | swings, currents, delays |
 
-The lane bench reads the corner's models from `$SIGNOFF_HEADER` and the cells from `$SIGNOFF_NETLIST`,
-and fails with a clear message and a non-zero exit on a missing file, an unknown corner or a failed
-simulation. The bench clock is 1.25 GHz at 42 % duty and the reference current 100 uA, each through 50
-ohm with real edges.
-
-Until the search logic and the real-number model exist, the lane takes its trim code from a transistor
-sweep of clkmux with the same 42 % clock: the code with the least even/odd at the main mux output. The
-specification asks for the code that the logic finds on the model, so this stands in signoff/pending
-(lane-dcc-from-model).
-
-The logic runs in ngspice's d_cosim with Icarus, clocked by the lane's own CK312 through an
-adc_bridge. A simulation-only wrapper (benches/lane_cosim.sv) delays SER and WCLK by 0.3 ns as an
-estimate of the logic's clock-to-output, and the dac_bridges have 80 ps edges. The DCC, post code,
-driver enable and CHOP lines are static levels from the bench in this cut, standing for the register
-outputs.
+The bench clock is 1.25 GHz at 42 % duty with 50 ps edges, through 50 ohm. In the lane, tx_logic runs
+in ngspice's d_cosim with Icarus inside a simulation-only wrapper (benches/tx_cosim.sv). CK312, RST and
+CMP enter through adc_bridges, and SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTT and DRVEN leave through
+dac_bridges with 80 ps edges, 0.3 ns after the clock as an estimate of the logic's clock-to-output. A
+register writer stands for the switch: after reset it writes DCC_OVERRIDE with the code found on the
+model and then CONTROL with PRBS, the driver and the override enabled. The DCC lines reach the code 22
+to 25 ns into the run, 20 ns before the check window opens at 45 ns. tx_logic keeps its settle count
+of 256 word clocks (no shortened count is used), so its own search does not start within the lane's
+104 ns.
 
 ## Channel
 
@@ -165,6 +241,9 @@ with a standard is claimed.
 - [doc/design_review.rst](doc/design_review.rst): each finding of the design review with its fix and
   the test or run that covers it.
 - [doc/failures.rst](doc/failures.rst): the design failures met so far, with cause and fix.
+- [doc/trim.rst](doc/trim.rst), [doc/dccmc.rst](doc/dccmc.rst), [doc/headroom.rst](doc/headroom.rst)
+  and [doc/corners.rst](doc/corners.rst): the trim code law, the mismatch study, the operating-point
+  report and the crossed corners, each with the run that made it.
 - [signoff/pending](signoff/pending): every row, bench, fault and part not met or not built yet.
 
 ## Layout of the repository
@@ -175,7 +254,8 @@ with a standard is claimed.
 | channel/ | the channel model |
 | benches/ | plain ngspice decks and the d_cosim wrapper |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| slotdriver/ | the Python package: lane and handoff benches, trim sweep, measurements, budget, channel |
-| tests/ | pytest tests, with own inputs in tests/cases/ |
+| model/ | real-number SystemVerilog model of the clock buffer, sensor and far-end signal |
+| slotdriver/ | the Python package: bench commands, measurements, the model runner, budget, channel |
+| tests/ | pytest tests, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | block ports, review table, failures and plots |
