@@ -4,7 +4,6 @@ import argparse
 import hashlib
 import math
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dccsweep, kit, measure, waves
+from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ("prbs7.sv", "ser16to8.sv", "registers.sv", "sequencer.sv", "dccsearch.sv", "dccdecode.sv",
@@ -277,87 +276,8 @@ def run(folder, table, sensor, offset_mv, settle=256, shift_ps=0.0, rtl_folder=N
                   evenodd_ps=evenodd_at(table, code) + shift_ps)
 
 
-# Provisional typical tables from the single-code clkmux bench
-
-def average(time, value, start, stop):
-    """Mean of a sampled waveform from start to stop, trapezoidal with interpolated ends."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    samples = np.interp(points, time, value)
-    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
-
-
-def bench_point(vectors):
-    """Even/odd in ps at the main mux output and the CK minus CKB average in mV, over its whole periods."""
-    for name in ("time", "vmain", "v(ck)", "v(ckb)"):
-        if name not in vectors:
-            raise ValueError(f"raw file has no {name} vector")
-    time = vectors["time"]
-    evenodd = measure.evenodd_ps(time, vectors["vmain"], 0.0, *dccsweep.WINDOW)
-    rising = measure.crossings(time, vectors["vmain"], 0.0, +1, *dccsweep.WINDOW)
-    difference = vectors["v(ck)"] - vectors["v(ckb)"]
-    return evenodd, 1e3 * average(time, difference, rising[0], rising[-1])
-
-
-def provisional_table(header_text, netlist_text, folder, duty):
-    """Table of one clock from the single-code clkmux bench: every 16th code, then the codes round the null."""
-    coarse = list(range(0, 256, 16)) + [255]
-    rows = {}
-
-    def simulate(code):
-        run_folder = Path(folder) / f"duty{duty:g}" / f"code{code:03d}"
-        kit.run(dccsweep.deck(header_text, netlist_text, duty, 50.0, code), run_folder, "clkmux_tb")
-        rows[code] = bench_point(waves.read_raw(run_folder / "clkmux_tb.raw"))
-        print(f"duty {duty:g} code {code:3d} evenodd {rows[code][0]:8.2f} ps vdiff {rows[code][1]:8.3f} mV", flush=True)
-
-    for code in coarse:
-        simulate(code)
-
-    # Every code from two below the nearer null, of even/odd or of the CK minus CKB average, to two above the other
-    codes, evenodd, vdiff = _columns([(code, *rows[code]) for code in sorted(rows)])
-    nulls = []
-    for column in (evenodd, vdiff):
-        crossing = np.flatnonzero(np.diff(np.sign(column)))
-        if len(crossing):
-            nulls.append(float(_zero(codes[crossing[0]:crossing[0] + 2], column[crossing[0]:crossing[0] + 2])))
-    if not nulls:
-        raise CalibrationError(f"the {duty:g} clock's even/odd does not cross zero between codes 0 and 255")
-    for code in range(max(LOWEST, math.floor(min(nulls)) - 2), min(HIGHEST, math.ceil(max(nulls)) + 2) + 1):
-        if code not in rows:
-            simulate(code)
-    return [(code, *rows[code]) for code in sorted(rows)]
-
-
-def write_provisional(folder, out, command):
-    header_text, netlist_text = kit.header("typ"), kit.circuits()
-    tables = {}
-    for duty in (DUTY_LOW, DUTY_HIGH):
-        tables[duty] = provisional_table(header_text, netlist_text, folder, duty)
-    points = [row for table in tables.values() for row in table]
-    gain, zero = np.polyfit([row[1] for row in points], [row[2] for row in points], 1)
-    sensor = {"gain_mv_per_ps": float(gain), "zero_mv": float(zero), "tau1_ns": 20.0, "tau2_ns": 6.5,
-              "offset_mv": 0.0}
-    note = f"{command} (provisional: single-code clkmux bench at typical)"
-    out = Path(out)
-    write_table(out / "dcc_table_42.txt", tables[DUTY_LOW], note)
-    write_table(out / "dcc_table_58.txt", tables[DUTY_HIGH], note)
-    write_sensor(out / "dcc_sensor_typ.txt", sensor, note)
-    return tables, sensor
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tables", metavar="DIR", help="write provisional typical tables into DIR")
     parser.add_argument("--duty", type=float, default=DUTY_LOW, help="incoming clock duty of a search run")
     parser.add_argument("--offset", type=float, default=0.0, help="comparator offset in mV")
     parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"), help="folder of the typical tables")
@@ -366,24 +286,19 @@ def main(argv=None):
 
     start = time.time()
     try:
-        if options.tables:
-            command = f"python3 -m slotdriver.calibrate --tables {options.tables}"
-            _, sensor = write_provisional(Path(options.out) / "tables", options.tables, command)
-            print(" ".join(f"{key} = {value:.4g}" for key, value in sensor.items()))
-        else:
-            cases = Path(options.cases)
-            table = table_for_duty(load_table(cases / "dcc_table_42.txt"), load_table(cases / "dcc_table_58.txt"),
-                                   options.duty)
-            sensor = load_sensor(cases / "dcc_sensor_typ.txt")
-            result = run(Path(options.out) / f"duty{options.duty:g}-offset{options.offset:g}", table, sensor,
-                         options.offset)
-            print(f"null_code = {null_code(table, sensor):.2f}")
-            for key, value in vars(result).items():
-                print(f"{key} = {value}")
+        cases = Path(options.cases)
+        table = table_for_duty(load_table(cases / "dcc_table_42.txt"), load_table(cases / "dcc_table_58.txt"),
+                               options.duty)
+        sensor = load_sensor(cases / "dcc_sensor_typ.txt")
+        result = run(Path(options.out) / f"duty{options.duty:g}-offset{options.offset:g}", table, sensor,
+                     options.offset)
+        print(f"null_code = {null_code(table, sensor):.2f}")
+        for key, value in vars(result).items():
+            print(f"{key} = {value}")
     except (CalibrationError, kit.SimulationError, ValueError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - start:.1f}")
     return 0
 

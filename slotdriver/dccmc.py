@@ -5,7 +5,6 @@ import concurrent.futures
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -150,11 +149,6 @@ def sample(header_text, netlist_text, folder):
             "null_evenodd_ps": calibrate.evenodd_at(table, null)}
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 # Split of the mismatch, and the forced stage-2 load
 
@@ -253,7 +247,7 @@ def main(argv=None):
         except (kit.SimulationError, RuntimeError, KeyError) as error:
             print(f"dccmc: {error}", file=sys.stderr)
             return 1
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {kit.cpu_seconds():.1f}")
         return 0
 
     try:
@@ -279,7 +273,7 @@ def main(argv=None):
     print(f"untrimmed_signed_ps = {untrimmed:.3f}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Setup and hold of the two CMOS-input retiming latches, 42 % untrimmed clock, loaded as in the lane."""
 
 import argparse
-import resource
 import sys
 
 import numpy as np
@@ -74,14 +73,9 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

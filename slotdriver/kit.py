@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -164,3 +165,10 @@ def _fatal(line):
     return (lowered.startswith(("error", "fatal")) or "timestep too small" in lowered
             or "simulation(s) aborted" in lowered or "no such command" in lowered
             or "could not find" in lowered or lowered.startswith("unable to open"))
+
+
+def cpu_seconds():
+    """CPU seconds of this process and every finished child, such as ngspice and Icarus."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -170,11 +169,6 @@ def figures(vectors, vdd, code, folder, predicted=None):
     return values, eye
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -196,7 +190,7 @@ def main(argv=None):
             from . import model
             predicted = model.run_model(header, netlist, folder / "model", vdd)
             code = int(predicted["code"])
-        model_cpu = cpu_seconds()
+        model_cpu = kit.cpu_seconds()
 
         rtl.compile_tx(folder, code, LOGIC_SETTLE)
         (folder / "lane.raw").unlink(missing_ok=True)
@@ -216,7 +210,7 @@ def main(argv=None):
     sys.stderr.write((folder / "power.md").read_text())
     if predicted is not None:
         values |= {"model_cpu_s": model_cpu}
-    values |= {"cpu_s": cpu_seconds()}
+    values |= {"cpu_s": kit.cpu_seconds()}
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import calibrate
+from . import calibrate, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -151,7 +151,7 @@ def main(argv=None):
             print(f"logic: case {case.name} failed: {'; '.join(problems)}", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"cases = {len(outcome)}")
-    print(f"cpu_s = {calibrate.cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
 
     # A model that did not run is a failed simulation, not only a failed case
     return 1 if any(result is None for _, result, _, _ in outcome) else 0

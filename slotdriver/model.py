@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -305,11 +304,6 @@ def write_tables(header, netlist, folder, out, argument):
     return values
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -335,7 +329,7 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     print(f"wall_s = {clock.time() - started:.1f}", file=sys.stderr)
     return 0
 

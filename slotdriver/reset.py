@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import calibrate
+from . import calibrate, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
@@ -92,7 +92,7 @@ def main(argv=None):
         print(f"reset: unknown after reset: {' '.join(names)}", file=sys.stderr)
     print(f"unknown_outputs = {count}")
     print(f"output_bits = {sum(WIDTHS.values())}")
-    print(f"cpu_s = {calibrate.cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 
 

@@ -51,21 +51,3 @@ def test_out_of_range(code):
 def test_not_an_integer(code):
     with pytest.raises(TypeError):
         dcc.decode(code)
-
-
-def test_sweep_deck_sets_duty_edge_and_code():
-    from slotdriver import dccsweep
-
-    text = dccsweep.deck("* header", "* cells", 0.58, 80, 190)
-    assert text.splitlines()[0].startswith("clkmux testbench")
-    assert ".param duty=0.58 edge=80p code=190" in text
-    assert text.count(".param duty=") == 1
-
-
-def test_sweep_deck_refuses_a_bench_without_its_parameter_line():
-    from slotdriver import dccsweep
-
-    with pytest.raises(ValueError):
-        dccsweep.deck("", "", 0.42, 50, 128, bench_text="title\n.param duty=0.5\nwrite clkmux_tb.raw vmain\n")
-    with pytest.raises(ValueError):
-        dccsweep.deck("", "", 0.42, 50, 300)

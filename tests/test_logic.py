@@ -237,32 +237,6 @@ def test_table_for_duty_interpolates_and_shifts():
         calibrate.table_for_duty(low, high, 1.2)
 
 
-def test_average_known_answer():
-    time = np.linspace(0, 1e-9, 1001)
-    assert calibrate.average(time, 3.0 * time / 1e-9, 0.2e-9, 0.6e-9) == pytest.approx(1.2)
-    with pytest.raises(ValueError):
-        calibrate.average(time, time, 0.5e-9, 2e-9)
-
-
-def test_bench_point_known_answers():
-    # 42 % clock with 20 ps ramps: even/odd -128 ps, CK averages 0.6 * 0.42 above 0.6 V and CKB 0.6 * 0.58
-    time = np.arange(0, 12e-9, 1e-12)
-    phase = (time - 0.1005e-9 + 400e-12) % 800e-12 - 400e-12
-    ramp = 20e-12
-    high = np.clip(np.minimum(phase / ramp + 0.5, (336e-12 - phase) / ramp + 0.5), 0, 1)
-    vectors = {"time": time, "vmain": high - 0.5, "v(ck)": 0.6 + 0.6 * high, "v(ckb)": 1.2 - 0.6 * high}
-    evenodd, vdiff = calibrate.bench_point(vectors)
-    assert evenodd == pytest.approx(-128.0, abs=0.5)
-    assert vdiff == pytest.approx(-96.0, abs=0.5)
-    # Swapped pins read the other sign
-    evenodd, vdiff = calibrate.bench_point(dict(vectors, **{"v(ck)": vectors["v(ckb)"], "v(ckb)": vectors["v(ck)"]}))
-    assert vdiff == pytest.approx(96.0, abs=0.5)
-    with pytest.raises(ValueError):
-        calibrate.bench_point({"time": time, "vmain": high - 0.5, "v(ck)": vectors["v(ck)"]})
-    with pytest.raises(ValueError):
-        calibrate.bench_point(dict(vectors, vmain=np.full_like(time, 0.3)))
-
-
 def test_sensor_model_takes_the_exact_two_pole_step(tmp_path):
     lines = simulate(tmp_path, CASES / "dcc_sensor_tb.sv", "dcc_sensor_tb", [ROOT / "model" / "dcc_sensor.sv"],
                      ["+gain=0.8", "+zero=0", "+tau1=20", "+tau2=6.5", "+offset=3"])
