@@ -24,18 +24,21 @@ list (signoff/pending).
      - Each search is checked in its own chop state (rtl/dccsearch.sv), the two codes may differ by
        at most 32, and nothing is checked at the mean.
      - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
-       of both signs at 42, 50 and 58 % on the model, all 21 reaching DCC_DONE within one code of the
-       null. Its six 25 mV cases calibrate instead of timing out, because no spread limit separates
-       them from 10 mV at fast (doc/failures.rst, Logic). Tests ``test_search_on_model_*``.
+       of both signs at 42, 50 and 58 % on the model reach DCC_DONE, 19 of 21 within one code of the
+       null, and every 25 mV case ends in DCC_FAIL. Six cases miss, listed in the bench's output: 10 mV
+       at 58 % lands 1.7 codes from the null and four 25 mV cases park 1.1 to 2.7 codes from it, because
+       the typical table's coarse and fine points disagree by about 4 ps near the 58 % null (open,
+       doc/failures.rst, Logic). Tests ``test_search_on_model_*``.
    * - DR2
      - A 42 % clock needed 56 of 64 codes a side, so a 15 mV offset or the fast corner put a chopped
        search on the rail.
      - Breaks the trim range
      - 8-bit offset-binary code, a sign-magnitude DAC of 127 steps a side, comparator offset under
        10 mV 3 sigma, and a range budget at the lowest-gain corner.
-     - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (25.5 to 58.4
-       codes, the least at fast, 25.8 with the sharpest 25 ps bench edge). Bench model runs the
-       search with 0 and plus and minus 10 mV on each corner's own table (row calibration_time).
+     - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (25.2 to 59.2
+       codes, the least at fast, 25.8 with the sharpest 25 ps bench edge). Bench model runs the search
+       on each corner's own table with 0 and plus and minus 10 mV of offset and reaches DCC_DONE in
+       1464 word clocks at every corner (row calibration_time).
    * - DR3
      - The DAC gain assumed a sinusoidal clock, so with sharp bench edges the reach was about half.
      - Breaks the trim range
@@ -57,8 +60,9 @@ list (signoff/pending).
      - The sensor cannot see the select pair's own offset, 3.7 ps sigma with a small pair.
      - Costs the trimmed row
      - Select pairs sized for 2.5 mV sigma in circuits/mux2cml.spice.
-     - Bench dccmc (row evenodd_trimmed, 20 samples) and ``make dccmc-split`` with mismatch in the
-       select pairs only, the stage-2 loads only, then everywhere (doc/dccmc.rst).
+     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 0.5 to 11.6 ps each with its
+       own code, untrimmed 127 to 163 ps. ``make dccmc-split`` with mismatch in the select pairs only
+       (1.4 ps sigma), the stage-2 loads only (1.0 ps) and everywhere (3.5 ps), doc/dccmc.rst.
    * - DR6
      - With the latches of the first plan, E and O were sampled on opposite clock phases and setup at
        slow was -98 ps.
@@ -72,36 +76,41 @@ list (signoff/pending).
        then builds in.
      - Costs the trimmed row
      - Second-stage loads of 56 um2 each, to be drawn common-centroid.
-     - A deck with a +1 % stage-2 load, trimmed through the search on the model (doc/dccmc.rst), and
-       dccmc printing each sample's trimmed figure.
+     - ``python3 -m slotdriver.dccmc --corner typ --forced-load 1``: a +1 % stage-2 load moves the
+       sensor zero by 0.9 mV and the trimmed even/odd by 1.0 ps (doc/dccmc.rst), and dccmc prints each
+       sample's trimmed figure.
    * - DR8
      - A mismatch run could not afford to take each sample's code through the sensor.
      - Verification gap
      - Short transients give each sample's sensor zero, comparator offset and code law, and the RTL
        search on the model finds the code.
-     - Bench dccmc does this for 20 samples. The closed loop with the transistor sensor on three
-       samples, which would check the short method within one code, has not been built (pending).
+     - Bench dccmc does this for 20 samples in 132 to 194 CPU seconds each. The closed loop with the
+       transistor sensor on three samples, which would check the short method within one code, has
+       not been run (pending, about 80 CPU minutes a sample).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.
      - Verification gap
      - The rows trim_range_42 and trim_range_58 hold the least even/odd over all codes with those
        clocks.
-     - Bench trim at all four corners: residuals of 0.10 to 0.79 ps.
+     - Bench trim at all four corners: residuals of 0.11 to 0.62 ps.
    * - DR10
      - A linear code law in the model left 7 to 18 ps of even/odd in the transistor lane.
      - Costs margin
      - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
        own 42 % clock and loads.
-     - Bench lane prints evenodd_ps beside evenodd_predicted_ps. They agree within 3 ps at typical
-       only. At slow and cold the lane's PRBS data moves the mux's switching instants, which the
-       table's still inputs do not (open, doc/failures.rst, Clock path).
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 5.2 against 3.7 ps at typical, but
+       20.9 against 1.0 at slow, 14.8 against 8.4 at cold and 0.5 against 6.0 at fast. The lane's PRBS
+       data moves the mux's switching instants, which the table's still inputs do not show (open,
+       doc/failures.rst, Clock path).
    * - DR11
      - Whole-code transient tables would take CI far past 30 minutes.
      - Breaks CI
      - Tables at every 16th code and around the null, step and monotonicity from a DC sweep of the
        DAC current scaled by the transient gain, and a CPU budget for each bench.
-     - Every bench prints cpu_s. ``make trimfull`` runs all 256 codes at one corner (doc/trim.rst,
-       2053 CPU s), and the sign-off run's time is recorded in the README.
+     - Every bench prints cpu_s: model 213 to 227 s a corner, lane 649 to 764 s with its model, trim
+       313 to 331 s, deemph 51 to 60 s, handoff 127 to 141 s, dccmc 132 to 194 s a sample, logic 7 s.
+       The whole sign-off run took 30 minutes on 7 cores. ``make trimfull`` runs all 256 codes at one
+       corner (doc/trim.rst, 2053 CPU s).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time

@@ -113,6 +113,13 @@ Mux output crossings moved by the idle input (open)
 Bias and duty sensor
 --------------------
 
+NBIAS still moving at slow in the lane (open)
+   With the low-voltage cascode reference the line settles within 1 mV by 42 ns at slow in
+   benches/bias_tb.spice, but in the lane NBIAS still moves 2.5 mV across the 45 to 101 ns window at
+   slow (0.3 mV or less at the other corners). Before the bias was rebuilt it moved 10 mV there. The
+   lane's tails load the line with more gate and kickback than the bias deck, so the slow settling
+   tail is longer there. A longer start-up or a stronger line at slow is the next thing to try.
+
 Diode-only bias settled too slowly
    100 uA into about 12 pF of tail gates is a 76 ns slew. The bias now mirrors the reference 1:3 into
    a three-unit line diode and has a start-up boost that is off once NBIAS is within about 20 mV.
@@ -351,13 +358,14 @@ Spread limit set from the sensor's gain of one DAC
 
 Chopped mean up to 1.7 codes from the null (open)
    With the typical tables of the steered DAC, 10 mV of offset at 58 % leaves the mean of the two
-   chopped codes at 218 against a null at 216.3, and the 25 mV cases park 1.1 to 2.7 codes from the
-   null, so the logic bench lists six misses. The mean lands on the null only where the code law is
-   straight across the codes the offset spans. The table is straight within each 2 ns code slot, but
-   a coarse code still carries a few ps of the previous 16-code step's tail, so the coarse points sit
-   a few ps off the fine ones around the null, and a search that ends among coarse points sees a kink.
-   Holding each coarse code longer, or reading it later in its slot, is the next thing to try. The
-   trimmed error it leaves is about 3 ps.
+   chopped codes at 218 against a null at 216.3, and four of the 25 mV cases park 1.1 to 2.7 codes
+   from the null, so the logic bench lists six misses. The mean lands on the null only where the
+   table is straight across the codes the offset spans. Near the 58 % null it is not: the first fine
+   point (code 220 of the run that steps one code at a time) reads 4.5 ps below the line between the
+   coarse points at 208 and 224, and the sensor column has the same kink. One of the two transients still
+   carries the last step's settling, so the table is not yet good to a few ps. Settling each coarse
+   code longer, and placing the fine codes round the sensor's null as well as the even/odd one, are
+   the next things to try. The trimmed error it leaves is about 3 ps.
 
 Chopped mean 1.3 codes off across a wrong-way DAC step
    An earlier 42 % table stepped the wrong way by 0.3 ps between codes 64 and 65, where the magnitude

@@ -16,52 +16,80 @@ trims the half-rate clock, so that its duty error does not become an even/odd UI
 
 ## Results
 
-Every figure below is from the schematic (the kit's models, no layout extracted yet) unless it
-says otherwise. "Sign-off run" is `signoff run signoff/tx.toml`, which `make test` runs, at the
-typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 105 C), cold (ss, 1.14 V, -40 C) and fast (ff, 1.26
-V, -40 C) corners. The lane uses the trim code of a transistor sweep of clkmux (below).
+Every figure below is from the schematic (the kit's models, no layout extracted yet) unless it says
+model. "Sign-off run" is `signoff run signoff/tx.toml`, which `make test` runs, at the typical (tt,
+1.2 V, 25 C), slow (ss, 1.14 V, 105 C), cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C)
+corners; the figures are from one such run on this tree. The lane uses the trim code that tx_logic's
+search finds on the real-number model at the same corner, and the model's figures stand beside the
+transistors'.
 
 | Figure | Typical | Slow | Cold | Fast | Limit | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the far-end pad, 42 % bench clock | 0 | 0 | 0 | 0 | 0 | sign-off run, bench lane |
 | PRBS7 bits compared after settling | 140 | 140 | 140 | 140 | at least 127 | sign-off run, bench lane |
-| Far-end eye height (mV) | 132 | 100 | 107 | 141 | at least 60 at slow, extracted | sign-off run, bench lane |
-| Far-end eye width (UI) | 0.83 | 0.80 | 0.75 | 0.82 | at least 0.55 at slow, extracted | sign-off run, bench lane |
-| Energy (pJ/bit), block by block | 14.49 | 11.32 | 12.13 | 17.11 | at most 22 at typical | sign-off run, bench lane |
-| Even/odd UI difference at the main mux output (ps) | -0.6 | 11.9 | -2.0 | -9.9 | 16 after trim on the mismatch run (not built yet) | sign-off run, bench lane |
-| Trim code from the clkmux sweep | 68 | 78 | 59 | 66 | | sign-off run, bench lane |
+| Far-end eye height (mV) | 140 | 128 | 144 | 142 | at least 60 at slow, extracted | sign-off run, bench lane |
+| Far-end eye height, model (mV) | 148 | 143 | 143 | 149 | | sign-off run, bench lane (model) |
+| Model against transistors, eye height (%) | 5.5 | 11.8 | 0.8 | 4.6 | at most 20 | sign-off run, bench lane |
+| Far-end eye width (UI) | 0.85 | 0.81 | 0.86 | 0.84 | at least 0.55 at slow, extracted | sign-off run, bench lane |
+| Far-end eye width, model (UI) | 0.85 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
+| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.807 | 0.792 | 0.792 | 0.805 | stretch, above 0 | sign-off run, bench model |
+| Energy (pJ/bit), block by block | 15.71 | 13.89 | 13.89 | 17.78 | at most 22 at typical | sign-off run, bench lane |
+| Trim code found on the model | 33 | 58 | 30 | 21 | | sign-off run, bench model |
+| Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1464 | 1464 | 1464 | 1464 | at most 4096 | sign-off run, bench model |
+| Even/odd at the main mux output, lane (ps) | 5.2 | 20.9 | 14.8 | 0.5 | | sign-off run, bench lane |
+| Even/odd at the main mux output, predicted by the model (ps) | 3.7 | 1.0 | 8.4 | 6.0 | within 3 of the lane (not met at slow, cold, fast) | sign-off run, bench lane |
+| CK duty at the mux clock pins (%) | 50.09 | 49.76 | 50.28 | 50.22 | | sign-off run, bench lane |
+| NBIAS drift across the check window (mV) | -0.3 | 2.5 | 0.2 | -0.2 | | sign-off run, bench lane |
 | Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
-| Least handoff setup at the CMOS-input latches (ps) | 391 | 273 | 286 | 469 | above 0 | sign-off run, bench handoff |
+| Even/odd after trim, 20 mismatch samples, worst (ps) | 11.6 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
+| Even/odd before trim, 20 mismatch samples (ps) | 127 to 163 | | | | printed | sign-off run, bench dccmc |
+| Least even/odd over all codes, 42 % clock (ps) | 0.61 | 0.11 | 0.50 | 0.22 | at most 5 | sign-off run, bench trim |
+| Least even/odd over all codes, 58 % clock (ps) | 0.62 | 0.38 | 0.31 | 0.28 | at most 5 | sign-off run, bench trim |
+| Largest trim step (ps) | 2.62 | 4.36 | 2.67 | 2.03 | at most 5 | sign-off run, bench trim |
+| Trim reversals over codes 1 to 255 | 0 | 0 | 0 | 0 | 0 | sign-off run, bench trim |
+| 42 % null to the nearer rail (codes) | 34.6 | 58.1 | 33.3 | 25.2 | | sign-off run, bench trim |
+| First clkbuf stage 20-80 % (ps) | 139 | 157 | 153 | 123 | | sign-off run, bench trim |
+| De-emphasis at post code 13 (dB) | 6.73 | 6.57 | 6.40 | 6.74 | at least 6 | sign-off run, bench deemph |
+| Largest de-emphasis step (dB) | 0.75 | 0.75 | 0.74 | 0.75 | at most 1 | sign-off run, bench deemph |
+| Differential return loss to 1.25 GHz (dB) | 19.4 | 18.3 | 18.6 | 19.3 | at least 12 | sign-off run, bench rloss |
+| Least handoff setup at the CMOS-input latches (ps) | 393 | 284 | 288 | 468 | above 0 | sign-off run, bench handoff |
+| Logic bench, failed cases of 28 (RTL on the model) | 6 | | | | 0 | sign-off run, bench logic |
+| Outputs unknown after reset, of 100 bits (RTL) | 0 | | | | 0 | sign-off run, bench reset |
 | Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
 
 The eye figures at slow meet the specification's numbers on the schematic, but the specification
-sets them on the extracted layout, which comes once clkmux is drawn. The far-end eye at typical,
-written by `make lane` (schematic, trim code 68, 140 bits after 45 ns):
+sets them on the extracted layout, which comes once clkmux is drawn. The logic bench misses six of its
+28 cases, and the lane's even/odd differs from the model's prediction at slow, cold and fast (both in
+doc/failures.rst and signoff/pending). The whole sign-off run took 30 minutes on 7 cores (168 CPU
+minutes, the three faults' reruns included). The far-end eye at typical, from the lane of that run
+(schematic, code 33, 140 bits after 45 ns):
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
 
 The numpy budget (`make budget`, ideal edges, channel pulse response, worst-case pattern) gives a
-far-end eye of 105 mV and 0.67 UI at post code 12, against the 132 mV and 0.83 UI measured. The
+far-end eye of 105 mV and 0.67 UI at post code 12, against the 140 mV and 0.85 UI measured. The
 budget's worst-case pattern sums every post-cursor of the channel's long tail at once, which the
 140-bit PRBS7 window does not reach, so the measured eye is the larger. Power by block, each from
-its own supply, in the lane at typical (`make lane`, schematic) beside the architecture's budget:
+its own supply, in the lane at typical (sign-off run, schematic) beside the architecture's budget:
 
 | Block | Supply | Measured (mW) | Budget (mW) |
 |---|---|---|---|
-| driver | vdddrv | 16.61 | 16.8 |
-| predriver | vddpre | 6.17 | 4.8 |
-| mux2cml x2 | vddmux | 2.85 | 2.9 |
-| latchcml x5 | vddlat | 3.24 | 3.6 |
-| clkbuf and dccdac | vddclk | 4.80 | 5.0 |
-| div2cml | vdddiv | 1.32 | 1.4 |
-| cml2cmos | vddc2c | 0.38 | 0.6 |
-| div2cmos and mux2cmos x6 | vdddvc, vddtree | 0.29 | 1.2 |
-| bias | vddbias | 0.52 | 0.6 |
+| driver | vdddrv | 17.03 | 16.8 |
+| predriver | vddpre | 6.51 | 4.8 |
+| mux2cml x2 | vddmux | 2.94 | 2.9 |
+| latchcml x5 | vddlat | 3.46 | 3.6 |
+| clkbuf and dccdac | vddclk | 5.18 | 5.0 |
+| div2cml | vdddiv | 1.42 | 1.4 |
+| cml2cmos | vddc2c | 0.37 | 0.6 |
+| div2cmos and mux2cmos x6 | vdddvc, vddtree | 0.30 | 1.2 |
+| bias | vddbias | 2.03 | 0.6 |
 | dutysense | vddsns | 0.03 | |
 | padesd x2 | vddpad | 0.00 | |
-| total | | 36.23 (14.49 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
+| total | | 39.27 (15.71 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
 
-The synthesised logic is not in this sum. Its power from the flow comes with the flow script.
+The bias block draws 1.7 mA, over its budget, because it copies the reference into twelve cascoded
+line units that settle the tail gates before the check window. The synthesised logic is not in this
+sum. Its power from the flow comes with the flow script, which is not built yet.
 
 Only a run of `signoff run signoff/tx.toml` that ends in SIGNOFF PASS is signed off. The slice is
 not signed off yet: the run ends SIGNOFF OPEN, and every row and part still open is listed, with its
