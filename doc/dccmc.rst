@@ -90,12 +90,8 @@ below.
 Twenty samples at typical
 -------------------------
 
-``signoff sim signoff/tx.toml dccmc --corner typ --samples 20 -j 2`` runs the locked rows' 20 seeds
-at typical. The run below started on the cells with the cascoded DAC (nominal code near 35), and the
-bias, the first clkbuf stage and the logic's spread limit (20 codes, then 32) changed while it ran,
-after about seed 9, so it is a record of the method more than of one circuit. 18 samples trimmed to
-within 9.1 ps and two ended in DCC_FAIL on the model, so the rows evenodd_trimmed and
-evenodd_untrimmed were not measured:
+The sign-off run of bench dccmc (``signoff run signoff/tx.toml``, the locked rows' 20 seeds at
+typical, schematic, on the committed cells) calibrated every sample:
 
 .. list-table::
    :header-rows: 1
@@ -104,36 +100,30 @@ evenodd_untrimmed were not measured:
    * - Figure
      - Value
    * - samples calibrated
-     - 18 of 20
+     - 20 of 20
    * - trimmed even/odd, mean and sigma (signed, ps)
-     - 1.7 and 4.9
+     - 2.6 and 3.8
    * - trimmed even/odd, worst magnitude (ps)
-     - 9.1 (seed 10)
+     - 11.6 (seed 18), the only sample over the 8 ps stretch row
    * - untrimmed even/odd, mean and sigma (ps)
-     - -143.3 and 8.0
+     - -145.8 and 10.9
    * - sensor zero, mean and sigma (mV)
-     - -1.6 and 3.4
-   * - comparator offset, sigma over the 20 seeds (mV)
-     - 6.1
+     - -2.0 and 2.8
+   * - comparator offset, mean and sigma (mV)
+     - -1.9 and 6.1, from -17.6 to +12.7
    * - codes found
-     - 25 to 44
+     - 22 to 45
    * - model's even/odd at the found code against the transient
-     - within 1.8 ps
+     - within 1.2 ps
    * - CPU a sample (s)
-     - 150 to 213, mean 179
+     - 133 to 194, mean 164
 
-Seeds 4 and 11 have comparator offsets of +12.7 mV and -17.6 mV, so their two chopped searches ended
-some 25 and 35 codes apart, past the 20 codes that the logic then allowed, and every retry failed
-until the time-out. The offset's sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV
-at 3 sigma allows. The trimmed figure of the other 18 is within both the row (16 ps) and the stretch
-row (8 ps) but for seeds 9 and 10 (8.4 and 9.1 ps). Its spread is mostly the sensor zero, whose
-sigma of 3.4 mV is about 4.6 ps.
-
-On the committed cells with the limit back at 32 codes, ``--samples 6`` calibrated seeds 1 to 6 with
-the worst trimmed figure 7.1 ps (seed 4, code 42), the untrimmed ones 126.7 to 161.0 ps, and 122 to
-155 CPU seconds a sample. Hand runs of seeds 10 and 11 on sign-off's cells.spice (``--corner typ
---seed N --netlist FILE``) calibrate too, at 3.3 and 3.4 ps. Their header lacks sign-off's solver
-options, and seed 11's offset reads -16.3 mV there against -17.6 mV under sign-off.
+Seed 18 has the largest sensor zero (-8.8 mV), which the loop turns into about 11 ps of even/odd,
+so the spread of the trimmed figure is mostly the sensor zero, as in the split below. The
+comparator's offset sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma
+allows (open). The chopped search cancels it, and seeds 4 and 11, at +12.7 and -17.6 mV, still
+calibrate with the spread limit of 32 codes. An earlier run of this bench, with the limit at 20
+codes, ended those two in DCC_FAIL.
 
 Split of the mismatch (DR5)
 ---------------------------

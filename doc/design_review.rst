@@ -24,11 +24,10 @@ list (signoff/pending).
      - Each search is checked in its own chop state (rtl/dccsearch.sv), the two codes may differ by
        at most 32, and nothing is checked at the mean.
      - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
-       of both signs at 42, 50 and 58 % on the model reach DCC_DONE, 19 of 21 within one code of the
-       null, and every 25 mV case ends in DCC_FAIL. Six cases miss, listed in the bench's output: 10 mV
-       at 58 % lands 1.7 codes from the null and four 25 mV cases park 1.1 to 2.7 codes from it, because
-       the typical table's coarse and fine points disagree by about 4 ps near the 58 % null (open,
-       doc/failures.rst, Logic). Tests ``test_search_on_model_*``.
+       of both signs at 42, 50 and 58 % on the model all reach DCC_DONE within one code of the null,
+       and every 25 mV case ends in DCC_FAIL. Two cases miss, listed in the bench's output: 25 mV at
+       58 % parks 1.7 codes from the null, where the bench expects one (open, doc/failures.rst,
+       Logic). Tests ``test_search_on_model_*``.
    * - DR2
      - A 42 % clock needed 56 of 64 codes a side, so a 15 mV offset or the fast corner put a chopped
        search on the rail.

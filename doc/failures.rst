@@ -356,16 +356,24 @@ Spread limit set from the sensor's gain of one DAC
    The steered DAC that followed gives about 1 mV a code near the typical null, so 25 mV now sets the
    searches about 50 codes apart and every 25 mV case times out with the limit of 32.
 
-Chopped mean up to 1.7 codes from the null (open)
-   With the typical tables of the steered DAC, 10 mV of offset at 58 % leaves the mean of the two
-   chopped codes at 218 against a null at 216.3, and four of the 25 mV cases park 1.1 to 2.7 codes
-   from the null, so the logic bench lists six misses. The mean lands on the null only where the
-   table is straight across the codes the offset spans. Near the 58 % null it is not: the first fine
-   point (code 220 of the run that steps one code at a time) reads 4.5 ps below the line between the
-   coarse points at 208 and 224, and the sensor column has the same kink. One of the two transients still
-   carries the last step's settling, so the table is not yet good to a few ps. Settling each coarse
-   code longer, and placing the fine codes round the sensor's null as well as the even/odd one, are
-   the next things to try. The trimmed error it leaves is about 3 ps.
+Code tables read during the bench's own start-up
+   With the first typical tables of the steered DAC, 10 mV of offset at 58 % left the mean of the
+   chopped codes 1.7 codes from the null, and the logic bench listed six misses. The table was not
+   straight across the codes the offset spans, for two reasons. After the bench clock starts, the
+   bias and the clock buffer's currents settle from the operating point with a time constant of
+   about 4 ns, so the first slots of each code-stepping run read up to 4 ps of even/odd and 5 mV of
+   sensor difference off (code 220 read -3.9, -2.3, -1.4, -0.8 ps in four slots). And each coarse
+   code follows a 16-code step and reads about 5 ps towards the code before it. The model's runs now
+   hold their first code six slots longer and drop those rows, and the coarse rows are moved onto the
+   fine run at a code that both hold. The sensor's fitted gain went from 0.67 to 0.79 mV a ps and its
+   zero from -2.6 to -1.3 mV, and every 10 mV case lands within one code of its null.
+
+Chopped mean of a 25 mV offset 1.7 codes from the null (open)
+   A 25 mV offset at 58 % times out as it must, but the code is parked 1.7 codes from the null. The
+   two searches end about 25 codes either side of it, where the DAC's gain differs by about 20 %
+   (1.43 ps a code below the null and 1.8 above), so their mean is off the null. The logic parks at
+   that last mean by design, and the bench's check of the parked code against the null is kept, so
+   these two cases stay listed as misses.
 
 Chopped mean 1.3 codes off across a wrong-way DAC step
    An earlier 42 % table stepped the wrong way by 0.3 ps between codes 64 and 65, where the magnitude

@@ -1,7 +1,7 @@
 // Chopped duty search: an 8-step successive-approximation search with CHOP low, then one with CHOP
 // high, each step waiting STEP_WAIT cycles and taking the majority of three decisions (raise the code
 // when CMP XOR CHOP). Each search must end off the rails with its own decision changing between its
-// code and the next, and the two codes may differ by at most 20. The result is their mean.
+// code and the next, and the two codes may differ by at most 32. The result is their mean.
 module dccsearch #(
     parameter int STEP_WAIT = 64
 ) (
@@ -20,7 +20,7 @@ module dccsearch #(
     localparam int LAST_SAMPLE = STEP_WAIT + 2;
     localparam logic [7:0] CENTRE = 8'd128;
     // Codes further apart than this mean a faulty sensor. 32 keeps 10 mV of comparator offset inside
-    // at the fast corner, where the sensor gives only about 0.8 mV a code.
+    // at the fast corner, where the sensor gives the fewest mV a code.
     localparam logic [8:0] LARGEST_SPREAD = 9'd32;
 
     typedef enum logic [1:0] {

@@ -222,6 +222,23 @@ def crossing_code(rows):
     return float(min((rows[0], rows[-1]), key=lambda row: abs(row[1]))[0])
 
 
+# After the bench clock starts, the bias and the clock buffer's currents settle from the operating
+# point with a time constant of about 4 ns, so the first 2 ns slot of a run read 4 ps of even/odd and
+# 5 mV of sensor difference off at typical. A run therefore holds its first code this many more slots.
+WARM_UP = 6
+
+
+def aligned(coarse, fine):
+    """Coarse rows moved onto the fine run by their mean difference at the codes that both hold."""
+    reference = {row[0]: row for row in fine}
+    common = [row for row in coarse if row[0] in reference]
+    if not common:
+        raise ModelError("the fine run holds none of the coarse codes, so the two cannot be lined up")
+    shift_ps = float(np.mean([row[1] - reference[row[0]][1] for row in common]))
+    shift_mv = float(np.mean([row[2] - reference[row[0]][2] for row in common]))
+    return [(code, evenodd - shift_ps, vdiff - shift_mv) for code, evenodd, vdiff in coarse]
+
+
 def code_table(header_text, netlist_text, folder, duty):
     """Every 16th code, then the codes around the null, from trim's code-stepping transients.
 
@@ -230,9 +247,23 @@ def code_table(header_text, netlist_text, folder, duty):
     the fine codes go where the even/odd changes sign in either direction.
     """
     folder = Path(folder)
-    coarse = trim.code_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES)
-    fine = trim.code_table(header_text, netlist_text, folder / "fine", duty, trim.codes_near(crossing_code(coarse)))
-    return trim.merge(coarse, fine)
+    coarse = settled_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES)
+
+    # Each coarse code follows a 16-code step and still reads about 5 ps towards the code before it,
+    # nearly the same at every coarse code. The fine run therefore also holds the coarse code nearest
+    # its window, and the coarse rows are moved onto it, so the table has no step where they meet.
+    near = trim.codes_near(crossing_code(coarse))
+    middle = (near[0] + near[-1]) / 2
+    anchor = min(trim.TABLE_CODES, key=lambda code: abs(code - middle))
+    fine = settled_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}))
+    return trim.merge(aligned(coarse, fine), fine)
+
+
+def settled_table(header_text, netlist_text, folder, duty, codes):
+    """trim.code_table with its first code held WARM_UP more slots, whose rows are dropped."""
+    codes = list(codes)
+    rows = trim.code_table(header_text, netlist_text, folder, duty, [codes[0]] * WARM_UP + codes)
+    return rows[WARM_UP:]
 
 
 def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER_DUTY)):

@@ -188,3 +188,14 @@ def test_printed_figures_missing_or_garbled_fail():
         sensor.printed(log.replace("6.6", "nan"), sensor.FIGURES)
     with pytest.raises(ValueError):
         sensor.printed(log.replace("6.6", "6.6.6"), sensor.FIGURES)
+
+
+def test_coarse_rows_move_onto_the_fine_run():
+    coarse = [(0, 105.0, 52.0), (16, 55.0, 27.0), (32, 5.0, 2.0)]
+    fine = [(30, 3.0, 1.5), (31, 1.5, 0.7), (32, 0.0, 0.0)]
+    moved = model.aligned(coarse, fine)
+    assert moved == [(0, 100.0, 50.0), (16, 50.0, 25.0), (32, 0.0, 0.0)]
+    # Codes in either order give the same shift
+    assert model.aligned(list(reversed(coarse)), list(reversed(fine)))[0] == (32, 0.0, 0.0)
+    with pytest.raises(model.ModelError):
+        model.aligned(coarse, [(30, 3.0, 1.5)])

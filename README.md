@@ -53,12 +53,12 @@ transistors'.
 | Largest de-emphasis step (dB) | 0.75 | 0.75 | 0.74 | 0.75 | at most 1 | sign-off run, bench deemph |
 | Differential return loss to 1.25 GHz (dB) | 19.4 | 18.3 | 18.6 | 19.3 | at least 12 | sign-off run, bench rloss |
 | Least handoff setup at the CMOS-input latches (ps) | 393 | 284 | 288 | 468 | above 0 | sign-off run, bench handoff |
-| Logic bench, failed cases of 28 (RTL on the model) | 6 | | | | 0 | sign-off run, bench logic |
+| Logic bench, failed cases of 28 (RTL on the model) | 2 | | | | 0 | sign-off run, bench logic |
 | Outputs unknown after reset, of 100 bits (RTL) | 0 | | | | 0 | sign-off run, bench reset |
 | Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
 
 The eye figures at slow meet the specification's numbers on the schematic, but the specification
-sets them on the extracted layout, which comes once clkmux is drawn. The logic bench misses six of its
+sets them on the extracted layout, which comes once clkmux is drawn. The logic bench misses two of its
 28 cases, and the lane's even/odd differs from the model's prediction at slow, cold and fast (both in
 doc/failures.rst and signoff/pending). The whole sign-off run took 30 minutes on 7 cores (168 CPU
 minutes, the three faults' reruns included). The far-end eye at typical, from the lane of that run
