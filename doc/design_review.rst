@@ -97,8 +97,8 @@ list (signoff/pending).
      - Costs margin
      - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
        own 42 % clock and loads.
-     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 5.2 against 3.7 ps at typical, but
-       20.9 against 1.0 at slow, 14.8 against 8.4 at cold and 0.5 against 6.0 at fast. The lane's PRBS
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 3.7 against 2.6 ps at typical, but
+       18.6 against 0.5 at slow, 14.8 against 7.6 at cold and -3.8 against 2.9 at fast. The lane's PRBS
        data moves the mux's switching instants, which the table's still inputs do not show (open,
        doc/failures.rst, Clock path).
    * - DR11
@@ -106,10 +106,11 @@ list (signoff/pending).
      - Breaks CI
      - Tables at every 16th code and around the null, step and monotonicity from a DC sweep of the
        DAC current scaled by the transient gain, and a CPU budget for each bench.
-     - Every bench prints cpu_s: model 213 to 227 s a corner, lane 649 to 764 s with its model, trim
-       313 to 331 s, deemph 51 to 60 s, handoff 127 to 141 s, dccmc 132 to 194 s a sample, logic 7 s.
-       The whole sign-off run took 30 minutes on 7 cores. ``make trimfull`` runs all 256 codes at one
-       corner (doc/trim.rst, 2053 CPU s).
+     - Every bench prints cpu_s: model 332 to 356 s a corner, lane 750 to 865 s with its model, trim
+       355 to 386 s, deemph 58 to 61 s, handoff 151 to 167 s, dccmc 130 to 218 s a sample, logic 7 s,
+       on a machine that another run shared at first. The last clean-clone CI took 36 minutes on 8
+       cores (197 CPU minutes), over the 30 minutes aimed at (open). ``make trimfull`` runs all 256
+       codes at one corner (doc/trim.rst, 2053 CPU s).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time

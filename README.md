@@ -27,18 +27,18 @@ transistors'.
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the far-end pad, 42 % bench clock | 0 | 0 | 0 | 0 | 0 | sign-off run, bench lane |
 | PRBS7 bits compared after settling | 140 | 140 | 140 | 140 | at least 127 | sign-off run, bench lane |
-| Far-end eye height (mV) | 140 | 128 | 144 | 142 | at least 60 at slow, extracted | sign-off run, bench lane |
-| Far-end eye height, model (mV) | 148 | 143 | 143 | 149 | | sign-off run, bench lane (model) |
-| Model against transistors, eye height (%) | 5.5 | 11.8 | 0.8 | 4.6 | at most 20 | sign-off run, bench lane |
-| Far-end eye width (UI) | 0.85 | 0.81 | 0.86 | 0.84 | at least 0.55 at slow, extracted | sign-off run, bench lane |
-| Far-end eye width, model (UI) | 0.85 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
-| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.807 | 0.792 | 0.792 | 0.805 | stretch, above 0 | sign-off run, bench model |
-| Energy (pJ/bit), block by block | 15.71 | 13.89 | 13.89 | 17.78 | at most 22 at typical | sign-off run, bench lane |
-| Trim code found on the model | 33 | 58 | 30 | 21 | | sign-off run, bench model |
+| Far-end eye height (mV) | 140 | 127 | 144 | 141 | at least 60 at slow, extracted | sign-off run, bench lane |
+| Far-end eye height, model (mV) | 148 | 143 | 143 | 150 | | sign-off run, bench lane (model) |
+| Model against transistors, eye height (%) | 6.2 | 12.6 | 0.6 | 6.4 | at most 20 | sign-off run, bench lane |
+| Far-end eye width (UI) | 0.85 | 0.81 | 0.86 | 0.83 | at least 0.55 at slow, extracted | sign-off run, bench lane |
+| Far-end eye width, model (UI) | 0.86 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
+| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.809 | 0.793 | 0.793 | 0.811 | stretch, above 0 | sign-off run, bench model |
+| Energy (pJ/bit), block by block | 15.71 | 13.90 | 13.89 | 17.78 | at most 22 at typical | sign-off run, bench lane |
+| Trim code found on the model | 34 | 59 | 30 | 24 | | sign-off run, bench model |
 | Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1464 | 1464 | 1464 | 1464 | at most 4096 | sign-off run, bench model |
-| Even/odd at the main mux output, lane (ps) | 5.2 | 20.9 | 14.8 | 0.5 | | sign-off run, bench lane |
-| Even/odd at the main mux output, predicted by the model (ps) | 3.7 | 1.0 | 8.4 | 6.0 | within 3 of the lane (not met at slow, cold, fast) | sign-off run, bench lane |
-| CK duty at the mux clock pins (%) | 50.09 | 49.76 | 50.28 | 50.22 | | sign-off run, bench lane |
+| Even/odd at the main mux output, lane (ps) | 3.7 | 18.6 | 14.8 | -3.8 | | sign-off run, bench lane |
+| Even/odd at the main mux output, predicted by the model (ps) | 2.6 | 0.5 | 7.6 | 2.9 | within 3 of the lane (not met at slow, cold, fast) | sign-off run, bench lane |
+| CK duty at the mux clock pins (%) | 49.99 | 49.62 | 50.28 | 49.95 | | sign-off run, bench lane |
 | NBIAS drift across the check window (mV) | -0.3 | 2.5 | 0.2 | -0.2 | | sign-off run, bench lane |
 | Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
 | Even/odd after trim, 20 mismatch samples, worst (ps) | 11.6 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
@@ -60,9 +60,10 @@ transistors'.
 The eye figures at slow meet the specification's numbers on the schematic, but the specification
 sets them on the extracted layout, which comes once clkmux is drawn. The logic bench misses two of its
 28 cases, and the lane's even/odd differs from the model's prediction at slow, cold and fast (both in
-doc/failures.rst and signoff/pending). The whole sign-off run took 30 minutes on 7 cores (168 CPU
-minutes, the three faults' reruns included). The far-end eye at typical, from the lane of that run
-(schematic, code 33, 140 bits after 45 ns):
+doc/failures.rst and signoff/pending). The last `.ci/run` on a clean clone took 36 minutes on 8
+cores (197 CPU minutes, the three faults' reruns included, with another run's tail sharing the
+cores for its first minutes), over the 30 minutes aimed at (signoff/pending). The far-end eye at typical, from the lane of that run
+(schematic, code 34, 140 bits after 45 ns):
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
 
@@ -208,15 +209,15 @@ error rates behind that estimate come from the model alone: a transistor run of 
 low error rate, and ngspice's devices are silent in transient.
 
 The logic's calibration on the model at typical, with the 42 % clock table and +5 mV of comparator
-offset, is plotted below (`make figures`, model). The CHOP-low search ends at code 36 and the
-CHOP-high search at 30, and their mean, code 33, is applied after 1464 word clocks, against a null at
-code 32.9.
+offset, is plotted below (`make figures`, model). The CHOP-low search ends at code 38 and the
+CHOP-high search at 30, and their mean, code 34, is applied after 1464 word clocks, against a null at
+code 34.5.
 
 ![Duty training on the model at typical](doc/img/training_typ.png)
 
-The dual-Dirac bathtub of the model's far-end eye at typical, at code 33 with 1.2 ps rms of random
-jitter, opens 0.805 UI at 1e-12 (`make figures`, from `python3 -m slotdriver.model --corner typ`, an
-estimate from the model).
+The dual-Dirac bathtub of the model's far-end eye at typical, at code 34 with 1.2 ps rms of random
+jitter, opens 0.809 UI at 1e-12 (`make figures` on the model bench's run folder of the sign-off run at
+typical, an estimate from the model).
 
 ![Bathtub of the far-end eye at typical](doc/img/bathtub_typ.png)
 
