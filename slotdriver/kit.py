@@ -123,6 +123,15 @@ def bench_inputs(bench, corner_name=None, out=None):
             Path(os.environ["SIGNOFF_DIR"]) / bench, float(os.environ["SIGNOFF_VDD"]))
 
 
+def run_folder(bench, out=None):
+    """Run folder of a bench with no corner: the given one, else $SIGNOFF_DIR/BENCH, else build/run/BENCH."""
+    if out:
+        return Path(out)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / bench
+    return ROOT / "build" / "run" / bench
+
+
 def circuits(exclude=("lane.spice",)):
     """Every leaf cell netlist, as one text, for runs outside sign-off."""
     files = sorted(path for path in (ROOT / "circuits").glob("*.spice") if path.name not in exclude)

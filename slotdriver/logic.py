@@ -1,7 +1,6 @@
 """Logic bench: tx_logic's duty calibration closed around the real-number model, self-checking."""
 
 import argparse
-import os
 import shutil
 import sys
 from dataclasses import dataclass
@@ -118,12 +117,7 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR/logic or build/run/logic)")
     options = parser.parse_args(argv)
 
-    if options.out:
-        folder = Path(options.out)
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    else:
-        folder = ROOT / "build" / "run" / "logic"
+    folder = kit.run_folder("logic", options.out)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

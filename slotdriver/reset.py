@@ -1,7 +1,6 @@
 """Reset bench: tx_logic in Icarus from power-up, counting output bits still unknown after reset."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -77,12 +76,7 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR/reset or build/run/reset)")
     options = parser.parse_args(argv)
 
-    if options.out:
-        folder = Path(options.out)
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "reset"
-    else:
-        folder = ROOT / "build" / "run" / "reset"
+    folder = kit.run_folder("reset", options.out)
     try:
         count, names = unknown_outputs(simulate(folder, options.rtl))
     except (ResetError, subprocess.TimeoutExpired) as error:
