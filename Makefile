@@ -1,9 +1,11 @@
 # slotdriver: build, lane at typical, tests and sign-off
 
 PYTHON ?= python3
+# klayout's Python, for the layout script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= typ
 
-.PHONY: all build lane test unit signoff pending channel budget trimfull trimedges handoff clean
+.PHONY: all build layout extract layout-png lane test unit signoff pending channel budget trimfull trimedges handoff clean
 
 all: build
 
@@ -16,21 +18,43 @@ build:
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL rtl/*.sv --top-module tx_logic
 	iverilog -g2012 -Wall -Wno-timescale -s dcc_top -o build/rtl/dcc_top.vvp model/dcc_clock.sv model/dcc_sensor.sv model/dcc_top.sv rtl/*.sv
 
+# Drawn clkmux (the GDS is a build product, never committed)
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/clkmux.py build/layout/clkmux.gds
+
+# Its extraction by Magic, then the fingers folded into m for the benches
+extract: layout
+	signoff extract signoff/clkmux.toml clkmux
+	$(PYTHON) -m slotdriver.pex build/extracted/clkmux.spice build/extracted/clkmux_folded.spice
+
+# Picture of the drawn block for the README
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/clkmux.py build/layout/clkmux.gds doc/img/layout_clkmux.png
+
 # Model, then the whole transistor lane at its code (CODE=N skips the model), far-end eye PNG
 lane: build
 	$(PYTHON) -m slotdriver.lane --corner $(CORNER) --out build/run/lane-$(CORNER) $(if $(CODE),--code $(CODE)) --plot doc/img/eye_$(CORNER).png
 
 # Own tests, then every sign-off configuration, then the open items
-test: build unit signoff pending
+test: build extract unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, as the drawn block's runs are short; each log is printed whole
 signoff:
+	mkdir -p build/log
+	pids=""; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config > build/log/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/log/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -9,6 +9,7 @@ import sys
 import numpy
 
 from . import dcc, kit, measure, prbs, rtl, run, waves
+from .trim import edge_20_80
 
 DECK = kit.ROOT / "benches" / "lane.spice"
 UNIT_INTERVAL = 400e-12
@@ -155,6 +156,7 @@ def figures(vectors, vdd, code, folder, predicted=None):
         values |= {"evenodd_predicted_ps": predicted["evenodd_ps"]}
     values |= {
         "ck_duty_pct": ck_duty_pct(time, vectors["v(xlane.ck)"], vectors["v(xlane.ckb)"], start, stop),
+        "ck_edge_ps": max(edge_20_80(time, clock_wave, start, stop)) * 1e12,
         "nbias_drift_mv": drift(time, vectors["v(xlane.nbias)"], start, stop, DRIFT_SPAN) * 1e3,
         "dcc_code": code, "dcc_settled_ns": dcc_settled * 1e9,
         "max_clock_ghz": max(frequencies.values()) / 1e9,

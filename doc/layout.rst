@@ -1,0 +1,105 @@
+Drawn clkmux
+============
+
+clkmux (the clock buffer, its trim DAC and both final muxes) is the one block drawn so far, because
+its wiring loads the clock and sets the mux's even/odd. ``layout/clkmux.py`` draws it with
+klayout.db from the kit's own PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) and hand-placed wiring:
+
+.. code-block:: sh
+
+   make layout       # build/layout/clkmux.gds (never committed)
+   make extract      # signoff extract, then the fingers folded into m (below)
+   make layout-png   # doc/img/layout_clkmux.png
+
+.. image:: img/layout_clkmux.png
+
+Floorplan
+---------
+
+The DAC sits on the left, the clock buffer in the middle and the two muxes on the right, back to
+back on a shared VSS row with POST mirrored below MAIN. A channel between the buffer and the muxes
+carries the clock trunk, the bias line and the muxes' A inputs, which leave at the top (MAIN) and
+bottom (POST) edges. The B inputs and both mux outputs (on Metal4) leave at the right edge, and the
+clock inputs and DAC code lines at the bottom edge.
+
+Every transistor row is one multi-finger PCell whose fingers may belong to different devices, with
+a tied-off dummy finger at each end. The gates of one device are joined by a poly tab and a Metal1
+bar above or below the row, and each net's strips by Via1 to a Metal2 bar across the active.
+
+- Clock buffer: each output load is two 4 um halves in a 2x2 cross, so CK's and CKB's loads share
+  one centroid (DR7). The output pair runs P N N P P N N P with its source bar between the two drain
+  bars, and the CK and CKB trunks between the loads mirror each other. The first-stage pair is two
+  small mirrored rows (P N | N P). The two 103 fF MIM capacitors lie over the tail rows.
+- Trim DAC: the 144 unit sources (4/1) form one array of six rows of twelve drain pairs, with a row
+  of dummies above and below. Every thermometer cell has two pairs mirrored about the centre column
+  in each of four rows symmetric about the array centre, so each cell's centroid is at the centre;
+  the binary cells sit in the middle and the diode's 17 units are spread over the corners and the
+  middle. Cascodes, switches, inverters and the sign pair are in slices above their code lines.
+- Mux: the data pairs run AP AP AN AN AN AN AP AP (and the same for B) in two mirrored rows, so YP
+  and YN each get two strips of each row. The select pair runs CK CK CKB CKB CKB CKB CK CK, so SA and
+  SB have two strips each, and both clocks are contacted above the row and leave side by side.
+- Clock trunk: CK and CKB run side by side on Metal3 at 1.2 um pitch between two VSS shields, from
+  the buffer's outputs at the middle height to taps at mirrored heights on MAIN and POST, so both
+  muxes see the same length and the same neighbours.
+- Ties: ptap rows under every group and at the cell edges (LU.a and LU.b, 20 um), ntap1 (1 um) over
+  each NWell.
+- Supplies: VSS is a Metal4 rail along the bottom, a 2.4 um Metal5 strap into the muxes' shared VSS
+  row and 2 um Metal3 straps into the buffer's two VSS bands. VDDMUX joins the two mux VDD rows with
+  a 3 um Metal5 strap; VDDCLK joins the buffer's and the DAC's VDD rows with 2 um of Metal4. The
+  muxes draw 2.6 mA and the buffer 3.8 mA at slow.
+
+Checks
+------
+
+``signoff run signoff/clkmux.toml`` runs the kit's DRC deck (no violation), Magic's extraction and
+netgen (110 devices and 32 ports match, parallel fingers merged), and the trim bench on Magic's
+netlist at the four corners. The fault missing-contact (tests/faults/missing_contact.patch) drops the
+Via1 on one strip of the select pair in the layout script, and LVS fails on it.
+
+Wiring
+------
+
+Magic's extraction (``signoff extract signoff/clkmux.toml clkmux``) gives 819 fF of wiring
+capacitance in all and a block of 7,688 um2 (118.8 by 65.2 um). The nets that the schematic carried
+estimates for:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate (fF)
+     - Extracted (fF)
+     - Largest parts
+   * - CK
+     - 15
+     - 29.9
+     - 12.4 to CKB, 7.2 to VSS, 6.0 to the output stage's tail
+   * - CKB
+     - 15
+     - 30.0
+     - 12.4 to CK, 7.2 to VSS, 5.6 to the output stage's tail
+   * - DACP
+     - 5
+     - 17.8
+     - 6.9 to VSS, 3.1 to DACN, 2.0 to the DAC's MAG node
+   * - DACN
+     - 5
+     - 19.4
+     - 6.9 to VSS, 3.1 to DACP, 2.0 to the DAC's MAG node
+
+The clock nets carry twice the estimate, and 12.4 fF of it is between CK and CKB, which the side by
+side routing asks for. The trim nodes carry about 13 fF more than estimated next to 103 fF of MIM,
+which slows the first stage's pole by about a tenth and raises the trim gain. Inside the blocks, the
+limiter outputs differ by 1.1 fF (9.3 against 8.2 fF) and the main mux's source nodes by 0.7 fF
+(11.4 against 10.7 fF).
+
+Folded netlist
+--------------
+
+Magic writes one line a finger, 615 MOS lines for 110 schematic devices, and the lane took about
+twice as long on it. ``python3 -m slotdriver.pex`` folds the fingers that share nets, model, width
+and length into one line with m (178 lines), keeps every capacitor, averages the junction areas and
+keeps pre_layout=0. signoff/tx.toml simulates this netlist (``extracted``), after sign-off's LVS has
+matched it to the schematic. signoff/clkmux.toml keeps Magic's own netlist. On the 42 % trim bench's
+coarse run at typical (every 16th code, 10 ps steps) the folded netlist ran in 57 CPU seconds
+against 152 and gave the same even/odd within 1.2 ps at every code (0.3 ps near the null).
