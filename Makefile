@@ -32,9 +32,11 @@ extract: layout
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/clkmux.py build/layout/clkmux.gds doc/img/layout_clkmux.png
 
-# Model, then the whole transistor lane at its code (CODE=N skips the model), far-end eye PNG
-lane: build
-	$(PYTHON) -m slotdriver.lane --corner $(CORNER) --out build/run/lane-$(CORNER) $(if $(CODE),--code $(CODE)) --plot doc/img/eye_$(CORNER).png
+# Model, then the whole transistor lane at its code (CODE=N skips the model) with clkmux as
+# extracted, far-end eye PNG
+lane: build extract
+	$(PYTHON) -m slotdriver.lane --corner $(CORNER) --out build/run/lane-$(CORNER) $(if $(CODE),--code $(CODE)) \
+		--extracted build/extracted/clkmux_folded.spice --plot doc/img/eye_$(CORNER).png
 
 # Own tests, then every sign-off configuration, then the open items
 test: build extract unit signoff pending

@@ -2,17 +2,19 @@
 .subckt dccdac DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN OUTP OUTN NBIAS VDD VSS
 
 * reference for the LSB line
-* a quarter bias unit: 25 uA
-XREF PREF NBIAS VSS VSS sg13_lv_nmos w=1u l=1u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* 0.92 um of the 4 um bias unit: 23 uA. The drawn block's wiring made the trim law about a quarter
+* steeper, and 25 uA gave a 5.1 ps step at slow near the rails. 21 uA took the 42 % null at fast to
+* 17 codes from the rail.
+XREF PREF NBIAS VSS VSS sg13_lv_nmos w=0.92u l=1u m=1 as=0.28p ad=0.28p ps=2.5u pd=2.5u
 * 4 um PMOS diode: about 0.2 V overdrive at 25 uA
 XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* matched to XPD: 25 uA into the LSB diode
+* matched to XPD: 23 uA into the LSB diode
 XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cascode diode, 17 fingers of the 0.5 um unit cascode, so each cell's drain sits at NLSB. Every
 * cascode is built from the same 0.5 um finger: one wide cascode per cell sat at another threshold
 * than the binary cells' narrow ones, and each major carry stepped 1.32 LSB
 XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=0.5u l=0.13u m=17 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* 17 units share 25 uA, so one unit sinks about 1.3 uA (one LSB, about 1.5 ps at typical). The
+* 17 units share 23 uA, so one unit sinks about 1.35 uA (one LSB, about 1.5 ps at typical). The
 * slow corner has twice the fast corner's gain, so this is set by the 5 ps step at slow near the
 * rails. With 12 units the full scale also stopped the clock at code 255 with a 42 % clock at slow,
 * and a stopped clock stops WCLK and the search with it.

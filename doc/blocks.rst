@@ -24,8 +24,9 @@ bias          IREF NBIAS VDD VSS                                                
 clkbuf        CKP CKN DACP DACN CK CKB NBIAS VDD VSS                                          DACP/DACN are the first stage's outputs
 dccdac        DCCT0..DCCT6 DCCB0..DCCB3 SIGN OUTP OUTN NBIAS VDD VSS                          sinks its current from OUTP when SIGN is 1
 mux2cml       AP AN BP BN CK CKB YP YN NBIAS VDD VSS                                          Y = A while CK is high
-clkmux        CKP CKN DCCT0..DCCT6 DCCB0..DCCB3 SIGN MAP MAN MBP MBN PAP PAN PBP PBN          clkbuf, dccdac and both mux2cml;
-              MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS                          CK/CKB are the mux clock pins
+clkmux        CKP CKN DCCT0..DCCT6 DCCB0..DCCB3 SIGN MAP MAN MBP MBN PAP PAN PBP PBN          clkbuf, dccdac and both mux2cml, drawn
+              MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS                          (doc/layout.rst); CK/CKB are the mux
+                                                                                              clock pins
 dutysense     CKMP CKMN CHOP WCLK CMP VDD VSS                                                 CMP is high when CKMP averages higher,
                                                                                               with CHOP low
 div2cml       CK CKB QP QN NBIAS VDD VSS                                                      QP/QN toggle on the rising edge of CK
@@ -43,3 +44,7 @@ padesd        PAD CORE VDD VSS                                                  
 
 The channel (``channel/channel.spice``) is the subcircuit ``channel IP IN OP ON`` with its reference
 at ground. It is a bench model and not a block of the slice.
+
+clkmux is drawn (``layout/clkmux.py``, doc/layout.rst), so its schematic carries no wire load: the
+benches simulate its extraction, whose wiring capacitance replaced the estimates. The wire loads of
+``circuits/lane.spice`` between the other blocks stay estimates.

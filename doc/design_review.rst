@@ -76,10 +76,12 @@ list (signoff/pending).
      - A 1 % mismatch of the second clkbuf stage's loads reads as 2.7 ps of even/odd that the loop
        then builds in.
      - Costs the trimmed row
-     - Second-stage loads of 56 um2 each, to be drawn common-centroid.
+     - Second-stage loads of 56 um2 each, drawn as two 4 um halves each in a 2x2 cross
+       (layout/clkmux.py, doc/layout.rst), with mirrored CK and CKB trunks between them.
      - ``python3 -m slotdriver.dccmc --corner typ --forced-load 1``: a +1 % stage-2 load moves the
        sensor zero by 0.9 mV and the trimmed even/odd by 1.0 ps (doc/dccmc.rst), and dccmc prints each
-       sample's trimmed figure.
+       sample's trimmed figure. Extracted, the two clock nets carry 29.9 and 30.0 fF of wiring, and
+       bench dccmc runs on the extracted clkmux in the sign-off run.
    * - DR8
      - A mismatch run could not afford to take each sample's code through the sensor.
      - Verification gap

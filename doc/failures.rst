@@ -467,3 +467,68 @@ Two of twenty mismatch samples failed calibration
    on the model. With the limit back at 32 both calibrate (7.1 and 3.4 ps), since near their nulls
    the sensor moves more than 1 mV a code. The offset's sigma over the 20 seeds, 6.1 mV, is still
    nearly twice the 3.3 mV that the 10 mV (3 sigma) budget allows (open).
+
+Drawn clkmux
+------------
+
+Gate poly filled the gaps between fingers
+   The first poly tabs that joined a row's gates started at the active's edge, so they filled the
+   source and drain gaps between the fingers (Gat.d, and Cnt.f against the strip contacts). Every tab
+   now starts 0.1 um off the active, where the fingers' own poly ends still overlap it.
+
+Substrate ties in pieces 0.16 um apart
+   A row of 0.78 um ptap1 cells left their pSD 0.16 um apart (pSD.b, 0.31). Each tie row is one
+   ptap1 as long as the row.
+
+Gate bar vias against the source and drain strips
+   A Via1 on a 0.16 um gate bar needs a 0.21 um Metal1 pad, which came within 0.13 to 0.175 um of the
+   strips (M1.b). The gate contacts sit 0.25 um off the active now, and the gate bar's vias use pads
+   0.21 um tall.
+
+Metal notches where the mux halves meet
+   With POST mirrored under MAIN, their VSS bands ended 0.2 um apart (M2.b), and the CKB tap's via pad
+   came 0.17 um from the CK stub. The bands now run to the cell edge and merge, and the trunk taps
+   are 0.3 um tall.
+
+Trim DAC rows against their ties and gate pads
+   The unit rows' gates sat 0.27 um from their tie's pSD (pSD.j, 0.3), small gate via pads were under
+   the minimum Metal1 area (M1.d), and one cascode line's Via2 had no Metal3 above it. The tie gap is
+   0.4 um, the pads 0.45 by 0.35 um, and the riser is drawn. XREF also sat 0.28 um from the PMOS well
+   (NW.d) and moved.
+
+Trim DAC's NCAS jog shorted to NBIAS
+   LVS found 63 devices against 61: a Metal2 jog of NCAS touched the NBIAS stub at the reference, and
+   the split unit row's right half took its strip nets one place off. The jog is 0.3 um lower and the
+   split row's nets are checked for length.
+
+Trim step over 5 ps at slow with the drawn block
+   With the extracted clkmux the whole trim law at slow was about 28 % steeper (the trim nodes carry
+   13 fF of wiring next to their 103 fF, and CK twice its estimated load), and the largest step near
+   the rails read 5.13 ps against the 5 ps of trim_step. A 21 uA DAC reference (0.85 of the 25 uA
+   before) brought it to 3.70 ps but left the 42 % null at fast 17 codes from the rail. The reference
+   is 23 uA (XREF 0.92 um): 4.10 ps at slow, 25 codes from the rail at fast.
+
+Logic bench cases a code off on the drawn block's tables
+   The typical code tables remade on the extracted clkmux failed the logic bench twice. Each table
+   code was read in the 2 ns slot right after its step and still showed part of that step: about
+   5 ps after a 16-code step, less at code 128, whose cells carry no current, and none at the first
+   code of a run. The law bent by 2.6 ps across code 128 and where the fine run began, so the two
+   25 mV cases at 50 % parked 1.4 to 2 codes from the null, and after the first fix the 10 mV cases
+   at 58 % ended 1.07 codes off. Every table code is now held two slots and read in the second, and
+   all 28 cases end within 0.3 codes of the null.
+
+Trim nodes 1.6 fF apart in the first drawing
+   DACN's bus ran 0.35 um beside a VSS band and its channel line beside the bias line, which left it
+   1.6 fF above DACP. The bus is 0.7 um off the band, and both lines run between VSS shields at the
+   same length, which leaves 0.5 fF.
+
+Extracted lane twice as slow
+   Magic writes one line for every finger (615 for 110 devices), and the trim bench's coarse run took
+   152 CPU seconds on it against 67 on the schematic, which would have taken CI past 30 minutes. The
+   benches of signoff/tx.toml take the extraction with the fingers folded into m (slotdriver.pex,
+   doc/layout.rst), which runs in 57 seconds.
+
+First folded netlist 20 ps off
+   The first folding dropped Magic's pre_layout=0, so the kit's models added their own estimated
+   overlap capacitance on top of the extracted wiring, and the trim law moved by 20 ps. The folded
+   lines keep every parameter that Magic wrote, and agree within 1.2 ps.

@@ -27,9 +27,10 @@ a tied-off dummy finger at each end. The gates of one device are joined by a pol
 bar above or below the row, and each net's strips by Via1 to a Metal2 bar across the active.
 
 - Clock buffer: each output load is two 4 um halves in a 2x2 cross, so CK's and CKB's loads share
-  one centroid (DR7). The output pair runs P N N P P N N P with its source bar between the two drain
-  bars, and the CK and CKB trunks between the loads mirror each other. The first-stage pair is two
-  small mirrored rows (P N | N P). The two 103 fF MIM capacitors lie over the tail rows.
+  one centroid (DR7). The output pair runs P N N P P N N P and the limiter P P N N N N P P, each with
+  its source bar between its two drain bars, and the CK and CKB trunks between the loads mirror each
+  other. The first-stage pair is two small mirrored rows (P N | N P). The two 103 fF MIM capacitors
+  lie over the tail rows.
 - Trim DAC: the 144 unit sources (4/1) form one array of six rows of twelve drain pairs, with a row
   of dummies above and below. Every thermometer cell has two pairs mirrored about the centre column
   in each of four rows symmetric about the array centre, so each cell's centroid is at the centre;
@@ -37,10 +38,13 @@ bar above or below the row, and each net's strips by Via1 to a Metal2 bar across
   middle. Cascodes, switches, inverters and the sign pair are in slices above their code lines.
 - Mux: the data pairs run AP AP AN AN AN AN AP AP (and the same for B) in two mirrored rows, so YP
   and YN each get two strips of each row. The select pair runs CK CK CKB CKB CKB CKB CK CK, so SA and
-  SB have two strips each, and both clocks are contacted above the row and leave side by side.
+  SB have two strips each, its tail bar lies between the SA and SB bars, and both clocks are
+  contacted above the row and leave side by side.
 - Clock trunk: CK and CKB run side by side on Metal3 at 1.2 um pitch between two VSS shields, from
   the buffer's outputs at the middle height to taps at mirrored heights on MAIN and POST, so both
   muxes see the same length and the same neighbours.
+- Trim nodes: the DAC's outputs run to the first stage's loads the same way, side by side between
+  VSS shields and cut to the same length, away from the bias line.
 - Ties: ptap rows under every group and at the cell edges (LU.a and LU.b, 20 um), ntap1 (1 um) over
   each NWell.
 - Supplies: VSS is a Metal4 rail along the bottom, a 2.4 um Metal5 strap into the muxes' shared VSS
@@ -59,8 +63,9 @@ Via1 on one strip of the select pair in the layout script, and LVS fails on it.
 Wiring
 ------
 
-Magic's extraction (``signoff extract signoff/clkmux.toml clkmux``) gives 819 fF of wiring
-capacitance in all and a block of 7,688 um2 (118.8 by 65.2 um). The nets that the schematic carried
+Magic's extraction (``signoff extract signoff/clkmux.toml clkmux``) gives 830 fF of wiring
+capacitance in all (``clkmux.wiring_fF`` of ``signoff run signoff/clkmux.toml``) and a block of
+7,688 um2 (``clkmux.area_um2``, about 119 by 65 um). The nets that the schematic carried
 estimates for:
 
 .. list-table::
@@ -80,24 +85,27 @@ estimates for:
      - 12.4 to CK, 7.2 to VSS, 5.6 to the output stage's tail
    * - DACP
      - 5
-     - 17.8
-     - 6.9 to VSS, 3.1 to DACN, 2.0 to the DAC's MAG node
+     - 21.5
+     - 9.0 to VSS, 4.8 to DACN, 2.0 to the DAC's MAG node
    * - DACN
      - 5
-     - 19.4
-     - 6.9 to VSS, 3.1 to DACP, 2.0 to the DAC's MAG node
+     - 22.0
+     - 9.0 to VSS, 4.8 to DACP, 2.0 to the DAC's MAG node
 
 The clock nets carry twice the estimate, and 12.4 fF of it is between CK and CKB, which the side by
-side routing asks for. The trim nodes carry about 13 fF more than estimated next to 103 fF of MIM,
-which slows the first stage's pole by about a tenth and raises the trim gain. Inside the blocks, the
-limiter outputs differ by 1.1 fF (9.3 against 8.2 fF) and the main mux's source nodes by 0.7 fF
-(11.4 against 10.7 fF).
+side routing asks for. The trim nodes carry about 17 fF more than estimated next to 103 fF of MIM,
+which slows the first stage's pole and, with the clock's heavier load, made the trim law about a
+quarter steeper (doc/failures.rst, Drawn clkmux). The first drawing left DACN 1.6 fF above DACP (its
+bus ran beside a VSS band, its channel line beside the bias line), which tilted the code law across
+code 128 and parked two 25 mV cases of the logic bench 1.4 codes from the null. The two are now
+within 0.5 fF. The limiter outputs still differ by 0.9 fF (9.0 against 8.1 fF) and the muxes' source
+nodes by 0.7 fF (11.5 against 10.8 fF).
 
 Folded netlist
 --------------
 
-Magic writes one line a finger, 615 MOS lines for 110 schematic devices, and the lane took about
-twice as long on it. ``python3 -m slotdriver.pex`` folds the fingers that share nets, model, width
+Magic writes one line a finger, 615 MOS lines for 110 schematic devices, and the benches took
+about 2.5 times as long on it. ``python3 -m slotdriver.pex`` folds the fingers that share nets, model, width
 and length into one line with m (178 lines), keeps every capacitor, averages the junction areas and
 keeps pre_layout=0. signoff/tx.toml simulates this netlist (``extracted``), after sign-off's LVS has
 matched it to the schematic. signoff/clkmux.toml keeps Magic's own netlist. On the 42 % trim bench's

@@ -398,12 +398,13 @@ def draw_clkbuf(layout):
     lim_g = [None, "DACP", "DACP", "DACN", "DACN", "DACN", "DACN", "DACP", "DACP", None]
     lim_s = ["SL", "SL", "LN", "SL", "LP", "SL", "LP", "SL", "LN", "SL", "SL"]
     lim = Row(s, "nmos", xl, yp, 4.0, 0.13, lim_g, top={"DACP"})
-    lim.strap(strips_of(lim, lim_s, "SL"), yp + 0.2, yp + 1.2)
-    lp_bar = lim.strap(strips_of(lim, lim_s, "LP"), yp + 1.5, yp + 2.5)
+    # the source bar between the two drain bars, so LP and LN have the same neighbours
+    lp_bar = lim.strap(strips_of(lim, lim_s, "LP"), yp + 0.2, yp + 1.2)
+    lim.strap(strips_of(lim, lim_s, "SL"), yp + 1.5, yp + 2.5)
     ln_bar = lim.strap(strips_of(lim, lim_s, "LN"), yp + 2.8, yp + 3.8)
-    s.vias("m2", "m3", 14.0, yp + 0.2, 14.8, yp + 1.2)
+    s.vias("m2", "m3", 14.0, yp + 1.5, 14.8, yp + 2.5)
     s.vias("m2", "m3", 14.0, yt2 + 0.2, 14.8, yt2 + 1.6)
-    s.rect("m3", 14.0, yt2 + 0.2, 14.8, yp + 1.2)
+    s.rect("m3", 14.0, yt2 + 0.2, 14.8, yp + 2.5)
 
     # output stage, pairs of fingers in P N N P P N N P order: XI2P (LP, drain CKB), XI2N (LN, CK)
     xc = 26.8
@@ -447,8 +448,9 @@ def draw_clkbuf(layout):
     s.rect("m2", 18.6, ln_bar[1], 19.1, yln + 0.15)
     s.rect("m2", 18.6, yln - 0.15, x0 + 0.8, yln + 0.15)
 
-    # trim nodes: DACN below the pair row, DACP above, both out to the left edge
-    ydn = 14.65
+    # trim nodes: DACN below the pair row, DACP above, both out to the left edge; DACN keeps 0.7 um
+    # off the VSS band below it, as DACP has no ground bar beside it
+    ydn = 15.0
     s.rect("m2", 0.0, ydn - 0.2, 14.69, ydn + 0.2)
     ports["DACN"] = ("m2", (0.0, ydn - 0.2, 0.6, ydn + 0.2))
     s.rect("m2", 6.39, ydn, 6.89, yi + 0.5)
@@ -946,7 +948,7 @@ def draw_dccdac(layout):
 
     # reference: XREF by the left edge, the matched pmos pair beside it
     yr = y_edge + UNIT_W + 1.2
-    xref = Row(s, "nmos", 1.8, yr, 1.0, 1.0, ["NBIAS"], top={"NBIAS"})
+    xref = Row(s, "nmos", 1.8, yr + 0.08, 0.92, 1.0, ["NBIAS"], top={"NBIAS"})
     xref.extend([0], y_edge + UNIT_W + 0.3)
     x0, c0, x1, c1 = xref.bar["NBIAS"]
     yc = gate_via(s, xref.bar["NBIAS"], x0 + 0.3)
@@ -1018,11 +1020,12 @@ def draw_mux2cml(layout):
     sel_s = ["TAIL", "TAIL", "SA", "TAIL", "SB", "TAIL", "SB", "TAIL", "SA", "TAIL", "TAIL"]
     ys = yt + 5.6
     sel = Row(s, "nmos", mid - 3.3, ys, 5.0, 0.25, sel_g, top={"CK", "CKB"})
-    sel.strap(strips_of(sel, sel_s, "TAIL"), ys + 0.2, ys + 1.4)
-    sel.strap(strips_of(sel, sel_s, "SA"), ys + 1.8, ys + 3.0)
+    # tail bar between SA and SB; SA's riser crosses the other two, so SA carries 0.7 fF more
+    sel.strap(strips_of(sel, sel_s, "SA"), ys + 0.2, ys + 1.4)
+    sel.strap(strips_of(sel, sel_s, "TAIL"), ys + 1.8, ys + 3.0)
     sel.strap(strips_of(sel, sel_s, "SB"), ys + 3.4, ys + 4.6)
     # both source buses as long as each other, and reaching their data rows
-    s.rect("m2", mid - 2.8, ys + 1.8, mid + 2.8, ys + 3.0)
+    s.rect("m2", mid - 2.8, ys + 0.2, mid + 2.8, ys + 1.4)
     s.rect("m2", mid - 2.8, ys + 3.4, mid + 2.8, ys + 4.6)
 
     # data pairs, each interdigitated about its centre: A on the left, B its mirror on the right
@@ -1042,11 +1045,11 @@ def draw_mux2cml(layout):
     s.rect("m2", xa, yd + 2.8, xb, yd + 3.8)
 
     # tail to select pair, select pair to data pairs
-    for x in (mid - 2.0, mid + 2.0):
-        s.vias("m2", "m3", x - 0.5, yt + 1.2, x + 0.5, yt + 2.8)
-        s.vias("m2", "m3", x - 0.5, ys + 0.2, x + 0.5, ys + 1.4)
-        s.rect("m3", x - 0.5, yt + 1.2, x + 0.5, ys + 1.4)
-    for x, y0, y1 in ((mid - 2.3, ys + 1.8, ys + 3.0), (mid + 2.3, ys + 3.4, ys + 4.6)):
+    for x in (mid - 0.7, mid + 0.7):
+        s.vias("m2", "m3", x - 0.35, yt + 1.2, x + 0.35, yt + 2.8)
+        s.vias("m2", "m3", x - 0.35, ys + 1.8, x + 0.35, ys + 3.0)
+        s.rect("m3", x - 0.35, yt + 1.2, x + 0.35, ys + 3.0)
+    for x, y0, y1 in ((mid - 2.3, ys + 0.2, ys + 1.4), (mid + 2.3, ys + 3.4, ys + 4.6)):
         s.vias("m2", "m3", x - 0.4, y0, x + 0.4, y1)
         s.vias("m2", "m3", x - 0.4, yd + 0.2, x + 0.4, yd + 1.2)
         s.rect("m3", x - 0.4, y0, x + 0.4, yd + 1.2)
@@ -1208,7 +1211,7 @@ def draw_clkmux(layout):
     for y in ys:
         tap(x_nb, y)
         top.rect("m2", x_nb - w / 2, y - 0.15, xm + 0.6, y + 0.15)
-    x_bl = xb - 1.2
+    x_bl = xb - 0.5
     yn = centre(bufp["NBIAS"][1])[1]
     top.rect("m2", x_bl - w / 2, yn - 0.15, bufp["NBIAS"][1][2], yn + 0.15)
     tap(x_bl, yn)
@@ -1247,15 +1250,21 @@ def draw_clkmux(layout):
     dacp = moved(dac_ports, xd, yd)
     top.vias("m2", "m4", xd + wd - 6.0, rail[0], xd + wd - 0.5, rail[1])
 
-    # DAC outputs to the first stage's loads through the channel
-    for out, load, x in (("OUTP", "DACP", xb - 3.6), ("OUTN", "DACN", xb - 2.4)):
+    # DAC outputs to the first stage's loads through the channel, side by side between VSS shields
+    # and equally long, so that neither trim node carries more wiring than the other
+    pair = (("OUTP", "DACP", xb - 3.4), ("OUTN", "DACN", xb - 2.4))
+    ends = [centre(dacp[out][1])[1] for out, _, _ in pair] + [centre(bufp[load][1])[1] for _, load, _ in pair]
+    for out, load, x in pair:
         y0 = centre(dacp[out][1])[1]
         y1 = centre(bufp[load][1])[1]
         top.rect("m2", dacp[out][1][0], y0 - 0.15, x + w / 2, y0 + 0.15)
         tap(x, y0)
-        top.rect("m3", x - w / 2, y0 - 0.15, x + w / 2, y1 + 0.15)
+        top.rect("m3", x - w / 2, min(ends) - 0.15, x + w / 2, max(ends) + 0.15)
         tap(x, y1)
         top.rect("m2", x - w / 2, y1 - 0.15, bufp[load][1][2], y1 + 0.15)
+    for x in (xb - 4.4, xb - 1.4):
+        top.rect("m3", x - w / 2, rail[0], x + w / 2, max(ends) + 1.0)
+        top.vias("m3", "m4", x - w / 2, rail[0], x + w / 2, rail[1])
 
     # code lines down to the bottom edge
     for name, (metal, (x0, y0, x1, y1)) in dacp.items():

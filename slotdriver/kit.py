@@ -106,7 +106,7 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def bench_inputs(bench, corner_name=None, out=None):
+def bench_inputs(bench, corner_name=None, out=None, extracted=None):
     """Header text, netlist text, run folder and vdd of a command bench.
 
     Under sign-off they come from SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. A hand run
@@ -115,7 +115,7 @@ def bench_inputs(bench, corner_name=None, out=None):
     if corner_name:
         values = corner(corner_name) if isinstance(corner_name, str) else corner_name
         folder = Path(out or ROOT / "build" / "run" / f"{bench}-{corner_label(corner_name)}")
-        return header(values), circuits(), folder, values["vdd"]
+        return header(values), circuits(extracted=extracted), folder, values["vdd"]
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     if missing := [name for name in names if not os.environ.get(name)]:
         raise SimulationError(f"{', '.join(missing)} not set: run under signoff, or give --corner")
@@ -132,10 +132,28 @@ def run_folder(bench, out=None):
     return ROOT / "build" / "run" / bench
 
 
-def circuits(exclude=("lane.spice",)):
-    """Every leaf cell netlist, as one text, for runs outside sign-off."""
+# Schematic of the drawn block, which an extracted netlist replaces
+DRAWN = ("clkmux.spice", "clkbuf.spice", "dccdac.spice", "mux2cml.spice")
+
+
+def circuits(exclude=("lane.spice",), extracted=None):
+    """Every leaf cell netlist, as one text, for runs outside sign-off.
+
+    With `extracted` (make extract writes build/extracted/clkmux_folded.spice) clkmux comes from that
+    netlist in place of its schematic.
+    """
+    if extracted:
+        exclude = tuple(exclude) + DRAWN
     files = sorted(path for path in (ROOT / "circuits").glob("*.spice") if path.name not in exclude)
-    return "\n".join(path.read_text() for path in files)
+    texts = [path.read_text() for path in files]
+    if extracted:
+        texts.append(Path(extracted).read_text())
+    return "\n".join(texts)
+
+
+def drawn_source(netlist):
+    """Whether the netlist holds clkmux extracted or as its schematic, for figure titles."""
+    return "clkmux extracted" if re.search(r"^\*\s*clkmux, extracted by", netlist, re.MULTILINE) else "schematic"
 
 
 def run(deck_text, folder, name="run", minutes=30):

@@ -178,12 +178,13 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder of a hand run")
     parser.add_argument("--code", type=int, help="hand run at this trim code, without the model")
     parser.add_argument("--plot", help="also copy the far-end eye PNG here")
+    parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
     options = parser.parse_args(argv)
     if options.code is not None and not options.corner:
         parser.error("--code is for hand runs and needs --corner")
 
     try:
-        header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out)
+        header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out, options.extracted)
         folder.mkdir(parents=True, exist_ok=True)
 
         predicted = None
@@ -204,7 +205,7 @@ def main(argv=None):
         return 1
 
     from . import plot
-    title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, schematic"
+    title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, {kit.drawn_source(netlist)}"
     plot.eye_png(vectors["time"], vectors["v(farp)"] - vectors["v(farn)"], UNIT_INTERVAL, CHECK_START,
                  check_stop(), folder / "eye.png", title)
     if options.plot:

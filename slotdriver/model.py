@@ -34,7 +34,7 @@ EYE_BITS = 2 * prbs.PERIOD
 # 8 ps a sample: the far end is smooth, and the eye measurements interpolate to 4 ps
 SAMPLE = UNIT_INTERVAL / 50
 
-TABLES_COMMAND = "python3 -m slotdriver.model --corner typ --tables {}"
+TABLES_COMMAND = "python3 -m slotdriver.model --corner typ{} --tables {}"
 
 
 class ModelError(RuntimeError):
@@ -247,16 +247,26 @@ def code_table(header_text, netlist_text, folder, duty):
     the fine codes go where the even/odd changes sign in either direction.
     """
     folder = Path(folder)
-    coarse = settled_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES)
 
-    # Each coarse code follows a 16-code step and still reads about 5 ps towards the code before it,
-    # nearly the same at every coarse code. The fine run therefore also holds the coarse code nearest
-    # its window, and the coarse rows are moved onto it, so the table has no step where they meet.
+    # Every code is held two slots and read in the second. Read in the first, a code still showed part
+    # of the step before it: about 5 ps after a 16-code step, less at code 128, whose cells carry no
+    # current, and none at a run's first code. With the drawn block that bent the law by 2.6 ps across
+    # code 128 and by 0.5 ps where the fine run began, and moved chopped means a code off the null.
+    coarse = held_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES)
+
+    # The fine run also holds the coarse code nearest its window, and the coarse rows are moved onto
+    # it, so the table has no step where the two meet.
     near = trim.codes_near(crossing_code(coarse))
     middle = (near[0] + near[-1]) / 2
     anchor = min(trim.TABLE_CODES, key=lambda code: abs(code - middle))
-    fine = settled_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}))
+    fine = held_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}))
     return trim.merge(aligned(coarse, fine), fine)
+
+
+def held_table(header_text, netlist_text, folder, duty, codes):
+    """settled_table with every code held two slots, read in the second."""
+    held = [code for code in codes for _ in range(2)]
+    return settled_table(header_text, netlist_text, folder, duty, held)[1::2]
 
 
 def settled_table(header_text, netlist_text, folder, duty, codes):
@@ -323,12 +333,12 @@ def _label(offset):
     return "0mv" if offset == 0 else f"{'plus' if offset > 0 else 'minus'}{abs(offset):g}mv"
 
 
-def write_tables(header, netlist, folder, out, argument):
+def write_tables(header, netlist, folder, out, argument, extracted=None):
     """Typical 42 % and 58 % code tables and the sensor file for the logic bench."""
     tables, values = block_parameters(header, netlist, folder)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    command = TABLES_COMMAND.format(argument)
+    command = TABLES_COMMAND.format(f" --extracted {extracted}" if extracted else "", argument)
     calibrate.write_table(out / "dcc_table_42.txt", tables[LANE_DUTY], command)
     calibrate.write_table(out / "dcc_table_58.txt", tables[OTHER_DUTY], command)
     calibrate.write_sensor(out / "dcc_sensor_typ.txt", values, command)
@@ -341,6 +351,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
     parser.add_argument("--out", help="run folder of a hand run")
     parser.add_argument("--tables", metavar="DIR", help="write the typical code tables and sensor file into DIR")
+    parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
     options = parser.parse_args(argv)
     started = clock.time()
 
@@ -348,11 +359,11 @@ def main(argv=None):
         if options.tables:
             if options.corner != "typ":
                 raise ModelError("the tables are the typical ones: give --corner typ with --tables")
-            header, netlist, folder, _ = kit.bench_inputs("model", options.corner, options.out)
-            values = write_tables(header, netlist, folder, options.tables, options.tables)
+            header, netlist, folder, _ = kit.bench_inputs("model", options.corner, options.out, options.extracted)
+            values = write_tables(header, netlist, folder, options.tables, options.tables, options.extracted)
             figures = {key: values[key] for key in calibrate.SENSOR_KEYS}
         else:
-            header, netlist, folder, vdd = kit.bench_inputs("model", options.corner, options.out)
+            header, netlist, folder, vdd = kit.bench_inputs("model", options.corner, options.out, options.extracted)
             figures = run_model(header, netlist, folder, vdd)
     except (kit.SimulationError, calibrate.CalibrationError, ModelError, OSError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)

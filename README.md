@@ -16,10 +16,12 @@ trims the half-rate clock, so that its duty error does not become an even/odd UI
 
 ## Results
 
-Every figure below is from the schematic (the kit's models, no layout extracted yet) unless it says
-model. "Sign-off run" is `signoff run signoff/tx.toml`, which `make test` runs, at the typical (tt,
-1.2 V, 25 C), slow (ss, 1.14 V, 105 C), cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C)
-corners; the figures are from one such run on this tree. The lane uses the trim code that tx_logic's
+Every figure below is from transistors with clkmux drawn and extracted (its wiring capacitance,
+[doc/layout.rst](doc/layout.rst)) and every other block as its schematic with estimated wire loads,
+unless it says model or schematic. The deemph and rloss benches hold no clkmux. "Sign-off run" is
+`signoff run signoff/tx.toml`, which `make test` runs, at the typical (tt, 1.2 V, 25 C), slow (ss,
+1.14 V, 105 C), cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C) corners; the figures are from
+one such run on this tree. The lane uses the trim code that tx_logic's
 search finds on the real-number model at the same corner, and the model's figures stand beside the
 transistors'.
 
@@ -93,23 +95,27 @@ The bias block draws 1.7 mA, over its budget, because it copies the reference in
 line units that settle the tail gates before the check window. The synthesised logic is not in this
 sum. Its power from the flow comes with the flow script, which is not built yet.
 
-Only a run of `signoff run signoff/tx.toml` that ends in SIGNOFF PASS is signed off. The slice is
-not signed off yet: the run ends SIGNOFF OPEN, and every row and part still open is listed, with its
-reason, in [signoff/pending](signoff/pending), which CI prints.
+Only runs of `signoff run signoff/tx.toml` and `signoff run signoff/clkmux.toml` that end in
+SIGNOFF PASS are signed off. The slice is not signed off yet: the slice's run ends SIGNOFF OPEN, and
+every row and part still open is listed, with its reason, in [signoff/pending](signoff/pending),
+which CI prints.
 
 ## Set-up and commands
 
 The project needs the machine's tested sign-off command `signoff`, ngspice 45 with the XSPICE
 d_cosim model and its Icarus shim, Icarus Verilog 13, Verilator, python3 with numpy, and the IHP
-SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages (matplotlib, pytest, scipy) and
-checks for the rest. Two commands do the work on a fresh machine:
+SG13G2 PDK under `$PDK_ROOT`, and a Python with KLayout's module (`$PYTHON_EXE`, or `pip install
+klayout`) for the layout script; signoff itself runs the kit's KLayout DRC deck, Magic and Netgen.
+`.ci/run` installs the Python packages (matplotlib, pytest, scipy, and klayout where the machine has
+none) and checks for the rest. Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Compiles the RTL, runs the model bench at typical (code tables, sensor, driver pulse, the logic's search on the real-number model), then the whole transistor lane at the code found: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 10 CPU minutes. `CODE=N` runs the lane alone at that code. |
-| `make test` | Builds from source, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
+| `make lane` | Compiles the RTL, draws clkmux and extracts it (`make extract`), runs the model bench at typical (code tables, sensor, driver pulse, the logic's search on the real-number model), then the whole transistor lane at the code found: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 10 CPU minutes. `CODE=N` runs the lane alone at that code. |
+| `make test` | Builds from source, draws and extracts clkmux, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/ (the slice's and the drawn block's, side by side), then prints signoff/pending. |
 
-Longer runs are make targets, each with `CORNER=typ|slow|cold|fast` where it applies: `make channel`
+`make layout` writes build/layout/clkmux.gds and `make layout-png` its picture. Longer runs are
+make targets, each with `CORNER=typ|slow|cold|fast` where it applies: `make channel`
 (channel loss and its plot), `make budget` (the numpy budget), `make trimfull` (every trim code in one
 transient, doc/trim.rst), `make trimedges` (the trim bench with 25 and 100 ps bench clock edges at
 the four corners, doc/trim.rst), `make handoff` (handoff setup and hold), `make headroom` (tail currents,
@@ -168,7 +174,7 @@ slow), which leaves the host's current source at least 0.5 V.
 
 Block ports are in [doc/blocks.rst](doc/blocks.rst). Every block is one hand-written subcircuit in
 circuits/, each device with the reason for its size beside it, and circuits/lane.spice joins them with
-estimated wire loads.
+estimated wire loads. clkmux is drawn, and its extraction replaces it in the sign-off benches.
 
 ## Logic
 
@@ -275,6 +281,7 @@ with a standard is claimed.
 - [doc/design_review.rst](doc/design_review.rst): each finding of the design review with its fix and
   the test or run that covers it.
 - [doc/failures.rst](doc/failures.rst): the design failures met so far, with cause and fix.
+- [doc/layout.rst](doc/layout.rst): the drawn clkmux, its floorplan, checks and extracted wiring.
 - [doc/trim.rst](doc/trim.rst), [doc/dccmc.rst](doc/dccmc.rst), [doc/headroom.rst](doc/headroom.rst)
   and [doc/corners.rst](doc/corners.rst): the trim code law, the mismatch study, the operating-point
   report and the crossed corners, each with the run that made it.
@@ -285,6 +292,7 @@ with a standard is claimed.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and lane.spice, the top |
+| layout/ | the klayout.db script that draws clkmux |
 | channel/ | the channel model |
 | benches/ | plain ngspice decks and the d_cosim wrapper |
 | rtl/ | synthesisable SystemVerilog of the logic |
