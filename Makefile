@@ -23,9 +23,10 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/clkmux.py build/layout/clkmux.gds
 
-# Its extraction by Magic, then the fingers folded into m for the benches
+# Its extraction by Magic (with the configuration's own netlist left out), then the fingers folded
+# into m, which both configurations simulate
 extract: layout
-	signoff extract signoff/clkmux.toml clkmux
+	signoff extract -D folded= signoff/clkmux.toml clkmux
 	$(PYTHON) -m slotdriver.pex build/extracted/clkmux.spice build/extracted/clkmux_folded.spice
 
 # Picture of the drawn block for the README

@@ -35,7 +35,9 @@ Results
 Made by ``python3 -m slotdriver.crossed`` on the schematic with the kit's models and the current
 circuits, the four crossings as four runs at once (``--crossing NAME``). The latch, clkmux and
 handoff benches were run again (``--bench``) after the latch clock resistors and the wider mux
-data pairs went in.
+data pairs went in, and clkmux_tb once more (``--bench clkmux_tb``) after the DAC reference went to
+23 uA and clkmux's wire-load estimates left its schematic for the drawn layout. These runs use the
+schematic of every block, clkmux included.
 
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
@@ -56,7 +58,7 @@ dutysense_tb     decision +1.4 mV, CHOP high           0              0.000     
 dutysense_tb     decision -1.4 mV, CHOP low            0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP high           1              1.000       1.000       1.000        1.000
 dutysense_tb     sensor slow pole (ns)                 at most 35     11.6        15.96       31.62        23.27
-clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -41.08      -70.06      -42.99       -55.48
+clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -50.35      -76.14      -53.06       -64.09
 padesd_cap       pad capacitance (fF)                  about 200      188.8       183.8       211.2        197.1
 deemph           de-emphasis, code 13 (dB)             at least 6     6.646       6.415       6.725        6.777
 deemph           largest step (dB)                     at most 1      0.7513      0.7379      0.7492       0.7527
@@ -86,7 +88,7 @@ div2cml_startup  30.1        29          26.5         28
 div_chain_tb     75.1        76.6        85.1         75.1
 mux2cmos_tb      36.2        39.3        33.9         36.8
 dutysense_tb     79.1        82.1        78.8         79
-clkmux_tb        18.5        17.3        17.5         17.4
+clkmux_tb        28          29.3        28.2         28.3
 padesd_cap       0.3         0.3         0.2          0.2
 deemph           31.9        32.6        30           25.6
 rloss            2.5         1.2         1.3          1.2

@@ -91,35 +91,49 @@ Twenty samples at typical
 -------------------------
 
 The sign-off run of bench dccmc (``signoff run signoff/tx.toml``, the locked rows' 20 seeds at
-typical, schematic, on the committed cells) calibrated every sample:
+typical) calibrated every sample, both on the schematic (the tree before clkmux was drawn) and with
+clkmux extracted (the current tree, whose DAC reference is 23 uA instead of 25 uA):
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 20
+   :widths: 45 20 20
 
    * - Figure
-     - Value
+     - Schematic
+     - clkmux extracted
    * - samples calibrated
+     - 20 of 20
      - 20 of 20
    * - trimmed even/odd, mean and sigma (signed, ps)
      - 3.0 and 2.7
+     - 2.1 and 3.2
    * - trimmed even/odd, worst magnitude (ps)
      - 10.0 (seed 18), the only sample over the 8 ps stretch row
+     - 7.9 (seed 4), none over 8 ps
    * - untrimmed even/odd, mean and sigma (ps)
      - -150.0 and 10.3
+     - -150.0 and 10.6
    * - sensor zero, mean and sigma (mV)
      - -2.1 and 1.9
+     - -1.3 and 2.0
    * - comparator offset, mean and sigma (mV)
      - -1.9 and 6.1, from -17.6 to +12.7
+     - the same
    * - codes found
      - 21 to 44
+     - 30 to 51
    * - model's even/odd at the found code against the transient
      - within 0.8 ps
+     - within 1.9 ps
    * - CPU a sample (s)
      - 65 to 136, mean 105
+     - 103 to 192, mean 126
 
-Seed 18 has the largest sensor zero (-7.2 mV), which the loop turns into about 10 ps of even/odd,
-so the spread of the trimmed figure is mostly the sensor zero, as in the split below. The
+On the schematic, seed 18 has the largest sensor zero (-7.2 mV), which the loop turns into about
+10 ps of even/odd, so the spread of the trimmed figure is mostly the sensor zero, as in the split
+below. With the drawn block the same seeds give a mean within a picosecond of the schematic's (2.1
+against 3.0 ps) and a sigma 0.5 ps larger, so the drawn stage-2 loads and select pairs kept the
+trimmed even/odd where the schematic had it, and the mean sensor zero moved 0.8 mV towards zero. The
 comparator's offset sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma
 allows (open). The chopped search cancels it, and seeds 4 and 11, at +12.7 and -17.6 mV, still
 calibrate with the spread limit of 32 codes. An earlier run of this bench, with the limit at 20

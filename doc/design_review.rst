@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
 through it, and the verification plan was reviewed again after the first lane (DR11 to DR14). Each
 finding below is kept with its failing case, its severity, the fix that went into the plan or the
-circuits, and the test or run that covers it. Figures are from the schematic unless they say model.
+circuits, and the test or run that covers it. Figures are from the sign-off run with clkmux
+extracted unless they say schematic or model.
 A covering test that does not exist yet, or a figure still missed, also stands in the open-items
 list (signoff/pending).
 
@@ -26,7 +27,8 @@ list (signoff/pending).
      - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
        of both signs at 42, 50 and 58 % on the model all reach DCC_DONE within one code of the null,
        and every 25 mV case ends in DCC_FAIL with its code parked within one code of the null: all
-       28 cases pass on the typical tables in tests/cases. Fault chop-undo
+       28 cases pass on the typical tables in tests/cases, made on the extracted clkmux (the 25 mV
+       cases 0.31 codes from the null at most, every case 0.9 at most). Fault chop-undo
        (tests/faults/chop_undo.patch) leaves the second search's decision as it is, and every case
        fails. Tests ``test_search_on_model_*``.
    * - DR2
@@ -35,8 +37,8 @@ list (signoff/pending).
      - Breaks the trim range
      - 8-bit offset-binary code, a sign-magnitude DAC of 127 steps a side, comparator offset under
        10 mV 3 sigma, and a range budget at the lowest-gain corner.
-     - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (24.4 to 57.6
-       codes, the least at fast, and 25.1 at fast with the sharpest 25 ps bench edge). Bench model
+     - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (27.2 to 62.3
+       codes, the least at fast; on the schematic 25.1 at fast with the sharpest 25 ps bench edge). Bench model
        runs the search on each corner's own table with 0 and plus and minus 10 mV of offset and
        reaches DCC_DONE in 1464 word clocks at every corner (row calibration_time).
    * - DR3
@@ -44,10 +46,10 @@ list (signoff/pending).
      - Breaks the trim range
      - The first clkbuf stage has a deliberate pole of about 100 ps and the DAC is sized from that
        stage's own slew.
-     - Bench trim prints stage1_edge_ps beside the code law at every corner (122 to 157 ps).
+     - Bench trim prints stage1_edge_ps beside the code law at every corner (134 to 172 ps).
        ``make trimedges`` reruns it with the sharpest (25 ps) and slowest (100 ps) bench edges at the
-       four corners (doc/trim.rst): every trim row is met at both edges, the first stage's 20-80 %
-       time moves by 9 ps at most and the nulls by 1.4 codes at most.
+       four corners (doc/trim.rst, schematic, before the drawing): every trim row is met at both
+       edges, the first stage's 20-80 % time moves by 9 ps at most and the nulls by 1.4 codes at most.
    * - DR4
      - A 0.55 V typical swing is 0.49 V at fast, below what a latch needs, and the cold slow corner was
        never simulated.
@@ -61,8 +63,8 @@ list (signoff/pending).
      - The sensor cannot see the select pair's own offset, 3.7 ps sigma with a small pair.
      - Costs the trimmed row
      - Select pairs sized for 2.5 mV sigma in circuits/mux2cml.spice.
-     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 10.0 ps at worst, each with its
-       own code, untrimmed 132 to 166 ps. ``make dccmc-split`` with mismatch in the select pairs only
+     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 7.9 ps at worst, each with its
+       own code, untrimmed 131 to 166 ps. ``make dccmc-split`` with mismatch in the select pairs only
        (1.4 ps sigma), the stage-2 loads only (1.0 ps) and everywhere (3.5 ps), doc/dccmc.rst.
    * - DR6
      - With the latches of the first plan, E and O were sampled on opposite clock phases and setup at
@@ -95,16 +97,17 @@ list (signoff/pending).
      - Verification gap
      - The rows trim_range_42 and trim_range_58 hold the least even/odd over all codes with those
        clocks.
-     - Bench trim at all four corners: residuals of 0.24 to 0.97 ps.
+     - Bench trim at all four corners: residuals of 0.16 to 0.92 ps. The drawn block's own bench
+       (signoff/clkmux.toml, row trim_range_42_drawn) gives @DR9@ ps.
    * - DR10
      - A linear code law in the model left 7 to 18 ps of even/odd in the transistor lane.
      - Costs margin
      - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
        own 42 % clock and loads.
-     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 5.6 against 2.3 ps at typical, 2.4
-       against -1.2 at slow, 9.2 against 6.1 at cold and 4.6 against 3.4 at fast. The moving mux
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.2 against 1.8 ps at typical, 5.5
+       against -0.3 at slow, 8.6 against 6.1 at cold and 3.6 against 3.6 at fast. The moving mux
        inputs that left 18.6 ps at slow were moved clear of the select edge (latch clocks through
-       2.2 kohm, 16 um mux data pairs), and the 3.1 to 3.6 ps left at typical, slow and cold is
+       2.2 kohm, 16 um mux data pairs), and the 5.8 ps left at slow (3.6 ps on the schematic) is
        data dependence that the table's still inputs do not show (open, doc/failures.rst, Model).
    * - DR11
      - Whole-code transient tables would take CI far past 30 minutes.
@@ -120,8 +123,8 @@ list (signoff/pending).
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time
      - model.cal_cycles counts word clocks from reset to DCC_DONE, and DCC_FAIL prints 4097.
-     - Fault dac-sign (tests/faults/dac_sign.patch) reverses the DAC's sign steering, the search runs
-       to a rail and calibration_time reads 4097. The logic bench checks 4097 on its can't-succeed
+     - Fault dac-sign (tests/faults/dac_sign.patch) reverses the DAC's sign steering in the schematic
+       and the layout, the search runs to a rail and calibration_time reads 4097. The logic bench checks 4097 on its can't-succeed
        cases.
    * - DR13
      - The can't-succeed clock (35 %) was inside the trim range, so it calibrated.

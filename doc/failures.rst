@@ -368,7 +368,9 @@ Final mux inputs moved during the select edge
    against -1.2, 6.1, 2.3 and 3.4 ps predicted. A lane with static E and O at the same code reads
    -0.9 ps at slow and 3.5 ps at typical, so 2 to 3 ps of data dependence remains, just outside the
    3 ps the model should match (open, signoff/pending). Handoff setup at slow stayed at 285 ps and
-   the energy at typical went from 15.71 to 15.82 pJ/bit.
+   the energy at typical went from 15.71 to 15.82 pJ/bit. With clkmux drawn and extracted the
+   sign-off run reads 2.2, 5.5, 8.6 and 3.6 ps at typical, slow, cold and fast against 1.8, -0.3,
+   6.1 and 3.6 ps predicted, so the gap is 5.8 ps at slow and within 2.5 ps elsewhere (open).
 
 Logic
 -----
@@ -524,8 +526,8 @@ Trim nodes 1.6 fF apart in the first drawing
 
 Extracted lane twice as slow
    Magic writes one line for every finger (615 for 110 devices), and the trim bench's coarse run took
-   152 CPU seconds on it against 67 on the schematic, which would have taken CI past 30 minutes. The
-   benches of signoff/tx.toml take the extraction with the fingers folded into m (slotdriver.pex,
+   152 CPU seconds on it against 67 on the schematic, which would have taken CI past 30 minutes. Both
+   configurations take the extraction with the fingers folded into m (slotdriver.pex,
    doc/layout.rst), which runs in 57 seconds.
 
 First folded netlist 20 ps off

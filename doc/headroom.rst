@@ -20,7 +20,9 @@ the clock runs for twelve cycles from a set divider state, then CKP is held high
 the last point. With CK high, latches 1, 2 and 4 hold and latches 3 and 5 pass their input.
 
 The tables were made by ``make headroom`` on the schematic with the kit's models (cpu_s = 38 for the
-four corners). The currents and Vds come from the PSP model's own operating-point outputs (``ids``,
+four corners), before clkmux was drawn. Its extraction adds only capacitance, and at code 128 the
+DAC steers no current into the clock buffer, so neither the drawing nor the DAC reference's later
+cut from 25 to 23 uA moves these figures. The currents and Vds come from the PSP model's own operating-point outputs (``ids``,
 ``vds`` and ``vdss``). The swing is the difference between the two outputs of a pair in its held
 state.
 

@@ -49,16 +49,22 @@ bar above or below the row, and each net's strips by Via1 to a Metal2 bar across
   each NWell.
 - Supplies: VSS is a Metal4 rail along the bottom, a 2.4 um Metal5 strap into the muxes' shared VSS
   row and 2 um Metal3 straps into the buffer's two VSS bands. VDDMUX joins the two mux VDD rows with
-  a 3 um Metal5 strap; VDDCLK joins the buffer's and the DAC's VDD rows with 2 um of Metal4. The
-  muxes draw 2.6 mA and the buffer 3.8 mA at slow.
+  a 3 um Metal5 strap; VDDCLK joins the buffer's and the DAC's VDD rows with 2 um of Metal4. In
+  the lane at typical the muxes draw 2.7 mA and the buffer with its DAC 4.3 mA (sign-off run).
 
 Checks
 ------
 
 ``signoff run signoff/clkmux.toml`` runs the kit's DRC deck (no violation), Magic's extraction and
-netgen (110 devices and 32 ports match, parallel fingers merged), and the trim bench on Magic's
-netlist at the four corners. The fault missing-contact (tests/faults/missing_contact.patch) drops the
-Via1 on one strip of the select pair in the layout script, and LVS fails on it.
+netgen (110 devices and 32 ports match, in the port order of circuits/clkmux.spice, parallel fingers
+merged), the same match on the folded netlist below, and the trim bench on that netlist at the four
+corners (row trim_range_42_drawn, at most 5 ps). It ends in SIGNOFF PASS. A run of the same bench on
+Magic's own netlist (before the folded one was signed off, on the same layout) gave 0.11, 0.09,
+0.31 and 0.73 ps at typical, slow, cold and fast. The fault
+missing-contact (tests/faults/missing_contact.patch) drops the Via1 on one strip of the select pair
+in the layout script, and LVS fails on it. The slice's fault dac-sign reverses the DAC's sign pair
+in the schematic and the layout together, so that the drawn block still matches and the model row
+calibration_time catches it.
 
 Wiring
 ------
@@ -107,7 +113,8 @@ Folded netlist
 Magic writes one line a finger, 615 MOS lines for 110 schematic devices, and the benches took
 about 2.5 times as long on it. ``python3 -m slotdriver.pex`` folds the fingers that share nets, model, width
 and length into one line with m (178 lines), keeps every capacitor, averages the junction areas and
-keeps pre_layout=0. signoff/tx.toml simulates this netlist (``extracted``), after sign-off's LVS has
-matched it to the schematic. signoff/clkmux.toml keeps Magic's own netlist. On the 42 % trim bench's
-coarse run at typical (every 16th code, 10 ps steps) the folded netlist ran in 57 CPU seconds
-against 152 and gave the same even/odd within 1.2 ps at every code (0.3 ps near the null).
+keeps pre_layout=0. Both configurations simulate this netlist (``extracted``), after sign-off's LVS
+has matched it to the schematic; ``make extract`` blanks that key (``-D folded=``) to have Magic's
+own netlist written first. On the 42 % trim bench's coarse run at typical (every 16th code, 10 ps
+steps) the folded netlist ran in 57 CPU seconds against 152 and gave the same even/odd within 1.2 ps
+at every code (0.3 ps near the null).

@@ -5,11 +5,11 @@ The first clkbuf stage has a pole of about 100 ps, and dccdac steers an offset c
 two loads, which moves the stage's crossings and so the duty of CK. The code is 8-bit offset binary.
 Code 128 adds nothing, codes above it steer into DACP and codes below it into DACN, and code 0
 decodes as code 1. Even/odd at the main mux output falls as the code rises, so a 42 % clock, which
-reads about -140 ps at code 128, is nulled near code 35 at typical and a 58 % clock near code 219.
+reads about -155 ps at code 128, is nulled near code 37 at typical and a 58 % clock near code 218.
 
 The DAC has 7 thermometer cells of 16 LSB and 4 binary cells. Each cell is cascoded and steered
 between MAG and VDD, so a code change moves neither the cell drains nor the LSB gate line, and the
-code law can be stepped every 2 ns in a transient. One LSB is about 1.3 uA at typical.
+code law can be stepped every 2 ns in a transient. One LSB is about 1.24 uA at typical.
 
 Trim bench
 ----------
@@ -46,23 +46,36 @@ Results
 -------
 
 Bench trim in the last clean-clone sign-off run (`signoff run signoff/tx.toml`, the same bench as
-`signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), schematic, 50 ps bench clock edges:
+`signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), clkmux extracted (the folded
+netlist, doc/layout.rst), 50 ps bench clock edges:
 
 =========================================  =======  =======  =======  =======  =======
 Figure                                     Typical  Slow     Cold     Fast     Limit
 =========================================  =======  =======  =======  =======  =======
-residual, 42 % clock (ps)                  0.74     0.69     0.24     0.51     5
-residual, 58 % clock (ps)                  0.34     0.97     0.55     0.54     5
-largest step, codes 1 to 255 (ps)          2.01     3.29     1.85     1.72     5
+residual, 42 % clock (ps)                  0.21     0.81     0.67     0.36     5
+residual, 58 % clock (ps)                  0.54     0.43     0.92     0.16     5
+largest step, codes 1 to 255 (ps)          2.23     4.47     2.23     1.85     5
 reversals                                  0        0        0        0        0
-null code, 42 % clock                      34.5     57.3     27.8     25.4
-null code, 58 % clock                      220.2    197.5    226.4    229.5
-codes from null to rail, 42 % clock        33.5     56.3     26.8     24.4
-codes from null to rail, 58 % clock        34.8     57.6     28.6     25.5
-first stage 20-80 % (ps)                   137      157      154      122
-DAC LSB (uA)                               1.35     1.51     1.11     1.43
-CPU (s)                                    220      168      182      184      300
+null code, 42 % clock                      37.2     62.4     32.7     28.2
+null code, 58 % clock                      217.5    192.7    221.5    227.1
+codes from null to rail, 42 % clock        36.2     61.4     31.7     27.2
+codes from null to rail, 58 % clock        37.5     62.3     33.5     27.9
+first stage 20-80 % (ps)                   151      172      167      134
+DAC LSB (uA)                               1.24     1.42     1.04     1.32
+CPU (s)                                    237      236      215      224      300
 =========================================  =======  =======  =======  =======  =======
+
+The drawn block's own configuration runs the 42 % half of this bench with clkmux alone from
+sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
+signoff/clkmux.toml, row trim_range_42_drawn): least even/odd @D1@, @D2@, @D3@ and @D4@ ps at
+typical, slow, cold and fast in the last clean-clone run, and 0.11, 0.09, 0.31 and 0.73 ps in the
+run before on Magic's own netlist.
+
+Against the schematic's run before the drawing (0.74, 0.69, 0.24 and 0.51 ps of 42 % residual, steps
+of 2.01, 3.29, 1.85 and 1.72 ps, 42 % nulls 24.4 to 56.3 codes from the rail, first stage 122 to 157
+ps), the drawn block's wiring makes the law about a quarter steeper and the first stage 13 to 15 ps
+slower. With the 25 uA reference of that run the slow step read 5.13 ps, so the reference is 23 uA
+now (doc/failures.rst, Drawn clkmux).
 
 The slow corner has about twice the fast corner's gain, so it sets the step and the fast corner sets
 the range. The largest steps lie next to the rails, where the clock is far from either null. The CPU
@@ -110,14 +123,16 @@ the nulls stay put. The nulls move by 1.4 codes at most. The step grows with the
 even/odd from its null and the crossings sit on the slow tail of the stage's output, which a slower
 input edge stretches further.
 
-These runs and the 50 ps table above were made with the same circuits.
+These runs were made on the schematic before clkmux was drawn, with the 25 uA DAC reference, and
+have not been repeated since.
 
 Full transient at typical
 -------------------------
 
 `make trimfull CORNER=typ` steps every code from 0 to 255 for each clock in one transient (about 10
 CPU minutes each) and compares its adjacent-code steps with the DC-sweep method on the same run's
-every 16th code. Schematic, with the current circuits (delayed latch clocks included):
+every 16th code. Schematic, before clkmux was drawn and with the 25 uA DAC reference (not repeated
+since):
 
 =========================================  ==============  ==============
 Figure                                     42 % clock      58 % clock

@@ -252,10 +252,11 @@ def code_table(header_text, netlist_text, folder, duty):
     # of the step before it: about 5 ps after a 16-code step, less at code 128, whose cells carry no
     # current, and none at a run's first code. With the drawn block that bent the law by 2.6 ps across
     # code 128 and by 0.5 ps where the fine run began, and moved chopped means a code off the null.
-    coarse = held_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES)
+    coarse = held_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES, trim.COARSE_STEP)
 
-    # The fine run also holds the coarse code nearest its window, and the coarse rows are moved onto
-    # it, so the table has no step where the two meet.
+    # The coarse run takes 10 ps steps, which move every code by about 0.3 ps together. The fine run
+    # also holds the coarse code nearest its window, and the coarse rows are moved onto it, so the
+    # table has no step where the two meet.
     near = trim.codes_near(crossing_code(coarse))
     middle = (near[0] + near[-1]) / 2
     anchor = min(trim.TABLE_CODES, key=lambda code: abs(code - middle))
@@ -263,16 +264,16 @@ def code_table(header_text, netlist_text, folder, duty):
     return trim.merge(aligned(coarse, fine), fine)
 
 
-def held_table(header_text, netlist_text, folder, duty, codes):
+def held_table(header_text, netlist_text, folder, duty, codes, max_step=trim.MAX_STEP):
     """settled_table with every code held two slots, read in the second."""
     held = [code for code in codes for _ in range(2)]
-    return settled_table(header_text, netlist_text, folder, duty, held)[1::2]
+    return settled_table(header_text, netlist_text, folder, duty, held, max_step)[1::2]
 
 
-def settled_table(header_text, netlist_text, folder, duty, codes):
+def settled_table(header_text, netlist_text, folder, duty, codes, max_step=trim.MAX_STEP):
     """trim.code_table with its first code held WARM_UP more slots, whose rows are dropped."""
     codes = list(codes)
-    rows = trim.code_table(header_text, netlist_text, folder, duty, [codes[0]] * WARM_UP + codes)
+    rows = trim.code_table(header_text, netlist_text, folder, duty, [codes[0]] * WARM_UP + codes, max_step)
     return rows[WARM_UP:]
 
 

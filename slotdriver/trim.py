@@ -153,10 +153,10 @@ def measure_table(vectors, codes):
     return rows
 
 
-def code_table(header, netlist, folder, duty, codes):
+def code_table(header, netlist, folder, duty, codes, max_step=MAX_STEP):
     """[(code, evenodd_ps, vdiff_mv)] from one transient stepping through `codes` every 2 ns."""
     codes = _check_codes(codes)
-    vectors = simulate(header, netlist, folder, duty, codes)
+    vectors = simulate(header, netlist, folder, duty, codes, max_step=max_step)
     return measure_table(vectors, codes)
 
 

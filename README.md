@@ -29,67 +29,103 @@ transistors'.
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the far-end pad, 42 % bench clock | 0 | 0 | 0 | 0 | 0 | sign-off run, bench lane |
 | PRBS7 bits compared after settling | 140 | 140 | 140 | 140 | at least 127 | sign-off run, bench lane |
-| Far-end eye height (mV) | 148 | 138 | 149 | 151 | at least 60 at slow, extracted | sign-off run, bench lane |
+| Far-end eye height (mV) | 145 | 135 | 147 | 150 | at least 60 at slow, extracted | sign-off run, bench lane |
 | Far-end eye height, model (mV) | 150 | 145 | 145 | 151 | | sign-off run, bench lane (model) |
-| Model against transistors, eye height (%) | 1.3 | 5.3 | 2.5 | 0.3 | at most 20 | sign-off run, bench lane |
-| Far-end eye width (UI) | 0.86 | 0.85 | 0.87 | 0.87 | at least 0.55 at slow, extracted | sign-off run, bench lane |
+| Model against transistors, eye height (%) | 3.4 | 8.0 | 1.6 | 0.6 | at most 20 | sign-off run, bench lane |
+| Far-end eye width (UI) | 0.86 | 0.86 | 0.87 | 0.87 | at least 0.55 at slow, extracted | sign-off run, bench lane |
 | Far-end eye width, model (UI) | 0.87 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
-| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.811 | 0.793 | 0.794 | 0.811 | stretch, above 0 | sign-off run, bench model |
-| Energy (pJ/bit), block by block | 15.82 | 14.08 | 14.02 | 17.83 | at most 22 at typical | sign-off run, bench lane |
-| Trim code found on the model | 33 | 58 | 24 | 23 | | sign-off run, bench model |
+| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.812 | 0.794 | 0.794 | 0.810 | stretch, above 0 | sign-off run, bench model |
+| Energy (pJ/bit), block by block | 15.79 | 14.02 | 13.96 | 17.81 | at most 22 at typical | sign-off run, bench lane |
+| Trim code found on the model | 37 | 63 | 30 | 26 | | sign-off run, bench model |
 | Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1464 | 1464 | 1464 | 1464 | at most 4096 | sign-off run, bench model |
-| Even/odd at the main mux output, lane (ps) | 5.6 | 2.4 | 9.2 | 4.6 | | sign-off run, bench lane |
-| Even/odd at the main mux output, predicted by the model (ps) | 2.3 | -1.2 | 6.1 | 3.4 | within 3 of the lane (not met at typical, slow, cold) | sign-off run, bench lane |
-| CK duty at the mux clock pins (%) | 49.98 | 49.58 | 50.25 | 50.06 | | sign-off run, bench lane |
-| NBIAS drift across the check window (mV) | -0.3 | 2.4 | 0.2 | -0.2 | | sign-off run, bench lane |
+| Even/odd at the main mux output, lane (ps) | 2.2 | 5.5 | 8.6 | 3.6 | | sign-off run, bench lane |
+| Even/odd at the main mux output, predicted by the model (ps) | 1.8 | -0.3 | 6.1 | 3.6 | within 3 of the lane (not met at slow) | sign-off run, bench lane |
+| CK 20-80 % at the mux clock pins, slower edge (ps) | 167 | 179 | 170 | 160 | budget 80, not met | sign-off run, bench lane |
+| CK duty at the mux clock pins (%) | 49.84 | 49.53 | 50.17 | 50.04 | | sign-off run, bench lane |
+| NBIAS drift across the check window (mV) | 0.0 | 2.5 | -0.2 | -0.2 | | sign-off run, bench lane |
 | Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
-| Even/odd after trim, 20 mismatch samples, worst (ps) | 10.0 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
-| Even/odd before trim, 20 mismatch samples (ps) | 132 to 166 | | | | printed | sign-off run, bench dccmc |
-| Least even/odd over all codes, 42 % clock (ps) | 0.74 | 0.69 | 0.24 | 0.51 | at most 5 | sign-off run, bench trim |
-| Least even/odd over all codes, 58 % clock (ps) | 0.34 | 0.97 | 0.55 | 0.54 | at most 5 | sign-off run, bench trim |
-| Largest trim step (ps) | 2.01 | 3.29 | 1.85 | 1.72 | at most 5 | sign-off run, bench trim |
+| Even/odd after trim, 20 mismatch samples, worst (ps) | 7.9 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
+| Even/odd before trim, 20 mismatch samples (ps) | 131 to 166 | | | | printed | sign-off run, bench dccmc |
+| Least even/odd over all codes, 42 % clock (ps) | 0.21 | 0.81 | 0.67 | 0.36 | at most 5 | sign-off run, bench trim |
+| Least even/odd over all codes, 58 % clock (ps) | 0.54 | 0.43 | 0.92 | 0.16 | at most 5 | sign-off run, bench trim |
+| Largest trim step (ps) | 2.23 | 4.47 | 2.23 | 1.85 | at most 5 | sign-off run, bench trim |
 | Trim reversals over codes 1 to 255 | 0 | 0 | 0 | 0 | 0 | sign-off run, bench trim |
-| 42 % null to the nearer rail (codes) | 33.5 | 56.3 | 26.8 | 24.4 | | sign-off run, bench trim |
-| First clkbuf stage 20-80 % (ps) | 137 | 157 | 154 | 122 | | sign-off run, bench trim |
+| 42 % null to the nearer rail (codes) | 36.2 | 61.4 | 31.7 | 27.2 | | sign-off run, bench trim |
+| First clkbuf stage 20-80 % (ps) | 151 | 172 | 167 | 134 | | sign-off run, bench trim |
+| Least even/odd over all codes, 42 % clock, drawn block alone (ps) | @D1@ | @D2@ | @D3@ | @D4@ | at most 5 | `signoff run signoff/clkmux.toml`, bench trim |
 | De-emphasis at post code 13 (dB) | 6.73 | 6.57 | 6.40 | 6.74 | at least 6 | sign-off run, bench deemph |
 | Largest de-emphasis step (dB) | 0.75 | 0.75 | 0.74 | 0.75 | at most 1 | sign-off run, bench deemph |
 | Differential return loss to 1.25 GHz (dB) | 19.2 | 18.2 | 18.7 | 19.0 | at least 12 | sign-off run, bench rloss |
-| Least handoff setup at the CMOS-input latches (ps) | 393 | 284 | 289 | 467 | above 0 | sign-off run, bench handoff |
+| Least handoff setup at the CMOS-input latches (ps) | 393 | 284 | 288 | 467 | above 0 | sign-off run, bench handoff |
 | Logic bench, failed cases of 28 (RTL on the model) | 0 | | | | 0 | sign-off run, bench logic |
 | Outputs unknown after reset, of 100 bits (RTL) | 0 | | | | 0 | sign-off run, bench reset |
 | Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
 
-The eye figures at slow meet the specification's numbers on the schematic, but the specification
-sets them on the extracted layout, which comes once clkmux is drawn. The lane's even/odd under PRBS
-stays within 3.1 to 3.6 ps of the model's prediction at typical, slow and cold, just outside the 3
-ps aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
-signoff/pending). The last two `.ci/run`s on a clean clone took 20 and 21 minutes on 8 cores (98 and
-114 CPU minutes, the three faults' reruns included, the same figures), and each caught all three
-planted faults (post-polarity, dac-sign and chop-undo in tests/faults/). The far-end eye at typical,
-from the lane of the last run (schematic, code 33, 140 bits after 45 ns):
+The eye rows are judged as the specification sets them, at slow on transistors with clkmux
+extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.4 ps of the model's
+prediction at typical and fast and 2.5 ps at cold, but is 5.8 ps from it at slow, above the 3 ps
+aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
+signoff/pending). The last `.ci/run` on a clean clone took @WALL@ minutes on 8 cores (@CPU@ CPU
+minutes, the drawn block's configuration and all four faults' reruns included) and caught every
+planted fault (post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn
+block, in tests/faults/). The far-end eye at typical, from the lane of that run (clkmux extracted,
+code 37, 140 bits after 45 ns):
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
 
+### The drawn clkmux
+
+![Layout of clkmux](doc/img/layout_clkmux.png)
+
+`layout/clkmux.py` draws the clock buffer, the trim DAC and both final muxes from the kit's PCells
+([doc/layout.rst](doc/layout.rst)): the DAC on the left, the buffer in the middle with its output
+loads in a 2x2 cross, and the two muxes back to back on the right, fed by a CK/CKB trunk between VSS
+shields. `signoff run signoff/clkmux.toml` ends in SIGNOFF PASS: no violation in the kit's DRC deck,
+110 devices and 32 ports matched by LVS in the port order of circuits/clkmux.spice, 830 fF of
+wiring on 7,688 um2, the trim row at every corner (table above), and the planted missing contact
+caught by LVS. Both configurations simulate Magic's extraction with each device's fingers folded
+into m, which runs 2.5 times faster and moves the trim law by 1.2 ps at most. At slow, beside the schematic in the sign-off run of the tree before the
+drawing (the same circuits but for a 25 uA DAC reference, now 23 uA, and the code tables then read
+one slot after each step):
+
+| Figure | Schematic | clkmux extracted | Run |
+|---|---|---|---|
+| Far-end eye height at slow (mV) | 137.7 | 134.6 | sign-off run, bench lane |
+| Far-end eye width at slow (UI) | 0.85 | 0.86 | sign-off run, bench lane |
+| Even/odd at the main mux output at slow (ps) | 2.4 | 5.5 | sign-off run, bench lane |
+| CK 20-80 % at the mux clock pins at slow, slower edge (ps) | 169 | 179 | sign-off run, bench lane (schematic: measured afterwards on that run's waveform) |
+| Energy at typical (pJ/bit) | 15.82 | 15.79 | sign-off run, bench lane |
+| Trimmed even/odd, worst of 20 samples at typical (ps) | 10.0 (seed 18) | 7.9 (seed 4) | sign-off run, bench dccmc |
+| Untrimmed even/odd, 20 samples at typical (ps) | 132 to 166 | 131 to 166 | sign-off run, bench dccmc |
+| Largest trim step at slow (ps) | 3.29 | 4.47 | sign-off run, bench trim |
+
+The clock nets carry twice the wiring that the schematic estimated (30 fF each, 12 fF of it between
+CK and CKB), which slows CK by 10 ps, and the trim nodes carry 17 fF more, which made the trim law
+about a quarter steeper; the DAC's reference went from 25 to 23 uA to keep the step under 5 ps. The
+drawn stage-2 loads and select pairs kept the trimmed even/odd where the schematic had it: the mean
+of the 20 samples is 2.1 ps against 3.0 ps, the sigma 3.2 ps against 2.7 ps, and the worst sample
+is within the 8 ps stretch bar now.
+
 The numpy budget (`make budget`, ideal edges, channel pulse response, worst-case pattern) gives a
-far-end eye of 105 mV and 0.67 UI at post code 12, against the 148 mV and 0.86 UI measured. The
+far-end eye of 105 mV and 0.67 UI at post code 12, against the 145 mV and 0.86 UI measured at typical. The
 budget's worst-case pattern sums every post-cursor of the channel's long tail at once, which the
 140-bit PRBS7 window does not reach, so the measured eye is the larger. Power by block, each from
-its own supply, in the lane at typical (sign-off run, schematic) beside the architecture's budget:
+its own supply, in the lane at typical (sign-off run, clkmux extracted) beside the architecture's budget:
 
 | Block | Supply | Measured (mW) | Budget (mW) |
 |---|---|---|---|
 | driver | vdddrv | 17.08 | 16.8 |
-| predriver | vddpre | 6.51 | 4.8 |
+| predriver | vddpre | 6.48 | 4.8 |
 | mux2cml x2 | vddmux | 3.19 | 2.9 |
 | latchcml x5 | vddlat | 3.43 | 3.6 |
-| clkbuf and dccdac | vddclk | 5.18 | 5.0 |
+| clkbuf and dccdac | vddclk | 5.14 | 5.0 |
 | div2cml | vdddiv | 1.42 | 1.4 |
 | cml2cmos | vddc2c | 0.37 | 0.6 |
 | div2cmos and mux2cmos x6 | vdddvc, vddtree | 0.29 | 1.2 |
 | bias | vddbias | 2.03 | 0.6 |
 | dutysense | vddsns | 0.03 | |
 | padesd x2 | vddpad | 0.00 | |
-| total | | 39.54 (15.82 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
+| total | | 39.47 (15.79 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
 
 The bias block draws 1.7 mA, over its budget, because it copies the reference into twelve cascoded
 line units that settle the tail gates before the check window. The synthesised logic is not in this
@@ -220,14 +256,15 @@ error rates behind that estimate come from the model alone: a transistor run of 
 low error rate, and ngspice's devices are silent in transient.
 
 The logic's calibration on the model at typical, with the 42 % clock table and +5 mV of comparator
-offset, is plotted below (`make figures`, model). The CHOP-low search ends at code 38 and the
-CHOP-high search at 30, and their mean, code 34, is applied after 1464 word clocks, against a null at
-code 33.8.
+offset, is plotted below (`make figures` on the model bench's run folder of the sign-off run at
+typical, model, with the tables of the extracted clkmux). The CHOP-low search ends at code 41 and the
+CHOP-high search at 33, and their mean, code 37, is applied after 1464 word clocks, against a null at
+code 37.3.
 
 ![Duty training on the model at typical](doc/img/training_typ.png)
 
-The dual-Dirac bathtub of the model's far-end eye at typical, at code 33 with 1.2 ps rms of random
-jitter, opens 0.811 UI at 1e-12 (`make figures` on the model bench's run folder of the sign-off run at
+The dual-Dirac bathtub of the model's far-end eye at typical, at code 37 with 1.2 ps rms of random
+jitter, opens 0.812 UI at 1e-12 (`make figures` on the model bench's run folder of the sign-off run at
 typical, an estimate from the model).
 
 ![Bathtub of the far-end eye at typical](doc/img/bathtub_typ.png)
