@@ -27,8 +27,8 @@ list (signoff/pending).
      - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
        of both signs at 42, 50 and 58 % on the model all reach DCC_DONE within one code of the null,
        and every 25 mV case ends in DCC_FAIL with its code parked within one code of the null: all
-       28 cases pass on the typical tables in tests/cases, made on the extracted clkmux (the 25 mV
-       cases 0.31 codes from the null at most, every case 0.9 at most). Fault chop-undo
+       28 cases pass on the typical tables in tests/cases, made on the extracted clkmux (every case
+       0.62 codes from the null at most). Fault chop-undo
        (tests/faults/chop_undo.patch) leaves the second search's decision as it is, and every case
        fails. Tests ``test_search_on_model_*``.
    * - DR2
@@ -98,7 +98,7 @@ list (signoff/pending).
      - The rows trim_range_42 and trim_range_58 hold the least even/odd over all codes with those
        clocks.
      - Bench trim at all four corners: residuals of 0.16 to 0.92 ps. The drawn block's own bench
-       (signoff/clkmux.toml, row trim_range_42_drawn) gives @DR9@ ps.
+       (signoff/clkmux.toml, row trim_range_42_drawn) gives 0.21 to 0.81 (0.09 to 0.73 on Magic's own netlist in the run before) ps.
    * - DR10
      - A linear code law in the model left 7 to 18 ps of even/odd in the transistor lane.
      - Costs margin

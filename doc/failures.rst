@@ -516,8 +516,9 @@ Logic bench cases a code off on the drawn block's tables
    5 ps after a 16-code step, less at code 128, whose cells carry no current, and none at the first
    code of a run. The law bent by 2.6 ps across code 128 and where the fine run began, so the two
    25 mV cases at 50 % parked 1.4 to 2 codes from the null, and after the first fix the 10 mV cases
-   at 58 % ended 1.07 codes off. Every table code is now held two slots and read in the second. All
-   28 cases pass, every 25 mV case parked within 0.31 codes of the null and no case further than 0.9.
+   at 58 % ended 1.07 codes off. Every table code is now held two slots and read in the second (at
+   10 ps steps, which shift the whole table by about 0.3 ps). All 28 cases pass, none further than
+   0.62 codes from the null.
 
 Trim nodes 1.6 fF apart in the first drawing
    DACN's bus ran 0.35 um beside a VSS band and its channel line beside the bias line, which left it

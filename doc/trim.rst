@@ -67,7 +67,7 @@ CPU (s)                                    237      236      215      224      3
 
 The drawn block's own configuration runs the 42 % half of this bench with clkmux alone from
 sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
-signoff/clkmux.toml, row trim_range_42_drawn): least even/odd @D1@, @D2@, @D3@ and @D4@ ps at
+signoff/clkmux.toml, row trim_range_42_drawn): least even/odd 0.21, 0.81, 0.67 and 0.36 ps at
 typical, slow, cold and fast in the last clean-clone run, and 0.11, 0.09, 0.31 and 0.73 ps in the
 run before on Magic's own netlist.
 

@@ -128,7 +128,7 @@ def sample(header_text, netlist_text, folder):
     """Code law, sensor and comparator of one sample, its code from the search on the model, and its
     even/odd at that code and at the untrimmed code (ps, signed)."""
     folder = Path(folder)
-    coarse = trim.code_table(header_text, netlist_text, folder / "coarse", DUTY, COARSE)
+    coarse = trim.code_table(header_text, netlist_text, folder / "coarse", DUTY, COARSE, trim.COARSE_STEP)
     fine = trim.code_table(header_text, netlist_text, folder / "fine", DUTY, near(nulls(coarse)))
     merged = {row[0]: row for row in coarse} | {row[0]: row for row in fine}
     table = [merged[code] for code in sorted(merged)]

@@ -254,13 +254,13 @@ def code_table(header_text, netlist_text, folder, duty):
     # code 128 and by 0.5 ps where the fine run began, and moved chopped means a code off the null.
     coarse = held_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES, trim.COARSE_STEP)
 
-    # The coarse run takes 10 ps steps, which move every code by about 0.3 ps together. The fine run
-    # also holds the coarse code nearest its window, and the coarse rows are moved onto it, so the
-    # table has no step where the two meet.
+    # Both runs take 10 ps steps, which move every code by about 0.3 ps together and keep CI's
+    # fault reruns of this bench short. The fine run also holds the coarse code nearest its window,
+    # and the coarse rows are moved onto it, so the table has no step where the two meet.
     near = trim.codes_near(crossing_code(coarse))
     middle = (near[0] + near[-1]) / 2
     anchor = min(trim.TABLE_CODES, key=lambda code: abs(code - middle))
-    fine = held_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}))
+    fine = held_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}), trim.COARSE_STEP)
     return trim.merge(aligned(coarse, fine), fine)
 
 

@@ -107,7 +107,7 @@ def law(code):
 def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
     asked = []
 
-    def code_table(header, netlist, folder, duty, codes):
+    def code_table(header, netlist, folder, duty, codes, max_step=trim.MAX_STEP):
         assert duty == 0.42
         asked.append(list(codes))
         if len(asked) == 3:
@@ -143,7 +143,7 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
 
 
 def test_failed_search_is_no_figure(monkeypatch, tmp_path):
-    monkeypatch.setattr(trim, "code_table", lambda h, n, f, d, codes: [law(code) for code in codes])
+    monkeypatch.setattr(trim, "code_table", lambda h, n, f, d, codes, *_: [law(code) for code in codes])
     monkeypatch.setattr(sensor, "measure", lambda *_: {"offset_mv": 0.0, "tau1_ns": 20.0, "tau2_ns": 6.5})
     monkeypatch.setattr(calibrate, "run", lambda *_, **__: calibrate.Result(0, 4097, False, True, 0.0))
     with pytest.raises(RuntimeError, match="DCC_FAIL"):

@@ -52,7 +52,7 @@ transistors'.
 | Trim reversals over codes 1 to 255 | 0 | 0 | 0 | 0 | 0 | sign-off run, bench trim |
 | 42 % null to the nearer rail (codes) | 36.2 | 61.4 | 31.7 | 27.2 | | sign-off run, bench trim |
 | First clkbuf stage 20-80 % (ps) | 151 | 172 | 167 | 134 | | sign-off run, bench trim |
-| Least even/odd over all codes, 42 % clock, drawn block alone (ps) | @D1@ | @D2@ | @D3@ | @D4@ | at most 5 | `signoff run signoff/clkmux.toml`, bench trim |
+| Least even/odd over all codes, 42 % clock, drawn block alone (ps) | 0.21 | 0.81 | 0.67 | 0.36 | at most 5 | `signoff run signoff/clkmux.toml`, bench trim |
 | De-emphasis at post code 13 (dB) | 6.73 | 6.57 | 6.40 | 6.74 | at least 6 | sign-off run, bench deemph |
 | Largest de-emphasis step (dB) | 0.75 | 0.75 | 0.74 | 0.75 | at most 1 | sign-off run, bench deemph |
 | Differential return loss to 1.25 GHz (dB) | 19.2 | 18.2 | 18.7 | 19.0 | at least 12 | sign-off run, bench rloss |
