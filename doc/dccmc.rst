@@ -106,13 +106,13 @@ clkmux extracted (the current tree, whose DAC reference is 23 uA instead of 25 u
      - 20 of 20
    * - trimmed even/odd, mean and sigma (signed, ps)
      - 3.0 and 2.7
-     - 2.1 and 3.2
+     - 2.3 and 3.4
    * - trimmed even/odd, worst magnitude (ps)
      - 10.0 (seed 18), the only sample over the 8 ps stretch row
-     - 7.9 (seed 4), none over 8 ps
+     - 9.8 (seed 4), the only sample over 8 ps
    * - untrimmed even/odd, mean and sigma (ps)
      - -150.0 and 10.3
-     - -150.0 and 10.6
+     - -149.9 and 10.5
    * - sensor zero, mean and sigma (mV)
      - -2.1 and 1.9
      - -1.3 and 2.0
@@ -121,18 +121,18 @@ clkmux extracted (the current tree, whose DAC reference is 23 uA instead of 25 u
      - the same
    * - codes found
      - 21 to 44
-     - 30 to 51
+     - 29 to 51
    * - model's even/odd at the found code against the transient
      - within 0.8 ps
      - within 1.9 ps
    * - CPU a sample (s)
      - 65 to 136, mean 105
-     - 103 to 192, mean 126
+     - 91 to 160, mean 120
 
 On the schematic, seed 18 has the largest sensor zero (-7.2 mV), which the loop turns into about
 10 ps of even/odd, so the spread of the trimmed figure is mostly the sensor zero, as in the split
-below. With the drawn block the same seeds give a mean within a picosecond of the schematic's (2.1
-against 3.0 ps) and a sigma 0.5 ps larger, so the drawn stage-2 loads and select pairs kept the
+below. With the drawn block the same seeds give a mean within a picosecond of the schematic's (2.3
+against 3.0 ps) and a sigma 0.7 ps larger, so the drawn stage-2 loads and select pairs kept the
 trimmed even/odd where the schematic had it, and the mean sensor zero moved 0.8 mV towards zero. The
 comparator's offset sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma
 allows (open). The chopped search cancels it, and seeds 4 and 11, at +12.7 and -17.6 mV, still

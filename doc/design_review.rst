@@ -63,7 +63,7 @@ list (signoff/pending).
      - The sensor cannot see the select pair's own offset, 3.7 ps sigma with a small pair.
      - Costs the trimmed row
      - Select pairs sized for 2.5 mV sigma in circuits/mux2cml.spice.
-     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 7.9 ps at worst, each with its
+     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 9.8 ps at worst, each with its
        own code, untrimmed 131 to 166 ps. ``make dccmc-split`` with mismatch in the select pairs only
        (1.4 ps sigma), the stage-2 loads only (1.0 ps) and everywhere (3.5 ps), doc/dccmc.rst.
    * - DR6
@@ -104,21 +104,21 @@ list (signoff/pending).
      - Costs margin
      - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
        own 42 % clock and loads.
-     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.2 against 1.8 ps at typical, 5.5
-       against -0.3 at slow, 8.6 against 6.1 at cold and 3.6 against 3.6 at fast. The moving mux
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.2 against 1.6 ps at typical, 5.5
+       against -0.4 at slow, 8.6 against 5.8 at cold and 3.6 against 3.3 at fast. The moving mux
        inputs that left 18.6 ps at slow were moved clear of the select edge (latch clocks through
-       2.2 kohm, 16 um mux data pairs), and the 5.8 ps left at slow (3.6 ps on the schematic) is
+       2.2 kohm, 16 um mux data pairs), and the 5.9 ps left at slow (3.6 ps on the schematic) is
        data dependence that the table's still inputs do not show (open, doc/failures.rst, Model).
    * - DR11
      - Whole-code transient tables would take CI far past 30 minutes.
      - Breaks CI
      - Tables at every 16th code and around the null, step and monotonicity from a DC sweep of the
        DAC current scaled by the transient gain, and a CPU budget for each bench.
-     - Every bench prints cpu_s. In the last clean-clone CI: model 153 to 194 s a corner, lane 475 to
-       550 s with its model, trim 168 to 220 s, handoff 66 to 88 s, dccmc 65 to 136 s a sample,
-       logic 4 s. That CI took 21 minutes on 8 cores (114 CPU minutes, faults included), and the
-       next one on the same circuits 20 minutes (98 CPU minutes). ``make trimfull`` runs all 256
-       codes at one corner (doc/trim.rst, 1391 CPU s).
+     - Every bench prints cpu_s. In the last clean-clone CI: model 170 to 208 s a corner, lane 617 to
+       698 s with its model, trim 218 to 256 s, handoff 89 to 101 s, dccmc 91 to 160 s a sample,
+       logic 4 s, and the drawn block's trim bench 165 to 186 s a corner. That CI took 25 minutes on 8
+       cores (147 CPU minutes, both configurations and the four faults included). ``make trimfull``
+       runs all 256 codes at one corner (doc/trim.rst, 1391 CPU s, on the schematic).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time

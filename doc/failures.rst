@@ -369,8 +369,8 @@ Final mux inputs moved during the select edge
    -0.9 ps at slow and 3.5 ps at typical, so 2 to 3 ps of data dependence remains, just outside the
    3 ps the model should match (open, signoff/pending). Handoff setup at slow stayed at 285 ps and
    the energy at typical went from 15.71 to 15.82 pJ/bit. With clkmux drawn and extracted the
-   sign-off run reads 2.2, 5.5, 8.6 and 3.6 ps at typical, slow, cold and fast against 1.8, -0.3,
-   6.1 and 3.6 ps predicted, so the gap is 5.8 ps at slow and within 2.5 ps elsewhere (open).
+   sign-off run reads 2.2, 5.5, 8.6 and 3.6 ps at typical, slow, cold and fast against 1.6, -0.4,
+   5.8 and 3.3 ps predicted, so the gap is 5.9 ps at slow and within 2.8 ps elsewhere (open).
 
 Logic
 -----

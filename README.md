@@ -31,20 +31,20 @@ transistors'.
 | PRBS7 bits compared after settling | 140 | 140 | 140 | 140 | at least 127 | sign-off run, bench lane |
 | Far-end eye height (mV) | 145 | 135 | 147 | 150 | at least 60 at slow, extracted | sign-off run, bench lane |
 | Far-end eye height, model (mV) | 150 | 145 | 145 | 151 | | sign-off run, bench lane (model) |
-| Model against transistors, eye height (%) | 3.4 | 8.0 | 1.6 | 0.6 | at most 20 | sign-off run, bench lane |
+| Model against transistors, eye height (%) | 3.5 | 8.0 | 1.5 | 0.7 | at most 20 | sign-off run, bench lane |
 | Far-end eye width (UI) | 0.86 | 0.86 | 0.87 | 0.87 | at least 0.55 at slow, extracted | sign-off run, bench lane |
 | Far-end eye width, model (UI) | 0.87 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
-| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.812 | 0.794 | 0.794 | 0.810 | stretch, above 0 | sign-off run, bench model |
+| Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.812 | 0.794 | 0.794 | 0.811 | stretch, above 0 | sign-off run, bench model |
 | Energy (pJ/bit), block by block | 15.79 | 14.02 | 13.96 | 17.81 | at most 22 at typical | sign-off run, bench lane |
 | Trim code found on the model | 37 | 63 | 30 | 26 | | sign-off run, bench model |
 | Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1464 | 1464 | 1464 | 1464 | at most 4096 | sign-off run, bench model |
 | Even/odd at the main mux output, lane (ps) | 2.2 | 5.5 | 8.6 | 3.6 | | sign-off run, bench lane |
-| Even/odd at the main mux output, predicted by the model (ps) | 1.8 | -0.3 | 6.1 | 3.6 | within 3 of the lane (not met at slow) | sign-off run, bench lane |
+| Even/odd at the main mux output, predicted by the model (ps) | 1.6 | -0.4 | 5.8 | 3.3 | within 3 of the lane (not met at slow) | sign-off run, bench lane |
 | CK 20-80 % at the mux clock pins, slower edge (ps) | 167 | 179 | 170 | 160 | budget 80, not met | sign-off run, bench lane |
 | CK duty at the mux clock pins (%) | 49.84 | 49.53 | 50.17 | 50.04 | | sign-off run, bench lane |
 | NBIAS drift across the check window (mV) | 0.0 | 2.5 | -0.2 | -0.2 | | sign-off run, bench lane |
 | Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
-| Even/odd after trim, 20 mismatch samples, worst (ps) | 7.9 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
+| Even/odd after trim, 20 mismatch samples, worst (ps) | 9.8 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
 | Even/odd before trim, 20 mismatch samples (ps) | 131 to 166 | | | | printed | sign-off run, bench dccmc |
 | Least even/odd over all codes, 42 % clock (ps) | 0.21 | 0.81 | 0.67 | 0.36 | at most 5 | sign-off run, bench trim |
 | Least even/odd over all codes, 58 % clock (ps) | 0.54 | 0.43 | 0.92 | 0.16 | at most 5 | sign-off run, bench trim |
@@ -62,10 +62,10 @@ transistors'.
 | Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
 
 The eye rows are judged as the specification sets them, at slow on transistors with clkmux
-extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.4 ps of the model's
-prediction at typical and fast and 2.5 ps at cold, but is 5.8 ps from it at slow, above the 3 ps
+extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.7 ps of the model's
+prediction at typical and fast and 2.8 ps at cold, but is 5.9 ps from it at slow, above the 3 ps
 aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
-signoff/pending). The last `.ci/run` on a clean clone took @WALL@ minutes on 8 cores (@CPU@ CPU
+signoff/pending). The last `.ci/run` on a clean clone took 25 minutes on 8 cores (147 CPU
 minutes, the drawn block's configuration and all four faults' reruns included) and caught every
 planted fault (post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn
 block, in tests/faults/). The far-end eye at typical, from the lane of that run (clkmux extracted,
@@ -95,7 +95,7 @@ one slot after each step):
 | Even/odd at the main mux output at slow (ps) | 2.4 | 5.5 | sign-off run, bench lane |
 | CK 20-80 % at the mux clock pins at slow, slower edge (ps) | 169 | 179 | sign-off run, bench lane (schematic: measured afterwards on that run's waveform) |
 | Energy at typical (pJ/bit) | 15.82 | 15.79 | sign-off run, bench lane |
-| Trimmed even/odd, worst of 20 samples at typical (ps) | 10.0 (seed 18) | 7.9 (seed 4) | sign-off run, bench dccmc |
+| Trimmed even/odd, worst of 20 samples at typical (ps) | 10.0 (seed 18) | 9.8 (seed 4) | sign-off run, bench dccmc |
 | Untrimmed even/odd, 20 samples at typical (ps) | 132 to 166 | 131 to 166 | sign-off run, bench dccmc |
 | Largest trim step at slow (ps) | 3.29 | 4.47 | sign-off run, bench trim |
 
@@ -103,8 +103,8 @@ The clock nets carry twice the wiring that the schematic estimated (30 fF each, 
 CK and CKB), which slows CK by 10 ps, and the trim nodes carry 17 fF more, which made the trim law
 about a quarter steeper; the DAC's reference went from 25 to 23 uA to keep the step under 5 ps. The
 drawn stage-2 loads and select pairs kept the trimmed even/odd where the schematic had it: the mean
-of the 20 samples is 2.1 ps against 3.0 ps, the sigma 3.2 ps against 2.7 ps, and the worst sample
-is within the 8 ps stretch bar now.
+of the 20 samples is 2.3 ps against 3.0 ps, the sigma 3.4 ps against 2.7 ps, and the worst sample
+9.8 ps against 10.0 ps (one sample over the 8 ps stretch bar, as before).
 
 The numpy budget (`make budget`, ideal edges, channel pulse response, worst-case pattern) gives a
 far-end eye of 105 mV and 0.67 UI at post code 12, against the 145 mV and 0.86 UI measured at typical. The
@@ -259,7 +259,7 @@ The logic's calibration on the model at typical, with the 42 % clock table and +
 offset, is plotted below (`make figures` on the model bench's run folder of the sign-off run at
 typical, model, with the tables of the extracted clkmux). The CHOP-low search ends at code 41 and the
 CHOP-high search at 33, and their mean, code 37, is applied after 1464 word clocks, against a null at
-code 37.3.
+code 37.35.
 
 ![Duty training on the model at typical](doc/img/training_typ.png)
 
