@@ -102,9 +102,7 @@ The clock nets carry twice the estimate, and 12.4 fF of it is between CK and CKB
 side routing asks for. The trim nodes carry about 17 fF more than estimated next to 103 fF of MIM,
 which slows the first stage's pole and, with the clock's heavier load, made the trim law about a
 quarter steeper (doc/failures.rst, Drawn clkmux). The first drawing left DACN 1.6 fF above DACP (its
-bus ran beside a VSS band, its channel line beside the bias line), which tilted the code law across
-code 128 and parked two 25 mV cases of the logic bench 1.4 codes from the null. The two are now
-within 0.5 fF. The limiter outputs still differ by 0.9 fF (9.0 against 8.1 fF) and the muxes' source
+bus ran beside a VSS band, its channel line beside the bias line); the two are now within 0.5 fF. The limiter outputs still differ by 0.9 fF (9.0 against 8.1 fF) and the muxes' source
 nodes by 0.7 fF (11.5 against 10.8 fF).
 
 Folded netlist
