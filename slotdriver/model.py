@@ -251,7 +251,8 @@ def code_table(header_text, netlist_text, folder, duty):
     # Every code is held two slots and read in the second. Read in the first, a code still showed part
     # of the step before it: about 5 ps after a 16-code step, less at code 128, whose cells carry no
     # current, and none at a run's first code. With the drawn block that bent the law by 2.6 ps across
-    # code 128 and by 0.5 ps where the fine run began, and moved chopped means a code off the null.
+    # code 128 and put a smaller step where the fine run began, and moved chopped means a code off
+    # the null.
     coarse = held_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES, trim.COARSE_STEP)
 
     # Both runs take 10 ps steps, which move every code by about 0.3 ps together and keep CI's

@@ -3,9 +3,7 @@
 import argparse
 import math
 import re
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -405,6 +403,30 @@ def full_figures(header, netlist, folder, duty, currents):
             "dc_disagreement_pair_ps": float(np.max(np.abs(pairs)))}, rows
 
 
+def print_figures(results, currents, both=True):
+    """The bench's figures for each clock, and the ones that take both clocks when both ran."""
+    if both:
+        lsb = np.median(np.abs(np.diff(currents[1:])))
+        print(f"dac_lsb_ua = {lsb * 1e6:.3f}")
+        print(f"dac_full_scale_ua = {currents[255] * 1e6:.2f}")
+    for duty, values in results.items():
+        percent = round(duty * 100)
+        print(f"null{percent}_code = {values['null_code']:.2f}")
+        print(f"best{percent}_code = {values['best_code']}")
+        print(f"step{percent}_ps = {values['step_ps']:.3f}")
+        print(f"reversals{percent} = {values['reversals']}")
+    low = results[0.42]
+    print(f"residual42_ps = {low['residual_ps']:.3f}")
+    if both:
+        high = results[0.58]
+        print(f"residual58_ps = {high['residual_ps']:.3f}")
+        print(f"step_ps = {max(low['step_ps'], high['step_ps']):.3f}")
+        print(f"reversals = {low['reversals'] + high['reversals']}")
+        print(f"stage1_edge_ps = {max(low['stage1_edge_ps'], high['stage1_edge_ps']):.1f}")
+        print(f"null42_rail_codes = {low['rail_codes']:.1f}")
+        print(f"null58_rail_codes = {high['rail_codes']:.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
@@ -419,18 +441,15 @@ def main(argv=None):
     parser.add_argument("--stimulus", metavar="PATH",
                         help="write the default stimulus (every 16th code, 42 %% clock) to PATH and stop")
     options = parser.parse_args(argv)
-    started = clock.process_time()
     if options.stimulus:
         Path(options.stimulus).write_text(stimulus(0.42, TABLE_CODES, header_line=DEFAULT_HEADER))
         return 0
 
     try:
         header, netlist, folder, _ = kit.bench_inputs("trim", options.corner, options.out, options.extracted)
-        duties = DUTIES
+        duties = (0.42,) if options.drawn else DUTIES
         if options.drawn and not options.corner:
             netlist = "\n".join([netlist, kit.circuits(exclude=DRAWN)])
-        if options.drawn:
-            duties = (0.42,)
         folder.mkdir(parents=True, exist_ok=True)
         currents = dac_currents(header, netlist, folder / "sweep")
         results = {}
@@ -447,40 +466,9 @@ def main(argv=None):
     except (kit.SimulationError, OSError, ValueError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
-    if options.full:
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {children.ru_utime + children.ru_stime + clock.process_time() - started:.1f}")
-        return 0
-
-    if options.drawn:
-        values = results[0.42]
-        print(f"null42_code = {values['null_code']:.2f}")
-        print(f"best42_code = {values['best_code']}")
-        print(f"step42_ps = {values['step_ps']:.3f}")
-        print(f"residual42_ps = {values['residual_ps']:.3f}")
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {children.ru_utime + children.ru_stime + clock.process_time() - started:.1f}")
-        return 0
-
-    low, high = results[0.42], results[0.58]
-    lsb = np.median(np.abs(np.diff(currents[1:])))
-    print(f"dac_lsb_ua = {lsb * 1e6:.3f}")
-    print(f"dac_full_scale_ua = {currents[255] * 1e6:.2f}")
-    for duty, values in results.items():
-        percent = round(duty * 100)
-        print(f"null{percent}_code = {values['null_code']:.2f}")
-        print(f"best{percent}_code = {values['best_code']}")
-        print(f"step{percent}_ps = {values['step_ps']:.3f}")
-        print(f"reversals{percent} = {values['reversals']}")
-    print(f"residual42_ps = {low['residual_ps']:.3f}")
-    print(f"residual58_ps = {high['residual_ps']:.3f}")
-    print(f"step_ps = {max(low['step_ps'], high['step_ps']):.3f}")
-    print(f"reversals = {low['reversals'] + high['reversals']}")
-    print(f"stage1_edge_ps = {max(low['stage1_edge_ps'], high['stage1_edge_ps']):.1f}")
-    print(f"null42_rail_codes = {low['rail_codes']:.1f}")
-    print(f"null58_rail_codes = {high['rail_codes']:.1f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime + clock.process_time() - started:.1f}")
+    if not options.full:
+        print_figures(results, currents, both=not options.drawn)
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 
 
