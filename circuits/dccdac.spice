@@ -6,7 +6,7 @@
 * steeper, and 25 uA gave a 5.1 ps step at slow near the rails. 21 uA took the 42 % null at fast to
 * 17 codes from the rail.
 XREF PREF NBIAS VSS VSS sg13_lv_nmos w=0.92u l=1u m=1 as=0.28p ad=0.28p ps=2.5u pd=2.5u
-* 4 um PMOS diode: about 0.2 V overdrive at 25 uA
+* 4 um PMOS diode: about 0.2 V overdrive at 23 uA
 XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * matched to XPD: 23 uA into the LSB diode
 XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
