@@ -117,7 +117,7 @@ list (signoff/pending).
      - Every bench prints cpu_s. In the last clean-clone CI: model 170 to 208 s a corner, lane 617 to
        698 s with its model, trim 218 to 256 s, handoff 89 to 101 s, dccmc 91 to 160 s a sample,
        logic 4 s, and the drawn block's trim bench 165 to 186 s a corner. That CI took 25 minutes on 8
-       cores (147 CPU minutes, both configurations and the four faults included). ``make trimfull``
+       cores (139 CPU minutes, both configurations and the four faults included). ``make trimfull``
        runs all 256 codes at one corner (doc/trim.rst, 1391 CPU s, on the schematic).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.

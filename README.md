@@ -65,7 +65,7 @@ The eye rows are judged as the specification sets them, at slow on transistors w
 extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.7 ps of the model's
 prediction at typical and fast and 2.8 ps at cold, but is 5.9 ps from it at slow, above the 3 ps
 aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
-signoff/pending). The last `.ci/run` on a clean clone took 25 minutes on 8 cores (147 CPU
+signoff/pending). The last `.ci/run` on a clean clone took 25 minutes on 8 cores (139 CPU
 minutes, the drawn block's configuration and all four faults' reruns included) and caught every
 planted fault (post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn
 block, in tests/faults/). The far-end eye at typical, from the lane of that run (clkmux extracted,
