@@ -1,6 +1,9 @@
 // Duty sensor of the loop: the difference of the CK and CKB averages, Vdiff = gain * evenodd + zero,
-// through two real poles (tau1, tau2), and a comparator with its offset, inputs swapped by CHOP and
-// strobed by WCLK. The filter takes the exact step over one WCLK period with Vdiff held across it.
+// through two real poles (tau1, tau2), and a comparator with its offset and its input-referred noise,
+// inputs swapped by CHOP and strobed by WCLK:
+//   CMP = (chop_sign * second + offset + noise * n > 0), n a unit Gaussian drawn at every strobe.
+// The filter takes the exact step over one WCLK period with Vdiff held across it. RESTART clears the
+// filter and restarts the noise from SEED, so one simulation can hold many calibrations.
 `timescale 1ps / 1ps
 
 module dcc_sensor #(
@@ -8,14 +11,17 @@ module dcc_sensor #(
 ) (
     input  logic WCLK,
     input  logic CHOP,
+    input  logic RESTART,
+    input  int   SEED,
     input  real  EVENODD_PS,
     output logic CMP
 );
 
-    real gain_mv_per_ps, zero_mv, tau1_ns, tau2_ns, offset_mv;
-    real first_mv, second_mv, input_mv;
+    real gain_mv_per_ps, zero_mv, tau1_ns, tau2_ns, offset_mv, noise_mv;
+    real first_mv, second_mv, input_mv, drawn_mv;
     real last_edge_ps;
     real chop_sign;
+    int noise_seed;
 
     initial begin
         if (!($value$plusargs("gain=%f", gain_mv_per_ps) && $value$plusargs("zero=%f", zero_mv)
@@ -24,9 +30,23 @@ module dcc_sensor #(
             $fatal(1, "dcc_sensor: +gain +zero +tau1 +tau2 +offset are all needed");
         if (tau1_ns <= 0.0 || tau2_ns <= 0.0)
             $fatal(1, "dcc_sensor: both time constants must be positive");
+        // Noise in mV rms at the comparator input, none unless given
+        if (!$value$plusargs("noise=%f", noise_mv))
+            noise_mv = 0.0;
+        if (noise_mv < 0.0)
+            $fatal(1, "dcc_sensor: the noise must not be negative");
         first_mv = 0.0;
         second_mv = 0.0;
         last_edge_ps = -1.0;
+        noise_seed = SEED;
+        CMP = 1'b0;
+    end
+
+    always @(posedge RESTART) begin
+        first_mv = 0.0;
+        second_mv = 0.0;
+        last_edge_ps = -1.0;
+        noise_seed = SEED;
         CMP = 1'b0;
     end
 
@@ -49,7 +69,8 @@ module dcc_sensor #(
         end
         last_edge_ps = $realtime;
         chop_sign = CHOP ? -1.0 : 1.0;
-        CMP <= #(DECISION_PS) (chop_sign * second_mv + offset_mv > 0.0);
+        drawn_mv = noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        CMP <= #(DECISION_PS) (chop_sign * second_mv + offset_mv + drawn_mv > 0.0);
     end
 
 endmodule

@@ -1,9 +1,16 @@
-// Chopped duty search: an 8-step successive-approximation search with CHOP low, then one with CHOP
-// high, each step waiting STEP_WAIT cycles and taking the majority of three decisions (raise the code
-// when CMP XOR CHOP). Each search must end off the rails with its own decision changing between its
-// code and the next, and the two codes may differ by at most 32. The result is their mean.
+// Chopped duty search. An 8-step successive-approximation search with CHOP low, then one with CHOP
+// high, bracket the sensor's null in each chop state; the code applied is the mean of the two. Every
+// decision waits STEP_WAIT cycles for the filter, then takes comparator votes until one side leads
+// by LEAD or VOTE_CAP votes are in, so a noisy comparator is outvoted where the input is small and
+// a clear input costs only LEAD votes. A search holds only if its decision is confirmed one whole
+// code outside its bracket on both sides, where a noisy vote still has a code of margin; a failed
+// confirmation moves the bracket by one code, at most MOVES times.
 module dccsearch #(
-    parameter int STEP_WAIT = 64
+    parameter int STEP_WAIT      = 64,
+    parameter int LEAD           = 5,
+    parameter int VOTE_CAP       = 95,
+    parameter int MOVES          = 3,
+    parameter int LARGEST_SPREAD = 32
 ) (
     input  logic       WCLK,
     input  logic       RST,
@@ -11,39 +18,47 @@ module dccsearch #(
     input  logic       PARK,
     input  logic       CMP,
     output logic [7:0] CODE,
-    output logic       CHOP,
     output logic       FINISHED,
-    output logic       PASSED
+    output logic       PASSED,
+    output logic       CHOP
 );
 
-    localparam int WIDTH = $clog2(STEP_WAIT + 3);
-    localparam int LAST_SAMPLE = STEP_WAIT + 2;
     localparam logic [7:0] CENTRE = 8'd128;
-    // Codes further apart than this mean a faulty sensor. 32 keeps 10 mV of comparator offset inside
-    // at the fast corner, where the sensor gives the fewest mV a code.
-    localparam logic [8:0] LARGEST_SPREAD = 9'd32;
+    // A bracket's lower code must leave a confirmation code inside 1..254 on both sides
+    localparam logic [7:0] LOWEST_BRACKET = 8'd2;
+    localparam logic [7:0] HIGHEST_BRACKET = 8'd252;
+    localparam int WAIT_WIDTH = $clog2(STEP_WAIT + 1);
+    localparam int VOTE_WIDTH = $clog2(VOTE_CAP + 1);
+    localparam int LEAD_WIDTH = $clog2(LEAD + 1) + 1;
+    localparam int MOVE_WIDTH = $clog2(MOVES + 1);
 
     typedef enum logic [1:0] {
         IDLE,
         SEARCH,
-        CHECK
+        BELOW,
+        ABOVE
     } stage_t;
 
     stage_t stage;
-    logic [WIDTH-1:0] count;
+    logic [WAIT_WIDTH-1:0] waited;
+    logic [VOTE_WIDTH-1:0] votes;
+    logic signed [LEAD_WIDTH-1:0] lead;
     logic [2:0] position;
     logic [7:0] found;
-    logic [1:0] votes;
-    logic expected;
+    logic [MOVE_WIDTH-1:0] moves;
     logic [7:0] low_code;
     logic low_good;
     logic [7:0] mean;
 
     logic cmp_first, cmp_held;
-    logic raise, decided, last_sample;
+    logic raise, voting, decided, upward;
+    logic signed [LEAD_WIDTH-1:0] next_lead;
+    logic [VOTE_WIDTH-1:0] next_votes;
     logic [7:0] kept, final_code;
-    logic on_rail, good;
-    logic [8:0] sum, spread;
+    logic in_range, can_move, over, good;
+    logic [8:0] sum;
+    logic [7:0] mean_code;
+    logic [8:0] spread;
 
     // CMP comes from the comparator's own latch and can resolve late on a tiny input, so it passes
     // two flops before the search looks at it.
@@ -56,30 +71,54 @@ module dccsearch #(
             cmp_held <= cmp_first;
         end
 
-    // Step decision
+    // Sequential vote
     assign raise = cmp_held ^ CHOP;
-    assign last_sample = count == WIDTH'(LAST_SAMPLE);
-    assign decided = (votes + {1'b0, raise}) >= 2'd2;
+    assign voting = waited == WAIT_WIDTH'(STEP_WAIT);
+    assign next_lead = raise ? lead + 1'b1 : lead - 1'b1;
+    assign next_votes = votes + 1'b1;
+    assign decided = voting && (next_lead >= LEAD_WIDTH'(LEAD) || next_lead <= -LEAD_WIDTH'(LEAD)
+                                || next_votes >= VOTE_WIDTH'(VOTE_CAP));
+    assign upward = next_lead > 0;
 
-    // End of a search
-    assign kept = decided ? CODE : found;
+    // Bracket [found, found + 1], with the SAR step being decided in it
+    assign kept = (stage == SEARCH && upward) ? CODE : found;
+    assign in_range = kept >= LOWEST_BRACKET && kept <= HIGHEST_BRACKET;
+    assign can_move = moves != MOVE_WIDTH'(MOVES);
+
+    // Whether this decision ends the search, and whether the search held
+    always_comb begin
+        over = 1'b0;
+        good = 1'b0;
+        case (stage)
+            SEARCH: over = position == 3'd0 && !in_range;
+            BELOW: over = !upward && !(can_move && found > LOWEST_BRACKET);
+            ABOVE: begin
+                good = !upward;
+                over = !upward || !(can_move && found < HIGHEST_BRACKET);
+            end
+            default: ;
+        endcase
+    end
+
+    // Each search's null lies between its code and the next, so the mean of the two nulls is
+    // (low + high + 1) / 2, a whole code when low + high is odd. When it is even the mean lies
+    // halfway and we take the lower code: the chopped mean on the fast corner's bent 42 % law already
+    // sits up to 0.74 code above the null at 10 mV of offset, and the upper code put it 1.33 away.
+    // Two searches on the bottom rail give 0, which is applied as 1.
     assign final_code = (stage == SEARCH) ? kept : found;
-    assign on_rail = kept == 8'd0 || kept == 8'd255;
-    assign good = decided == expected;
-
-    // Both codes of an attempt. Each search's null lies between its code and the next, so the mean
-    // of the two is rounded half up.
     assign sum = {1'b0, low_code} + {1'b0, final_code} + 9'd1;
+    assign mean_code = (sum[8:1] == 8'd0) ? 8'd1 : sum[8:1];
     assign spread = (low_code > final_code) ? {1'b0, low_code - final_code} : {1'b0, final_code - low_code};
 
     always_ff @(posedge WCLK or posedge RST)
         if (RST) begin
             stage <= IDLE;
-            count <= '0;
+            waited <= '0;
+            votes <= '0;
+            lead <= '0;
             position <= 3'd7;
             found <= 8'd0;
-            votes <= 2'd0;
-            expected <= 1'b0;
+            moves <= '0;
             low_code <= CENTRE;
             low_good <= 1'b0;
             mean <= CENTRE;
@@ -90,51 +129,75 @@ module dccsearch #(
         end else begin
             FINISHED <= 1'b0;
             if (PARK) begin
-                // Time-out: the last mean, with code 0 shown as the code 1 that the DAC applies
+                // Time-out: the last mean, which is never code 0
                 stage <= IDLE;
-                CODE <= (mean == 8'd0) ? 8'd1 : mean;
+                CODE <= mean;
             end else if (START) begin
                 stage <= SEARCH;
-                count <= '0;
-                votes <= 2'd0;
+                waited <= '0;
+                votes <= '0;
+                lead <= '0;
                 position <= 3'd7;
                 found <= 8'd0;
+                moves <= '0;
                 CODE <= CENTRE;
                 CHOP <= 1'b0;
             end else if (stage != IDLE) begin
-                count <= last_sample ? '0 : count + 1'b1;
-                if (count >= WIDTH'(STEP_WAIT) && !last_sample)
-                    votes <= votes + {1'b0, raise};
-                if (last_sample) begin
-                    votes <= 2'd0;
-                    if (stage == SEARCH && position != 3'd0) begin
-                        found <= kept;
-                        position <= position - 1'b1;
-                        CODE <= kept | (8'd1 << (position - 1'b1));
-                    end else if (stage == SEARCH && !on_rail) begin
-                        // The last step gave one side of the bracket, the check step gives the other
-                        stage <= CHECK;
-                        found <= kept;
-                        expected <= !decided;
-                        CODE <= decided ? kept + 8'd1 : kept;
-                    end else begin
-                        // Search over: its code and whether it held
-                        if (!CHOP) begin
-                            low_code <= final_code;
-                            low_good <= stage == CHECK && good;
-                            stage <= SEARCH;
-                            position <= 3'd7;
-                            found <= 8'd0;
-                            CODE <= CENTRE;
-                            CHOP <= 1'b1;
-                        end else begin
-                            stage <= IDLE;
-                            FINISHED <= 1'b1;
-                            PASSED <= low_good && stage == CHECK && good && spread <= LARGEST_SPREAD;
-                            mean <= sum[8:1];
-                            CODE <= sum[8:1];
-                        end
-                    end
+                if (!voting)
+                    waited <= waited + 1'b1;
+                else if (!decided) begin
+                    votes <= next_votes;
+                    lead <= next_lead;
+                end else begin
+                    waited <= '0;
+                    votes <= '0;
+                    lead <= '0;
+                    if (over && !CHOP) begin
+                        // CHOP-low search over, the CHOP-high one starts
+                        low_code <= final_code;
+                        low_good <= good;
+                        stage <= SEARCH;
+                        position <= 3'd7;
+                        found <= 8'd0;
+                        moves <= '0;
+                        CODE <= CENTRE;
+                        CHOP <= 1'b1;
+                    end else if (over) begin
+                        stage <= IDLE;
+                        FINISHED <= 1'b1;
+                        PASSED <= low_good && good && spread <= 9'(LARGEST_SPREAD);
+                        mean <= mean_code;
+                        CODE <= mean_code;
+                    end else
+                        case (stage)
+                            SEARCH: begin
+                                found <= kept;
+                                if (position != 3'd0) begin
+                                    position <= position - 1'b1;
+                                    CODE <= kept | (8'd1 << (position - 1'b1));
+                                end else begin
+                                    stage <= BELOW;
+                                    CODE <= kept - 8'd1;
+                                end
+                            end
+                            // Below the bracket the decision must be to raise, else it moves down
+                            BELOW:
+                                if (upward) begin
+                                    stage <= ABOVE;
+                                    CODE <= found + 8'd2;
+                                end else begin
+                                    moves <= moves + 1'b1;
+                                    found <= found - 8'd1;
+                                    CODE <= found - 8'd2;
+                                end
+                            // Above it, to lower, else it moves up and is confirmed again from below
+                            default: begin
+                                moves <= moves + 1'b1;
+                                found <= found + 8'd1;
+                                stage <= BELOW;
+                                CODE <= found;
+                            end
+                        endcase
                 end
             end
         end
@@ -143,7 +206,7 @@ module dccsearch #(
     logic search_chop;
     logic first_cycle;
 
-    assign first_cycle = stage == SEARCH && position == 3'd7 && count == '0;
+    assign first_cycle = stage == SEARCH && position == 3'd7 && waited == '0;
 
     always @(posedge WCLK or posedge RST)
         if (!RST) begin
@@ -151,7 +214,8 @@ module dccsearch #(
                 search_chop <= CHOP;
             assert (!$isunknown(CODE)) else $error("DCC code unknown");
             assert (stage == IDLE || first_cycle || CHOP == search_chop) else $error("CHOP changed inside a search");
-            assert (stage != CHECK || CODE != 8'd0) else $error("check step at code 0");
+            assert (!(stage == BELOW || stage == ABOVE) || (CODE >= 8'd1 && CODE <= 8'd254))
+                else $error("confirmation at code %0d, outside 1..254", CODE);
             assert (!(FINISHED && PASSED) || (CODE != 8'd0 && CODE != 8'd255))
                 else $error("calibration passed at a rail, code %0d", CODE);
         end

@@ -34,6 +34,12 @@ TIMEOUT = 4096
 FAILED_CYCLES = TIMEOUT + 1
 
 
+def case_files(corner):
+    """Names of a corner's 42 % and 58 % code tables and sensor file in tests/cases."""
+    return {"table42": f"dcc_table_42_{corner}.txt", "table58": f"dcc_table_58_{corner}.txt",
+            "sensor": f"dcc_sensor_{corner}.txt"}
+
+
 class CalibrationError(RuntimeError):
     pass
 
@@ -45,6 +51,16 @@ class Result:
     done: bool
     fail: bool
     evenodd_ps: float
+    # Codes of the last attempt's CHOP-low and CHOP-high searches (-1 where one never ended)
+    low: int = -1
+    high: int = -1
+    attempts: int = 0
+    rejected: int = 0
+    seed: int = 1
+
+    @property
+    def spread(self):
+        return abs(self.high - self.low) if self.low >= 0 and self.high >= 0 else None
 
 
 # Tables and sensor files
@@ -201,7 +217,10 @@ def evenodd_at(table, code):
     return float(np.interp(max(code, 1), codes, evenodd))
 
 
-# Search on the model in Icarus
+# Search on the model in Icarus, or in Verilator for long batches
+
+SIMULATORS = ("icarus", "verilator")
+
 
 def _tool(name):
     path = shutil.which(name)
@@ -210,91 +229,135 @@ def _tool(name):
     return path
 
 
-def compile_model(folder, settle=256, rtl_folder=None, model_folder=None):
-    """Compile tx_logic and the DCC model into folder; return the .vvp path.
+def compile_model(folder, settle=256, rtl_folder=None, model_folder=None, simulator="icarus"):
+    """Compile tx_logic and the DCC model into folder; return the path of what runs it.
 
-    The build is kept for the next run in the same folder while its sources and settle count stay the same.
+    The build is kept for the next run in the same folder while its sources, settle count and
+    simulator stay the same.
     """
+    if simulator not in SIMULATORS:
+        raise CalibrationError(f"unknown simulator {simulator!r}; they are {', '.join(SIMULATORS)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rtl_folder = Path(rtl_folder or ROOT / "rtl")
     model_folder = Path(model_folder or ROOT / "model")
     sources = [model_folder / name for name in MODEL] + [rtl_folder / name for name in RTL]
-    digest = hashlib.sha256(str(int(settle)).encode())
+    digest = hashlib.sha256(f"{int(settle)} {simulator}".encode())
     for path in sources:
         if not path.is_file():
             raise CalibrationError(f"{path}: no such source")
         digest.update(path.read_bytes())
-    target = folder / f"dcc_top_{digest.hexdigest()[:12]}.vvp"
+    name = f"dcc_top_{digest.hexdigest()[:12]}"
+
+    if simulator == "icarus":
+        target = folder / f"{name}.vvp"
+        command = [_tool("iverilog"), "-g2012", "-s", MODEL_TOP, f"-P{MODEL_TOP}.SETTLE={int(settle)}", "-o",
+                   str(target)]
+    else:
+        build = folder / f"{name}.obj"
+        target = build / MODEL_TOP
+        command = [_tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--top-module", MODEL_TOP, f"-GSETTLE={int(settle)}", "--Mdir", str(build), "-o", MODEL_TOP]
     if target.is_file():
         return target
-    command = [_tool("iverilog"), "-g2012", "-s", MODEL_TOP, f"-P{MODEL_TOP}.SETTLE={int(settle)}", "-o",
-               str(target)] + [str(path) for path in sources]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True, timeout=900)
     if done.returncode != 0 or not target.is_file():
         target.unlink(missing_ok=True)
-        raise CalibrationError(f"iverilog failed on the DCC model:\n{(done.stdout + done.stderr).strip()}")
+        raise CalibrationError(f"{command[0]} failed on the DCC model:\n{(done.stdout + done.stderr).strip()[-2000:]}")
     return target
 
 
-def model_arguments(folder, table, sensor, offset_mv, shift_ps):
-    """Write the run's code table, shifted by shift_ps, and return the model's plusargs."""
+def _launch(target):
+    return [_tool("vvp"), "-n", target.name] if target.suffix == ".vvp" else [str(target.resolve())]
+
+
+def model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv=0.0, seed=1, runs=1, stuck=None):
+    """Write the run's code table, shifted by shift_ps, and return the model's plusargs.
+
+    `stuck` 0 or 1 holds the comparator's output at that level.
+    """
     check_sensor(sensor)
+    if noise_mv < 0 or runs < 1 or stuck not in (None, 0, 1):
+        raise CalibrationError("the noise must not be negative, a batch needs a run and stuck is 0, 1 or None")
     rows = [(code, evenodd + shift_ps, vdiff) for code, evenodd, vdiff in table]
     _columns(rows)
     write_table(Path(folder) / TABLE_NAME, rows, f"slotdriver.calibrate.run, shifted by {shift_ps:g} ps")
     return [f"+table={TABLE_NAME}", f"+gain={sensor['gain_mv_per_ps']:.9g}", f"+zero={sensor['zero_mv']:.9g}",
-            f"+tau1={sensor['tau1_ns']:.9g}", f"+tau2={sensor['tau2_ns']:.9g}", f"+offset={offset_mv:.9g}"]
+            f"+tau1={sensor['tau1_ns']:.9g}", f"+tau2={sensor['tau2_ns']:.9g}", f"+offset={offset_mv:.9g}",
+            f"+noise={noise_mv:.9g}", f"+seed={int(seed)}", f"+runs={int(runs)}"] + \
+        ([] if stuck is None else [f"+stuck={stuck}"])
 
 
-LINE = re.compile(r"^dcc cycles=(\d+) code=(\d+) done=([01]) fail=([01]) chop_changes=(\d+)\s*$", re.MULTILINE)
+LINE = re.compile(r"^dcc run=(\d+) seed=(-?\d+) cycles=(\d+) code=(\d+) done=([01]) fail=([01]) chop_changes=(\d+) "
+                  r"low=(-?\d+) high=(-?\d+) attempts=(\d+) rejected=(\d+)\s*$", re.MULTILINE)
 
 
-def run(folder, table, sensor, offset_mv, settle=256, shift_ps=0.0, rtl_folder=None, model_folder=None):
-    """Run tx_logic's calibration on the model once; raises on any failure of the tools or the model."""
+def run_many(folder, table, sensor, offset_mv, runs, seed=1, noise_mv=0.0, settle=256, shift_ps=0.0,
+             rtl_folder=None, model_folder=None, simulator="icarus", stuck=None):
+    """Run tx_logic's calibration on the model `runs` times in one simulation, run k with noise seed
+    seed + k; raises on any failure of the tools or the model."""
     folder = Path(folder)
-    vvp = compile_model(folder, settle, rtl_folder, model_folder)
-    arguments = model_arguments(folder, table, sensor, offset_mv, shift_ps)
+    target = compile_model(folder, settle, rtl_folder, model_folder, simulator)
+    arguments = model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv, seed, runs, stuck)
     try:
-        done = subprocess.run([_tool("vvp"), "-n", vvp.name] + arguments, cwd=folder, capture_output=True,
-                              text=True, timeout=120)
+        done = subprocess.run(_launch(target) + arguments, cwd=folder, capture_output=True, text=True,
+                              timeout=120 + runs)
     except subprocess.TimeoutExpired:
-        raise CalibrationError(f"vvp had not finished the DCC model in {folder} after 2 minutes") from None
+        raise CalibrationError(f"the DCC model had not finished {runs} runs in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "dcc_top.log").write_text(log)
     problems = [line for line in log.splitlines() if re.search(r"\b(error|fatal|sorry)\b", line, re.IGNORECASE)]
     found = LINE.findall(done.stdout)
-    if done.returncode != 0 or problems or len(found) != 1:
-        reason = problems[0] if problems else f"exit code {done.returncode}, {len(found)} result lines"
+    if done.returncode != 0 or problems or len(found) != runs:
+        reason = problems[0] if problems else f"exit code {done.returncode}, {len(found)} result lines of {runs}"
         raise CalibrationError(f"DCC model run in {folder} failed: {reason}")
-    cycles, code, done_flag, fail_flag, _ = (int(value) for value in found[0])
-    if done_flag == fail_flag:
-        raise CalibrationError(f"DCC model run in {folder} ended with DCC_DONE {done_flag} and DCC_FAIL {fail_flag}")
-    if fail_flag:
-        cycles = FAILED_CYCLES
-    return Result(code=code, cycles=cycles, done=bool(done_flag), fail=bool(fail_flag),
-                  evenodd_ps=evenodd_at(table, code) + shift_ps)
+    results = []
+    for index, line in enumerate(found):
+        number, run_seed, cycles, code, done_flag, fail_flag, _, low, high, attempts, rejected = map(int, line)
+        if number != index or run_seed != seed + index:
+            raise CalibrationError(f"DCC model run in {folder}: result {index} reads run {number}, seed {run_seed}")
+        if done_flag == fail_flag:
+            raise CalibrationError(f"DCC model run in {folder} ended with DCC_DONE {done_flag} and DCC_FAIL {fail_flag}")
+        if fail_flag:
+            cycles = FAILED_CYCLES
+        results.append(Result(code=code, cycles=cycles, done=bool(done_flag), fail=bool(fail_flag),
+                              evenodd_ps=evenodd_at(table, code) + shift_ps, low=low, high=high,
+                              attempts=attempts, rejected=rejected, seed=run_seed))
+    return results
+
+
+def run(folder, table, sensor, offset_mv, settle=256, shift_ps=0.0, rtl_folder=None, model_folder=None,
+        noise_mv=0.0, seed=1, simulator="icarus", stuck=None):
+    """Run tx_logic's calibration on the model once; raises on any failure of the tools or the model."""
+    return run_many(folder, table, sensor, offset_mv, 1, seed, noise_mv, settle, shift_ps, rtl_folder,
+                    model_folder, simulator, stuck)[0]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--duty", type=float, default=DUTY_LOW, help="incoming clock duty of a search run")
     parser.add_argument("--offset", type=float, default=0.0, help="comparator offset in mV")
-    parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"), help="folder of the typical tables")
+    parser.add_argument("--noise", type=float, default=0.0, help="comparator noise in mV rms, drawn at every strobe")
+    parser.add_argument("--seed", type=int, default=1, help="noise seed of the first run")
+    parser.add_argument("--runs", type=int, default=1, help="runs, each with the next seed")
+    parser.add_argument("--corner", default="typ", help="corner of the tables in --cases (typ or fast)")
+    parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"), help="folder of the logic bench's tables")
     parser.add_argument("--out", default=str(ROOT / "build" / "run" / "calibrate"))
     options = parser.parse_args(argv)
 
     start = time.time()
     try:
         cases = Path(options.cases)
-        table = table_for_duty(load_table(cases / "dcc_table_42.txt"), load_table(cases / "dcc_table_58.txt"),
+        names = case_files(options.corner)
+        table = table_for_duty(load_table(cases / names["table42"]), load_table(cases / names["table58"]),
                                options.duty)
-        sensor = load_sensor(cases / "dcc_sensor_typ.txt")
-        result = run(Path(options.out) / f"duty{options.duty:g}-offset{options.offset:g}", table, sensor,
-                     options.offset)
+        sensor = load_sensor(cases / names["sensor"])
+        folder = Path(options.out) / f"{options.corner}-duty{options.duty:g}-offset{options.offset:g}"
+        results = run_many(folder, table, sensor, options.offset, options.runs, options.seed, options.noise)
         print(f"null_code = {null_code(table, sensor):.2f}")
-        for key, value in vars(result).items():
-            print(f"{key} = {value}")
+        for result in results:
+            print(" ".join(f"{key}={value:.2f}" if isinstance(value, float) else f"{key}={value}"
+                           for key, value in vars(result).items()))
     except (CalibrationError, kit.SimulationError, ValueError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

@@ -92,7 +92,7 @@ def training_run(folder, table, sensor, offset_mv=TRAINING_OFFSET_MV):
     if done.returncode != 0 or problems or len(found) != 1:
         reason = problems[0] if problems else f"exit code {done.returncode}, {len(found)} result lines"
         raise FigureError(f"traced DCC model run in {folder} failed: {reason}")
-    cycles, code, done_flag, fail_flag, _ = (int(value) for value in found[0])
+    _, _, cycles, code, done_flag, fail_flag, *_ = (int(value) for value in found[0])
     if not done_flag or fail_flag:
         raise FigureError(f"traced calibration in {folder} ended with DCC_FAIL, there is no training to plot")
 
@@ -201,7 +201,7 @@ def main(argv=None):
 
     try:
         cases = Path(options.cases)
-        table = calibrate.load_table(cases / "dcc_table_42.txt")
+        table = calibrate.load_table(cases / "dcc_table_42_typ.txt")
         sensor = calibrate.load_sensor(cases / "dcc_sensor_typ.txt")
         training = training_run(Path(options.work) / "training", table, sensor)
         training_png(training, Path(options.img) / "training_typ.png",

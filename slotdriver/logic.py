@@ -1,27 +1,58 @@
 """Logic bench: tx_logic's duty calibration closed around the real-number model, self-checking."""
 
 import argparse
+import re
 import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.stats import beta
+
 from . import calibrate, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+SEARCH_RTL = ROOT / "rtl" / "dccsearch.sv"
 
-# Comparator offsets that must calibrate, and the one that must not
-OFFSETS_MV = (0.0, 1.4, -1.4, 5.0, -5.0, 10.0, -10.0)
-LARGE_OFFSET_MV = 25.0
+# Corners whose tables the bench runs, and the duties at each
+CORNERS = ("typ", "fast")
 DUTIES = (0.42, 0.50, 0.58)
+
+# Comparator offsets that must calibrate
+OFFSETS_MV = (0.0, 1.4, -1.4, 5.0, -5.0, 10.0, -10.0)
+
+# Input-referred comparator noise, mV rms a strobe, estimated at typical and slow (doc/comparator.rst).
+# The noisy runs take twice the larger, and never less than 1 mV.
+NOISE_ESTIMATE_MV = {"typ": 0.0, "slow": 0.0}
+NOISE_FLOOR_MV = 1.0
+
+# Noisy runs: each condition that must calibrate gets RUNS, the three worst get WORST_RUNS, and the
+# upper end of the two-sided 95 % interval of their false-fail rate must stay under BOUND (at most 3
+# of 1000). A 40-run condition may hold one false DCC_FAIL.
+RUNS = 40
+WORST_RUNS = 1000
+WORST = (("fast", 0.42), ("fast", 0.58), ("typ", 0.50))
+BOUND = 0.01
+CONFIDENCE = 0.95
+FEW_RUNS_FAILS = 1
+# Seeds of one condition lie in a block of their own
+SEED_BLOCK = 10000
+
+# The must-fail offset spreads the two searches this many codes past the logic's spread limit
+SPREAD_MARGIN = 4
+OFFSET_GRID_MV = 0.5
 
 # Incoming clocks tried for a null past a rail, from 25 % down in 1 % steps, and how far past it must lie
 PAST_RAIL_DUTIES = tuple(round(0.25 - 0.01 * step, 2) for step in range(16))
 RAIL_MARGIN = 20
 
-# Calibrated code within one code of the model's null
+# Calibrated code within one code of the model's null; noisy codes further than FAR are counted
 TOLERANCE = 1.0
+FAR = 1.5
+
+# A comparator stuck low decides the CHOP-low search to code 0 and the CHOP-high one to 255
+STUCK_PARK = 128
 
 
 @dataclass
@@ -31,6 +62,16 @@ class Case:
     offset_mv: float
     succeeds: bool
     past_rail: bool = False
+    corner: str = "typ"
+    stuck: int | None = None
+
+
+@dataclass
+class Condition:
+    """A case run many times with comparator noise, each run with its own seed."""
+    case: Case
+    runs: int
+    seed: int
 
 
 def rail_distance(null):
@@ -47,20 +88,96 @@ def past_rail_duty(table42, table58, sensor):
     return PAST_RAIL_DUTIES[0]
 
 
-def cases(past_rail=PAST_RAIL_DUTIES[0]):
+def spread_limit(source=SEARCH_RTL):
+    """The search's LARGEST_SPREAD, read from its RTL so that the bench and the logic share one value."""
+    found = re.findall(r"parameter\s+int\s+LARGEST_SPREAD\s*=\s*(\d+)", Path(source).read_text())
+    if len(found) != 1:
+        raise calibrate.CalibrationError(f"{source}: LARGEST_SPREAD is given {len(found)} times, once is expected")
+    return int(found[0])
+
+
+def chopped_spread(table, sensor, offset_mv):
+    """Codes between the nulls of the CHOP-low and CHOP-high searches with this total comparator offset."""
+    low = calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] + offset_mv))
+    high = calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] - offset_mv))
+    return abs(high - low)
+
+
+def must_fail_offset(tables, limit, margin=SPREAD_MARGIN):
+    """Least offset on a 0.5 mV grid, added to each sensor's own, whose spread exceeds the limit by
+    `margin` codes, of either sign, on every (table, sensor) pair given."""
+    steps = 0
+    while steps * OFFSET_GRID_MV <= 200.0:
+        offset = steps * OFFSET_GRID_MV
+        if all(chopped_spread(table, sensor, sensor["offset_mv"] + sign * offset) >= limit + margin
+               for table, sensor in tables for sign in (1, -1)):
+            return offset
+        steps += 1
+    raise calibrate.CalibrationError(f"no offset up to 200 mV spreads the searches {limit + margin} codes")
+
+
+def bench_noise_mv(estimates=None):
+    estimates = NOISE_ESTIMATE_MV if estimates is None else estimates
+    return max(NOISE_FLOOR_MV, 2.0 * max(estimates.values()))
+
+
+def upper_bound(failures, runs, confidence=CONFIDENCE):
+    """Upper end of the two-sided Clopper-Pearson interval of a rate seen `failures` times in `runs`."""
+    if runs < 1 or not 0 <= failures <= runs:
+        raise ValueError(f"{failures} failures in {runs} runs")
+    if failures == runs:
+        return 1.0
+    return float(beta.ppf(1 - (1 - confidence) / 2, failures + 1, runs - failures))
+
+
+def cases(past_rail=None, fail_offset=None, corner="typ"):
+    """Every noiseless case of one corner's tables."""
+    past_rail = PAST_RAIL_DUTIES[0] if past_rail is None else past_rail
+    fail_offset = 25.0 if fail_offset is None else fail_offset
     found = []
     for duty in DUTIES:
         for offset in OFFSETS_MV:
-            found.append(Case(f"duty{duty * 100:.0f}-offset{offset:+g}", duty, offset, True))
+            found.append(Case(f"{corner}-duty{duty * 100:.0f}-offset{offset:+g}", duty, offset, True, corner=corner))
     for duty in DUTIES:
-        for offset in (LARGE_OFFSET_MV, -LARGE_OFFSET_MV):
-            found.append(Case(f"duty{duty * 100:.0f}-offset{offset:+g}", duty, offset, False))
-    found.append(Case(f"duty{past_rail * 100:.0f}-offset+0", past_rail, 0.0, False, True))
+        for offset in (fail_offset, -fail_offset):
+            found.append(Case(f"{corner}-duty{duty * 100:.0f}-offset{offset:+g}", duty, offset, False, corner=corner))
+    found.append(Case(f"{corner}-duty{past_rail * 100:.0f}-offset+0", past_rail, 0.0, False, True, corner=corner))
+    for level in (0, 1):
+        found.append(Case(f"{corner}-stuck{'high' if level else 'low'}", DUTIES[0], 0.0, False, corner=corner,
+                          stuck=level))
     return found
 
 
-def judge(case, result, null):
-    """Reasons a case failed, empty when it held."""
+def conditions(noiseless):
+    """The noisy conditions: every case but the stuck ones, run RUNS or WORST_RUNS times."""
+    found = []
+    for index, case in enumerate(noiseless):
+        if case.stuck is not None:
+            continue
+        worst = case.succeeds and case.offset_mv == 0 and (case.corner, case.duty) in WORST
+        found.append(Condition(case, WORST_RUNS if worst else RUNS, (index + 1) * SEED_BLOCK + 1))
+    return found
+
+
+def parked_mean(result):
+    """The code the logic parks at: the rounded mean of the last attempt's two search codes, never 0."""
+    return max(1, (result.low + result.high + 1) // 2)
+
+
+def search_nulls(table, sensor, offset_mv):
+    """Nulls of the CHOP-low and CHOP-high searches with this total comparator offset."""
+    return (calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] + offset_mv)),
+            calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] - offset_mv)))
+
+
+def judge(case, result, null, nulls=None):
+    """Reasons a case failed, empty when it held.
+
+    `nulls` are the two searches' own nulls. A case that must fail with its null inside the range
+    parks at the mean of its last two codes, each within a code of its own null. The mean itself can
+    lie over a code from the null, since the chopped mean on a bent code law is off by up to a code at
+    the must-fail offset.
+    """
     problems = []
     if case.succeeds:
         if not result.done or result.fail:
@@ -75,45 +192,146 @@ def judge(case, result, null):
         problems.append(f"calibrated at code {result.code} where DCC_FAIL was expected")
     if result.cycles != calibrate.FAILED_CYCLES:
         problems.append(f"{result.cycles} word clocks where {calibrate.FAILED_CYCLES} was expected")
-    if null < calibrate.LOWEST:
+    if case.stuck is not None:
+        parked = STUCK_PARK
+    elif null < calibrate.LOWEST:
         parked = 1
     elif null > calibrate.HIGHEST:
         parked = calibrate.HIGHEST
     else:
         parked = None
     if parked is not None and result.code != parked:
-        problems.append(f"code parked at {result.code}, not at the rail code {parked}")
-    if parked is None and abs(result.code - null) > TOLERANCE:
-        problems.append(f"code parked at {result.code}, {result.code - null:+.2f} from the null {null:.2f}")
+        problems.append(f"code parked at {result.code}, not at {parked}")
+    if parked is None:
+        if result.code != parked_mean(result):
+            problems.append(f"code parked at {result.code}, not at the mean of the last codes {result.low} and "
+                            f"{result.high}")
+        for name, code, own in zip(("CHOP-low", "CHOP-high"), (result.low, result.high), nulls or ()):
+            if abs(code + 0.5 - own) > TOLERANCE:
+                problems.append(f"{name} search ended at {code}, its null is {own:.2f}")
     return problems
 
 
-def run_cases(folder, table42, table58, sensor, selected=None):
-    """Run every case; return (case, result, null, problems) for each, result None where the run failed."""
-    folder = Path(folder)
+@dataclass
+class Tally:
+    runs: int
+    false_fails: int
+    rejected: int
+    far: int
+    most_cycles: int
+    mean_cycles: float
+    bound: float
+    problems: list
+
+
+def tally(condition, results, null):
+    """Counts of a noisy condition and the reasons it failed, empty when it held."""
+    case = condition.case
+    runs = len(results)
+    problems = []
+    if runs != condition.runs:
+        problems.append(f"{runs} results of {condition.runs} runs")
+    rejected = sum(result.rejected for result in results)
+    cycles = [result.cycles for result in results]
+    if case.succeeds:
+        false_fails = sum(1 for result in results if not result.done)
+        far = sum(1 for result in results if result.done and abs(result.code - null) > FAR)
+        bound = upper_bound(false_fails, runs) if runs else 1.0
+        if runs >= WORST_RUNS and bound >= BOUND:
+            problems.append(f"{false_fails} false DCC_FAIL in {runs} runs, bound {100 * bound:.2f} %")
+        if runs < WORST_RUNS and false_fails > FEW_RUNS_FAILS:
+            problems.append(f"{false_fails} false DCC_FAIL in {runs} runs")
+    else:
+        false_fails, far, bound = 0, 0, 0.0
+        calibrated = [result for result in results if result.done or result.cycles != calibrate.FAILED_CYCLES]
+        if calibrated:
+            problems.append(f"{len(calibrated)} of {runs} runs calibrated where DCC_FAIL was expected")
+        if case.past_rail:
+            parked = 1 if null < calibrate.LOWEST else calibrate.HIGHEST
+            if any(result.code != parked for result in results):
+                problems.append(f"a run parked off the rail code {parked}")
+        elif any(result.code != parked_mean(result) for result in results):
+            problems.append("a run parked off the mean of its last two codes")
+    return Tally(runs, false_fails, rejected, far, max(cycles, default=0),
+                 sum(cycles) / runs if runs else 0.0, bound, problems)
+
+
+def load_corner(folder, corner):
+    names = calibrate.case_files(corner)
+    return (calibrate.load_table(Path(folder) / names["table42"]), calibrate.load_table(Path(folder) / names["table58"]),
+            calibrate.load_sensor(Path(folder) / names["sensor"]))
+
+
+def plan(cases_folder, limit):
+    """Tables and sensor of each corner, the must-fail offset and every noiseless case."""
+    loaded = {corner: load_corner(cases_folder, corner) for corner in CORNERS}
+    tables = [(calibrate.table_for_duty(table42, table58, duty), sensor)
+              for table42, table58, sensor in loaded.values() for duty in DUTIES]
+    fail_offset = must_fail_offset(tables, limit)
+    noiseless = []
+    for corner, (table42, table58, sensor) in loaded.items():
+        noiseless += cases(past_rail_duty(table42, table58, sensor), fail_offset, corner)
+    return loaded, fail_offset, noiseless
+
+
+def case_table(loaded, case):
+    table42, table58, sensor = loaded[case.corner]
+    table = calibrate.table_for_duty(table42, table58, case.duty)
+    return table, sensor, calibrate.null_code(table, sensor)
+
+
+def run_case(folder, loaded, case, simulator):
+    """One noiseless run of a case; returns (result, null, problems), result None where the run failed."""
+    table, sensor, null = case_table(loaded, case)
+    problems = []
+    if case.past_rail and -rail_distance(null) < RAIL_MARGIN:
+        problems.append(f"null {null:.1f} lies less than {RAIL_MARGIN} codes past a rail")
+    try:
+        result = calibrate.run(folder, table, sensor, sensor["offset_mv"] + case.offset_mv, simulator=simulator,
+                               stuck=case.stuck)
+    except calibrate.CalibrationError as error:
+        return None, null, problems + [str(error)]
+    if (Path(folder) / "dcc_top.log").is_file():
+        shutil.move(Path(folder) / "dcc_top.log", Path(folder) / f"{case.name}-{simulator}.log")
+    nulls = search_nulls(table, sensor, sensor["offset_mv"] + case.offset_mv)
+    return result, null, problems + judge(case, result, null, nulls)
+
+
+def run_cases(folder, loaded, noiseless):
+    """Every noiseless case in Icarus and in Verilator, which must agree; (case, result, null, problems)."""
     outcome = []
-    for case in selected or cases(past_rail_duty(table42, table58, sensor)):
-        table = calibrate.table_for_duty(table42, table58, case.duty)
-        null = calibrate.null_code(table, sensor)
-        problems = []
-        if case.past_rail and -rail_distance(null) < RAIL_MARGIN:
-            problems.append(f"null {null:.1f} lies less than {RAIL_MARGIN} codes past a rail")
+    for case in noiseless:
+        icarus, null, problems = run_case(Path(folder) / "icarus", loaded, case, "icarus")
+        verilator, _, other = run_case(Path(folder) / "verilator", loaded, case, "verilator")
+        problems += [f"Verilator: {problem}" for problem in other if problem not in problems]
+        if icarus is not None and verilator is not None and \
+                (icarus.code, icarus.cycles, icarus.done) != (verilator.code, verilator.cycles, verilator.done):
+            problems.append(f"Icarus gives code {icarus.code} in {icarus.cycles} word clocks, Verilator code "
+                            f"{verilator.code} in {verilator.cycles}")
+        outcome.append((case, icarus if icarus is not None else verilator, null, problems))
+    return outcome
+
+
+def run_conditions(folder, loaded, noisy, noise_mv):
+    """Every noisy condition in Verilator; (condition, tally, null)."""
+    outcome = []
+    for condition in noisy:
+        case = condition.case
+        table, sensor, null = case_table(loaded, case)
         try:
-            result = calibrate.run(folder, table, sensor, sensor["offset_mv"] + case.offset_mv)
+            results = calibrate.run_many(Path(folder) / "verilator", table, sensor, sensor["offset_mv"] + case.offset_mv,
+                                         condition.runs, condition.seed, noise_mv, simulator="verilator")
         except calibrate.CalibrationError as error:
-            result = None
-            problems.append(str(error))
-        if (folder / "dcc_top.log").is_file():
-            shutil.move(folder / "dcc_top.log", folder / f"{case.name}.log")
-        if result is not None:
-            problems += judge(case, result, null)
-        outcome.append((case, result, null, problems))
+            outcome.append((condition, None, null, [str(error)]))
+            continue
+        counts = tally(condition, results, null)
+        outcome.append((condition, counts, null, counts.problems))
     return outcome
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cases", default=str(CASES), help="folder of the typical tables and sensor file")
+    parser.add_argument("--cases", default=str(CASES), help="folder of the typical and fast tables and sensor files")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR/logic or build/run/logic)")
     options = parser.parse_args(argv)
 
@@ -123,32 +341,62 @@ def main(argv=None):
     folder.mkdir(parents=True)
 
     try:
-        cases_folder = Path(options.cases)
-        table42 = calibrate.load_table(cases_folder / "dcc_table_42.txt")
-        table58 = calibrate.load_table(cases_folder / "dcc_table_58.txt")
-        sensor = calibrate.load_sensor(cases_folder / "dcc_sensor_typ.txt")
-        outcome = run_cases(folder, table42, table58, sensor)
-    except (calibrate.CalibrationError, OSError) as error:
+        limit = spread_limit()
+        noise_mv = bench_noise_mv()
+        loaded, fail_offset, noiseless = plan(options.cases, limit)
+        outcome = run_cases(folder, loaded, noiseless)
+        noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv)
+    except (calibrate.CalibrationError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
+    print(f"Noiseless cases, Icarus and Verilator (spread limit {limit} codes, must-fail offset {fail_offset:g} mV)")
     failures = 0
     for case, result, null, problems in outcome:
         verdict = "FAIL" if problems else "ok"
         if result is None:
-            print(f"{case.name:22s} null {null:7.2f}  no result  {verdict}")
+            print(f"{case.name:24s} null {null:7.2f}  no result  {verdict}")
         else:
-            print(f"{case.name:22s} null {null:7.2f}  code {result.code:3d}  cycles {result.cycles:4d}  "
-                  f"done {int(result.done)} fail {int(result.fail)}  evenodd {result.evenodd_ps:7.2f} ps  {verdict}")
+            print(f"{case.name:24s} null {null:7.2f}  code {result.code:3d}  cycles {result.cycles:4d}  "
+                  f"done {int(result.done)} fail {int(result.fail)}  codes {result.low:3d} {result.high:3d}  "
+                  f"evenodd {result.evenodd_ps:7.2f} ps  {verdict}")
         if problems:
             failures += 1
             print(f"logic: case {case.name} failed: {'; '.join(problems)}", file=sys.stderr)
+
+    print()
+    print(f"Noisy runs, Verilator, {noise_mv:g} mV rms at every strobe, each run with its own seed")
+    print(f"{'condition':24s} {'null':>7s} {'runs':>5s} {'false':>5s} {'bound %':>7s} {'rejected':>8s} "
+          f"{'far':>4s} {'cycles':>11s}")
+    worst_bound = 0.0
+    far_total = 0
+    for condition, counts, null, problems in noisy:
+        case = condition.case
+        verdict = "FAIL" if problems else "ok"
+        if counts is None:
+            print(f"{case.name:24s} {null:7.2f}  no result  {verdict}")
+        else:
+            bound = f"{100 * counts.bound:7.2f}" if case.succeeds else f"{'':7s}"
+            print(f"{case.name:24s} {null:7.2f} {counts.runs:5d} {counts.false_fails:5d} {bound} {counts.rejected:8d} "
+                  f"{counts.far:4d} {counts.mean_cycles:5.0f} {counts.most_cycles:5d}  {verdict}")
+            far_total += counts.far
+            if condition.runs >= WORST_RUNS:
+                worst_bound = max(worst_bound, counts.bound)
+        if problems:
+            failures += 1
+            print(f"logic: noisy {case.name} failed: {'; '.join(problems)}", file=sys.stderr)
+
     print(f"failures = {failures}")
-    print(f"cases = {len(outcome)}")
+    print(f"cases = {len(outcome) + len(noisy)}")
+    print(f"noise_mv = {noise_mv:g}")
+    print(f"spread_limit = {limit}")
+    print(f"must_fail_offset_mv = {fail_offset:g}")
+    print(f"worst_false_fail_bound_pct = {100 * worst_bound:.3f}")
+    print(f"far_codes = {far_total}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
 
     # A model that did not run is a failed simulation, not only a failed case
-    return 1 if any(result is None for _, result, _, _ in outcome) else 0
+    return 1 if any(result is None for _, result, _, _ in outcome) or any(c is None for _, c, _, _ in noisy) else 0
 
 
 if __name__ == "__main__":

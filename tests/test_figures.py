@@ -8,7 +8,7 @@ VCD info: dumpfile off
 trace 1 code 128 evenodd -142.32 chop 0 cmp 1
 trace 2 code 64 evenodd -44.78 chop 0 cmp 0
 trace 3 code 32 evenodd 6.53 chop 1 cmp 1
-dcc cycles=3 code=32 done=1 fail=0 chop_changes=1
+dcc run=0 seed=1 cycles=3 code=32 done=1 fail=0 chop_changes=1 low=31 high=32 attempts=1 rejected=0
 """
 
 
@@ -40,7 +40,7 @@ def test_trace_gap_or_none_fails():
     with pytest.raises(figures.FigureError, match="gap"):
         figures.parse_trace(TRACE.replace("trace 2 ", "trace 5 "))
     with pytest.raises(figures.FigureError, match="no trace"):
-        figures.parse_trace("dcc cycles=3 code=32 done=1 fail=0 chop_changes=1\n")
+        figures.parse_trace("dcc run=0 seed=1 cycles=3 code=32 done=1 fail=0 chop_changes=1 low=31 high=32 attempts=1 rejected=0\n")
 
 
 # Bathtub
@@ -79,7 +79,7 @@ def test_png_files_are_small(tmp_path):
 # Traced run on the model
 
 def test_training_run_on_typical_tables(tmp_path):
-    table = calibrate.load_table(figures.CASES / "dcc_table_42.txt")
+    table = calibrate.load_table(figures.CASES / "dcc_table_42_typ.txt")
     sensor = calibrate.load_sensor(figures.CASES / "dcc_sensor_typ.txt")
     run = figures.training_run(tmp_path, table, sensor)
     assert abs(run.final_code - run.null_code) <= 1

@@ -266,8 +266,9 @@ def test_search_on_model_reaches_the_null(model_folder, offset):
     assert result.done and not result.fail
     assert abs(result.code - null) <= 1
     assert result.evenodd_ps == pytest.approx(calibrate.evenodd_at(table, result.code))
-    # 256 settle, two searches of 8 steps and a check step, 67 cycles each
-    assert result.cycles == pytest.approx(256 + 18 * 67, abs=8)
+    # 256 settle, two searches of 8 steps and two confirmations, each a 64-cycle wait and 5 votes
+    assert result.cycles == pytest.approx(256 + 20 * 69, abs=8)
+    assert (result.attempts, result.rejected) == (1, 0)
 
 
 def test_search_on_model_settle_count(model_folder):
@@ -321,6 +322,26 @@ def test_judge_verdicts():
     assert logic.judge(bad, done, -35.0) != []
     assert logic.rail_distance(-35.0) == -35.0 and logic.rail_distance(250.0) == 5.0
 
+    # A must-fail offset inside the range parks at the mean of its last two codes, each near its own null
+    large = logic.Case("large", 0.42, 30.0, False)
+    parked = calibrate.Result(code=70, cycles=4097, done=False, fail=True, evenodd_ps=0.0, low=50, high=89)
+    assert logic.judge(large, parked, 69.4, (50.3, 89.8)) == []
+    assert logic.judge(large, parked, 71.0, (50.3, 89.8)) == []
+    assert logic.judge(large, calibrate.Result(69, 4097, False, True, 0.0, low=50, high=89), 69.4, (50.3, 89.8)) != []
+    assert logic.judge(large, parked, 69.4, (52.1, 89.8)) != []
+    assert logic.judge(large, parked, 69.4, (50.3, 87.9)) != []
+    stuck = logic.Case("stuck", 0.42, 0.0, False, stuck=0)
+    assert logic.judge(stuck, calibrate.Result(128, 4097, False, True, 0.0, low=0, high=255), 69.4) == []
+    assert logic.judge(stuck, calibrate.Result(127, 4097, False, True, 0.0, low=0, high=255), 69.4) != []
+
+
+def test_parked_mean_rounds_halves_down_and_never_gives_0():
+    assert logic.parked_mean(calibrate.Result(0, 4097, False, True, 0.0, low=50, high=89)) == 70
+    assert logic.parked_mean(calibrate.Result(0, 4097, False, True, 0.0, low=50, high=88)) == 69
+    assert logic.parked_mean(calibrate.Result(0, 4097, False, True, 0.0, low=88, high=50)) == 69
+    assert logic.parked_mean(calibrate.Result(0, 4097, False, True, 0.0, low=0, high=0)) == 1
+    assert logic.parked_mean(calibrate.Result(0, 4097, False, True, 0.0, low=255, high=255)) == 255
+
 
 def test_past_rail_duty_puts_the_null_20_codes_past_the_rail():
     # 2.5 ps a code, 300 ps between the 42 and 58 % tables: each 1 % below 42 % moves the null 7.5 codes down
@@ -336,24 +357,38 @@ ALL_CASES = logic.cases()
 
 
 def write_linear_cases(folder):
-    # 2.5 ps a code and 0.5 mV/ps, so 25 mV of offset is 20 codes a side
+    # 2.5 ps a code and 0.5 mV/ps at typical, 0.4 mV/ps at fast, so 1.25 and 1.0 mV a code
     folder.mkdir(parents=True, exist_ok=True)
-    calibrate.write_table(folder / "dcc_table_42.txt", linear_table(70.3), "hand")
-    calibrate.write_table(folder / "dcc_table_58.txt", linear_table(190.6), "hand")
-    calibrate.write_sensor(folder / "dcc_sensor_typ.txt", dict(SENSOR, gain_mv_per_ps=0.5, zero_mv=0.3), "hand")
+    for corner, gain in (("typ", 0.5), ("fast", 0.4)):
+        names = calibrate.case_files(corner)
+        calibrate.write_table(folder / names["table42"], linear_table(70.3), "hand")
+        calibrate.write_table(folder / names["table58"], linear_table(190.6), "hand")
+        calibrate.write_sensor(folder / names["sensor"], dict(SENSOR, gain_mv_per_ps=gain, zero_mv=0.3), "hand")
 
 
-def test_logic_bench_passes_a_linear_law(tmp_path, capsys):
+def few_runs(monkeypatch):
+    # Five runs with no false DCC_FAIL bound the rate at 52 % only
+    monkeypatch.setattr(logic, "RUNS", 3)
+    monkeypatch.setattr(logic, "WORST_RUNS", 5)
+    monkeypatch.setattr(logic, "BOUND", 0.6)
+
+
+def test_logic_bench_passes_a_linear_law(tmp_path, capsys, monkeypatch):
     write_linear_cases(tmp_path / "cases")
+    few_runs(monkeypatch)
     assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 0
     printed = capsys.readouterr()
-    assert "failures = 0" in printed.out and "cases = 28" in printed.out
+    # 30 noiseless cases and 28 noisy conditions a corner
+    assert "failures = 0" in printed.out and "cases = 116" in printed.out
     assert re.search(r"^cpu_s = [\d.]+$", printed.out, re.M)
+    # 1.25 mV a code at typical: 36 codes of spread need 22.5 mV
+    assert re.search(r"^must_fail_offset_mv = 22.5$", printed.out, re.M)
     assert printed.err == ""
 
 
 def test_logic_bench_lists_a_case_whose_run_failed(tmp_path, capsys, monkeypatch):
     write_linear_cases(tmp_path / "cases")
+    few_runs(monkeypatch)
     real = calibrate.run
 
     def broken(folder, table, sensor, offset_mv, **options):
@@ -362,8 +397,168 @@ def test_logic_bench_lists_a_case_whose_run_failed(tmp_path, capsys, monkeypatch
         return real(folder, table, sensor, offset_mv, **options)
 
     monkeypatch.setattr(calibrate, "run", broken)
-    monkeypatch.setattr(logic, "cases", lambda past_rail: [case for case in ALL_CASES if case.duty == 0.42][:5])
+    original = logic.cases
+    monkeypatch.setattr(logic, "cases", lambda past_rail, fail_offset, corner:
+                        [case for case in original(past_rail, fail_offset, corner) if case.duty == 0.42][:5])
+    monkeypatch.setattr(logic, "conditions", lambda noiseless: [])
     assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 1
     printed = capsys.readouterr()
-    assert "failures = 1" in printed.out and "cases = 5" in printed.out
-    assert "duty42-offset+5 failed: model crashed" in printed.err
+    assert "failures = 2" in printed.out and "cases = 10" in printed.out
+    assert "typ-duty42-offset+5 failed: model crashed" in printed.err
+    assert "fast-duty42-offset+5 failed: model crashed" in printed.err
+
+
+def test_logic_bench_fails_without_the_fast_tables(tmp_path, capsys):
+    write_linear_cases(tmp_path / "cases")
+    (tmp_path / "cases" / calibrate.case_files("fast")["sensor"]).unlink()
+    assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 1
+    assert "no such sensor file" in capsys.readouterr().err
+
+
+# Noise, votes and the bench's statistics
+
+def test_upper_bound_known_answers():
+    # Two-sided 95 % Clopper-Pearson: 3 of 1000 stays under 1 %, 4 of 1000 does not
+    assert logic.upper_bound(3, 1000) == pytest.approx(0.008742, abs=2e-5)
+    assert logic.upper_bound(4, 1000) == pytest.approx(0.010209, abs=2e-5)
+    assert logic.upper_bound(0, 1000) == pytest.approx(1 - 0.025 ** (1 / 1000), rel=1e-6)
+    assert logic.upper_bound(0, 40) == pytest.approx(1 - 0.025 ** (1 / 40), rel=1e-6)
+    assert logic.upper_bound(40, 40) == 1.0
+    with pytest.raises(ValueError):
+        logic.upper_bound(5, 4)
+    with pytest.raises(ValueError):
+        logic.upper_bound(0, 0)
+
+
+def test_chopped_spread_and_must_fail_offset_known_answers():
+    # 2.5 ps a code at 0.5 mV/ps is 1.25 mV a code: 10 mV puts the two searches 16 codes apart
+    sensor = dict(SENSOR, gain_mv_per_ps=0.5, zero_mv=0.0)
+    table = linear_table(120.0)
+    assert logic.chopped_spread(table, sensor, 10.0) == pytest.approx(16.0)
+    assert logic.chopped_spread(table, sensor, -10.0) == pytest.approx(16.0)
+    # 36 codes need 22.5 mV; a 2 mV own offset takes 2 mV more for the negative sign
+    assert logic.must_fail_offset([(table, sensor)], 32) == pytest.approx(22.5)
+    assert logic.must_fail_offset([(table, dict(sensor, offset_mv=2.0))], 32) == pytest.approx(24.5)
+    # The table with the most mV a code sets it, whichever order the tables come in
+    steep = dict(sensor, gain_mv_per_ps=0.8)
+    assert logic.must_fail_offset([(table, sensor), (table, steep)], 32) == pytest.approx(36.0)
+    assert logic.must_fail_offset([(table, steep), (table, sensor)], 32) == pytest.approx(36.0)
+
+
+def test_spread_limit_read_from_the_rtl(tmp_path):
+    assert logic.spread_limit() == int(re.search(r"LARGEST_SPREAD\s*=\s*(\d+)",
+                                                 (ROOT / "rtl" / "dccsearch.sv").read_text()).group(1))
+    source = tmp_path / "dccsearch.sv"
+    source.write_text("module dccsearch; endmodule\n")
+    with pytest.raises(calibrate.CalibrationError):
+        logic.spread_limit(source)
+
+
+def test_bench_noise_is_twice_the_estimate_and_at_least_1_mv():
+    assert logic.bench_noise_mv({"typ": 0.2, "slow": 0.3}) == 1.0
+    assert logic.bench_noise_mv({"typ": 0.9, "slow": 0.7}) == pytest.approx(1.8)
+    assert logic.bench_noise_mv({"typ": 0.7, "slow": 0.9}) == pytest.approx(1.8)
+
+
+def result(code=70, cycles=1640, done=True, rejected=0):
+    return calibrate.Result(code=code, cycles=cycles, done=done, fail=not done, evenodd_ps=0.0, rejected=rejected)
+
+
+def test_tally_of_noisy_runs():
+    good = logic.Condition(logic.Case("good", 0.42, 0.0, True), runs=1000, seed=1)
+    runs = [result()] * 994 + [result(code=72)] * 2 + [result(code=1, cycles=4097, done=False, rejected=2)] * 4
+    counts = logic.tally(good, runs, 70.3)
+    assert (counts.runs, counts.false_fails, counts.rejected, counts.far, counts.most_cycles) == (1000, 4, 8, 2, 4097)
+    assert counts.problems and "bound 1.02 %" in counts.problems[0]
+    assert not logic.tally(good, runs[:997] + [result()] * 3, 70.3).problems
+
+    few = logic.Condition(logic.Case("few", 0.42, 5.0, True), runs=40, seed=1)
+    assert not logic.tally(few, [result()] * 39 + [result(done=False, cycles=4097)], 70.3).problems
+    assert logic.tally(few, [result()] * 38 + [result(done=False, cycles=4097)] * 2, 70.3).problems
+    assert logic.tally(few, [result()] * 39, 70.3).problems
+
+    bad = logic.Condition(logic.Case("bad", 0.42, 30.0, False), runs=3, seed=1)
+    failed = calibrate.Result(code=70, cycles=4097, done=False, fail=True, evenodd_ps=0.0, low=50, high=90, rejected=2)
+    assert not logic.tally(bad, [failed] * 3, 70.3).problems
+    assert logic.tally(bad, [failed, failed, result()], 70.3).problems
+    elsewhere = calibrate.Result(code=71, cycles=4097, done=False, fail=True, evenodd_ps=0.0, low=50, high=90)
+    assert logic.tally(bad, [failed, failed, elsewhere], 70.3).problems
+    rail = logic.Condition(logic.Case("rail", 0.25, 0.0, False, True), runs=2, seed=1)
+    assert not logic.tally(rail, [result(code=1, cycles=4097, done=False)] * 2, -35.0).problems
+    assert logic.tally(rail, [result(code=1, cycles=4097, done=False), result(code=2, cycles=4097, done=False)],
+                       -35.0).problems
+
+
+def test_conditions_give_every_run_its_own_seed():
+    noiseless = logic.cases(0.2, 30.0, "typ") + logic.cases(0.2, 30.0, "fast")
+    noisy = logic.conditions(noiseless)
+    assert not [condition for condition in noisy if condition.case.stuck is not None]
+    worst = sorted((c.case.corner, c.case.duty) for c in noisy if c.runs == logic.WORST_RUNS)
+    assert worst == [("fast", 0.42), ("fast", 0.58), ("typ", 0.5)]
+    seeds = [seed for c in noisy for seed in range(c.seed, c.seed + c.runs)]
+    assert len(seeds) == len(set(seeds))
+
+
+def test_sensor_noise_matches_a_gaussian(tmp_path):
+    # 1 mV of input against 2 mV rms: the comparator decides 1 on Phi(0.5) = 69.1 % of strobes
+    lines = simulate(tmp_path, CASES / "dcc_sensor_noise_tb.sv", "dcc_sensor_noise_tb", [ROOT / "model" / "dcc_sensor.sv"],
+                     ["+gain=1", "+zero=1", "+tau1=1", "+tau2=0.5", "+offset=0", "+noise=2"])
+    (ones, strobes) = (int(value) for value in fields(lines, "ones")[0])
+    assert strobes == 4000
+    assert ones / strobes == pytest.approx(0.6915, abs=0.025)
+    # Another seed draws other noise, the same seed after a restart the same
+    assert fields(lines, "reseeded") != fields(lines, "ones")
+    assert fields(lines, "repeated") == fields(lines, "ones")
+    # Without +noise the decision is the sign of the input alone
+    quiet = simulate(tmp_path, CASES / "dcc_sensor_noise_tb.sv", "dcc_sensor_noise_tb", [ROOT / "model" / "dcc_sensor.sv"],
+                     ["+gain=1", "+zero=1", "+tau1=1", "+tau2=0.5", "+offset=0"])
+    assert fields(quiet, "ones") == [["4000", "4000"]]
+
+
+def test_noise_off_by_default_and_seeds_change_runs(model_folder):
+    table = linear_table(70.4)
+    quiet = calibrate.run_many(model_folder, table, SENSOR, 0.0, 3, seed=7)
+    assert len({(r.code, r.cycles) for r in quiet}) == 1
+    assert [r.seed for r in quiet] == [7, 8, 9]
+    noisy = calibrate.run_many(model_folder, table, SENSOR, 0.0, 6, seed=7, noise_mv=3.0)
+    assert len({r.cycles for r in noisy}) > 1
+    assert all(r.done and abs(r.code - 69.4) <= 2 for r in noisy)
+    assert [(r.code, r.cycles) for r in calibrate.run_many(model_folder, table, SENSOR, 0.0, 6, seed=7, noise_mv=3.0)] \
+        == [(r.code, r.cycles) for r in noisy]
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_comparator_fails_and_parks_at_the_middle(model_folder, level):
+    result = calibrate.run(model_folder, linear_table(70.4), SENSOR, 0.0, stuck=level)
+    assert (result.done, result.fail, result.cycles, result.code) == (False, True, 4097, 128)
+    assert (result.low, result.high) == ((0, 255) if level == 0 else (255, 0))
+    assert result.rejected == result.attempts >= 2
+
+
+def test_verilator_and_icarus_agree_without_noise(tmp_path):
+    table = linear_table(70.4)
+    for offset in (0.0, 7.0, -40.0):
+        icarus = calibrate.run(tmp_path / "icarus", table, SENSOR, offset)
+        verilator = calibrate.run(tmp_path / "verilator", table, SENSOR, offset, simulator="verilator")
+        assert (icarus.code, icarus.cycles, icarus.low, icarus.high) == \
+            (verilator.code, verilator.cycles, verilator.low, verilator.high)
+
+
+def test_search_confirms_one_code_outside_its_bracket(tmp_path):
+    # Trace of a noiseless search: the last two trial codes of each search lie one code below and two
+    # above its final code; the CHOP-high search is followed by the mean
+    folder = tmp_path / "trace"
+    table = linear_table(70.4)
+    target = calibrate.compile_model(folder)
+    arguments = calibrate.model_arguments(folder, table, SENSOR, 0.0, 0.0)
+    done = subprocess.run(calibrate._launch(target) + arguments + ["+trace"], cwd=folder, capture_output=True,
+                          text=True, timeout=60, check=True)
+    rows = [(int(cycle), int(code), int(chop)) for cycle, code, chop in
+            re.findall(r"^trace (\d+) code (\d+) evenodd \S+ chop ([01])", done.stdout, re.M)]
+    (line,) = calibrate.LINE.findall(done.stdout)
+    low, high = int(line[7]), int(line[8])
+    for chop, final, tail in ((0, low, 0), (1, high, 1)):
+        trials = [code for _, code, state in rows if state == chop]
+        steps = [code for index, code in enumerate(trials) if index == 0 or code != trials[index - 1]]
+        assert steps[len(steps) - 2 - tail:len(steps) - tail] == [final - 1, final + 2]
+    assert steps[-1] == (low + high + 1) // 2

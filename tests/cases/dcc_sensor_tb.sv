@@ -11,6 +11,8 @@ module dcc_sensor_tb;
     dcc_sensor sensor (
         .WCLK       (wclk),
         .CHOP       (chop),
+        .RESTART    (1'b0),
+        .SEED       (1),
         .EVENODD_PS (evenodd_ps),
         .CMP        (cmp)
     );

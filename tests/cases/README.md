@@ -7,7 +7,7 @@ once in ascii, and the tests check both against the analytic RC response.
 
 # Logic cases
 
-`dcc_table_42.txt` and `dcc_table_58.txt` are the typical code tables of the logic bench (code, even/odd
+`dcc_table_42_typ.txt` and `dcc_table_58_typ.txt` are the typical code tables of the logic bench (code, even/odd
 at the main mux output in ps, CK minus CKB average in mV), and `dcc_sensor_typ.txt` holds the sensor's
 gain and zero fitted to them with the filter poles. Their first line names the command that wrote them.
 `tx_logic_tb.sv` drives tx_logic's register port for tests/test_logic.py, and `dcc_sensor_tb.sv` steps
