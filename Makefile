@@ -98,6 +98,24 @@ dccmc-split: SAMPLES ?= 10
 dccmc-split:
 	$(PYTHON) -m slotdriver.dccmc --corner $(CORNER) --study $(SAMPLES) --jobs 2 --out build/run/dccmc-split-$(CORNER)
 
+# dccmc at fast on the mismatch seeds whose comparator offset is largest at typical, clkmux
+# extracted (make extract first), 2 runs at once. Seeds 11 and 4 hold the two largest offsets
+# (-17.6 and +12.7 mV). The records list no other seed's offset, so 18 stands in as the third until
+# a sign-off run names it. A sample that ends in DCC_FAIL prints its search codes and fails, and
+# the other seeds still run (-k).
+SEEDS ?= 11 4 18
+DCCMC_FAST_RUNS := $(foreach seed,$(SEEDS),dccmc-fast-$(seed))
+EXTRACTED ?= build/extracted/clkmux_folded.spice
+
+.PHONY: dccmc-fast $(DCCMC_FAST_RUNS)
+dccmc-fast:
+	$(MAKE) -k -j2 $(DCCMC_FAST_RUNS)
+
+$(DCCMC_FAST_RUNS): dccmc-fast-%:
+	mkdir -p build/run/$@
+	$(PYTHON) -m slotdriver.dccmc --corner fast --seed $* --extracted $(EXTRACTED) --out build/run/$@ > build/run/$@/figures.txt
+	sed 's/^/$@ /' build/run/$@/figures.txt
+
 # Tail currents, Vds and Vds - Vdsat, and CML swings at the four corners (doc/headroom.rst)
 .PHONY: headroom
 headroom:

@@ -256,7 +256,7 @@ def compile_model(folder, settle=256, rtl_folder=None, model_folder=None, simula
     else:
         build = folder / f"{name}.obj"
         target = build / MODEL_TOP
-        command = [_tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+        command = [_tool("verilator"), "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                    "--top-module", MODEL_TOP, f"-GSETTLE={int(settle)}", "--Mdir", str(build), "-o", MODEL_TOP]
     if target.is_file():
         return target

@@ -139,12 +139,17 @@ def sample(header_text, netlist_text, folder):
                   "tau2_ns": figures["tau2_ns"], "offset_mv": figures["offset_mv"]}
     found = calibrate.run(folder / "model", table, parameters, figures["offset_mv"])
     if not found.done:
-        raise RuntimeError(f"the search on the model ended in DCC_FAIL at code {found.code}")
+        raise RuntimeError(f"the search on the model ended in DCC_FAIL at code {found.code} with offset_mv "
+                           f"{figures['offset_mv']:.4g}, CHOP-low code {found.low}, CHOP-high code {found.high}")
+    if found.spread is None:
+        raise RuntimeError(f"the search on the model reached DCC_DONE without a code from each chop state "
+                           f"(low {found.low}, high {found.high})")
     null = calibrate.null_code(table, parameters)
 
     final = trim.code_table(header_text, netlist_text, folder / "final", DUTY, [found.code] * FINAL_SLOTS)
     return {"trimmed": sum(row[1] for row in final) / len(final), "untrimmed": coarse[0][1],
-            "code": found.code, "cycles": found.cycles, "offset_mv": figures["offset_mv"], "zero_mv": zero,
+            "code": found.code, "low": found.low, "high": found.high, "spread": found.spread,
+            "cycles": found.cycles, "offset_mv": figures["offset_mv"], "zero_mv": zero,
             "gain_mv_per_ps": gain, "predicted_ps": found.evenodd_ps, "null_code": null,
             "null_evenodd_ps": calibrate.evenodd_at(table, null)}
 
@@ -233,12 +238,15 @@ def main(argv=None):
                         help="stage-2 load XR2P of clkbuf this much higher, in a copy of the netlist")
     parser.add_argument("--out", help="run folder of a hand run")
     parser.add_argument("--netlist", help="cells of a hand run from this file (default: every leaf cell)")
+    parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
     parser.add_argument("--study", type=int, metavar="SAMPLES",
                         help="run each split over this many seeds, and the forced load, at --corner")
     parser.add_argument("--jobs", type=int, default=2, help="runs at once in a study")
     options = parser.parse_args(argv)
-    if (options.seed or options.netlist or options.study) and not options.corner:
-        parser.error("--seed, --netlist and --study are for hand runs, which need --corner")
+    if (options.seed or options.netlist or options.study or options.extracted) and not options.corner:
+        parser.error("--seed, --netlist, --extracted and --study are for hand runs, which need --corner")
+    if options.extracted and (options.netlist or options.study):
+        parser.error("--extracted replaces clkmux in the leaf cells of one hand run, not with --netlist or --study")
 
     if options.study:
         folder = Path(options.out or kit.ROOT / "build" / "run" / f"dccmc-study-{options.corner}")
@@ -251,7 +259,8 @@ def main(argv=None):
         return 0
 
     try:
-        header_text, netlist_text, folder, _ = kit.bench_inputs("dccmc", options.corner, options.out)
+        header_text, netlist_text, folder, _ = kit.bench_inputs("dccmc", options.corner, options.out,
+                                                                 options.extracted)
         if options.corner and options.seed:
             header_text = kit.header(options.corner, options.seed)
         if options.corner and options.netlist:

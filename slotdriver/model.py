@@ -18,7 +18,6 @@ UNIT_INTERVAL = 400e-12
 POST_CODE = 12
 LANE_DUTY = 0.42
 OTHER_DUTY = 0.58
-OFFSETS_MV = (0.0, 10.0, -10.0)
 JITTER_RMS_PS = 1.2
 BER = 1e-12
 
@@ -34,7 +33,20 @@ EYE_BITS = 2 * prbs.PERIOD
 # 8 ps a sample: the far end is smooth, and the eye measurements interpolate to 4 ps
 SAMPLE = UNIT_INTERVAL / 50
 
-TABLES_COMMAND = "python3 -m slotdriver.model --corner typ{} --tables {}"
+TABLES_COMMAND = "python3 -m slotdriver.model --corner {}{} --tables {}"
+# Corners whose tables the logic bench runs on
+TABLE_CORNERS = ("typ", "fast")
+
+# Comparator offsets and buffer spread of the calibration runs
+OFFSET_FLOOR_MV = 10.0
+OFFSET_SIGMAS = 4
+SHIFT_SIGMAS = 3
+
+# Benches share no results, so these come from bench dccmc's 20 mismatch samples at typical in the
+# last sign-off run with clkmux extracted (Duty-cycle correction under mismatch, Twenty samples at
+# typical), and are set again from each new sign-off run.
+OFFSET_SIGMA_MV = 6.1
+UNTRIMMED_SIGMA_PS = 10.5
 
 
 class ModelError(RuntimeError):
@@ -290,13 +302,69 @@ def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER
     return tables, values
 
 
+def offsets_mv():
+    """Comparator offsets of the timed calibration runs: 0 and plus and minus the larger of the floor and 4 sigma."""
+    reach = max(OFFSET_FLOOR_MV, OFFSET_SIGMAS * OFFSET_SIGMA_MV)
+    return (0.0, reach, -reach)
+
+
+def shifts():
+    """(shift_ps, offset_mv) of the four runs on the shifted table, every sign of each."""
+    shift = SHIFT_SIGMAS * UNTRIMMED_SIGMA_PS
+    offset = OFFSET_SIGMAS * OFFSET_SIGMA_MV
+    return [(sign_ps * shift, sign_mv * offset) for sign_ps in (1, -1) for sign_mv in (1, -1)]
+
+
+def shifted(table, shift_ps):
+    """The table with every code's even/odd moved by shift_ps, as calibrate.run applies shift_ps."""
+    return [(code, evenodd + shift_ps, vdiff) for code, evenodd, vdiff in table]
+
+
 def search(folder, table, values):
-    """The logic's search on the model at the measured offset and at 0, +10 and -10 mV."""
+    """The logic's search on the model at the measured offset and at each of offsets_mv()."""
     runs = {}
-    for offset in (values["offset_mv"], *OFFSETS_MV):
+    for offset in (values["offset_mv"], *offsets_mv()):
         if offset not in runs:
             runs[offset] = calibrate.run(Path(folder) / "search", table, values, offset)
     return runs
+
+
+def shifted_search(folder, table, values):
+    """The search on the shifted tables, keyed by (shift_ps, offset_mv)."""
+    return {(shift, offset): calibrate.run(Path(folder) / "search", table, values, offset, shift_ps=shift)
+            for shift, offset in shifts()}
+
+
+def worst_cycles(results):
+    """Most word clocks to DCC_DONE of the runs, a run that did not end in DCC_DONE counting as failed."""
+    results = list(results)
+    if not results:
+        raise ModelError("no calibration run to take the worst of")
+    return max(result.cycles if result.done and not result.fail else calibrate.FAILED_CYCLES for result in results)
+
+
+def run_figures(result, label):
+    """Word clocks, code, both searches' codes and their spread of one run; -1 for a search that never ended."""
+    spread = result.spread
+    if result.done and spread is None:
+        raise ModelError(f"run {label} reached DCC_DONE without a code from each search")
+    return {f"cal_cycles_{label}": worst_cycles([result]), f"code_{label}": result.code, f"low_{label}": result.low,
+            f"high_{label}": result.high, f"spread_{label}": -1 if spread is None else spread}
+
+
+def search_figures(runs, shifted_runs, table, values):
+    """Figures of the offset runs, whose worst is cal_cycles, and of the shifted runs, which stay out of it."""
+    offsets = offsets_mv()
+    figures = {"cal_cycles": worst_cycles(runs[offset] for offset in offsets)}
+    for offset in offsets:
+        figures |= run_figures(runs[offset], _label(offset))
+
+    figures["cal_cycles_shifted"] = worst_cycles(shifted_runs.values())
+    for (shift, offset), result in shifted_runs.items():
+        figures |= run_figures(result, f"shifted_{_label(shift, 'ps')}_{_label(offset)}")
+    for shift in dict.fromkeys(shift for shift, _ in shifted_runs):
+        figures[f"null_code_shifted_{_label(shift, 'ps')}"] = calibrate.null_code(shifted(table, shift), values)
+    return figures
 
 
 def run_model(header, netlist, folder, vdd):
@@ -318,32 +386,38 @@ def run_model(header, netlist, folder, vdd):
     table = calibrate.load_table(folder / "dcc_table_42.txt")
     values = calibrate.load_sensor(folder / "sensor.txt")
     runs = search(folder, table, values)
+    shifted_runs = shifted_search(folder, table, values)
     nominal = runs[values["offset_mv"]]
 
     time, far, bits, start = farend(folder / "farend", pulse_path, nominal.evenodd_ps)
-    figures = {"cal_cycles": max(runs[offset].cycles for offset in OFFSETS_MV), "code": nominal.code,
-               "evenodd_ps": nominal.evenodd_ps}
+    searches = search_figures(runs, shifted_runs, table, values)
+    figures = {"cal_cycles": searches.pop("cal_cycles"), "code": nominal.code, "evenodd_ps": nominal.evenodd_ps}
     figures |= eye_figures(time, far, bits, start)
-    figures |= {f"cal_cycles_{_label(offset)}": runs[offset].cycles for offset in OFFSETS_MV}
+    figures |= searches
     figures |= {"null_code": calibrate.null_code(table, values), "offset_mv": values["offset_mv"],
                 "gain_mv_per_ps": values["gain_mv_per_ps"], "zero_mv": values["zero_mv"],
                 "tau1_ns": values["tau1_ns"], "tau2_ns": values["tau2_ns"]}
     return figures
 
 
-def _label(offset):
-    return "0mv" if offset == 0 else f"{'plus' if offset > 0 else 'minus'}{abs(offset):g}mv"
+def _label(value, unit="mv"):
+    """Figure-name label of a signed value, 24.4 mV as plus24p4mv, since a name holds no point or sign."""
+    magnitude = f"{abs(value):.1f}".removesuffix(".0").replace(".", "p")
+    if magnitude == "0":
+        return f"0{unit}"
+    return f"{'plus' if value > 0 else 'minus'}{magnitude}{unit}"
 
 
-def write_tables(header, netlist, folder, out, argument, extracted=None):
-    """Typical 42 % and 58 % code tables and the sensor file for the logic bench."""
+def write_tables(header, netlist, folder, out, argument, corner, extracted=None):
+    """42 % and 58 % code tables and the sensor file of one corner for the logic bench."""
     tables, values = block_parameters(header, netlist, folder)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    command = TABLES_COMMAND.format(f" --extracted {extracted}" if extracted else "", argument)
-    calibrate.write_table(out / "dcc_table_42.txt", tables[LANE_DUTY], command)
-    calibrate.write_table(out / "dcc_table_58.txt", tables[OTHER_DUTY], command)
-    calibrate.write_sensor(out / "dcc_sensor_typ.txt", values, command)
+    command = TABLES_COMMAND.format(corner, f" --extracted {extracted}" if extracted else "", argument)
+    names = calibrate.case_files(corner)
+    calibrate.write_table(out / names["table42"], tables[LANE_DUTY], command)
+    calibrate.write_table(out / names["table58"], tables[OTHER_DUTY], command)
+    calibrate.write_sensor(out / names["sensor"], values, command)
     return values
 
 
@@ -352,17 +426,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
     parser.add_argument("--out", help="run folder of a hand run")
-    parser.add_argument("--tables", metavar="DIR", help="write the typical code tables and sensor file into DIR")
+    parser.add_argument("--tables", metavar="DIR", help="write the code tables and sensor file of --corner into DIR")
     parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
     options = parser.parse_args(argv)
     started = clock.time()
 
     try:
         if options.tables:
-            if options.corner != "typ":
-                raise ModelError("the tables are the typical ones: give --corner typ with --tables")
+            if options.corner not in TABLE_CORNERS:
+                raise ModelError(f"the logic bench's tables are made at {' or '.join(TABLE_CORNERS)}: give --corner")
             header, netlist, folder, _ = kit.bench_inputs("model", options.corner, options.out, options.extracted)
-            values = write_tables(header, netlist, folder, options.tables, options.tables, options.extracted)
+            values = write_tables(header, netlist, folder, options.tables, options.tables, options.corner,
+                                  options.extracted)
             figures = {key: values[key] for key in calibrate.SENSOR_KEYS}
         else:
             header, netlist, folder, vdd = kit.bench_inputs("model", options.corner, options.out, options.extracted)

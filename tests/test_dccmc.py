@@ -121,7 +121,7 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
 
     def search(folder, table, parameters, offset_mv, **_):
         seen.update(parameters, table=table)
-        return calibrate.Result(code=67, cycles=1400, done=True, fail=False, evenodd_ps=-2.5)
+        return calibrate.Result(code=67, cycles=1400, done=True, fail=False, evenodd_ps=-2.5, low=72, high=62)
 
     monkeypatch.setattr(calibrate, "run", search)
     values = dccmc.sample("* header", "* netlist", tmp_path)
@@ -132,6 +132,7 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
     assert values["untrimmed"] == pytest.approx(law(128)[1])
     assert values["trimmed"] == pytest.approx(-3.0 + (dccmc.FINAL_SLOTS - 1) / 2)
     assert values["code"] == 67
+    assert (values["low"], values["high"], values["spread"]) == (72, 62, 10)
     assert values["offset_mv"] == 4.0
     assert values["zero_mv"] == pytest.approx(1.6)
     assert seen["gain_mv_per_ps"] == pytest.approx(0.8)
@@ -145,9 +146,43 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
 def test_failed_search_is_no_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(trim, "code_table", lambda h, n, f, d, codes, *_: [law(code) for code in codes])
     monkeypatch.setattr(sensor, "measure", lambda *_: {"offset_mv": 0.0, "tau1_ns": 20.0, "tau2_ns": 6.5})
-    monkeypatch.setattr(calibrate, "run", lambda *_, **__: calibrate.Result(0, 4097, False, True, 0.0))
-    with pytest.raises(RuntimeError, match="DCC_FAIL"):
+    monkeypatch.setattr(calibrate, "run",
+                        lambda *_, **__: calibrate.Result(27, 4097, False, True, 0.0, low=4, high=50))
+    with pytest.raises(RuntimeError, match="DCC_FAIL at code 27 .*low code 4, CHOP-high code 50"):
         dccmc.sample("* header", "* netlist", tmp_path)
+
+
+@pytest.mark.parametrize("low, high", [(-1, 62), (72, -1)])
+def test_done_search_without_both_codes_is_no_figure(monkeypatch, tmp_path, low, high):
+    monkeypatch.setattr(trim, "code_table", lambda h, n, f, d, codes, *_: [law(code) for code in codes])
+    monkeypatch.setattr(sensor, "measure", lambda *_: {"offset_mv": 0.0, "tau1_ns": 20.0, "tau2_ns": 6.5})
+    monkeypatch.setattr(calibrate, "run",
+                        lambda *_, **__: calibrate.Result(67, 1400, True, False, 0.0, low=low, high=high))
+    with pytest.raises(RuntimeError, match="each chop state"):
+        dccmc.sample("* header", "* netlist", tmp_path)
+
+
+def test_printed_sample_holds_both_codes_and_their_spread(monkeypatch, tmp_path, capsys):
+    values = {"trimmed": -3.0, "untrimmed": -150.0, "code": 67, "low": 62, "high": 72, "spread": 10,
+              "cycles": 1464, "offset_mv": -17.6}
+    monkeypatch.setattr(dccmc, "sample", lambda *_: dict(values))
+    assert dccmc.main(["--corner", "fast", "--seed", "11", "--out", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["seed"] == "11"
+    assert printed["evenodd_trimmed_ps"] == "3.000"
+    assert (printed["low"], printed["high"], printed["spread"]) == ("62", "72", "10")
+    assert printed["offset_mv"] == "-17.6"
+
+
+def test_extracted_needs_a_single_hand_run():
+    for arguments in (["--extracted", "x.spice"], ["--corner", "fast", "--extracted", "x.spice", "--study", "2"],
+                      ["--corner", "fast", "--extracted", "x.spice", "--netlist", "y.spice"]):
+        with pytest.raises(SystemExit):
+            dccmc.main(arguments)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    assert dccmc.main(["--corner", "fast", "--extracted", str(tmp_path / "none.spice"), "--out", str(tmp_path)]) == 1
 
 
 def test_no_inputs_fail(monkeypatch, capsys):

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -199,3 +201,146 @@ def test_coarse_rows_move_onto_the_fine_run():
     assert model.aligned(list(reversed(coarse)), list(reversed(fine)))[0] == (32, 0.0, 0.0)
     with pytest.raises(model.ModelError):
         model.aligned(coarse, [(30, 3.0, 1.5)])
+
+
+# Calibration runs: offsets, shifted tables and their worst
+
+def test_offsets_are_the_larger_of_the_floor_and_four_sigma(monkeypatch):
+    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 2.0)
+    assert model.offsets_mv() == (0.0, 10.0, -10.0)
+    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 3.0)
+    assert model.offsets_mv() == pytest.approx((0.0, 12.0, -12.0))
+
+
+def test_shifted_runs_take_every_sign_of_both():
+    shifts = model.shifts()
+    assert len(shifts) == 4
+    assert {(round(shift, 6), round(offset, 6)) for shift, offset in shifts} == {
+        (31.5, 24.4), (31.5, -24.4), (-31.5, 24.4), (-31.5, -24.4)}
+
+
+def test_shifted_offset_has_no_floor(monkeypatch):
+    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 2.0)
+    monkeypatch.setattr(model, "UNTRIMMED_SIGMA_PS", 4.0)
+    assert sorted(model.shifts()) == [(-12.0, -8.0), (-12.0, 8.0), (12.0, -8.0), (12.0, 8.0)]
+
+
+@pytest.mark.parametrize("value, unit, label", [(0.0, "mv", "0mv"), (10.0, "mv", "plus10mv"),
+                                                (-24.4, "mv", "minus24p4mv"), (31.5, "ps", "plus31p5ps"),
+                                                (6.1 * 4, "mv", "plus24p4mv")])
+def test_labels_are_figure_names(value, unit, label):
+    assert model._label(value, unit) == label
+
+
+def test_shifted_table_moves_the_null_up_for_more_even_odd():
+    # even/odd falls 2 ps a code through zero at code 60, and the sensor reads 0.7 mV a ps
+    table = [(code, 2.0 * (60 - code), 0.0) for code in range(0, 129, 16)]
+    values = {"gain_mv_per_ps": 0.7, "zero_mv": 0.0, "tau1_ns": 20.0, "tau2_ns": 6.5, "offset_mv": 0.0}
+    assert calibrate.null_code(model.shifted(table, 30.0), values) == pytest.approx(75.0)
+    assert calibrate.null_code(model.shifted(table, -30.0), values) == pytest.approx(45.0)
+
+
+def result(cycles, low=30, high=40, fail=False):
+    return calibrate.Result(code=(low + high) // 2, cycles=calibrate.FAILED_CYCLES if fail else cycles,
+                            done=not fail, fail=fail, evenodd_ps=1.0, low=low, high=high)
+
+
+def test_worst_cycles_counts_a_failure_as_4097():
+    assert model.worst_cycles([result(1500), result(1800)]) == 1800
+    assert model.worst_cycles([result(1800), result(1500)]) == 1800
+    assert model.worst_cycles([result(1500), result(0, -1, 40, fail=True)]) == 4097
+    # neither flag set is no calibration either
+    neither = calibrate.Result(code=35, cycles=2000, done=False, fail=False, evenodd_ps=0.0, low=30, high=40)
+    assert model.worst_cycles([neither]) == 4097
+    with pytest.raises(model.ModelError):
+        model.worst_cycles([])
+
+
+def test_run_figures_of_a_failed_and_a_garbled_run():
+    figures = model.run_figures(result(0, 2, -1, fail=True), "0mv")
+    assert figures == {"cal_cycles_0mv": 4097, "code_0mv": 0, "low_0mv": 2, "high_0mv": -1, "spread_0mv": -1}
+    with pytest.raises(model.ModelError):
+        model.run_figures(result(1464, -1, 40), "0mv")
+
+
+TABLE = [(code, 2.0 * (60 - code), 1.5 * (60 - code)) for code in range(0, 256, 16)]
+SENSOR = {"gain_mv_per_ps": 0.7, "zero_mv": 0.0, "tau1_ns": 20.0, "tau2_ns": 6.5, "offset_mv": 3.0}
+
+
+def fake_model(monkeypatch, tmp_path, cycles):
+    """run_model with every bench replaced; cycles maps (shift_ps, offset_mv) to a Result or an error."""
+    monkeypatch.setattr(model, "block_parameters", lambda *_, **__: ({model.LANE_DUTY: TABLE}, dict(SENSOR)))
+    monkeypatch.setattr(model, "driver_pulse", lambda *_: tmp_path / "pulse.txt")
+    monkeypatch.setattr(model, "farend", lambda *_: (None, None, None, None))
+    monkeypatch.setattr(model, "eye_figures", lambda *_: {"eye_height_mv": 150.0, "eye_width_ui": 0.86})
+    asked = []
+
+    def run(folder, table, values, offset_mv, shift_ps=0.0, **_):
+        asked.append((shift_ps, offset_mv))
+        assert table == [tuple(row) for row in TABLE]
+        answer = cycles[(round(shift_ps, 6), round(offset_mv, 6))]
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(calibrate, "run", run)
+    return model.run_model("* header", "* netlist", tmp_path, 1.2), asked
+
+
+def runs_with(worst_offset, failed_shift):
+    cycles = {(0.0, 3.0): result(3000, 28, 32)}
+    for offset in (0.0, 24.4, -24.4):
+        cycles[(0.0, offset)] = result(1900 if offset == worst_offset else 1464, 20, 40)
+    for shift in (31.5, -31.5):
+        for offset in (24.4, -24.4):
+            failed = (shift, offset) == failed_shift
+            cycles[(shift, offset)] = result(2100, 2 if failed else 10, -1 if failed else 50, fail=failed)
+    return cycles
+
+
+@pytest.mark.parametrize("worst_offset", [24.4, -24.4])
+def test_cal_cycles_is_the_worst_offset_run_alone(monkeypatch, tmp_path, worst_offset):
+    figures, asked = fake_model(monkeypatch, tmp_path, runs_with(worst_offset, (-31.5, -24.4)))
+    assert figures["cal_cycles"] == 1900
+    assert figures["cal_cycles_shifted"] == 4097
+    assert figures["code"] == 30 and figures["evenodd_ps"] == 1.0
+    label = model._label(worst_offset)
+    assert figures[f"cal_cycles_{label}"] == 1900
+    assert figures["cal_cycles_0mv"] == 1464
+    assert (figures[f"low_{label}"], figures[f"high_{label}"], figures[f"spread_{label}"]) == (20, 40, 20)
+    assert len(asked) == 8
+    assert {(round(shift, 6), round(offset, 6)) for shift, offset in asked} == set(runs_with(0, None))
+
+
+@pytest.mark.parametrize("failed_shift", [(31.5, 24.4), (-31.5, -24.4), None])
+def test_cal_cycles_shifted_is_the_worst_of_the_four(monkeypatch, tmp_path, failed_shift):
+    cycles = runs_with(24.4, failed_shift)
+    if failed_shift is None:
+        cycles[(-31.5, 24.4)] = result(2500, 10, 50)
+    figures, _ = fake_model(monkeypatch, tmp_path, cycles)
+    assert figures["cal_cycles"] == 1900
+    assert figures["cal_cycles_shifted"] == (2500 if failed_shift is None else 4097)
+    for shift, offset in cycles:
+        if shift == 0:
+            continue
+        label = f"shifted_{model._label(shift, 'ps')}_{model._label(offset)}"
+        failed = (shift, offset) == failed_shift
+        assert figures[f"cal_cycles_{label}"] == cycles[(shift, offset)].cycles
+        assert figures[f"spread_{label}"] == (-1 if failed else 40)
+        assert figures[f"code_{label}"] == cycles[(shift, offset)].code
+    # null of the 42 % table at code 60, moved 2 ps a code
+    assert figures["null_code_shifted_plus31p5ps"] == pytest.approx(75.75)
+    assert figures["null_code_shifted_minus31p5ps"] == pytest.approx(44.25)
+
+
+def test_every_model_figure_name_is_one_signoff_reads(monkeypatch, tmp_path):
+    figures, _ = fake_model(monkeypatch, tmp_path, runs_with(24.4, None))
+    assert all(re.fullmatch(r"[A-Za-z_]\w*", name) for name in figures)
+    assert {"cal_cycles_plus24p4mv", "code_minus24p4mv", "spread_shifted_minus31p5ps_plus24p4mv"} <= set(figures)
+
+
+def test_a_failed_search_run_fails_the_bench(monkeypatch, tmp_path):
+    cycles = runs_with(24.4, None)
+    cycles[(-31.5, 24.4)] = calibrate.CalibrationError("DCC model run failed: 0 result lines of 1")
+    with pytest.raises(calibrate.CalibrationError):
+        fake_model(monkeypatch, tmp_path, cycles)
