@@ -70,7 +70,7 @@ XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
 
 * clock loads: duty sensor, divider and the five retiming latches wired as in the lane
-XSENSE CK CKB CHOP WCLK CMP VDDLAT 0 dutysense
+XSENSE CK CKB CHOP WCLK CMP NBIAS VDDLAT 0 dutysense
 XDIV CK CKB D625 D625B NBIAS VDDDIV 0 div2cml
 XLAT1 E EB CKB CK MAP MAN NBIAS VDDLAT 0 latchcml
 XLAT2 O OB CKB CK L2P L2N NBIAS VDDLAT 0 latchcml

@@ -4,8 +4,9 @@ dutysense_tb: decisions at +-1.4 mV in both chop states, filter poles, ripple, d
 .param halfwidth={period/2-edge}
 
 * sensor A sees CKMP 1.4 mV above CKMN on average, sensor B 1.4 mV below
-Vckpa ckpa_src 0 dc 0 ac 1 pulse({vdd-swing} {vdd} 0 {edge} {edge} {halfwidth+skew} {period})
-Vckna ckna_src 0 pulse({vdd-swing} {vdd} {period/2} {edge} {edge} {halfwidth-skew} {period})
+* The dc values set the ac analysis at the clock's average, where the preamplifier works.
+Vckpa ckpa_src 0 dc {vdd-swing/2} ac 0.5 pulse({vdd-swing} {vdd} 0 {edge} {edge} {halfwidth+skew} {period})
+Vckna ckna_src 0 dc {vdd-swing/2} ac -0.5 pulse({vdd-swing} {vdd} {period/2} {edge} {edge} {halfwidth-skew} {period})
 Vckpb ckpb_src 0 pulse({vdd-swing} {vdd} 0 {edge} {edge} {halfwidth-skew} {period})
 Vcknb cknb_src 0 pulse({vdd-swing} {vdd} {period/2} {edge} {edge} {halfwidth+skew} {period})
 Rckpa ckpa_src ckpa 50
@@ -22,8 +23,15 @@ Rchop chop_src chop 50
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
-Xa ckpa ckna chop wclk cmpa vdda 0 dutysense
-Xb ckpb cknb chop wclk cmpb vddb 0 dutysense
+Vbias vddbias 0 {vdd}
+
+* reference current through 50 ohm, on from the operating point
+IIREF 0 irefs 100u
+RIREF irefs iref 50
+XBIAS iref nbias vddbias 0 bias
+
+Xa ckpa ckna chop wclk cmpa nbias vdda 0 dutysense
+Xb ckpb cknb chop wclk cmpb nbias vddb 0 dutysense
 
 * logic inputs on CMP
 Xlpa cmpla cmpa vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
@@ -80,12 +88,14 @@ meas tran ripple_pp pp v(xa.inp) from=95.2n to=99.2n
 let ripple_pp_uv = ripple_pp*1e6
 print ripple_pp_uv
 
-* poles from the ac response, CKMP to the comparator input
+* poles from the differential ac response, CKMP minus CKMN to INP minus INN
 ac dec 200 1e5 1e10
-let phase = ph(v(xa.inp))
+let response = v(xa.inp) - v(xa.inn)
+let phase = ph(response)
+let magnitude = mag(response)
 meas ac f90 when phase=-1.5708
-meas ac m90 find vm(xa.inp) at=f90
-meas ac m_clock find vm(xa.inp) at=1.25e9
+meas ac m90 find magnitude at=f90
+meas ac m_clock find magnitude at=1.25e9
 let w90 = 2*3.14159265*f90
 let tau_sum = 1/(w90*m90)
 let tau_product = 1/(w90*w90)

@@ -8,10 +8,16 @@ sensor_offset: dutysense comparator offset by bisection of strobed decisions, an
 * supplies
 Vsns vddsns 0 {vdd}
 Vlog vddlog 0 {vdd}
+Vbias vddbias 0 {vdd}
+
+* reference current through 50 ohm, on from the operating point
+IIREF 0 irefs 100u
+RIREF irefs iref 50
+XBIAS iref nbias vddbias 0 bias
 
 * clock averages through 50 ohm
-Vckp ckps 0 dc {common+difference/2} ac 1
-Vckn ckns 0 dc {common-difference/2}
+Vckp ckps 0 dc {common+difference/2} ac 0.5
+Vckn ckns 0 dc {common-difference/2} ac -0.5
 Rckp ckps ckmp 50
 Rckn ckns ckmn 50
 
@@ -21,7 +27,7 @@ Rwclk wclks wclk 50
 Vchop chops 0 0
 Rchop chops chop 50
 
-Xdut ckmp ckmn chop wclk cmp vddsns 0 dutysense
+Xdut ckmp ckmn chop wclk cmp nbias vddsns 0 dutysense
 
 * logic input on CMP
 Xlp cmpl cmp vddlog vddlog sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
@@ -81,13 +87,17 @@ end
 let offset_mv = -1e3*(low + high)/2
 print offset_mv trials
 
-* poles from the response of CKMP to the comparator input
+* poles from the differential response, CKMP minus CKMN to INP minus INN
+* The preamplifier's pair couples INP to INN through its tail, so a drive on CKMP alone reads poles
+* that are too fast.
 alterparam difference = 0
 reset
 ac dec 100 1e5 1e10
-let phase = ph(v(xdut.inp))
+let response = v(xdut.inp) - v(xdut.inn)
+let phase = ph(response)
+let magnitude = mag(response)
 meas ac f90 when phase=-1.5708
-meas ac m90 find vm(xdut.inp) at=f90
+meas ac m90 find magnitude at=f90
 let w90 = 2*3.14159265*f90
 let tau_sum = 1/(w90*m90)
 let tau_product = 1/(w90*w90)

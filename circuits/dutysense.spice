@@ -1,5 +1,5 @@
 * duty sensor at the mux clock pins
-.subckt dutysense CKMP CKMN CHOP WCLK CMP VDD VSS
+.subckt dutysense CKMP CKMN CHOP WCLK CMP NBIAS VDD VSS
 
 * first pole, 20k and 540 fF
 * rhigh 1u wide, 14 squares plus two 80 ohm heads; 20k keeps the clock pin load light
@@ -10,7 +10,7 @@ XC1P FIRSTP VSS cap_cmim w=19u l=19u
 XC1N FIRSTN VSS cap_cmim w=19u l=19u
 
 * second resistor, 59k
-* 41.5 squares; with about 200 fF at the comparator input it makes the second pole
+* 41.5 squares, with the preamplifier's input (about 250 fF a side) for the second pole
 XR2P FIRSTP SECONDP VSS rhigh w=1u l=41.5u b=0 m=1
 XR2N FIRSTN SECONDN VSS rhigh w=1u l=41.5u b=0 m=1
 
@@ -30,23 +30,44 @@ XMcrosspp SECONDP CHOPB INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.
 XMcrossnn SECONDN CHOP INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMcrossnp SECONDN CHOPB INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* second pole capacitors
-* These sit on the comparator side of the switches, so the strobe's kickback charge is drawn from them and not through the switches. Their mismatch then belongs to the comparator and chopping removes it.
-* 100 um2 for 150 fF, plus about 50 fF of input gate on average
-* The first resistor times this capacitance (4 ns) splits the two poles, so it is kept small.
-XC2P INP VSS cap_cmim w=10u l=10u
-XC2N INN VSS cap_cmim w=10u l=10u
+* preamplifier
+* The chop switches sit ahead of it, so its own offset is chopped out with the StrongARM's. Its input
+* gates are the second pole's capacitance. Its outputs take the strobe's kickback, which moved INP
+* minus INN by up to 9 mV in a decision while the StrongARM sat on the filter, and under 0.03 mV now.
+* tail, four line units in series: a quarter of a unit's 100 uA, 26 uA at typical and 35 uA at slow
+XMpretail1 PRETAIL NBIAS PRESTACK1 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMpretail2 PRESTACK1 NBIAS PRESTACK2 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMpretail3 PRESTACK2 NBIAS PRESTACK3 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMpretail4 PRESTACK3 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* input pair, 48 um2 each: 3.9 mV.um over sqrt(48 um2), times sqrt(2), is 0.8 mV sigma
+XMprep PREN INP PRETAIL VSS sg13_lv_nmos w=10u l=1.2u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u
+XMpren PREP INN PRETAIL VSS sg13_lv_nmos w=10u l=1.2u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u
+* loads, 85 squares of rppd (22k): 0.29 V of drop gives a gain of 5.3 at typical and keeps the pair
+* out of triode at slow, where the tail carries a third more
+XRprep VDD PREP VSS rppd w=1u l=85u b=0 m=1
+XRpren VDD PREN VSS rppd w=1u l=85u b=0 m=1
+* 150 fF a side, so the StrongARM's kickback moves them by about 0.1 V and 22k recovers them in 4 ns
+XCprep PREP VSS cap_cmim w=10u l=10u
+XCpren PREN VSS cap_cmim w=10u l=10u
+* neutralization, 18.5 um2 (28 fF) from each input to the output of the same sign
+* Without them the pair's Miller capacitance doubles its input load, to 333 fF a side at typical.
+* They bring it to 213 fF. They are kept under the pair's Cgd, since more gave the filter complex poles.
+XCneutp INP PREP cap_cmim w=4.3u l=4.3u
+XCneutn INN PREN cap_cmim w=4.3u l=4.3u
 
 * StrongARM comparator, evaluates while WCLK is high
-* tail switch, 4u/0.13u, so the pair's sources reach VSS within 100 ps of the strobe
-XMtail TAIL WCLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* input pair, 8 um2 each: 3.9 mV.um over sqrt(8 um2), times sqrt(2), is 1.95 mV sigma
-XMinp DRAINP INP TAIL VSS sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XMinn DRAINN INN TAIL VSS sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-* latch NMOS, 1 um2 each, so their offset over the preamplifier gain stays near 1.4 mV sigma
+* tail switch, 1u/0.13u: a weak strobe runs the pair at a low current density and so a high gm,
+* which divides the latch's offset more. It still decides in 1.4 ns at slow.
+XMtail TAIL WCLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* input pair, 4 um2 each: 2.8 mV sigma, 0.6 mV at INP. Half the gate of an 8u/1u pair, so it kicks
+* the preamplifier's outputs less and decides sooner at slow.
+XMinp DRAINP PREP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMinn DRAINN PREN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* latch NMOS, 1 um2 each: 5.5 mV sigma between them, about 1 mV at INP, the largest share.
+* 4u/1u ones with a 1u/0.5u tail cut it by a third but missed decisions at slow.
 XMlatchnp OUTP OUTN DRAINP VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMlatchnn OUTN OUTP DRAINN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* latch PMOS, 1 um2 each
+* latch PMOS, 1 um2 each like the NMOS, and at 2.2 mV.um their mismatch counts for less
 XMlatchpp OUTP OUTN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMlatchpn OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * reset switches, 1u/0.13u precharge every node in well under the 3.2 ns low phase
@@ -56,7 +77,7 @@ XMresetdp DRAINP WCLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p
 XMresetdn DRAINN WCLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * output inverters
-* These isolate OUTP and OUTN from the SR latch. Its gate load depends on the last decision, and loading OUTP and OUTN directly held the comparator on its first decision. Both outputs dip to about 0.45 V before they split, so the inverters switch near 0.3 V (weak PMOS) to keep SET and RESET from both rising.
+* These isolate OUTP and OUTN from the SR latch. Its gate load depends on the last decision, and loading OUTP and OUTN directly held the comparator on its first decision. Both outputs dip to about 0.5 V before they split, so the inverters switch near 0.3 V (weak PMOS) to keep SET and RESET from both rising.
 XMsetpp SETP OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMsetpn SETP OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMsetnp SETN OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -13,7 +13,7 @@ xclkmux CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS clkmux
 
 * duty sensor on the mux clock pins
-xsense CK CKB CHOP WCLK CMP VDDSNS VSS dutysense
+xsense CK CKB CHOP WCLK CMP NBIAS VDDSNS VSS dutysense
 
 * clock division
 xdiv2cml CK CKB D625 D625B NBIAS VDDDIV VSS div2cml

@@ -36,8 +36,11 @@ Made by ``python3 -m slotdriver.crossed`` on the schematic with the kit's models
 circuits, the four crossings as four runs at once (``--crossing NAME``). The latch, clkmux and
 handoff benches were run again (``--bench``) after the latch clock resistors and the wider mux
 data pairs went in, and clkmux_tb once more (``--bench clkmux_tb``) after the DAC reference went to
-23 uA and clkmux's wire-load estimates left its schematic for the drawn layout. These runs use the
-schematic of every block, clkmux included.
+23 uA and clkmux's wire-load estimates left its schematic for the drawn layout. dutysense_tb was
+run again (``--bench dutysense_tb``, the four crossings three at a time) after the comparator got
+its preamplifier. The deck now holds the bias block for the preamplifier's tail, and it fits the
+poles to the filter's differential response (Duty sensor comparator). These runs use the schematic
+of every block, clkmux included.
 
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
@@ -57,7 +60,8 @@ dutysense_tb     decision +1.4 mV, CHOP low            1              1.000     
 dutysense_tb     decision +1.4 mV, CHOP high           0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP low            0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP high           1              1.000       1.000       1.000        1.000
-dutysense_tb     sensor slow pole (ns)                 at most 35     11.6        15.96       31.62        23.27
+dutysense_tb     sensor slow pole (ns)                 at most 35     15.73       20.66       32.27        26.18
+dutysense_tb     sensor supply current (uA)            under 100      51.01       42.34       48.57        46.90
 clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -50.35      -76.14      -53.06       -64.09
 padesd_cap       pad capacitance (fF)                  about 200      188.8       183.8       211.2        197.1
 deemph           de-emphasis, code 13 (dB)             at least 6     6.646       6.415       6.725        6.777
@@ -73,11 +77,12 @@ deemphasis_step, deemphasis_monotonic, return_loss and handoff_setup) hold at al
 signoff/crossed.toml is not needed. The figures nearest their need are the divider's swing at
 ss-bcs-low (0.57 V against the 0.55 V a CML latch needs), the CMOS-input latch's swing at ff-hot-low
 (0.59 V), both where the best-case sheet and low supply meet, and the sensor filter's slow pole at
-ff-wcs-high (31.6 ns against 35 ns), where rhigh is at its worst-case sheet and cold. The even/odd of
+ff-wcs-high (32.3 ns against 35 ns), where rhigh is at its worst-case sheet and cold. The even/odd of
 clkmux_tb is taken at a fixed code and says how far the trim must reach, which the trim bench judges
 at the locked corners.
 
-CPU time of each run in seconds, as each bench printed it (each crossing's runs one at a time):
+CPU time of each run in seconds, as each bench printed it (each crossing's runs one at a time, and
+the later dutysense_tb runs three at a time):
 
 ===============  ==========  ==========  ===========  ============
 bench            ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
@@ -87,7 +92,7 @@ latch_tb         1.8         1.8         1.9          1.7
 div2cml_startup  30.1        29          26.5         28
 div_chain_tb     75.1        76.6        85.1         75.1
 mux2cmos_tb      36.2        39.3        33.9         36.8
-dutysense_tb     79.1        82.1        78.8         79
+dutysense_tb     115.9       120.9       116.3        111.5
 clkmux_tb        28          29.3        28.2         28.3
 padesd_cap       0.3         0.3         0.2          0.2
 deemph           31.9        32.6        30           25.6

@@ -190,6 +190,52 @@ IREF pin left the host's current source no compliance
    fast, and the bias draws 1.69 mA at typical (1.63 to 1.76 mA over the corners, up to 2.8 % more than
    before because the line now gets its full current).
 
+Comparator offset twice its budget
+   The StrongARM sat directly on the filter, and the sign-off run's dccmc bench gave 6.1 mV sigma
+   of offset over its 20 samples at typical (-17.6 to +12.7 mV), against a budget of 3.3 mV. A hand
+   run of the same seeds on benches/sensor_offset.spice gave 5.6 mV. Most of it came from the
+   latch NMOS (1 um2, 5.5 mV sigma between the two). A strongly strobed StrongARM refers that
+   mismatch to its input almost undivided. A preamplifier with rppd loads now sits between the
+   chop switches and the StrongARM. Its pair is 48 um2 a side, its gain is 5.3 at typical, and its
+   tail is four line units in series from NBIAS. The StrongARM's tail switch went from 4u to 1u
+   and its pair from 8u/1u to 8u/0.5u. The same bench gives 1.12 mV sigma at typical and 1.09 mV
+   at fast over seeds 1 to 20 (Duty sensor comparator).
+
+First preamplifier lost its gain to the strobe
+   A 16u/1u pair with 25 kohm loads, driving the StrongARM's 8u/1u pair directly, gave 2.2 mV
+   sigma. The preamplifier's gain was 5, but at each strobe the StrongARM's tail pulled both
+   outputs down by 0.4 V. The pair went into triode, and a 1 mV input left 0.9 mV at the
+   StrongARM at the moment of decision. 150 fF of cmim on each output and a 0.5 um StrongARM pair
+   keep the dip near 120 mV, and 1 mV now gives 4.5 to 6.8 mV at the StrongARM through the
+   decision.
+
+Preamplifier's Miller capacitance slowed the filter
+   A 40u/1.2u pair loads INP and INN with 333 fF a side at typical, because its Cgd sees the gain.
+   Even with the 150 fF second-pole capacitors removed, the differential slow pole was 36 ns at
+   typical. The bench had read 24 ns, since it drove CKMP alone and the pair couples INP to INN
+   through its tail. 28 fF cmim neutralizing capacitors bring the input to 213 fF. Both sensor
+   benches now fit the poles to the differential response, which gives 22.8 and 7.8 ns at typical
+   and 30.2 and 12.8 ns at cold. With 45 fF the neutralization overshot Cgd and the fitted poles
+   came out complex.
+
+Sensor testbench measured the poles at the wrong operating point
+   dutysense_tb's ac run took CKMP at its dc value of 0 V and CKMN at the pulse's low level. That
+   did no harm while only a StrongARM in reset sat on INP and INN, but it left the preamplifier's
+   pair unbalanced and nearly off, and the bench read a slow pole of 16.4 ns at typical where the
+   offset deck read 22.4 ns. Both clock sources of the measured sensor now have dc values at the
+   clock's average.
+
+Preamplifier near triode at slow
+   With 25 kohm loads the outputs sat at 0.64 V at slow. There the tail carries 35 uA instead of
+   26 and the rppd sheet is 10 % high. The pair had 0.09 V of Vds, and the gain fell from 6.0 at
+   typical to 2.6. The loads are now 22 kohm, which gives 5.3 at typical and 5.1 at slow.
+
+Weak strobe with a large latch missed decisions at slow
+   A 1u/0.5u tail switch with 4u/1u latch NMOS cut the latch's share of the offset by a third. But
+   it took 2.0 ns to resolve 0.2 mV at typical, and at slow it did not resolve it within the
+   strobe. The latch stays at 2u/0.5u with a 1u/0.13u tail switch, which resolves 0.2 mV in 1.4 ns
+   at slow.
+
 Clock division and CMOS tree
 ----------------------------
 
