@@ -27,7 +27,7 @@ mux2cml       AP AN BP BN CK CKB YP YN NBIAS VDD VSS                            
 clkmux        CKP CKN DCCT0..DCCT6 DCCB0..DCCB3 SIGN MAP MAN MBP MBN PAP PAN PBP PBN          clkbuf, dccdac and both mux2cml, drawn
               MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS                          (doc/layout.rst); CK/CKB are the mux
                                                                                               clock pins
-dutysense     CKMP CKMN CHOP WCLK CMP VDD VSS                                                 CMP is high when CKMP averages higher,
+dutysense     CKMP CKMN CHOP WCLK CMP NBIAS VDD VSS                                           CMP is high when CKMP averages higher,
                                                                                               with CHOP low
 div2cml       CK CKB QP QN NBIAS VDD VSS                                                      QP/QN toggle on the rising edge of CK
 cml2cmos      INP INN OUT OUTB NBIAS VDD VSS                                                  OUT follows INP

@@ -85,6 +85,71 @@ The rail distance is counted from the null to code 1 or code 255, whichever is n
 first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `--edge 25` and
 `--edge 100` rerun the bench with the sharpest and slowest bench clock edges (next section).
 
+Gain against temperature
+------------------------
+
+The step is 2.23 ps at cold and 4.47 ps at slow, the same process and supply 145 C apart, so the
+range at fast and the step at slow pull against each other (DR20). We traced the factor of two with
+hand runs on the extracted clkmux (``python3 -m slotdriver.trim --corner C --extracted ...`` at cold,
+typical and slow, and operating points and 4 ns-slot transients of the same deck, schematic DC),
+outside CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14
+
+   * - Term
+     - Cold
+     - Typical
+     - Slow
+   * - DAC LSB, differential (uA)
+     - 1.042
+     - 1.247
+     - 1.429
+   * - first-stage tail (uA)
+     - 474
+     - 497
+     - 481
+   * - LSB over tail (1e-3)
+     - 2.20
+     - 2.51
+     - 2.97
+   * - first-stage load (ohm)
+     - 769
+     - 707
+     - 782
+   * - even/odd a code at the first stage, codes 240 to 255 (ps)
+     - 1.22
+     - 1.21
+     - 1.94
+   * - the same at the main mux output (ps)
+     - 2.19
+     - 2.21
+     - 4.64
+   * - CK's weak phase at the mux pins, code 255 (mV)
+     - 375
+     - 367
+     - 191
+
+The first stage is linear and its 20-80 % time, load and tail move by 3 % or less, so its gain
+follows the DAC current as a share of its tail. That share rises by 1.35 from cold to slow. Every
+tail copies NBIAS at the bias line's own low Vds (about 0.23 V at ss), where a 4u/1u unit at 105 C is
+deep in triode and its current follows Vds. The DAC's reference, a 0.92 um device on NBIAS, has its
+drain a PMOS diode drop below VDD (0.34 to 0.40 V) instead, so it draws 25 % more than a tail-like
+copy when hot and 7 % more when cold. Its narrow-width threshold (about 19 mV above the 4 um unit) and
+its PMOS mirror, which runs out of Vds at -40 C and passes 89 % of the reference, add to the spread.
+
+The rest comes after the first stage. Near the rails the slow corner's larger offset leaves CK's weak
+phase at 0.19 V at the mux pins, the limiter and output stage limit less at 105 C (the chain needs 235
+mV at the first stage to swing CK to 90 % against 165 mV at cold), and the mux select pair passes the
+runt on as a crossing shift. The chain's gain from the first stage to the mux output at the rail is
+2.39 at slow and 1.80 at cold. With the DAC current scaled to cold's share, slow's rail gain fell
+from 4.64 to 2.67 ps a code.
+
+The fix is in the DAC's reference: build it of whole bias units cascoded from the bias block's LINEG
+at the line's Vds, as the bias block does for its own copies, and give the PMOS mirror headroom at
+cold. This has not been made or run, and the step and range rows hold as they are.
+
 Bench clock edges
 -----------------
 

@@ -10,7 +10,11 @@ module dccsearch #(
     parameter int LEAD           = 5,
     parameter int VOTE_CAP       = 95,
     parameter int MOVES          = 3,
-    parameter int LARGEST_SPREAD = 32
+    // Codes further apart than this mean a faulty sensor. The limit holds the offsets the model bench
+    // runs at every corner, the larger of 10 mV and 4 sigma of the comparator's measured 1.12 mV, at
+    // fast, where the sensor gives the fewest mV a code: 10 mV a side spread the fast 50 % table's
+    // searches 19.7 codes (1.01 mV a code), and 3 codes more cover a bracket moved by noise.
+    parameter int LARGEST_SPREAD = 23
 ) (
     input  logic       WCLK,
     input  logic       RST,

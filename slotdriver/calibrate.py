@@ -271,20 +271,22 @@ def _launch(target):
     return [_tool("vvp"), "-n", target.name] if target.suffix == ".vvp" else [str(target.resolve())]
 
 
-def model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv=0.0, seed=1, runs=1, stuck=None):
+def model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv=0.0, seed=1, runs=1, stuck=None,
+                    slow_noise_mv=0.0):
     """Write the run's code table, shifted by shift_ps, and return the model's plusargs.
 
-    `stuck` 0 or 1 holds the comparator's output at that level.
+    noise_mv is the comparator's noise drawn at every strobe, slow_noise_mv the filter's, which its
+    slow pole holds across strobes (mV rms). `stuck` 0 or 1 holds the comparator's output at that level.
     """
     check_sensor(sensor)
-    if noise_mv < 0 or runs < 1 or stuck not in (None, 0, 1):
+    if noise_mv < 0 or slow_noise_mv < 0 or runs < 1 or stuck not in (None, 0, 1):
         raise CalibrationError("the noise must not be negative, a batch needs a run and stuck is 0, 1 or None")
     rows = [(code, evenodd + shift_ps, vdiff) for code, evenodd, vdiff in table]
     _columns(rows)
     write_table(Path(folder) / TABLE_NAME, rows, f"slotdriver.calibrate.run, shifted by {shift_ps:g} ps")
     return [f"+table={TABLE_NAME}", f"+gain={sensor['gain_mv_per_ps']:.9g}", f"+zero={sensor['zero_mv']:.9g}",
             f"+tau1={sensor['tau1_ns']:.9g}", f"+tau2={sensor['tau2_ns']:.9g}", f"+offset={offset_mv:.9g}",
-            f"+noise={noise_mv:.9g}", f"+seed={int(seed)}", f"+runs={int(runs)}"] + \
+            f"+noise={noise_mv:.9g}", f"+slow_noise={slow_noise_mv:.9g}", f"+seed={int(seed)}", f"+runs={int(runs)}"] + \
         ([] if stuck is None else [f"+stuck={stuck}"])
 
 
@@ -293,12 +295,12 @@ LINE = re.compile(r"^dcc run=(\d+) seed=(-?\d+) cycles=(\d+) code=(\d+) done=([0
 
 
 def run_many(folder, table, sensor, offset_mv, runs, seed=1, noise_mv=0.0, settle=256, shift_ps=0.0,
-             rtl_folder=None, model_folder=None, simulator="icarus", stuck=None):
+             rtl_folder=None, model_folder=None, simulator="icarus", stuck=None, slow_noise_mv=0.0):
     """Run tx_logic's calibration on the model `runs` times in one simulation, run k with noise seed
     seed + k; raises on any failure of the tools or the model."""
     folder = Path(folder)
     target = compile_model(folder, settle, rtl_folder, model_folder, simulator)
-    arguments = model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv, seed, runs, stuck)
+    arguments = model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv, seed, runs, stuck, slow_noise_mv)
     try:
         done = subprocess.run(_launch(target) + arguments, cwd=folder, capture_output=True, text=True,
                               timeout=120 + runs)
@@ -338,6 +340,7 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, default=DUTY_LOW, help="incoming clock duty of a search run")
     parser.add_argument("--offset", type=float, default=0.0, help="comparator offset in mV")
     parser.add_argument("--noise", type=float, default=0.0, help="comparator noise in mV rms, drawn at every strobe")
+    parser.add_argument("--slow-noise", type=float, default=0.0, help="filter noise in mV rms, held by its slow pole")
     parser.add_argument("--seed", type=int, default=1, help="noise seed of the first run")
     parser.add_argument("--runs", type=int, default=1, help="runs, each with the next seed")
     parser.add_argument("--corner", default="typ", help="corner of the tables in --cases (typ or fast)")
@@ -353,7 +356,8 @@ def main(argv=None):
                                options.duty)
         sensor = load_sensor(cases / names["sensor"])
         folder = Path(options.out) / f"{options.corner}-duty{options.duty:g}-offset{options.offset:g}"
-        results = run_many(folder, table, sensor, options.offset, options.runs, options.seed, options.noise)
+        results = run_many(folder, table, sensor, options.offset, options.runs, options.seed, options.noise,
+                           slow_noise_mv=options.slow_noise)
         print(f"null_code = {null_code(table, sensor):.2f}")
         for result in results:
             print(" ".join(f"{key}={value:.2f}" if isinstance(value, float) else f"{key}={value}"

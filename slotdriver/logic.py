@@ -22,9 +22,12 @@ DUTIES = (0.42, 0.50, 0.58)
 # Comparator offsets that must calibrate
 OFFSETS_MV = (0.0, 1.4, -1.4, 5.0, -5.0, 10.0, -10.0)
 
-# Input-referred comparator noise, mV rms a strobe, estimated at typical and slow (doc/comparator.rst).
-# The noisy runs take twice the larger, and never less than 1 mV.
-NOISE_ESTIMATE_MV = {"typ": 0.0, "slow": 0.0}
+# Noise at the comparator input, mV rms, estimated on the schematic at typical and slow (Duty sensor
+# comparator, Noise): the preamplifier's and the StrongARM's, drawn afresh at every strobe, and the
+# filter's, which its slow pole holds across strobes. The noisy runs take twice the larger of each,
+# and the strobe's never less than 1 mV.
+NOISE_ESTIMATE_MV = {"typ": 0.10, "slow": 0.11}
+SLOW_NOISE_ESTIMATE_MV = {"typ": 0.175, "slow": 0.193}
 NOISE_FLOOR_MV = 1.0
 
 # Noisy runs: each condition that must calibrate gets RUNS, the three worst get WORST_RUNS, and the
@@ -119,6 +122,11 @@ def must_fail_offset(tables, limit, margin=SPREAD_MARGIN):
 def bench_noise_mv(estimates=None):
     estimates = NOISE_ESTIMATE_MV if estimates is None else estimates
     return max(NOISE_FLOOR_MV, 2.0 * max(estimates.values()))
+
+
+def bench_slow_noise_mv(estimates=None):
+    estimates = SLOW_NOISE_ESTIMATE_MV if estimates is None else estimates
+    return 2.0 * max(estimates.values())
 
 
 def upper_bound(failures, runs, confidence=CONFIDENCE):
@@ -312,7 +320,7 @@ def run_cases(folder, loaded, noiseless):
     return outcome
 
 
-def run_conditions(folder, loaded, noisy, noise_mv):
+def run_conditions(folder, loaded, noisy, noise_mv, slow_noise_mv=0.0):
     """Every noisy condition in Verilator; (condition, tally, null)."""
     outcome = []
     for condition in noisy:
@@ -320,7 +328,8 @@ def run_conditions(folder, loaded, noisy, noise_mv):
         table, sensor, null = case_table(loaded, case)
         try:
             results = calibrate.run_many(Path(folder) / "verilator", table, sensor, sensor["offset_mv"] + case.offset_mv,
-                                         condition.runs, condition.seed, noise_mv, simulator="verilator")
+                                         condition.runs, condition.seed, noise_mv, simulator="verilator",
+                                         slow_noise_mv=slow_noise_mv)
         except calibrate.CalibrationError as error:
             outcome.append((condition, None, null, [str(error)]))
             continue
@@ -342,10 +351,10 @@ def main(argv=None):
 
     try:
         limit = spread_limit()
-        noise_mv = bench_noise_mv()
+        noise_mv, slow_noise_mv = bench_noise_mv(), bench_slow_noise_mv()
         loaded, fail_offset, noiseless = plan(options.cases, limit)
         outcome = run_cases(folder, loaded, noiseless)
-        noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv)
+        noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv, slow_noise_mv)
     except (calibrate.CalibrationError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -365,7 +374,8 @@ def main(argv=None):
             print(f"logic: case {case.name} failed: {'; '.join(problems)}", file=sys.stderr)
 
     print()
-    print(f"Noisy runs, Verilator, {noise_mv:g} mV rms at every strobe, each run with its own seed")
+    print(f"Noisy runs, Verilator, {noise_mv:g} mV rms drawn at every strobe and {slow_noise_mv:.3g} mV rms held by "
+          f"the filter, each run with its own seed")
     print(f"{'condition':24s} {'null':>7s} {'runs':>5s} {'false':>5s} {'bound %':>7s} {'rejected':>8s} "
           f"{'far':>4s} {'cycles':>11s}")
     worst_bound = 0.0
@@ -389,6 +399,7 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {len(outcome) + len(noisy)}")
     print(f"noise_mv = {noise_mv:g}")
+    print(f"slow_noise_mv = {slow_noise_mv:.4g}")
     print(f"spread_limit = {limit}")
     print(f"must_fail_offset_mv = {fail_offset:g}")
     print(f"worst_false_fail_bound_pct = {100 * worst_bound:.3f}")

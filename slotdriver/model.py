@@ -42,10 +42,11 @@ OFFSET_FLOOR_MV = 10.0
 OFFSET_SIGMAS = 4
 SHIFT_SIGMAS = 3
 
-# Benches share no results, so these come from bench dccmc's 20 mismatch samples at typical in the
-# last sign-off run with clkmux extracted (Duty-cycle correction under mismatch, Twenty samples at
-# typical), and are set again from each new sign-off run.
-OFFSET_SIGMA_MV = 6.1
+# Benches share no results, so these are records: the comparator's offset sigma over seeds 1 to 20 at
+# typical from its own offset bench (Duty sensor comparator, Offset), and the untrimmed even/odd
+# sigma of bench dccmc's 20 samples in the last sign-off run with clkmux extracted (Duty-cycle
+# correction under mismatch, Twenty samples at typical). They are set again from each new record.
+OFFSET_SIGMA_MV = 1.12
 UNTRIMMED_SIGMA_PS = 10.5
 
 

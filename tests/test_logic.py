@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.stats import multivariate_normal, norm
 
-from slotdriver import calibrate, dcc, logic, prbs, reset
+from slotdriver import calibrate, dcc, logic, model, prbs, reset
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -454,6 +455,16 @@ def test_spread_limit_read_from_the_rtl(tmp_path):
         logic.spread_limit(source)
 
 
+def test_spread_limit_holds_the_model_offsets_at_fast_with_3_codes_to_spare():
+    # The model bench's offsets, the larger of 10 mV and 4 sigma, on the committed fast tables
+    table42, table58, sensor = logic.load_corner(CASES, "fast")
+    reach = max(model.OFFSET_FLOOR_MV, model.OFFSET_SIGMAS * model.OFFSET_SIGMA_MV)
+    widest = max(logic.chopped_spread(calibrate.table_for_duty(table42, table58, duty), sensor,
+                                      sensor["offset_mv"] + sign * reach)
+                 for duty in logic.DUTIES for sign in (1, -1))
+    assert math.ceil(widest) + 3 == logic.spread_limit()
+
+
 def test_bench_noise_is_twice_the_estimate_and_at_least_1_mv():
     assert logic.bench_noise_mv({"typ": 0.2, "slow": 0.3}) == 1.0
     assert logic.bench_noise_mv({"typ": 0.9, "slow": 0.7}) == pytest.approx(1.8)
@@ -499,20 +510,41 @@ def test_conditions_give_every_run_its_own_seed():
     assert len(seeds) == len(set(seeds))
 
 
+def noise_run(folder, *arguments):
+    lines = simulate(folder, CASES / "dcc_sensor_noise_tb.sv", "dcc_sensor_noise_tb", [ROOT / "model" / "dcc_sensor.sv"],
+                     ["+gain=1", "+zero=1", "+tau2=0.5", "+offset=0", *arguments])
+    return {label: tuple(int(value) for value in fields(lines, label)[0]) for label in ("ones", "reseeded", "repeated")}
+
+
+def agreeing(rho, threshold):
+    """Chance that two unit Gaussians of correlation rho fall on the same side of -threshold."""
+    both = multivariate_normal([0, 0], [[1, rho], [rho, 1]])
+    below = both.cdf([-threshold, -threshold])
+    return 1 - 2 * (norm.cdf(-threshold) - below)
+
+
 def test_sensor_noise_matches_a_gaussian(tmp_path):
-    # 1 mV of input against 2 mV rms: the comparator decides 1 on Phi(0.5) = 69.1 % of strobes
-    lines = simulate(tmp_path, CASES / "dcc_sensor_noise_tb.sv", "dcc_sensor_noise_tb", [ROOT / "model" / "dcc_sensor.sv"],
-                     ["+gain=1", "+zero=1", "+tau1=1", "+tau2=0.5", "+offset=0", "+noise=2"])
-    (ones, strobes) = (int(value) for value in fields(lines, "ones")[0])
+    # 1 mV of input against 2 mV rms: the comparator decides 1 on Phi(0.5) = 69.1 % of strobes, and two
+    # strobes in a row agree on 57.3 %, as independent draws
+    counts = noise_run(tmp_path, "+tau1=1", "+noise=2")
+    ones, strobes, agree = counts["ones"]
     assert strobes == 4000
-    assert ones / strobes == pytest.approx(0.6915, abs=0.025)
+    assert ones / strobes == pytest.approx(norm.cdf(0.5), abs=0.025)
+    assert agree / (strobes - 1) == pytest.approx(agreeing(0.0, 0.5), abs=0.025)
     # Another seed draws other noise, the same seed after a restart the same
-    assert fields(lines, "reseeded") != fields(lines, "ones")
-    assert fields(lines, "repeated") == fields(lines, "ones")
-    # Without +noise the decision is the sign of the input alone
-    quiet = simulate(tmp_path, CASES / "dcc_sensor_noise_tb.sv", "dcc_sensor_noise_tb", [ROOT / "model" / "dcc_sensor.sv"],
-                     ["+gain=1", "+zero=1", "+tau1=1", "+tau2=0.5", "+offset=0"])
-    assert fields(quiet, "ones") == [["4000", "4000"]]
+    assert counts["reseeded"] != counts["ones"]
+    assert counts["repeated"] == counts["ones"]
+    # Without noise the decision is the sign of the input alone
+    assert noise_run(tmp_path, "+tau1=1")["ones"] == (4000, 4000, 3999)
+
+
+def test_filter_noise_is_held_by_the_slow_pole(tmp_path):
+    # With tau1 = 6.4 ns a strobe keeps exp(-1) of the last strobe's drift: the same 69.1 % of ones, but
+    # 67.0 % of neighbours agree instead of 57.3 %
+    ones, strobes, agree = noise_run(tmp_path, "+tau1=6.4", "+slow_noise=2")["ones"]
+    assert ones / strobes == pytest.approx(norm.cdf(0.5), abs=0.04)
+    assert agree / (strobes - 1) == pytest.approx(agreeing(math.exp(-1), 0.5), abs=0.025)
+    assert agree / (strobes - 1) > agreeing(0.0, 0.5) + 0.04
 
 
 def test_noise_off_by_default_and_seeds_change_runs(model_folder):

@@ -1,5 +1,5 @@
-// Icarus testbench of the model's comparator noise: decisions on a still input, counted over three
-// restarts with seeds 1, 2 and 1 again
+// Icarus testbench of the model's comparator noise: decisions on a still input, and how often two in a
+// row agree, counted over three restarts with seeds 1, 2 and 1 again
 `timescale 1ps / 1ps
 
 module dcc_sensor_noise_tb;
@@ -22,17 +22,24 @@ module dcc_sensor_noise_tb;
     );
 
     task automatic count(input int from_seed, input string label);
-        int ones;
+        int ones, agree;
+        logic last;
         seed = from_seed;
         #100 restart = 1'b1;
         #100 restart = 1'b0;
         ones = 0;
+        agree = 0;
+        last = 1'b0;
         for (int strobe = 0; strobe < WARM_UP + STROBES; strobe++) begin
             #3000 wclk = 1'b1;
-            #1000 if (strobe >= WARM_UP && cmp) ones++;
+            #1000 if (strobe >= WARM_UP) begin
+                ones += cmp;
+                agree += (strobe > WARM_UP && cmp == last);
+            end
+            last = cmp;
             #2200 wclk = 1'b0;
         end
-        $display("%s %0d %0d", label, ones, STROBES);
+        $display("%s %0d %0d %0d", label, ones, STROBES, agree);
     endtask
 
     initial begin

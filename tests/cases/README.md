@@ -7,8 +7,11 @@ once in ascii, and the tests check both against the analytic RC response.
 
 # Logic cases
 
-`dcc_table_42_typ.txt` and `dcc_table_58_typ.txt` are the typical code tables of the logic bench (code, even/odd
-at the main mux output in ps, CK minus CKB average in mV), and `dcc_sensor_typ.txt` holds the sensor's
-gain and zero fitted to them with the filter poles. Their first line names the command that wrote them.
-`tx_logic_tb.sv` drives tx_logic's register port for tests/test_logic.py, and `dcc_sensor_tb.sv` steps
-the model's sensor, whose filter the test compares with the analytic two-pole step.
+`dcc_table_42_typ.txt` and `dcc_table_58_typ.txt` are the typical code tables of the logic bench (code,
+even/odd at the main mux output in ps, CK minus CKB average in mV), and `dcc_sensor_typ.txt` holds the
+sensor's gain and zero fitted to them with the filter poles and the comparator's offset. The `_fast`
+files are the same at the fast corner, where the sensor gives the fewest millivolts a code. Their first
+line names the command that wrote them. `tx_logic_tb.sv` drives tx_logic's register port for
+tests/test_logic.py, `dcc_sensor_tb.sv` steps the model's sensor, whose filter the test compares with
+the analytic two-pole step, and `dcc_sensor_noise_tb.sv` counts the noisy comparator's decisions on a
+still input.
