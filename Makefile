@@ -98,12 +98,10 @@ dccmc-split: SAMPLES ?= 10
 dccmc-split:
 	$(PYTHON) -m slotdriver.dccmc --corner $(CORNER) --study $(SAMPLES) --jobs 2 --out build/run/dccmc-split-$(CORNER)
 
-# dccmc at fast on the mismatch seeds whose comparator offset is largest at typical, clkmux
-# extracted (make extract first), 2 runs at once. Seeds 11 and 4 hold the two largest offsets
-# (-17.6 and +12.7 mV). The records list no other seed's offset, so 18 stands in as the third until
-# a sign-off run names it. A sample that ends in DCC_FAIL prints its search codes and fails, and
-# the other seeds still run (-k).
-SEEDS ?= 11 4 18
+# dccmc at fast on the mismatch seeds whose comparator offset is largest at typical (+2.55, +2.37 and
+# -2.02 mV, doc/comparator.rst), clkmux extracted (make extract first), 2 runs at once. A sample that
+# ends in DCC_FAIL prints its search codes and fails, and the other seeds still run (-k).
+SEEDS ?= 5 18 4
 DCCMC_FAST_RUNS := $(foreach seed,$(SEEDS),dccmc-fast-$(seed))
 EXTRACTED ?= build/extracted/clkmux_folded.spice
 

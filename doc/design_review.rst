@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
-through it, and the verification plan was reviewed again after the first lane (DR11 to DR14). Each
+through it, the verification plan was reviewed again after the first lane (DR11 to DR14), and the
+calibration was reviewed on a noisy and offset comparator after clkmux was drawn (DR15 to DR21). Each
 finding below is kept with its failing case, its severity, the fix that went into the plan or the
 circuits, and the test or run that covers it. Figures are from the sign-off run with clkmux
 extracted unless they say schematic or model.
@@ -23,14 +24,14 @@ list (signoff/pending).
        check there retries until time-out on about 75 % of parts.
      - Breaks calibration
      - Each search is checked in its own chop state (rtl/dccsearch.sv), the two codes may differ by
-       at most 32, and nothing is checked at the mean.
+       at most the spread limit (23 codes since DR16), and nothing is checked at the mean.
      - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
-       of both signs at 42, 50 and 58 % on the model all reach DCC_DONE within one code of the null,
-       and every 25 mV case ends in DCC_FAIL with its code parked within one code of the null: all
-       28 cases pass on the typical tables in tests/cases, made on the extracted clkmux (every case
-       0.62 codes from the null at most). Fault chop-undo
+       of both signs at 42, 50 and 58 % on the typical and fast tables in tests/cases (made on the
+       extracted clkmux) all reach DCC_DONE within one code of the null, in Icarus and in Verilator
+       with the same codes (0.72 code at worst, fast 58 %). The must-fail offset (18.5 mV, DR21) ends
+       in DCC_FAIL with the code parked at the mean of the last two codes. Fault chop-undo
        (tests/faults/chop_undo.patch) leaves the second search's decision as it is, and every case
-       fails. Tests ``test_search_on_model_*``.
+       that must calibrate fails. Tests ``test_search_on_model_*``.
    * - DR2
      - A 42 % clock needed 56 of 64 codes a side, so a 15 mV offset or the fast corner put a chopped
        search on the rail.
@@ -138,3 +139,79 @@ list (signoff/pending).
      - Code 0 decodes as code 1 in the logic, and step and reversals are taken over codes 1 to 255.
      - ``tests/test_logic.py::test_dcc_decoder_known_codes`` (codes 0, 1, 127, 128 and 255 through
        the RTL) and bench trim (0 reversals at all four corners).
+   * - DR15
+     - With 0.5 mV rms of comparator noise drawn at each strobe, about one run in six at a 50 % clock
+       ended in DCC_FAIL, because the last step and the check step voted on codes within a code of
+       the search's own null, and the mean was rounded half down while its comment said half up.
+     - Breaks calibration
+     - Every decision waits 64 word clocks, then votes until one side leads by 5 (at most 95 votes).
+       Each bracket is confirmed one whole code outside it, at c - 1 and c + 2 inside codes 1 to 254,
+       and a failed confirmation moves the bracket a code, at most three times. The mean of the two
+       nulls is a whole code or lies halfway, which is taken down (doc/failures.rst, Logic). The model's
+       comparator draws a seeded Gaussian at every strobe, and the filter's own noise is held by its
+       slow pole (model/dcc_sensor.sv). The noise is estimated on the schematic at 0.10 mV rms a strobe
+       at typical and 0.11 mV at slow, with 0.18 and 0.19 mV from the filter (doc/comparator.rst).
+     - Bench logic: every condition runs again with 1 mV rms a strobe (twice the estimate, held at
+       the 1 mV floor) and 0.39 mV from the filter, each run with its own seed; stuck-low and
+       stuck-high comparators end in DCC_FAIL with the code parked at 128. Tests
+       ``test_sensor_noise_matches_a_gaussian``, ``test_filter_noise_is_held_by_the_slow_pole``,
+       ``test_stuck_comparator_fails_and_parks_at_the_middle``,
+       ``test_search_confirms_one_code_outside_its_bracket``.
+   * - DR16
+     - The comparator's offset was 6.1 mV sigma over the 20 samples at typical, twice its 3.3 mV
+       budget, and with -17.6 mV (seed 11) or +18 mV the fast corner's searches lay over 32 codes apart.
+     - Breaks calibration at fast on about 1 % of parts
+     - A resistively loaded preamplifier (gain 5.1 to 7.1, 26 to 35 uA) ahead of the StrongARM, with
+       48 um2 input devices, behind the chop switches (circuits/dutysense.spice, doc/comparator.rst).
+       By hand over seeds 1 to 20 the offset is 1.12 mV sigma at typical and 1.09 mV at fast. The
+       spread limit is 23 codes, sized at fast from the larger of 10 mV and 4 sigma (rtl/dccsearch.sv).
+     - Row comparator_offset_sigma (bench dccmc, 20 samples, at most 3.3 mV). Bench model runs 0 and
+       plus and minus the larger of 10 mV and 4 sigma at every corner and prints each search's code and
+       the spread. Bench logic runs the fast corner's tables too. ``make dccmc-fast`` reruns dccmc at
+       fast on the three samples with the largest offsets (doc/dccmc.rst).
+   * - DR17
+     - More votes on a code at the bracket's end cannot help a null that sits on it: with 31 to 301
+       votes there, 6 to 13 % of runs still failed at 1 mV.
+     - Breaks the noisy row
+     - Every judged code lies a whole code outside the bracket (DR15).
+     - Bench logic's noisy runs.
+   * - DR18
+     - At twice a 1 mV estimate, a majority of three one code out failed 30 to 37 % of runs at fast
+       42 %, and extra check steps left room for only two attempts.
+     - Breaks the noisy row
+     - Sequential votes on every decision (lead of 5, at most 95) and the bounded move of the
+       bracket, which retries a confirmation instead of the whole attempt.
+     - Bench logic: 1666 to 1688 word clocks on average and 1838 at worst over the noisy runs that
+       must calibrate. A hand run of the same bench at 2 and 3 mV a strobe is recorded in
+       doc/failures.rst (Logic). Bench model's calibration_time at every corner.
+   * - DR19
+     - A pooled count of 400 runs over 42 conditions could not show a rate under 1 in 100, and seeds
+       reused across conditions correlated the runs.
+     - Verification gap
+     - Every run has its own seed; fast 42 %, fast 58 % and typical 50 % with no added offset get 1000
+       runs each and every other condition 40. The model runs many seeds in one Verilator process
+       (about 10 ms a run), since Icarus takes 0.17 s a run.
+     - Bench logic prints, for each condition, the runs, the false DCC_FAIL count, the rejected
+       attempts, the upper end of the two-sided 95 % Clopper-Pearson interval of the false-fail rate
+       (under 1 %, at most 3 of 1000, at the three worst; at most one false DCC_FAIL in a 40-run
+       condition), and the accepted codes more than 1.5 codes from the null. Test
+       ``test_upper_bound_known_answers``.
+   * - DR20
+     - At fast the 42 % clock, 3 sigma of the buffer's mismatch and 4 sigma of a 3.3 mV offset need
+       about 138 codes against 127, because the trim gain doubles from cold to slow.
+     - Breaks calibration on a fraction of a percent of parts at fast
+     - No smaller step at slow. The cause of the gain's temperature dependence is recorded in
+       doc/trim.rst (Gain against temperature): the DAC's reference copies NBIAS at another Vds than
+       the tails, and its share of the tail current rises by 1.35 from cold to slow.
+     - Bench model prints cal_cycles_shifted at every corner: the 42 % table shifted by plus and minus
+       3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset. It stands in
+       signoff/pending while it fails.
+   * - DR21
+     - A spread limit and a fixed 25 mV must-fail case coexist only while the offset sigma is under
+       about 4.5 mV; at slow 25 mV spread the searches only 25 codes and calibrated.
+     - Breaks calibration_time or logic_bench
+     - The must-fail offset is derived from the spread limit: the least offset, on a 0.5 mV grid,
+       whose spread exceeds the limit by 4 codes on every table the bench runs (18.5 mV today).
+     - Bench logic prints must_fail_offset_mv and runs it of both signs at 42, 50 and 58 % on the
+       typical and fast tables, noiseless and with noise. Test
+       ``test_chopped_spread_and_must_fail_offset_known_answers``.

@@ -476,6 +476,41 @@ A 25 % clock no longer put its null 20 codes past the rail
    only 8 codes below the rail. The logic bench now takes the highest clock from 25 % down, in 1 %
    steps, whose null lies at least 20 codes past a rail in its table (22 % with today's tables).
 
+Search voted on codes at its own null
+   With the comparator's noise drawn at every strobe (DR15), the last step and the check step of each
+   search decided on codes within a code of that search's own null by a majority of three, so a
+   single wrong majority rejected the attempt, and three attempts fitted before the time-out. Every
+   decision now takes sequential votes (until one side leads by 5, at most 95), and each bracket is
+   confirmed at c - 1 and c + 2, a whole code outside it. A Python walk-through of the search first
+   showed that rejecting the attempt on a failed confirmation still lost about 0.7 % of runs at 2 mV
+   and fast's 0.94 mV a code, because the successive approximation's last steps put the bracket a
+   code off in about one search in ten. A failed confirmation now moves the bracket one code and
+   confirms again, at most three times, and no run of the logic bench fails at 1 mV. By hand, the
+   same bench's noisy conditions at 2 and 3 mV a strobe (no filter noise) also gave no false
+   DCC_FAIL in 1000 runs at each of the three worst conditions, with up to 17 accepted codes more
+   than 1.5 codes from the null at 3 mV (fast 58 %), and every must-fail run still failed.
+
+Mean rounded half up left a code and a third at fast
+   The mean of the two nulls, (c1 + c2 + 1)/2, lies halfway between two codes whenever c1 + c2 is
+   even. Taking the upper code there put the fast corner's 42 % cases with 5 and 10 mV of offset 1.33
+   codes from the null, over the bench's one code, because the chopped mean on that table's law
+   already lies 0.5 to 0.74 code above the null (1.69 ps a code below the null and 1.3 above). Over
+   the six tables the upper code gave a mean error of +0.20 to +0.67 code and the lower one -0.36 to
+   +0.23, with the worst case 0.72. Halfway means are taken down, and the comment says so.
+
+Parked code of a must-fail offset over a code from the null at fast
+   At 24.5 mV on the fast 58 % table the two searches end about 24 codes apart, where the law's bend
+   puts their mean 0.93 code below the null, so the parked code fell 1.72 codes from the null with
+   one sign of the offset. The parked code is the last mean by design. The bench now checks that it
+   is exactly the rounded mean of the last attempt's two codes and that each of them lies within a
+   code of its own search's null, which tests the logic and not the law's bend.
+
+Search codes of an unfinished attempt read as the last attempt's
+   The model's top took each search's code as it ended, so when the time-out fell inside a CHOP-high
+   search it paired the new CHOP-low code with the old CHOP-high one, and the noisy must-fail runs
+   read a parked code off the mean. The CHOP-low code is now held until its attempt's CHOP-high
+   search ends.
+
 Duty-cycle mismatch bench
 -------------------------
 

@@ -382,8 +382,8 @@ def test_logic_bench_passes_a_linear_law(tmp_path, capsys, monkeypatch):
     # 30 noiseless cases and 28 noisy conditions a corner
     assert "failures = 0" in printed.out and "cases = 116" in printed.out
     assert re.search(r"^cpu_s = [\d.]+$", printed.out, re.M)
-    # 1.25 mV a code at typical: 36 codes of spread need 22.5 mV
-    assert re.search(r"^must_fail_offset_mv = 22.5$", printed.out, re.M)
+    # 1.25 mV a code at typical: the limit of 23 and 4 codes more need 16.9 mV, so 17 on the grid
+    assert re.search(r"^must_fail_offset_mv = 17$", printed.out, re.M)
     assert printed.err == ""
 
 

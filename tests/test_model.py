@@ -205,6 +205,14 @@ def test_coarse_rows_move_onto_the_fine_run():
 
 # Calibration runs: offsets, shifted tables and their worst
 
+@pytest.fixture(autouse=True)
+def recorded_sigmas(monkeypatch):
+    # The known answers below take a 6.1 mV offset sigma and 10.5 ps of untrimmed spread, whatever the
+    # records hold now
+    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 6.1)
+    monkeypatch.setattr(model, "UNTRIMMED_SIGMA_PS", 10.5)
+
+
 def test_offsets_are_the_larger_of_the_floor_and_four_sigma(monkeypatch):
     monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 2.0)
     assert model.offsets_mv() == (0.0, 10.0, -10.0)

@@ -227,18 +227,32 @@ synchronous port on WCLK:
 | 4 | DCC_CODE | code found (read only) |
 
 After reset the sequencer waits 256 word clocks for the bias and the sensor filter, then runs the
-chopped search (dccsearch). Each search is an 8-step successive approximation, MSB first. Each step
-waits 64 word clocks and takes the majority of three comparator decisions, and the decision to raise
-the code is CMP XOR CHOP. The first search runs with CHOP low, the second with CHOP high. Each is
-checked in its own chop state with one more step: it must end off the rails, and its own decision must
-change between its code and the next one. The two codes may differ by at most 32, and their mean is
-applied. Nothing is checked at the mean, where both chop states agree whenever the comparator's
-offset exceeds a step. A failed check retries, and at 4096 word clocks from reset the logic sets
-DCC_FAIL and parks the code at the last mean. Calibration takes 1464 word clocks (256 settle and two
-searches of nine steps of 67). The DAC code decodes to SIGN, seven thermometer lines of 16 LSB and
+chopped search (dccsearch). The first search runs with CHOP low, the second with CHOP high, and the
+decision to raise the code is CMP XOR CHOP. Each search is an 8-step successive approximation, MSB
+first, that ends with a bracket: its code c and c + 1, between which its own null lies. Every decision
+waits 64 word clocks for the filter, then takes comparator votes until one side leads by 5 or 95
+votes are in, so a clear input costs 5 votes and one within the comparator's noise gets as many as it
+needs. The bracket is then confirmed one whole code outside it, at c - 1 (must raise) and c + 2 (must
+lower), where a noisy comparator still has a code of margin. A failed confirmation moves the bracket
+one code that way and confirms again, at most three times, and a bracket whose confirmation codes
+would leave codes 1 to 254 fails. The two codes may differ by at most the spread limit (23
+codes, set below), and the code applied is the mean of the two nulls, (c1 + c2 + 1)/2, with a
+half-way mean taken down. Nothing is checked at the mean, where both chop states agree whenever the
+comparator's offset exceeds a step. A failed attempt retries, and at 4096 word clocks from reset the
+logic sets DCC_FAIL and parks the code at the last mean. Calibration takes 1638 word clocks with a
+quiet comparator (256 settle and two searches of ten decisions of 69), and 1670 to 1750 on average
+with the logic bench's noise. The DAC code decodes to SIGN, seven thermometer lines of 16 LSB and
 four binary lines, with code 0 decoded as code 1 because the magnitude stops at 127. Assertions hold
-the codes in range, CHOP still within a search, DCC_DONE and DCC_FAIL never both set, and the end of
-calibration within 4096 word clocks.
+the codes in range, confirmations inside codes 1 to 254, CHOP still within a search, DCC_DONE and
+DCC_FAIL never both set, and the end of calibration within 4096 word clocks.
+
+The spread limit must hold every offset the model bench runs, the larger of 10 mV and 4 sigma of the
+comparator's measured offset (4 x 1.12 mV), at the corner where the sensor gives the fewest
+millivolts a code. That is fast, at 1.01 mV a code on its 50 % table: 10 mV a side puts the two
+searches 19.7 codes apart, and 3 codes more cover a bracket that noise has moved, so the limit is 23.
+The logic bench's must-fail offset comes from the limit: the least offset, on a 0.5 mV grid, that
+puts the searches 4 codes past it on every table the bench runs, which is 18.5 mV on today's typical
+and fast tables.
 
 ## Model
 
