@@ -134,10 +134,70 @@ On the schematic, seed 18 has the largest sensor zero (-7.2 mV), which the loop 
 below. With the drawn block the same seeds give a mean within a picosecond of the schematic's (2.3
 against 3.0 ps) and a sigma 0.7 ps larger, so the drawn stage-2 loads and select pairs kept the
 trimmed even/odd where the schematic had it, and the mean sensor zero moved 0.8 mV towards zero. The
-comparator's offset sigma of 6.1 mV is nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma
-allows (open). The chopped search cancels it, and seeds 4 and 11, at +12.7 and -17.6 mV, still
-calibrate with the spread limit of 32 codes. An earlier run of this bench, with the limit at 20
-codes, ended those two in DCC_FAIL.
+comparator's offset sigma of 6.1 mV was nearly twice the 3.3 mV that a budget of 10 mV at 3 sigma
+allows. The chopped search cancelled it, and seeds 4 and 11, at +12.7 and -17.6 mV, still calibrated
+with the spread limit of 32 codes then. The comparator now has a preamplifier (next section).
+
+Largest comparator offsets at fast (DR16)
+-----------------------------------------
+
+The preamplified comparator (Duty sensor comparator) has 1.12 mV sigma of offset over seeds 1 to 20
+at typical on its own offset bench, so the model bench and the logic hold the search to 10 mV a side
+with a spread limit of 23 codes. ``make dccmc-fast`` reruns this bench at fast, where the sensor
+gives the fewest millivolts a code, on the three seeds whose offset is largest at typical (5, 18 and
+4), with clkmux extracted. The samples are those of the sign-off run's benches, because the kit draws
+a seed's values in instance order and the decks are the same. The hand run on the committed cells,
+two samples at once:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Figure (fast)
+     - Seed 5
+     - Seed 18
+     - Seed 4
+   * - comparator offset (mV)
+     - +2.49
+     - +2.20
+     - -1.90
+   * - codes of the two searches, spread
+     - 32 and 26, 6
+     - 38 and 31, 7
+     - 29 and 33, 4
+   * - code found, null of the sensor
+     - 29, 29.60
+     - 35, 35.19
+     - 31, 31.50
+   * - word clocks to DCC_DONE
+     - 1638
+     - 1638
+     - 1638
+   * - sensor zero (mV)
+     - -2.58
+     - -0.75
+     - -5.53
+   * - even/odd at the sensor's null (ps)
+     - 3.89
+     - 1.35
+     - 7.82
+   * - trimmed even/odd (ps)
+     - 3.56
+     - 0.87
+     - 7.43
+   * - untrimmed even/odd (ps)
+     - -140.6
+     - -131.1
+     - -134.3
+   * - CPU (s)
+     - 229
+     - 197
+     - 217
+
+Every sample calibrates with its spread well inside the limit, and its code lies within 0.6 code of
+its sensor null. What is left of the trimmed even/odd is the sensor zero, which the loop builds in as
+duty (seed 4: -5.5 mV, 7.8 ps), and not the comparator. With the StrongARM alone seed 11 (-18.3 mV at
+fast) ended this bench in DCC_FAIL with its searches 37 codes apart.
 
 Split of the mismatch (DR5)
 ---------------------------

@@ -256,11 +256,16 @@ and fast tables.
 
 ## Model
 
-The real-number model in model/ is SystemVerilog that Icarus runs around the real tx_logic. The clock
+The real-number model in model/ is SystemVerilog that Icarus (or Verilator, for the logic bench's long
+batches) runs around the real tx_logic. The clock
 buffer is a table from code to even/odd at the main mux output, measured at the same corner with the
 lane's own 42 % clock and loads (dcc_clock.sv). The sensor is its two-pole filter of the difference
 of the CK and CKB averages, Vdiff = gain x evenodd + zero, updated each word clock, and a comparator
-with its offset whose inputs CHOP swaps (dcc_sensor.sv). The far-end signal is the superposition of
+with its offset whose inputs CHOP swaps (dcc_sensor.sv). ngspice's devices are silent in transient,
+so the comparator's noise enters the model as two seeded terms, sized from the schematic's noise
+estimate (doc/comparator.rst): a Gaussian drawn at every strobe for the preamplifier and the
+StrongARM, and the filter resistors' noise, which the slow pole holds across strobes. Both are zero
+unless a run asks for them. The far-end signal is the superposition of
 the driver's measured pulse response through pads and channel, with a main weight of (48 - k)/48 and
 an inverted post weight of k/48 one UI later, and odd bits moved by the residual even/odd (farend.sv).
 `python3 -m slotdriver.model` measures every parameter at the corner, runs the search and prints the
@@ -269,11 +274,11 @@ a dual-Dirac estimate of the horizontal margin at 1e-12 with 1.2 ps rms of rando
 error rates behind that estimate come from the model alone: a transistor run of 140 bits proves no
 low error rate, and ngspice's devices are silent in transient.
 
-The logic's calibration on the model at typical, with the 42 % clock table and +5 mV of comparator
-offset, is plotted below (`make figures` on the model bench's run folder of the sign-off run at
-typical, model, with the tables of the extracted clkmux). The CHOP-low search ends at code 41 and the
-CHOP-high search at 33, and their mean, code 37, is applied after 1464 word clocks, against a null at
-code 37.35.
+The logic's calibration on the model at typical, with the committed 42 % clock table of the extracted
+clkmux and +5 mV of comparator offset, no noise, is plotted below (`make figures`, model). Each search
+ends with its two confirmations, one code below and two above its bracket. The CHOP-low search ends
+at code 41 and the CHOP-high search at 33, and their mean, code 37, is applied after 1638 word clocks,
+against a null at code 37.44.
 
 ![Duty training on the model at typical](doc/img/training_typ.png)
 
@@ -294,14 +299,14 @@ ohm, and loads it with its real next stage.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| model (command) | The clkmux code table with the lane's own 42 % clock and loads (every 16th code and the codes around the null, benches/clkmux_trim.spice), the sensor's gain, zero, comparator offset and poles (benches/sensor_offset.spice), the driver's pulse through pads and channel (benches/pulse.spice), then tx_logic's search on the real-number model with 0, +10 and -10 mV of comparator offset, and the far-end eye of the model | cal_cycles, code, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps |
+| model (command) | The clkmux code table with the lane's own 42 % clock and loads (every 16th code and the codes around the null, benches/clkmux_trim.spice), the sensor's gain, zero, comparator offset and poles (benches/sensor_offset.spice), the driver's pulse through pads and channel (benches/pulse.spice), then tx_logic's search on the real-number model with 0 and plus and minus the larger of 10 mV and 4 sigma of the comparator's offset, and on the table shifted by plus and minus 3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset, and the far-end eye of the model | cal_cycles (worst of the offset runs), code, low, high and spread of each run, cal_cycles_shifted, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps |
 | lane (command) | The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits after settling | bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power, model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv, clock frequencies |
 | trim (command) | clkmux loaded as in the lane with 42 % and 58 % clocks: every 16th code, then one code at a time round each null, and a DC sweep of the DAC (benches/dccdac_sweep.spice) | residual42_ps, residual58_ps, step_ps, reversals, stage1_edge_ps, null42_rail_codes, null58_rail_codes |
 | deemph (deck) | Predriver, driver and pads, 100 ohm and 200 fF a side at the near-end pad, post codes 0 to 13 in one transient | max_db, step_db, reversals |
 | rloss (deck) | Differential return loss of driver, pads and ESD to 1.25 GHz at post code 12, in two data states | min_db |
 | handoff (command) | Clock buffer at the untrimmed code with the 42 % clock, dividers, CMOS tree, both CMOS-input latches, and the predriver, driver and pads as the muxes' load (benches/handoff.spice) | setup_ps, hold_ps |
-| dccmc (command, 20 mismatch samples at typical) | Each sample's code table, sensor zero and comparator offset, its code from tx_logic's search on the model, then one transient at that code | evenodd_trimmed_ps, evenodd_untrimmed_ps, code, offset_mv, zero_mv |
-| logic (command) | tx_logic in Icarus around the model's clock buffer and sensor: 21 cases that must calibrate within one code of the null and 7 that must time out with DCC_FAIL | failures, cases |
+| dccmc (command, 20 mismatch samples at typical) | Each sample's code table, sensor zero and comparator offset, its code from tx_logic's search on the model, then one transient at that code | evenodd_trimmed_ps, evenodd_untrimmed_ps, code, low, high, spread, offset_mv (its sigma over the samples is row comparator_offset_sigma), zero_mv |
+| logic (command) | tx_logic around the model's clock buffer and sensor, on the typical and fast tables: per corner 21 cases that must calibrate within one code of the null, 6 at the must-fail offset, a clock past the rail and a stuck-low and stuck-high comparator, each once without noise in Icarus and in Verilator; then every case but the stuck ones with comparator noise in Verilator, 40 runs each and 1000 at fast 42 %, fast 58 % and typical 50 %, each run with its own seed | failures, cases, noise_mv, slow_noise_mv, spread_limit, must_fail_offset_mv, worst_false_fail_bound_pct, far_codes, and a line for each noisy condition |
 | reset (command) | tx_logic in Icarus from power-up with every flop unknown | unknown_outputs |
 | benches/channel_loss.spice | .ac of the channel with 100 ohm terminations | loss_db at 1.25 GHz |
 | unit decks in benches/ | each block with its next stage as load | swings, currents, delays |
