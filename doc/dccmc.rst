@@ -91,43 +91,64 @@ Twenty samples at typical
 -------------------------
 
 The sign-off run of bench dccmc (``signoff run signoff/tx.toml``, the locked rows' 20 seeds at
-typical) calibrated every sample, both on the schematic (the tree before clkmux was drawn) and with
-clkmux extracted (the current tree, whose DAC reference is 23 uA instead of 25 uA):
+typical) calibrated every sample in three states of the tree: on the schematic before clkmux was
+drawn, with clkmux extracted and the StrongARM alone, and with clkmux extracted, the preamplified
+comparator and the search that votes sequentially and confirms outside its bracket (the current
+tree, in the last clean-clone CI run on this machine):
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 20 20
+   :widths: 37 21 21 21
 
    * - Figure
      - Schematic
-     - clkmux extracted
+     - Extracted, StrongARM alone
+     - Extracted, preamplifier
    * - samples calibrated
+     - 20 of 20
      - 20 of 20
      - 20 of 20
    * - trimmed even/odd, mean and sigma (signed, ps)
      - 3.0 and 2.7
      - 2.3 and 3.4
+     - 1.8 and 3.1
    * - trimmed even/odd, worst magnitude (ps)
      - 10.0 (seed 18), the only sample over the 8 ps stretch row
      - 9.8 (seed 4), the only sample over 8 ps
+     - 8.46 (seed 4), the only sample over 8 ps
    * - untrimmed even/odd, mean and sigma (ps)
      - -150.0 and 10.3
      - -149.9 and 10.5
+     - -149.8 and 10.5
    * - sensor zero, mean and sigma (mV)
      - -2.1 and 1.9
      - -1.3 and 2.0
+     - -1.4 and 2.0
    * - comparator offset, mean and sigma (mV)
      - -1.9 and 6.1, from -17.6 to +12.7
      - the same
+     - +0.08 and 1.12, from -2.02 to +2.49 (row comparator_offset_sigma)
+   * - spread of the two searches (codes)
+     -
+     -
+     - 0 to 6
    * - codes found
      - 21 to 44
      - 29 to 51
+     - 29 to 51, from 1.01 codes below the sensor null to 0.42 above
    * - model's even/odd at the found code against the transient
      - within 0.8 ps
+     - within 1.9 ps
      - within 1.9 ps
    * - CPU a sample (s)
      - 65 to 136, mean 105
      - 91 to 160, mean 120
+     - 164 to 236, mean 196, on a slower machine
+
+The comparator's offsets in the last column are those of its own offset bench by hand (Duty sensor
+comparator, Offset), seed for seed, since both run the same deck. Halfway means are taken down, so a
+code lies on average 0.4 code below its sensor null over the 20 samples. Seed 4 ends 1.01 codes
+below its null, and its -5.0 mV sensor zero is most of its 8.46 ps.
 
 On the schematic, seed 18 has the largest sensor zero (-7.2 mV), which the loop turns into about
 10 ps of even/odd, so the spread of the trimmed figure is mostly the sensor zero, as in the split

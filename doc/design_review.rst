@@ -41,7 +41,7 @@ list (signoff/pending).
      - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (27.2 to 62.3
        codes, the least at fast; on the schematic 25.1 at fast with the sharpest 25 ps bench edge). Bench model
        runs the search on each corner's own table with 0 and plus and minus 10 mV of offset and
-       reaches DCC_DONE in 1464 word clocks at every corner (row calibration_time).
+       reaches DCC_DONE in 1638 word clocks at every corner (row calibration_time).
    * - DR3
      - The DAC gain assumed a sinusoidal clock, so with sharp bench edges the reach was about half.
      - Breaks the trim range
@@ -64,8 +64,8 @@ list (signoff/pending).
      - The sensor cannot see the select pair's own offset, 3.7 ps sigma with a small pair.
      - Costs the trimmed row
      - Select pairs sized for 2.5 mV sigma in circuits/mux2cml.spice.
-     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 9.8 ps at worst, each with its
-       own code, untrimmed 131 to 166 ps. ``make dccmc-split`` with mismatch in the select pairs only
+     - Bench dccmc (row evenodd_trimmed): 20 samples at typical, trimmed 8.46 ps at worst, each with its
+       own code, untrimmed 131 to 165 ps. ``make dccmc-split`` with mismatch in the select pairs only
        (1.4 ps sigma), the stage-2 loads only (1.0 ps) and everywhere (3.5 ps), doc/dccmc.rst.
    * - DR6
      - With the latches of the first plan, E and O were sampled on opposite clock phases and setup at
@@ -90,7 +90,7 @@ list (signoff/pending).
      - Verification gap
      - Short transients give each sample's sensor zero, comparator offset and code law, and the RTL
        search on the model finds the code.
-     - Bench dccmc does this for 20 samples in 65 to 136 CPU seconds each. The closed loop with the
+     - Bench dccmc does this for 20 samples in 164 to 236 CPU seconds each on this machine. The closed loop with the
        transistor sensor on three samples, which would check the short method within one code, has
        not been run (pending, about 80 CPU minutes a sample).
    * - DR9
@@ -98,28 +98,31 @@ list (signoff/pending).
      - Verification gap
      - The rows trim_range_42 and trim_range_58 hold the least even/odd over all codes with those
        clocks.
-     - Bench trim at all four corners: residuals of 0.16 to 0.92 ps. The drawn block's own bench
-       (signoff/clkmux.toml, row trim_range_42_drawn) gives 0.21 to 0.81 (0.09 to 0.73 on Magic's own netlist in the run before) ps.
+     - Bench trim at all four corners: residuals of 0.14 to 1.13 ps. The drawn block's own bench
+       (signoff/clkmux.toml, row trim_range_42_drawn) gives 0.19 to 1.13 ps (0.09 to 0.73 on Magic's
+       own netlist in an earlier run).
    * - DR10
      - A linear code law in the model left 7 to 18 ps of even/odd in the transistor lane.
      - Costs margin
      - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
        own 42 % clock and loads.
-     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.2 against 1.6 ps at typical, 5.5
-       against -0.4 at slow, 8.6 against 5.8 at cold and 3.6 against 3.3 at fast. The moving mux
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.2 against 1.7 ps at typical, 5.5
+       against -0.5 at slow, 8.6 against 5.8 at cold and 3.5 against 3.4 at fast. The moving mux
        inputs that left 18.6 ps at slow were moved clear of the select edge (latch clocks through
-       2.2 kohm, 16 um mux data pairs), and the 5.9 ps left at slow (3.6 ps on the schematic) is
+       2.2 kohm, 16 um mux data pairs), and the 6.0 ps left at slow (3.6 ps on the schematic) is
        data dependence that the table's still inputs do not show (open, doc/failures.rst, Model).
    * - DR11
      - Whole-code transient tables would take CI far past 30 minutes.
      - Breaks CI
      - Tables at every 16th code and around the null, step and monotonicity from a DC sweep of the
        DAC current scaled by the transient gain, and a CPU budget for each bench.
-     - Every bench prints cpu_s. In the last clean-clone CI: model 170 to 208 s a corner, lane 617 to
-       698 s with its model, trim 218 to 256 s, handoff 89 to 101 s, dccmc 91 to 160 s a sample,
-       logic 4 s, and the drawn block's trim bench 165 to 186 s a corner. That CI took 25 minutes on 8
-       cores (139 CPU minutes, both configurations and the four faults included). ``make trimfull``
-       runs all 256 codes at one corner (doc/trim.rst, 1391 CPU s, on the schematic).
+     - Every bench prints cpu_s. In the last clean-clone CI, on this machine's 8 cores at 2.0 GHz:
+       model 380 to 455 s a corner, lane 867 to 1089 s with its model, trim 419 to 517 s, handoff 189
+       to 195 s, dccmc 164 to 236 s a sample, logic 106 s, and the drawn block's trim bench 200 to 251
+       s a corner. That CI took 47 minutes (258 CPU minutes, both configurations and the four faults
+       included), over the 30 aimed at (open, ci-time). The CI before, on an earlier machine, took 25
+       minutes (139 CPU minutes), and the unchanged handoff bench there cost 89 to 101 s. ``make
+       trimfull`` runs all 256 codes at one corner (doc/trim.rst, 1391 CPU s, on the schematic).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time

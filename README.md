@@ -35,40 +35,48 @@ transistors'.
 | Far-end eye width (UI) | 0.86 | 0.86 | 0.87 | 0.87 | at least 0.55 at slow, extracted | sign-off run, bench lane |
 | Far-end eye width, model (UI) | 0.87 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
 | Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.812 | 0.794 | 0.794 | 0.811 | stretch, above 0 | sign-off run, bench model |
-| Energy (pJ/bit), block by block | 15.79 | 14.02 | 13.96 | 17.81 | at most 22 at typical | sign-off run, bench lane |
+| Energy (pJ/bit), block by block | 15.80 | 14.03 | 13.97 | 17.82 | at most 22 at typical | sign-off run, bench lane |
 | Trim code found on the model | 37 | 63 | 30 | 26 | | sign-off run, bench model |
-| Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1464 | 1464 | 1464 | 1464 | at most 4096 | sign-off run, bench model |
-| Even/odd at the main mux output, lane (ps) | 2.2 | 5.5 | 8.6 | 3.6 | | sign-off run, bench lane |
-| Even/odd at the main mux output, predicted by the model (ps) | 1.6 | -0.4 | 5.8 | 3.3 | within 3 of the lane (not met at slow) | sign-off run, bench lane |
+| Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1638 | 1638 | 1638 | 1638 | at most 4096 | sign-off run, bench model |
+| Searches' spread at +-10 mV, the larger of 10 mV and 4 sigma of offset (model, codes) | 15 | 10 | 16 | 18 | at most 23, the spread limit | sign-off run, bench model |
+| Word clocks to DCC_DONE on the table shifted by +-3 sigma of untrimmed spread, with +-4 sigma of offset (model) | 1638 | 1638 | 1638 | 1638 | printed (DR20) | sign-off run, bench model |
+| Even/odd at the main mux output, lane (ps) | 2.2 | 5.5 | 8.6 | 3.5 | | sign-off run, bench lane |
+| Even/odd at the main mux output, predicted by the model (ps) | 1.7 | -0.5 | 5.8 | 3.4 | within 3 of the lane (not met at slow) | sign-off run, bench lane |
 | CK 20-80 % at the mux clock pins, slower edge (ps) | 167 | 179 | 170 | 160 | budget 80, not met | sign-off run, bench lane |
-| CK duty at the mux clock pins (%) | 49.84 | 49.53 | 50.17 | 50.04 | | sign-off run, bench lane |
+| CK duty at the mux clock pins (%) | 49.84 | 49.53 | 50.16 | 50.04 | | sign-off run, bench lane |
 | NBIAS drift across the check window (mV) | 0.0 | 2.5 | -0.2 | -0.2 | | sign-off run, bench lane |
 | Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
-| Even/odd after trim, 20 mismatch samples, worst (ps) | 9.8 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
-| Even/odd before trim, 20 mismatch samples (ps) | 131 to 166 | | | | printed | sign-off run, bench dccmc |
-| Least even/odd over all codes, 42 % clock (ps) | 0.21 | 0.81 | 0.67 | 0.36 | at most 5 | sign-off run, bench trim |
-| Least even/odd over all codes, 58 % clock (ps) | 0.54 | 0.43 | 0.92 | 0.16 | at most 5 | sign-off run, bench trim |
-| Largest trim step (ps) | 2.23 | 4.47 | 2.23 | 1.85 | at most 5 | sign-off run, bench trim |
+| Even/odd after trim, 20 mismatch samples, worst (ps) | 8.46 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
+| Even/odd before trim, 20 mismatch samples (ps) | 131 to 165 | | | | printed | sign-off run, bench dccmc |
+| Comparator offset sigma, 20 mismatch samples (mV) | 1.12 | | | | at most 3.3 (budget) | sign-off run, bench dccmc, row comparator_offset_sigma |
+| Comparator noise drawn at each strobe, input-referred, estimate (mV rms) | 0.10 | 0.11 | 0.07 | 0.08 | | `python3 -m slotdriver.run benches/comparator_noise.spice`, schematic |
+| Filter noise held by the slow pole, estimate (mV rms) | 0.18 | 0.19 | 0.16 | 0.15 | | the same |
+| False DCC_FAIL with 1 mV rms a strobe and 0.39 mV of filter noise, of 1000 runs each at typical 50 %, fast 42 % and fast 58 % (RTL on the model) | 0, 0, 0 | | | | 95 % upper bound under 1 % (at most 3 of 1000); here 0.37 % each | sign-off run, bench logic |
+| Accepted codes more than 1.5 codes from the null, all noisy runs (RTL on the model) | 0 of 4560 | | | | printed | sign-off run, bench logic |
+| Least even/odd over all codes, 42 % clock (ps) | 0.19 | 1.13 | 0.68 | 0.30 | at most 5 | sign-off run, bench trim |
+| Least even/odd over all codes, 58 % clock (ps) | 0.53 | 0.45 | 0.92 | 0.14 | at most 5 | sign-off run, bench trim |
+| Largest trim step (ps) | 2.23 | 4.50 | 2.23 | 1.85 | at most 5 | sign-off run, bench trim |
 | Trim reversals over codes 1 to 255 | 0 | 0 | 0 | 0 | 0 | sign-off run, bench trim |
-| 42 % null to the nearer rail (codes) | 36.2 | 61.4 | 31.7 | 27.2 | | sign-off run, bench trim |
+| 42 % null to the nearer rail (codes) | 36.2 | 61.5 | 31.7 | 27.2 | | sign-off run, bench trim |
 | First clkbuf stage 20-80 % (ps) | 151 | 172 | 167 | 134 | | sign-off run, bench trim |
-| Least even/odd over all codes, 42 % clock, drawn block alone (ps) | 0.21 | 0.81 | 0.67 | 0.36 | at most 5 | `signoff run signoff/clkmux.toml`, bench trim |
+| Least even/odd over all codes, 42 % clock, drawn block alone (ps) | 0.19 | 1.13 | 0.68 | 0.30 | at most 5 | `signoff run signoff/clkmux.toml`, bench trim |
 | De-emphasis at post code 13 (dB) | 6.73 | 6.57 | 6.40 | 6.74 | at least 6 | sign-off run, bench deemph |
 | Largest de-emphasis step (dB) | 0.75 | 0.75 | 0.74 | 0.75 | at most 1 | sign-off run, bench deemph |
 | Differential return loss to 1.25 GHz (dB) | 19.2 | 18.2 | 18.7 | 19.0 | at least 12 | sign-off run, bench rloss |
 | Least handoff setup at the CMOS-input latches (ps) | 393 | 284 | 288 | 467 | above 0 | sign-off run, bench handoff |
-| Logic bench, failed cases of 28 (RTL on the model) | 0 | | | | 0 | sign-off run, bench logic |
+| Logic bench, failed cases of 116 (RTL on the model) | 0 | | | | 0 | sign-off run, bench logic |
 | Outputs unknown after reset, of 100 bits (RTL) | 0 | | | | 0 | sign-off run, bench reset |
 | Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
 
 The eye rows are judged as the specification sets them, at slow on transistors with clkmux
-extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.7 ps of the model's
-prediction at typical and fast and 2.8 ps at cold, but is 5.9 ps from it at slow, above the 3 ps
+extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.5 ps of the model's
+prediction at typical and fast and 2.8 ps at cold, but is 6.0 ps from it at slow, above the 3 ps
 aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
-signoff/pending). The last `.ci/run` on a clean clone took 25 minutes on 8 cores (139 CPU
-minutes, the drawn block's configuration and all four faults' reruns included) and caught every
-planted fault (post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn
-block, in tests/faults/). The far-end eye at typical, from the lane of that run (clkmux extracted,
+signoff/pending). The last `.ci/run` on a clean clone took 47 minutes on this machine's 8 cores
+(2.0 GHz Xeon, 258 CPU minutes, the drawn block's configuration and all four faults' reruns
+included), over the 30 minutes aimed at (signoff/pending, ci-time), and caught every planted fault
+(post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn block, in
+tests/faults/). The far-end eye at typical, from the lane of that run (clkmux extracted,
 code 37, 140 bits after 45 ns):
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
@@ -123,9 +131,9 @@ its own supply, in the lane at typical (sign-off run, clkmux extracted) beside t
 | cml2cmos | vddc2c | 0.37 | 0.6 |
 | div2cmos and mux2cmos x6 | vdddvc, vddtree | 0.29 | 1.2 |
 | bias | vddbias | 2.03 | 0.6 |
-| dutysense | vddsns | 0.03 | |
+| dutysense | vddsns | 0.05 | |
 | padesd x2 | vddpad | 0.00 | |
-| total | | 39.47 (15.79 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
+| total | | 39.49 (15.80 pJ/bit) | 36.9 (14.8 pJ/bit), limit 55 (22 pJ/bit) |
 
 The bias block draws 1.7 mA, over its budget, because it copies the reference into twelve cascoded
 line units that settle the tail gates before the check window. The synthesised logic is not in this
@@ -147,7 +155,7 @@ none) and checks for the rest. Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Compiles the RTL, draws clkmux and extracts it (`make extract`), runs the model bench at typical (code tables, sensor, driver pulse, the logic's search on the real-number model), then the whole transistor lane at the code found: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 10 CPU minutes. `CODE=N` runs the lane alone at that code. |
+| `make lane` | Compiles the RTL, draws clkmux and extracts it (`make extract`), runs the model bench at typical (code tables, sensor, driver pulse, the logic's search on the real-number model), then the whole transistor lane at the code found: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 17 CPU minutes on this machine. `CODE=N` runs the lane alone at that code. |
 | `make test` | Builds from source, draws and extracts clkmux, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/ (the slice's and the drawn block's, side by side), then prints signoff/pending. |
 
 `make layout` writes build/layout/clkmux.gds and `make layout-png` its picture. Longer runs are
@@ -156,8 +164,9 @@ make targets, each with `CORNER=typ|slow|cold|fast` where it applies: `make chan
 transient, doc/trim.rst), `make trimedges` (the trim bench with 25 and 100 ps bench clock edges at
 the four corners, doc/trim.rst), `make handoff` (handoff setup and hold), `make headroom` (tail currents,
 Vds and CML swings at the four corners, doc/headroom.rst), `make dccmc-split` (trimmed even/odd with
-mismatch in the select pairs only, the stage-2 loads only and everywhere, doc/dccmc.rst) and `make
-figures` (training trace and bathtub plots). `python3 -m slotdriver.crossed` runs every block's
+mismatch in the select pairs only, the stage-2 loads only and everywhere, doc/dccmc.rst), `make
+dccmc-fast` (bench dccmc at fast on the three samples with the largest comparator offsets,
+doc/dccmc.rst) and `make figures` (training trace and bathtub plots). `python3 -m slotdriver.crossed` runs every block's
 shortest bench at the crossed corners (doc/corners.rst), and `python3 -m slotdriver.run DECK
 --corner C` runs any deck of benches/ by hand.
 
