@@ -211,6 +211,11 @@ def _zero(codes, values):
     return codes[0] - values[0] * (codes[1] - codes[0]) / (values[1] - values[0])
 
 
+def shifted(table, shift_ps):
+    """The table with every code's even/odd moved by shift_ps."""
+    return [(code, evenodd + shift_ps, vdiff) for code, evenodd, vdiff in table]
+
+
 def evenodd_at(table, code):
     """Even/odd of the table at a code as the DAC applies it, so code 0 reads as code 1."""
     codes, evenodd, _ = _columns(table)
@@ -281,7 +286,7 @@ def model_arguments(folder, table, sensor, offset_mv, shift_ps, noise_mv=0.0, se
     check_sensor(sensor)
     if noise_mv < 0 or slow_noise_mv < 0 or runs < 1 or stuck not in (None, 0, 1):
         raise CalibrationError("the noise must not be negative, a batch needs a run and stuck is 0, 1 or None")
-    rows = [(code, evenodd + shift_ps, vdiff) for code, evenodd, vdiff in table]
+    rows = shifted(table, shift_ps)
     _columns(rows)
     write_table(Path(folder) / TABLE_NAME, rows, f"slotdriver.calibrate.run, shifted by {shift_ps:g} ps")
     return [f"+table={TABLE_NAME}", f"+gain={sensor['gain_mv_per_ps']:.9g}", f"+zero={sensor['zero_mv']:.9g}",

@@ -99,10 +99,15 @@ def spread_limit(source=SEARCH_RTL):
     return int(found[0])
 
 
+def search_nulls(table, sensor, offset_mv):
+    """Nulls of the CHOP-low and CHOP-high searches with this total comparator offset."""
+    return (calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] + offset_mv)),
+            calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] - offset_mv)))
+
+
 def chopped_spread(table, sensor, offset_mv):
     """Codes between the nulls of the CHOP-low and CHOP-high searches with this total comparator offset."""
-    low = calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] + offset_mv))
-    high = calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] - offset_mv))
+    low, high = search_nulls(table, sensor, offset_mv)
     return abs(high - low)
 
 
@@ -170,12 +175,6 @@ def conditions(noiseless):
 def parked_mean(result):
     """The code the logic parks at: the rounded mean of the last attempt's two search codes, never 0."""
     return max(1, (result.low + result.high + 1) // 2)
-
-
-def search_nulls(table, sensor, offset_mv):
-    """Nulls of the CHOP-low and CHOP-high searches with this total comparator offset."""
-    return (calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] + offset_mv)),
-            calibrate.null_code(table, dict(sensor, zero_mv=sensor["zero_mv"] - offset_mv)))
 
 
 def judge(case, result, null, nulls=None):

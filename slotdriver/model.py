@@ -316,11 +316,6 @@ def shifts():
     return [(sign_ps * shift, sign_mv * offset) for sign_ps in (1, -1) for sign_mv in (1, -1)]
 
 
-def shifted(table, shift_ps):
-    """The table with every code's even/odd moved by shift_ps, as calibrate.run applies shift_ps."""
-    return [(code, evenodd + shift_ps, vdiff) for code, evenodd, vdiff in table]
-
-
 def search(folder, table, values):
     """The logic's search on the model at the measured offset and at each of offsets_mv()."""
     runs = {}
@@ -364,7 +359,7 @@ def search_figures(runs, shifted_runs, table, values):
     for (shift, offset), result in shifted_runs.items():
         figures |= run_figures(result, f"shifted_{_label(shift, 'ps')}_{_label(offset)}")
     for shift in dict.fromkeys(shift for shift, _ in shifted_runs):
-        figures[f"null_code_shifted_{_label(shift, 'ps')}"] = calibrate.null_code(shifted(table, shift), values)
+        figures[f"null_code_shifted_{_label(shift, 'ps')}"] = calibrate.null_code(calibrate.shifted(table, shift), values)
     return figures
 
 

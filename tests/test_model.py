@@ -244,8 +244,8 @@ def test_shifted_table_moves_the_null_up_for_more_even_odd():
     # even/odd falls 2 ps a code through zero at code 60, and the sensor reads 0.7 mV a ps
     table = [(code, 2.0 * (60 - code), 0.0) for code in range(0, 129, 16)]
     values = {"gain_mv_per_ps": 0.7, "zero_mv": 0.0, "tau1_ns": 20.0, "tau2_ns": 6.5, "offset_mv": 0.0}
-    assert calibrate.null_code(model.shifted(table, 30.0), values) == pytest.approx(75.0)
-    assert calibrate.null_code(model.shifted(table, -30.0), values) == pytest.approx(45.0)
+    assert calibrate.null_code(calibrate.shifted(table, 30.0), values) == pytest.approx(75.0)
+    assert calibrate.null_code(calibrate.shifted(table, -30.0), values) == pytest.approx(45.0)
 
 
 def result(cycles, low=30, high=40, fail=False):
