@@ -22,9 +22,9 @@ module dccsearch #(
     input  logic       PARK,
     input  logic       CMP,
     output logic [7:0] CODE,
+    output logic       CHOP,
     output logic       FINISHED,
-    output logic       PASSED,
-    output logic       CHOP
+    output logic       PASSED
 );
 
     localparam logic [7:0] CENTRE = 8'd128;
