@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= typ
 
-.PHONY: all build layout extract layout-png lane test unit signoff pending channel budget trimfull trimedges handoff clean
+.PHONY: all build layout extract layout-png lane test unit signoff pending channel budget trimfull trimedges handoff flow clean
 
 all: build
 
@@ -39,8 +39,11 @@ lane: build extract
 	$(PYTHON) -m slotdriver.lane --corner $(CORNER) --out build/run/lane-$(CORNER) $(if $(CODE),--code $(CODE)) \
 		--extracted build/extracted/clkmux_folded.spice --plot doc/img/eye_$(CORNER).png
 
-# Own tests, then every sign-off configuration, then the open items
-test: build extract unit signoff pending
+# Own tests beside every sign-off configuration, then the open items. The unit tests take about two
+# CPU minutes, which the sign-off runs' tail leaves free.
+test: build extract
+	$(MAKE) --no-print-directory -j2 unit signoff
+	$(MAKE) --no-print-directory pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -88,6 +91,11 @@ $(TRIM_EDGE_RUNS): trim-edge%:
 handoff:
 	$(PYTHON) -m slotdriver.handoff --corner $(CORNER) --out build/run/handoff-$(CORNER)
 
+# Stock OpenROAD flow on tx_logic (3 cores, about 8 minutes) and its timing sessions at slow, fast
+# and typical; rewrites flow/clock_to_output.txt, which the lane's wrappers take their delays from
+flow:
+	$(PYTHON) -m slotdriver.flow --write-table --out build/run/flow
+
 clean:
 	rm -rf build
 
@@ -125,3 +133,24 @@ figures: MODEL_RUN ?= build/run/model-typ
 figures:
 	test -f $(MODEL_RUN)/pulse/pulse.txt || $(PYTHON) -m slotdriver.model --corner typ --out $(MODEL_RUN)
 	$(PYTHON) -m slotdriver.figures --model $(MODEL_RUN)
+
+# De-emphasis against post code at the four corners, one deemph deck after the other
+.PHONY: deemph-plot
+deemph-plot:
+	$(PYTHON) -m slotdriver.figures --deemph
+
+# Closed duty loop (doc/dccmc.rst): tx_logic in d_cosim calibrating the transistor clkmux (extracted,
+# make extract first) through dutysense, each seed against dccmc's code for the same sample, 3 runs at
+# once. A sample takes about 10 CPU hours. One that misses by more than a code, ends in DCC_FAIL or
+# has neither flag after CYCLES word clocks fails, and the other seeds still run (-k).
+CLOSEDLOOP_RUNS := $(foreach seed,$(SEEDS),closedloop-$(CORNER)-$(seed))
+CYCLES ?= 2000
+
+.PHONY: closedloop $(CLOSEDLOOP_RUNS)
+closedloop:
+	$(MAKE) -k -j3 $(CLOSEDLOOP_RUNS)
+
+$(CLOSEDLOOP_RUNS): closedloop-$(CORNER)-%:
+	mkdir -p build/run/$@
+	$(PYTHON) -m slotdriver.closedloop --corner $(CORNER) --seed $* --extracted $(EXTRACTED) --cycles $(CYCLES) \
+		--out build/run/$@ > build/run/$@/figures.txt; status=$$?; sed 's/^/$@ /' build/run/$@/figures.txt; exit $$status

@@ -3,7 +3,12 @@
 
 // The bridge hands a vector over most significant bit first, so the first node of the d_cosim input
 // list is CONTROLS[1] (CK312) and the first node of the output list is OUTPUTS[8] (SER[0]).
-module lane_cosim (
+module lane_cosim #(
+    // Clock-to-output of the routed tx_logic in ps, from CK312, at typical (flow/clock_to_output.txt);
+    // slotdriver/rtl.py passes those of the run's corner
+    parameter int SER_DELAY  = 441,
+    parameter int WCLK_DELAY = 974
+) (
     input  logic [1:0] CONTROLS,
     output logic [8:0] OUTPUTS
 );
@@ -18,8 +23,9 @@ module lane_cosim (
         .WCLK  (wclk)
     );
 
-    // The 300 ps stand for the synthesised logic's estimated clock-to-Q and routing. They are a
-    // property of the logic, not a timing source of the bench.
-    assign #300 OUTPUTS = {ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7], wclk};
+    // The routed logic's own delays, the latest over the bits (a property of the logic, not a timing
+    // source of the bench)
+    assign #SER_DELAY OUTPUTS[8:1] = {ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7]};
+    assign #WCLK_DELAY OUTPUTS[0] = wclk;
 
 endmodule

@@ -6,8 +6,12 @@
 // list (SER[0]) and CONTROL_OUT[0] the last (DRVEN). The Icarus shim reads one 32-bit word a port,
 // so no port may be wider than 32 bits.
 module tx_cosim #(
-    parameter int         SETTLE = 256,
-    parameter logic [7:0] CODE   = 8'd128
+    parameter int         SETTLE     = 256,
+    parameter logic [7:0] CODE       = 8'd128,
+    // Clock-to-output of the routed logic in ps, from CK312, at typical (flow/clock_to_output.txt);
+    // slotdriver/rtl.py passes those of the lane's corner
+    parameter int         SER_DELAY  = 441,
+    parameter int         WCLK_DELAY = 974
 ) (
     input  logic [2:0]  INPUTS,
     output logic [8:0]  DATA_OUT,
@@ -62,10 +66,12 @@ module tx_cosim #(
         .DRVEN (drven)
     );
 
-    // The 300 ps stand for the synthesised logic's estimated clock-to-Q and routing. They are a
-    // property of the logic, not a timing source of the bench.
-    assign #300 {DATA_OUT, CONTROL_OUT} = {
-        ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7], wclk,
+    // The delays are the routed logic's own, the latest over the bits (a property of the logic, not a
+    // timing source of the bench). The static controls leave their flops after WCLK, so they take
+    // WCLK's delay; they settle over many word clocks and nothing in the lane samples them.
+    assign #SER_DELAY DATA_OUT[8:1] = {ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7]};
+    assign #WCLK_DELAY DATA_OUT[0] = wclk;
+    assign #WCLK_DELAY CONTROL_OUT = {
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop,
         postt[0], postt[1], postt[2], postt[3], postt[4], postt[5], postt[6],

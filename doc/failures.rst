@@ -42,15 +42,17 @@ Clock stopped at code 255 at slow once the tails got their current
    and code 0 gives +145 ps (42 % clock), so the range at slow is still lopsided and wider than the
    trim needs on the negative side (open, with the trim range rows).
 
-Final mux tails squeezed at slow (open)
+Final mux tails squeezed at slow (accepted)
    The select pairs take their gates from CK's low level, so the mux2cml tail sits at 0.14 V of Vds at
    slow and 0.12 V at cold. With the bias line copying the unit at the driver's tail Vds it gives 0.93
    of its 1.2 mA at slow (0.87 before) and 0.553 V of held swing (0.477 before), the least margin of
-   any CML swing in the headroom report.
+   any CML swing in the headroom report. We accept it because the far-end eye and PRBS rows at slow
+   and cold, which it bears on, are met with it, and the headroom report keeps track of it.
 
-Sensor null about two codes from the true null (open)
+Sensor null about two codes from the true null
    Unequal rise and fall edges of the trimmed clock leave 2 to 4 mV between the averages of CK and CKB
-   at the true null, about 5 ps of even/odd. The dccmc bench will carry this term.
+   at the true null, about 5 ps of even/odd. Bench dccmc measures each sample's sensor zero and
+   trims with it, so the row evenodd_trimmed carries this term (doc/dccmc.rst).
 
 Trim sweep bench lighter than the lane
    The clkmux bench that picks the lane's trim code loaded CK with seven 4 um pairs and the muxes
@@ -261,15 +263,17 @@ div2cml started late at the slow corner
    (benches/div2cml_startup.spice) now locks by 15.7 ns at slow and 11 ns or less elsewhere. The
    clock-to-D625 delay grew by about 35 ps.
 
-CK to E and O slower than planned (open)
+CK to E and O slower than planned (accepted)
    The handoff delay is about 400 ps at typical against the 260 ps of the plan (about 95 ps div2cml, 140
-   ps cml2cmos, 150 to 180 ps mux2cmos), so setup is 391 ps, not 540. It is still 273 ps at slow.
+   ps cml2cmos, 150 to 180 ps mux2cmos), so setup is 391 ps, not 540. It is still 273 ps at slow, so
+   the row handoff_setup is met at every corner, and the datasheet gives it beside the budget.
 
-Latch tails short of headroom at cold (open)
+Latch tails short of headroom at cold (accepted)
    With 16 um clock pairs, needed for headroom elsewhere, the latch tail sits at about 0.2 V at cold
    and gave 0.49 to 0.51 mA of its 0.6 mA. With the bias line copying the unit at the tails' Vds it
    gives 0.54 to 0.58 mA at cold and 0.52 to 0.58 mA at slow, with 0.63 to 0.70 V of held swing, but
-   the tail still sits at 0.19 to 0.24 V. The headroom report tracks it.
+   the tail still sits at 0.19 to 0.24 V. We accept it because the rows it bears on at cold are met,
+   and the headroom report tracks it.
 
 Output stage
 ------------
@@ -292,14 +296,14 @@ Driver tail gates settled in 60 ns through the enable switch
    not from this gate, whose output follows NBIAS within 1 mV in every 8 ns average of the lane at
    slow after 37 ns.
 
-Driver supply current moved with the channel's common mode (open)
+Driver supply current moved with the channel's common mode (accepted)
    When the tails start, the pads' common mode falls from 1.10 V to about 0.82 V. The far-end
    receiver floats in common mode, so the channel's common mode settles over many round trips, and
    its charge flows through the back-termination. In the lane at slow the pads' common mode still
    falls by 7 mV across the check window (0.829 V at 45 to 53 ns, 0.822 V at 93 to 101 ns), which moves
    the driver's supply current by about 0.25 mA while its tails stay put. With the present bias it is
-   4 mV and 0.15 mA at slow. The energy figure carries this until the lane starts the channel at its
-   operating point or opens its window later.
+   4 mV and 0.15 mA at slow. The energy figure carries this, about 1 % of the driver's current, which
+   is small against the energy row's margin (15.8 against 22 pJ/bit).
 
 Predriver tail starved and too slow
    A 16 um input pair at 3 mA left its tail at 0.25 V, and at 4 mA the main predriver took 118 ps
@@ -511,6 +515,16 @@ Search codes of an unfinished attempt read as the last attempt's
    read a parked code off the mean. The CHOP-low code is now held until its attempt's CHOP-high
    search ends.
 
+Reset released inside the first CK312 edge
+   The logic took RST as an asynchronous reset on every flop, on the view that the CMOS divider holds
+   CK312 low while RST is asserted. Once routed, the reset tree takes about 0.7 ns at typical, while
+   div2cmos gives CK312's first rise 0.2 to 0.65 ns after RST falls, by the CK625 phase
+   (div_chain_tb with a release probe). Some flops could take that first edge and others not, and
+   one released inside its recovery window could go either way. RST now sets resetsync's two flops
+   only, and their output releases every other flop on the second CK312 rise, a path that the flow
+   times as recovery and removal. Two stages keep WCLK's phase against CK312, and the model counts
+   the same word clocks to DCC_DONE.
+
 Duty-cycle mismatch bench
 -------------------------
 
@@ -549,7 +563,36 @@ Two of twenty mismatch samples failed calibration
    searches ended 25 and 35 codes apart. With the spread limit at 20 codes both timed out in DCC_FAIL
    on the model. With the limit back at 32 both calibrate (7.1 and 3.4 ps), since near their nulls
    the sensor moves more than 1 mV a code. The offset's sigma over the 20 seeds, 6.1 mV, is still
-   nearly twice the 3.3 mV that the 10 mV (3 sigma) budget allows (open).
+   nearly twice the 3.3 mV that the 10 mV (3 sigma) budget allows. The preamplifier brought it to
+   1.12 mV (Comparator offset twice its budget, under Bias and duty sensor).
+
+Logic flow
+----------
+
+Placement aborted with both corners and the divided clock
+   With CORNERS = slow fast, the 5 % cell derate and the divided WCLK in one session, the
+   timing-driven global placement aborted OpenROAD in its rebuffering (an assertion in
+   RequiredCmp::requiredsSave), with one thread or three. Any two of the three ran. The flow places
+   with GPL_TIMING_DRIVEN = 0, and the repair after the clock tree runs clean with all three.
+
+Clock-tree hooks lost their variables
+   The flow sources PRE_CTS_TCL and POST_CTS_TCL inside a procedure, so a plain variable set in the
+   first was gone in the second. The WCLK source cell is kept in a global, and released with
+   unset_dont_touch, since set_dont_touch takes no false.
+
+Logic power twenty times too high
+   With the input activity set before the session's first timing update, report_power gave 60.8 mW
+   for the logic at typical. Set after a timing report, the same activity gives 3.2 mW.
+
+No clock period for synthesis
+   The platform reads the clock period for abc only as a literal number after -period, so an SDC
+   that computes it gave abc 0 ps. The flow sets ABC_CLOCK_PERIOD_IN_PS to 3200.
+
+Logic outputs three times later than the lane assumed
+   The lane's cosim delayed every logic output by an estimated 300 ps. The routed logic gives 610
+   to 713 ps from the CK312 pin to SER at slow and 260 to 304 ps at fast, and 1.3 to 1.5 ns to WCLK
+   at slow through the divider and its tree. The wrappers now take the flow's latest figures at the
+   lane's corner (flow/clock_to_output.txt), which bench flow checks against each new run.
 
 Drawn clkmux
 ------------

@@ -1,7 +1,7 @@
 // Logic of the transmitter slice on WCLK, which the 16:8 stage makes from CK312. It serialises DATA, or
 // PRBS7 when enabled, runs the bring-up sequencer and the chopped duty search, and decodes the DCC and
-// post codes for the analog blocks. RST is asynchronous because the CMOS divider holds CK312 low while
-// it is asserted, so every flop leaves reset before its clock's first edge.
+// post codes for the analog blocks. RST resets every flop at once, and resetsync releases them together
+// on a CK312 edge, since the CMOS divider starts CK312 right after RST falls.
 module tx_logic #(
     parameter int SETTLE    = 256,
     parameter int STEP_WAIT = 64,
@@ -31,10 +31,17 @@ module tx_logic #(
     logic start, park, finished, passed;
     logic ready, done, fail, timed_out;
     logic [15:0] pattern, word;
+    logic reset;
+
+    resetsync synchroniser (
+        .CK312 (CK312),
+        .RST   (RST),
+        .RESET (reset)
+    );
 
     registers control (
         .WCLK            (WCLK),
-        .RST             (RST),
+        .RST             (reset),
         .ADDR            (ADDR),
         .WDATA           (WDATA),
         .WE              (WE),
@@ -58,7 +65,7 @@ module tx_logic #(
         .TIMEOUT (TIMEOUT)
     ) bringup (
         .WCLK      (WCLK),
-        .RST       (RST),
+        .RST       (reset),
         .RESTART   (restart),
         .FINISHED  (finished),
         .PASSED    (passed),
@@ -74,7 +81,7 @@ module tx_logic #(
         .STEP_WAIT (STEP_WAIT)
     ) search (
         .WCLK     (WCLK),
-        .RST      (RST),
+        .RST      (reset),
         .START    (start),
         .PARK     (park),
         .CMP      (CMP),
@@ -102,7 +109,7 @@ module tx_logic #(
     // Data path
     prbs7 source (
         .WCLK (WCLK),
-        .RST  (RST),
+        .RST  (reset),
         .WORD (pattern)
     );
 
@@ -110,7 +117,7 @@ module tx_logic #(
 
     ser16to8 serialiser (
         .CK312 (CK312),
-        .RST   (RST),
+        .RST   (reset),
         .WORD  (word),
         .SER   (SER),
         .WCLK  (WCLK)

@@ -16,7 +16,7 @@ import numpy as np
 from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ("prbs7.sv", "ser16to8.sv", "registers.sv", "sequencer.sv", "dccsearch.sv", "dccdecode.sv",
+RTL = ("resetsync.sv", "prbs7.sv", "ser16to8.sv", "registers.sv", "sequencer.sv", "dccsearch.sv", "dccdecode.sv",
        "postdecode.sv", "tx_logic.sv")
 MODEL = ("dcc_clock.sv", "dcc_sensor.sv", "dcc_top.sv")
 MODEL_TOP = "dcc_top"

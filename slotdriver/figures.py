@@ -1,4 +1,5 @@
-"""README figures on the model at typical: the duty training trace and the far-end bathtub."""
+"""README and datasheet figures: the duty training trace and far-end bathtub on the model at typical, and
+de-emphasis against post code on transistors at the four corners."""
 
 import argparse
 import math
@@ -15,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import calibrate, kit, model  # noqa: E402
+from . import budget, calibrate, kit, model  # noqa: E402
 
 COMMAND = "make figures"
 SIZE = (6, 3.5)
@@ -104,23 +105,73 @@ def training_run(folder, table, sensor, offset_mv=TRAINING_OFFSET_MV):
 
 
 def training_png(training, path, title):
-    """Trial code against word clocks, one colour a CHOP state, with the null and the final code."""
-    figure, axes = plt.subplots(figsize=SIZE)
+    """Trial code against word clocks, one colour a CHOP state, with the null and the final code, and
+    below it the comparator's decision at each word clock."""
+    figure, (axes, decisions) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] + 1.2), sharex=True,
+                                              gridspec_kw={"height_ratios": [3, 1]})
     for chop, colour in ((0, "tab:blue"), (1, "tab:orange")):
         shown = np.where(training.chop == chop, training.code.astype(float), np.nan)
         if np.any(training.chop == chop):
             axes.step(training.cycles, shown, where="post", color=colour, linewidth=1.2, label=f"search, CHOP {chop}")
+            decisions.plot(training.cycles[training.chop == chop], training.cmp[training.chop == chop], "|",
+                           color=colour, markersize=4)
     axes.axhline(training.null_code, color="gray", linestyle="--", linewidth=0.9,
                  label=f"null, code {training.null_code:.1f}")
     axes.plot([training.final_cycles], [training.final_code], "o", color="tab:red",
               label=f"mean, code {training.final_code} at {training.final_cycles} WCLK")
     axes.set_xlim(0, training.final_cycles * 1.03)
     axes.set_ylim(0, max(200, int(training.code.max()) + 70))
-    axes.set_xlabel("word clocks after reset (WCLK)")
     axes.set_ylabel("trial code")
     axes.set_title(title, fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize="small", loc="upper right")
+    decisions.set_ylim(-0.4, 1.4)
+    decisions.set_yticks([0, 1])
+    decisions.set_ylabel("CMP")
+    decisions.set_xlabel("word clocks after reset (WCLK)")
+    decisions.grid(True, alpha=0.3)
+    _save(figure, path)
+
+
+# De-emphasis against post code
+
+DEEMPH_CODE = re.compile(r"^db_code(\d+)\s*=\s*(\S+)", re.MULTILINE)
+DEEMPH_CORNERS = ("typ", "slow", "cold", "fast")
+
+
+def deemph_codes(text):
+    """De-emphasis (dB) of each post code from the deemph deck's printout, codes 0 to 13 in order."""
+    values = {int(code): float(value) for code, value in DEEMPH_CODE.findall(text)}
+    if sorted(values) != list(budget.POST_CODES):
+        raise FigureError(f"the deemph log gives post codes {sorted(values)}, not 0 to {budget.POST_CODES[-1]}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise FigureError("the deemph log holds a value that is not a number")
+    return np.array([values[code] for code in budget.POST_CODES])
+
+
+def deemph_run(folder, corner):
+    """benches/deemph.spice at one corner, as sign-off runs it; the de-emphasis of each code."""
+    from . import run
+    deck = (kit.ROOT / "benches" / "deemph.spice").read_text()
+    log = kit.run(run.assemble(deck, kit.header(corner), kit.circuits()), Path(folder) / corner, "deemph", minutes=10)
+    return deemph_codes(log)
+
+
+def deemph_png(measured, path, title):
+    """Measured de-emphasis of every post code at each corner, beside the budget's ideal taps."""
+    codes = np.array(budget.POST_CODES)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(codes, [budget.deemphasis_db(code) for code in codes], "k--", linewidth=1.0, label="budget, ideal taps")
+    for corner, values in measured.items():
+        axes.plot(codes, values, "o-", markersize=3, linewidth=1.0, label=corner)
+    axes.axhline(6.0, color="gray", linestyle=":", linewidth=0.9)
+    axes.text(0.2, 6.15, "6 dB, the least at the top code", fontsize=8, color="gray")
+    axes.set_xlabel("post code")
+    axes.set_ylabel("de-emphasis at the near-end pad (dB)")
+    axes.set_xticks(codes)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small", loc="lower right")
     _save(figure, path)
 
 
@@ -197,7 +248,22 @@ def main(argv=None):
     parser.add_argument("--cases", default=str(CASES), help="folder of the typical code tables")
     parser.add_argument("--work", default=str(kit.ROOT / "build" / "run" / "figures"), help="folder of the traced run")
     parser.add_argument("--img", default=str(kit.ROOT / "doc" / "img"), help="folder of the PNG files")
+    parser.add_argument("--deemph", action="store_true",
+                        help="only the de-emphasis plot, from benches/deemph.spice at the four corners")
     options = parser.parse_args(argv)
+
+    if options.deemph:
+        try:
+            measured = {corner: deemph_run(Path(options.work) / "deemph", corner) for corner in DEEMPH_CORNERS}
+        except (FigureError, kit.SimulationError, OSError) as problem:
+            print(f"figures: {problem}", file=sys.stderr)
+            return 1
+        deemph_png(measured, Path(options.img) / "deemph.png",
+                   "De-emphasis at the near-end pad against post code\n"
+                   "(make deemph-plot, benches/deemph.spice, schematic)")
+        for corner, values in measured.items():
+            print(f"deemph {corner}: " + " ".join(f"{value:.2f}" for value in values))
+        return 0
 
     try:
         cases = Path(options.cases)

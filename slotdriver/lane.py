@@ -195,7 +195,7 @@ def main(argv=None):
             code = int(predicted["code"])
         model_cpu = kit.cpu_seconds()
 
-        rtl.compile_tx(folder, code, LOGIC_SETTLE)
+        rtl.compile_tx(folder, code, LOGIC_SETTLE, options.corner or os.environ.get("SIGNOFF_CORNER"))
         (folder / "lane.raw").unlink(missing_ok=True)
         kit.run(deck(header, netlist), folder, "lane", minutes=40)
         vectors = waves.read_raw(folder / "lane.raw")

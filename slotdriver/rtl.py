@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, waves
+from . import flow, measure, prbs, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ("prbs7.sv", "ser16to8.sv", "lane_logic.sv")
@@ -22,7 +22,10 @@ TX_VVP_NAME = "tx_cosim.vvp"
 # Bridge settings
 EDGE = 80e-12
 BRIDGE_DELAY = 1e-12
-CLOCK_TO_OUTPUT = 300e-12
+
+# Liberty corner whose clock-to-output each lane corner takes. The kit has no ss Liberty at -40 C,
+# so cold takes the slow one (1.08 V, 125 C), the nearest view that is not faster.
+LIBERTY_OF_CORNER = {"typ": "typ", "slow": "slow", "cold": "slow", "fast": "fast"}
 
 # Log lines of a failed cosim, besides errors
 PROBLEMS = ("icarus shim failed", "impossible delay", "in the past", "time reversal", "unable to open",
@@ -40,18 +43,37 @@ def _tool(name):
     return path
 
 
+def clock_to_output(corner, table=flow.TABLE):
+    """Latest clock-to-output of SER and of WCLK from CK312, in whole ps, at a lane corner, from the
+    flow's committed table."""
+    if corner not in LIBERTY_OF_CORNER:
+        raise CosimError(f"no Liberty corner for lane corner {corner!r}; they are {', '.join(LIBERTY_OF_CORNER)}")
+    try:
+        row = flow.read_table(table)[LIBERTY_OF_CORNER[corner]]
+    except (OSError, flow.FlowError) as error:
+        raise CosimError(f"clock-to-output table: {error}") from None
+    return round(row["ser_max"]), round(row["wclk_max"])
+
+
+def delay_parameters(module, corner):
+    ser, wclk = clock_to_output(corner)
+    return [f"-P{module}.SER_DELAY={ser}", f"-P{module}.WCLK_DELAY={wclk}"]
+
+
 def sources():
     """Wrapper first, so its timescale is the one the rtl files inherit."""
     return [ROOT / WRAPPER] + [ROOT / "rtl" / name for name in RTL]
 
 
-def compile_cosim(folder):
-    """Compile the d_cosim wrapper and the rtl into folder; return the path of the .vvp."""
+def compile_cosim(folder, corner="typ"):
+    """Compile the d_cosim wrapper and the rtl into folder, with the corner's clock-to-output;
+    return the path of the .vvp."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / VVP_NAME
     target.unlink(missing_ok=True)
-    command = [_tool("iverilog"), "-g2012", "-o", str(target)] + [str(path) for path in sources()]
+    command = [_tool("iverilog"), "-g2012", *delay_parameters("lane_cosim", corner), "-o", str(target)]
+    command += [str(path) for path in sources()]
     done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     messages = (done.stdout + done.stderr).strip()
     if done.returncode != 0 or not target.is_file():
@@ -64,8 +86,9 @@ def tx_sources():
     return [ROOT / TX_WRAPPER] + sorted((ROOT / "rtl").glob("*.sv"))
 
 
-def compile_tx(folder, code, settle=None):
-    """Compile tx_logic in its lane wrapper into folder, with the override code written after reset.
+def compile_tx(folder, code, settle=None, corner=None):
+    """Compile tx_logic in its lane wrapper into folder, with the override code written after reset
+    and the clock-to-output of the lane corner.
 
     settle, when given, replaces tx_logic's SETTLE count. Returns the path of the .vvp, which
     benches/lane.spice loads from its working directory.
@@ -76,7 +99,10 @@ def compile_tx(folder, code, settle=None):
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / TX_VVP_NAME
     target.unlink(missing_ok=True)
+    if corner is None:
+        raise CosimError("the lane wrapper needs the lane's corner for the logic's clock-to-output")
     parameters = [f"-Ptx_cosim.CODE={code}"] + ([f"-Ptx_cosim.SETTLE={int(settle)}"] if settle is not None else [])
+    parameters += delay_parameters("tx_cosim", corner)
     command = [_tool("iverilog"), "-g2012", "-s", "tx_cosim", *parameters, "-o", str(target)]
     command += [str(path) for path in tx_sources()]
     done = subprocess.run(command, capture_output=True, text=True, timeout=120)
@@ -109,8 +135,8 @@ def spice_lines(vvp_path, ck312_node, rst_node, ser_nodes, wclk_node, vdd_param=
         f"a{name}_out [{' '.join(digital_out)}] [{' '.join(ser_nodes + [wclk_node])}] {name}_dac",
         "",
         "* Both thresholds sit at vdd/2 because an unknown level would reach Icarus as x, and 0-x-1 clocks a flop",
-        "* twice. Every bridge and d_cosim delay is 1 ps instead of the 1 ns default, so that the 0.3 ns of the",
-        "* wrapper is the only clock-to-output delay.",
+        "* twice. Every bridge and d_cosim delay is 1 ps instead of the 1 ns default, so that the routed logic's",
+        "* delays in the wrapper are the only clock-to-output.",
         f".model {name}_adc adc_bridge in_low={half} in_high={half} rise_delay={BRIDGE_DELAY:g} "
         f"fall_delay={BRIDGE_DELAY:g}",
         f".model {name}_logic d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp_path.name}\"] delay={BRIDGE_DELAY:g}",
@@ -121,12 +147,12 @@ def spice_lines(vvp_path, ck312_node, rst_node, ser_nodes, wclk_node, vdd_param=
 
 
 def run_smoke(folder, minutes=2):
-    """Compile the logic, run the smoke deck in folder and return its raw waveforms."""
+    """Compile the logic, run the smoke deck (at typical) in folder and return its raw waveforms."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    vvp = compile_cosim(folder)
+    vvp = compile_cosim(folder, "typ")
     (folder / "lane_cosim.inc").write_text(spice_lines(vvp, "ck312", "rst", [f"ser{index}" for index in range(8)], "wclk"))
     shutil.copy(ROOT / SMOKE_DECK, folder / SMOKE_DECK.name)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -148,11 +174,11 @@ def run_smoke(folder, minutes=2):
     return waves.read_raw(raw)
 
 
-def decode(data, vdd):
+def decode(data, vdd, corner="typ"):
     """Bits sent on SER in every CK312 cycle after RST falls, SER[0] first, and WCLK in each cycle.
 
     Each cycle is sampled halfway between its own launch and the next one, both taken as the CK312
-    rising crossing plus the logic's clock-to-output.
+    rising crossing plus the logic's clock-to-output at the corner.
     """
     time = data["time"]
     level = vdd / 2
@@ -162,7 +188,7 @@ def decode(data, vdd):
     edges = measure.crossings(time, data["v(ck312)"], level, direction=+1, start=release[0])
     if len(edges) < 3:
         raise CosimError("fewer than 3 CK312 edges after reset")
-    middles = (edges[:-1] + edges[1:]) / 2 + CLOCK_TO_OUTPUT
+    middles = (edges[:-1] + edges[1:]) / 2 + clock_to_output(corner)[0] * 1e-12
     ser = np.array([np.interp(middles, time, data[f"v(ser{index})"]) for index in range(8)])
     wclk = np.interp(middles, time, data["v(wclk)"])
     return (ser.T > level).astype(np.uint8).ravel(), (wclk > level).astype(np.uint8), edges

@@ -36,7 +36,7 @@ def main(argv=None):
         folder = Path(options.out or kit.ROOT / "build" / "run" / f"{deck.stem}-{kit.corner_label(corner)}")
         # A deck with the logic in d_cosim loads it from its run folder
         if rtl.TX_VVP_NAME in text:
-            rtl.compile_tx(folder, options.code, options.settle)
+            rtl.compile_tx(folder, options.code, options.settle, options.corner)
         log = kit.run(assemble(text, kit.header(corner, options.seed), kit.circuits()), folder, deck.stem)
     except (kit.SimulationError, rtl.CosimError, ValueError) as error:
         print(f"run: {error}", file=sys.stderr)

@@ -86,3 +86,27 @@ def test_training_run_on_typical_tables(tmp_path):
     assert run.final_cycles == len(run.cycles)
     assert list(np.unique(run.chop)) == [0, 1]
     assert run.chop[0] == 0 and run.chop[-1] == 1
+
+
+# De-emphasis printout
+
+DEEMPH_LOG = "".join(f"db_code{code} = {0.5 * code:.4f}\n" for code in range(14)) + "max_db = 6.5\n"
+
+
+def test_deemph_codes_in_order():
+    values = figures.deemph_codes(DEEMPH_LOG)
+    assert len(values) == 14
+    assert values[13] == pytest.approx(6.5)
+
+
+@pytest.mark.parametrize("log", [DEEMPH_LOG.replace("db_code7 = 3.5000\n", ""),
+                                 DEEMPH_LOG.replace("db_code7 = 3.5000", "db_code7 = nan"),
+                                 DEEMPH_LOG + "db_code14 = 7.2\n", ""])
+def test_deemph_missing_or_bad_code_fails(log):
+    with pytest.raises(figures.FigureError):
+        figures.deemph_codes(log)
+
+
+def test_deemph_png(tmp_path):
+    figures.deemph_png({"typ": figures.np.linspace(0, 6.7, 14)}, tmp_path / "deemph.png", "test")
+    assert (tmp_path / "deemph.png").stat().st_size > 1000

@@ -144,8 +144,11 @@ def deck_nodes(text, device):
 
 def wrapper_outputs():
     body = (ROOT / rtl.TX_WRAPPER).read_text()
-    concatenation = re.search(r"assign #300 \{DATA_OUT, CONTROL_OUT\} = \{(.*?)\};", body, re.S).group(1)
-    return [re.sub(r"\[(\d+)\]", r"\1", name.strip()) for name in concatenation.split(",")]
+    names = []
+    for target in (r"DATA_OUT\[8:1\]", r"DATA_OUT\[0\]", "CONTROL_OUT"):
+        value = re.search(rf"assign #\w+ {target} = (\{{.*?\}}|\w+);", body, re.S).group(1)
+        names += [re.sub(r"\[(\d+)\]", r"\1", name.strip()) for name in value.strip("{}").split(",")]
+    return names
 
 
 def test_wrapper_ports_fit_the_shim():
@@ -180,7 +183,7 @@ def test_deck_assembly_keeps_the_title_first():
 def test_compile_tx_rejects_bad_codes(tmp_path):
     for code in (-1, 256, 68.0, True):
         with pytest.raises(ValueError):
-            rtl.compile_tx(tmp_path, code)
+            rtl.compile_tx(tmp_path, code, corner="typ")
 
 
 def test_compile_tx_reports_errors(tmp_path, monkeypatch):
@@ -188,7 +191,7 @@ def test_compile_tx_reports_errors(tmp_path, monkeypatch):
     broken.write_text("module tx_logic(input logic CK312; endmodule\n")
     monkeypatch.setattr(rtl, "tx_sources", lambda: [ROOT / rtl.TX_WRAPPER, broken])
     with pytest.raises(rtl.CosimError):
-        rtl.compile_tx(tmp_path / "build", 68)
+        rtl.compile_tx(tmp_path / "build", 68, corner="typ")
     assert not (tmp_path / "build" / rtl.TX_VVP_NAME).exists()
 
 

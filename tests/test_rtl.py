@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slotdriver import measure, prbs, rtl
+from slotdriver import flow, measure, prbs, rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "cases" / "lane_logic_tb.sv"
@@ -81,12 +81,14 @@ def test_cosim_smoke(tmp_path):
     assert np.array_equal(bits, prbs.prbs7(len(bits)))
     assert np.array_equal(wclk, np.arange(len(wclk)) % 2)
 
-    # SER and WCLK move about 0.35 ns after CK312 rises (0.3 ns of logic plus the bridges)
+    # SER and WCLK move by the routed logic's typical clock-to-output after CK312 rises, plus about
+    # 50 ps of bridges and edge
+    ser, wclk = rtl.clock_to_output("typ")
     time = data["time"]
-    for node in ["v(ser0)", "v(ser7)", "v(wclk)"]:
+    for node, delay in [("v(ser0)", ser), ("v(ser7)", ser), ("v(wclk)", wclk)]:
         changes = measure.crossings(time, data[node], vdd / 2, start=edges[0])
         launch = edges[np.searchsorted(edges, changes) - 1]
-        assert np.all(np.abs(changes - launch - 0.35e-9) < 0.03e-9), node
+        assert np.all(np.abs(changes - launch - delay * 1e-12 - 0.05e-9) < 0.03e-9), node
 
 
 def test_compile_cosim_reports_errors(tmp_path, monkeypatch):
@@ -109,3 +111,32 @@ def test_spice_lines_order_and_settings():
         rtl.spice_lines("Lane.vvp", "ck", "reset", ["s"] * 8, "wc")
     with pytest.raises(ValueError):
         rtl.spice_lines("lane.vvp", "ck", "reset", ["s"] * 7, "wc")
+
+
+def test_clock_to_output_follows_the_flow_table():
+    rows = flow.read_table()
+    assert rtl.clock_to_output("typ") == (round(rows["typ"]["ser_max"]), round(rows["typ"]["wclk_max"]))
+    assert rtl.clock_to_output("fast") == (round(rows["fast"]["ser_max"]), round(rows["fast"]["wclk_max"]))
+    # The kit has no cold slow Liberty, so cold takes the slow one
+    assert rtl.clock_to_output("cold") == rtl.clock_to_output("slow")
+    assert rtl.clock_to_output("slow")[0] > rtl.clock_to_output("typ")[0] > rtl.clock_to_output("fast")[0]
+    with pytest.raises(rtl.CosimError):
+        rtl.clock_to_output("nocorner")
+    with pytest.raises(rtl.CosimError):
+        rtl.clock_to_output("typ", ROOT / "tests" / "cases" / "none.txt")
+
+
+def test_wrappers_take_the_delays_as_parameters():
+    for wrapper in (rtl.WRAPPER, rtl.TX_WRAPPER):
+        body = (ROOT / wrapper).read_text()
+        assert "#300" not in body
+        assert re.search(r"assign #SER_DELAY \w+\[8:1\]", body)
+        assert re.search(r"assign #WCLK_DELAY \w+\[0\]", body)
+    assert rtl.delay_parameters("tx_cosim", "slow") == [f"-Ptx_cosim.SER_DELAY={rtl.clock_to_output('slow')[0]}",
+                                                        f"-Ptx_cosim.WCLK_DELAY={rtl.clock_to_output('slow')[1]}"]
+
+
+def test_lane_wrapper_needs_a_corner(tmp_path):
+    with pytest.raises(rtl.CosimError):
+        rtl.compile_tx(tmp_path, 68)
+    assert rtl.compile_tx(tmp_path, 68, corner="cold").is_file()

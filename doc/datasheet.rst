@@ -1,0 +1,335 @@
+slotdriver datasheet
+====================
+
+slotdriver is a 2.5 Gb/s NRZ current-mode transmitter slice for the SerDes port of a network switch,
+built from the SG13G2 1.2 V CMOS devices alone. A half-rate CML 2:1 mux selects on both phases of a
+1.25 GHz clock, so no node toggles at 2.5 GHz, and feeds a segmented two-tap driver with rppd
+back-termination. A chopped duty-cycle calibration trims the half-rate clock, so that its duty error
+does not become an even/odd UI difference at the pad.
+
+Every figure below names the run that made it and says whether it comes from the real-number model,
+the schematic (with estimated wire loads), or the extracted layout of the drawn block (clkmux). The
+other blocks are simulated as schematics. The channel is the project's own coupled RLGC model, and
+no compliance with a standard is claimed.
+
+Features
+--------
+
+- 2.5 Gb/s NRZ from a 16-bit word on a 156.25 MHz word clock that the slice divides from its own
+  clock and hands to the core, so no clock domain is crossed.
+- Half-rate CML final 2:1 muxes with no full-rate clock and no full-rate retimer.
+- Two-tap current-mode driver: 48 units, post-cursor de-emphasis in 14 codes from 0 to 6.7 dB, each
+  step under 1 dB, 50 ohm rppd back-termination.
+- Duty-cycle calibration of the half-rate clock: an 8-bit offset-current DAC in the clock buffer, a
+  two-pole RC sensor at the mux clock pins and a preamplified StrongARM comparator whose inputs the
+  logic chops, and a noise-tolerant search that corrects a 42 % to 58 % incoming clock.
+- Built-in PRBS7 source, bring-up sequencer with time-out and failure flag, 8-bit register port.
+- 15.8 pJ/bit at typical (39.5 mW), block by block on transistors.
+
+Block diagram
+-------------
+
+::
+
+   DATA[15:0] -> [ser16to8 RTL] -SER[7:0]-> [mux2cmos x4] -> [mux2cmos x2] -E,O-> [latchcml x5] -> [mux2cml main] -> [predriver] -> [driver] -> [padesd] -> TXP/TXN
+     WCLK <- /2 RTL <- CK312 <- [div2cmos] <- CK625 <- [cml2cmos] <- [div2cml] <-+        [mux2cml post] -> (post pair)  ^
+                                                                              |                ^                       |
+   CKP/CKN -> [clkbuf + dccdac] ----------------- CK (1.25 GHz) --------------+-> latches, both muxes            [bias] <- IREF
+                    ^ DCC[7:0]                            CK at mux pins -> [dutysense] -> CMP -> logic (CHOP, search)
+
+The blocks and their budgets are described in doc/blocks.rst, and the drawn block in doc/layout.rst.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - CKP, CKN
+     - input
+     - 1.25 GHz differential half-rate clock, 50 ohm source, 42 % to 58 % duty corrected
+   * - IREF
+     - input
+     - reference current into the bias block
+   * - RST
+     - input
+     - asynchronous reset, active high; the CMOS divider holds CK312 low while it is asserted
+   * - DATA[15:0]
+     - input
+     - data word, launched by the core on the rising edge of WCLK; bit 0 leaves first
+   * - WCLK
+     - output
+     - 156.25 MHz word clock, CK312 divided by two in the logic
+   * - ADDR[2:0], WDATA[7:0], WE
+     - input
+     - register port, sampled on the rising edge of WCLK
+   * - RDATA[7:0]
+     - output
+     - register read data, follows ADDR without a clock
+   * - TXP, TXN
+     - output
+     - differential pad with ESD, 200 fF a side, into a 100 ohm far-end receiver through the channel
+   * - VDDBIAS, VDDCLK, VDDMUX, VDDSNS, VDDDIV, VDDC2C, VDDDVC, VDDTREE, VDDLAT, VDDPRE, VDDDRV, VDDPAD
+     - supply
+     - 1.2 V, one a block, so that each block's power is measured on its own
+   * - VSS
+     - supply
+     - ground
+
+Inside the slice, the logic and the analog blocks meet on SER[7:0] and CK312 (the 8:4 stage),
+SIGN, DCCT[6:0] and DCCB[3:0] (the trim DAC), CHOP and CMP (the duty sensor), POSTT[12:0] (the post
+tap) and DRVEN (the driver).
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields (reset value)
+   * - 0
+     - CONTROL
+     - bit 0 PRBS enable (0), bit 1 driver enable (1), bit 2 DCC override enable (0), bit 3 restart
+       calibration (self-clearing, reads 0), bit 4 output polarity (0)
+   * - 1
+     - POST
+     - post code 0 to 13 (12); larger values are held at 13
+   * - 2
+     - DCC_OVERRIDE
+     - trim code used while the override is enabled (128)
+   * - 3
+     - STATUS
+     - bit 0 READY, bit 1 DCC_DONE, bit 2 DCC_FAIL, bit 3 time-out (read only)
+   * - 4
+     - DCC_CODE
+     - trim code found by the calibration (read only)
+
+After reset the sequencer waits 256 word clocks, then runs the chopped search. READY and DCC_DONE
+rise together when it succeeds, and DCC_FAIL rises instead at 4096 word clocks from reset when it
+cannot, with the code parked at the last mean.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - typ
+     - tt
+     - 1.20
+     - 25
+     - typical
+   * - slow
+     - ss
+     - 1.14
+     - 105
+     - worst case
+   * - cold
+     - ss
+     - 1.14
+     - -40
+     - worst case
+   * - fast
+     - ff
+     - 1.26
+     - -40
+     - best case
+
+The supply range is 1.14 to 1.26 V and the temperature range -40 to 105 C. Each block's shortest
+bench has also been run at the crossings of the ranges (doc/corners.rst). The logic is timed with
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate.
+
+Specification rows
+------------------
+
+Every row of the specification, with its limit, the figure at each corner at which it is judged,
+the view it was simulated on, and the bench of the sign-off run (`signoff run signoff/tx.toml`)
+that printed it. A row with several samples gives the worst of them. Stretch rows gate nothing and
+are printed with their figures. The rows still open, with their reasons, are in signoff/pending.
+
+.. rows begin
+
+.. rows end
+
+Budget against measurement
+--------------------------
+
+The numpy budget (`make budget`) set the numbers of the plan. Each line stands beside the figure
+that the sign-off run measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget line
+     - Budget
+     - Measured
+     - Run
+     - Why they differ
+   * - Far-end eye height, post code 12 (mV)
+     - 105
+     - 145 typical, 135 slow
+     - sign-off run, bench lane, extracted clkmux
+     - The budget sums every post-cursor of the channel's tail at once (worst-case pattern), which a
+       140-bit PRBS7 window does not reach.
+   * - Far-end eye width, post code 12 (UI)
+     - 0.67
+     - 0.86 typical and slow
+     - sign-off run, bench lane
+     - As for the height.
+   * - De-emphasis at post code 13 (dB)
+     - 6.78
+     - 6.73 typical, 6.57 slow, 6.40 cold, 6.74 fast
+     - sign-off run, bench deemph, schematic
+     - The ideal taps of the budget meet finite output resistance and tail compliance at the pad.
+   * - Largest de-emphasis step (dB)
+     - 0.76
+     - 0.75 at every corner
+     - sign-off run, bench deemph
+     - Within 0.01 dB.
+   * - Driver (mW)
+     - 16.8
+     - 17.08
+     - sign-off run, bench lane at typical
+     - The tails copy the bias line's unit at their own Vds, and the supply current also carries the
+       channel's common-mode settling (doc/failures.rst, Output stage).
+   * - Predriver (mW)
+     - 4.8
+     - 6.48
+     - the same
+     - A 16 um pair at 3 to 4 mA starved its tail and took 118 ps into the driver's gates, so the
+       pair is 32 um at 5.4 mA (doc/failures.rst, Output stage).
+   * - Final muxes (mW)
+     - 2.9
+     - 3.19
+     - the same
+     -
+   * - Retiming latches (mW)
+     - 3.6
+     - 3.43
+     - the same
+     -
+   * - Clock buffer and trim DAC (mW)
+     - 5.0
+     - 5.14
+     - the same
+     -
+   * - div2cml (mW)
+     - 1.4
+     - 1.42
+     - the same
+     -
+   * - cml2cmos (mW)
+     - 0.6
+     - 0.37
+     - the same
+     -
+   * - CMOS divider and mux tree (mW)
+     - 1.2
+     - 0.29
+     - the same
+     - Static CMOS at 312.5 and 625 MHz draws less than the budget's activity assumed.
+   * - Bias (mW)
+     - 0.6
+     - 2.03
+     - the same
+     - Twelve cascoded line units copy the reference, so that the tail gates settle before the check
+       window.
+   * - Total (mW, pJ/bit)
+     - 36.9, 14.8
+     - 39.49, 15.80
+     - the same
+     - Limit 55 mW (22 pJ/bit). The logic is not in the sum (next section).
+   * - Trim step (ps)
+     - 2
+     - 2.23 typical, 4.50 slow, 2.23 cold, 1.85 fast
+     - sign-off run, bench trim, extracted clkmux
+     - The first stage's pole and the DAC reference's Vds make the gain grow with temperature
+       (doc/trim.rst); the budget took one gain.
+   * - Codes for 42 % to 58 %, comparator offset and buffer error
+     - 79 of 127
+     - 42 % null 27 to 62 codes from the nearer rail
+     - sign-off run, bench trim
+     - The gain grows from cold to slow, so the 42 % clock takes fewest codes at slow.
+   * - Handoff setup at typical, slow, fast (ps)
+     - 540, 350, 615
+     - 393, 284, 467
+     - sign-off run, bench handoff
+     - The CMOS tree's clock to output is longer than planned, and the CK edges are slower than the
+       80 ps budget (signoff/pending, ck-edge).
+   * - Calibration (word clocks)
+     - about 1400
+     - 1638 at every corner
+     - sign-off run, bench model
+     - Sequential votes and the two confirmations of each bracket add decisions to the 8-step
+       searches.
+   * - CK 20-80 % edge at the mux clock pins (ps)
+     - 80
+     - 160 to 179 (slower edge)
+     - sign-off run, bench lane
+     - Not met. A faster output stage and limiter reached 106 ps for 3.3 mA more (signoff/pending,
+       ck-edge).
+
+Logic power
+-----------
+
+The synthesised logic is not part of the lane's energy figure, which sums the analog blocks' supplies
+on transistors. The flow's power report of the routed logic at typical stands beside it only to show
+that it fits in the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Lane, block by block at typical (mW)
+     - 39.49
+     - sign-off run, bench lane, transistors
+   * - Routed logic at typical, flow power report (mW)
+     - see the flow section of the README
+     - bench flow, typical Liberty
+   * - Limit (mW)
+     - 55
+     - specification
+
+Plots
+-----
+
+Each plot is a small PNG in doc/img, made by the command under it.
+
+.. figure:: img/channel_loss.png
+
+   Channel loss, 14.0 dB at 1.25 GHz including package (`make channel`, channel model).
+
+.. figure:: img/eye_slow.png
+
+   Far-end eye at slow with clkmux extracted (`make lane CORNER=slow`, transistors).
+
+.. figure:: img/bathtub_typ.png
+
+   Dual-Dirac bathtub of the model's far-end eye at typical, 1.2 ps rms random jitter (`make figures`,
+   model, an estimate).
+
+.. figure:: img/training_typ.png
+
+   Duty calibration on the model at typical with +5 mV of comparator offset: trial code and the
+   comparator's decision against word clocks (`make figures`, model).
+
+.. figure:: img/deemph.png
+
+   De-emphasis against post code at the four corners, beside the budget's ideal taps
+   (`make deemph-plot`, schematic).
+
+.. figure:: img/layout_clkmux.png
+
+   The drawn clkmux: trim DAC, clock buffer and both final muxes (`make layout-png`).

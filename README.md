@@ -16,6 +16,10 @@ trims the half-rate clock, so that its duty error does not become an even/odd UI
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers and operating
+conditions, every row of the specification at each corner with the run that made it, and the budget
+beside the measured figures.
+
 Every figure below is from transistors with clkmux drawn and extracted (its wiring capacitance,
 [doc/layout.rst](doc/layout.rst)) and every other block as its schematic with estimated wire loads,
 unless it says model or schematic. The deemph and rloss benches hold no clkmux. "Sign-off run" is
@@ -137,7 +141,7 @@ its own supply, in the lane at typical (sign-off run, clkmux extracted) beside t
 
 The bias block draws 1.7 mA, over its budget, because it copies the reference into twelve cascoded
 line units that settle the tail gates before the check window. The synthesised logic is not in this
-sum. Its power from the flow comes with the flow script, which is not built yet.
+sum. The flow gives it 3.53 mW at typical (Logic flow, below), which is kept apart.
 
 Only runs of `signoff run signoff/tx.toml` and `signoff run signoff/clkmux.toml` that end in
 SIGNOFF PASS are signed off. The slice is not signed off yet: the slice's run ends SIGNOFF OPEN, and
@@ -156,13 +160,14 @@ none) and checks for the rest. Two commands do the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lane` | Compiles the RTL, draws clkmux and extracts it (`make extract`), runs the model bench at typical (code tables, sensor, driver pulse, the logic's search on the real-number model), then the whole transistor lane at the code found: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes the far-end eye to doc/img/eye_typ.png. About 17 CPU minutes on this machine. `CODE=N` runs the lane alone at that code. |
-| `make test` | Builds from source, draws and extracts clkmux, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/ (the slice's and the drawn block's, side by side), then prints signoff/pending. |
+| `make test` | Builds from source, draws and extracts clkmux, runs the project's own tests (pytest) beside `signoff run` on every configuration in signoff/ (the slice's and the drawn block's), then prints signoff/pending. |
 
 `make layout` writes build/layout/clkmux.gds and `make layout-png` its picture. Longer runs are
 make targets, each with `CORNER=typ|slow|cold|fast` where it applies: `make channel`
 (channel loss and its plot), `make budget` (the numpy budget), `make trimfull` (every trim code in one
 transient, doc/trim.rst), `make trimedges` (the trim bench with 25 and 100 ps bench clock edges at
-the four corners, doc/trim.rst), `make handoff` (handoff setup and hold), `make headroom` (tail currents,
+the four corners, doc/trim.rst), `make handoff` (handoff setup and hold), `make flow` (the stock OpenROAD flow on tx_logic and the
+clock-to-output table, Logic flow), `make headroom` (tail currents,
 Vds and CML swings at the four corners, doc/headroom.rst), `make dccmc-split` (trimmed even/odd with
 mismatch in the select pairs only, the stage-2 loads only and everywhere, doc/dccmc.rst), `make
 dccmc-fast` (bench dccmc at fast on the three samples with the largest comparator offsets,
@@ -224,7 +229,9 @@ estimated wire loads. clkmux is drawn, and its extraction replaces it in the sig
 ## Logic
 
 The logic is synthesisable SystemVerilog in rtl/, with one top, tx_logic, on CK312 and the WCLK it
-divides from it. ser16to8 and prbs7 are as in the first lane. The register block is an 8-bit
+divides from it. ser16to8 and prbs7 are as in the first lane. RST sets every flop at once, and a
+two-flop synchroniser on CK312 (resetsync) releases them together on the second CK312 rise after it
+falls. The register block is an 8-bit
 synchronous port on WCLK:
 
 | Address | Register | Fields (reset value) |
@@ -262,6 +269,63 @@ searches 19.7 codes apart, and 3 codes more cover a bracket that noise has moved
 The logic bench's must-fail offset comes from the limit: the least offset, on a 0.5 mV grid, that
 puts the searches 4 codes past it on every table the bench runs, which is 18.5 mV on today's typical
 and fast tables.
+
+### Logic flow
+
+`make flow` takes tx_logic through the kit's stock OpenROAD flow (flow/, about 8 minutes on 3 cores):
+synthesis from rtl/ with read_slang, floorplan, placement, clock tree, routing and finish, with the
+slow and fast Liberty repaired together and a 5 % derate, early and late. One OpenROAD session for
+each Liberty corner then times the routed layout with the flow's extraction (6_final.spef) and that
+corner's view alone, and the typical one also gives power. Bench flow of signoff/tx.toml runs the
+same, and fails when its clock-to-output differs from the committed flow/clock_to_output.txt by more
+than 10 ps. The flow's `make lvs` is left out because it fails as installed, so the layout is not
+checked against the netlist. flow/README.md lists the settings and the tool traps met.
+
+The SDC (flow/tx_logic.sdc) puts CK312 at 312.5 MHz on its port and WCLK, divided by 2, on the
+inverter after the /2 flop. Ports are timed as the slice uses them, with the word clock's ports
+counted from the WCLK port once the tree is built:
+
+| Ports | Against | Max / min delay (ns) | Why |
+|---|---|---|---|
+| ADDR, WDATA, WE (in), RDATA (out) | WCLK port | 1.92 / 0.1 in, 1.92 / -0.1 out | host register on WCLK, 30 % of the word clock each side |
+| DATA (in) | WCLK port | 1.0 / 0.1 | the core's flop and route; the word is taken one CK312 period later |
+| CMP (in) | WCLK port | 2.0 / 0.3 | strobe to CMP is at most 1.56 ns at slow on the sensor bench |
+| SIGN, DCCT, DCCB, CHOP, POSTT, DRVEN (out) | WCLK port | 0.5 / 0 | static controls, one word clock less the wire |
+| SER (out) | CK312 port | 0.3 / -0.1 | setup and hold of the 8:4 stage's masters, with CK312 skew |
+| RST (in) | none | false path | asynchronous; it sets only the reset synchroniser, whose release to every flop is timed as recovery and removal |
+
+SER carries 14 fF (a mux2cmos input and 10 fF of wire), WCLK 26 fF (the duty sensor's strobe, wire
+and the core's tree) and the other outputs 10 fF.
+
+These figures are from `signoff sim signoff/tx.toml flow --corner typ` on this tree (routed layout,
+the flow's extraction):
+
+| Figure | Slow | Fast | Typical | Limit |
+|---|---|---|---|---|
+| Worst setup slack (ns) | 0.055 | 1.307 | 0.858 | at least 0 at slow and fast |
+| Worst hold slack (ns) | 0.143 | 0.109 | 0.120 | at least 0 at slow and fast |
+| Routing violations | 0 | | | 0 |
+| CK312 to SER, earliest to latest (ps) | 605 to 696 | 257 to 296 | 380 to 441 | |
+| CK312 to WCLK, earliest to latest (ps) | 1331 to 1536 | 559 to 650 | 838 to 974 | |
+
+The layout holds 1371 cells (fill left out) with 134 flops on a 40,389 um2 core, and the bench took
+843 CPU seconds. Setup at slow is set by DATA, which the core launches on WCLK and the 16:8 stage
+takes on the next CK312 rise. RST is asynchronous, but div2cmos gives CK312's first rise 0.2 to 0.65
+ns after RST falls, sooner than the routed reset tree (about 0.7 ns at typical) reaches every flop.
+So RST sets only a two-flop synchroniser on CK312 (rtl/resetsync.sv), which releases every other flop
+on the second CK312 rise, and the flow times that release as recovery and removal (0.47 and 0.81 ns
+of slack at slow).
+
+The logic draws 3.53 mW at typical in that run, with every input toggling 0.1 times a clock period and
+the registers' activity propagated. This is not part of the lane's energy figure, 15.80 pJ/bit (about
+39.5 mW) at typical block by block in the sign-off run. Added to it, the logic would bring 1.41 pJ/bit
+more.
+
+The lane's wrappers (benches/tx_cosim.sv, benches/lane_cosim.sv) delay SER by the latest CK312 to SER
+figure of the lane's corner and WCLK and the static controls by the latest CK312 to WCLK figure, read
+from flow/clock_to_output.txt. The lane takes typical Liberty at typ, slow at slow, fast at fast, and
+slow at cold as well, because the kit has no slow Liberty at -40 C. The lane figures in Results were
+made with the earlier flat 0.3 ns estimate.
 
 ## Model
 
@@ -317,13 +381,14 @@ ohm, and loads it with its real next stage.
 | dccmc (command, 20 mismatch samples at typical) | Each sample's code table, sensor zero and comparator offset, its code from tx_logic's search on the model, then one transient at that code | evenodd_trimmed_ps, evenodd_untrimmed_ps, code, low, high, spread, offset_mv (its sigma over the samples is row comparator_offset_sigma), zero_mv |
 | logic (command) | tx_logic around the model's clock buffer and sensor, on the typical and fast tables: per corner 21 cases that must calibrate within one code of the null, 6 at the must-fail offset, a clock past the rail and a stuck-low and stuck-high comparator, each once without noise in Icarus and in Verilator; then every case but the stuck ones with comparator noise in Verilator, 40 runs each and 1000 at fast 42 %, fast 58 % and typical 50 %, each run with its own seed | failures, cases, noise_mv, slow_noise_mv, spread_limit, must_fail_offset_mv, worst_false_fail_bound_pct, far_codes, and a line for each noisy condition |
 | reset (command) | tx_logic in Icarus from power-up with every flop unknown | unknown_outputs |
+| flow (command) | tx_logic through the stock OpenROAD flow, then one timing session for each of the slow, fast and typical Liberty on the routed layout and its extraction; the clock-to-output is compared with flow/clock_to_output.txt | setup and hold slack at each, route_violations, power_typ_mw, cells, flops, core_area_um2, CK312 to SER and to WCLK, earliest and latest |
 | benches/channel_loss.spice | .ac of the channel with 100 ohm terminations | loss_db at 1.25 GHz |
 | unit decks in benches/ | each block with its next stage as load | swings, currents, delays |
 
 The bench clock is 1.25 GHz at 42 % duty with 50 ps edges, through 50 ohm. In the lane, tx_logic runs
 in ngspice's d_cosim with Icarus inside a simulation-only wrapper (benches/tx_cosim.sv). CK312, RST and
 CMP enter through adc_bridges, and SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTT and DRVEN leave through
-dac_bridges with 80 ps edges, 0.3 ns after the clock as an estimate of the logic's clock-to-output. A
+dac_bridges with 80 ps edges, after the routed logic's clock-to-output at the lane's corner (Logic flow). A
 register writer stands for the switch: after reset it writes DCC_OVERRIDE with the code found on the
 model and then CONTROL with PRBS, the driver and the override enabled. The DCC lines reach the code 22
 to 25 ns into the run, 20 ns before the check window opens at 45 ns. tx_logic keeps its settle count

@@ -15,3 +15,11 @@ line names the command that wrote them. `tx_logic_tb.sv` drives tx_logic's regis
 tests/test_logic.py, `dcc_sensor_tb.sv` steps the model's sensor, whose filter the test compares with
 the analytic two-pole step, and `dcc_sensor_noise_tb.sv` counts the noisy comparator's decisions on a
 still input.
+
+# Flow cases
+
+`flow_route.log` and `flow_route_dirty.log` are cut-down detailed-routing logs of the stock flow, the
+first clean and the second with two violations left, which `flow_route_drc.rpt` lists. `flow_route_cut.log`
+ends before the router's first count. `flow_corner_typ.log` holds the figure lines of a typical timing
+session and `flow_corner_unparsed.log` one whose hold slack is not a number. `flow_clock_to_output.txt`
+is a clock-to-output table in the layout that slotdriver.flow writes.
