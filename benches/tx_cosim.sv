@@ -33,8 +33,9 @@ module tx_cosim #(
 
     assign {ck312, rst, cmp} = INPUTS;
 
-    // Register writer standing for the switch: DCC_OVERRIDE first, then CONTROL, so that the DCC
-    // lines go from their reset code straight to CODE
+    // Register writer standing for the switch: CONTROL first, so that PRBS data leaves as early as it
+    // can, then DCC_OVERRIDE. The override's reset value equals the search's reset code (128), so the
+    // DCC lines still go from their reset code straight to CODE.
     always_ff @(posedge wclk or posedge rst)
         if (rst)
             step <= '0;
@@ -43,8 +44,8 @@ module tx_cosim #(
 
     always_comb begin
         write_enable = step != 2'd2;
-        address = step == 2'd0 ? 3'd2 : 3'd0;
-        write_data = step == 2'd0 ? CODE : CONTROL;
+        address = step == 2'd0 ? 3'd0 : 3'd2;
+        write_data = step == 2'd0 ? CONTROL : CODE;
     end
 
     tx_logic #(.SETTLE(SETTLE)) logic_top (

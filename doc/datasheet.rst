@@ -284,7 +284,7 @@ Logic power
 
 The synthesised logic is not part of the lane's energy figure, which sums the analog blocks' supplies
 on transistors. The flow's power report of the routed logic at typical stands beside it only to show
-that it fits in the margin.
+that it fits in the margin: together they would be 43.0 mW (17.2 pJ/bit) against 55 mW.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +296,9 @@ that it fits in the margin.
      - 39.49
      - sign-off run, bench lane, transistors
    * - Routed logic at typical, flow power report (mW)
-     - see the flow section of the README
-     - bench flow, typical Liberty
+     - 3.53
+     - bench flow (``signoff sim signoff/tx.toml flow``), typical Liberty, every input toggling 0.1
+       times a clock period
    * - Limit (mW)
      - 55
      - specification

@@ -594,6 +594,15 @@ Logic outputs three times later than the lane assumed
    at slow through the divider and its tree. The wrappers now take the flow's latest figures at the
    lane's corner (flow/clock_to_output.txt), which bench flow checks against each new run.
 
+First PRBS bits after the lane's check window opened
+   With the reset synchroniser (two CK312 cycles) and the routed clock-to-output (0.7 ns to SER at
+   slow), the lane at slow received one wrong bit of 140, the fourth of the window, and its eye
+   closed (-57.5 mV) against the bits sent. The register writer of the lane's wrapper enabled PRBS
+   one word clock after the DCC override, so the first PRBS bits reached the far end about 1.6 ns
+   after the window opened at 45 ns, and the bits before them were the zero word on DATA. The writer
+   now sets CONTROL first and DCC_OVERRIDE after it, and the lane at slow gives 0 errors, 134.7 mV
+   and 0.86 UI again (``python3 -m slotdriver.lane --corner slow``, clkmux extracted).
+
 Drawn clkmux
 ------------
 
@@ -659,3 +668,48 @@ First folded netlist 20 ps off
    The first folding dropped Magic's pre_layout=0, so the kit's models added their own estimated
    overlap capacitance on top of the extracted wiring, and the trim law moved by 20 ps. The folded
    lines keep every parameter that Magic wrote, and agree within 1.2 ps.
+
+Open rows and their attempts
+----------------------------
+
+Each figure still in signoff/pending is listed here with every attempt made on it, the figure each
+attempt gave, and why what is left stays open.
+
+Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
+   The worst of the 20 samples of bench dccmc at typical is seed 4, over the stretch row's 8 ps
+   (the binding row, 16 ps, is met). On the schematic the worst was 10.0 ps (seed 18).
+
+   1. The drawn clkmux, with the stage-2 loads in a 2x2 cross and mirrored CK and CKB trunks,
+      gave 9.8 ps (seed 4) in the sign-off run with clkmux extracted.
+   2. The preamplified comparator (offset sigma 6.1 to 1.12 mV) and the search that votes
+      sequentially and confirms outside its bracket gave 8.46 ps (seed 4), the only sample over.
+   3. Halfway means taken up instead of down. Seed 4's searches end at codes 38 and 42, so its mean
+      is 40.5 and the logic applies 40, 1.01 codes below its sensor null of 41.01. Its own code
+      table (``python3 -m slotdriver.dccmc --corner typ --seed 4 --extracted
+      build/extracted/clkmux_folded.spice``, extracted) reads 8.59 ps at code 40 and 7.07 ps at 41, so
+      taking the upper code meets 8 ps on this sample. It is not adopted, because the upper code puts
+      the fast corner's 42 % cases at 5 and 10 mV 1.33 codes from their null on the logic bench
+      (Mean rounded half up left a code and a third at fast, above).
+
+   What is left is seed 4's sensor zero of -5.0 mV, 7.06 ps of even/odd at its sensor null. It comes
+   from the mismatch of the mux select pairs and the stage-2 loads, which the sensor reads as duty
+   and the loop cannot see (doc/dccmc.rst). Taking it below 8 ps on every sample needs larger select
+   pairs and loads in the drawn block, or a sensor at the mux output, so the row stays printed at
+   8.46 ps.
+
+Continuous integration over 30 minutes
+   The last clean-clone ``.ci/run`` took 47 minutes on this machine (8 cores at 2.0 GHz, 258 CPU
+   minutes), where the same benches once took 25 minutes on a faster machine.
+
+   1. The drawn block's extraction is simulated with each device's fingers folded into m (Extracted
+      lane twice as slow, above), which made its benches 2.5 times faster.
+   2. The logic bench runs its long noisy batches in Verilator, and each case once in Icarus.
+   3. The unit tests run beside the sign-off runs instead of before them (about 2.4 minutes of wall
+      time). The clean-clone run with it and the new flow bench took CI_MINUTES minutes
+      (CI_CPU CPU minutes).
+
+   The benches that the locked rows need take about 270 CPU minutes here: 20 mismatch samples of
+   about 200 s, the transistor lane at four corners of about 15 minutes each, the model, trim and
+   handoff benches at four corners, the flow (14 CPU minutes) and the faults' reruns. Spread over
+   8 cores with no idle time, that is still over 33 minutes, so 30 minutes is out of reach on this
+   machine without leaving out runs that the rows require.

@@ -389,9 +389,10 @@ The bench clock is 1.25 GHz at 42 % duty with 50 ps edges, through 50 ohm. In th
 in ngspice's d_cosim with Icarus inside a simulation-only wrapper (benches/tx_cosim.sv). CK312, RST and
 CMP enter through adc_bridges, and SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTT and DRVEN leave through
 dac_bridges with 80 ps edges, after the routed logic's clock-to-output at the lane's corner (Logic flow). A
-register writer stands for the switch: after reset it writes DCC_OVERRIDE with the code found on the
-model and then CONTROL with PRBS, the driver and the override enabled. The DCC lines reach the code 22
-to 25 ns into the run, 20 ns before the check window opens at 45 ns. tx_logic keeps its settle count
+register writer stands for the switch: after reset it writes CONTROL with PRBS, the driver and the
+override enabled, so that PRBS data leaves as early as it can, and then DCC_OVERRIDE with the code
+found on the model. The lane prints when the DCC lines reach the code (dcc_settled_ns), which must be
+before the check window opens at 45 ns. tx_logic keeps its settle count
 of 256 word clocks (no shortened count is used), so its own search does not start within the lane's
 104 ns.
 
