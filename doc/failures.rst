@@ -675,6 +675,91 @@ Open rows and their attempts
 Each figure still in signoff/pending is listed here with every attempt made on it, the figure each
 attempt gave, and why what is left stays open.
 
+CK edge over its 80 ps budget (ck-edge)
+   In the sign-off run CK takes 160 to 179 ps at the mux clock pins of the lane (20-80 % of CK minus
+   CKB, slower edge, clkmux extracted), against the 80 ps of the architecture's clkbuf row. The trim
+   bench held at the lane's code shows the same figure in about 1.5 CPU minutes a run (177 ps at slow
+   and 166 ps at typical with clkmux extracted), so the third attempt was measured there.
+
+   1. A cross-coupled load and wider pairs left the edge where it was.
+   2. A faster output stage behind a stronger limiter took the clkmux bench at typical (schematic)
+      from 137 to 114 ps with 150 ohm at 4.2 mA, a 48 um pair and a 1.2 mA limiter, and to 106 ps
+      with 120 ohm at 5.4 mA and a 1.8 mA limiter, for 3.3 mA more.
+   3. A second limiter between the limiter and the output stage (rppd loads of 2u/3.3u, a 32 um pair
+      and 12 tail units, 1.2 mA), added to the extracted netlist without wiring, gives 138 ps at slow
+      and 128 ps at typical for 1.6 and 1.3 mA more. A 16 um pair gave 144 ps at slow, and 1.6 mA into
+      2u/2.4u loads gave 147 ps. The stage also moves the sensor's null about 8 ps away from the true
+      null (8.6 ps at slow and 10.7 ps at typical, against 0.2 and 2.9 ps without it), because CKB now
+      rises in 157 ps and falls in 110 ps at slow, and it moves the even/odd at a fixed code by -10 ps
+      at slow and -9 ps at typical.
+
+   Analysis puts 80 ps out of reach within the clkbuf's 4.2 mA, because a gain stage takes only
+   about a fifth off the edge while the first stage's 172 ps ramp, which the trim needs, spans most
+   of its input range, and the output stage into the lane's clock load has a floor of its own (with
+   two added stages its gates switch in 79 ps and CK still takes 128 ps at slow, and with attempt
+   2's 120 ohm, 5.4 mA output stage as well, 8.8 mA in all, CK takes 98 ps).
+
+Model's even/odd 6 ps from the lane at slow (evenodd-model-gap)
+   In the sign-off run the lane reads 5.5 ps of even/odd at slow (clkmux extracted, code 63) where
+   the model's code table predicts -0.5 ps, 6.0 ps apart against the 3 ps aimed at (DR10). At
+   typical, cold and fast they are 0.5, 2.8 and 0.04 ps apart.
+
+   1. The code table was taken on the trim bench with the lane's own 42 % clock, bias block and
+      loads. At the code found on the model the lane read 18.6 ps at slow and 14.8 ps at cold,
+      against 0.5 and 7.6 ps predicted.
+   2. Every latch takes its clock through 2.2 kohm and the final muxes' data pairs are 16 um, so
+      the mux inputs move after the select pair has handed over. The lane then read 2.4 ps at slow
+      against -1.2 ps predicted on the schematic (3.6 ps apart), and 5.5 against -0.5 ps with
+      clkmux extracted (6.0 ps apart).
+   3. The pattern term was measured on a hand deck of the lane's blocks with clkmux extracted, the
+      receiver's 100 ohm and 200 fF load in place of the channel, and SER from lane_logic in
+      d_cosim. E and O come from the CMOS tree on its own clocks, 500 ps after CK rises at slow
+      and 390 to 400 ps at typical. Over the lane's 45 to 101 ns window at the sign-off codes,
+      PRBS7 and still data (E high, O low) read 5.6 and -0.5 ps at slow, 2.2 and 2.0 ps at
+      typical, 8.9 and 6.5 ps at cold, and 3.5 and 4.7 ps at fast, so the pattern term is 6.1,
+      0.2, 2.3 and -1.2 ps. The PRBS7 readings lie within 0.3 ps of the lane, and the still-data
+      readings within 0.3 ps of the table's predictions at slow and typical, 0.7 ps at cold and
+      1.3 ps at fast. A pattern correction of that size beside the code table puts the prediction
+      0.1, 0.3, 0.5 and 1.3 ps from the lane at slow, typical, cold and fast. Each run of the deck
+      takes 7 to 9 CPU minutes.
+
+   Analysis shows the figure within reach: the whole gap is the pattern term that the still-input
+   table leaves out, and a model that carries the measured term meets 3 ps at every corner. It is
+   not built, because the model must take its parameters from runs at the same corner in the
+   sign-off run, and two more runs of 7 to 9 CPU minutes at each corner, in both the model and the
+   lane bench, would add over an hour of CPU to a sign-off run that is already over its time
+   (Continuous integration over 30 minutes, below).
+
+NBIAS drift at slow (nbias-drift-slow)
+   In the sign-off run NBIAS moves 2.5 mV at slow between its 4 ns means at the two ends of the
+   lane's 45 to 101 ns window, and 0.2 mV or less at the other corners.
+
+   1. The diode-only bias, which slewed for 76 ns, became a three-unit line with a start-up boost.
+      At slow the boost released 7 mV short and the line settled the rest with a 12 ns time
+      constant, so the lane's NBIAS rose 8 mV from before the window to 85 ns.
+   2. The boost's sense copies two line units against 7/8 of their share, and the line has twelve
+      units (1.2 mA) in place of three (six had left 2.5 mV at 45 ns). benches/bias_tb.spice then
+      settled within 1 mV by 36 ns at slow, and the lane's NBIAS wandered by about 1 mV with the
+      data and no trend. With the low-voltage cascode reference that followed, the sign-off run
+      reads 2.5 mV.
+   3. A start-up kick and a stronger line were tried on a hand deck of the lane's blocks (clkmux
+      extracted, PRBS7 from lane_logic, no channel), which reads 1.1 mV at slow. That is a
+      straight-line trend of 1.3 mV plus the data's wander, 1.1 mV rms in 2 ns means (0.3 mV rms
+      with still data). Releasing the boost at 15/16 of the line's share carried NBIAS past its
+      value and gave -1.0 mV. Eighteen line units gave 0.9 mV, and twenty-four (2.4 mA, 384 PMOS
+      fingers) gave 0.05 mV with the wander unchanged at 1.0 mV rms. In the whole lane at slow, on
+      one copy of the tree, twenty-four units give 1.3 mV where twelve give 3.1 mV (trend 0.6
+      against 2.5 mV), for 1.15 mA more at slow and 1.2 mA more at typical. They keep NBIAS within
+      5 uV of its value at every corner and move the lane's even/odd at slow from 5.4 to 4.5 ps at
+      the same code, but bias_tb settles later at typical and fast (30 and 27 ns against 22 and 20
+      ns).
+
+   Analysis puts 0.3 mV at slow out of reach for a stronger line or a longer start-up alone,
+   because they remove only the trend, while the figure, a difference of two 4 ns means, also
+   carries the wander that the data pattern puts on NBIAS through the tails (on the hand deck the
+   driver's current follows it with a correlation of 0.9), which a line twice as strong cut only
+   from 1.2 to 1.0 mV rms in the lane.
+
 Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
    The worst of the 20 samples of bench dccmc at typical is seed 4, over the stretch row's 8 ps
    (the binding row, 16 ps, is met). On the schematic the worst was 10.0 ps (seed 18).

@@ -409,6 +409,8 @@ with a standard is claimed.
 
 ## Records
 
+- [doc/datasheet.rst](doc/datasheet.rst): pins, registers, operating conditions, every row at each
+  corner with its run, the budget beside the measurements, and the plots.
 - [doc/design_review.rst](doc/design_review.rst): each finding of the design review with its fix and
   the test or run that covers it.
 - [doc/failures.rst](doc/failures.rst): the design failures met so far, with cause and fix.
@@ -427,6 +429,7 @@ with a standard is claimed.
 | channel/ | the channel model |
 | benches/ | plain ngspice decks and the d_cosim wrapper |
 | rtl/ | synthesisable SystemVerilog of the logic |
+| flow/ | the stock OpenROAD flow's settings, SDC and hooks for the logic, and its clock-to-output table |
 | model/ | real-number SystemVerilog model of the clock buffer, sensor and far-end signal |
 | slotdriver/ | the Python package: bench commands, measurements, the model runner, budget, channel |
 | tests/ | pytest tests, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
