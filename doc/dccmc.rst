@@ -331,15 +331,151 @@ the crossings that the mux switches on (the untrimmed even/odd moves by 2 ps), w
 of it. The trimmed even/odd at the found code moves less, since the code moves by one step. With the
 kit's 0.29 % sigma for this pair of loads, the term is under 0.5 ps sigma.
 
-Closed loop (DR8)
------------------
+Closed loop on three samples
+----------------------------
 
-The check that the short method gives the code of the real loop, tx_logic in d_cosim around the
-transistor clkmux and sensor on three samples, has not been run. With the wait per step cut to 16
-word clocks (five of the filter's slower time constant) the two searches still take about 2 us of
-simulated time, some 80 CPU minutes a sample on the clkmux bench. Note that such a check needs the
-same device values in both methods. The kit draws a seed's values in the order of the deck's
-instances, so a closed-loop deck with other instances than benches/clkmux_trim.spice and
-benches/sensor_offset.spice holds another part. The check should therefore give the few devices that
-matter (select pairs, stage-2 loads, the comparator's input pair and latch) explicit offsets from a
-seeded draw, with mm_ok=0 everywhere, in both methods.
+The short method above never runs the sensor and the logic together, and the closed-loop bench
+does. tx_logic sits in d_cosim as in the lane, leaves reset with no register written and runs its own
+calibration (SETTLE 256, STEP_WAIT 64). Its search drives SIGN, DCCT, DCCB and CHOP into the
+transistor clkmux and dutysense, and CMP comes back from the transistor comparator, loaded by the
+logic's input inverter as on the comparator's offset bench. WCLK also comes from the logic, which
+divides the CK312 that div2cml, cml2cmos and div2cmos make of the slice's own CK. Besides these the
+deck (written by slotdriver/closedloop.py) holds the bias block, the five retiming latches, the
+predriver as the muxes' load and the serialiser tree that loads CK625 and CK312, with the lane's wire
+loads and the dccmc bench clock (42 %, 50 ps edges). Every block sees the mismatch of the seed.
+
+The wrapper benches/closedloop_cosim.sv sends the word 5555 hex, so the main mux sends 1010 with the
+even bit high as on the trim bench, and delays every output by ``DELAY_PS`` (300 ps, the lane's
+earlier estimate; the lane's wrappers now take the routed logic's figures, but the DCC lines and CHOP
+settle over many word clocks, so this delay does not bear on the code). Its ports, in the order in which the bridges list their nodes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Bits
+     - Lines
+   * - INPUTS
+     - 3
+     - CK312, RST, CMP
+   * - LINES
+     - 22
+     - SER[0] to SER[7], WCLK, SIGN, DCCT[0] to DCCT[6], DCCB[0] to DCCB[3], CHOP
+   * - DRIVER
+     - 14
+     - POSTT[0] to POSTT[12], DRVEN (left open when the driver is left out)
+   * - RESULT
+     - 10
+     - DONE, FAIL, CODE[7] to CODE[0]
+
+When DONE or FAIL rises the wrapper prints the word clocks from reset, counted as the model bench
+counts them, the code and the code of each search. It writes every decision, and every 64th word
+clock, to closedloop_trace.txt in the run folder at once, so that a long run can be followed while
+ngspice holds its own output.
+
+The run stops when DONE or FAIL rises, and a sample with neither flag after ``CYCLES`` word clocks
+(2000 by default, against 1638 on the model) fails. The loop agrees with the short method when its
+code lies within one code of the code dccmc finds for the same corner and seed. ``make closedloop``
+runs the seeds 5, 18 and 4 at typical, three at once, each in build/run/closedloop-CORNER-SEED with
+the dccmc run it compares against in its subfolder short.
+
+Both methods must see the same part. The kit draws a seed's values in the order of the deck's
+instances, so the closed-loop deck places the trim bench's instances first and in its order, and the
+extra blocks after them. We checked this on seed 5 at typical by listing the expanded netlists of
+both decks in ngspice (``listing e``). The 2904 device and model lines of bias, clkmux, dutysense,
+div2cml, the latches and the predriver are the same to the last digit, and so are the 4254 lines
+with the driver and pads in the deck. The comparator is the exception. Its offset in the short method
+comes from its own offset bench, which draws other values, so the loop's comparator is another
+sample of the comparator alone. The chopped search cancels its offset to within a code, and the two
+search codes of the loop show its size.
+
+CPU
+~~~
+
+Pieces of the deck from the operating point (seed 5, typical, clkmux extracted) cost far more than
+the 80 CPU minutes a sample once estimated, because a calibration is 10.5 us of simulated time and
+ngspice cuts its truncation tolerance (trtol) from 7 to 1 whenever XSPICE devices are present, which
+the trim bench's decks do not have. Most of the time is device evaluation. Transient CPU alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 14 14
+
+   * - Piece
+     - Time points a ns
+     - CPU s a ns
+     - A sample (h)
+   * - lane options, largest step 10 ps, with driver and pads (40 ns)
+     - 124
+     - 4.6
+     - 13.4
+   * - the same with trtol set back to 7 (``set xtrtol=7``, 40 ns)
+     - 115
+     - 4.6
+     - 13.4
+   * - driver and pads left out (50.4 ns)
+     - 123
+     - 3.3
+     - 9.7
+   * - driver and pads left out, largest step 20 ps (50.4 ns)
+     - 117
+     - 3.4
+     - 9.9
+   * - driver and pads left out, largest step 20 ps, trtol 7 (50.4 ns)
+     - 67
+     - 2.0
+     - 5.8
+
+The bench leaves out the driver and the pads, which lie past the predriver and do not load the
+clock net (the predriver's outputs keep their wire loads), and runs with the lane's options and
+largest step. That is the only speed-up it takes. A larger step alone gains nothing while trtol is
+1, and ``set xtrtol=7`` is not among the lane's options, so neither is used. Note that at about 10
+CPU hours a sample, even three cores in parallel take most of a working day.
+
+Results
+~~~~~~~
+
+``make closedloop`` at typical with clkmux extracted, seeds 5, 18 and 4. The short method's runs
+were made beforehand into each run's folder short with ``python3 -m slotdriver.dccmc --corner typ
+--seed N --extracted build/extracted/clkmux_folded.spice --out build/run/closedloop-typ-N/short``,
+which the target then takes instead of running dccmc again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 18
+
+   * - Figure (typical, extracted)
+     - Seed 5
+     - Seed 18
+     - Seed 4
+   * - short method: code, and the codes of its two searches
+     - 39 (42 and 36)
+     - 47 (49 and 44)
+     - 40 (38 and 42)
+   * - short method: null of the sensor
+     - 39.29
+     - 46.58
+     - 41.01
+   * - short method: comparator offset, sensor zero (mV)
+     - +2.55, -1.80
+     - +2.37, +0.30
+     - -2.02, -5.03
+   * - short method: CPU (s)
+     - 247
+     - 176
+     - 193
+   * - closed loop: code, its two searches, word clocks to DCC_DONE
+     - not reached
+     - not reached
+     - not reached
+   * - closed loop: simulated time and word clocks reached, CPU
+     - 0.83 us, 128 of about 1640, 69 min
+     - 0.83 us, 128, 69 min
+     - 0.83 us, 128, 69 min
+
+The three runs were started together on this machine and stopped after 69 CPU minutes each, still
+in the 256 word clocks that the logic waits before its first decision, because at that rate a
+sample takes about 14 CPU hours. The closed loop has therefore not checked the short method on any
+sample, and DR8 stays open (signoff/pending, sweep-closedloop). The make target is kept for a run
+outside CI.

@@ -90,9 +90,14 @@ list (signoff/pending).
      - Verification gap
      - Short transients give each sample's sensor zero, comparator offset and code law, and the RTL
        search on the model finds the code.
-     - Bench dccmc does this for 20 samples in 164 to 236 CPU seconds each on this machine. The closed loop with the
-       transistor sensor on three samples, which would check the short method within one code, has
-       not been run (pending, about 80 CPU minutes a sample).
+     - Bench dccmc does this for 20 samples in 164 to 236 CPU seconds each on this machine. The
+       closed loop is built (``make closedloop``, slotdriver/closedloop.py): tx_logic in d_cosim
+       calibrating the extracted clkmux through the transistor dutysense on seeds 5, 18 and 4, each
+       against dccmc's code for the same sample, with the deck's instances in the trim bench's order
+       so that both draw the same devices. The three runs reached 0.83 us of the 10.5 us that a
+       calibration takes after 69 CPU minutes each and were stopped, since a sample needs about 14
+       CPU hours here, so the check within one code is still open (pending, sweep-closedloop;
+       doc/dccmc.rst).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.
      - Verification gap

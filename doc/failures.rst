@@ -566,6 +566,22 @@ Two of twenty mismatch samples failed calibration
    nearly twice the 3.3 mV that the 10 mV (3 sigma) budget allows. The preamplifier brought it to
    1.12 mV (Comparator offset twice its budget, under Bias and duty sensor).
 
+Closed loop far slower than estimated (open)
+   The estimate of 80 CPU minutes a sample assumed a search cut to 16 word clocks a step, but with
+   the logic's real SETTLE and STEP_WAIT a calibration is 10.5 us of simulated time, and ngspice cuts
+   trtol from 7 to 1 in any deck with XSPICE devices. The deck therefore costs 4.6 CPU seconds a
+   simulated ns, about 13 CPU hours a sample. Leaving out the driver and pads, which do not load the
+   clock net, brings it to 3.3 s a ns (about 10 hours), while a 20 ps step with ``set xtrtol=7``
+   would give 2.0 s a ns but is not among the lane's options and is not used.
+
+Closed-loop deck drew another part for the same seed
+   The kit draws a seed's mismatch in the order of the deck's instances, so a closed-loop deck laid
+   out like the lane would have compared the loop with a short method run on other device values.
+   The deck now places the trim bench's instances first and in its order, and the expanded netlists
+   of both decks list the same 4254 device and model lines for seed 5. The comparator's offset bench
+   still draws its own values, so the loop's comparator is another sample, whose offset the chopped
+   search cancels to within a code.
+
 Logic flow
 ----------
 
