@@ -139,8 +139,8 @@ figures:
 deemph-plot:
 	$(PYTHON) -m slotdriver.figures --deemph
 
-# Closed duty loop (doc/dccmc.rst): tx_logic in d_cosim calibrating the transistor clkmux (extracted,
-# make extract first) through dutysense, each seed against dccmc's code for the same sample, 3 runs at
+# Closed duty loop: tx_logic in d_cosim calibrating the transistor clkmux (extracted, make extract
+# first) through dutysense, each seed against dccmc's code for the same sample, 3 runs at
 # once. A sample takes about 10 CPU hours. One that misses by more than a code, ends in DCC_FAIL or
 # has neither flag after CYCLES word clocks fails, and the other seeds still run (-k).
 CLOSEDLOOP_RUNS := $(foreach seed,$(SEEDS),closedloop-$(CORNER)-$(seed))

@@ -474,8 +474,9 @@ which the target then takes instead of running dccmc again.
      - 0.83 us, 128, 69 min
      - 0.83 us, 128, 69 min
 
-The three runs were started together on this machine and stopped after 69 CPU minutes each, still
-in the 256 word clocks that the logic waits before its first decision, because at that rate a
-sample takes about 14 CPU hours. The closed loop has therefore not checked the short method on any
+The three runs were started together on this machine and stopped after 69 CPU minutes each, past
+word clock 128 but still in the 256 word clocks that the logic waits before its first decision
+(the trace logs every 64 word clocks), because at 3.4 CPU seconds a simulated ns a
+sample takes about 10 CPU hours. The closed loop has therefore not checked the short method on any
 sample, and DR8 stays open (signoff/pending, sweep-closedloop). The make target is kept for a run
 outside CI.

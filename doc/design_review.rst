@@ -94,9 +94,9 @@ list (signoff/pending).
        closed loop is built (``make closedloop``, slotdriver/closedloop.py): tx_logic in d_cosim
        calibrating the extracted clkmux through the transistor dutysense on seeds 5, 18 and 4, each
        against dccmc's code for the same sample, with the deck's instances in the trim bench's order
-       so that both draw the same devices. The three runs reached 0.83 us of the 10.5 us that a
-       calibration takes after 69 CPU minutes each and were stopped, since a sample needs about 14
-       CPU hours here, so the check within one code is still open (pending, sweep-closedloop;
+       so that both draw the same devices. The three runs passed 0.83 us of the 10.5 us that a
+       calibration takes and were stopped after 69 CPU minutes each, since a sample needs about 10
+       CPU hours here (3.4 CPU seconds a simulated ns), so the check within one code is still open (pending, sweep-closedloop;
        doc/dccmc.rst).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.

@@ -23,3 +23,9 @@ first clean and the second with two violations left, which `flow_route_drc.rpt` 
 ends before the router's first count. `flow_corner_typ.log` holds the figure lines of a typical timing
 session and `flow_corner_unparsed.log` one whose hold slack is not a number. `flow_clock_to_output.txt`
 is a clock-to-output table in the layout that slotdriver.flow writes.
+
+# Closed-loop cases
+
+`closedloop_short_figures.txt` is the printout of a dccmc hand run that the closed-loop bench reads as
+the short method's code, and `closedloop_cosim_tb.sv` drives the closed-loop wrapper with an ideal
+chopped comparator for tests/test_closedloop.py.
