@@ -798,6 +798,25 @@ Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
    pairs and loads in the drawn block, or a sensor at the mux output, so the row stays printed at
    8.46 ps.
 
+Closed duty loop on three samples not finished (sweep-closedloop)
+   The closed loop of DR8, tx_logic calibrating the extracted clkmux through the transistor sensor,
+   must give each of three samples a code within one code of bench dccmc's. It has not finished on
+   any sample. The costs below are transient CPU at typical on seed 5 (doc/dccmc.rst).
+
+   1. The plan cut the wait per step to 16 word clocks, which it estimated at 80 CPU minutes a
+      sample. It was never run, and the search now waits 64 word clocks a decision and votes, so a
+      calibration is 10.5 us of simulated time.
+   2. The whole deck with the lane's options, the driver and the pads: 4.6 CPU seconds a simulated
+      ns, about 13 CPU hours a sample. ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices.
+   3. The driver and pads left out, since they do not load the clock net (what ``make closedloop``
+      runs): 3.4 CPU seconds a ns, about 10 CPU hours a sample. The three samples ran together and
+      were stopped after 69 CPU minutes each, past word clock 128 and before the first decision. A
+      20 ps step with trtol set back to 7 measured 2.0 s a ns (about 6 hours), and is not used
+      because it is looser than the lane's tolerance.
+
+   The check is out of reach within a working session on this machine, and stays open until a run
+   of about ten hours on three cores is made with the make target, outside CI.
+
 Continuous integration over 30 minutes
    The last clean-clone ``.ci/run`` took 47 minutes on this machine (8 cores at 2.0 GHz, 258 CPU
    minutes), where the same benches once took 25 minutes on a faster machine.
