@@ -604,6 +604,13 @@ No clock period for synthesis
    The platform reads the clock period for abc only as a literal number after -period, so an SDC
    that computes it gave abc 0 ps. The flow sets ABC_CLOCK_PERIOD_IN_PS to 3200.
 
+Flow stopped at once under make test
+   Run by hand, bench flow routed the logic, but in the first clean-clone CI run it stopped within a
+   second with no rule for the floorplan's SDC. make test starts the sign-off runs with -j2, and the
+   flow's make inherited it through MAKEFLAGS. The stock flow's Makefile is not safe under -j from a
+   clean start. The bench now starts the flow's make without the outer make's variables, and a unit
+   test holds that.
+
 Logic outputs three times later than the lane assumed
    The lane's cosim delayed every logic output by an estimated 300 ps. The routed logic gives 610
    to 713 ps from the CK312 pin to SER at slow and 260 to 304 ps at fast, and 1.3 to 1.5 ns to WCLK

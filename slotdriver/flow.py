@@ -57,6 +57,18 @@ def folders(work):
     return {name: Path(work) / name / tail for name in ("results", "logs", "reports")}
 
 
+def flow_environment(environment=None):
+    """The environment of the flow's make, without the make variables of a make that runs the bench.
+
+    The stock flow's Makefile is not safe under -j from a clean start (the floorplan's SDC has no rule
+    yet), so a -j inherited through MAKEFLAGS from make test stops it at once.
+    """
+    environment = dict(os.environ if environment is None else environment)
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
+    return environment
+
+
 def run_flow(work, cores=CORES, minutes=FLOW_MINUTES):
     """The stock flow from synthesis to finish in WORK_HOME `work`; its make log is work/flow.log."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -67,7 +79,8 @@ def run_flow(work, cores=CORES, minutes=FLOW_MINUTES):
     log = Path(work) / "flow.log"
     with open(log, "w") as stream:
         try:
-            done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
+            done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60,
+                                  env=flow_environment())
         except subprocess.TimeoutExpired:
             raise FlowError(f"the flow had not finished after {minutes} minutes") from None
     if done.returncode != 0:

@@ -155,3 +155,9 @@ def test_sdc_derates_five_percent_both_ways():
     text = flow.SDC.read_text()
     assert re.search(r"^set_timing_derate -early 0\.95$", text, re.M)
     assert re.search(r"^set_timing_derate -late 1\.05$", text, re.M)
+
+
+def test_flow_make_takes_no_jobs_from_an_outer_make():
+    environment = flow.flow_environment({"PATH": "/usr/bin", "MAKEFLAGS": " -j2 --jobserver-auth=fifo:/tmp/x",
+                                         "MFLAGS": "-j2", "MAKELEVEL": "1", "FLOW_HOME": "/opt/orfs/flow"})
+    assert environment == {"PATH": "/usr/bin", "FLOW_HOME": "/opt/orfs/flow"}
