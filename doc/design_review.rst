@@ -111,11 +111,14 @@ list (signoff/pending).
      - Costs margin
      - The model's clock buffer is a code-to-even/odd table measured at each corner with the lane's
        own 42 % clock and loads.
-     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.2 against 1.7 ps at typical, 5.5
-       against -0.5 at slow, 8.6 against 5.8 at cold and 3.5 against 3.4 at fast. The moving mux
+     - Bench lane prints evenodd_ps beside evenodd_predicted_ps: 2.1 against 1.7 ps at typical, 5.4
+       against -0.5 at slow, 9.3 against 5.8 at cold and 3.5 against 3.4 at fast. The moving mux
        inputs that left 18.6 ps at slow were moved clear of the select edge (latch clocks through
-       2.2 kohm, 16 um mux data pairs), and the 6.0 ps left at slow (3.6 ps on the schematic) is
-       data dependence that the table's still inputs do not show (open, doc/failures.rst, Model).
+       2.2 kohm, 16 um mux data pairs), and the 5.9 ps left at slow and 3.5 ps at cold are data
+       dependence that the table's still inputs do not show. A hand deck with the CMOS tree's real E
+       and O timing measured that pattern term, and carried beside the table it would leave 1.3 ps
+       or less at every corner, but it would cost over an hour of CPU a sign-off run (open,
+       doc/failures.rst, Open rows and their attempts).
    * - DR11
      - Whole-code transient tables would take CI far past 30 minutes.
      - Breaks CI

@@ -723,9 +723,11 @@ CK edge over its 80 ps budget (ck-edge)
    2's 120 ohm, 5.4 mA output stage as well, 8.8 mA in all, CK takes 98 ps).
 
 Model's even/odd 6 ps from the lane at slow (evenodd-model-gap)
-   In the sign-off run the lane reads 5.5 ps of even/odd at slow (clkmux extracted, code 63) where
-   the model's code table predicts -0.5 ps, 6.0 ps apart against the 3 ps aimed at (DR10). At
-   typical, cold and fast they are 0.5, 2.8 and 0.04 ps apart.
+   In the sign-off run with the logic's earlier 300 ps delay the lane read 5.5 ps of even/odd at
+   slow (clkmux extracted, code 63) where the model's code table predicts -0.5 ps, 6.0 ps apart
+   against the 3 ps aimed at (DR10), and 0.5, 2.8 and 0.04 ps apart at typical, cold and fast. With
+   the routed logic's delays the lane reads 5.4, 2.1, 9.3 and 3.5 ps, so the gap is 5.9 ps at slow,
+   3.5 ps at cold, and 0.4 and 0.05 ps at typical and fast.
 
    1. The code table was taken on the trim bench with the lane's own 42 % clock, bias block and
       loads. At the code found on the model the lane read 18.6 ps at slow and 14.8 ps at cold,
@@ -831,12 +833,12 @@ Continuous integration over 30 minutes
    1. The drawn block's extraction is simulated with each device's fingers folded into m (Extracted
       lane twice as slow, above), which made its benches 2.5 times faster.
    2. The logic bench runs its long noisy batches in Verilator, and each case once in Icarus.
-   3. The unit tests run beside the sign-off runs instead of before them (about 2.4 minutes of wall
-      time). The clean-clone run with it and the new flow bench took CI_MINUTES minutes
-      (CI_CPU CPU minutes).
+   3. The unit tests run beside the sign-off runs instead of before them (their 3.5 minutes come off
+      the wall time). The clean-clone run of 569e52b with it and the new flow bench (11 CPU minutes)
+      took 42.4 minutes (242 CPU minutes).
 
-   The benches that the locked rows need take about 270 CPU minutes here: 20 mismatch samples of
-   about 200 s, the transistor lane at four corners of about 15 minutes each, the model, trim and
-   handoff benches at four corners, the flow (14 CPU minutes) and the faults' reruns. Spread over
-   8 cores with no idle time, that is still over 33 minutes, so 30 minutes is out of reach on this
-   machine without leaving out runs that the rows require.
+   The benches that the locked rows need take about 240 CPU minutes here: 20 mismatch samples of
+   about 200 s, the transistor lane at four corners of 15 to 18 minutes each, the model, trim and
+   handoff benches at four corners, the flow and the faults' reruns (13 minutes of wall time, after
+   the rows). Spread over 8 cores with no idle time, that is still 30 minutes before the faults, so
+   30 minutes is out of reach on this machine without leaving out runs that the rows require.

@@ -21,6 +21,14 @@ END = ".. rows end"
 CORNERS = ("typ", "slow", "cold", "fast")
 HEADINGS = ("Row", "Limit", "Typical", "Slow", "Cold", "Fast", "From", "Bench")
 
+# What each bench simulates; every bench that holds clkmux takes its extracted netlist
+EXTRACTED = "schematic, clkmux extracted"
+SOURCES = {"lane": EXTRACTED, "handoff": EXTRACTED, "trim": EXTRACTED, "dccmc": EXTRACTED,
+           "deemph": "schematic", "rloss": "schematic",
+           "model": "model, parameters from the schematic with clkmux extracted",
+           "logic": "RTL on the model", "reset": "RTL", "flow": "routed layout, the flow's extraction"}
+AGAINST_MODEL = "model against the schematic, clkmux extracted"
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -63,7 +71,7 @@ def values(path):
         if missing:
             raise DatasheetError(f"{path}: no column {', '.join(sorted(missing))}")
         for number, line in enumerate(reader, start=2):
-            corner = (line["where"] or "").split()[0] if line["where"] else ""
+            corner = (line["where"] or "").replace(",", " ").split()[0] if line["where"] else ""
             if corner not in CORNERS:
                 raise DatasheetError(f"{path}, line {number}: unknown corner in {line['where']!r}")
             try:
@@ -72,7 +80,8 @@ def values(path):
                 raise DatasheetError(f"{path}, line {number}: value {line['value']!r} is not a number") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}, line {number}: value {line['value']!r} is not finite")
-            table[line["row"]][corner].append((value, line["netlist"]))
+            statistic = "sigma" in line["where"]
+            table[line["row"]][corner].append((value, "sigma" if statistic else line["netlist"]))
     return table
 
 
@@ -81,10 +90,14 @@ def cell(row, found):
     if not found:
         return ""
     numbers = [value for value, _ in found]
+    if found[0][1] == "sigma":
+        return f"{numbers[0]:.3g} (sigma of {row.get('samples', 'the')} samples)"
     if row.get("statistic") == "sigma" and len(numbers) > 1:
         mean = sum(numbers) / len(numbers)
         worst = math.sqrt(sum((value - mean) ** 2 for value in numbers) / (len(numbers) - 1))
         return f"{worst:.3g} (sigma of {len(numbers)})"
+    if "min" not in row and "max" not in row and len(numbers) > 1:
+        return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
     worst = min(numbers) if "min" in row else max(numbers)
     text = f"{worst:.4g}"
     return f"{text} (worst of {len(numbers)})" if len(numbers) > 1 else text
@@ -94,10 +107,11 @@ def table(spec_rows, found):
     lines = []
     for row in spec_rows:
         measured = found.get(row["name"], {})
-        sources = sorted({source for corner in measured.values() for _, source in corner})
+        bench = row["figure"].split(".")[0]
+        source = AGAINST_MODEL if row["figure"] == "lane.model_eye_error_pct" else SOURCES.get(bench, bench)
         name = f"{row['name']}: {row['about']}" if row.get("about") else row["name"]
         lines.append((name, limit_text(row), *(cell(row, measured.get(corner, [])) for corner in CORNERS),
-                      ", ".join(sources) or "not run", row["figure"].split(".")[0]))
+                      source if measured else "not measured", bench))
     return lines
 
 

@@ -7,6 +7,8 @@ ROWS = [{"name": "eye_height", "figure": "lane.eye_height_mv", "min": 60, "unit"
         {"name": "offset_sigma", "figure": "dccmc.offset_mv", "max": 3.3, "statistic": "sigma", "samples": 3},
         {"name": "horizontal_margin", "figure": "model.margin_ui", "min": 0, "stretch": True}]
 
+SIGMA = "offset_sigma,\"typ, sigma of 3 samples\",1.12,mV,schematic\n"
+
 VALUES = """row,where,value,unit,netlist
 eye_height,slow,134.6,mV,extracted
 evenodd_trimmed,typ sample 1,2.0,ps,extracted
@@ -27,10 +29,10 @@ def write(tmp_path, text):
 def test_worst_sample_and_sigma(tmp_path):
     lines = datasheet.table(ROWS, datasheet.values(write(tmp_path, VALUES)))
     assert lines[0][0] == "eye_height: far-end eye"
-    assert lines[0][3] == "134.6" and lines[0][6] == "extracted"
+    assert lines[0][3] == "134.6" and lines[0][6] == datasheet.EXTRACTED
     assert lines[1][2] == "8.46 (worst of 3)"
     assert lines[2][2] == "1 (sigma of 3)"
-    assert lines[3][1] == "at least 0 (stretch)" and lines[3][6] == "not run"
+    assert lines[3][1] == "at least 0 (stretch)" and lines[3][6] == "not measured"
 
 
 @pytest.mark.parametrize("text", [VALUES.replace("134.6", "n/a"), VALUES.replace("slow,", "hot,"),
@@ -58,3 +60,16 @@ def test_rewrite_needs_markers(tmp_path):
 def test_every_locked_row_is_read():
     names = [row["name"] for row in datasheet.rows()]
     assert "logic_setup_slow" in names and "comparator_offset_sigma" in names
+
+
+def test_statistic_as_the_run_gives_it(tmp_path):
+    text = "row,where,value,unit,netlist\n" + SIGMA
+    lines = datasheet.table(ROWS, datasheet.values(write(tmp_path, text)))
+    assert lines[2][2] == "1.12 (sigma of 3 samples)"
+
+
+def test_printed_row_gives_its_range(tmp_path):
+    rows = [{"name": "untrimmed", "figure": "dccmc.evenodd_untrimmed_ps", "stretch": True, "samples": 2}]
+    text = "row,where,value,unit,netlist\nuntrimmed,typ sample 1,130.5,ps,schematic\nuntrimmed,typ sample 2,164.9,ps,schematic\n"
+    lines = datasheet.table(rows, datasheet.values(write(tmp_path, text)))
+    assert lines[0][2] == "130.5 to 164.9 (2 samples)"

@@ -33,22 +33,22 @@ transistors'.
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the far-end pad, 42 % bench clock | 0 | 0 | 0 | 0 | 0 | sign-off run, bench lane |
 | PRBS7 bits compared after settling | 140 | 140 | 140 | 140 | at least 127 | sign-off run, bench lane |
-| Far-end eye height (mV) | 145 | 135 | 147 | 150 | at least 60 at slow, extracted | sign-off run, bench lane |
+| Far-end eye height (mV) | 145 | 135 | 148 | 149 | at least 60 at slow, extracted | sign-off run, bench lane |
 | Far-end eye height, model (mV) | 150 | 145 | 145 | 151 | | sign-off run, bench lane (model) |
-| Model against transistors, eye height (%) | 3.5 | 8.0 | 1.5 | 0.7 | at most 20 | sign-off run, bench lane |
-| Far-end eye width (UI) | 0.86 | 0.86 | 0.87 | 0.87 | at least 0.55 at slow, extracted | sign-off run, bench lane |
+| Model against transistors, eye height (%) | 3.4 | 7.8 | 1.6 | 1.1 | at most 20 | sign-off run, bench lane |
+| Far-end eye width (UI) | 0.86 | 0.86 | 0.87 | 0.86 | at least 0.55 at slow, extracted | sign-off run, bench lane |
 | Far-end eye width, model (UI) | 0.87 | 0.84 | 0.84 | 0.86 | | sign-off run, bench model |
 | Horizontal margin at 1e-12, 1.2 ps rms random jitter (UI, estimate) | 0.812 | 0.794 | 0.794 | 0.811 | stretch, above 0 | sign-off run, bench model |
-| Energy (pJ/bit), block by block | 15.80 | 14.03 | 13.97 | 17.82 | at most 22 at typical | sign-off run, bench lane |
+| Energy (pJ/bit), block by block | 15.80 | 14.02 | 13.98 | 17.83 | at most 22 at typical | sign-off run, bench lane |
 | Trim code found on the model | 37 | 63 | 30 | 26 | | sign-off run, bench model |
 | Word clocks from reset to DCC_DONE, worst of 0 and +-10 mV offset (model) | 1638 | 1638 | 1638 | 1638 | at most 4096 | sign-off run, bench model |
 | Searches' spread at +-10 mV, the larger of 10 mV and 4 sigma of offset (model, codes) | 15 | 10 | 16 | 18 | at most 23, the spread limit | sign-off run, bench model |
 | Word clocks to DCC_DONE on the table shifted by +-3 sigma of untrimmed spread, with +-4 sigma of offset (model) | 1638 | 1638 | 1638 | 1638 | printed (DR20) | sign-off run, bench model |
-| Even/odd at the main mux output, lane (ps) | 2.2 | 5.5 | 8.6 | 3.5 | | sign-off run, bench lane |
-| Even/odd at the main mux output, predicted by the model (ps) | 1.7 | -0.5 | 5.8 | 3.4 | within 3 of the lane (not met at slow) | sign-off run, bench lane |
-| CK 20-80 % at the mux clock pins, slower edge (ps) | 167 | 179 | 170 | 160 | budget 80, not met | sign-off run, bench lane |
-| CK duty at the mux clock pins (%) | 49.84 | 49.53 | 50.16 | 50.04 | | sign-off run, bench lane |
-| NBIAS drift across the check window (mV) | 0.0 | 2.5 | -0.2 | -0.2 | | sign-off run, bench lane |
+| Even/odd at the main mux output, lane (ps) | 2.1 | 5.4 | 9.3 | 3.5 | | sign-off run, bench lane |
+| Even/odd at the main mux output, predicted by the model (ps) | 1.7 | -0.5 | 5.8 | 3.4 | within 3 of the lane (not met at slow and cold) | sign-off run, bench lane |
+| CK 20-80 % at the mux clock pins, slower edge (ps) | 167 | 180 | 170 | 159 | budget 80, not met | sign-off run, bench lane |
+| CK duty at the mux clock pins (%) | 49.83 | 49.53 | 50.17 | 50.04 | | sign-off run, bench lane |
+| NBIAS drift across the check window (mV) | 0.3 | 2.4 | 0.6 | 0.2 | | sign-off run, bench lane |
 | Highest clock frequency on any clock net (GHz) | 1.25 | 1.25 | 1.25 | 1.25 | no 2.5 GHz clock | sign-off run, bench lane |
 | Even/odd after trim, 20 mismatch samples, worst (ps) | 8.46 | | | | at most 16 (stretch 8) | sign-off run, bench dccmc |
 | Even/odd before trim, 20 mismatch samples (ps) | 131 to 165 | | | | printed | sign-off run, bench dccmc |
@@ -70,15 +70,21 @@ transistors'.
 | Least handoff setup at the CMOS-input latches (ps) | 393 | 284 | 288 | 467 | above 0 | sign-off run, bench handoff |
 | Logic bench, failed cases of 116 (RTL on the model) | 0 | | | | 0 | sign-off run, bench logic |
 | Outputs unknown after reset, of 100 bits (RTL) | 0 | | | | 0 | sign-off run, bench reset |
+| Logic setup slack, routed, 5 % derate (ns) | | 0.055 | | 1.307 | at least 0 at slow and fast Liberty | sign-off run, bench flow |
+| Logic hold slack, routed, 5 % derate (ns) | | 0.143 | | 0.109 | at least 0 at slow and fast Liberty | sign-off run, bench flow |
+| Logic routing violations | 0 | | | | 0 | sign-off run, bench flow |
+| Logic power at typical Liberty, not in the energy row (mW) | 3.53 | | | | printed | sign-off run, bench flow |
 | Channel loss at 1.25 GHz (dB) | 14.0 | | | | 14 | `make channel`, channel model |
 
 The eye rows are judged as the specification sets them, at slow on transistors with clkmux
-extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.5 ps of the model's
-prediction at typical and fast and 2.8 ps at cold, but is 6.0 ps from it at slow, above the 3 ps
+extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.4 ps of the model's
+prediction at typical and fast, but is 3.5 ps from it at cold and 5.9 ps at slow, above the 3 ps
 aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
-signoff/pending). The last `.ci/run` on a clean clone took 47 minutes on this machine's 8 cores
-(2.0 GHz Xeon, 258 CPU minutes, the drawn block's configuration and all four faults' reruns
-included), over the 30 minutes aimed at (signoff/pending, ci-time), and caught every planted fault
+signoff/pending). The logic's slow and fast columns are the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty. The last `.ci/run` on a clean clone took 42.4 minutes on this machine's 8 cores
+(2.0 GHz Xeon, 242 CPU minutes, the drawn block's configuration, the logic flow and all four faults'
+reruns included), over the 30 minutes aimed at (signoff/pending, ci-time). Both configurations
+ended SIGNOFF PASS, with the open items of signoff/pending printed beside them, and it caught every planted fault
 (post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn block, in
 tests/faults/). The far-end eye at typical, from the lane of that run (clkmux extracted,
 code 37, 140 bits after 45 ns):
@@ -144,9 +150,12 @@ line units that settle the tail gates before the check window. The synthesised l
 sum. The flow gives it 3.53 mW at typical (Logic flow, below), which is kept apart.
 
 Only runs of `signoff run signoff/tx.toml` and `signoff run signoff/clkmux.toml` that end in
-SIGNOFF PASS are signed off. The slice is not signed off yet: the slice's run ends SIGNOFF OPEN, and
-every row and part still open is listed, with its reason, in [signoff/pending](signoff/pending),
-which CI prints.
+SIGNOFF PASS are signed off. In the last clean-clone run both ended SIGNOFF PASS, so every locked
+row is met. What is still open lies outside the locked rows: the closed duty loop of DR8, four
+figures that the plan aimed at (the model's even/odd against the lane, the CK edge, the NBIAS drift
+at slow and the CI time) and the trimmed stretch row. Each is listed, with its reason and best
+figure, in [signoff/pending](signoff/pending), which CI prints, and each has three recorded
+attempts in doc/failures.rst.
 
 ## Set-up and commands
 
@@ -324,8 +333,9 @@ more.
 The lane's wrappers (benches/tx_cosim.sv, benches/lane_cosim.sv) delay SER by the latest CK312 to SER
 figure of the lane's corner and WCLK and the static controls by the latest CK312 to WCLK figure, read
 from flow/clock_to_output.txt. The lane takes typical Liberty at typ, slow at slow, fast at fast, and
-slow at cold as well, because the kit has no slow Liberty at -40 C. The lane figures in Results were
-made with the earlier flat 0.3 ns estimate.
+slow at cold as well, because the kit has no slow Liberty at -40 C. Against the earlier flat 0.3 ns
+estimate, the lane's eye moved by 1 mV or less and its even/odd by 0.7 ps at cold and 0.2 ps or less
+elsewhere, in the sign-off run.
 
 ## Model
 
