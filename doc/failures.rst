@@ -611,9 +611,9 @@ Flow stopped at once under make test
    clean start. The bench now starts the flow's make without the outer make's variables, and a unit
    test holds that.
 
-Logic outputs three times later than the lane assumed
-   The lane's cosim delayed every logic output by an estimated 300 ps. The routed logic gives 610
-   to 713 ps from the CK312 pin to SER at slow and 260 to 304 ps at fast, and 1.3 to 1.5 ns to WCLK
+Logic outputs twice as late as the lane assumed
+   The lane's cosim delayed every logic output by an estimated 300 ps. The routed logic gives 605
+   to 696 ps from the CK312 pin to SER at slow and 257 to 296 ps at fast, and 1.3 to 1.5 ns to WCLK
    at slow through the divider and its tree. The wrappers now take the flow's latest figures at the
    lane's corner (flow/clock_to_output.txt), which bench flow checks against each new run.
 
