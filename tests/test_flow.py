@@ -158,6 +158,6 @@ def test_sdc_derates_five_percent_both_ways():
 
 
 def test_flow_make_takes_no_jobs_from_an_outer_make():
-    environment = flow.flow_environment({"PATH": "/usr/bin", "MAKEFLAGS": " -j2 --jobserver-auth=fifo:/tmp/x",
-                                         "MFLAGS": "-j2", "MAKELEVEL": "1", "FLOW_HOME": "/opt/orfs/flow"})
-    assert environment == {"PATH": "/usr/bin", "FLOW_HOME": "/opt/orfs/flow"}
+    environment = flow.flow_environment({"PATH": "tools", "MAKEFLAGS": " -j2 --jobserver-auth=fifo:jobs",
+                                         "MFLAGS": "-j2", "MAKELEVEL": "1", "FLOW_HOME": "flow-scripts"})
+    assert environment == {"PATH": "tools", "FLOW_HOME": "flow-scripts"}
