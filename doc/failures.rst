@@ -835,7 +835,8 @@ Continuous integration over 30 minutes
    2. The logic bench runs its long noisy batches in Verilator, and each case once in Icarus.
    3. The unit tests run beside the sign-off runs instead of before them (their 3.5 minutes come off
       the wall time). The clean-clone run of 569e52b with it and the new flow bench (11 CPU minutes)
-      took 42.4 minutes (242 CPU minutes).
+      took 42.4 minutes (242 CPU minutes), and the next one, of 1c5c8e7 with only a test and docs
+      changed, 46.3 minutes (269 CPU minutes), so runs on this machine differ by 10 %.
 
    The benches that the locked rows need take about 240 CPU minutes here: 20 mismatch samples of
    about 200 s, the transistor lane at four corners of 15 to 18 minutes each, the model, trim and

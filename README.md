@@ -81,8 +81,8 @@ extracted: 135 mV and 0.86 UI. The lane's even/odd under PRBS stays within 0.4 p
 prediction at typical and fast, but is 3.5 ps from it at cold and 5.9 ps at slow, above the 3 ps
 aimed at, because the code table is measured with still mux inputs (doc/failures.rst, Model, and
 signoff/pending). The logic's slow and fast columns are the kit's slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty. The last `.ci/run` on a clean clone took 42.4 minutes on this machine's 8 cores
-(2.0 GHz Xeon, 242 CPU minutes, the drawn block's configuration, the logic flow and all four faults'
+(1.32 V, -40 C) Liberty. The last `.ci/run` on a clean clone took 46.3 minutes on this machine's 8 cores
+(2.0 GHz Xeon, 269 CPU minutes, 42.4 minutes and 242 CPU minutes in the run before, the drawn block's configuration, the logic flow and all four faults'
 reruns included), over the 30 minutes aimed at (signoff/pending, ci-time). Both configurations
 ended SIGNOFF PASS, with the open items of signoff/pending printed beside them, and it caught every planted fault
 (post-polarity, dac-sign and chop-undo for the slice, missing-contact for the drawn block, in
