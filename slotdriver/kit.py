@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tx.limits.toml"
+CONFIG = ROOT / "signoff" / "tx.toml"
 
 # Same sections as the sign-off header, so hand runs and signed runs see one model set
 SECTIONS = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}", "CAP": "cap_{cap}",
@@ -85,15 +86,20 @@ def corner_label(chosen):
     return chosen if isinstance(chosen, str) else chosen["name"]
 
 
+def spice_options():
+    """The [spice] options of the sign-off configuration, which signoff puts on its header's .option line."""
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+
+
 def header(name, seed=None):
-    """Model cards, temperature and vdd of a corner (a name or crossed values), as signoff's header gives them."""
+    """Model cards, options, temperature and vdd of a corner (a name or crossed values), as signoff's header gives them."""
     values = corner(name) if isinstance(name, str) else name
     folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     mismatch = "_mismatch" if seed else ""
     lines = [f".lib {folder}/corner{part}.lib {section.format(**values)}{mismatch}" for part, section in SECTIONS.items()]
     dio = values["process"] if values["process"] in ("ss", "ff") else "tt"
     lines += [f".lib {folder}/cornerDIO.lib dio_{dio}", f".include {folder}/sg13g2_bondpad.lib"]
-    lines += [f".option seed={seed or 1}", f".temp {values['temp']}", f".param vdd={values['vdd']}"]
+    lines += [f".option seed={seed or 1} {spice_options()}".rstrip(), f".temp {values['temp']}", f".param vdd={values['vdd']}"]
     return "\n".join(lines) + "\n"
 
 
