@@ -37,7 +37,8 @@ Block diagram
    CKP/CKN -> [clkbuf + dccdac] ----------------- CK (1.25 GHz) --------------+-> latches, both muxes            [bias] <- IREF
                     ^ DCC[7:0]                            CK at mux pins -> [dutysense] -> CMP -> logic (CHOP, search)
 
-The blocks and their budgets are described in doc/blocks.rst, and the drawn block in doc/layout.rst.
+How the slice works is described in doc/design.rst, the block ports in doc/blocks.rst and the
+drawn block in doc/layout.rst.
 
 Pins
 ----
@@ -417,11 +418,115 @@ with their reasons, are in signoff/pending.
 
 .. rows end
 
+Further figures of the sign-off run
+-----------------------------------
+
+The benches of the same run print more than the rows judge. These figures gate nothing. The lane
+uses the trim code that tx_logic's search finds on the model at the same corner, and the model's own
+eye stands beside the transistors'. Every figure is from the clean-clone sign-off run of 569e52b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Cold
+     - Fast
+     - From
+     - Bench
+   * - far-end eye height of the model (mV)
+     - 150
+     - 145
+     - 145
+     - 151
+     - model
+     - lane
+   * - far-end eye width of the model (UI)
+     - 0.87
+     - 0.84
+     - 0.84
+     - 0.86
+     - model
+     - model
+   * - trim code found on the model
+     - 37
+     - 63
+     - 30
+     - 26
+     - model
+     - model
+   * - spread of the two searches at plus and minus 10 mV of offset (codes, limit 23)
+     - 15
+     - 10
+     - 16
+     - 18
+     - model
+     - model
+   * - word clocks to DCC_DONE on the table shifted by plus and minus 3 sigma of untrimmed spread,
+       with plus and minus 4 sigma of offset (DR20)
+     - 1638
+     - 1638
+     - 1638
+     - 1638
+     - model
+     - model
+   * - even/odd at the main mux output under PRBS7 (ps)
+     - 2.1
+     - 5.4
+     - 9.3
+     - 3.5
+     - schematic, clkmux extracted
+     - lane
+   * - even/odd at the main mux output predicted by the model (ps)
+     - 1.7
+     - -0.5
+     - 5.8
+     - 3.4
+     - model
+     - lane
+   * - CK 20-80 % at the mux clock pins, slower edge (ps)
+     - 167
+     - 180
+     - 170
+     - 159
+     - schematic, clkmux extracted
+     - lane
+   * - CK duty at the mux clock pins (%)
+     - 49.83
+     - 49.53
+     - 50.17
+     - 50.04
+     - schematic, clkmux extracted
+     - lane
+   * - NBIAS drift across the check window (mV)
+     - 0.3
+     - 2.4
+     - 0.6
+     - 0.2
+     - schematic, clkmux extracted
+     - lane
+   * - highest clock frequency on any clock net (GHz)
+     - 1.25
+     - 1.25
+     - 1.25
+     - 1.25
+     - schematic, clkmux extracted
+     - lane
+
+The prediction was aimed to lie within 3 ps of the lane (DR10). It does at typical and fast (0.4 and 0.05
+ps apart), but not at cold (3.5 ps) and slow (5.9 ps), because the code table is measured with still
+mux inputs (doc/failures.rst, Model). The CK edge is over its 80 ps budget, and the NBIAS drift at
+slow is above what was aimed at. All three are open items in signoff/pending (evenodd-model-gap,
+ck-edge and nbias-drift-slow). No clock net runs at 2.5 GHz.
+
 Budget against measurement
 --------------------------
 
-The numpy budget (`make budget`) set the numbers of the plan. Each line stands beside the figure
-that the same clean-clone sign-off run (569e52b) measured.
+The numpy budget (`make budget`, ideal edges, the channel's pulse response and its worst-case
+pattern) set the numbers of the plan. Each line stands beside the figure that the same clean-clone
+sign-off run (569e52b) measured. The power lines are read block by block, each from its own supply,
+in the lane at typical with clkmux extracted.
 
 .. list-table::
    :header-rows: 1
@@ -452,54 +557,64 @@ that the same clean-clone sign-off run (569e52b) measured.
      - 0.75 at every corner
      - sign-off run, bench deemph
      - Within 0.01 dB.
-   * - Driver (mW)
+   * - Driver, VDDDRV (mW)
      - 16.8
      - 17.08
      - sign-off run, bench lane at typical
      - The tails copy the bias line's unit at their own Vds, and the supply current also carries the
        channel's common-mode settling (doc/failures.rst, Output stage).
-   * - Predriver (mW)
+   * - Predriver, VDDPRE (mW)
      - 4.8
      - 6.48
      - the same
      - A 16 um pair at 3 to 4 mA starved its tail and took 118 ps into the driver's gates, so the
        pair is 32 um at 5.4 mA (doc/failures.rst, Output stage).
-   * - Final muxes (mW)
+   * - Final muxes, VDDMUX (mW)
      - 2.9
      - 3.19
      - the same
      -
-   * - Retiming latches (mW)
+   * - Retiming latches, VDDLAT (mW)
      - 3.6
      - 3.43
      - the same
      -
-   * - Clock buffer and trim DAC (mW)
+   * - Clock buffer and trim DAC, VDDCLK (mW)
      - 5.0
      - 5.14
      - the same
      -
-   * - div2cml (mW)
+   * - div2cml, VDDDIV (mW)
      - 1.4
      - 1.42
      - the same
      -
-   * - cml2cmos (mW)
+   * - cml2cmos, VDDC2C (mW)
      - 0.6
      - 0.37
      - the same
      -
-   * - CMOS divider and mux tree (mW)
+   * - CMOS divider and mux tree, VDDDVC and VDDTREE (mW)
      - 1.2
      - 0.29
      - the same
      - Static CMOS at 312.5 and 625 MHz draws less than the budget's activity assumed.
-   * - Bias (mW)
+   * - Bias, VDDBIAS (mW)
      - 0.6
      - 2.03
      - the same
      - Twelve cascoded line units copy the reference, so that the tail gates settle before the check
        window.
+   * - Duty sensor, VDDSNS (mW)
+     -
+     - 0.05
+     - the same
+     -
+   * - Pads and ESD, VDDPAD (mW)
+     -
+     - 0.00
+     - the same
+     -
    * - Total (mW, pJ/bit)
      - 36.9, 14.8
      - 39.49, 15.80

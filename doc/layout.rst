@@ -105,6 +105,53 @@ quarter steeper (doc/failures.rst, Drawn clkmux). The first drawing left DACN 1.
 bus ran beside a VSS band, its channel line beside the bias line); the two are now within 0.5 fF. The limiter outputs still differ by 0.9 fF (9.0 against 8.1 fF) and the muxes' source
 nodes by 0.7 fF (11.5 against 10.8 fF).
 
+Against the schematic
+---------------------
+
+The table sets the slice's figures with clkmux extracted beside the same figures with its schematic,
+at slow unless it says otherwise. The schematic column is from the sign-off run of the tree before
+the drawing, which had a 25 uA DAC reference and read the code tables one slot after each step. The
+extracted column is from the clean-clone sign-off run of 569e52b (``signoff run signoff/tx.toml``).
+The same comparison for the trimmed and untrimmed even/odd of the 20 mismatch samples is in
+doc/dccmc.rst (Twenty samples at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - clkmux extracted
+     - Bench
+   * - far-end eye height (mV)
+     - 137.7
+     - 134.7
+     - lane
+   * - far-end eye width (UI)
+     - 0.85
+     - 0.86
+     - lane
+   * - even/odd at the main mux output (ps)
+     - 2.4
+     - 5.4
+     - lane
+   * - CK 20-80 % at the mux clock pins, slower edge (ps)
+     - 169 (measured afterwards on that run's waveform)
+     - 180
+     - lane
+   * - energy at typical (pJ/bit)
+     - 15.82
+     - 15.80
+     - lane
+   * - largest trim step (ps)
+     - 3.29
+     - 4.50
+     - trim
+
+The clock nets' doubled wiring (Wiring, above) slows CK by about 10 ps, and the trim nodes' extra
+17 fF made the trim law about a quarter steeper. The DAC's reference went from 25 to 23 uA to keep
+the step under 5 ps. The drawn stage-2 loads and select pairs kept the trimmed even/odd where the
+schematic had it.
+
 Folded netlist
 --------------
 

@@ -45,31 +45,39 @@ the gains alone, but it moves the coarse null by up to six codes, which the fine
 Results
 -------
 
-Bench trim in the last clean-clone sign-off run (`signoff run signoff/tx.toml`, the same bench as
-`signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), clkmux extracted (the folded
+Bench trim in the clean-clone sign-off run of 569e52b (`signoff run signoff/tx.toml`, the same bench
+as `signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), clkmux extracted (the folded
 netlist, doc/layout.rst), 50 ps bench clock edges:
 
 =========================================  =======  =======  =======  =======  =======
 Figure                                     Typical  Slow     Cold     Fast     Limit
 =========================================  =======  =======  =======  =======  =======
-residual, 42 % clock (ps)                  0.21     0.81     0.67     0.36     5
-residual, 58 % clock (ps)                  0.54     0.43     0.92     0.16     5
-largest step, codes 1 to 255 (ps)          2.23     4.47     2.23     1.85     5
+residual, 42 % clock (ps)                  0.19     1.13     0.68     0.30     5
+residual, 58 % clock (ps)                  0.53     0.45     0.92     0.14     5
+largest step, codes 1 to 255 (ps)          2.23     4.50     2.23     1.85     5
 reversals                                  0        0        0        0        0
-null code, 42 % clock                      37.2     62.4     32.7     28.2
-null code, 58 % clock                      217.5    192.7    221.5    227.1
-codes from null to rail, 42 % clock        36.2     61.4     31.7     27.2
-codes from null to rail, 58 % clock        37.5     62.3     33.5     27.9
+codes from null to rail, 42 % clock        36.2     61.5     31.7     27.2
 first stage 20-80 % (ps)                   151      172      167      134
+=========================================  =======  =======  =======  =======  =======
+
+The records of that run do not hold the 58 % nulls, the DAC's LSB or the bench's CPU time. These
+are from the clean-clone sign-off run recorded at db81ed1, also with clkmux extracted, whose CPU
+times were taken with eight runs at once on 8 cores:
+
+=========================================  =======  =======  =======  =======  =======
+Figure                                     Typical  Slow     Cold     Fast     Limit
+=========================================  =======  =======  =======  =======  =======
+null code, 58 % clock                      217.5    192.7    221.5    227.1
+codes from null to rail, 58 % clock        37.5     62.3     33.5     27.9
 DAC LSB (uA)                               1.24     1.42     1.04     1.32
 CPU (s)                                    237      236      215      224      300
 =========================================  =======  =======  =======  =======  =======
 
 The drawn block's own configuration runs the 42 % half of this bench with clkmux alone from
 sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
-signoff/clkmux.toml, row trim_range_42_drawn): least even/odd 0.21, 0.81, 0.67 and 0.36 ps at
-typical, slow, cold and fast in the last clean-clone run, and 0.11, 0.09, 0.31 and 0.73 ps in the
-run before on Magic's own netlist.
+signoff/clkmux.toml, row trim_range_42_drawn). In the clean-clone run of 569e52b it gave least
+even/odd of 0.19, 1.13, 0.68 and 0.30 ps at typical, slow, cold and fast, the same as the slice's
+bench. An earlier run on Magic's own netlist gave 0.11, 0.09, 0.31 and 0.73 ps.
 
 Against the schematic's run before the drawing (0.74, 0.69, 0.24 and 0.51 ps of 42 % residual, steps
 of 2.01, 3.29, 1.85 and 1.72 ps, 42 % nulls 24.4 to 56.3 codes from the rail, first stage 122 to 157
@@ -78,8 +86,7 @@ slower. With the 25 uA reference of that run the slow step read 5.13 ps, so the 
 now (doc/failures.rst, Drawn clkmux).
 
 The slow corner has about twice the fast corner's gain, so it sets the step and the fast corner sets
-the range. The largest steps lie next to the rails, where the clock is far from either null. The CPU
-times were taken with the sign-off run's eight runs at once on 8 cores.
+the range. The largest steps lie next to the rails, where the clock is far from either null.
 
 The rail distance is counted from the null to code 1 or code 255, whichever is nearer (DR2). The
 first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `--edge 25` and
@@ -88,8 +95,8 @@ first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `
 Gain against temperature
 ------------------------
 
-The step is 2.23 ps at cold and 4.47 ps at slow, the same process and supply 145 C apart, so the
-range at fast and the step at slow pull against each other (DR20). We traced the factor of two with
+The step is 2.23 ps at cold and 4.50 ps at slow in the run of 569e52b, the same process and supply
+145 C apart, so the range at fast and the step at slow pull against each other (DR20). We traced the factor of two with
 hand runs on the extracted clkmux (``python3 -m slotdriver.trim --corner C --extracted ...`` at cold,
 typical and slow, and operating points and 4 ns-slot transients of the same deck, schematic DC),
 outside CI:

@@ -1,0 +1,142 @@
+Benches
+=======
+
+Every bench circuit is a plain ngspice deck in benches/. A command bench is a Python module that
+adds the corner, the stimulus and the measurements to its decks. Under sign-off it reads the
+corner's models from ``$SIGNOFF_HEADER`` and the cells from ``$SIGNOFF_NETLIST``, prints its CPU time
+(cpu_s), and exits non-zero on a missing file, an unknown corner or a failed simulation. A deck bench
+is one deck whose ``.measure`` lines give the figures. Every bench biases its block from the slice's
+bias block, with IREF 100 uA through 50 ohm, and loads it with its real next stage.
+
+Benches of the sign-off run
+---------------------------
+
+These are the benches of ``signoff run signoff/tx.toml``. Bench trim also runs in
+``signoff run signoff/clkmux.toml``, with clkmux alone from sign-off and its loads from circuits/
+(``python3 -m slotdriver.trim --drawn``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - model (command)
+     - The clkmux code table with the lane's own 42 % clock and loads (every 16th code and the codes
+       around the null, benches/clkmux_trim.spice), the sensor's gain, zero, comparator offset and
+       poles (benches/sensor_offset.spice), and the driver's pulse through pads and channel
+       (benches/pulse.spice). Then tx_logic's search on the real-number model with 0 and plus and
+       minus the larger of 10 mV and 4 sigma of the comparator's offset, and on the table shifted by
+       plus and minus 3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset, and
+       the far-end eye of the model.
+     - cal_cycles (worst of the offset runs), code, low, high and spread of each run,
+       cal_cycles_shifted, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps
+   * - lane (command)
+     - The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with
+       tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits
+       after settling.
+     - bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power,
+       model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv,
+       clock frequencies
+   * - trim (command)
+     - clkmux loaded as in the lane with 42 % and 58 % clocks: every 16th code, then one code at a
+       time round each null, and a DC sweep of the DAC (benches/dccdac_sweep.spice). Described in
+       doc/trim.rst.
+     - residual42_ps, residual58_ps, step_ps, reversals, stage1_edge_ps, null42_rail_codes,
+       null58_rail_codes
+   * - deemph (deck)
+     - Predriver, driver and pads, 100 ohm and 200 fF a side at the near-end pad, post codes 0 to 13
+       in one transient.
+     - max_db, step_db, reversals
+   * - rloss (deck)
+     - Differential return loss of driver, pads and ESD to 1.25 GHz at post code 12, in two data
+       states.
+     - min_db
+   * - handoff (command)
+     - Clock buffer at the untrimmed code with the 42 % clock, dividers, CMOS tree, both CMOS-input
+       latches, and the predriver, driver and pads as the muxes' load (benches/handoff.spice).
+     - setup_ps, hold_ps
+   * - dccmc (command, 20 mismatch samples at typical)
+     - Each sample's code table, sensor zero and comparator offset, its code from tx_logic's search
+       on the model, then one transient at that code. Described in doc/dccmc.rst.
+     - evenodd_trimmed_ps, evenodd_untrimmed_ps, code, low, high, spread, offset_mv (its sigma over
+       the samples is row comparator_offset_sigma), zero_mv
+   * - logic (command)
+     - tx_logic around the model's clock buffer and sensor, on the typical and fast tables. Per
+       corner, 21 cases must calibrate within one code of the null, 6 run at the must-fail offset,
+       and one each has a clock past the rail, a stuck-low and a stuck-high comparator. Each case
+       runs once without noise in Icarus and in Verilator. Then every case but the stuck ones runs
+       with comparator noise in Verilator, 40 runs each and 1000 at fast 42 %, fast 58 % and typical
+       50 %, each run with its own seed.
+     - failures (of 116 cases), cases, noise_mv, slow_noise_mv, spread_limit, must_fail_offset_mv,
+       worst_false_fail_bound_pct, far_codes, and a line for each noisy condition
+   * - reset (command)
+     - tx_logic in Icarus from power-up with every flop unknown.
+     - unknown_outputs (of 100 output bits)
+   * - flow (command)
+     - tx_logic through the stock OpenROAD flow, then one timing session for each of the slow, fast
+       and typical Liberty on the routed layout and its extraction. The clock-to-output is compared
+       with flow/clock_to_output.txt (flow/README.md).
+     - setup and hold slack at each, route_violations, power_typ_mw, cells, flops, core_area_um2,
+       CK312 to SER and to WCLK, earliest and latest
+
+One bench of the sign-off run can be run by itself with ``signoff sim signoff/tx.toml BENCH --corner
+typ,slow,cold,fast``.
+
+Other decks
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Deck
+     - What it runs
+     - Figures
+   * - benches/channel_loss.spice
+     - .ac of the channel with 100 ohm terminations
+     - loss_db at 1.25 GHz
+   * - benches/sensor_offset.spice, dutysense_tb.spice, comparator_noise.spice
+     - the duty sensor's offset, decisions and noise (doc/comparator.rst)
+     - offset, poles, delay, noise
+   * - benches/headroom.spice
+     - every tail and CML swing of the lane at its operating point (doc/headroom.rst)
+     - currents, Vds, swings
+   * - unit decks (latch_tb, mux2cmos_tb, div_chain_tb, driver_tb and others)
+     - each block with its next stage as load
+     - swings, currents, delays
+
+Running a deck by hand
+----------------------
+
+``python3 -m slotdriver.run DECK --corner C`` runs any deck of benches/ at one of the corners typ,
+slow, cold and fast. It puts the corner's model header, the leaf cells of circuits/ and the channel
+after the deck's title line, runs ngspice in build/run/DECK-CORNER (or ``--out``), prints the log
+and the CPU time. For example:
+
+.. code-block:: sh
+
+   python3 -m slotdriver.run benches/clkmux_trim.spice --corner typ
+   python3 -m slotdriver.run benches/latch_tb.spice --corner cold --res bcs --cap bcs
+
+``--seed N`` loads the kit's mismatch sections with that seed, and ``--process``, ``--vdd``,
+``--temp``, ``--res`` and ``--cap`` give the crossed corners of doc/corners.rst. In a deck that holds the logic in d_cosim,
+``--code`` sets the DCC override code that tx_logic writes after reset and ``--settle`` its settle
+count. Run by hand, every deck simulates the schematic of clkmux. The sign-off benches take its
+extraction instead.
+
+Bench clock and the logic in the lane
+-------------------------------------
+
+The bench clock is 1.25 GHz at 42 % duty with 50 ps edges, through 50 ohm. In the lane, tx_logic runs
+in ngspice's d_cosim with Icarus inside a simulation-only wrapper (benches/tx_cosim.sv). CK312, RST
+and CMP enter through adc_bridges. SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTT and DRVEN leave through
+dac_bridges with 80 ps edges, after the routed logic's clock-to-output at the lane's corner
+(flow/README.md).
+
+A register writer stands for the switch. After reset it writes CONTROL with PRBS, the driver and the
+override enabled, so that PRBS data leaves as early as it can, and then DCC_OVERRIDE with the code
+found on the model. The lane prints when the DCC lines reach the code (dcc_settled_ns), which must be
+before the check window opens at 45 ns. tx_logic keeps its settle count of 256 word clocks (no
+shortened count is used), so its own search does not start within the lane's 104 ns.

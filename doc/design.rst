@@ -1,0 +1,230 @@
+How the slice works
+===================
+
+The slice turns a 16-bit word on a 156.25 MHz word clock into 2.5 Gb/s NRZ at a pad pair, and no
+clock in it runs faster than the 1.25 GHz half-rate clock. Pins, registers and the specification's
+figures are in the datasheet (doc/datasheet.rst), and block ports in doc/blocks.rst.
+
+Every block is one hand-written subcircuit in circuits/, each device with the reason for its size
+beside it, and circuits/lane.spice joins them with estimated wire loads. clkmux (the clock buffer,
+its DAC and both final muxes) is drawn, and its extraction replaces it in the sign-off benches
+(doc/layout.rst).
+
+Data path
+---------
+
+The RTL makes a PRBS7 word of 16 bits every word clock (WCLK, 156.25 MHz) and splits it into 8 bits
+at 312.5 MHz (SER[7:0]). Four static CMOS 2:1 cells on CK312 and two on CK625 turn those into two
+1.25 Gb/s streams, E and O. Five CML latches retime them on the 1.25 GHz clock CK, and the main mux
+sends E while CK is high and O while it is low. The post mux sends the same stream one bit later,
+so the driver can subtract a post-cursor.
+
+Every clock is made by dividing CK, so the bit order is fixed by construction and only the latency
+depends on start-up. The fastest clock in the slice is CK at 1.25 GHz, and the lane bench measures
+the frequency of every clock net to show it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Transparent while CK is
+     - Input
+     - Output
+   * - 1
+     - low
+     - E (CMOS level)
+     - main A
+   * - 2
+     - low
+     - O (CMOS level)
+     - latch 3
+   * - 3
+     - high
+     - latch 2
+     - main B
+   * - 4
+     - low
+     - main B
+     - post A
+   * - 5
+     - high
+     - main A
+     - post B
+
+Both CMOS-input latches close on the same rising edge of CK, so the handoff from the CMOS tree keeps
+a whole clock period. The 8:4 cells are wired so that SER0 to SER7 leave the pad in that order
+(circuits/lane.spice).
+
+Every latch takes its clock through 2.2 kohm, so its output moves 55 to 60 ps after CK crosses, once
+the final mux's select pair has handed over. This delay is deliberate. A mux input that moves during
+the select edge pulls the output's next crossing, which put 17 ps of data-dependent even/odd on the
+lane at slow before the delay went in (doc/trim.rst, Mux data pattern).
+
+Duty-cycle correction
+---------------------
+
+The final muxes select on the two phases of CK, so a duty error of CK becomes a difference between
+even and odd UIs at the pad. The clock buffer's first stage has a deliberate pole of about 100 ps,
+and a sign-magnitude DAC (an 8-bit offset-binary code, 127 steps a side) steers an offset current
+into its loads, which moves its crossings. The DAC's cells are cascoded and steered to VDD when idle,
+so a code change leaves no tail on its gate lines. With clkmux extracted, a 42 % bench clock leaves
+about 155 ps of even/odd untrimmed at typical, and one code moves it by at most 2.2 ps at typical and
+4.5 ps at slow (row trim_step). The code law, its gain against temperature and the trim bench are in
+doc/trim.rst.
+
+The duty sensor averages both mux clock pins through a two-pole rhigh and cap_cmim filter, and a
+preamplified StrongARM comparator strobed by WCLK decides which is higher (doc/comparator.rst). The
+logic swaps the comparator's inputs (CHOP) between two searches, so the mean code cancels the
+comparator's offset. What the loop cannot see (sensor zero, select-pair offset, the last step) is
+studied under mismatch in doc/dccmc.rst.
+
+Driver
+------
+
+The driver has 48 current cells of 0.29 mA, 14 mA in all, into 50 ohm of rppd a side. The 13-bit
+thermometer post code moves cells from the main pair to the inverted post pair, so the current stays
+constant and de-emphasis is 20 log10(48 / (48 - 2k)). Code 12 (6.0 dB) is the reset value and is used
+in the lane. Each pad has the kit's 2 kV ESD diodes and an explicit plate capacitance, 200 fF a side in
+all, because the kit's bondpad model is empty.
+
+Bias
+----
+
+Every CML tail is a stack of 4u/1u NMOS units on one gate line, NBIAS, from the bias block. The bias
+block copies the 100 uA reference into its line units at about the Vds of the driver's tails, so the
+driver's 14 mA holds within 7 % at every corner, and a start-up boost settles the line within 42 ns at
+slow, before the lane's check window. The IREF pin sits at one Vgs (0.52 V at typical, 0.61 V at
+slow), which leaves the host's current source at least 0.5 V. The operating point of every tail is
+in doc/headroom.rst.
+
+Logic
+-----
+
+The logic is synthesisable SystemVerilog in rtl/, with one top, tx_logic, on CK312 and the WCLK it
+divides from it. ser16to8 and prbs7 are as in the first lane. RST sets every flop at once, and a
+two-flop synchroniser on CK312 (resetsync) releases them together on the second CK312 rise after it
+falls. The register port is 8 bits wide and synchronous on WCLK. Its map is in the datasheet
+(Registers).
+
+After reset the sequencer waits 256 word clocks for the bias and the sensor filter, then runs the
+chopped search (dccsearch). The first search runs with CHOP low and the second with CHOP high, and
+the decision to raise the code is CMP XOR CHOP.
+
+Each search is an 8-step successive approximation, MSB first, that ends with a bracket: its code c
+and c + 1, between which its own null lies. Every decision waits 64 word clocks for the filter, then
+takes comparator votes until one side leads by 5 or 95 votes are in. A clear input costs 5 votes and
+one within the comparator's noise gets as many as it needs.
+
+The bracket is then confirmed one whole code outside it, at c - 1 (must raise) and c + 2 (must
+lower), where a noisy comparator still has a code of margin. A failed confirmation moves the bracket
+one code that way and confirms again, at most three times, and a bracket whose confirmation codes
+would leave codes 1 to 254 fails. The two codes may differ by at most the spread limit (23 codes,
+below), and the code applied is the mean of the two nulls, (c1 + c2 + 1)/2, with a half-way mean
+taken down. Nothing is checked at the mean, where both chop states agree whenever the comparator's
+offset exceeds a step.
+
+A failed attempt retries, and at 4096 word clocks from reset the logic sets DCC_FAIL and parks the
+code at the last mean. With a quiet comparator, calibration takes 1638 word clocks (256 to settle and
+two searches of ten decisions of 69). The averages with the logic bench's noise are given under DR18
+in the design review (doc/design_review.rst).
+
+The DAC code decodes to SIGN, seven thermometer lines of 16 LSB and four binary lines. Code 0 is
+decoded as code 1 because the magnitude stops at 127. Assertions hold the codes in range, the
+confirmations inside codes 1 to 254, CHOP still within a search, DCC_DONE and DCC_FAIL never both
+set, and the end of calibration within 4096 word clocks.
+
+Spread limit
+~~~~~~~~~~~~
+
+The spread limit must hold every offset that the model bench runs, the larger of 10 mV and 4 sigma
+of the comparator's measured offset (4 x 1.12 mV), at the corner where the sensor gives the fewest
+millivolts a code. That is fast, at 1.01 mV a code on its 50 % table. There 10 mV a side puts the two
+searches 19.7 codes apart, and 3 codes more cover a bracket that noise has moved, so the limit is 23.
+
+The logic bench's must-fail offset comes from the limit. It is the least offset, on a 0.5 mV grid,
+that puts the searches 4 codes past the limit on every table the bench runs, which is 18.5 mV on
+today's typical and fast tables.
+
+Search under noise
+~~~~~~~~~~~~~~~~~~
+
+Bench logic runs the search in Verilator with comparator noise of 1 mV rms a strobe and 0.39 mV of
+filter noise, 1000 runs each at typical 50 %, fast 42 % and fast 58 % and 40 runs on every other
+condition, each run with its own seed. In the clean-clone sign-off run of 569e52b (RTL on the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - false DCC_FAIL at typical 50 %, fast 42 % and fast 58 %
+     - 0, 0 and 0 of 1000
+     - at most 3 of 1000, so that the 95 % upper bound stays under 1 %
+   * - 95 % upper bound of the false-fail rate at each of the three
+     - 0.37 %
+     - under 1 %
+   * - accepted codes more than 1.5 codes from the null, all noisy runs
+     - 0 of 4560
+     - printed
+
+The 1 mV a strobe is ten times the comparator's own estimate (0.10 mV at typical,
+doc/comparator.rst, Noise).
+
+Model
+-----
+
+The real-number model in model/ is SystemVerilog that Icarus (or Verilator, for the logic bench's
+long batches) runs around the real tx_logic. The parts are:
+
+- the clock buffer, a table from code to even/odd at the main mux output, measured at the same
+  corner with the lane's own 42 % clock and loads (dcc_clock.sv);
+- the sensor, its two-pole filter of the difference of the CK and CKB averages, Vdiff = gain x
+  evenodd + zero, updated each word clock, and a comparator with its offset whose inputs CHOP swaps
+  (dcc_sensor.sv);
+- the far-end signal, the superposition of the driver's measured pulse response through pads and
+  channel, with a main weight of (48 - k)/48 and an inverted post weight of k/48 one UI later, and
+  odd bits moved by the residual even/odd (farend.sv).
+
+ngspice's devices are silent in transient, so the comparator's noise enters the model as two seeded
+terms, sized from the schematic's noise estimate (doc/comparator.rst). One is a Gaussian drawn at
+every strobe for the preamplifier and the StrongARM. The other is the filter resistors' noise, which
+the slow pole holds across strobes. Both are zero unless a run asks for them.
+
+``python3 -m slotdriver.model`` measures every parameter at the corner, runs the search and prints
+the code, the word clocks to DCC_DONE (4097 when it ends in DCC_FAIL), the predicted even/odd and
+eye, and a dual-Dirac estimate of the horizontal margin at 1e-12 with 1.2 ps rms of random jitter.
+The bit error rates behind that estimate come from the model alone, since a transistor run of 140
+bits proves no low error rate.
+
+The plot below shows the logic's calibration on the model at typical, with the committed 42 % clock
+table of the extracted clkmux and +5 mV of comparator offset, no noise (``make figures``, model).
+Each search ends with its two confirmations, one code below and two above its bracket. The CHOP-low
+search ends at code 41 and the CHOP-high search at 33, and their mean, code 37, is applied after
+1638 word clocks, against a null at code 37.44.
+
+.. image:: img/training_typ.png
+   :alt: Duty training on the model at typical
+
+The dual-Dirac bathtub of the model's far-end eye at typical, at code 37 with 1.2 ps rms of random
+jitter, opens 0.812 UI at 1e-12. It was made by ``make figures`` on the model bench's run folder at
+typical of the clean-clone sign-off run of 64ccda8, and it is an estimate from the model. The run of
+569e52b gives the same 0.812 UI (row horizontal_margin).
+
+.. image:: img/bathtub_typ.png
+   :alt: Bathtub of the far-end eye at typical
+
+Channel
+-------
+
+channel/channel.spice is the bench's own model of about 1 m of FR4-class stripline, 100 ohm
+differential. Skin and dielectric loss are fitted by RL and RC branches in 40 lumped sections, the
+delay is carried by ideal T lines (rel=10), and a package (1 nH, 0.3 pF) sits at each end. It is
+generated by ``python3 -m slotdriver.channel --netlist``.
+
+Its loss is 14.0 dB at 1.25 GHz (``make channel``, channel model), and its transient pulse matches an
+FFT of its S21 from .ac within 0.02 % of the peak (tests/test_channel.py). No compliance with a
+standard is claimed.
+
+.. image:: img/channel_loss.png
+   :alt: Channel loss

@@ -22,6 +22,60 @@ database and its SPEF with that corner's view alone, reads the SDC with the tree
 worst setup and hold slack. The typical session also reports power and the block's size. Routing
 violations are the router's last count in 5_2_route.log, which 5_route_drc.rpt must agree with.
 
+## Constraints
+
+tx_logic.sdc puts CK312 at 312.5 MHz on its port and WCLK, divided by 2, on the inverter after the /2
+flop, with a 5 % derate early and late. Ports are timed as the slice uses them, and the word clock's
+ports count from the WCLK port once the tree is built:
+
+| Ports | Against | Max / min delay (ns) | Why |
+|---|---|---|---|
+| ADDR, WDATA, WE (in), RDATA (out) | WCLK port | 1.92 / 0.1 in, 1.92 / -0.1 out | host register on WCLK, 30 % of the word clock each side |
+| DATA (in) | WCLK port | 1.0 / 0.1 | the core's flop and route; the word is taken one CK312 period later |
+| CMP (in) | WCLK port | 2.0 / 0.3 | strobe to CMP is at most 1.56 ns at slow on the sensor bench |
+| SIGN, DCCT, DCCB, CHOP, POSTT, DRVEN (out) | WCLK port | 0.5 / 0 | static controls, one word clock less the wire |
+| SER (out) | CK312 port | 0.3 / -0.1 | setup and hold of the 8:4 stage's masters, with CK312 skew |
+| RST (in) | none | false path | asynchronous; it sets only the reset synchroniser, whose release to every flop is timed as recovery and removal |
+
+SER carries 14 fF (a mux2cmos input and 10 fF of wire), WCLK 26 fF (the duty sensor's strobe, wire
+and the core's tree) and the other outputs 10 fF.
+
+## Results
+
+`make flow` takes about 8 minutes on 3 cores. These figures are from `signoff sim signoff/tx.toml flow
+--corner typ` (routed layout, the flow's extraction). The slow and fast slacks and the routing count
+are the same in the clean-clone sign-off run of 569e52b, where they are rows of the specification.
+
+| Figure | Slow | Fast | Typical | Limit |
+|---|---|---|---|---|
+| Worst setup slack (ns) | 0.055 | 1.307 | 0.858 | at least 0 at slow and fast |
+| Worst hold slack (ns) | 0.143 | 0.109 | 0.120 | at least 0 at slow and fast |
+| Routing violations | 0 | | | 0 |
+| CK312 to SER, earliest to latest (ps) | 605 to 696 | 257 to 296 | 380 to 441 | |
+| CK312 to WCLK, earliest to latest (ps) | 1331 to 1536 | 559 to 650 | 838 to 974 | |
+
+The slow and fast columns are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
+layout holds 1371 cells (fill left out) with 134 flops on a 40,389 um2 core, and the bench took 843
+CPU seconds. Setup at slow is set by DATA, which the core launches on WCLK and the 16:8 stage takes
+on the next CK312 rise.
+
+RST is asynchronous, but div2cmos gives CK312's first rise 0.2 to 0.65 ns after RST falls, sooner
+than the routed reset tree (about 0.7 ns at typical) reaches every flop. So RST sets only a two-flop
+synchroniser on CK312 (rtl/resetsync.sv), which releases every other flop on the second CK312 rise,
+and the flow times that release as recovery and removal (0.47 and 0.81 ns of slack at slow).
+
+The logic draws 3.53 mW at typical in the same run. It is kept out of the lane's energy figure
+(15.80 pJ/bit at typical in the run of 569e52b), and added to it would bring 1.41 pJ/bit more.
+
+## Delays in the lane
+
+The lane's wrappers (benches/tx_cosim.sv, benches/lane_cosim.sv) delay SER by the latest CK312 to SER
+figure of the lane's corner, and WCLK and the static controls by the latest CK312 to WCLK figure,
+both read from clock_to_output.txt. The lane takes typical Liberty at typ, slow at slow, fast at
+fast, and slow at cold as well, because the kit has no slow Liberty at -40 C. Against the earlier
+flat 0.3 ns estimate, the lane's eye moved by 1 mV or less and its even/odd by 0.7 ps at cold and
+0.2 ps or less elsewhere, in the sign-off run of 569e52b.
+
 ## Notes
 
 - `make lvs` of the flow is left out, because it fails as installed. The layout is not checked
@@ -35,4 +89,5 @@ violations are the router's last count in 5_2_route.log, which 5_route_drc.rpt m
   and from the ideal WCLK before it. POST_CTS_TCL reads the SDC again for that, since SDC_FILE is
   unset by then (TX_SDC holds its path).
 - Power is given for every input toggling 0.1 times a clock period, with the registers' activity
-  propagated. Set before the first timing update, the same activity gave 60.8 mW instead of 3.2 mW.
+  propagated. Set before the first timing update, the same activity gave 60.8 mW, about twenty times the
+  figure above.
