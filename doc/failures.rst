@@ -699,8 +699,8 @@ Each figure still in signoff/pending is listed here with every attempt made on i
 attempt gave, and why what is left stays open.
 
 CK edge over its 80 ps budget (ck-edge)
-   In the sign-off run CK takes 160 to 179 ps at the mux clock pins of the lane (20-80 % of CK minus
-   CKB, slower edge, clkmux extracted), against the 80 ps of the architecture's clkbuf row. The trim
+   In the clean-clone sign-off run of 569e52b CK takes 159 to 180 ps at the mux clock pins of the
+   lane (20-80 % of CK minus CKB, slower edge, clkmux extracted), against the 80 ps of the architecture's clkbuf row. The trim
    bench held at the lane's code shows the same figure in about 1.5 CPU minutes a run (177 ps at slow
    and 166 ps at typical with clkmux extracted), so the third attempt was measured there.
 
@@ -756,8 +756,8 @@ Model's even/odd 6 ps from the lane at slow (evenodd-model-gap)
    (Continuous integration over 30 minutes, below).
 
 NBIAS drift at slow (nbias-drift-slow)
-   In the sign-off run NBIAS moves 2.5 mV at slow between its 4 ns means at the two ends of the
-   lane's 45 to 101 ns window, and 0.2 mV or less at the other corners.
+   In the clean-clone sign-off run of 569e52b NBIAS moves 2.4 mV at slow between its 4 ns means at
+   the two ends of the lane's 45 to 101 ns window, and 0.6 mV or less at the other corners.
 
    1. The diode-only bias, which slewed for 76 ns, became a three-unit line with a start-up boost.
       At slow the boost released 7 mV short and the line settled the rest with a 12 ns time
