@@ -1,6 +1,7 @@
 """Bench model: block benches at one corner, the logic's search on the model and the predicted far-end eye."""
 
 import argparse
+import concurrent.futures
 import math
 import re
 import shutil
@@ -52,6 +53,11 @@ UNTRIMMED_SIGMA_PS = 10.5
 
 class ModelError(RuntimeError):
     pass
+
+
+def stage(text):
+    """What the bench is doing, on stderr, where signoff keeps it in the bench's log."""
+    print(f"model: {text}", file=sys.stderr, flush=True)
 
 
 # Bathtub
@@ -235,6 +241,12 @@ def crossing_code(rows):
     return float(min((rows[0], rows[-1]), key=lambda row: abs(row[1]))[0])
 
 
+def changes_sign(rows):
+    """Whether a table's even/odd reaches zero or changes sign between two of its codes."""
+    values = [row[1] for row in sorted(rows)]
+    return any(value == 0 for value in values) or any((low > 0) != (high > 0) for low, high in zip(values, values[1:]))
+
+
 # After the bench clock starts, the bias and the clock buffer's currents settle from the operating
 # point with a time constant of about 4 ns, so the first 2 ns slot of a run read 4 ps of even/odd and
 # 5 mV of sensor difference off at typical. A run therefore holds its first code this many more slots.
@@ -252,8 +264,15 @@ def aligned(coarse, fine):
     return [(code, evenodd - shift_ps, vdiff - shift_mv) for code, evenodd, vdiff in coarse]
 
 
+# A clock under 50 % has its null below code 64 at every corner (26 to 63 with the 42 % clock) and
+# the search's first decision is at code 128, so its coarse table stops there. The codes up to 96
+# come first, so they are simulated exactly as in the whole table.
+LANE_CODES = list(range(0, 112, 16)) + [128]
+
+
 def code_table(header_text, netlist_text, folder, duty):
-    """Every 16th code, then the codes around the null, from trim's code-stepping transients.
+    """Every 16th code (LANE_CODES below 50 % duty), then the codes around the null, from trim's
+    code-stepping transients.
 
     trim.table refuses a law that rises with the code, which is just what a reversed DAC sign gives.
     The model must see that law, so that the search runs away from the null and times out, so here
@@ -266,14 +285,20 @@ def code_table(header_text, netlist_text, folder, duty):
     # current, and none at a run's first code. With the drawn block that bent the law by 2.6 ps across
     # code 128 and put a smaller step where the fine run began, and moved chopped means a code off
     # the null.
-    coarse = held_table(header_text, netlist_text, folder / "coarse", duty, trim.TABLE_CODES, trim.COARSE_STEP)
+    codes = LANE_CODES if duty < 0.5 else trim.TABLE_CODES
+    coarse = held_table(header_text, netlist_text, folder / "coarse", duty, codes, trim.COARSE_STEP)
+
+    # A law with no sign change over the coarse codes (a reversed DAC, say) has no null to resolve, so
+    # the fine run is left out and the search meets the coarse law alone
+    if not changes_sign(coarse):
+        return coarse
 
     # Both runs take 10 ps steps, which move every code by about 0.3 ps together and keep CI's
     # fault reruns of this bench short. The fine run also holds the coarse code nearest its window,
     # and the coarse rows are moved onto it, so the table has no step where the two meet.
     near = trim.codes_near(crossing_code(coarse))
     middle = (near[0] + near[-1]) / 2
-    anchor = min(trim.TABLE_CODES, key=lambda code: abs(code - middle))
+    anchor = min(codes, key=lambda code: abs(code - middle))
     fine = held_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}), trim.COARSE_STEP)
     return trim.merge(aligned(coarse, fine), fine)
 
@@ -294,9 +319,11 @@ def settled_table(header_text, netlist_text, folder, duty, codes, max_step=trim.
 def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER_DUTY)):
     """Code tables at the given clock duties, and the sensor's parameters fitted on the lane's own table."""
     folder = Path(folder)
-    tables = {duty: code_table(header_text, netlist_text, folder / f"table{round(duty * 100)}", duty)
-              for duty in duties}
-    comparator = sensor.measure(header_text, netlist_text, folder / "sensor")
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        comparator_run = pool.submit(sensor.measure, header_text, netlist_text, folder / "sensor")
+        tables = {duty: code_table(header_text, netlist_text, folder / f"table{round(duty * 100)}", duty)
+                  for duty in duties}
+        comparator = comparator_run.result()
     gain, zero = sensor.fit(tables[LANE_DUTY])
     values = {"gain_mv_per_ps": gain, "zero_mv": zero, "tau1_ns": comparator["tau1_ns"],
               "tau2_ns": comparator["tau2_ns"], "offset_mv": comparator["offset_mv"]}
@@ -372,19 +399,25 @@ def run_model(header, netlist, folder, vdd):
     command = "python3 -m slotdriver.model"
 
     # The 58 % table costs as much as the 42 % one and no row of this bench reads it, so only
-    # --tables makes it
-    tables, values = block_parameters(header, netlist, folder, duties=(LANE_DUTY,))
+    # --tables makes it. The pulse and comparator decks run beside the code table, each in its own
+    # folder and ngspice process, which takes them off the bench's wall time.
+    stage("42 % code table, with the comparator and driver pulse decks beside it")
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        pulse_run = pool.submit(driver_pulse, header, netlist, folder / "pulse")
+        tables, values = block_parameters(header, netlist, folder, duties=(LANE_DUTY,))
+        pulse_path = pulse_run.result()
     calibrate.write_table(folder / "dcc_table_42.txt", tables[LANE_DUTY], command)
     calibrate.write_sensor(folder / "sensor.txt", values, command)
-    pulse_path = driver_pulse(header, netlist, folder / "pulse")
 
     # the model runs from the files it was given
     table = calibrate.load_table(folder / "dcc_table_42.txt")
     values = calibrate.load_sensor(folder / "sensor.txt")
+    stage("the logic's search on the model")
     runs = search(folder, table, values)
     shifted_runs = shifted_search(folder, table, values)
     nominal = runs[values["offset_mv"]]
 
+    stage("far-end model")
     time, far, bits, start = farend(folder / "farend", pulse_path, nominal.evenodd_ps)
     searches = search_figures(runs, shifted_runs, table, values)
     figures = {"cal_cycles": searches.pop("cal_cycles"), "code": nominal.code, "evenodd_ps": nominal.evenodd_ps}

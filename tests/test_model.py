@@ -352,3 +352,10 @@ def test_a_failed_search_run_fails_the_bench(monkeypatch, tmp_path):
     cycles[(-31.5, 24.4)] = calibrate.CalibrationError("DCC model run failed: 0 result lines of 1")
     with pytest.raises(calibrate.CalibrationError):
         fake_model(monkeypatch, tmp_path, cycles)
+
+
+def test_changes_sign_finds_a_null_in_either_direction_or_none():
+    assert model.changes_sign([(0, 30.0, 0), (16, -5.0, 0), (32, -40.0, 0)])
+    assert model.changes_sign([(32, 40.0, 0), (0, -30.0, 0), (16, 5.0, 0)])
+    assert model.changes_sign([(0, 10.0, 0), (16, 0.0, 0)])
+    assert not model.changes_sign([(0, -300.0, 0), (64, -220.0, 0), (128, -142.0, 0)])
