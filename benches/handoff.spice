@@ -118,9 +118,11 @@ CWTXP TXP 0 20f
 CWTXN TXN 0 20f
 
 .save v(ck) v(ckb) v(e) v(eb) v(o) v(ob) v(ck625) v(vddtree)
+* settled by 24 ns, then 10 clock periods: the tree's data repeats every CK625 period, and a
+* window of 20 periods gave the same least setup and hold within 0.6 ps at every corner
 .control
 set filetype=binary
-tran 10p 44n
+tran 10p 32n
 write handoff.raw v(ck) v(ckb) v(e) v(eb) v(o) v(ob) v(ck625) v(vddtree)
 rusage everything
 .endc

@@ -60,11 +60,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="setup and hold of the CMOS-to-CML handoff")
     parser.add_argument("--corner", help="run by hand at this corner instead of under sign-off")
     parser.add_argument("--out", help="run folder for a hand run")
+    parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
     kit.add_crossing_options(parser)
     options = parser.parse_args(argv)
 
     try:
-        header, netlist, folder, _ = kit.bench_inputs("handoff", kit.chosen_corner(options), options.out)
+        header, netlist, folder, _ = kit.bench_inputs("handoff", kit.chosen_corner(options), options.out,
+                                                      options.extracted)
         kit.run(deck(header, netlist), folder, "handoff")
         figures = measure(folder / "handoff.raw")
     except (kit.SimulationError, HandoffError, OSError, ValueError, KeyError) as error:
