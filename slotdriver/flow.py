@@ -20,7 +20,10 @@ COMMAND = "python3 -m slotdriver.flow --write-table (make flow)"
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tx_logic"
-CORES = 3
+# The routed database is the same whatever the thread count (its checksum matched with 3 and with 8
+# threads), so the flow takes every core it may run on. It starts last in a sign-off run, where the
+# other benches are ending and their cores come free.
+CORES = len(os.sched_getaffinity(0))
 FLOW_MINUTES = 30
 SESSION_MINUTES = 5
 
