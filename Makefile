@@ -11,6 +11,7 @@ all: build
 
 # RTL compiled from source, Icarus and Verilator lint
 build:
+	@echo "build: RTL compile and lint"
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/lane_logic.vvp rtl/*.sv
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL rtl/*.sv --top-module lane_logic
@@ -20,12 +21,14 @@ build:
 
 # Drawn clkmux (the GDS is a build product, never committed)
 layout:
+	@echo "layout: clkmux drawn from the kit's PCells"
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/clkmux.py build/layout/clkmux.gds
 
 # Its extraction by Magic (with the configuration's own netlist left out), then the fingers folded
 # into m, which both configurations simulate
 extract: layout
+	@echo "extract: clkmux extracted by Magic, fingers folded"
 	signoff extract -D folded= signoff/clkmux.toml clkmux
 	$(PYTHON) -m slotdriver.pex build/extracted/clkmux.spice build/extracted/clkmux_folded.spice
 

@@ -1,9 +1,14 @@
 """Corner model cards and ngspice runs on the SG13G2 kit."""
 
+import locale
+import math
 import os
 import re
 import resource
 import subprocess
+import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -97,10 +102,11 @@ def header(name, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
+def spiceinit(folder, reference=False):
+    """Start-up file of a run folder; with `reference`, ngspice prints the transient's time as it goes."""
     osdi = sorted((pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     # Decks name their includes from the project root (.include circuits/lane.spice)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+    lines = ["set num_threads=1", "set ng_nomodcheck", *([] if reference else ["set norefvalue"]), "set numdgt=10",
              f"set sourcepath = ( {ROOT} )"]
     lines += [f"osdi {path}" for path in osdi]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -156,29 +162,150 @@ def drawn_source(netlist):
     return "clkmux extracted" if re.search(r"^\*\s*clkmux, extracted by", netlist, re.MULTILINE) else "schematic"
 
 
-def run(deck_text, folder, name="run", minutes=30):
-    """Run one deck in its own folder with one thread; return the log text or raise on any failure."""
+# Label of the progress lines that kit.run writes to stderr, None for none. A bench that runs for
+# minutes sets it (python3 -m slotdriver.lane sets "lane").
+progress_label = None
+PROGRESS_SECONDS = 60
+
+
+def run(deck_text, folder, name="run", minutes=30, stop=None):
+    """Run one deck in its own folder with one thread; return the log text or raise on any failure.
+
+    While progress_label is set, a line on stderr names the deck and another gives the transient's
+    time and the run's CPU at least every PROGRESS_SECONDS. `stop`, the transient's stop time in s,
+    only completes those lines.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    label = progress_label
+    spiceinit(folder, reference=bool(label))
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text if deck_text.rstrip().lower().endswith(".end") else deck_text + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    if label:
+        _say(f"{label}: {name} deck in {folder}")
+
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE)
+    tracker = ReferenceTracker()
+    readers = [_Reader(stream, tracker) for stream in (process.stdout, process.stderr)]
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice had not finished {deck} after {minutes} minutes") from None
-    text = done.stdout + done.stderr
+        _wait(process, deck, minutes, label, stop, tracker)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        for reader in readers:
+            reader.join()
+    text = "".join(strip_references(reader.text()) for reader in readers)
     log.write_text(text)
     problems = [line for line in text.splitlines() if _fatal(line) and not REVERSAL.search(line)]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"ngspice failed on {deck}: {(problems or ['exit code %d' % done.returncode])[0]}")
+    if process.returncode != 0 or problems:
+        raise SimulationError(f"ngspice failed on {deck}: {(problems or ['exit code %d' % process.returncode])[0]}")
     late = max((float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)), default=0.0)
     if late > REVERSAL_LIMIT:
         raise SimulationError(f"the logic ran {late * 1e12:.1f} ps ahead of ngspice in {deck}")
     return text
+
+
+def _wait(process, deck, minutes, label, stop, tracker):
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        wait = deadline - time.monotonic()
+        if label:
+            wait = min(wait, PROGRESS_SECONDS)
+        try:
+            process.wait(timeout=max(wait, 0))
+            return
+        except subprocess.TimeoutExpired:
+            if time.monotonic() >= deadline:
+                raise SimulationError(f"ngspice had not finished {deck} after {minutes} minutes") from None
+            if label:
+                _say(progress_line(label, tracker.latest, stop, _running_cpu(process.pid)))
+
+
+def _say(line):
+    print(line, file=sys.stderr, flush=True)
+
+
+# Without norefvalue, ngspice in batch mode writes " Reference value :  4.00000e-08" and a carriage
+# return a quarter second of CPU apart, so a long transient leaves thousands of them in its output.
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FRAGMENT = re.compile(rf"[ \t]*Reference value[ \t]*:[ \t]*(?:{NUMBER})?\r?")
+REFERENCE = re.compile(rf"Reference value[ \t]*:[ \t]*({NUMBER})\r".encode())
+
+
+def reference_times(data):
+    """Transient times in s of the whole Reference value fragments in ngspice's output bytes.
+
+    A fragment counts only when its number ends in the carriage return and reads as a finite time.
+    """
+    times = [float(match.group(1)) for match in REFERENCE.finditer(data)]
+    return [value for value in times if math.isfinite(value) and value >= 0]
+
+
+def strip_references(text):
+    """Log text without the Reference value fragments, with newlines as text-mode reading gives them."""
+    return FRAGMENT.sub("", text).replace("\r\n", "\n").replace("\r", "\n")
+
+
+class ReferenceTracker:
+    """Latest transient time in the output chunks fed to it, in whatever pieces they arrive."""
+
+    # longer than a fragment, so one split between two chunks is read whole
+    CARRY = 256
+
+    def __init__(self):
+        self.latest = None
+        self._pending = {}
+        self._lock = threading.Lock()
+
+    def feed(self, chunk, stream=0):
+        with self._lock:
+            data = self._pending.get(stream, b"") + chunk
+            end = data.rfind(b"\r") + 1
+            times = reference_times(data[:end])
+            self._pending[stream] = data[end:][-self.CARRY:]
+            if times:
+                self.latest = times[-1]
+
+
+class _Reader(threading.Thread):
+    """Reads one output stream of ngspice to its end, passing each chunk on to the tracker."""
+
+    def __init__(self, stream, tracker):
+        super().__init__(daemon=True)
+        self.stream, self.tracker, self.chunks = stream, tracker, []
+        self.start()
+
+    def run(self):
+        descriptor = self.stream.fileno()
+        while chunk := os.read(descriptor, 65536):
+            self.chunks.append(chunk)
+            self.tracker.feed(chunk, descriptor)
+        self.stream.close()
+
+    def text(self):
+        return b"".join(self.chunks).decode(locale.getpreferredencoding(False))
+
+
+def progress_line(label, reached, stop, cpu):
+    """One progress line, such as "lane: transient at 40.2 of 104.2 ns, 3.1 CPU min"."""
+    where = "no transient time yet" if reached is None else f"transient at {reached * 1e9:.1f}"
+    if reached is not None:
+        where += f" of {stop * 1e9:.1f} ns" if stop else " ns"
+    return f"{label}: {where}" + ("" if cpu is None else f", {cpu / 60:.1f} CPU min")
+
+
+def _running_cpu(pid):
+    """CPU seconds of a running process from /proc, None where that can't be read."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return None
 
 
 # The Icarus shim reports it when ngspice rejects a step that the logic has already passed. The logic

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -43,6 +44,18 @@ def check_stop():
 
 def deck(header, netlist):
     return run.assemble(DECK.read_text(), header, netlist)
+
+
+def stop_time(text):
+    """Stop time in s of the deck's tran line, which gives it in ns."""
+    found = re.search(r"^\s*tran\s+\S+\s+([\d.]+)n\s*$", text, re.MULTILINE)
+    if not found:
+        raise ValueError("the lane deck has no tran line with a stop time in ns")
+    return float(found.group(1)) * 1e-9
+
+
+def _say(line):
+    print(line, file=sys.stderr, flush=True)
 
 
 def average(time, value, start, stop):
@@ -183,6 +196,10 @@ def main(argv=None):
     if options.code is not None and not options.corner:
         parser.error("--code is for hand runs and needs --corner")
 
+    # Stage and progress lines go to stderr, which sign-off keeps as the bench's log, because every
+    # "name = number" line on stdout is a figure
+    corner = options.corner or os.environ.get("SIGNOFF_CORNER")
+    label, kit.progress_label = kit.progress_label, "lane"
     try:
         header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out, options.extracted)
         folder.mkdir(parents=True, exist_ok=True)
@@ -191,18 +208,25 @@ def main(argv=None):
         code = options.code
         if code is None:
             from . import model
+            _say(f"lane: model part at {corner}")
             predicted = model.run_model(header, netlist, folder / "model", vdd)
             code = int(predicted["code"])
         model_cpu = kit.cpu_seconds()
 
-        rtl.compile_tx(folder, code, LOGIC_SETTLE, options.corner or os.environ.get("SIGNOFF_CORNER"))
+        _say("lane: compiling the logic")
+        rtl.compile_tx(folder, code, LOGIC_SETTLE, corner)
         (folder / "lane.raw").unlink(missing_ok=True)
-        kit.run(deck(header, netlist), folder, "lane", minutes=40)
+        text = deck(header, netlist)
+        stop = stop_time(text)
+        _say(f"lane: transistor lane, {stop * 1e9:g} ns")
+        kit.run(text, folder, "lane", minutes=40, stop=stop)
         vectors = waves.read_raw(folder / "lane.raw")
         values, eye = figures(vectors, vdd, code, folder, predicted)
     except (RuntimeError, OSError, ValueError, KeyError, ImportError, subprocess.SubprocessError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         return 1
+    finally:
+        kit.progress_label = label
 
     from . import plot
     title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, {kit.drawn_source(netlist)}"

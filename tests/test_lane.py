@@ -239,3 +239,27 @@ def test_hand_run_compiles_the_logic_into_its_folder(tmp_path, monkeypatch):
     assert (tmp_path / rtl.TX_VVP_NAME).is_file()
     assert seen["text"].splitlines()[:2] == [lane.DECK.read_text().splitlines()[0], "* corner slow"]
     assert run.main([str(lane.DECK), "--code", "256", "--out", str(tmp_path / "bad")]) == 1
+
+
+# stage lines
+
+def test_stage_lines_stay_off_stdout(tmp_path, monkeypatch, capsys):
+    from slotdriver import kit
+    seen = {}
+
+    def fake_run(text, folder, name, minutes, stop):
+        seen.update(label=kit.progress_label, stop=stop)
+        raise kit.SimulationError("stopped here")
+
+    monkeypatch.setattr(rtl, "compile_tx", lambda *arguments: None)
+    monkeypatch.setattr(kit, "header", lambda corner, seed=None: "* corner\n")
+    monkeypatch.setattr(kit, "circuits", lambda extracted=None: "* cells\n")
+    monkeypatch.setattr(kit, "run", fake_run)
+    assert lane.main(["--corner", "slow", "--code", "63", "--out", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    stop = lane.stop_time(lane.DECK.read_text())
+    assert output.err.splitlines() == ["lane: compiling the logic", f"lane: transistor lane, {stop * 1e9:g} ns",
+                                       "lane: stopped here"]
+    assert seen == {"label": "lane", "stop": stop}
+    assert kit.progress_label is None
