@@ -77,10 +77,14 @@ acosim_out
 + i(vvddpre) i(vvdddrv) i(vvddpad)
 .options method=gear reltol=1e-3
 
-* 45 ns of start-up, then 148 UI: the 140 bits checked and a margin for the sampling phase
+* 45 ns of start-up, then 131 UI: the 128 bits checked (every PRBS7 pattern once) and a margin for the
+* sampling phase
+* ngspice puts trtol at 1 in any deck with XSPICE devices. We set its usual 7, which takes 6 to 10 % fewer
+* steps here and moves the eye by 0.3 % and even/odd by 0.1 ps, less than halving the step does.
 .control
 set filetype=binary
-tran 10p 104.2n
+set xtrtol=7
+tran 10p 97.4n
 write lane.raw all
 .endc
 

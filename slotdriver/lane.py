@@ -15,8 +15,11 @@ from .trim import edge_20_80
 DECK = kit.ROOT / "benches" / "lane.spice"
 UNIT_INTERVAL = 400e-12
 BIT_RATE = 1 / UNIT_INTERVAL
+# The code reaches the DCC lines by 33.2 ns at every corner, and the channel delays the first bits
+# sent with it by about 7 ns
 CHECK_START = 45e-9
-CHECKED_BITS = 140
+# PRBS7 repeats every 127 bits, so 128 bits hold every pattern once
+CHECKED_BITS = 128
 POST_CODE = 12
 
 # tx_logic's own settle count: the search does not start within the run, so CHOP stays low and the

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slotdriver import dcc, lane, rtl
+from slotdriver import dcc, lane, prbs, rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "cases" / "tx_cosim_tb.sv"
@@ -241,7 +241,16 @@ def test_hand_run_compiles_the_logic_into_its_folder(tmp_path, monkeypatch):
     assert run.main([str(lane.DECK), "--code", "256", "--out", str(tmp_path / "bad")]) == 1
 
 
-# stage lines
+# run length and stage lines
+
+def test_window_covers_every_pattern_and_fits_the_run():
+    assert lane.CHECKED_BITS >= prbs.PERIOD
+    stop = lane.stop_time(lane.DECK.read_text())
+    # figures() needs two UI after the window for the sampling phase
+    assert lane.check_stop() + 2 * lane.UNIT_INTERVAL < stop < lane.check_stop() + 4 * lane.UNIT_INTERVAL
+    with pytest.raises(ValueError):
+        lane.stop_time("* no analysis\n.end\n")
+
 
 def test_stage_lines_stay_off_stdout(tmp_path, monkeypatch, capsys):
     from slotdriver import kit

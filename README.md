@@ -354,7 +354,7 @@ an inverted post weight of k/48 one UI later, and odd bits moved by the residual
 `python3 -m slotdriver.model` measures every parameter at the corner, runs the search and prints the
 code, the word clocks to DCC_DONE (4097 when it ends in DCC_FAIL), the predicted even/odd and eye, and
 a dual-Dirac estimate of the horizontal margin at 1e-12 with 1.2 ps rms of random jitter. The bit
-error rates behind that estimate come from the model alone: a transistor run of 140 bits proves no
+error rates behind that estimate come from the model alone: a transistor run of 128 bits proves no
 low error rate, and ngspice's devices are silent in transient.
 
 The logic's calibration on the model at typical, with the committed 42 % clock table of the extracted
@@ -383,7 +383,7 @@ ohm, and loads it with its real next stage.
 | Bench | What it runs | Figures |
 |---|---|---|
 | model (command) | The clkmux code table with the lane's own 42 % clock and loads (every 16th code and the codes around the null, benches/clkmux_trim.spice), the sensor's gain, zero, comparator offset and poles (benches/sensor_offset.spice), the driver's pulse through pads and channel (benches/pulse.spice), then tx_logic's search on the real-number model with 0 and plus and minus the larger of 10 mV and 4 sigma of the comparator's offset, and on the table shifted by plus and minus 3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset, and the far-end eye of the model | cal_cycles (worst of the offset runs), code, low, high and spread of each run, cal_cycles_shifted, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps |
-| lane (command) | The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits after settling | bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power, model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv, clock frequencies |
+| lane (command) | The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 128 bits after settling | bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power, model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv, clock frequencies |
 | trim (command) | clkmux loaded as in the lane with 42 % and 58 % clocks: every 16th code, then one code at a time round each null, and a DC sweep of the DAC (benches/dccdac_sweep.spice) | residual42_ps, residual58_ps, step_ps, reversals, stage1_edge_ps, null42_rail_codes, null58_rail_codes |
 | deemph (deck) | Predriver, driver and pads, 100 ohm and 200 fF a side at the near-end pad, post codes 0 to 13 in one transient | max_db, step_db, reversals |
 | rloss (deck) | Differential return loss of driver, pads and ESD to 1.25 GHz at post code 12, in two data states | min_db |
@@ -404,7 +404,8 @@ override enabled, so that PRBS data leaves as early as it can, and then DCC_OVER
 found on the model. The lane prints when the DCC lines reach the code (dcc_settled_ns), which must be
 before the check window opens at 45 ns. tx_logic keeps its settle count
 of 256 word clocks (no shortened count is used), so its own search does not start within the lane's
-104 ns.
+97.4 ns. The window holds 128 bits, every PRBS7 pattern once, and the deck runs with `set xtrtol=7`,
+since ngspice otherwise puts trtol at 1 in a deck with XSPICE devices.
 
 ## Channel
 
