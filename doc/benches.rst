@@ -34,7 +34,7 @@ These are the benches of ``signoff run signoff/tx.toml``. Bench trim also runs i
        cal_cycles_shifted, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps
    * - lane (command)
      - The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with
-       tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 140 bits
+       tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 128 bits
        after settling.
      - bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power,
        model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv,
@@ -139,4 +139,6 @@ A register writer stands for the switch. After reset it writes CONTROL with PRBS
 override enabled, so that PRBS data leaves as early as it can, and then DCC_OVERRIDE with the code
 found on the model. The lane prints when the DCC lines reach the code (dcc_settled_ns), which must be
 before the check window opens at 45 ns. tx_logic keeps its settle count of 256 word clocks (no
-shortened count is used), so its own search does not start within the lane's 104 ns.
+shortened count is used), so its own search does not start within the lane's 97.4 ns. The window
+holds 128 bits, every PRBS7 pattern once, and the deck runs with `set xtrtol=7`, since ngspice
+otherwise puts trtol at 1 in a deck with XSPICE devices.

@@ -541,7 +541,7 @@ in the lane at typical with clkmux extracted.
      - 145 typical, 135 slow
      - sign-off run, bench lane, extracted clkmux
      - The budget sums every post-cursor of the channel's tail at once (worst-case pattern), which a
-       140-bit PRBS7 window does not reach.
+       PRBS7 window of the lane does not reach.
    * - Far-end eye width, post code 12 (UI)
      - 0.67
      - 0.86 typical and slow

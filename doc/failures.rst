@@ -374,6 +374,20 @@ Logic outputs wider than 32 bits hung the lane
    full CPU without getting past the first output event. The wrapper now has two output ports of 9
    and 27 bits, and a test holds every port to 32 bits.
 
+Check window opens while the clock duty still settles (open)
+   The register writer puts the trim code on the DCC lines at 29 to 33 ns, and the CK duty at the mux
+   clock pins then rises for another 15 to 30 ns: at slow it reads 48.9 % at 45 ns, where the window
+   opens, and 49.6 % from 60 ns on, and at typical 49.45 % and 49.87 % from 54 ns. So the lane's
+   even/odd is an average over the settling, 5.4 ps at slow where the settled value is about 6.5 ps.
+   These figures are from hand runs of the transistor lane alone at the sign-off run's codes, clkmux
+   extracted. A start with IREF on from the operating point and RST released at 2 ns puts the code on
+   the lines at about 21 ns, after which the duty is flat within 0.05 % from about 10 ns on, and would
+   let the window open about 8 ns sooner. It moves the lane's even/odd by +0.4 to +0.5 ps at typical
+   and +1.1 to +1.3 ps at slow, which takes the slow gap to the model's prediction from 5.9 to about
+   7 ps (evenodd-model-gap), and DRVEN's rise at 1 ns then pulls NBIAS down 100 mV, which at slow
+   takes until about 35 ns to come within 1 mV. It is not taken yet, and the lane still starts from
+   zero current (signoff/pending, lane-window-settling).
+
 Model
 -----
 

@@ -124,13 +124,21 @@ def rst_table(lines, run):
     return "\n".join(body)
 
 
+def between(text, block, begin=BEGIN, end=END):
+    """The text with what lies between its one begin marker and its one end marker replaced by block."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"needs one '{begin}' line and one '{end}' line after it")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n\n{block}\n\n{end}{tail}"
+
+
 def rewrite(datasheet, block):
-    text = Path(datasheet).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise DatasheetError(f"{datasheet}: needs one '{BEGIN}' line and one '{END}' line after it")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(datasheet).write_text(f"{head}{BEGIN}\n\n{block}\n\n{END}{tail}")
+    try:
+        text = between(Path(datasheet).read_text(), block)
+    except DatasheetError as problem:
+        raise DatasheetError(f"{datasheet}: {problem}") from None
+    Path(datasheet).write_text(text)
 
 
 def main(argv=None):

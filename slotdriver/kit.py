@@ -298,7 +298,7 @@ class _Reader(threading.Thread):
 
 
 def progress_line(label, reached, stop, cpu):
-    """One progress line, such as "lane: transient at 40.2 of 104.2 ns, 3.1 CPU min"."""
+    """One progress line, such as "lane: transient at 40.2 of 97.4 ns, 3.1 CPU min"."""
     where = "no transient time yet" if reached is None else f"transient at {reached * 1e9:.1f}"
     if reached is not None:
         where += f" of {stop * 1e9:.1f} ns" if stop else " ns"
