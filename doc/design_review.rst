@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
 through it, the verification plan was reviewed again after the first lane (DR11 to DR14), and the
-calibration was reviewed on a noisy and offset comparator after clkmux was drawn (DR15 to DR21). Each
+calibration was reviewed on a noisy and offset comparator after clkmux was drawn (DR15 to DR21), and
+the plan for duty tracking, the pre-cursor tap and the sign-off run's CPU was reviewed once every row
+of the specification was met (DR22 to DR28). Each
 finding below is kept with its failing case, its severity, the fix that went into the plan or the
 circuits, and the test or run that covers it. Figures are from the sign-off run with clkmux
 extracted unless they say schematic or model.
@@ -226,3 +228,61 @@ list (signoff/pending).
      - Bench logic prints must_fail_offset_mv and runs it of both signs at 42, 50 and 58 % on the
        typical and fast tables, noiseless and with noise. Test
        ``test_chopped_spread_and_must_fail_offset_known_answers``.
+   * - DR22
+     - The trim gain doubles from cold to slow, so the 42 % null moves from code 32.7 to 62.5 at the
+       same process and supply, and a part calibrated cold and run hot sits about 85 ps of even/odd
+       from its null.
+     - Breaks the trimmed even/odd in operation
+     - A DAC reference biased like a tail, a comparator threshold trim and background tracking that
+       judges by moving the threshold, never the DAC.
+     - Not built yet. Row evenodd_drift (model, slow process and supply, a ramp from -40 to 105 C and
+       back) stands in signoff/pending as not built.
+   * - DR23
+     - 248 CPU minutes is over CI's 120 minutes on a machine with 2 cores, and the run took 42.5
+       minutes on 8 against the 30 aimed at.
+     - Fails a landing on a 2-core machine
+     - Each bench cut where a run measured it, with every row kept within its resolution
+       (doc/runtime.rst).
+     - Clean-clone ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` on 2, and the table of
+       every bench's CPU at each corner beside the run before (doc/runtime.rst). Open item ci-time
+       while a budget is missed.
+   * - DR24
+     - Tracking that judges a code outside each chop state's bracket applies those codes to the DAC,
+       which moves the clock by several steps while data flows (+9.8 ps at typical with +5 mV).
+     - Breaks evenodd_drift
+     - A threshold trim in the comparator's preamplifier; tracking moves the threshold a code's worth
+       either side and the DAC by one step at a time.
+     - Not built yet. Row evenodd_drift and the logic bench's tracking cases, which print the largest
+       DAC excursion, come with the tracking.
+   * - DR25
+     - A restart from a stored code has no chopped bracket and stops the offset's width short of the
+       null (seed 5 started at 43 stops at 41 against a null at 39.29).
+     - Breaks a restart and the closed-loop check
+     - A restart is always the full search; the closed loop starts in tracking with the threshold
+       trim set through its register.
+     - Not built yet. The logic bench's restart case and the closed loop in tracking on three samples
+       (sweep-closedloop in signoff/pending) come with the tracking.
+   * - DR26
+     - The first CPU budget left under 0.5 CPU s a bit for the lane against 2.6 measured, counted a
+       cut for xtrtol that measured under 10 %, and left out the 20 dB lane, the second-temperature
+       tables, the tracking runs and the pre tap's devices.
+     - Budget missed and rows blamed
+     - The budget restated from the measured rates, a cut counted only once a run has measured it
+       with its figures unchanged.
+     - As DR23: doc/runtime.rst gives each cut with the run that measured it and the figures it
+       touches beside today's.
+   * - DR27
+     - With the pre-cursor tap the main mux sends the odd bit while CK is high, so a bench that
+       holds E high and O low reads the trim law the wrong way round (about 254 reversals).
+     - Breaks the trim rows at every corner
+     - Every even/odd is defined by clock phase (CK-high UI minus CK-low UI at the main mux output).
+     - Not built yet. The trim, model, lane and dccmc benches against their figures before the
+       change come with the pre-cursor tap (preshoot rows in signoff/pending).
+   * - DR28
+     - The 20 dB eye budget mixed worst-pattern and ideal-edge figures. With 60 ps edges the PRBS7
+       eye through 20 dB is 43 mV and 0.59 UI with the post tap alone and 64 mV and 0.73 UI with both
+       taps (pre 5, post 13), about 39 and 58 mV at slow.
+     - Budget error
+     - The 20 dB rows are 40 mV and 0.6 UI, and the width row is the one the post tap alone cannot
+       meet.
+     - Not built yet. Bench lane20 at slow (five 20 dB rows in signoff/pending).
