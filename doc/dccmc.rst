@@ -25,7 +25,8 @@ Each sample runs these steps at typical (DR8):
    operating point, so its slot gives the untrimmed even/odd. Small steps keep the DAC's settling tail
    after each step, and so the nulls guessed from this table, within a code or two.
 2. A second transient steps one code at a time through the codes within two of both nulls that the
-   first one suggests (the even/odd null and the null of the CK minus CKB average).
+   first one suggests (the even/odd null and the null of the CK minus CKB average). Like the first,
+   it takes a largest time step of 10 ps.
 3. The sensor's gain and zero are fitted on the table's CK minus CKB average against its even/odd,
    near the null.
 4. The comparator's offset and the filter's time constants come from dutysense alone
@@ -34,7 +35,7 @@ Each sample runs these steps at typical (DR8):
 5. tx_logic runs its chopped search on the real-number model with that table, sensor and offset
    (Icarus), and returns its code.
 6. A third transient holds that code from the operating point, and the even/odd at the main mux
-   output is averaged over its settled periods.
+   output is averaged over its settled periods. It takes a largest time step of 5 ps.
 
 The bench prints these figures for each sample:
 
@@ -219,6 +220,39 @@ Every sample calibrates with its spread well inside the limit, and its code lies
 its sensor null. What is left of the trimmed even/odd is the sensor zero, which the loop builds in as
 duty (seed 4: -5.5 mV, 7.8 ps), and not the comparator. With the StrongARM alone seed 11 (-18.3 mV at
 fast) ended this bench in DCC_FAIL with its searches 37 codes apart.
+
+Time step of the fine transient
+-------------------------------
+
+The second transient used to take 5 ps steps, and it took close to half of a sample's CPU. With 10
+ps steps it lowers every code's even/odd by 0.15 to 0.3 ps, while the CK minus CKB average moves by
+under 0.04 mV. The sensor zero is fitted on that same table, so it rises by the gain times the shift
+(0.13 to 0.22 mV), and the null of the sensor stays within 0.1 code of where it was.
+
+We ran the 20 seeds of the sign-off run at typical with clkmux extracted and compared them with that
+run. Every seed found the same code, with the same two search codes, word clocks and comparator
+offset, and its trimmed and untrimmed even/odd were the same to 0.001 ps, since the first and third
+transients did not change. Only the model's figures moved:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure (20 seeds, typical)
+     - Fine transient at 5 ps
+     - Fine transient at 10 ps
+   * - sensor zero, mean and sigma (mV)
+     - -1.44 and 1.96
+     - -1.27 and 1.95
+   * - code found against the sensor null (codes)
+     - -1.01 to +0.42
+     - -1.04 to +0.41
+   * - model's even/odd at the found code against the transient (ps)
+     - within 1.87
+     - within 1.66
+   * - CPU a sample (s), mean of 10 seeds, both runs of a seed side by side
+     - 197
+     - 161
 
 Split of the mismatch (DR5)
 ---------------------------

@@ -129,7 +129,12 @@ def sample(header_text, netlist_text, folder):
     even/odd at that code and at the untrimmed code (ps, signed)."""
     folder = Path(folder)
     coarse = trim.code_table(header_text, netlist_text, folder / "coarse", DUTY, COARSE, trim.COARSE_STEP)
-    fine = trim.code_table(header_text, netlist_text, folder / "fine", DUTY, near(nulls(coarse)))
+
+    # The fine run takes 10 ps steps too, which lowers every code's even/odd by 0.15 to 0.3 ps while
+    # the CK minus CKB average moves by under 0.04 mV. The zero fitted below takes up that shift, so
+    # the null moves by a few hundredths of a code and the search ends where it did at 5 ps. The
+    # final run keeps 5 ps steps, since the trimmed figure is read from it.
+    fine = trim.code_table(header_text, netlist_text, folder / "fine", DUTY, near(nulls(coarse)), trim.COARSE_STEP)
     merged = {row[0]: row for row in coarse} | {row[0]: row for row in fine}
     table = [merged[code] for code in sorted(merged)]
 

@@ -27,7 +27,7 @@ EDGE_PS = 50.0
 LINE_EDGE = 50e-12
 TABLE_CODES = list(range(0, 256, 16)) + [255]
 # Largest time step. 10 ps moves every code's even/odd by about 0.3 ps together and runs in 60 % of
-# the time, which the trim bench takes for its coarse tables only.
+# the time, which the trim bench takes for its coarse tables only and dccmc for its coarse and fine ones.
 MAX_STEP = 5e-12
 COARSE_STEP = 10e-12
 NEAR_NULL = 3

@@ -105,11 +105,12 @@ def law(code):
 
 
 def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
-    asked = []
+    asked, steps = [], []
 
     def code_table(header, netlist, folder, duty, codes, max_step=trim.MAX_STEP):
         assert duty == 0.42
         asked.append(list(codes))
+        steps.append(max_step)
         if len(asked) == 3:
             # the found code, held for every slot
             return [(code, -3.0 + index, 0.0) for index, code in enumerate(codes)]
@@ -129,6 +130,7 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
     assert asked[0] == dccmc.COARSE
     assert asked[1] == list(range(64, 70))
     assert asked[2] == [67] * dccmc.FINAL_SLOTS
+    assert steps == [trim.COARSE_STEP, trim.COARSE_STEP, trim.MAX_STEP]
     assert values["untrimmed"] == pytest.approx(law(128)[1])
     assert values["trimmed"] == pytest.approx(-3.0 + (dccmc.FINAL_SLOTS - 1) / 2)
     assert values["code"] == 67
