@@ -24,9 +24,6 @@ on the transistor lane itself. A bench's figures come only from its own runs at 
 Runs
 ----
 
-.. runs begin
-
-.. runs end
 
 Cuts
 ----
@@ -96,7 +93,10 @@ Tried and left out:
 - KLU (``.options klu``) ran the clkmux trim deck 25 % faster on the extracted block, but it stopped
   with a time step too small at a PSP noise node of div2cml on two of seven trim runs (the 58 %
   fine runs at typical and slow), where Sparse runs through, and on a third run one code's even/odd
-  differed from Sparse's by 2.9 ps. It made the handoff and lane decks two to three times slower.
+  differed from Sparse's by 2.9 ps. In dccmc it moved the code of two samples of 20 (seed 1 from 31
+  to 30, seed 7 from 36 to 37): their divider starts close to its balance (D625 - D625B = -4.3 mV
+  on seed 7), its first edge comes 1.4 ps apart with the two solvers, and the fine rows then move by
+  up to 1.4 ps. It made the handoff and lane decks two to three times slower.
 - A lane that starts with IREF on from the operating point and releases RST at 2 ns would let the
   window open about 8 ns sooner, but it moves the lane's even/odd by up to 1.3 ps at slow
   (doc/failures.rst, Lane, and signoff/pending, lane-window-settling).
