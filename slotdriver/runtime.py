@@ -47,9 +47,9 @@ def bench_cpu(folder):
         raise RuntimeTableError(f"{folder}: no spec folder, so the run made no bench runs")
     found = {}
     for point in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        logs = [point / name for name in ("command.log", "run.log") if (point / name).is_file()]
+        logs = [point / name for name in ("command.log", "post.log") if (point / name).is_file()]
         if not logs:
-            raise RuntimeTableError(f"{point}: no command.log or run.log")
+            raise RuntimeTableError(f"{point}: no command.log, or post.log of a deck")
         found[(point.parent.name, point.name)] = _cpu_of_log(logs[0])
     if not found:
         raise RuntimeTableError(f"{spec}: no bench runs")

@@ -8,7 +8,7 @@ def write_run(folder, cpu, values="row,where,value,unit,netlist\neye_height,slow
     for (bench, point), seconds in cpu.items():
         run = folder / "spec" / bench / point
         run.mkdir(parents=True)
-        log = "command.log" if bench != "deemph" else "run.log"
+        log = "command.log" if bench != "deemph" else "post.log"
         (run / log).write_text(f"eye_height_mv = 134.7\ncpu_s = {seconds}\n")
     (folder / "spec" / "values.csv").write_text(values)
     (folder / "faults").mkdir(parents=True)
