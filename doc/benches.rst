@@ -13,7 +13,8 @@ Benches of the sign-off run
 
 These are the benches of ``signoff run signoff/tx.toml``. Bench trim also runs in
 ``signoff run signoff/clkmux.toml``, with clkmux alone from sign-off and its loads from circuits/
-(``python3 -m slotdriver.trim --drawn``).
+(``python3 -m slotdriver.trim --drawn``), for the 42 % residual alone. Each bench's CPU at each corner
+is in doc/runtime.rst.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,13 @@ These are the benches of ``signoff run signoff/tx.toml``. Bench trim also runs i
      - What it runs
      - Figures
    * - model (command)
-     - The clkmux code table with the lane's own 42 % clock and loads (every 16th code and the codes
-       around the null, benches/clkmux_trim.spice), the sensor's gain, zero, comparator offset and
-       poles (benches/sensor_offset.spice), and the driver's pulse through pads and channel
-       (benches/pulse.spice). Then tx_logic's search on the real-number model with 0 and plus and
-       minus the larger of 10 mV and 4 sigma of the comparator's offset, and on the table shifted by
-       plus and minus 3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset, and
-       the far-end eye of the model.
+     - The clkmux code table with the lane's own 42 % clock and loads (every 16th code to 96, code
+       128 and the codes around the null, benches/clkmux_trim.spice), the sensor's gain, zero,
+       comparator offset and poles (benches/sensor_offset.spice), and the driver's pulse through pads
+       and channel (benches/pulse.spice), the last two beside the table. Then tx_logic's search on
+       the real-number model with 0 and plus and minus the larger of 10 mV and 4 sigma of the
+       comparator's offset, and on the table shifted by plus and minus 3 sigma of dccmc's untrimmed
+       spread with plus and minus 4 sigma of offset, and the far-end eye of the model.
      - cal_cycles (worst of the offset runs), code, low, high and spread of each run,
        cal_cycles_shifted, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps
    * - lane (command)

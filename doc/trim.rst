@@ -32,6 +32,9 @@ For each of the 42 % and 58 % clocks the bench runs:
 1. a transient through every 16th code (0 to 240, and 255);
 2. a transient stepping one code at a time from six codes below the null that the first one gives
    to two above it, and a second one if those miss it;
+
+Both transients take a largest time step of 10 ps. Against 5 ps in the fine runs, the least
+even/odd moved by 0.37 ps at most over both clocks at the four corners (doc/runtime.rst).
 3. a DC sweep of dccdac into the clock buffer's first stage (benches/dccdac_sweep.spice), once for
    both clocks, which gives the DAC's output current at every code.
 
@@ -75,7 +78,9 @@ CPU (s)                                    237      236      215      224      3
 
 The drawn block's own configuration runs the 42 % half of this bench with clkmux alone from
 sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
-signoff/clkmux.toml, row trim_range_42_drawn). In the clean-clone run of 569e52b it gave least
+signoff/clkmux.toml, row trim_range_42_drawn). Its one row is the residual, so it runs the coarse
+transient only to code 96, which places the fine run on the same codes, and no DAC sweep; the step
+and reversals on the same netlist are the slice's rows. In the clean-clone run of 569e52b it gave least
 even/odd of 0.19, 1.13, 0.68 and 0.30 ps at typical, slow, cold and fast, the same as the slice's
 bench. An earlier run on Magic's own netlist gave 0.11, 0.09, 0.31 and 0.73 ps.
 
