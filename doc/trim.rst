@@ -32,11 +32,11 @@ For each of the 42 % and 58 % clocks the bench runs:
 1. a transient through every 16th code (0 to 240, and 255);
 2. a transient stepping one code at a time from six codes below the null that the first one gives
    to two above it, and a second one if those miss it;
+3. a DC sweep of dccdac into the clock buffer's first stage (benches/dccdac_sweep.spice), once for
+   both clocks, which gives the DAC's output current at every code.
 
 Both transients take a largest time step of 10 ps. Against 5 ps in the fine runs, the least
 even/odd moved by 0.37 ps at most over both clocks at the four corners (doc/runtime.rst).
-3. a DC sweep of dccdac into the clock buffer's first stage (benches/dccdac_sweep.spice), once for
-   both clocks, which gives the DAC's output current at every code.
 
 The residual is the least magnitude of even/odd in step 2. The step and reversals over codes 1 to 255 scale each
 pair of adjacent codes' current difference from the sweep by the gain d(evenodd)/d(current) of the
