@@ -378,7 +378,8 @@ Check window opens while the clock duty still settles (open)
    The register writer puts the trim code on the DCC lines at 29 to 33 ns, and the CK duty at the mux
    clock pins then rises for another 15 to 30 ns: at slow it reads 48.9 % at 45 ns, where the window
    opens, and 49.6 % from 60 ns on, and at typical 49.45 % and 49.87 % from 54 ns. So the lane's
-   even/odd is an average over the settling, 5.4 ps at slow where the settled value is about 6.5 ps.
+   even/odd is an average over the settling, 5.4 ps at slow with 140 bits checked (5.1 ps with the 128
+   bits of the sign-off run of c573683) where the settled value is about 6.5 ps.
    These figures are from hand runs of the transistor lane alone at the sign-off run's codes, clkmux
    extracted. A start with IREF on from the operating point and RST released at 2 ns puts the code on
    the lines at about 21 ns, after which the duty is flat within 0.05 % from about 10 ns on, and would

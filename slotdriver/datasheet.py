@@ -111,7 +111,7 @@ def table(spec_rows, found):
         source = AGAINST_MODEL if row["figure"] == "lane.model_eye_error_pct" else SOURCES.get(bench, bench)
         name = f"{row['name']}: {row['about']}" if row.get("about") else row["name"]
         lines.append((name, limit_text(row), *(cell(row, measured.get(corner, [])) for corner in CORNERS),
-                      source if measured else "not measured", bench))
+                      source if measured else "not measured, signoff/pending", bench))
     return lines
 
 

@@ -32,7 +32,7 @@ def test_worst_sample_and_sigma(tmp_path):
     assert lines[0][3] == "134.6" and lines[0][6] == datasheet.EXTRACTED
     assert lines[1][2] == "8.46 (worst of 3)"
     assert lines[2][2] == "1 (sigma of 3)"
-    assert lines[3][1] == "at least 0 (stretch)" and lines[3][6] == "not measured"
+    assert lines[3][1] == "at least 0 (stretch)" and lines[3][6] == "not measured, signoff/pending"
 
 
 @pytest.mark.parametrize("text", [VALUES.replace("134.6", "n/a"), VALUES.replace("slow,", "hot,"),
