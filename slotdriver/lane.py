@@ -1,4 +1,5 @@
-"""The whole transistor lane at one corner, at the trim code that the logic finds on the model."""
+"""Bench lane: the model part (block benches, the logic's search on the model, the predicted eye) at one
+corner, then the whole transistor lane at the code the search found."""
 
 import argparse
 import os
@@ -165,11 +166,8 @@ def figures(vectors, vdd, code, folder, predicted=None):
         "energy_pj": total / BIT_RATE * 1e12, "power_mw": total * 1e3,
     }
     if predicted is not None:
-        values |= {"model_eye_height_mv": predicted["eye_height_mv"],
-                   "model_eye_error_pct": model_error_pct(predicted["eye_height_mv"] * 1e-3, eye.height)}
+        values |= {"model_eye_error_pct": model_error_pct(predicted["eye_height_mv"] * 1e-3, eye.height)}
     values |= {"evenodd_ps": evenodd}
-    if predicted is not None:
-        values |= {"evenodd_predicted_ps": predicted["evenodd_ps"]}
     values |= {
         "ck_duty_pct": ck_duty_pct(time, vectors["v(xlane.ck)"], vectors["v(xlane.ckb)"], start, stop),
         "ck_edge_ps": max(edge_20_80(time, clock_wave, start, stop)) * 1e12,
@@ -188,6 +186,31 @@ def figures(vectors, vdd, code, folder, predicted=None):
 
 
 
+# The model part's figures that share a name with a transistor figure, and the names the lane prints
+# them under. signoff judges every value printed under a row's name, so a model figure under a
+# transistor name would stand in an extracted row.
+MODEL_NAMES = {"eye_height_mv": "model_eye_height_mv", "eye_width_ui": "model_eye_width_ui",
+               "evenodd_ps": "evenodd_predicted_ps", "code": "model_code"}
+
+
+def model_figures(predicted):
+    """The model part's figures under the names the lane prints them."""
+    return {MODEL_NAMES.get(name, name): value for name, value in predicted.items()}
+
+
+def figure_lines(*groups):
+    """"name = value" lines of every group of figures; a name in two groups raises."""
+    seen = {}
+    lines = []
+    for number, group in enumerate(groups):
+        for name, value in group.items():
+            if name in seen:
+                raise ValueError(f"figure {name} would be printed twice (groups {seen[name]} and {number})")
+            seen[name] = number
+            lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand run at this corner, outside sign-off")
@@ -202,10 +225,12 @@ def main(argv=None):
     # Stage and progress lines go to stderr, which sign-off keeps as the bench's log, because every
     # "name = number" line on stdout is a figure
     corner = options.corner or os.environ.get("SIGNOFF_CORNER")
-    label, kit.progress_label = kit.progress_label, "lane"
+    saved = kit.progress_label, kit.progress_root
+    kit.progress_label = "lane"
     try:
         header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out, options.extracted)
         folder.mkdir(parents=True, exist_ok=True)
+        kit.progress_root = folder
 
         predicted = None
         code = options.code
@@ -214,7 +239,15 @@ def main(argv=None):
             _say(f"lane: model part at {corner}")
             predicted = model.run_model(header, netlist, folder / "model", vdd)
             code = int(predicted["code"])
-        model_cpu = kit.cpu_seconds()
+        model_part = {} if predicted is None else model_figures(predicted) | {"model_cpu_s": kit.cpu_seconds()}
+
+        # With no code from the search there is nothing to run the lane at, so the bench ends here
+        # with the model's figures, calibration_time among them, and exits 0 so that signoff keeps them
+        if predicted is not None and not predicted["dcc_done"]:
+            _say(f"lane: the search ended in DCC_FAIL with the code parked at {code}, so no transistor lane runs")
+            for line in figure_lines(model_part, {"cpu_s": kit.cpu_seconds()}):
+                print(line)
+            return 0
 
         _say("lane: compiling the logic")
         rtl.compile_tx(folder, code, LOGIC_SETTLE, corner)
@@ -229,7 +262,7 @@ def main(argv=None):
         print(f"lane: {problem}", file=sys.stderr)
         return 1
     finally:
-        kit.progress_label = label
+        kit.progress_label, kit.progress_root = saved
 
     from . import plot
     title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, {kit.drawn_source(netlist)}"
@@ -238,11 +271,13 @@ def main(argv=None):
     if options.plot:
         shutil.copyfile(folder / "eye.png", options.plot)
     sys.stderr.write((folder / "power.md").read_text())
-    if predicted is not None:
-        values |= {"model_cpu_s": model_cpu}
-    values |= {"cpu_s": kit.cpu_seconds()}
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    try:
+        lines = figure_lines(model_part, values, {"cpu_s": kit.cpu_seconds()})
+    except ValueError as problem:
+        print(f"lane: {problem}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
     return 0
 
 

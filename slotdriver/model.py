@@ -1,4 +1,5 @@
-"""Bench model: block benches at one corner, the logic's search on the model and the predicted far-end eye."""
+"""The lane bench's model part: block benches at one corner, the logic's search on the model and the
+predicted far-end eye. By hand it also writes the logic bench's code tables (--tables)."""
 
 import argparse
 import concurrent.futures
@@ -420,7 +421,8 @@ def run_model(header, netlist, folder, vdd):
     stage("far-end model")
     time, far, bits, start = farend(folder / "farend", pulse_path, nominal.evenodd_ps)
     searches = search_figures(runs, shifted_runs, table, values)
-    figures = {"cal_cycles": searches.pop("cal_cycles"), "code": nominal.code, "evenodd_ps": nominal.evenodd_ps}
+    figures = {"cal_cycles": searches.pop("cal_cycles"), "code": nominal.code, "evenodd_ps": nominal.evenodd_ps,
+               "dcc_done": int(nominal.done and not nominal.fail)}
     figures |= eye_figures(time, far, bits, start)
     figures |= searches
     figures |= {"null_code": calibrate.null_code(table, values), "offset_mv": values["offset_mv"],

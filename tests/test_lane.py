@@ -257,7 +257,7 @@ def test_stage_lines_stay_off_stdout(tmp_path, monkeypatch, capsys):
     seen = {}
 
     def fake_run(text, folder, name, minutes, stop):
-        seen.update(label=kit.progress_label, stop=stop)
+        seen.update(label=kit.progress_label, root=kit.progress_root, stop=stop)
         raise kit.SimulationError("stopped here")
 
     monkeypatch.setattr(rtl, "compile_tx", lambda *arguments: None)
@@ -270,5 +270,101 @@ def test_stage_lines_stay_off_stdout(tmp_path, monkeypatch, capsys):
     stop = lane.stop_time(lane.DECK.read_text())
     assert output.err.splitlines() == ["lane: compiling the logic", f"lane: transistor lane, {stop * 1e9:g} ns",
                                        "lane: stopped here"]
-    assert seen == {"label": "lane", "stop": stop}
-    assert kit.progress_label is None
+    assert seen == {"label": "lane", "root": tmp_path, "stop": stop}
+    assert kit.progress_label is None and kit.progress_root is None
+
+
+# the model part's figures beside the transistor lane's
+
+def test_figure_lines_refuse_a_name_printed_twice():
+    assert lane.figure_lines({"a": 1.0}, {"b": 2.5}) == ["a = 1", "b = 2.5"]
+    with pytest.raises(ValueError, match="eye_height_mv"):
+        lane.figure_lines({"eye_height_mv": 140.0}, {"eye_height_mv": 145.0})
+    with pytest.raises(ValueError):
+        lane.figure_lines({"cpu_s": 1.0}, {}, {"cpu_s": 2.0})
+
+
+PREDICTED = {"cal_cycles": 1638, "code": 37, "evenodd_ps": 1.2, "dcc_done": 1, "eye_height_mv": 150.0,
+             "eye_width_ui": 0.84, "margin_ui": 0.80, "jitter_rms_ps": 1.2, "null_code": 37.4}
+TRANSISTOR = {"bit_errors": 0, "bits_checked": 128, "eye_height_mv": 145.0, "eye_width_ui": 0.86,
+              "energy_pj": 15.8, "model_eye_error_pct": 3.4, "evenodd_ps": 2.0, "dcc_code": 37}
+
+
+def printed(text):
+    return [line.split(" = ")[0] for line in text.splitlines()]
+
+
+def fake_inputs(monkeypatch, tmp_path, predicted, ran):
+    from slotdriver import kit, model
+    monkeypatch.setattr(kit, "bench_inputs", lambda *_: ("* header\n", "* cells\n", tmp_path, 1.14))
+    monkeypatch.setattr(model, "run_model", lambda *_: dict(predicted))
+    monkeypatch.setattr(rtl, "compile_tx", lambda *_: ran.append("compile"))
+    monkeypatch.setattr(kit, "run", lambda *_, **__: ran.append("lane"))
+    monkeypatch.setattr(lane.waves, "read_raw", lambda path: {"time": np.zeros(2), "v(farp)": np.zeros(2),
+                                                               "v(farn)": np.zeros(2)})
+
+
+def test_model_figures_keep_names_of_their_own(monkeypatch, tmp_path, capsys):
+    ran = []
+    fake_inputs(monkeypatch, tmp_path, PREDICTED, ran)
+    monkeypatch.setattr(lane, "figures", lambda *_: (dict(TRANSISTOR), None))
+    from slotdriver import plot
+    monkeypatch.setattr(plot, "eye_png", lambda *_: None)
+    (tmp_path / "power.md").write_text("| total | | 37.9 |\n")
+    assert lane.main([]) == 0
+    names = printed(capsys.readouterr().out)
+    assert ran == ["compile", "lane"]
+    assert len(names) == len(set(names))
+    assert {"cal_cycles", "margin_ui", "model_eye_height_mv", "model_eye_width_ui", "evenodd_predicted_ps",
+            "model_code", "eye_height_mv", "eye_width_ui", "evenodd_ps", "model_cpu_s", "cpu_s"} <= set(names)
+
+
+def test_model_part_names_differ_from_every_transistor_name():
+    assert not set(lane.model_figures(PREDICTED)) & set(TRANSISTOR)
+    assert set(lane.MODEL_NAMES) <= set(PREDICTED)
+
+
+def test_a_failed_search_prints_the_model_figures_and_runs_no_lane(monkeypatch, tmp_path, capsys):
+    ran = []
+    failed = PREDICTED | {"cal_cycles": 4097, "code": 1, "dcc_done": 0}
+    fake_inputs(monkeypatch, tmp_path, failed, ran)
+    assert lane.main([]) == 0
+    output = capsys.readouterr()
+    assert ran == []
+    assert "DCC_FAIL" in output.err
+    values = dict(line.split(" = ") for line in output.out.splitlines())
+    assert values["cal_cycles"] == "4097" and "margin_ui" in values and "cpu_s" in values
+    assert not {"bit_errors", "eye_height_mv", "energy_pj"} & set(values)
+
+
+def reversed_table():
+    """The typical 42 % table with its law turned round, as a DAC with its sign pair swapped gives it."""
+    from slotdriver import calibrate
+    rows = calibrate.load_table(ROOT / "tests" / "cases" / "dcc_table_42_typ.txt")
+    return [(code, -evenodd, -vdiff) for code, evenodd, vdiff in rows]
+
+
+def test_the_search_on_a_reversed_table_fails_and_the_bench_exits_0(monkeypatch, tmp_path, capsys):
+    """The model part with the real search and far-end model, the slow supply and a reversed law."""
+    from slotdriver import calibrate, kit, model
+    sensor = calibrate.load_sensor(ROOT / "tests" / "cases" / "dcc_sensor_typ.txt")
+    monkeypatch.setattr(model, "block_parameters", lambda *_, **__: ({model.LANE_DUTY: reversed_table()}, dict(sensor)))
+
+    def pulse(header, netlist, folder):
+        grid = np.arange(0.0, 3e-9, 1e-12)
+        step = 0.2 * np.clip((grid - 300e-12) / 100e-12, 0, 1)
+        path = Path(folder) / "pulse.txt"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        model.write_pulse(path, grid, step - 0.2 * np.clip((grid - 700e-12) / 100e-12, 0, 1), 0.2)
+        return path
+
+    monkeypatch.setattr(model, "driver_pulse", pulse)
+    monkeypatch.setattr(kit, "bench_inputs", lambda *_: ("* header\n", "* cells\n", tmp_path, 1.14))
+    ran = []
+    monkeypatch.setattr(rtl, "compile_tx", lambda *_: ran.append("compile"))
+    monkeypatch.setattr(kit, "run", lambda *_, **__: ran.append("lane"))
+    assert lane.main([]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert ran == []
+    assert values["cal_cycles"] == "4097" and values["dcc_done"] == "0"
+    assert float(values["margin_ui"]) <= 1
