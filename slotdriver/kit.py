@@ -169,17 +169,41 @@ def drawn_source(netlist):
 
 
 # Label of the progress lines that kit.run writes to stderr, None for none. A bench that runs for
-# minutes sets it (python3 -m slotdriver.lane sets "lane").
+# minutes sets it (python3 -m slotdriver.lane sets "lane"), and progress_root to its run folder, which
+# the lines name each deck from.
 progress_label = None
+progress_root = None
 PROGRESS_SECONDS = 60
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TRANSIENT = re.compile(r"^\s*\.?tran\s+\S+\s+(\d+\.?\d*(?:e[-+]?\d+)?)([fpnum]?)s?(?:\s|$)", re.IGNORECASE | re.MULTILINE)
+
+
+def transient_stop(text):
+    """Stop time in s of a deck's first tran line, None where it has none (a trim deck's is in its stimulus)."""
+    found = TRANSIENT.search(text)
+    if not found:
+        return None
+    return float(found.group(1)) * SCALE[found.group(2).lower()]
+
+
+def deck_label(folder, name):
+    """A deck's name in progress lines: its path under progress_root, else its own name."""
+    path = Path(folder) / name
+    if progress_root is not None:
+        try:
+            return str(path.resolve().relative_to(Path(progress_root).resolve()))
+        except ValueError:
+            pass
+    return name
 
 
 def run(deck_text, folder, name="run", minutes=30, stop=None):
     """Run one deck in its own folder with one thread; return the log text or raise on any failure.
 
-    While progress_label is set, a line on stderr names the deck and another gives the transient's
-    time and the run's CPU at least every PROGRESS_SECONDS. `stop`, the transient's stop time in s,
-    only completes those lines.
+    While progress_label is set, a line on stderr names the deck and another gives the deck, the
+    transient's time and the run's CPU at least every PROGRESS_SECONDS. `stop`, the transient's stop
+    time in s, only completes those lines; without it the deck's own tran line gives it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -191,13 +215,14 @@ def run(deck_text, folder, name="run", minutes=30, stop=None):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     if label:
         _say(f"{label}: {name} deck in {folder}")
+        stop = stop if stop is not None else transient_stop(deck_text)
 
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
                                stderr=subprocess.PIPE)
     tracker = ReferenceTracker()
     readers = [_Reader(stream, tracker) for stream in (process.stdout, process.stderr)]
     try:
-        _wait(process, deck, minutes, label, stop, tracker)
+        _wait(process, deck, minutes, label, stop, tracker, deck_label(folder, name) if label else None)
     except BaseException:
         process.kill()
         process.wait()
@@ -216,7 +241,7 @@ def run(deck_text, folder, name="run", minutes=30, stop=None):
     return text
 
 
-def _wait(process, deck, minutes, label, stop, tracker):
+def _wait(process, deck, minutes, label, stop, tracker, shown=None):
     deadline = time.monotonic() + minutes * 60
     while True:
         wait = deadline - time.monotonic()
@@ -229,7 +254,7 @@ def _wait(process, deck, minutes, label, stop, tracker):
             if time.monotonic() >= deadline:
                 raise SimulationError(f"ngspice had not finished {deck} after {minutes} minutes") from None
             if label:
-                _say(progress_line(label, tracker.latest, stop, _running_cpu(process.pid)))
+                _say(progress_line(label, tracker.latest, stop, _running_cpu(process.pid), shown))
 
 
 def _say(line):
@@ -297,12 +322,12 @@ class _Reader(threading.Thread):
         return b"".join(self.chunks).decode(locale.getpreferredencoding(False))
 
 
-def progress_line(label, reached, stop, cpu):
-    """One progress line, such as "lane: transient at 40.2 of 97.4 ns, 3.1 CPU min"."""
+def progress_line(label, reached, stop, cpu, deck=None):
+    """One progress line, such as "lane: model/table42/coarse/clkmux_trim transient at 40.2 of 84.0 ns, 3.1 CPU min"."""
     where = "no transient time yet" if reached is None else f"transient at {reached * 1e9:.1f}"
     if reached is not None:
         where += f" of {stop * 1e9:.1f} ns" if stop else " ns"
-    return f"{label}: {where}" + ("" if cpu is None else f", {cpu / 60:.1f} CPU min")
+    return f"{label}: " + (f"{deck} " if deck else "") + where + ("" if cpu is None else f", {cpu / 60:.1f} CPU min")
 
 
 def _running_cpu(pid):

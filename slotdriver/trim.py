@@ -112,7 +112,7 @@ def simulate(header_text, netlist_text, folder, duty, codes, edge_ps=EDGE_PS, ma
     raw = folder / RAW
     if raw.exists():
         raw.unlink()
-    kit.run(deck(header_text, netlist_text, path), folder, "clkmux_trim", minutes=30)
+    kit.run(deck(header_text, netlist_text, path), folder, "clkmux_trim", minutes=30, stop=stop_time(len(codes)))
     vectors = waves.read_raw(raw)
     for name in ("time", "v(mainp)", "v(mainn)", "v(ck)", "v(ckb)"):
         if name not in vectors:

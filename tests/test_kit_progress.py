@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from slotdriver import kit
@@ -67,8 +69,25 @@ def test_stripping_reads_newlines_as_text_mode_does():
 
 def test_progress_line():
     assert kit.progress_line("lane", 40.21e-9, 104.2e-9, 186.0) == "lane: transient at 40.2 of 104.2 ns, 3.1 CPU min"
+    assert (kit.progress_line("lane", 15.04e-9, 84.7e-9, 54.0, "model/table42/coarse/clkmux_trim")
+            == "lane: model/table42/coarse/clkmux_trim transient at 15.0 of 84.7 ns, 0.9 CPU min")
     assert kit.progress_line("lane", 40.21e-9, None, None) == "lane: transient at 40.2 ns"
     assert kit.progress_line("lane", None, 104.2e-9, 30.0) == "lane: no transient time yet, 0.5 CPU min"
+
+
+@pytest.mark.parametrize("text, stop", [("tran 10p 97.4n\n", 97.4e-9), (".tran 5e-12 8.45e-08\n", 84.5e-9),
+                                        ("* pulse\n  tran 50p 28.7n\nmeas tran x avg v(a)\n", 28.7e-9),
+                                        (".TRAN 20P 500NS\n", 500e-9), ("* stimulus holds the tran line\n", None)])
+def test_transient_stop_of_a_deck(text, stop):
+    assert kit.transient_stop(text) == (None if stop is None else pytest.approx(stop))
+
+
+def test_deck_label_under_the_bench_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "progress_root", tmp_path)
+    assert kit.deck_label(tmp_path / "model" / "table42" / "fine", "clkmux_trim") == "model/table42/fine/clkmux_trim"
+    assert kit.deck_label("/elsewhere/run", "pulse") == "pulse"
+    monkeypatch.setattr(kit, "progress_root", None)
+    assert kit.deck_label(tmp_path / "model" / "pulse", "pulse") == "pulse"
 
 
 # a real run
@@ -90,10 +109,13 @@ def test_run_reports_progress_and_logs_as_without(tmp_path, monkeypatch, capsys)
 
     monkeypatch.setattr(kit, "progress_label", "test")
     monkeypatch.setattr(kit, "PROGRESS_SECONDS", 0.05)
-    loud = kit.run(DECK, tmp_path / "loud", "rc", stop=400e-9)
+    monkeypatch.setattr(kit, "progress_root", tmp_path)
+    loud = kit.run(DECK, tmp_path / "loud", "rc")
     assert "set norefvalue" not in (tmp_path / "loud" / ".spiceinit").read_text()
     assert loud == quiet == (tmp_path / "loud" / "rc.log").read_text()
     assert "Reference value" not in loud
     lines = capsys.readouterr().err.splitlines()
     assert lines[0] == f"test: rc deck in {tmp_path / 'loud'}"
-    assert len(lines) > 1 and all(line.startswith("test: ") for line in lines)
+    assert len(lines) > 1 and all(line.startswith("test: loud/rc ") for line in lines[1:])
+    # the deck's own tran line gives the stop time
+    assert any(re.search(r"transient at [\d.]+ of 400\.0 ns", line) for line in lines[1:])
