@@ -23,10 +23,12 @@ HEADINGS = ("Row", "Limit", "Typical", "Slow", "Cold", "Fast", "From", "Bench")
 
 # What each bench simulates; every bench that holds clkmux takes its extracted netlist
 EXTRACTED = "schematic, clkmux extracted"
-SOURCES = {"lane": EXTRACTED, "handoff": EXTRACTED, "trim": EXTRACTED, "dccmc": EXTRACTED,
+MODEL = "model, parameters from the schematic with clkmux extracted"
+SOURCES = {"lane": EXTRACTED, "lane20": EXTRACTED, "handoff": EXTRACTED, "trim": EXTRACTED, "dccmc": EXTRACTED,
            "deemph": "schematic", "rloss": "schematic",
-           "model": "model, parameters from the schematic with clkmux extracted",
            "logic": "RTL on the model", "reset": "RTL", "flow": "routed layout, the flow's extraction"}
+# Figures of the lane bench's model part, and the comparison of its eye with the transistors'
+MODEL_FIGURES = {"lane.cal_cycles", "lane.margin_ui", "lane.drift_evenodd_ps"}
 AGAINST_MODEL = "model against the schematic, clkmux extracted"
 
 
@@ -108,7 +110,10 @@ def table(spec_rows, found):
     for row in spec_rows:
         measured = found.get(row["name"], {})
         bench = row["figure"].split(".")[0]
-        source = AGAINST_MODEL if row["figure"] == "lane.model_eye_error_pct" else SOURCES.get(bench, bench)
+        if row["figure"].endswith(".model_eye_error_pct"):
+            source = AGAINST_MODEL
+        else:
+            source = MODEL if row["figure"] in MODEL_FIGURES else SOURCES.get(bench, bench)
         name = f"{row['name']}: {row['about']}" if row.get("about") else row["name"]
         lines.append((name, limit_text(row), *(cell(row, measured.get(corner, [])) for corner in CORNERS),
                       source if measured else "not measured, signoff/pending", bench))

@@ -5,12 +5,14 @@ from slotdriver import datasheet
 ROWS = [{"name": "eye_height", "figure": "lane.eye_height_mv", "min": 60, "unit": "mV", "about": "far-end eye"},
         {"name": "evenodd_trimmed", "figure": "dccmc.evenodd_trimmed_ps", "max": 16, "unit": "ps", "samples": 3},
         {"name": "offset_sigma", "figure": "dccmc.offset_mv", "max": 3.3, "statistic": "sigma", "samples": 3},
-        {"name": "horizontal_margin", "figure": "model.margin_ui", "min": 0, "stretch": True}]
+        {"name": "horizontal_margin", "figure": "lane.margin_ui", "min": 0, "stretch": True},
+        {"name": "calibration_time", "figure": "lane.cal_cycles", "max": 4096}]
 
 SIGMA = "offset_sigma,\"typ, sigma of 3 samples\",1.12,mV,schematic\n"
 
 VALUES = """row,where,value,unit,netlist
 eye_height,slow,134.6,mV,extracted
+calibration_time,slow,1638,,extracted
 evenodd_trimmed,typ sample 1,2.0,ps,extracted
 evenodd_trimmed,typ sample 2,8.46,ps,extracted
 evenodd_trimmed,typ sample 3,0.5,ps,extracted
@@ -33,6 +35,8 @@ def test_worst_sample_and_sigma(tmp_path):
     assert lines[1][2] == "8.46 (worst of 3)"
     assert lines[2][2] == "1 (sigma of 3)"
     assert lines[3][1] == "at least 0 (stretch)" and lines[3][6] == "not measured, signoff/pending"
+    # the lane bench's model part is the model's view, not the transistors'
+    assert lines[4][3] == "1638" and lines[4][6] == datasheet.MODEL
 
 
 @pytest.mark.parametrize("text", [VALUES.replace("134.6", "n/a"), VALUES.replace("slow,", "hot,"),
