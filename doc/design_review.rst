@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
 through it, the verification plan was reviewed again after the first lane (DR11 to DR14), and the
 calibration was reviewed on a noisy and offset comparator after clkmux was drawn (DR15 to DR21), and
 the plan for duty tracking, the pre-cursor tap and the sign-off run's CPU was reviewed once every row
-of the specification was met (DR22 to DR28). Each
+of the specification was met (DR22 to DR28), and the sign-off run's structure was reviewed after its
+first cuts (DR29 to DR33). Each
 finding below is kept with its failing case, its severity, the fix that went into the plan or the
 circuits, and the test or run that covers it. Figures are from the sign-off run with clkmux
 extracted unless they say schematic or model.
@@ -286,3 +287,45 @@ list (signoff/pending).
      - The 20 dB rows are 40 mV and 0.6 UI, and the width row is the one the post tap alone cannot
        meet.
      - Not built yet. Bench lane20 at slow (five 20 dB rows in signoff/pending).
+   * - DR29
+     - Bench model and the lane bench's first part ran the same code table, sensor and pulse decks at
+       every corner, 23 CPU minutes each in the clean-clone run of 9bc9010.
+     - A fifth of the budget spent twice
+     - Bench model is gone. The lane bench prints the model's figures, and the rows calibration_time
+       and horizontal_margin read lane.cal_cycles and lane.margin_ui.
+     - Fault dac-sign fails calibration_time on the lane bench. Test
+       ``test_model_figures_keep_names_of_their_own``. The runtime tables (doc/runtime.rst) show the
+       cut.
+   * - DR30
+     - The budget left out the faults' reruns and the run on 2 cores, where dac-sign, listed third,
+       reran the model part at four corners one after another after the rows.
+     - Fails a landing on a 2-core machine
+     - The budget counts the whole run. dac-sign stands first among the faults, and the driver's 13
+       switched units are four segments of 1, 2, 4 and 6 units written with m.
+     - Clean-clone ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1``, with each bench's and
+       each fault's CPU (doc/runtime.rst).
+   * - DR31
+     - signoff starts runs in the order of the locked rows, and the 20 dB rows closed the lock, so
+       lane20 would start near minute 17 of an 8-core run.
+     - Misses the 30-minute aim on 8 cores
+     - The 20 dB rows stand right after the first lane's rows in the lock.
+     - The 8-core run's wall time, once bench lane20 is built (its rows stand in signoff/pending as
+       not built).
+   * - DR32
+     - When the search ends in DCC_FAIL there is no code for the transistor lane. A bench that then
+       exits non-zero loses every figure it printed, so calibration_time errs and dac-sign counts as
+       not caught.
+     - Loses the model-row fault
+     - On DCC_FAIL the lane bench prints the model's figures (cal_cycles 4097, the margin) and exits
+       0 without a transistor lane. The drift at the parked code joins them with the tracking.
+     - Test ``test_the_search_on_a_reversed_table_fails_and_the_bench_exits_0`` (the real search and
+       far-end model on a reversed law at the slow supply). Fault dac-sign.
+   * - DR33
+     - Bench model printed eye_height_mv, eye_width_ui and evenodd_ps, the lane's transistor names.
+       Printed by one bench, both would be judged, so the model's 0.84 UI would stand as the
+       extracted eye width at slow.
+     - A row reports the wrong view
+     - The model part's figures print as model_eye_height_mv, model_eye_width_ui,
+       evenodd_predicted_ps and model_code.
+     - Tests ``test_figure_lines_refuse_a_name_printed_twice`` (the lane refuses to print a name
+       twice) and ``test_model_part_names_differ_from_every_transistor_name``.
