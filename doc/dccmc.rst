@@ -254,6 +254,25 @@ transients did not change. Only the model's figures moved:
      - 197
      - 161
 
+Final transient and settling
+----------------------------
+
+The third transient costs about a fifth of a sample, and the fine table already holds the found
+code, so we looked at whether it could go. It cannot. On the 20 samples of the clean-clone run of
+9bc9010 the fine table's row at the found code reads -0.27 to +1.66 ps from the final transient
+(mean +0.56 ps, 9 samples more than 0.5 ps apart). The fine row is read one slot after a one-code
+step with 10 ps steps, several slots after the start, while the final transient reads its first two
+slots after the operating point with 5 ps steps.
+
+Neither is the settled value. We held each sample's code for eight slots from the operating point
+(hand runs on the run's own headers and cells, 5 ps steps). The first two slots repeat the final
+transient to the last digit, and slots 7 and 8 read 1.44 to 2.50 ps more (mean 1.64 ps), still
+rising by 0.18 to 0.25 ps a slot. The worst sample (seed 4) reads 9.97 ps there against its 8.46 ps.
+NBIAS dips 3 mV when the bench clock starts and recovers over about 20 ns, and the CK minus CKB
+average moves with it (2.5 mV on seed 1), so the sensor sees the drift too and a settled search
+would land on another code. The tables and the final transient need one settled start before the
+trimmed figure reads the settled part (signoff/pending, dccmc-settling).
+
 Split of the mismatch (DR5)
 ---------------------------
 
