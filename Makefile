@@ -94,7 +94,7 @@ $(TRIM_EDGE_RUNS): trim-edge%:
 handoff:
 	$(PYTHON) -m slotdriver.handoff --corner $(CORNER) --out build/run/handoff-$(CORNER)
 
-# Stock OpenROAD flow on tx_logic (every core it may use, about 9 minutes on 8 busy ones) and its timing sessions at slow, fast
+# Stock OpenROAD flow on tx_logic (up to 4 threads, about 8 minutes on a busy machine) and its timing sessions at slow, fast
 # and typical; rewrites flow/clock_to_output.txt, which the lane's wrappers take their delays from
 flow:
 	$(PYTHON) -m slotdriver.flow --write-table --out build/run/flow

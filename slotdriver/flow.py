@@ -21,9 +21,9 @@ COMMAND = "python3 -m slotdriver.flow --write-table (make flow)"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tx_logic"
 # The routed database is the same whatever the thread count (its checksum matched with 3 and with 8
-# threads), so the flow takes every core it may run on. It starts last in a sign-off run, where the
-# other benches are ending and their cores come free.
-CORES = len(os.sched_getaffinity(0))
+# threads). We cap it at 4 threads because OpenROAD's idle threads still burn CPU: on 8 cores the flow
+# took 907 CPU s on 8 threads and 790 on 4, in 455 and 470 s of wall time, every figure the same.
+CORES = min(len(os.sched_getaffinity(0)), 4)
 FLOW_MINUTES = 30
 SESSION_MINUTES = 5
 

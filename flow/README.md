@@ -42,7 +42,7 @@ and the core's tree) and the other outputs 10 fF.
 
 ## Results
 
-`make flow` takes about 9 minutes on this machine with the other cores busy, and it runs on every core it may use, since the routed database is the same whatever the thread count. These figures are from `signoff sim signoff/tx.toml flow
+`make flow` takes about 8 minutes on this machine with the other cores busy. It runs on up to 4 threads, since the routed database is the same whatever the thread count and OpenROAD's idle threads still take CPU (907 CPU s on 8 threads against 790 on 4, with the same figures). These figures are from `signoff sim signoff/tx.toml flow
 --corner typ` (routed layout, the flow's extraction). The slow and fast slacks and the routing count
 are the same in the clean-clone sign-off run of 569e52b, where they are rows of the specification.
 
