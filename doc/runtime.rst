@@ -12,14 +12,18 @@ Where the time goes
 -------------------
 
 signoff starts the runs of every row in the order of the locked limits, as many at once as it has
-cores: the transistor lane at its four corners and the first dccmc samples go first, the trim,
-de-emphasis, return loss, handoff and model benches follow, and the logic's flow comes last. The
-planted faults' reruns start only when every row has finished, each with a share of the cores
-(two of eight, one of two), and the dac-sign fault reruns the model bench at the four corners.
+cores: the lane at its four corners and the first dccmc samples go first, the trim, de-emphasis,
+return loss and handoff benches follow, and the logic's flow comes last. The planted faults' reruns
+start only when every row has finished, each with a share of the cores (two of eight, one of two).
+dac-sign is listed first among them, because its rerun is the longest: the lane bench's model part
+at the four corners, one after another on 2 cores.
 
-Most of the CPU is ngspice on the clkmux trim deck (benches/clkmux_trim.spice), which the model,
-lane, trim and dccmc benches each run for their own code tables, since benches share no results, and
-on the transistor lane itself. A bench's figures come only from its own runs at the same corner.
+Most of the CPU is ngspice on the clkmux trim deck (benches/clkmux_trim.spice), which the lane's
+model part, the trim bench and dccmc each run for their own code tables, since benches share no
+results, and on the transistor lane itself. A bench's figures come only from its own runs at the
+same corner. The lane bench runs its model part (code table, sensor, driver pulse, the logic's search
+and the predicted eye) and then the transistor lane at the code found, so the model's tables are
+measured once a corner, not twice as when a separate model bench printed the model's rows.
 
 Runs
 ----
