@@ -34,8 +34,9 @@ Each sample runs these steps at typical (DR8):
    ``.ic``.
 5. tx_logic runs its chopped search on the real-number model with that table, sensor and offset
    (Icarus), and returns its code.
-6. A third transient holds that code from the operating point, and the even/odd at the main mux
-   output is averaged over its settled periods. It takes a largest time step of 5 ps.
+6. The trimmed even/odd is the second transient's row at that code. Only a code outside that
+   transient gets a third one, which holds it from the operating point for two slots with a largest
+   time step of 5 ps.
 
 The bench prints these figures for each sample:
 
@@ -54,6 +55,8 @@ The bench prints these figures for each sample:
      - the same with their sign (positive when the even bit is longer)
    * - code, cycles
      - the code the search found on the model and the word clocks it took
+   * - trimmed_from_fine
+     - 1 when the trimmed figure is the second transient's row, 0 when a third transient ran
    * - offset_mv, zero_mv, gain_mv_per_ps
      - comparator offset, sensor zero and sensor gain of the sample
    * - predicted_ps
@@ -257,21 +260,135 @@ transients did not change. Only the model's figures moved:
 Final transient and settling
 ----------------------------
 
-The third transient costs about a fifth of a sample, and the fine table already holds the found
-code, so we looked at whether it could go. It cannot. On the 20 samples of the clean-clone run of
-9bc9010 the fine table's row at the found code reads -0.27 to +1.66 ps from the final transient
-(mean +0.56 ps, 9 samples more than 0.5 ps apart). The fine row is read one slot after a one-code
-step with 10 ps steps, several slots after the start, while the final transient reads its first two
-slots after the operating point with 5 ps steps.
+Until the clean-clone run of 9bc9010 each sample ended with a third transient that held the found
+code from the operating point for two slots at 5 ps steps, about a fifth of the sample's CPU. The
+second transient already holds the found code, so we compared the two readings on the 20 samples of
+that run. The fine row reads -0.27 to +1.66 ps from the third transient (mean +0.56 ps, 9 samples
+more than 0.5 ps apart).
 
-Neither is the settled value. We held each sample's code for eight slots from the operating point
-(hand runs on the run's own headers and cells, 5 ps steps). The first two slots repeat the final
-transient to the last digit, and slots 7 and 8 read 1.44 to 2.50 ps more (mean 1.64 ps), still
-rising by 0.18 to 0.25 ps a slot. The worst sample (seed 4) reads 9.97 ps there against its 8.46 ps.
-NBIAS dips 3 mV when the bench clock starts and recovers over about 20 ns, and the CK minus CKB
-average moves with it (2.5 mV on seed 1), so the sensor sees the drift too and a settled search
-would land on another code. The tables and the final transient need one settled start before the
-trimmed figure reads the settled part (signoff/pending, dccmc-settling).
+To see which of the two is nearer the truth, we held each sample's code for eight slots from the
+operating point (hand runs on the run's own headers and cells, 5 ps steps). The first two slots
+repeat the third transient to the last digit, and slots 7 and 8 read 1.44 to 2.50 ps more (mean 1.64
+ps), still rising by 0.18 to 0.25 ps a slot. NBIAS dips 3 mV when the bench clock starts and
+recovers over about 20 ns, and the CK minus CKB average moves with it (2.5 mV on seed 1). The fine row
+is read later in its transient than the third one reads, and on 15 samples it lies nearer the held
+value. On the other 5 it lies at most 0.27 ps from the third transient. So the trimmed figure is now
+the fine row, and the third transient runs only for a code outside the fine run. Seed 4, the worst,
+reads 8.36 ps there against 8.46 ps.
+
+Neither reading is the settled value, though. A settled search would also land on other codes,
+since the sensor sees the drift, so the tables and the trimmed figure need one settled start
+(signoff/pending, dccmc-settling).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 20 20
+
+   * - Seed
+     - Code
+     - Third transient (ps)
+     - Fine row (ps)
+     - Slots 7 and 8 (ps)
+   * - 1
+     - 31
+     - 5.33
+     - 6.99
+     - 6.94
+   * - 2
+     - 51
+     - -1.60
+     - -1.13
+     - -0.16
+   * - 3
+     - 29
+     - 4.53
+     - 4.26
+     - 6.08
+   * - 4
+     - 40
+     - 8.46
+     - 8.36
+     - 9.97
+   * - 5
+     - 39
+     - 2.90
+     - 2.82
+     - 4.41
+   * - 6
+     - 47
+     - -0.95
+     - -0.38
+     - 0.57
+   * - 7
+     - 36
+     - 2.60
+     - 3.48
+     - 5.10
+   * - 8
+     - 38
+     - 2.19
+     - 2.42
+     - 3.85
+   * - 9
+     - 34
+     - 2.78
+     - 3.56
+     - 4.37
+   * - 10
+     - 30
+     - 0.03
+     - 0.83
+     - 1.58
+   * - 11
+     - 39
+     - 2.85
+     - 2.75
+     - 4.36
+   * - 12
+     - 31
+     - 2.49
+     - 2.21
+     - 4.06
+   * - 13
+     - 38
+     - -3.38
+     - -1.79
+     - -1.69
+   * - 14
+     - 36
+     - 0.46
+     - 0.90
+     - 2.15
+   * - 15
+     - 41
+     - -4.14
+     - -2.53
+     - -2.50
+   * - 16
+     - 41
+     - 3.07
+     - 3.80
+     - 4.77
+   * - 17
+     - 31
+     - 3.64
+     - 3.65
+     - 5.31
+   * - 18
+     - 47
+     - -2.06
+     - -1.37
+     - -0.46
+   * - 19
+     - 50
+     - 0.74
+     - 1.40
+     - 2.38
+   * - 20
+     - 36
+     - 5.17
+     - 5.98
+     - 6.82
 
 Split of the mismatch (DR5)
 ---------------------------

@@ -20,7 +20,8 @@ DUTY = 0.42
 # code 0, past where a chopped search with a large offset can end.
 COARSE = [128, 112, 96, 80, 64, 48, 32, 0]
 NEAR = 2
-# The found code is held for two slots of the same bench, and their even/odd averaged
+# A found code outside the fine run is held for two slots of its own transient, and their even/odd
+# averaged
 FINAL_SLOTS = 2
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmim")
@@ -132,8 +133,7 @@ def sample(header_text, netlist_text, folder):
 
     # The fine run takes 10 ps steps too, which lowers every code's even/odd by 0.15 to 0.3 ps while
     # the CK minus CKB average moves by under 0.04 mV. The zero fitted below takes up that shift, so
-    # the null moves by a few hundredths of a code and the search ends where it did at 5 ps. The
-    # final run keeps 5 ps steps, since the trimmed figure is read from it.
+    # the null moves by a few hundredths of a code and the search ends where it did at 5 ps.
     fine = trim.code_table(header_text, netlist_text, folder / "fine", DUTY, near(nulls(coarse)), trim.COARSE_STEP)
     merged = {row[0]: row for row in coarse} | {row[0]: row for row in fine}
     table = [merged[code] for code in sorted(merged)]
@@ -151,8 +151,16 @@ def sample(header_text, netlist_text, folder):
                            f"(low {found.low}, high {found.high})")
     null = calibrate.null_code(table, parameters)
 
-    final = trim.code_table(header_text, netlist_text, folder / "final", DUTY, [found.code] * FINAL_SLOTS)
-    return {"trimmed": sum(row[1] for row in final) / len(final), "untrimmed": coarse[0][1],
+    # The trimmed figure is the fine run's row at the found code. A transient of its own, holding the
+    # code from the operating point, read it 0.27 ps higher to 1.66 ps lower on the 20 samples, and
+    # further from the value the code settles to (doc/dccmc.rst, Final transient and settling).
+    rows = {row[0]: row for row in fine}
+    if found.code in rows:
+        trimmed = rows[found.code][1]
+    else:
+        final = trim.code_table(header_text, netlist_text, folder / "final", DUTY, [found.code] * FINAL_SLOTS)
+        trimmed = sum(row[1] for row in final) / len(final)
+    return {"trimmed": trimmed, "untrimmed": coarse[0][1], "trimmed_from_fine": int(found.code in rows),
             "code": found.code, "low": found.low, "high": found.high, "spread": found.spread,
             "cycles": found.cycles, "offset_mv": figures["offset_mv"], "zero_mv": zero,
             "gain_mv_per_ps": gain, "predicted_ps": found.evenodd_ps, "null_code": null,

@@ -29,8 +29,7 @@ TABLE_CODES = list(range(0, 256, 16)) + [255]
 # Largest time step. 10 ps moves every code's even/odd by about 0.3 ps together and runs in 60 % of
 # the time. The trim bench takes it for its fine runs too: against 5 ps its least even/odd moved by
 # 0.37 ps at most over both clocks at the four corners, and its step, taken from the coarse runs and
-# the DAC sweep, not at all (doc/runtime.rst). dccmc takes it for its coarse and fine runs, and its
-# final run keeps 5 ps.
+# the DAC sweep, not at all (doc/runtime.rst). dccmc takes it for its coarse and fine runs.
 MAX_STEP = 5e-12
 COARSE_STEP = 10e-12
 FINE_STEP = 10e-12

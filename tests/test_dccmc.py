@@ -104,7 +104,8 @@ def law(code):
     return code, evenodd, 0.8 * evenodd + 1.6
 
 
-def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
+def fake_sample(monkeypatch, tmp_path, found_code):
+    """dccmc.sample on the straight law, the search ending at found_code; returns its figures and runs."""
     asked, steps = [], []
 
     def code_table(header, netlist, folder, duty, codes, max_step=trim.MAX_STEP):
@@ -122,17 +123,24 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
 
     def search(folder, table, parameters, offset_mv, **_):
         seen.update(parameters, table=table)
-        return calibrate.Result(code=67, cycles=1400, done=True, fail=False, evenodd_ps=-2.5, low=72, high=62)
+        return calibrate.Result(code=found_code, cycles=1400, done=True, fail=False, evenodd_ps=-2.5, low=72,
+                                high=62)
 
     monkeypatch.setattr(calibrate, "run", search)
-    values = dccmc.sample("* header", "* netlist", tmp_path)
+    return dccmc.sample("* header", "* netlist", tmp_path), asked, steps, seen
+
+
+def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
+    values, asked, steps, seen = fake_sample(monkeypatch, tmp_path, 67)
 
     assert asked[0] == dccmc.COARSE
     assert asked[1] == list(range(64, 70))
-    assert asked[2] == [67] * dccmc.FINAL_SLOTS
-    assert steps == [trim.COARSE_STEP, trim.COARSE_STEP, trim.MAX_STEP]
+    # the fine run holds code 67, so no third transient runs and its row is the trimmed figure
+    assert len(asked) == 2
+    assert steps == [trim.COARSE_STEP, trim.COARSE_STEP]
     assert values["untrimmed"] == pytest.approx(law(128)[1])
-    assert values["trimmed"] == pytest.approx(-3.0 + (dccmc.FINAL_SLOTS - 1) / 2)
+    assert values["trimmed"] == pytest.approx(law(67)[1])
+    assert values["trimmed_from_fine"] == 1
     assert values["code"] == 67
     assert (values["low"], values["high"], values["spread"]) == (72, 62, 10)
     assert values["offset_mv"] == 4.0
@@ -143,6 +151,14 @@ def test_sample_takes_each_figure_from_its_run(monkeypatch, tmp_path):
     # the sensor reads zero at even/odd -2 ps, 0.8 codes above the even/odd null
     assert values["null_code"] == pytest.approx(66.8)
     assert values["null_evenodd_ps"] == pytest.approx(-2.0)
+
+
+def test_a_code_outside_the_fine_run_gets_its_own_transient(monkeypatch, tmp_path):
+    values, asked, steps, _ = fake_sample(monkeypatch, tmp_path, 72)
+    assert asked[2] == [72] * dccmc.FINAL_SLOTS
+    assert steps == [trim.COARSE_STEP, trim.COARSE_STEP, trim.MAX_STEP]
+    assert values["trimmed"] == pytest.approx(-3.0 + (dccmc.FINAL_SLOTS - 1) / 2)
+    assert values["trimmed_from_fine"] == 0
 
 
 def test_failed_search_is_no_figure(monkeypatch, tmp_path):
