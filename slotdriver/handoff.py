@@ -1,6 +1,7 @@
 """Setup and hold of the two CMOS-input retiming latches, 42 % untrimmed clock, loaded as in the lane."""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,10 @@ from .waves import read_raw
 DECK = kit.ROOT / "benches" / "handoff.spice"
 PERIOD = 800e-12
 SETTLED = 24e-9
+# Five CK625 periods, over each of which the tree's data repeats
+PERIODS = 10
+
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+)([\d.]+)n\s*$", re.MULTILINE)
 
 
 class HandoffError(RuntimeError):
@@ -22,6 +27,22 @@ def deck(header_text, netlist_text):
     """benches/handoff.spice with the corner's models and the cells after its title line."""
     title, _, body = DECK.read_text().partition("\n")
     return "\n".join([title, header_text, netlist_text, body])
+
+
+def stop_time(text):
+    """Stop time in s of the deck's tran line, which gives it in ns."""
+    found = TRAN.search(text)
+    if not found:
+        raise ValueError("the handoff deck has no tran line with a stop time in ns")
+    return float(found.group(2)) * 1e-9
+
+
+def lengthened(text, periods):
+    """The deck with its transient stretched to a window of `periods` clock periods after SETTLED."""
+    if periods < PERIODS:
+        raise ValueError(f"a window of {periods} clock periods is shorter than the bench's {PERIODS}")
+    stop = SETTLED + periods * PERIOD
+    return TRAN.sub(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
 
 
 def margins(time, clock, data, start):
@@ -61,13 +82,20 @@ def main(argv=None):
     parser.add_argument("--corner", help="run by hand at this corner instead of under sign-off")
     parser.add_argument("--out", help="run folder for a hand run")
     parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
+    parser.add_argument("--periods", type=int, default=PERIODS,
+                        help=f"hand run with a window of this many clock periods (sign-off takes {PERIODS})")
     kit.add_crossing_options(parser)
     options = parser.parse_args(argv)
+    if options.periods != PERIODS and not options.corner:
+        parser.error("--periods is for hand runs and needs --corner")
 
     try:
         header, netlist, folder, _ = kit.bench_inputs("handoff", kit.chosen_corner(options), options.out,
                                                       options.extracted)
-        kit.run(deck(header, netlist), folder, "handoff")
+        text = deck(header, netlist)
+        if options.periods != PERIODS:
+            text = lengthened(text, options.periods)
+        kit.run(text, folder, "handoff")
         figures = measure(folder / "handoff.raw")
     except (kit.SimulationError, HandoffError, OSError, ValueError, KeyError) as error:
         print(f"handoff: {error}", file=sys.stderr)

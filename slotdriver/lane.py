@@ -41,20 +41,31 @@ DCC_LINES = ["sign", *(f"dcct{index}" for index in range(7)), *(f"dccb{index}" f
 DRIVER_LINES = [*(f"postt{index}" for index in range(13)), "drven"]
 
 
-def check_stop():
-    return CHECK_START + CHECKED_BITS * UNIT_INTERVAL
+def check_stop(start=CHECK_START, bits=CHECKED_BITS):
+    return start + bits * UNIT_INTERVAL
 
 
 def deck(header, netlist):
     return run.assemble(DECK.read_text(), header, netlist)
 
 
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+)([\d.]+)n\s*$", re.MULTILINE)
+
+
 def stop_time(text):
     """Stop time in s of the deck's tran line, which gives it in ns."""
-    found = re.search(r"^\s*tran\s+\S+\s+([\d.]+)n\s*$", text, re.MULTILINE)
+    found = TRAN.search(text)
     if not found:
         raise ValueError("the lane deck has no tran line with a stop time in ns")
-    return float(found.group(1)) * 1e-9
+    return float(found.group(2)) * 1e-9
+
+
+def lengthened(text, bits):
+    """The deck with its transient stretched to a window of `bits`, keeping the deck's margin after it."""
+    if bits < prbs.PERIOD + 1:
+        raise ValueError(f"a window of {bits} bits misses some PRBS7 patterns; at least {prbs.PERIOD + 1} are needed")
+    stop = check_stop(bits=bits) + stop_time(text) - check_stop()
+    return TRAN.sub(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
 
 
 def _say(line):
@@ -125,10 +136,10 @@ def model_error_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
-def figures(vectors, vdd, code, folder, predicted=None):
+def figures(vectors, vdd, code, folder, predicted=None, start=CHECK_START, bits=CHECKED_BITS):
     time = vectors["time"]
     far = vectors["v(farp)"] - vectors["v(farn)"]
-    start, stop = CHECK_START, check_stop()
+    stop = check_stop(start, bits)
     if time[-1] < stop + 2 * UNIT_INTERVAL:
         raise ValueError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the check window and its margin")
 
@@ -142,9 +153,9 @@ def figures(vectors, vdd, code, folder, predicted=None):
     # Slice at the sign-based eye's best phase, line the bits up with PRBS7, then measure the eye
     # against the bits sent, so that a wrong bit closes it
     sliced = measure.eye(time, far, UNIT_INTERVAL, start, stop)
-    received = measure.sample(time, far, UNIT_INTERVAL, sliced.phase, start, CHECKED_BITS)
+    received = measure.sample(time, far, UNIT_INTERVAL, sliced.phase, start, bits)
     match = prbs.align(received)
-    sent = numpy.roll(prbs.prbs7(prbs.PERIOD), -match.offset)[numpy.arange(CHECKED_BITS) % prbs.PERIOD]
+    sent = numpy.roll(prbs.prbs7(prbs.PERIOD), -match.offset)[numpy.arange(bits) % prbs.PERIOD]
     eye = measure.eye_known(time, far, UNIT_INTERVAL, start, sent, sliced.phase)
 
     power = {name: -vdd * average(time, vectors[f"i(v{net})"], start, stop) for name, net in SUPPLIES.items()}
@@ -195,9 +206,14 @@ def main(argv=None):
     parser.add_argument("--code", type=int, help="hand run at this trim code, without the model")
     parser.add_argument("--plot", help="also copy the far-end eye PNG here")
     parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist in a hand run")
+    parser.add_argument("--bits", type=int, default=CHECKED_BITS,
+                        help=f"hand run with this many bits checked, the transient lengthened to match "
+                             f"(sign-off checks {CHECKED_BITS})")
     options = parser.parse_args(argv)
     if options.code is not None and not options.corner:
         parser.error("--code is for hand runs and needs --corner")
+    if options.bits != CHECKED_BITS and not options.corner:
+        parser.error("--bits is for hand runs and needs --corner")
 
     # Stage and progress lines go to stderr, which sign-off keeps as the bench's log, because every
     # "name = number" line on stdout is a figure
@@ -220,11 +236,13 @@ def main(argv=None):
         rtl.compile_tx(folder, code, LOGIC_SETTLE, corner)
         (folder / "lane.raw").unlink(missing_ok=True)
         text = deck(header, netlist)
+        if options.bits != CHECKED_BITS:
+            text = lengthened(text, options.bits)
         stop = stop_time(text)
         _say(f"lane: transistor lane, {stop * 1e9:g} ns")
         kit.run(text, folder, "lane", minutes=40, stop=stop)
         vectors = waves.read_raw(folder / "lane.raw")
-        values, eye = figures(vectors, vdd, code, folder, predicted)
+        values, eye = figures(vectors, vdd, code, folder, predicted, bits=options.bits)
     except (RuntimeError, OSError, ValueError, KeyError, ImportError, subprocess.SubprocessError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         return 1
@@ -234,7 +252,7 @@ def main(argv=None):
     from . import plot
     title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, {kit.drawn_source(netlist)}"
     plot.eye_png(vectors["time"], vectors["v(farp)"] - vectors["v(farn)"], UNIT_INTERVAL, CHECK_START,
-                 check_stop(), folder / "eye.png", title)
+                 check_stop(bits=options.bits), folder / "eye.png", title)
     if options.plot:
         shutil.copyfile(folder / "eye.png", options.plot)
     sys.stderr.write((folder / "power.md").read_text())

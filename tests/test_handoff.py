@@ -52,3 +52,19 @@ def test_deck_is_the_bench_file_with_corner_and_cells():
     assert text.startswith(title + "\n* corner header\n* cell netlists\n")
     assert text.endswith(body)
     assert "xpre " in bench.lower() and "xdrv " in bench.lower()
+
+
+def test_window_is_the_settling_and_its_periods():
+    text = handoff.DECK.read_text()
+    assert handoff.stop_time(text) == pytest.approx(handoff.SETTLED + handoff.PERIODS * PERIOD)
+    longer = handoff.lengthened(text, 2 * handoff.PERIODS)
+    assert handoff.stop_time(longer) == pytest.approx(handoff.SETTLED + 2 * handoff.PERIODS * PERIOD)
+    with pytest.raises(ValueError):
+        handoff.lengthened(text, handoff.PERIODS - 1)
+    with pytest.raises(ValueError):
+        handoff.stop_time("* no analysis\n.end\n")
+
+
+def test_long_window_is_for_hand_runs():
+    with pytest.raises(SystemExit):
+        handoff.main(["--periods", "20"])

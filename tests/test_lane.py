@@ -272,3 +272,18 @@ def test_stage_lines_stay_off_stdout(tmp_path, monkeypatch, capsys):
                                        "lane: stopped here"]
     assert seen == {"label": "lane", "stop": stop}
     assert kit.progress_label is None
+
+
+def test_long_window_keeps_the_margin_after_it():
+    text = lane.DECK.read_text()
+    longer = lane.lengthened(text, 256)
+    margin = lane.stop_time(text) - lane.check_stop()
+    assert lane.stop_time(longer) == pytest.approx(lane.check_stop(bits=256) + margin)
+    assert longer.replace(f"{lane.stop_time(longer) * 1e9:g}n", "") == text.replace(f"{lane.stop_time(text) * 1e9:g}n", "")
+    with pytest.raises(ValueError):
+        lane.lengthened(text, prbs.PERIOD)
+
+
+def test_long_window_is_for_hand_runs():
+    with pytest.raises(SystemExit):
+        lane.main(["--bits", "256"])
