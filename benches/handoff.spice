@@ -19,8 +19,8 @@ VDRV VDDDRV 0 {vdd}
 VPAD VDDPAD 0 {vdd}
 VBIAS VDDBIAS 0 {vdd}
 
-* reference current through 50 ohm
-IIREF 0 IREFS PWL(0 0 2n 100u)
+* reference current through 50 ohm, on in the operating point
+IIREF 0 IREFS DC 100u
 RIREF IREFS IREF 50
 XBIAS IREF NBIAS VDDBIAS 0 bias
 
@@ -41,7 +41,7 @@ VDRVEN DRVENS 0 {vdd}
 RDRVEN DRVENS DRVEN 50
 
 * reset released early
-VRST RSTS 0 PWL(0 {vdd} 12n {vdd} 12.1n 0)
+VRST RSTS 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 RRST RSTS RST 50
 
 * clock buffer and both final muxes
@@ -118,11 +118,11 @@ CWTXP TXP 0 20f
 CWTXN TXN 0 20f
 
 .save v(ck) v(ckb) v(e) v(eb) v(o) v(ob) v(ck625) v(vddtree)
-* settled by 24 ns, then 10 clock periods: the tree's data repeats every CK625 period, and a
-* window of 20 periods gave the same least setup and hold within 0.6 ps at every corner
+* settled by 16 ns, then 10 clock periods: the tree's data repeats every CK625 period. The least
+* setup and hold of this window are within 0.12 ps of those of a window at 40 ns at every corner.
 .control
 set filetype=binary
-tran 10p 32n
+tran 10p 24n
 write handoff.raw v(ck) v(ckb) v(e) v(eb) v(o) v(ob) v(ck625) v(vddtree)
 rusage everything
 .endc

@@ -25,9 +25,12 @@ rckp ckps ckp 50
 rckn ckns ckn 50
 
 * reference current and reset through 50 ohm
-iiref 0 irefs pwl(0 0 2n 100u)
+* IREF is on in the operating point, so the bias line and every tail start at their values. RST falls
+* at 2 ns, as the divider's CK625 starts (1.6 to 2.3 ns), and the code reaches the DCC lines at 18 to
+* 21 ns.
+iiref 0 irefs dc 100u
 riref irefs iref 50
-vrst rsts 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
+vrst rsts 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rrst rsts rst 50
 
 * the slice
@@ -47,8 +50,8 @@ cfarn farn 0 200f
 acosim_in [ck312 rst cmp] [dck312 drst dcmp] cosim_adc
 acosim [dck312 drst dcmp]
 + [dser0 dser1 dser2 dser3 dser4 dser5 dser6 dser7 dwclk
-+ dsign ddcct0 ddcct1 ddcct2 ddcct3 ddcct4 ddcct5 ddcct6 ddccb0 ddccb1 ddccb2 ddccb3 dchop
-+ dpostt0 dpostt1 dpostt2 dpostt3 dpostt4 dpostt5 dpostt6 dpostt7 dpostt8 dpostt9 dpostt10 dpostt11 dpostt12 ddrven]
++ dsignb ddcct0 ddcct1 ddcct2 ddcct3 ddcct4 ddcct5 ddcct6 ddccb0 ddccb1 ddccb2 ddccb3 dchop
++ dpostt0b dpostt1b dpostt2b dpostt3b dpostt4b dpostt5b dpostt6b dpostt7b dpostt8b dpostt9b dpostt10b dpostt11b dpostt12 ddrvenb]
 + cosim_logic
 acosim_out
 + [dser0 dser1 dser2 dser3 dser4 dser5 dser6 dser7 dwclk
@@ -59,11 +62,30 @@ acosim_out
 + postt0 postt1 postt2 postt3 postt4 postt5 postt6 postt7 postt8 postt9 postt10 postt11 postt12 drven]
 + cosim_dac
 
+* The lines that reset high (SIGN, POSTT0 to POSTT11, DRVEN) leave the wrapper inverted, and these
+* gates invert them back. In the operating point, where d_cosim gives 0 on every output, they put the
+* reset levels on the lines, so the driver's tails are on from the start.
+ainvsign dsignb dsign cosim_invert
+ainvpostt0 dpostt0b dpostt0 cosim_invert
+ainvpostt1 dpostt1b dpostt1 cosim_invert
+ainvpostt2 dpostt2b dpostt2 cosim_invert
+ainvpostt3 dpostt3b dpostt3 cosim_invert
+ainvpostt4 dpostt4b dpostt4 cosim_invert
+ainvpostt5 dpostt5b dpostt5 cosim_invert
+ainvpostt6 dpostt6b dpostt6 cosim_invert
+ainvpostt7 dpostt7b dpostt7 cosim_invert
+ainvpostt8 dpostt8b dpostt8 cosim_invert
+ainvpostt9 dpostt9b dpostt9 cosim_invert
+ainvpostt10 dpostt10b dpostt10 cosim_invert
+ainvpostt11 dpostt11b dpostt11 cosim_invert
+ainvdrven ddrvenb ddrven cosim_invert
+
 * Both thresholds sit at vdd/2 because an unknown level would reach Icarus as x, and 0-x-1 clocks a
-* flop twice. Every bridge delay is 1 ps instead of the 1 ns default, so that the wrapper's 0.3 ns
-* is the only clock-to-output delay.
+* flop twice. Every bridge and gate delay is 1 ps instead of the 1 ns default, so that the wrapper's
+* delays are the only clock-to-output.
 .model cosim_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["./tx_cosim.vvp"] delay=1p
+.model cosim_invert d_inverter rise_delay=1p fall_delay=1p
 .model cosim_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=80p t_fall=80p
 
 .save v(padp) v(padn) v(farp) v(farn) v(ck312) v(wclk) v(cmp) v(chop) v(rst)
@@ -77,14 +99,14 @@ acosim_out
 + i(vvddpre) i(vvdddrv) i(vvddpad)
 .options method=gear reltol=1e-3
 
-* 45 ns of start-up, then 131 UI: the 128 bits checked (every PRBS7 pattern once) and a margin for the
+* 60 ns of start-up, then 131 UI: the 128 bits checked (every PRBS7 pattern once) and a margin for the
 * sampling phase
 * ngspice puts trtol at 1 in any deck with XSPICE devices. We set its usual 7, which takes 6 to 10 % fewer
 * steps here and moves the eye by 0.3 % and even/odd by 0.1 ps, less than halving the step does.
 .control
 set filetype=binary
 set xtrtol=7
-tran 10p 97.4n
+tran 10p 112.4n
 write lane.raw all
 .endc
 

@@ -72,11 +72,24 @@ module tx_cosim #(
     // WCLK's delay; they settle over many word clocks and nothing in the lane samples them.
     assign #SER_DELAY DATA_OUT[8:1] = {ser[0], ser[1], ser[2], ser[3], ser[4], ser[5], ser[6], ser[7]};
     assign #WCLK_DELAY DATA_OUT[0] = wclk;
-    assign #WCLK_DELAY CONTROL_OUT = {
+
+    // Static controls
+    // d_cosim holds every output at 0 in the operating point, so each line leaves XORed with its reset
+    // level and the deck inverts the lines that reset high. The operating point then has the reset
+    // code (128), post code 12 and the driver enabled, as the chip has while RST is held, and the
+    // line holds its reset level until the logic's first delayed value arrives rather than going x.
+    localparam logic [26:0] RESET_LEVELS = {1'b1, 7'b0, 4'b0, 1'b0, 12'hfff, 1'b0, 1'b1};
+
+    logic [26:0] controls;
+    logic [26:0] held = RESET_LEVELS;
+
+    assign controls = {
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop,
         postt[0], postt[1], postt[2], postt[3], postt[4], postt[5], postt[6],
         postt[7], postt[8], postt[9], postt[10], postt[11], postt[12], drven
     };
+    always @(controls) held <= #WCLK_DELAY controls;
+    assign CONTROL_OUT = held ^ RESET_LEVELS;
 
 endmodule

@@ -12,7 +12,7 @@ from .waves import read_raw
 
 DECK = kit.ROOT / "benches" / "handoff.spice"
 PERIOD = 800e-12
-SETTLED = 24e-9
+SETTLED = 16e-9
 # Five CK625 periods, over each of which the tree's data repeats
 PERIODS = 10
 

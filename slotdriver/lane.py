@@ -15,9 +15,10 @@ from .trim import edge_20_80
 DECK = kit.ROOT / "benches" / "lane.spice"
 UNIT_INTERVAL = 400e-12
 BIT_RATE = 1 / UNIT_INTERVAL
-# The code reaches the DCC lines by 33.2 ns at every corner, and the channel delays the first bits
-# sent with it by about 7 ns
-CHECK_START = 45e-9
+# The code reaches the DCC lines by 20.4 ns at every corner, but the CK duty then follows the trim
+# DAC's slow tail. At slow the window's figures agree with those of the same window one PRBS7
+# double period (254 bits) later only from about 58 ns on.
+CHECK_START = 60e-9
 # PRBS7 repeats every 127 bits, so 128 bits hold every pattern once
 CHECKED_BITS = 128
 POST_CODE = 12

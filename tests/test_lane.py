@@ -145,10 +145,22 @@ def deck_nodes(text, device):
 def wrapper_outputs():
     body = (ROOT / rtl.TX_WRAPPER).read_text()
     names = []
-    for target in (r"DATA_OUT\[8:1\]", r"DATA_OUT\[0\]", "CONTROL_OUT"):
-        value = re.search(rf"assign #\w+ {target} = (\{{.*?\}}|\w+);", body, re.S).group(1)
+    for target in (r"#\w+ DATA_OUT\[8:1\]", r"#\w+ DATA_OUT\[0\]", "controls"):
+        value = re.search(rf"assign {target} = (\{{.*?\}}|\w+);", body, re.S).group(1)
         names += [re.sub(r"\[(\d+)\]", r"\1", name.strip()) for name in value.strip("{}").split(",")]
     return names
+
+
+def inverted_lines(text):
+    """Analog lines whose d_cosim output passes an inverter before its bridge, by the bridge's node name."""
+    found = re.findall(r"^ainv(\w+) d(\w+)b d(\w+) cosim_invert$", text, re.MULTILINE)
+    assert all(device == name == again for device, name, again in found)
+    return [name for name, _, _ in found]
+
+
+def reset_levels():
+    """Every static control line at the logic's reset: code 128, post code 12, driver enabled, CHOP low."""
+    return lane.expected_levels(dcc.CENTRE, lane.POST_CODE) | {"chop": 0}
 
 
 def test_wrapper_ports_fit_the_shim():
@@ -166,9 +178,24 @@ def test_deck_bridges_match_the_wrapper_and_the_lane():
     digital, analog = deck_nodes(text, "acosim_out")
     assert analog == wrapper_outputs()
     assert digital == ["d" + name for name in analog]
-    assert deck_nodes(text, "acosim")[1] == digital
+    inverted = set(inverted_lines(text))
+    assert deck_nodes(text, "acosim")[1] == [f"d{name}b" if name in inverted else f"d{name}" for name in analog]
     assert deck_nodes(text, "acosim_in")[0] == ["ck312", "rst", "cmp"]
     assert {*lane.DCC_LINES, *lane.DRIVER_LINES} <= set(analog)
+
+
+def test_operating_point_lines_are_the_reset_levels():
+    # d_cosim gives 0 on every output in the operating point, so the lines that reset high need the
+    # deck's inverters, and the wrapper must invert exactly those
+    inverted = inverted_lines(lane.DECK.read_text())
+    assert sorted(inverted) == sorted(name for name, level in reset_levels().items() if level)
+    body = (ROOT / rtl.TX_WRAPPER).read_text()
+    mask = re.search(r"RESET_LEVELS = \{(.*?)\};", body).group(1)
+    bits = "".join(bin(int(value, 16))[2:].zfill(int(width)) if base == "h" else value.zfill(int(width))
+                   for width, base, value in re.findall(r"(\d+)'([bh])(\w+)", mask))
+    controls = wrapper_outputs()[9:]
+    assert len(bits) == len(controls) == 27
+    assert {name for name, bit in zip(controls, bits) if bit == "1"} == set(inverted)
 
 
 def test_deck_assembly_keeps_the_title_first():
@@ -205,11 +232,26 @@ def test_wrapper_writes_the_code_and_enables(tmp_path):
     rows = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("lines ")]
     assert len(rows) == 12
     names = wrapper_outputs()
-    levels = lane.expected_levels(68, 12)
+    inverted = set(inverted_lines(lane.DECK.read_text()))
+
+    def decoded(row):
+        """The levels on the analog lines, after the deck's inverters."""
+        return {name: int(bit) ^ (name in inverted) for name, bit in zip(names, row) if bit in "01"}
+
+    # The control lines start at 0, as d_cosim holds them in the operating point, never x
+    start = next(line.split()[1] for line in done.stdout.splitlines() if line.startswith("start "))
+    assert start[9:] == "0" * 27
+    assert {name: level for name, level in decoded(start).items() if name in reset_levels()} == reset_levels()
+
+    # The reset levels until the override is written
+    for row in rows[:2]:
+        lines = decoded(row)
+        assert {name: lines[name] for name in reset_levels()} == reset_levels()
 
     # Code 68 and the reset post code from the third WCLK cycle on, CHOP low
+    levels = lane.expected_levels(68, 12)
     for row in rows[2:]:
-        lines = dict(zip(names, (int(bit) for bit in row)))
+        lines = decoded(row)
         assert {name: lines[name] for name in levels} == levels
         assert lines["chop"] == 0
 

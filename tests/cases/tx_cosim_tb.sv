@@ -14,6 +14,9 @@ module tx_cosim_tb;
 
     always #1600 ck312 = ~ck312;
 
+    // The lines as d_cosim hands them over first, before any delayed value
+    initial #1 $display("start %b", outputs);
+
     // One line a WCLK cycle, from the release of reset on
     initial begin
         #10000 rst = 1'b0;
