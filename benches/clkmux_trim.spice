@@ -47,23 +47,14 @@ REB EBS EB 50
 RO OS O 50
 ROB OBS OB 50
 
-* register levels: sensor idle with CHOP low, driver on at post code 12
+* register levels: sensor idle with CHOP low, driver on at post code 12 (segments of 2, 4 and 6)
 VCHOP CHOP 0 0
 VWCLK WCLK 0 0
 VDRVEN DRVEN 0 {vdd}
-VP0 POSTT0 0 {vdd}
-VP1 POSTT1 0 {vdd}
-VP2 POSTT2 0 {vdd}
-VP3 POSTT3 0 {vdd}
-VP4 POSTT4 0 {vdd}
-VP5 POSTT5 0 {vdd}
-VP6 POSTT6 0 {vdd}
-VP7 POSTT7 0 {vdd}
-VP8 POSTT8 0 {vdd}
-VP9 POSTT9 0 {vdd}
-VP10 POSTT10 0 {vdd}
-VP11 POSTT11 0 {vdd}
-VP12 POSTT12 0 0
+VP0 POSTS0 0 0
+VP1 POSTS1 0 {vdd}
+VP2 POSTS2 0 {vdd}
+VP3 POSTS3 0 {vdd}
 
 * clock buffer, trim DAC and both final muxes
 XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
@@ -80,7 +71,7 @@ XLAT5 MAP MAN CK CKB PBP PBN NBIAS VDDLAT 0 latchcml
 
 * predriver and driver as the muxes' load
 XPRE MAINP MAINN POSTP POSTN MOP MON POP PON NBIAS VDDPRE 0 predriver
-XDRV MOP MON POP PON POSTT0 POSTT1 POSTT2 POSTT3 POSTT4 POSTT5 POSTT6 POSTT7 POSTT8 POSTT9 POSTT10 POSTT11 POSTT12
+XDRV MOP MON POP PON POSTS0 POSTS1 POSTS2 POSTS3
 + DRVEN TXP TXN NBIAS VDDDRV 0 driver
 XPADP PADP TXP VDDDRV 0 padesd
 XPADN PADN TXN VDDDRV 0 padesd

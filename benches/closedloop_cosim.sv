@@ -12,7 +12,7 @@ module closedloop_cosim #(
 ) (
     input  logic [2:0]  INPUTS,
     output logic [21:0] LINES,
-    output logic [13:0] DRIVER,
+    output logic [4:0]  DRIVER,
     output logic [9:0]  RESULT
 );
 
@@ -22,7 +22,7 @@ module closedloop_cosim #(
     logic        wclk, sign, chop, drven;
     logic [6:0]  dcct;
     logic [3:0]  dccb;
-    logic [12:0] postt;
+    logic [3:0]  posts;
 
     assign {ck312, rst, cmp} = INPUTS;
 
@@ -41,7 +41,7 @@ module closedloop_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .POSTT (postt),
+        .POSTS (posts),
         .DRVEN (drven)
     );
 
@@ -53,8 +53,7 @@ module closedloop_cosim #(
         dccb[0], dccb[1], dccb[2], dccb[3], chop
     };
     assign #(DELAY_PS) DRIVER = {
-        postt[0], postt[1], postt[2], postt[3], postt[4], postt[5], postt[6],
-        postt[7], postt[8], postt[9], postt[10], postt[11], postt[12], drven
+        posts[0], posts[1], posts[2], posts[3], drven
     };
     assign #(DELAY_PS) RESULT = {logic_top.done, logic_top.fail, logic_top.code};
 

@@ -1,8 +1,10 @@
-de-emphasis at every post code, near-end pad
-* One transient: the code rises by one every 8 ns from 40 ns, and each step sends 000000 111111 000000
-* with the post input one UI behind the main input.
+De-emphasis at every post code, near-end pad
+* One transient a code, each from the operating point at that code: 000000 111111 000000 from 1 ns with
+* the post input one UI behind the main input.
+* The codes are not stepped within one transient. A step moves up to 11 units' tail gates at once (7 to
+* 8), and even a one-unit step leaves NBIAS about 2 mV low 2 ns later, which took 0.05 dB off code 13.
 
-.param swing=0.67 start=40n slot=8n ramp=80p
+.param swing=0.67 launch=1n ramp=80p
 
 * supplies, one a block
 vpre vddpre 0 {vdd}
@@ -11,53 +13,35 @@ vpad vddpad 0 {vdd}
 vbias vddbias 0 {vdd}
 
 * reference current through 50 ohm
-iiref 0 irefs pwl(0 0 2n 100u)
+iiref 0 irefs dc 100u
 riref irefs iref 50
 xbias iref nbias vddbias 0 bias
 
-* predriver inputs, CML levels through 50 ohm: 6 UI high from 2 ns into each slot
-vmip smip 0 pulse({vdd-swing} {vdd} {start+2n} {ramp} {ramp} {2.4n-ramp} {slot})
-vmin smin 0 pulse({vdd} {vdd-swing} {start+2n} {ramp} {ramp} {2.4n-ramp} {slot})
-vpip spip 0 pulse({vdd-swing} {vdd} {start+2.4n} {ramp} {ramp} {2.4n-ramp} {slot})
-vpin spin 0 pulse({vdd} {vdd-swing} {start+2.4n} {ramp} {ramp} {2.4n-ramp} {slot})
+* predriver inputs, CML levels through 50 ohm: 6 UI high from launch, post input one UI later
+vmip smip 0 pulse({vdd-swing} {vdd} {launch} {ramp} {ramp} {2.4n-ramp} 100n)
+vmin smin 0 pulse({vdd} {vdd-swing} {launch} {ramp} {ramp} {2.4n-ramp} 100n)
+vpip spip 0 pulse({vdd-swing} {vdd} {launch+0.4n} {ramp} {ramp} {2.4n-ramp} 100n)
+vpin spin 0 pulse({vdd} {vdd-swing} {launch+0.4n} {ramp} {ramp} {2.4n-ramp} 100n)
 rmip smip mip 50
 rmin smin min 50
 rpip spip pip 50
 rpin spin pin 50
 
-* POSTT thermometer, line i rises at the start of slot i+1, through 50 ohm
-vpt0 spt0 0 pwl(0 0 {start+1*slot} 0 {start+1*slot+ramp} {vdd})
-vpt1 spt1 0 pwl(0 0 {start+2*slot} 0 {start+2*slot+ramp} {vdd})
-vpt2 spt2 0 pwl(0 0 {start+3*slot} 0 {start+3*slot+ramp} {vdd})
-vpt3 spt3 0 pwl(0 0 {start+4*slot} 0 {start+4*slot+ramp} {vdd})
-vpt4 spt4 0 pwl(0 0 {start+5*slot} 0 {start+5*slot+ramp} {vdd})
-vpt5 spt5 0 pwl(0 0 {start+6*slot} 0 {start+6*slot+ramp} {vdd})
-vpt6 spt6 0 pwl(0 0 {start+7*slot} 0 {start+7*slot+ramp} {vdd})
-vpt7 spt7 0 pwl(0 0 {start+8*slot} 0 {start+8*slot+ramp} {vdd})
-vpt8 spt8 0 pwl(0 0 {start+9*slot} 0 {start+9*slot+ramp} {vdd})
-vpt9 spt9 0 pwl(0 0 {start+10*slot} 0 {start+10*slot+ramp} {vdd})
-vpt10 spt10 0 pwl(0 0 {start+11*slot} 0 {start+11*slot+ramp} {vdd})
-vpt11 spt11 0 pwl(0 0 {start+12*slot} 0 {start+12*slot+ramp} {vdd})
-vpt12 spt12 0 pwl(0 0 {start+13*slot} 0 {start+13*slot+ramp} {vdd})
-rpt0 spt0 pt0 50
-rpt1 spt1 pt1 50
-rpt2 spt2 pt2 50
-rpt3 spt3 pt3 50
-rpt4 spt4 pt4 50
-rpt5 spt5 pt5 50
-rpt6 spt6 pt6 50
-rpt7 spt7 pt7 50
-rpt8 spt8 pt8 50
-rpt9 spt9 pt9 50
-rpt10 spt10 pt10 50
-rpt11 spt11 pt11 50
-rpt12 spt12 pt12 50
+* POSTS segment enables through 50 ohm, at 0 or vdd as the control block sets their gains
+eps0 sps0 0 vddpre 0 0
+eps1 sps1 0 vddpre 0 0
+eps2 sps2 0 vddpre 0 0
+eps3 sps3 0 vddpre 0 0
+rps0 sps0 ps0 50
+rps1 sps1 ps1 50
+rps2 sps2 ps2 50
+rps3 sps3 ps3 50
 vdrven sdrven 0 {vdd}
 rdrven sdrven drven 50
 
 * predriver, driver and pads
 xpre mip min pip pin mop mon pop pon nbias vddpre 0 predriver
-xdrv mop mon pop pon pt0 pt1 pt2 pt3 pt4 pt5 pt6 pt7 pt8 pt9 pt10 pt11 pt12 drven corep coren nbias vdddrv 0 driver
+xdrv mop mon pop pon ps0 ps1 ps2 ps3 drven corep coren nbias vdddrv 0 driver
 xpadp txp corep vddpad 0 padesd
 xpadn txn coren vddpad 0 padesd
 
@@ -77,20 +61,26 @@ cloadn txn 0 200f
 
 .control
 set numdgt=5
-tran 20p 152n
-let pad = v(txp) - v(txn)
 let db = vector(14)
 let code = 0
 while code < 14
-  let origin = 40n + code * 8n
-  let at = origin + 2.3n
-  meas tran vrise find pad at=$&at
-  let at = origin + 4.3n
-  meas tran vhigh find pad at=$&at
-  let at = origin + 4.7n
-  meas tran vfall find pad at=$&at
-  let at = origin + 6.7n
-  meas tran vlow find pad at=$&at
+  * segment enables as the logic decodes the code
+  let six = code gt 7
+  let rest = code - 6 * six
+  let bit0 = rest - 2 * floor(rest / 2)
+  let bit1 = floor(rest / 2) - 2 * floor(rest / 4)
+  let bit2 = floor(rest / 4) - 2 * floor(rest / 8)
+  alter @eps0[gain] = bit0
+  alter @eps1[gain] = bit1
+  alter @eps2[gain] = bit2
+  alter @eps3[gain] = six
+  tran 20p 6n
+  let pad = v(txp) - v(txn)
+  * 0.3 ns after each main edge, and 0.1 ns before the next
+  meas tran vrise find pad at=1.3n
+  meas tran vhigh find pad at=3.3n
+  meas tran vfall find pad at=3.7n
+  meas tran vlow find pad at=5.7n
   let db[code] = 20 * log10((vrise - vfall) / (vhigh - vlow))
   let found = db[code]
   set index = "$&code"

@@ -26,13 +26,13 @@ rmin smin min 50
 rpip spip pip 50
 rpin spin pin 50
 
-* post code 12 and enable
-vpostt pta 0 {vdd}
-vpostt12 ptb 0 0
+* post code 12 (segments of 2, 4 and 6) and enable
+vposts pta 0 {vdd}
+vposts0 ptb 0 0
 vdrven drven 0 {vdd}
 
 xpre mip min pip pin mop mon pop pon nbias vddpre 0 predriver
-xdrv mop mon pop pon pta pta pta pta pta pta pta pta pta pta pta pta ptb drven corep coren nbias vdddrv 0 driver
+xdrv mop mon pop pon ptb pta pta pta drven corep coren nbias vdddrv 0 driver
 xpadp txp corep vddesd 0 padesd
 xpadn txn coren vddesd 0 padesd
 

@@ -27,13 +27,13 @@ rmin smin min 50
 rpip spip pip 50
 rpin spin pin 50
 
-* post code: POSTT0..11 on pta, POSTT12 on ptb; gains set in the control block
+* post code: POSTS1..3 (segments of 2, 4 and 6) on pta, POSTS0 on ptb; gains set in the control block
 epta pta 0 vdddrv 0 0
 eptb ptb 0 vdddrv 0 0
 vdrven drven 0 {vdd}
 
 xpre mip min pip pin mop mon pop pon nbias vddpre 0 predriver
-xdrv mop mon pop pon pta pta pta pta pta pta pta pta pta pta pta pta ptb drven corep coren nbias vdddrv 0 driver
+xdrv mop mon pop pon ptb pta pta pta drven corep coren nbias vdddrv 0 driver
 xpadp txp corep vddesd 0 padesd
 xpadn txn coren vddesd 0 padesd
 

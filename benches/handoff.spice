@@ -30,13 +30,13 @@ VCKN CKNS 0 PULSE({vdd} {vdd-0.6} 100p {ramp} {ramp} {duty*period-ramp} {period}
 RCKP CKPS CKP 50
 RCKN CKNS CKN 50
 
-* untrimmed code 128, post code 12, static data and driver enable, through 50 ohm
+* untrimmed code 128, post code 12 (segments of 2, 4 and 6), static data and driver enable, through 50 ohm
 VSIGN SIGNS 0 {vdd}
 RSIGN SIGNS SIGN 50
 VHIGH HIGHS 0 {vdd}
 RHIGH HIGHS HIGH 50
-VPOST POSTS 0 {vdd}
-RPOST POSTS POSTT 50
+VPOST POSTONS 0 {vdd}
+RPOST POSTONS POSTON 50
 VDRVEN DRVENS 0 {vdd}
 RDRVEN DRVENS DRVEN 50
 
@@ -70,7 +70,7 @@ XLAT5 MAP MAN CK CKB PBP PBN NBIAS VDDLAT 0 latchcml
 
 * predriver, driver and pads load both muxes as in the lane
 XPRE MAINP MAINN POSTP POSTN MOP MON POP PON NBIAS VDDPRE 0 predriver
-XDRV MOP MON POP PON POSTT POSTT POSTT POSTT POSTT POSTT POSTT POSTT POSTT POSTT POSTT POSTT 0
+XDRV MOP MON POP PON 0 POSTON POSTON POSTON
 + DRVEN TXP TXN NBIAS VDDDRV 0 driver
 XPADP PADP TXP VDDPAD 0 padesd
 XPADN PADN TXN VDDPAD 0 padesd

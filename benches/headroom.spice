@@ -2,8 +2,8 @@ headroom: every CML block of the lane at its operating point
 * A DC solution leaves the divider's holding latch balanced, so the clock runs twelve cycles first and
 * the report takes the last point, with CKP held high: CK is high, the low-transparent latches hold and
 * the high-transparent ones pass.
-* E is high and O low at CMOS level. Trim code 128, post code 12, driver enabled. The near-end 100 ohm
-* stands for the far-end receiver, without the few ohms of the channel.
+* E is high and O low at CMOS level. Trim code 128, post code 12 (segments of 2, 4 and 6), driver
+* enabled. The near-end 100 ohm stands for the far-end receiver, without the few ohms of the channel.
 
 * supplies, one a block
 vclk vddclk 0 {vdd}
@@ -38,8 +38,8 @@ vob obs 0 {vdd}
 rob obs ob 50
 vsign signs 0 {vdd}
 rsign signs sign 50
-vpost posts 0 {vdd}
-rpost posts postt 50
+vpost postons 0 {vdd}
+rpost postons poston 50
 vdrven drvens 0 {vdd}
 rdrven drvens drven 50
 
@@ -62,7 +62,7 @@ xlat5 map man ck ckb pbp pbn nbias vddlat 0 latchcml
 
 * predriver, driver and pads
 xpre mainp mainn postp postn mop mon pop pon nbias vddpre 0 predriver
-xdrv mop mon pop pon postt postt postt postt postt postt postt postt postt postt postt postt 0
+xdrv mop mon pop pon 0 poston poston poston
 + drven txp txn nbias vdddrv 0 driver
 xpadp padp txp vddpad 0 padesd
 xpadn padn txn vddpad 0 padesd

@@ -33,7 +33,7 @@ rrst rsts rst 50
 * the slice
 xlane ckp ckn iref rst ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck312 wclk chop cmp
 + dcct0 dcct1 dcct2 dcct3 dcct4 dcct5 dcct6 dccb0 dccb1 dccb2 dccb3 sign
-+ postt0 postt1 postt2 postt3 postt4 postt5 postt6 postt7 postt8 postt9 postt10 postt11 postt12 drven
++ posts0 posts1 posts2 posts3 drven
 + padp padn
 + vddbias vddclk vddmux vddsns vdddiv vddc2c vdddvc vddtree vddlat vddpre vdddrv vddpad 0 lane
 
@@ -48,15 +48,15 @@ acosim_in [ck312 rst cmp] [dck312 drst dcmp] cosim_adc
 acosim [dck312 drst dcmp]
 + [dser0 dser1 dser2 dser3 dser4 dser5 dser6 dser7 dwclk
 + dsign ddcct0 ddcct1 ddcct2 ddcct3 ddcct4 ddcct5 ddcct6 ddccb0 ddccb1 ddccb2 ddccb3 dchop
-+ dpostt0 dpostt1 dpostt2 dpostt3 dpostt4 dpostt5 dpostt6 dpostt7 dpostt8 dpostt9 dpostt10 dpostt11 dpostt12 ddrven]
++ dposts0 dposts1 dposts2 dposts3 ddrven]
 + cosim_logic
 acosim_out
 + [dser0 dser1 dser2 dser3 dser4 dser5 dser6 dser7 dwclk
 + dsign ddcct0 ddcct1 ddcct2 ddcct3 ddcct4 ddcct5 ddcct6 ddccb0 ddccb1 ddccb2 ddccb3 dchop
-+ dpostt0 dpostt1 dpostt2 dpostt3 dpostt4 dpostt5 dpostt6 dpostt7 dpostt8 dpostt9 dpostt10 dpostt11 dpostt12 ddrven]
++ dposts0 dposts1 dposts2 dposts3 ddrven]
 + [ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 wclk
 + sign dcct0 dcct1 dcct2 dcct3 dcct4 dcct5 dcct6 dccb0 dccb1 dccb2 dccb3 chop
-+ postt0 postt1 postt2 postt3 postt4 postt5 postt6 postt7 postt8 postt9 postt10 postt11 postt12 drven]
++ posts0 posts1 posts2 posts3 drven]
 + cosim_dac
 
 * Both thresholds sit at vdd/2 because an unknown level would reach Icarus as x, and 0-x-1 clocks a
@@ -71,8 +71,7 @@ acosim_out
 + v(xlane.e) v(xlane.o) v(xlane.nbias)
 + v(sign) v(dcct0) v(dcct1) v(dcct2) v(dcct3) v(dcct4) v(dcct5) v(dcct6)
 + v(dccb0) v(dccb1) v(dccb2) v(dccb3) v(drven)
-+ v(postt0) v(postt1) v(postt2) v(postt3) v(postt4) v(postt5) v(postt6) v(postt7) v(postt8) v(postt9)
-+ v(postt10) v(postt11) v(postt12)
++ v(posts0) v(posts1) v(posts2) v(posts3)
 + i(vvddbias) i(vvddclk) i(vvddmux) i(vvddsns) i(vvdddiv) i(vvddc2c) i(vvdddvc) i(vvddtree) i(vvddlat)
 + i(vvddpre) i(vvdddrv) i(vvddpad)
 .options method=gear reltol=1e-3

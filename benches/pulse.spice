@@ -1,6 +1,6 @@
 pulse: far-end response of predriver, driver, pads and channel to one bit at post code 0
 * The main input carries one 400 ps bit from 1 ns on a run of zeros, the post input stays at 0, and
-* every POSTT line is low, so all 48 units are on the main pair. The model scales this response by
+* every POSTS line is low, so all 48 units are on the main pair. The model scales this response by
 * its main and post weights.
 
 .param swing=0.6 unit=400p ramp={50p/0.6} launch=1n
@@ -29,13 +29,13 @@ Rpip pips pip 50
 Rpin pins pin 50
 
 * post code 0 and driver enabled, through 50 ohm
-Vpostt postts 0 0
-Rpostt postts postt 50
+Vposts postss 0 0
+Rposts postss posts 50
 Vdrven drvens 0 {vdd}
 Rdrven drvens drven 50
 
 xpre mip min pip pin mop mon pop pon nbias vddpre 0 predriver
-xdrv mop mon pop pon postt postt postt postt postt postt postt postt postt postt postt postt postt
+xdrv mop mon pop pon posts posts posts posts
 + drven txp txn nbias vdddrv 0 driver
 xpadp padp txp vddpad 0 padesd
 xpadn padn txn vddpad 0 padesd

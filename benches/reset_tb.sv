@@ -12,7 +12,7 @@ module reset_tb;
     logic wclk, sign, chop, drven;
     logic [6:0] dcct;
     logic [3:0] dccb;
-    logic [12:0] postt;
+    logic [3:0] posts;
 
     tx_logic dut (
         .CK312 (ck312),
@@ -29,7 +29,7 @@ module reset_tb;
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .POSTT (postt),
+        .POSTS (posts),
         .DRVEN (drven)
     );
 
@@ -42,7 +42,7 @@ module reset_tb;
         $display("%s DCCT %b", when, dcct);
         $display("%s DCCB %b", when, dccb);
         $display("%s CHOP %b", when, chop);
-        $display("%s POSTT %b", when, postt);
+        $display("%s POSTS %b", when, posts);
         $display("%s DRVEN %b", when, drven);
         for (int index = 0; index < 8; index++) begin
             address = 3'(index);

@@ -26,7 +26,7 @@ rmin smin min 50
 rpip spip pip 50
 rpin spin pin 50
 
-* post code 12
+* post code 12 (segments of 2, 4 and 6)
 vcode scode 0 {vdd}
 rcode scode code 50
 vdrven sdrven 0 {vdd}
@@ -34,7 +34,7 @@ rdrven sdrven drven 50
 
 * predriver, driver and pads
 xpre mip min pip pin mop mon pop pon nbias vddpre 0 predriver
-xdrv mop mon pop pon code code code code code code code code code code code code 0 drven corep coren nbias vdddrv 0 driver
+xdrv mop mon pop pon 0 code code code drven corep coren nbias vdddrv 0 driver
 xpadp txp corep vddpad 0 padesd
 xpadn txn coren vddpad 0 padesd
 

@@ -15,7 +15,7 @@ module tx_cosim #(
 ) (
     input  logic [2:0]  INPUTS,
     output logic [8:0]  DATA_OUT,
-    output logic [26:0] CONTROL_OUT
+    output logic [17:0] CONTROL_OUT
 );
 
     localparam logic [7:0] CONTROL = 8'b0000_0111;  // PRBS, driver and DCC override enabled
@@ -29,7 +29,7 @@ module tx_cosim #(
     logic        wclk, sign, chop, drven;
     logic [6:0]  dcct;
     logic [3:0]  dccb;
-    logic [12:0] postt;
+    logic [3:0]  posts;
 
     assign {ck312, rst, cmp} = INPUTS;
 
@@ -63,7 +63,7 @@ module tx_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .POSTT (postt),
+        .POSTS (posts),
         .DRVEN (drven)
     );
 
@@ -75,8 +75,7 @@ module tx_cosim #(
     assign #WCLK_DELAY CONTROL_OUT = {
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop,
-        postt[0], postt[1], postt[2], postt[3], postt[4], postt[5], postt[6],
-        postt[7], postt[8], postt[9], postt[10], postt[11], postt[12], drven
+        posts[0], posts[1], posts[2], posts[3], drven
     };
 
 endmodule

@@ -1,7 +1,7 @@
 * Transmitter slice top: every data-path block, one supply pin a block
 .subckt lane CKP CKN IREF RST SER0 SER1 SER2 SER3 SER4 SER5 SER6 SER7 CK312 WCLK CHOP CMP
 + DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
-+ POSTT0 POSTT1 POSTT2 POSTT3 POSTT4 POSTT5 POSTT6 POSTT7 POSTT8 POSTT9 POSTT10 POSTT11 POSTT12 DRVEN
++ POSTS0 POSTS1 POSTS2 POSTS3 DRVEN
 + PADP PADN
 + VDDBIAS VDDCLK VDDMUX VDDSNS VDDDIV VDDC2C VDDDVC VDDTREE VDDLAT VDDPRE VDDDRV VDDPAD VSS
 
@@ -39,8 +39,7 @@ xlat5 MAP MAN CK CKB PBP PBN NBIAS VDDLAT VSS latchcml
 
 * predriver and segmented driver
 xpre MAINP MAINN POSTP POSTN MOP MON POP PON NBIAS VDDPRE VSS predriver
-xdrv MOP MON POP PON POSTT0 POSTT1 POSTT2 POSTT3 POSTT4 POSTT5 POSTT6 POSTT7 POSTT8 POSTT9 POSTT10 POSTT11 POSTT12
-+ DRVEN TXP TXN NBIAS VDDDRV VSS driver
+xdrv MOP MON POP PON POSTS0 POSTS1 POSTS2 POSTS3 DRVEN TXP TXN NBIAS VDDDRV VSS driver
 
 * pads
 xpadp PADP TXP VDDPAD VSS padesd

@@ -47,8 +47,8 @@ is in doc/runtime.rst.
      - residual42_ps, residual58_ps, step_ps, reversals, stage1_edge_ps, null42_rail_codes,
        null58_rail_codes
    * - deemph (deck)
-     - Predriver, driver and pads, 100 ohm and 200 fF a side at the near-end pad, post codes 0 to 13
-       in one transient.
+     - Predriver, driver and pads, 100 ohm and 200 fF a side at the near-end pad, post codes 0 to 13,
+       one short transient a code from its operating point.
      - max_db, step_db, reversals
    * - rloss (deck)
      - Differential return loss of driver, pads and ESD to 1.25 GHz at post code 12, in two data
@@ -132,7 +132,7 @@ Bench clock and the logic in the lane
 
 The bench clock is 1.25 GHz at 42 % duty with 50 ps edges, through 50 ohm. In the lane, tx_logic runs
 in ngspice's d_cosim with Icarus inside a simulation-only wrapper (benches/tx_cosim.sv). CK312, RST
-and CMP enter through adc_bridges. SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTT and DRVEN leave through
+and CMP enter through adc_bridges. SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTS and DRVEN leave through
 dac_bridges with 80 ps edges, after the routed logic's clock-to-output at the lane's corner
 (flow/README.md).
 

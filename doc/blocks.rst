@@ -12,7 +12,7 @@ Signal levels
 CML nets are differential. A high side sits at VDD and a low side at VDD - I.R, where I.R is about
 0.6 V at the best-case rppd corner and about 0.67 V at typical. Every tail is a mirror of the bias
 block's diode NMOS, so every CML block takes the gate line ``NBIAS``. CMOS nets swing rail to rail.
-Codes (``DCCT``, ``DCCB``, ``SIGN``, ``POSTT``, ``DRVEN``, ``CHOP``, ``RST``) are static CMOS levels.
+Codes (``DCCT``, ``DCCB``, ``SIGN``, ``POSTS``, ``DRVEN``, ``CHOP``, ``RST``) are static CMOS levels.
 
 Ports
 -----
@@ -37,8 +37,10 @@ mux2cmos      A B CLK Y YB VDD VSS                                              
                                                                                               while CLK is high, then B while it is low
 latchcml      DP DN CKP CKN QP QN NBIAS VDD VSS                                               transparent while CKP is above CKN
 predriver     MIP MIN PIP PIN MOP MON POP PON NBIAS VDD VSS                                   main and post buffers
-driver        MP MN PP PN POSTT0..POSTT12 DRVEN TXP TXN NBIAS VDD VSS                         TXP high when MP is high; the post pair
-                                                                                              drives the opposite polarity
+driver        MP MN PP PN POSTS0..POSTS3 DRVEN TXP TXN NBIAS VDD VSS                          TXP high when MP is high; the post pair
+                                                                                              drives the opposite polarity. POSTS0 to
+                                                                                              POSTS3 move segments of 1, 2, 4 and 6
+                                                                                              units to the post pair
 padesd        PAD CORE VDD VSS                                                                200 fF a side in all
 ============  ==============================================================================  ==========================================
 

@@ -81,8 +81,8 @@ Pins
      - ground
 
 Inside the slice, the logic and the analog blocks meet on SER[7:0] and CK312 (the 8:4 stage),
-SIGN, DCCT[6:0] and DCCB[3:0] (the trim DAC), CHOP and CMP (the duty sensor), POSTT[12:0] (the post
-tap) and DRVEN (the driver).
+SIGN, DCCT[6:0] and DCCB[3:0] (the trim DAC), CHOP and CMP (the duty sensor), POSTS[3:0] (the post
+tap's segment enables) and DRVEN (the driver).
 
 Registers
 ---------

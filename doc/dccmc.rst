@@ -397,8 +397,8 @@ settle over many word clocks, so this delay does not bear on the code). Its port
      - 22
      - SER[0] to SER[7], WCLK, SIGN, DCCT[0] to DCCT[6], DCCB[0] to DCCB[3], CHOP
    * - DRIVER
-     - 14
-     - POSTT[0] to POSTT[12], DRVEN (left open when the driver is left out)
+     - 5
+     - POSTS[0] to POSTS[3], DRVEN (left open when the driver is left out)
    * - RESULT
      - 10
      - DONE, FAIL, CODE[7] to CODE[0]

@@ -81,11 +81,22 @@ studied under mismatch in doc/dccmc.rst.
 Driver
 ------
 
-The driver has 48 current cells of 0.29 mA, 14 mA in all, into 50 ohm of rppd a side. The 13-bit
-thermometer post code moves cells from the main pair to the inverted post pair, so the current stays
-constant and de-emphasis is 20 log10(48 / (48 - 2k)). Code 12 (6.0 dB) is the reset value and is used
-in the lane. Each pad has the kit's 2 kV ESD diodes and an explicit plate capacitance, 200 fF a side in
-all, because the kit's bondpad model is empty.
+The driver has 48 current cells of 0.29 mA, 14 mA in all, into 50 ohm of rppd a side. Post code k
+moves k cells from the main pair to the inverted post pair, so the current stays constant and
+de-emphasis is 20 log10(48 / (48 - 2k)). Code 12 (6.0 dB) is the reset value and is used in the lane.
+
+The 13 switched cells are four segments of 1, 2, 4 and 6 identical cells, and each segment is one
+subcircuit instance, because ngspice evaluates every device at every time step whether its gate moves
+or not. Thirteen single-cell instances were about a third of the CPU of every deck that holds the
+driver. A segment's cell count is the instance parameter units, which multiplies the m of each of its
+devices. We don't give the instance m=N, since ngspice 45 then replaces the m of the kit's devices
+(subcircuits themselves) by N instead of multiplying it, and each cell's tails would lose two thirds
+of their width. The logic decodes code k to segment enables POSTS[3:0] whose sizes add up to k.
+Codes up to 7 are binary on the 1, 2 and 4 segments, and from 8 on we take the 6 segment and k - 6 in
+binary (12 is 6 + 4 + 2), so every code step still moves exactly one cell.
+
+Each pad has the kit's 2 kV ESD diodes and an explicit plate capacitance, 200 fF a side in all,
+because the kit's bondpad model is empty.
 
 Bias
 ----

@@ -22,96 +22,98 @@ the last point. With CK high, latches 1, 2 and 4 hold and latches 3 and 5 pass t
 The tables were made by ``make headroom`` on the schematic with the kit's models (cpu_s = 38 for the
 four corners), before clkmux was drawn. Its extraction adds only capacitance, and at code 128 the
 DAC steers no current into the clock buffer, so neither the drawing nor the DAC reference's later
-cut from 25 to 23 uA moves these figures. The currents and Vds come from the PSP model's own operating-point outputs (``ids``,
-``vds`` and ``vdss``). The swing is the difference between the two outputs of a pair in its held
-state.
+cut from 25 to 23 uA moves these figures. The same command, run again once the driver's switched
+units had become segments, gave every other figure unchanged and the two segment rows below. The
+currents and Vds come from the PSP model's own operating-point outputs (``ids``, ``vds`` and
+``vdss``). The swing is the difference between the two outputs of a pair in its held state.
 
 Tail current
 ------------
 
 Current of each tail in mA, against the current it is sized for at typical:
 
-=======================  ======  =====  =====  =====  =====
-tail                     design  typ    slow   cold   fast
-=======================  ======  =====  =====  =====  =====
-bias line units          1.20    1.21   1.15   1.18   1.26
-clkbuf first stage       0.50    0.50   0.48   0.47   0.52
-clkbuf limiter           0.80    0.83   0.93   0.82   0.86
-clkbuf output stage      2.70    2.89   2.72   2.79   3.02
-mux2cml main             1.20    1.33   1.13   1.24   1.51
-mux2cml post             1.20    1.33   1.13   1.24   1.51
-div2cml master           0.60    0.61   0.61   0.60   0.63
-div2cml slave            0.60    0.61   0.62   0.60   0.63
-cml2cmos                 0.40    0.34   0.27   0.29   0.40
-latch 1                  0.60    0.58   0.53   0.54   0.62
-latch 2                  0.60    0.58   0.53   0.54   0.62
-latch 3                  0.60    0.60   0.59   0.59   0.63
-latch 4                  0.60    0.58   0.53   0.54   0.62
-latch 5                  0.60    0.60   0.59   0.59   0.63
-predriver main           4.25    4.45   3.90   4.10   4.87
-predriver post           1.15    1.23   1.25   1.21   1.28
-driver fixed units (35)  10.15   10.52  10.39  10.16  10.97
-driver unit on main      0.29    0.30   0.30   0.29   0.31
-driver unit on post      0.29    0.30   0.30   0.29   0.31
-=======================  ======  =====  =====  =====  =====
+===========================  ======  =====  =====  =====  =====
+tail                         design  typ    slow   cold   fast
+===========================  ======  =====  =====  =====  =====
+bias line units              1.20    1.21   1.15   1.18   1.26
+clkbuf first stage           0.50    0.50   0.48   0.47   0.52
+clkbuf limiter               0.80    0.83   0.93   0.82   0.86
+clkbuf output stage          2.70    2.89   2.72   2.79   3.02
+mux2cml main                 1.20    1.33   1.13   1.24   1.51
+mux2cml post                 1.20    1.33   1.13   1.24   1.51
+div2cml master               0.60    0.61   0.61   0.60   0.63
+div2cml slave                0.60    0.61   0.62   0.60   0.63
+cml2cmos                     0.40    0.34   0.27   0.29   0.40
+latch 1                      0.60    0.58   0.53   0.54   0.62
+latch 2                      0.60    0.58   0.53   0.54   0.62
+latch 3                      0.60    0.60   0.59   0.59   0.63
+latch 4                      0.60    0.58   0.53   0.54   0.62
+latch 5                      0.60    0.60   0.59   0.59   0.63
+predriver main               4.25    4.45   3.90   4.10   4.87
+predriver post               1.15    1.23   1.25   1.21   1.28
+driver fixed units (35)      10.15   10.52  10.39  10.16  10.97
+driver segment of 1 on main  0.29    0.30   0.30   0.29   0.31
+driver segment of 6 on post  1.74    1.80   1.78   1.75   1.88
+===========================  ======  =====  =====  =====  =====
 
-The driver's switched units are shown one of each kind: at post code 12 unit 12 feeds the main pair
-and units 0 to 11 the post pair.
+The driver's switched segments are shown one of each kind: at post code 12 the segment of 1 unit
+feeds the main pair and the segments of 2, 4 and 6 units the post pair. A segment is one instance
+that carries all its units, so the segment of 6 draws six units' current.
 
 Tail voltage
 ------------
 
 Vds of each tail in V:
 
-=======================  =====  =====  =====  =====
-tail                     typ    slow   cold   fast
-=======================  =====  =====  =====  =====
-bias line units          0.347  0.226  0.241  0.440
-clkbuf first stage       0.322  0.226  0.215  0.406
-clkbuf limiter           0.429  0.307  0.312  0.512
-clkbuf output stage      0.321  0.218  0.224  0.410
-mux2cml main             0.226  0.163  0.159  0.296
-mux2cml post             0.226  0.163  0.159  0.296
-div2cml master           0.359  0.246  0.254  0.447
-div2cml slave            0.376  0.254  0.268  0.464
-cml2cmos                 0.206  0.141  0.127  0.290
-latch 1                  0.280  0.200  0.188  0.361
-latch 2                  0.280  0.200  0.188  0.361
-latch 3                  0.339  0.235  0.236  0.425
-latch 4                  0.280  0.200  0.188  0.361
-latch 5                  0.339  0.235  0.236  0.425
-predriver main           0.249  0.180  0.169  0.322
-predriver post           0.391  0.255  0.282  0.487
-driver fixed units (35)  0.334  0.235  0.227  0.417
-driver unit on main      0.333  0.235  0.226  0.417
-driver unit on post      0.333  0.235  0.226  0.417
-=======================  =====  =====  =====  =====
+===========================  =====  =====  =====  =====
+tail                         typ    slow   cold   fast
+===========================  =====  =====  =====  =====
+bias line units              0.347  0.226  0.241  0.440
+clkbuf first stage           0.322  0.226  0.215  0.406
+clkbuf limiter               0.429  0.307  0.312  0.512
+clkbuf output stage          0.321  0.218  0.224  0.410
+mux2cml main                 0.226  0.163  0.159  0.296
+mux2cml post                 0.226  0.163  0.159  0.296
+div2cml master               0.359  0.246  0.254  0.447
+div2cml slave                0.376  0.254  0.268  0.464
+cml2cmos                     0.206  0.141  0.127  0.290
+latch 1                      0.280  0.200  0.188  0.361
+latch 2                      0.280  0.200  0.188  0.361
+latch 3                      0.339  0.235  0.236  0.425
+latch 4                      0.280  0.200  0.188  0.361
+latch 5                      0.339  0.235  0.236  0.425
+predriver main               0.249  0.180  0.169  0.322
+predriver post               0.391  0.255  0.282  0.487
+driver fixed units (35)      0.334  0.235  0.227  0.417
+driver segment of 1 on main  0.333  0.235  0.226  0.417
+driver segment of 6 on post  0.334  0.235  0.226  0.417
+===========================  =====  =====  =====  =====
 
 Vds - Vdsat of each tail in V, with Vdsat from the model:
 
-=======================  ======  ======  ======  =====
-tail                     typ     slow    cold    fast
-=======================  ======  ======  ======  =====
-bias line units          0.016   -0.244  -0.038  0.168
-clkbuf first stage       -0.009  -0.244  -0.064  0.134
-clkbuf limiter           0.098   -0.163  0.033   0.241
-clkbuf output stage      -0.010  -0.252  -0.055  0.138
-mux2cml main             -0.105  -0.307  -0.120  0.024
-mux2cml post             -0.105  -0.307  -0.120  0.024
-div2cml master           0.028   -0.224  -0.025  0.175
-div2cml slave            0.044   -0.216  -0.011  0.193
-cml2cmos                 -0.125  -0.329  -0.152  0.018
-latch 1                  -0.051  -0.270  -0.091  0.089
-latch 2                  -0.051  -0.270  -0.091  0.089
-latch 3                  0.008   -0.235  -0.043  0.153
-latch 4                  -0.051  -0.270  -0.091  0.089
-latch 5                  0.008   -0.235  -0.043  0.153
-predriver main           -0.082  -0.290  -0.110  0.050
-predriver post           0.060   -0.215  0.003   0.215
-driver fixed units (35)  0.002   -0.235  -0.052  0.146
-driver unit on main      0.002   -0.235  -0.054  0.145
-driver unit on post      0.002   -0.235  -0.054  0.145
-=======================  ======  ======  ======  =====
+===========================  ======  ======  ======  =====
+tail                         typ     slow    cold    fast
+===========================  ======  ======  ======  =====
+bias line units              0.016   -0.244  -0.038  0.168
+clkbuf first stage           -0.009  -0.244  -0.064  0.134
+clkbuf limiter               0.098   -0.163  0.033   0.241
+clkbuf output stage          -0.010  -0.252  -0.055  0.138
+mux2cml main                 -0.105  -0.307  -0.120  0.024
+mux2cml post                 -0.105  -0.307  -0.120  0.024
+div2cml master               0.028   -0.224  -0.025  0.175
+div2cml slave                0.044   -0.216  -0.011  0.193
+cml2cmos                     -0.125  -0.329  -0.152  0.018
+latch 1                      -0.051  -0.270  -0.091  0.089
+latch 2                      -0.051  -0.270  -0.091  0.089
+latch 3                      0.008   -0.235  -0.043  0.153
+latch 4                      -0.051  -0.270  -0.091  0.089
+latch 5                      0.008   -0.235  -0.043  0.153
+predriver main               -0.082  -0.290  -0.110  0.050
+predriver post               0.060   -0.215  0.003   0.215
+driver fixed units (35)      0.002   -0.235  -0.052  0.146
+driver segment of 1 on main  0.002   -0.235  -0.054  0.145
+driver segment of 6 on post  0.002   -0.235  -0.054  0.146
+===========================  ======  ======  ======  =====
 
 Swing
 -----

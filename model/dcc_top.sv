@@ -26,7 +26,7 @@ module dcc_top #(
     int runs = 1;
     logic [6:0] dcct;
     logic [3:0] dccb;
-    logic [12:0] postt;
+    logic [3:0] posts;
     real evenodd_ps;
 
     int cycles = 0;
@@ -55,7 +55,7 @@ module dcc_top #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .POSTT (postt),
+        .POSTS (posts),
         .DRVEN (drven)
     );
 

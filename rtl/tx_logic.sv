@@ -21,7 +21,7 @@ module tx_logic #(
     output logic [6:0]  DCCT,
     output logic [3:0]  DCCB,
     output logic        CHOP,
-    output logic [12:0] POSTT,
+    output logic [3:0]  POSTS,
     output logic        DRVEN
 );
 
@@ -103,7 +103,7 @@ module tx_logic #(
 
     postdecode taps (
         .POST  (post),
-        .POSTT (POSTT)
+        .POSTS (POSTS)
     );
 
     // Data path

@@ -169,7 +169,7 @@ rusage everything
 """
 
 DRIVER = """\
-XDRV MOP MON POP PON POSTT0 POSTT1 POSTT2 POSTT3 POSTT4 POSTT5 POSTT6 POSTT7 POSTT8 POSTT9 POSTT10 POSTT11 POSTT12
+XDRV MOP MON POP PON POSTS0 POSTS1 POSTS2 POSTS3
 + DRVEN TXP TXN NBIAS VDDDRV 0 driver
 XPADP PADP TXP VDDDRV 0 padesd
 XPADN PADN TXN VDDDRV 0 padesd
@@ -184,7 +184,7 @@ CWTXN TXN 0 20f
 
 LINES = ["ser0", "ser1", "ser2", "ser3", "ser4", "ser5", "ser6", "ser7", "wclk",
          "sign", *(f"dcct{bit}" for bit in range(7)), *(f"dccb{bit}" for bit in range(4)), "chop"]
-DRIVER_LINES = [*(f"postt{bit}" for bit in range(13)), "drven"]
+DRIVER_LINES = [*(f"posts{bit}" for bit in range(4)), "drven"]
 
 
 def stop_time(cycles):

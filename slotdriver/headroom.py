@@ -12,8 +12,9 @@ DECK = kit.ROOT / "benches" / "headroom.spice"
 CORNERS = ("typ", "slow", "cold", "fast")
 
 # Tail devices by instance path in benches/headroom.spice, with the design current of each (mA).
-# The driver's switched units are at post code 12, so unit 12 feeds the main pair and units 0 to 11
-# the post pair; one of each stands for its kind.
+# The driver's switched segments are at post code 12, so the 1-unit segment feeds the main pair and
+# the 2, 4 and 6-unit segments the post pair; the 6-unit one stands for those. A segment is one
+# instance whose devices carry all its units, so its tail carries the current of all of them.
 TAILS = {
     "bias line units": ("xbias.xmline", 1.2),
     "clkbuf first stage": ("xclkmux.xbuf.xt1", 0.5),
@@ -32,8 +33,8 @@ TAILS = {
     "predriver main": ("xpre.xtm", 4.25),
     "predriver post": ("xpre.xtp", 1.15),
     "driver fixed units (35)": ("xdrv.xtf", 10.15),
-    "driver unit on main": ("xdrv.xu12.xtm", 0.29),
-    "driver unit on post": ("xdrv.xu0.xtp", 0.29),
+    "driver segment of 1 on main": ("xdrv.xs0.xtm", 0.29),
+    "driver segment of 6 on post": ("xdrv.xs3.xtp", 1.74),
 }
 
 # Output pairs, with the single-ended swing each block is designed for (V, typical)

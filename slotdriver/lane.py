@@ -38,7 +38,9 @@ SUPPLIES = {
 CLOCK_NETS = {"ck": ("xlane.ck", "xlane.ckb"), "d625": ("xlane.d625", "xlane.d625b"),
               "ck625": ("xlane.ck625", None), "ck312": ("ck312", None), "wclk": ("wclk", None)}
 DCC_LINES = ["sign", *(f"dcct{index}" for index in range(7)), *(f"dccb{index}" for index in range(4))]
-DRIVER_LINES = [*(f"postt{index}" for index in range(13)), "drven"]
+DRIVER_LINES = [*(f"posts{index}" for index in range(4)), "drven"]
+# Units in the driver's post segments, on POSTS0 to POSTS3
+SEGMENT_UNITS = (1, 2, 4, 6)
 
 
 def check_stop():
@@ -96,12 +98,23 @@ def settled_at(time, value, threshold, high):
     return float(time[index[-1] + 1]) if len(index) else float(time[0])
 
 
+def post_segments(post):
+    """Segment enables of a post code, as the logic decodes it: codes up to 7 in binary on the 1, 2
+    and 4 segments, and from 8 on the 6-segment with the rest in binary. Codes above 13 are held at 13."""
+    held = min(int(post), 13)
+    if held < 0:
+        raise ValueError(f"post code {post} is negative")
+    six = int(held >= 8)
+    rest = held - 6 * six
+    return [(rest >> bit) & 1 for bit in range(3)] + [six]
+
+
 def expected_levels(code, post):
     bits = dcc.decode(code)
     levels = {"sign": bits["sign"]}
     levels |= {f"dcct{index}": bit for index, bit in enumerate(bits["thermometer"])}
     levels |= {f"dccb{index}": bit for index, bit in enumerate(bits["binary"])}
-    levels |= {f"postt{index}": int(index < post) for index in range(13)}
+    levels |= {f"posts{index}": bit for index, bit in enumerate(post_segments(post))}
     levels |= {"drven": 1}
     return levels
 

@@ -12,8 +12,8 @@ from . import calibrate, kit
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
 
-# Output bits of tx_logic: RDATA at each of 8 addresses, then SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTT, DRVEN
-WIDTHS = {"SER": 8, "WCLK": 1, "SIGN": 1, "DCCT": 7, "DCCB": 4, "CHOP": 1, "POSTT": 13, "DRVEN": 1}
+# Output bits of tx_logic: RDATA at each of 8 addresses, then SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTS, DRVEN
+WIDTHS = {"SER": 8, "WCLK": 1, "SIGN": 1, "DCCT": 7, "DCCB": 4, "CHOP": 1, "POSTS": 4, "DRVEN": 1}
 WIDTHS.update({f"RDATA{index}": 8 for index in range(8)})
 MOMENTS = ("released", "running")
 LINE = re.compile(r"^(released|running) (\w+) ([01xz]+)$", re.MULTILINE)

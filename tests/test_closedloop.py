@@ -61,7 +61,7 @@ def test_deck_stops_on_either_flag_and_runs_its_word_clocks():
 def test_bridge_lists_match_the_wrapper_ports():
     wrapper = (ROOT / closedloop.WRAPPER).read_text()
     widths = {name: int(high) + 1 for high, name in re.findall(r"output\s+logic\s+\[(\d+):0\]\s+(\w+)", wrapper)}
-    assert widths == {"LINES": 22, "DRIVER": 14, "RESULT": 10}
+    assert widths == {"LINES": 22, "DRIVER": 5, "RESULT": 10}
     assert all(width <= 32 for width in widths.values())
 
     text = closedloop.deck("* header", "* cells", VDD, driver=True)

@@ -103,14 +103,21 @@ def register_vectors(code, post, late_line=None, late=0.0):
 def test_expected_levels_follow_the_decoder(code, high):
     levels = lane.expected_levels(code, 12)
     assert sorted(name for name in lane.DCC_LINES if levels[name]) == sorted(high)
-    assert [levels[f"postt{index}"] for index in range(13)] == [1] * 12 + [0]
+    assert [levels[f"posts{index}"] for index in range(4)] == [0, 1, 1, 1]
     assert levels["drven"] == 1
+
+
+def test_post_segments_sum_to_the_held_code():
+    for post in range(16):
+        segments = lane.post_segments(post)
+        assert sum(units for units, bit in zip(lane.SEGMENT_UNITS, segments) if bit) == min(post, 13)
+    assert lane.post_segments(12) == [0, 1, 1, 1]
 
 
 def test_lines_settled_takes_the_latest_line():
     vectors = register_vectors(68, 12, "dccb3", 33e-9)
     assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DCC_LINES) == pytest.approx(33e-9, abs=10e-12)
-    vectors = register_vectors(68, 12, "postt11", 41e-9)
+    vectors = register_vectors(68, 12, "posts3", 41e-9)
     assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DCC_LINES) == pytest.approx(20e-9, abs=10e-12)
     assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DRIVER_LINES) == pytest.approx(41e-9, abs=10e-12)
 
@@ -158,7 +165,7 @@ def test_wrapper_ports_fit_the_shim():
     widths = {direction: [int(high) + 1 for kind, high in ports if kind == direction] for direction in ("input", "output")}
     assert max(widths["input"] + widths["output"]) <= 32
     assert sum(widths["input"]) == 3
-    assert sum(widths["output"]) == len(wrapper_outputs()) == 36
+    assert sum(widths["output"]) == len(wrapper_outputs()) == 27
 
 
 def test_deck_bridges_match_the_wrapper_and_the_lane():

@@ -75,10 +75,30 @@ def test_dcc_decoder_every_code_matches_python(bench):
     assert overrides == list(range(256))
 
 
-@pytest.mark.parametrize("post, lines_high", [(0, 0), (12, 12), (13, 13), (15, 13)])
-def test_post_decoder(bench, post, lines_high):
-    lines = {int(row[0]): row[1] for row in fields(bench, "postt")}
-    assert lines[post] == "0" * (13 - lines_high) + "1" * lines_high
+# Units in the driver's segments on POSTS[0] to POSTS[3]
+SEGMENT_UNITS = (1, 2, 4, 6)
+
+
+def segment_sum(posts):
+    """Units moved to the post pair by segment enables printed most significant first."""
+    return sum(units for units, bit in zip(SEGMENT_UNITS, reversed(posts)) if bit == "1")
+
+
+@pytest.mark.parametrize("post, posts", [(0, "0000"), (7, "0111"), (8, "1010"), (12, "1110"), (13, "1111"), (15, "1111")])
+def test_post_decoder(bench, post, posts):
+    lines = {int(row[0]): row[1] for row in fields(bench, "posts")}
+    assert lines[post] == posts
+
+
+def test_post_segments_sum_to_the_held_code(bench):
+    written = {int(row[0]): row[1] for row in fields(bench, "posts")}
+    assert sorted(written) == list(range(21)) + [255]
+    for post, posts in written.items():
+        assert segment_sum(posts) == min(post, 13), (post, posts)
+    decoded = {int(row[0]): row[1] for row in fields(bench, "decode")}
+    assert sorted(decoded) == list(range(16))
+    for post, posts in decoded.items():
+        assert segment_sum(posts) == min(post, 13), (post, posts)
 
 
 def test_post_register_holds_large_values_at_13(bench):
@@ -90,8 +110,8 @@ def test_register_reset_values(bench):
     values = {int(row[0]): int(row[1], 16) for row in fields(bench, "reset")}
     assert values == {0: 0x02, 1: 12, 2: 128, 3: 0, 4: 128, 5: 0, 6: 0, 7: 0}
     (lines,) = fields(bench, "lines")
-    # Code 128 and post code 12 decoded, CHOP low, driver on
-    assert lines == ["1", "0000000", "0", "0fff", "0", "00", "1"]
+    # Code 128 and post code 12 (segments of 2, 4 and 6) decoded, CHOP low, driver on
+    assert lines == ["1", "0000000", "0", "1110", "0", "00", "1"]
 
 
 def test_control_read_back(bench):
@@ -157,7 +177,7 @@ def test_reset_counts_a_flop_left_unreset(tmp_path):
     source.write_text(text.replace("            POST <= 4'd12;\n", ""))
     count, names = reset.unknown_outputs(reset.simulate(tmp_path / "run", copy))
     assert count >= 1
-    assert "POSTT[0]" in names and "RDATA1[0]" in names
+    assert "POSTS[0]" in names and "RDATA1[0]" in names
 
 
 def test_reset_rejects_missing_lines():

@@ -5,7 +5,7 @@ module closedloop_cosim_tb;
 
     logic        ck312 = 1'b0, rst = 1'b1, cmp = 1'b0;
     logic [21:0] lines;
-    logic [13:0] driver;
+    logic [4:0]  driver;
     logic [9:0]  result;
 
     closedloop_cosim wrapper (

@@ -14,7 +14,9 @@ module tx_logic_tb;
     logic wclk, sign, chop, drven;
     logic [6:0] dcct;
     logic [3:0] dccb;
-    logic [12:0] postt;
+    logic [3:0] posts;
+    logic [3:0] decoder_post = 4'd0;
+    logic [3:0] decoder_posts;
 
     tx_logic #(
         .SETTLE (8)
@@ -33,8 +35,14 @@ module tx_logic_tb;
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .POSTT (postt),
+        .POSTS (posts),
         .DRVEN (drven)
+    );
+
+    // The post decoder on its own, for the codes 14 and 15 that the register never passes
+    postdecode decoder (
+        .POST  (decoder_post),
+        .POSTS (decoder_posts)
     );
 
     always #1600 if (running) ck312 = ~ck312;
@@ -60,7 +68,7 @@ module tx_logic_tb;
         // Reset values, with CK312 still stopped
         for (int index = 0; index < 8; index++)
             read("reset", 3'(index));
-        $display("lines %b %b %h %h %b %h %b", sign, dcct, dccb, postt, chop, ser, drven);
+        $display("lines %b %b %h %b %b %h %b", sign, dcct, dccb, posts, chop, ser, drven);
 
         #700 running = 1'b1;
         repeat (4) @(posedge wclk);
@@ -77,11 +85,15 @@ module tx_logic_tb;
         for (int post = 0; post <= 20; post++) begin
             write(3'd1, 8'(post));
             read("post", 3'd1);
-            $display("postt %0d %b", post, postt);
+            $display("posts %0d %b", post, posts);
         end
         write(3'd1, 8'd255);
         read("post", 3'd1);
-        $display("postt 255 %b", postt);
+        $display("posts 255 %b", posts);
+        for (int post = 0; post < 16; post++) begin
+            decoder_post = 4'(post);
+            #10 $display("decode %0d %b", post, decoder_posts);
+        end
 
         // Control bits back, restart reads as 0, status and code ignore writes
         write(3'd0, 8'b1111_1101);

@@ -33,7 +33,7 @@ ports count from the WCLK port once the tree is built:
 | ADDR, WDATA, WE (in), RDATA (out) | WCLK port | 1.92 / 0.1 in, 1.92 / -0.1 out | host register on WCLK, 30 % of the word clock each side |
 | DATA (in) | WCLK port | 1.0 / 0.1 | the core's flop and route; the word is taken one CK312 period later |
 | CMP (in) | WCLK port | 2.0 / 0.3 | strobe to CMP is at most 1.56 ns at slow on the sensor bench |
-| SIGN, DCCT, DCCB, CHOP, POSTT, DRVEN (out) | WCLK port | 0.5 / 0 | static controls, one word clock less the wire |
+| SIGN, DCCT, DCCB, CHOP, POSTS, DRVEN (out) | WCLK port | 0.5 / 0 | static controls, one word clock less the wire |
 | SER (out) | CK312 port | 0.3 / -0.1 | setup and hold of the 8:4 stage's masters, with CK312 skew |
 | RST (in) | none | false path | asynchronous; it sets only the reset synchroniser, whose release to every flop is timed as recovery and removal |
 
