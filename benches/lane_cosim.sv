@@ -6,8 +6,8 @@
 module lane_cosim #(
     // Clock-to-output of the routed tx_logic in ps, from CK312, at typical (flow/clock_to_output.txt);
     // slotdriver/rtl.py passes those of the run's corner
-    parameter int SER_DELAY  = 441,
-    parameter int WCLK_DELAY = 974
+    parameter int SER_DELAY  = 450,
+    parameter int WCLK_DELAY = 813
 ) (
     input  logic [1:0] CONTROLS,
     output logic [8:0] OUTPUTS

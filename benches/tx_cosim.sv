@@ -10,8 +10,8 @@ module tx_cosim #(
     parameter logic [7:0] CODE       = 8'd128,
     // Clock-to-output of the routed logic in ps, from CK312, at typical (flow/clock_to_output.txt);
     // slotdriver/rtl.py passes those of the lane's corner
-    parameter int         SER_DELAY  = 441,
-    parameter int         WCLK_DELAY = 974
+    parameter int         SER_DELAY  = 450,
+    parameter int         WCLK_DELAY = 813
 ) (
     input  logic [2:0]  INPUTS,
     output logic [8:0]  DATA_OUT,

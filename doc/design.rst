@@ -112,7 +112,8 @@ Logic
 -----
 
 The logic is synthesisable SystemVerilog in rtl/, with one top, tx_logic, on CK312 and the WCLK it
-divides from it. ser16to8 and prbs7 are as in the first lane. RST sets every flop at once, and a
+divides from it. prbs7 is as in the first lane, and so is ser16to8, but for a copy of its /2 flop that
+drives the byte select, so that the flop itself drives WCLK alone. RST sets every flop at once, and a
 two-flop synchroniser on CK312 (resetsync) releases them together on the second CK312 rise after it
 falls. The register port is 8 bits wide and synchronous on WCLK. Its map is in the datasheet
 (Registers).

@@ -12,20 +12,25 @@ module ser16to8 (
 );
 
     logic [7:0] upper;
+    logic       load;
 
-    // Divider
+    // Divider, and a copy of it for the byte select. WCLK's own flop drives nothing but the WCLK
+    // output, so that synthesis cannot put the select's fanout buffers between that flop and the clock.
     always_ff @(posedge CK312 or posedge RST)
-        if (RST)
+        if (RST) begin
             WCLK <= 1'b1;
-        else
+            load <= 1'b1;
+        end else begin
             WCLK <= ~WCLK;
+            load <= ~load;
+        end
 
     // Word capture and byte select
     always_ff @(posedge CK312 or posedge RST)
         if (RST) begin
             SER <= '0;
             upper <= '0;
-        end else if (WCLK) begin
+        end else if (load) begin
             SER <= WORD[7:0];
             upper <= WORD[15:8];
         end else begin

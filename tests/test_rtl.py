@@ -66,9 +66,10 @@ def test_synthesis_has_no_latch_and_resets_every_flop(tmp_path):
     cells = dict((name, int(count)) for count, name in re.findall(r"^\s+(\d+)\s+(\$\S+)", done.stdout, re.M))
     flops = {name: count for name, count in cells.items() if "DFF" in name}
     assert not [name for name in cells if "LATCH" in name.upper()]
-    # Asynchronous set or reset on every flop (the _PP0/_PP1 forms), 16 word, 8 SER, 8 held and 1 WCLK
+    # Asynchronous set or reset on every flop (the _PP0/_PP1 forms), 16 word, 8 SER, 8 held, WCLK and
+    # the byte select's copy of it
     assert all(re.match(r"\$_DFFE?_PP[01]", name) for name in flops), flops
-    assert sum(flops.values()) == 33
+    assert sum(flops.values()) == 34
 
 
 def test_cosim_smoke(tmp_path):

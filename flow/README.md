@@ -43,29 +43,29 @@ and the core's tree) and the other outputs 10 fF.
 ## Results
 
 `make flow` takes about 9 minutes on this machine with the other cores busy, and it runs on every core it may use, since the routed database is the same whatever the thread count. These figures are from `signoff sim signoff/tx.toml flow
---corner typ` (routed layout, the flow's extraction). The slow and fast slacks and the routing count
-are the same in the clean-clone sign-off run of 569e52b, where they are rows of the specification.
+--corner typ` (routed layout, the flow's extraction), with the post decode to segment enables and the
+/2 flop's copy for the byte select (Notes).
 
 | Figure | Slow | Fast | Typical | Limit |
 |---|---|---|---|---|
-| Worst setup slack (ns) | 0.055 | 1.307 | 0.858 | at least 0 at slow and fast |
-| Worst hold slack (ns) | 0.143 | 0.109 | 0.120 | at least 0 at slow and fast |
+| Worst setup slack (ns) | 0.284 | 1.405 | 1.001 | at least 0 at slow and fast |
+| Worst hold slack (ns) | 0.157 | 0.110 | 0.126 | at least 0 at slow and fast |
 | Routing violations | 0 | | | 0 |
-| CK312 to SER, earliest to latest (ps) | 605 to 696 | 257 to 296 | 380 to 441 | |
-| CK312 to WCLK, earliest to latest (ps) | 1331 to 1536 | 559 to 650 | 838 to 974 | |
+| CK312 to SER, earliest to latest (ps) | 608 to 708 | 259 to 303 | 382 to 450 | |
+| CK312 to WCLK, earliest to latest (ps) | 1128 to 1280 | 474 to 545 | 714 to 813 | |
 
 The slow and fast columns are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
-layout holds 1371 cells (fill left out) with 134 flops on a 40,389 um2 core, and the bench took 843
-CPU seconds. Setup at slow is set by DATA, which the core launches on WCLK and the 16:8 stage takes
-on the next CK312 rise.
+layout holds 1368 cells (fill left out) with 135 flops on a 40,966 um2 core, and the bench took 714
+CPU seconds on 3 threads. Setup at slow is set by DATA, which the core launches on WCLK and the 16:8
+stage takes on the next CK312 rise.
 
 RST is asynchronous, but div2cmos gives CK312's first rise 0.2 to 0.65 ns after RST falls, sooner
 than the routed reset tree (about 0.7 ns at typical) reaches every flop. So RST sets only a two-flop
 synchroniser on CK312 (rtl/resetsync.sv), which releases every other flop on the second CK312 rise,
-and the flow times that release as recovery and removal (0.47 and 0.81 ns of slack at slow).
+and the flow times that release as recovery and removal (0.43 and 1.22 ns of slack at slow).
 
-The logic draws 3.53 mW at typical in the same run. It is kept out of the lane's energy figure
-(15.80 pJ/bit at typical in the run of 569e52b), and added to it would bring 1.41 pJ/bit more.
+The logic draws 3.57 mW at typical in the same run. It is kept out of the lane's energy figure
+(15.79 pJ/bit at typical), and added to it would bring 1.43 pJ/bit more.
 
 ## Delays in the lane
 
@@ -85,6 +85,11 @@ flat 0.3 ns estimate, the lane's eye moved by 1 mV or less and its even/odd by 0
   one session. Any two of the three ran.
 - The /2 flop resets high, so synthesis gives WCLK a flop and an inverter. The generated clock sits
   on that inverter, and PRE_CTS_TCL marks it dont_touch so that repair_clock_inverters keeps it.
+- The /2 flop drives only the WCLK inverter, and ser16to8's byte select takes a copy of the flop.
+  While the select's 16 loads shared the flop, abc put two or three buffers ahead of the inverter,
+  and WCLK's latency moved with any change elsewhere in the logic. The post decode to segment
+  enables alone took CK312 to WCLK at slow from 1.54 to 2.24 ns and the slow setup slack from
+  0.055 to -0.53 ns (DATA, launched on WCLK).
 - Port delays on the word clock count from the WCLK port (a reference pin) once the tree is built,
   and from the ideal WCLK before it. POST_CTS_TCL reads the SDC again for that, since SDC_FILE is
   unset by then (TX_SDC holds its path).
