@@ -10,12 +10,12 @@ module tx_cosim #(
     parameter logic [7:0] CODE       = 8'd128,
     // Clock-to-output of the routed logic in ps, from CK312, at typical (flow/clock_to_output.txt);
     // slotdriver/rtl.py passes those of the lane's corner
-    parameter int         SER_DELAY  = 441,
-    parameter int         WCLK_DELAY = 974
+    parameter int         SER_DELAY  = 450,
+    parameter int         WCLK_DELAY = 813
 ) (
     input  logic [2:0]  INPUTS,
     output logic [8:0]  DATA_OUT,
-    output logic [26:0] CONTROL_OUT
+    output logic [17:0] CONTROL_OUT
 );
 
     localparam logic [7:0] CONTROL = 8'b0000_0111;  // PRBS, driver and DCC override enabled
@@ -29,7 +29,7 @@ module tx_cosim #(
     logic        wclk, sign, chop, drven;
     logic [6:0]  dcct;
     logic [3:0]  dccb;
-    logic [12:0] postt;
+    logic [3:0]  posts;
 
     assign {ck312, rst, cmp} = INPUTS;
 
@@ -63,7 +63,7 @@ module tx_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .POSTT (postt),
+        .POSTS (posts),
         .DRVEN (drven)
     );
 
@@ -78,16 +78,15 @@ module tx_cosim #(
     // level and the deck inverts the lines that reset high. The operating point then has the reset
     // code (128), post code 12 and the driver enabled, as the chip has while RST is held, and the
     // line holds its reset level until the logic's first delayed value arrives rather than going x.
-    localparam logic [26:0] RESET_LEVELS = {1'b1, 7'b0, 4'b0, 1'b0, 12'hfff, 1'b0, 1'b1};
+    localparam logic [17:0] RESET_LEVELS = {1'b1, 7'b0, 4'b0, 1'b0, 4'b0111, 1'b1};
 
-    logic [26:0] controls;
-    logic [26:0] held = RESET_LEVELS;
+    logic [17:0] controls;
+    logic [17:0] held = RESET_LEVELS;
 
     assign controls = {
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop,
-        postt[0], postt[1], postt[2], postt[3], postt[4], postt[5], postt[6],
-        postt[7], postt[8], postt[9], postt[10], postt[11], postt[12], drven
+        posts[0], posts[1], posts[2], posts[3], drven
     };
     always @(controls) held <= #WCLK_DELAY controls;
     assign CONTROL_OUT = held ^ RESET_LEVELS;

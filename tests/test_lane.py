@@ -103,14 +103,21 @@ def register_vectors(code, post, late_line=None, late=0.0):
 def test_expected_levels_follow_the_decoder(code, high):
     levels = lane.expected_levels(code, 12)
     assert sorted(name for name in lane.DCC_LINES if levels[name]) == sorted(high)
-    assert [levels[f"postt{index}"] for index in range(13)] == [1] * 12 + [0]
+    assert [levels[f"posts{index}"] for index in range(4)] == [0, 1, 1, 1]
     assert levels["drven"] == 1
+
+
+def test_post_segments_sum_to_the_held_code():
+    for post in range(16):
+        segments = lane.post_segments(post)
+        assert sum(units for units, bit in zip(lane.SEGMENT_UNITS, segments) if bit) == min(post, 13)
+    assert lane.post_segments(12) == [0, 1, 1, 1]
 
 
 def test_lines_settled_takes_the_latest_line():
     vectors = register_vectors(68, 12, "dccb3", 33e-9)
     assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DCC_LINES) == pytest.approx(33e-9, abs=10e-12)
-    vectors = register_vectors(68, 12, "postt11", 41e-9)
+    vectors = register_vectors(68, 12, "posts3", 41e-9)
     assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DCC_LINES) == pytest.approx(20e-9, abs=10e-12)
     assert lane.lines_settled(vectors, 1.2, 68, 12, lane.DRIVER_LINES) == pytest.approx(41e-9, abs=10e-12)
 
@@ -170,7 +177,7 @@ def test_wrapper_ports_fit_the_shim():
     widths = {direction: [int(high) + 1 for kind, high in ports if kind == direction] for direction in ("input", "output")}
     assert max(widths["input"] + widths["output"]) <= 32
     assert sum(widths["input"]) == 3
-    assert sum(widths["output"]) == len(wrapper_outputs()) == 36
+    assert sum(widths["output"]) == len(wrapper_outputs()) == 27
 
 
 def test_deck_bridges_match_the_wrapper_and_the_lane():
@@ -194,7 +201,7 @@ def test_operating_point_lines_are_the_reset_levels():
     bits = "".join(bin(int(value, 16))[2:].zfill(int(width)) if base == "h" else value.zfill(int(width))
                    for width, base, value in re.findall(r"(\d+)'([bh])(\w+)", mask))
     controls = wrapper_outputs()[9:]
-    assert len(bits) == len(controls) == 27
+    assert len(bits) == len(controls) == 18
     assert {name for name, bit in zip(controls, bits) if bit == "1"} == set(inverted)
 
 
@@ -240,7 +247,7 @@ def test_wrapper_writes_the_code_and_enables(tmp_path):
 
     # The control lines start at 0, as d_cosim holds them in the operating point, never x
     start = next(line.split()[1] for line in done.stdout.splitlines() if line.startswith("start "))
-    assert start[9:] == "0" * 27
+    assert start[9:] == "0" * 18
     assert {name: level for name, level in decoded(start).items() if name in reset_levels()} == reset_levels()
 
     # The reset levels until the override is written
