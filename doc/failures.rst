@@ -331,6 +331,24 @@ Pad series rsil short of contacts at the kit's limit
    warnings are the compact model's default bound, which the kit's model cards do not set, and were
    left as they are.
 
+Segment instances with m lost two thirds of their tails
+   The driver's 13 switched units became four segments of 1, 2, 4 and 6 units, one subcircuit
+   instance each, to cut the CPU of every deck that holds the driver. Written as driver_unit with
+   m=6, the segment drew 11.2 mA where 13.6 mA were due and de-emphasis read 2.34 dB at code 13.
+   ngspice 45 replaces the m of the kit's devices, which are subcircuits themselves, by the
+   instance's m instead of multiplying it, so a unit's tails (m=3) came out at 6 in the 6-unit
+   segment and at 1 in the 1-unit one (``listing expand``). driver_unit now takes a parameter units
+   that every device's m is multiplied by, and the old and new drivers give the same output to 1e-11 V
+   at every code from 0 to 13 in an operating-point run.
+
+De-emphasis read before the bias line settled
+   The de-emphasis deck stepped the post code every 8 ns in one transient and measured 2.3 to 6.7 ns
+   after each step. With segments the step from code 7 to 8 moves the tail gates of 11 units at once,
+   NBIAS dipped by up to 27 mV and the deck read a 0.95 dB step. Even the old one-unit steps left
+   NBIAS 1.9 mV low in the measured slot, so the old deck read 0.047 dB low at code 13 (6.731 against
+   6.778 dB with 18 ns of settling, on the old driver). The deck now runs one short transient a code,
+   each from that code's operating point, and gives 6.778 dB with either driver.
+
 Logic and channel
 -----------------
 
@@ -640,6 +658,14 @@ First PRBS bits after the lane's check window opened
    after the window opened at 45 ns, and the bits before them were the zero word on DATA. The writer
    now sets CONTROL first and DCC_OVERRIDE after it, and the lane at slow gives 0 errors, 134.7 mV
    and 0.86 UI again (``python3 -m slotdriver.lane --corner slow``, clkmux extracted).
+
+Slow setup missed after the post decode changed
+   With the driver's segment enables in place of 13 thermometer lines, the flow's setup slack at slow
+   went from 0.055 to -0.53 ns, on DATA into the 16:8 stage, with the same result on 2 and 3 threads.
+   The /2 flop that makes WCLK also drove the 16 byte-select loads, so synthesis put two buffers and a
+   fanout buffer ahead of the WCLK inverter, and WCLK reached the core 0.6 ns later. The 0.055 ns of
+   the earlier run rested on abc's buffering of that net. The byte select now takes a copy of the
+   flop, the flop drives the WCLK inverter alone, and the slack at slow is 0.28 ns.
 
 Drawn clkmux
 ------------

@@ -257,8 +257,14 @@ def _wait(process, deck, minutes, label, stop, tracker, shown=None):
                 _say(progress_line(label, tracker.latest, stop, _running_cpu(process.pid), shown))
 
 
+# Decks of one bench run side by side in threads, so each line goes out in one write
+_SAY = threading.Lock()
+
+
 def _say(line):
-    print(line, file=sys.stderr, flush=True)
+    with _SAY:
+        sys.stderr.write(line + "\n")
+        sys.stderr.flush()
 
 
 # Without norefvalue, ngspice in batch mode writes " Reference value :  4.00000e-08" and a carriage

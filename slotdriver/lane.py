@@ -73,7 +73,7 @@ def lengthened(text, bits):
 
 
 def _say(line):
-    print(line, file=sys.stderr, flush=True)
+    kit._say(line)
 
 
 def average(time, value, start, stop):

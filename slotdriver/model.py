@@ -58,7 +58,7 @@ class ModelError(RuntimeError):
 
 def stage(text):
     """What the bench is doing, on stderr, where signoff keeps it in the bench's log."""
-    print(f"model: {text}", file=sys.stderr, flush=True)
+    kit._say(f"model: {text}")
 
 
 # Bathtub
