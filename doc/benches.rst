@@ -23,23 +23,24 @@ is in doc/runtime.rst.
    * - Bench
      - What it runs
      - Figures
-   * - model (command)
-     - The clkmux code table with the lane's own 42 % clock and loads (every 16th code to 96, code
-       128 and the codes around the null, benches/clkmux_trim.spice), the sensor's gain, zero,
-       comparator offset and poles (benches/sensor_offset.spice), and the driver's pulse through pads
-       and channel (benches/pulse.spice), the last two beside the table. Then tx_logic's search on
-       the real-number model with 0 and plus and minus the larger of 10 mV and 4 sigma of the
-       comparator's offset, and on the table shifted by plus and minus 3 sigma of dccmc's untrimmed
-       spread with plus and minus 4 sigma of offset, and the far-end eye of the model.
-     - cal_cycles (worst of the offset runs), code, low, high and spread of each run,
-       cal_cycles_shifted, evenodd_ps, eye_height_mv, eye_width_ui, margin_ui with jitter_rms_ps
    * - lane (command)
-     - The model bench, then the whole transistor lane (benches/lane.spice) at the code found, with
-       tx_logic in d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), 128 bits
-       after settling.
-     - bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj with each block's power,
-       model_eye_error_pct, evenodd_ps beside evenodd_predicted_ps, ck_duty_pct, nbias_drift_mv,
-       clock frequencies
+     - First the model part: the clkmux code table with the lane's own 42 % clock and loads (every
+       16th code to 96, code 128 and the codes around the null, benches/clkmux_trim.spice), the
+       sensor's gain, zero, comparator offset and poles (benches/sensor_offset.spice), and the
+       driver's pulse through pads and channel (benches/pulse.spice), the last two beside the table.
+       Then tx_logic's search on the real-number model with 0 and plus and minus the larger of 10 mV
+       and 4 sigma of the comparator's offset, and on the table shifted by plus and minus 3 sigma of
+       dccmc's untrimmed spread with plus and minus 4 sigma of offset, and the far-end eye of the
+       model. Then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in
+       d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), started with IREF on and
+       the logic's reset levels on its lines, 128 bits from 60 ns. When the search ends in DCC_FAIL
+       the bench prints the model part's figures and stops there with exit 0.
+     - Model part: cal_cycles (worst of the offset runs), model_code, low, high and spread of each
+       run, cal_cycles_shifted, evenodd_predicted_ps, model_eye_height_mv, model_eye_width_ui,
+       margin_ui with jitter_rms_ps, dcc_done. Transistor lane: bit_errors, bits_checked,
+       eye_height_mv, eye_width_ui, energy_pj with each block's power, model_eye_error_pct,
+       evenodd_ps, ck_duty_pct, nbias_drift_mv, clock frequencies. No name is printed twice, so no
+       model figure stands in a transistor row.
    * - trim (command)
      - clkmux loaded as in the lane with 42 % and 58 % clocks: every 16th code, then one code at a
        time round each null, and a DC sweep of the DAC (benches/dccdac_sweep.spice). Described in
@@ -56,11 +57,13 @@ is in doc/runtime.rst.
      - min_db
    * - handoff (command)
      - Clock buffer at the untrimmed code with the 42 % clock, dividers, CMOS tree, both CMOS-input
-       latches, and the predriver, driver and pads as the muxes' load (benches/handoff.spice).
+       latches, and the predriver, driver and pads as the muxes' load (benches/handoff.spice), IREF
+       on from the operating point and 10 clock periods from 16 ns.
      - setup_ps, hold_ps
    * - dccmc (command, 20 mismatch samples at typical)
-     - Each sample's code table, sensor zero and comparator offset, its code from tx_logic's search
-       on the model, then one transient at that code. Described in doc/dccmc.rst.
+     - Each sample's code table, sensor zero and comparator offset, and its code from tx_logic's
+       search on the model, whose row in the fine table is the trimmed figure. Described in
+       doc/dccmc.rst.
      - evenodd_trimmed_ps, evenodd_untrimmed_ps, code, low, high, spread, offset_mv (its sigma over
        the samples is row comparator_offset_sigma), zero_mv
    * - logic (command)
@@ -139,7 +142,18 @@ dac_bridges with 80 ps edges, after the routed logic's clock-to-output at the la
 A register writer stands for the switch. After reset it writes CONTROL with PRBS, the driver and the
 override enabled, so that PRBS data leaves as early as it can, and then DCC_OVERRIDE with the code
 found on the model. The lane prints when the DCC lines reach the code (dcc_settled_ns), which must be
-before the check window opens at 45 ns. tx_logic keeps its settle count of 256 word clocks (no
-shortened count is used), so its own search does not start within the lane's 97.4 ns. The window
-holds 128 bits, every PRBS7 pattern once, and the deck runs with `set xtrtol=7`, since ngspice
-otherwise puts trtol at 1 in a deck with XSPICE devices.
+before the check window opens. tx_logic keeps its settle count of 256 word clocks (no shortened count
+is used), so its own search does not start within the lane's 112.4 ns. The window holds 128 bits,
+every PRBS7 pattern once, and the deck runs with `set xtrtol=7`, since ngspice otherwise puts trtol
+at 1 in a deck with XSPICE devices.
+
+The lane starts settled. IREF is on in the operating point, and d_cosim, which holds every output at
+0 there, hands over each static line XORed with its reset level, while d_inverter gates in the deck
+turn the lines that reset high back (SIGN, POSTS1 to POSTS3 for post code 12, DRVEN). So the
+operating point has the logic's reset state, with the driver's tails on, as the chip has while RST
+is held. RST falls at 2 ns and the code reaches the DCC lines at 18 to 20 ns. The clock duty then
+follows the trim DAC's tail after its step from code 128 for about 40 ns at slow, so the window
+opens at 60 ns. Each corner's window was compared with the same window 254 bits later (the same
+patterns at the same parity, in runs to 261 ns), and from 60 ns on every figure agrees within its
+resolution (0.5 ps, 1 % of eye, 0.01 UI) but the eye at fast, which reads 1.3 % low against the
+later window for every start from 58 to 80 ns and so is not a settling term.

@@ -712,7 +712,7 @@ in the lane at typical with clkmux extracted.
    * - Calibration (word clocks)
      - about 1400
      - 1638 at every corner
-     - sign-off run, bench model
+     - sign-off run, the lane bench's model part
      - Sequential votes and the two confirmations of each bracket add decisions to the 8-step
        searches.
    * - CK 20-80 % edge at the mux clock pins (ps)

@@ -167,7 +167,7 @@ Largest comparator offsets at fast (DR16)
 -----------------------------------------
 
 The preamplified comparator (Duty sensor comparator) has 1.12 mV sigma of offset over seeds 1 to 20
-at typical on its own offset bench, so the model bench and the logic hold the search to 10 mV a side
+at typical on its own offset bench, so the lane bench's model part and the logic hold the search to 10 mV a side
 with a spread limit of 23 codes. ``make dccmc-fast`` reruns this bench at fast, where the sensor
 gives the fewest millivolts a code, on the three seeds whose offset is largest at typical (5, 18 and
 4), with clkmux extracted. The samples are those of the sign-off run's benches, because the kit draws
@@ -539,10 +539,10 @@ settle over many word clocks, so this delay does not bear on the code). Its port
      - 10
      - DONE, FAIL, CODE[7] to CODE[0]
 
-When DONE or FAIL rises the wrapper prints the word clocks from reset, counted as the model bench
-counts them, the code and the code of each search. It writes every decision, and every 64th word
-clock, to closedloop_trace.txt in the run folder at once, so that a long run can be followed while
-ngspice holds its own output.
+When DONE or FAIL rises the wrapper prints the word clocks from reset, counted as the lane bench's
+model part counts them, the code and the code of each search. It writes every decision, and every
+64th word clock, to closedloop_trace.txt in the run folder at once, so that a long run can be
+followed while ngspice holds its own output.
 
 The run stops when DONE or FAIL rises, and a sample with neither flag after ``CYCLES`` word clocks
 (2000 by default, against 1638 on the model) fails. The loop agrees with the short method when its

@@ -148,7 +148,7 @@ set, and the end of calibration within 4096 word clocks.
 Spread limit
 ~~~~~~~~~~~~
 
-The spread limit must hold every offset that the model bench runs, the larger of 10 mV and 4 sigma
+The spread limit must hold every offset that the lane bench's model part runs, the larger of 10 mV and 4 sigma
 of the comparator's measured offset (4 x 1.12 mV), at the corner where the sensor gives the fewest
 millivolts a code. That is fast, at 1.01 mV a code on its 50 % table. There 10 mV a side puts the two
 searches 19.7 codes apart, and 3 codes more cover a bracket that noise has moved, so the limit is 23.
@@ -203,10 +203,14 @@ terms, sized from the schematic's noise estimate (doc/comparator.rst). One is a 
 every strobe for the preamplifier and the StrongARM. The other is the filter resistors' noise, which
 the slow pole holds across strobes. Both are zero unless a run asks for them.
 
-``python3 -m slotdriver.model`` measures every parameter at the corner, runs the search and prints
-the code, the word clocks to DCC_DONE (4097 when it ends in DCC_FAIL), the predicted even/odd and
-eye, and a dual-Dirac estimate of the horizontal margin at 1e-12 with 1.2 ps rms of random jitter.
-The bit error rates behind that estimate come from the model alone, since a transistor run of 140
+The lane bench's model part measures every parameter at the corner, runs the search and prints the
+code, the word clocks to DCC_DONE (4097 when it ends in DCC_FAIL), the predicted even/odd and eye,
+and a dual-Dirac estimate of the horizontal margin at 1e-12 with 1.2 ps rms of random jitter, each
+under a name that no transistor figure has (model_code, evenodd_predicted_ps, model_eye_height_mv,
+model_eye_width_ui). The transistor lane then runs at the code found. When the search ends in
+DCC_FAIL there is no code to run the lane at, so the bench stops after the model's figures and
+exits 0, which keeps them in the sign-off run. ``python3 -m slotdriver.model`` runs the model part by
+hand. The bit error rates behind the margin come from the model alone, since a transistor run of 128
 bits proves no low error rate.
 
 The plot below shows the logic's calibration on the model at typical, with the committed 42 % clock
@@ -219,8 +223,9 @@ search ends at code 41 and the CHOP-high search at 33, and their mean, code 37, 
    :alt: Duty training on the model at typical
 
 The dual-Dirac bathtub of the model's far-end eye at typical, at code 37 with 1.2 ps rms of random
-jitter, opens 0.812 UI at 1e-12. It was made by ``make figures`` on the model bench's run folder at
-typical of the clean-clone sign-off run of 64ccda8, and it is an estimate from the model. The run of
+jitter, opens 0.812 UI at 1e-12. It was made by ``make figures`` on the run folder of the model at
+typical of the clean-clone sign-off run of 64ccda8 (then a bench of its own), and it is an estimate
+from the model. The run of
 569e52b gives the same 0.812 UI (row horizontal_margin).
 
 .. image:: img/bathtub_typ.png

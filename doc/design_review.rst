@@ -42,8 +42,8 @@ list (signoff/pending).
      - 8-bit offset-binary code, a sign-magnitude DAC of 127 steps a side, comparator offset under
        10 mV 3 sigma, and a range budget at the lowest-gain corner.
      - Bench trim prints null42_rail_codes and null58_rail_codes at all four corners (27.2 to 62.3
-       codes, the least at fast; on the schematic 25.1 at fast with the sharpest 25 ps bench edge). Bench model
-       runs the search on each corner's own table with 0 and plus and minus 10 mV of offset and
+       codes, the least at fast; on the schematic 25.1 at fast with the sharpest 25 ps bench edge). The lane
+       bench's model part runs the search on each corner's own table with 0 and plus and minus 10 mV of offset and
        reaches DCC_DONE in 1638 word clocks at every corner (row calibration_time).
    * - DR3
      - The DAC gain assumed a sinusoidal clock, so with sharp bench edges the reach was about half.
@@ -137,7 +137,7 @@ list (signoff/pending).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time
-     - model.cal_cycles counts word clocks from reset to DCC_DONE, and DCC_FAIL prints 4097.
+     - lane.cal_cycles counts word clocks from reset to DCC_DONE, and DCC_FAIL prints 4097.
      - Fault dac-sign (tests/faults/dac_sign.patch) reverses the DAC's sign steering in the schematic
        and the layout, the search runs to a rail and calibration_time reads 4097. The logic bench checks 4097 on its can't-succeed
        cases.
@@ -179,7 +179,7 @@ list (signoff/pending).
        48 um2 input devices, behind the chop switches (circuits/dutysense.spice, doc/comparator.rst).
        By hand over seeds 1 to 20 the offset is 1.12 mV sigma at typical and 1.09 mV at fast. The
        spread limit is 23 codes, sized at fast from the larger of 10 mV and 4 sigma (rtl/dccsearch.sv).
-     - Row comparator_offset_sigma (bench dccmc, 20 samples, at most 3.3 mV). Bench model runs 0 and
+     - Row comparator_offset_sigma (bench dccmc, 20 samples, at most 3.3 mV). The lane bench's model part runs 0 and
        plus and minus the larger of 10 mV and 4 sigma at every corner and prints each search's code and
        the spread. Bench logic runs the fast corner's tables too. ``make dccmc-fast`` reruns dccmc at
        fast on the three samples with the largest offsets (doc/dccmc.rst).
@@ -197,7 +197,7 @@ list (signoff/pending).
        bracket, which retries a confirmation instead of the whole attempt.
      - Bench logic: 1666 to 1688 word clocks on average and 1838 at worst over the noisy runs that
        must calibrate. A hand run of the same bench at 2 and 3 mV a strobe is recorded in
-       doc/failures.rst (Logic). Bench model's calibration_time at every corner.
+       doc/failures.rst (Logic). Row calibration_time (the lane bench's model part) at every corner.
    * - DR19
      - A pooled count of 400 runs over 42 conditions could not show a rate under 1 in 100, and seeds
        reused across conditions correlated the runs.
@@ -217,7 +217,7 @@ list (signoff/pending).
      - No smaller step at slow. The cause of the gain's temperature dependence is recorded in
        doc/trim.rst (Gain against temperature): the DAC's reference copies NBIAS at another Vds than
        the tails, and its share of the tail current rises by 1.35 from cold to slow.
-     - Bench model prints cal_cycles_shifted at every corner: the 42 % table shifted by plus and minus
+     - The lane bench's model part prints cal_cycles_shifted at every corner: the 42 % table shifted by plus and minus
        3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset. It stands in
        signoff/pending while it fails.
    * - DR21
