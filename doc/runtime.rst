@@ -86,6 +86,47 @@ A larger time step was also held against a run at half the step.
      - The stock flow runs on every core it may use in place of three.
      - The routed database's checksum and every figure are the same with 8 threads as with 3. The
        flow starts last, where the other benches are ending.
+   * - lane (model bench gone)
+     - Bench model, which ran the lane bench's model part again at every corner, is gone. The lane
+       prints the model's figures under names of their own, and on DCC_FAIL stops after them with
+       exit 0, so fault dac-sign reruns the model part alone.
+     - The same model figures at every corner (calibration_time 1638, horizontal_margin 0.794 to
+       0.812 UI). dac-sign's rerun went from 12.0 to 9.4 CPU minutes and still fails
+       calibration_time (4097).
+   * - every deck that holds the driver
+     - The driver's 13 switched units are four segments of 1, 2, 4 and 6 units, one instance each
+       (Driver, doc/design.rst).
+     - The trim coarse deck with the old and new driver side by side: 83.6 and 48.3 CPU s, the same
+       table. Lane at typical (hand runs): eye 144.655 against 144.644 mV, even/odd 2.105 against
+       2.081 ps, energy the same to 0.001 %. Old and new drivers give the same output to 1e-11 V at
+       every code.
+   * - deemph
+     - One short transient a code from that code's operating point, in place of one transient that
+       stepped the codes every 8 ns.
+     - The stepped deck read before NBIAS settled, 0.02 to 0.05 dB low at typical, slow and fast and
+       0.29 dB low at cold at code 13. The old driver in the new deck gives 6.7782, 6.5978 and 6.6847
+       dB at typical, slow and cold, as the new driver does, and as the old deck with 18 ns of
+       settling does at typical (6.7781 dB). 62 CPU s a corner became 11.
+   * - dccmc
+     - The trimmed figure is the fine run's row at the found code, and the third transient that held
+       the code from the operating point runs only for a code outside the fine run.
+     - On the 20 samples of the run of 9bc9010 the fine row lies nearer the value that the code
+       settles to over 16 ns on 15 samples, and within 0.27 ps of the third transient on the other 5
+       (doc/dccmc.rst, Final transient and settling).
+   * - lane, handoff (settled start)
+     - IREF on in the operating point, the logic's reset levels on its lines from the operating
+       point, RST at 2 ns. The lane's window opens at 60 ns (transient to 112.4 ns) and the
+       handoff's at 16 ns (transient to 24 ns).
+     - Each window against the same window 254 bits later (lane, runs to 261 ns) and against a 40 ns
+       window (handoff): every figure agrees within its resolution but the lane's eye at fast, 1.3 %
+       low for every start from 58 to 80 ns. The lane's figures moved toward those settled values
+       (even/odd at slow 5.05 to 6.53 ps against 6.95 ps settled, eye width 0.86 to 0.84 UI), NBIAS
+       drift at slow from 2.3 to 0.4 mV, and handoff setup at slow 284.1 to 285.7 ps against 285.8
+       ps. The lane costs 18 % more CPU at typical, the handoff 20 % less.
+   * - flow
+     - At most 4 threads in place of every core.
+     - 790 against 907 CPU s on 8 threads, both runs side by side on this machine, every figure the
+       same.
 
 Hand runs now take the configuration's [spice] options (``method=gear reltol=1e-3``) on the header,
 as signed runs do. Before, a hand run of a deck without its own options line (pulse, sensor offset,
@@ -101,9 +142,12 @@ Tried and left out:
   to 30, seed 7 from 36 to 37): their divider starts close to its balance (D625 - D625B = -4.3 mV
   on seed 7), its first edge comes 1.4 ps apart with the two solvers, and the fine rows then move by
   up to 1.4 ps. It made the handoff and lane decks two to three times slower.
-- A lane that starts with IREF on from the operating point and releases RST at 2 ns would let the
-  window open about 8 ns sooner, but it moves the lane's even/odd by up to 1.3 ps at slow
-  (doc/failures.rst, Lane, and signoff/pending, lane-window-settling).
+- An earlier window with the settled start. The clock duty still follows the trim DAC's tail after
+  its step from code 128 until about 58 ns at slow, so a window at 45 ns reads even/odd 0.57 ps and
+  the eye width 0.02 UI off their settled values there.
+- Reading dccmc's trimmed figure with no transient of its own was first judged against the third
+  transient alone, which it differs from by up to 1.66 ps. Only the runs that held each code for 16
+  ns showed which of the two lies nearer the settled value.
 - A 15 or 20 ps largest step in the lane (31 or 42 % less CPU) lowers the eye by 2.6 or 3.9 %
   against a 5 ps run.
 
@@ -111,10 +155,173 @@ Each bench's CPU
 ----------------
 
 CPU seconds each bench printed, at each corner, the 20 dccmc samples summed, and each planted fault's
-reruns. The run before is the clean-clone run of b4dde8e, and the later one the clean-clone run named
-under Runs, both on this machine's 8 cores.
+reruns. Before is the clean-clone run of 9bc9010 and after the clean-clone run of e97472b, both on
+this machine's 8 cores (Runs).
 
 .. cpu begin
+
+.. generated by python3 -m slotdriver.runtime from the two runs named above
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Bench
+     - Corner
+     - Before (CPU s)
+     - After (CPU s)
+   * - tx: dccmc
+     - 20 samples
+     - 3393
+     - 1916
+   * - tx: deemph
+     - typ
+     - 62
+     - 17
+   * - tx: deemph
+     - slow
+     - 62
+     - 12
+   * - tx: deemph
+     - cold
+     - 63
+     - 12
+   * - tx: deemph
+     - fast
+     - 65
+     - 14
+   * - tx: flow
+     - typ
+     - 964
+     - 922
+   * - tx: handoff
+     - typ
+     - 131
+     - 75
+   * - tx: handoff
+     - slow
+     - 130
+     - 72
+   * - tx: handoff
+     - cold
+     - 139
+     - 79
+   * - tx: handoff
+     - fast
+     - 121
+     - 91
+   * - tx: lane
+     - typ
+     - 832
+     - 688
+   * - tx: lane
+     - slow
+     - 768
+     - 648
+   * - tx: lane
+     - cold
+     - 795
+     - 686
+   * - tx: lane
+     - fast
+     - 844
+     - 710
+   * - tx: logic
+     - typ
+     - 103
+     - 97
+   * - tx: model
+     - typ
+     - 334
+     - 
+   * - tx: model
+     - slow
+     - 269
+     - 
+   * - tx: model
+     - cold
+     - 292
+     - 
+   * - tx: model
+     - fast
+     - 335
+     - 
+   * - tx: reset
+     - typ
+     - 0
+     - 0
+   * - tx: rloss
+     - typ
+     - 2
+     - 1
+   * - tx: rloss
+     - slow
+     - 3
+     - 1
+   * - tx: rloss
+     - cold
+     - 3
+     - 1
+   * - tx: rloss
+     - fast
+     - 3
+     - 1
+   * - tx: trim
+     - typ
+     - 412
+     - 249
+   * - tx: trim
+     - slow
+     - 308
+     - 229
+   * - tx: trim
+     - cold
+     - 364
+     - 261
+   * - tx: trim
+     - fast
+     - 405
+     - 260
+   * - clkmux: trim
+     - typ
+     - 125
+     - 77
+   * - clkmux: trim
+     - slow
+     - 103
+     - 75
+   * - clkmux: trim
+     - cold
+     - 105
+     - 78
+   * - clkmux: trim
+     - fast
+     - 124
+     - 86
+   * - every bench run
+     - 
+     - 194.3 min
+     - 122.6 min
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Before (CPU s)
+     - After (CPU s)
+   * - clkmux: missing-contact
+     - 0
+     - 0
+   * - tx: chop-undo
+     - 166
+     - 174
+   * - tx: dac-sign
+     - 722
+     - 565
+   * - tx: post-polarity
+     - 222
+     - 67
 
 .. cpu end
 
@@ -124,5 +331,682 @@ Every row before and after
 Each row's figure at each corner (samples listed one by one), from the values of the two runs above.
 
 .. rows begin
+
+.. generated by python3 -m slotdriver.runtime from the two runs named above
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 17 17 18
+
+   * - Row
+     - Where
+     - Before
+     - After
+     - Change
+   * - clkmux: trim_range_42_drawn
+     - typ
+     - 0.046
+     - 0.045
+     - -0.001
+   * - clkmux: trim_range_42_drawn
+     - slow
+     - 1.022
+     - 0.672
+     - -0.35
+   * - clkmux: trim_range_42_drawn
+     - cold
+     - 0.953
+     - 0.953
+     - +0
+   * - clkmux: trim_range_42_drawn
+     - fast
+     - 0.047
+     - 0.047
+     - +0
+   * - tx: calibration_time
+     - typ
+     - 1638
+     - 1638
+     - +0
+   * - tx: calibration_time
+     - slow
+     - 1638
+     - 1638
+     - +0
+   * - tx: calibration_time
+     - cold
+     - 1638
+     - 1638
+     - +0
+   * - tx: calibration_time
+     - fast
+     - 1638
+     - 1638
+     - +0
+   * - tx: comparator_offset_sigma
+     - typ, sigma of 20 samples
+     - 1.12012
+     - 1.12012
+     - +0
+   * - tx: deemphasis_max
+     - typ
+     - 6.73116
+     - 6.77811
+     - +0.04695
+   * - tx: deemphasis_max
+     - slow
+     - 6.57436
+     - 6.59789
+     - +0.02353
+   * - tx: deemphasis_max
+     - cold
+     - 6.39776
+     - 6.68469
+     - +0.2869
+   * - tx: deemphasis_max
+     - fast
+     - 6.73656
+     - 6.76396
+     - +0.0274
+   * - tx: deemphasis_monotonic
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: deemphasis_monotonic
+     - slow
+     - 0
+     - 0
+     - +0
+   * - tx: deemphasis_monotonic
+     - cold
+     - 0
+     - 0
+     - +0
+   * - tx: deemphasis_monotonic
+     - fast
+     - 0
+     - 0
+     - +0
+   * - tx: deemphasis_step
+     - typ
+     - 0.751617
+     - 0.753905
+     - +0.002288
+   * - tx: deemphasis_step
+     - slow
+     - 0.752452
+     - 0.753831
+     - +0.001379
+   * - tx: deemphasis_step
+     - cold
+     - 0.740766
+     - 0.75659
+     - +0.01582
+   * - tx: deemphasis_step
+     - fast
+     - 0.751381
+     - 0.752223
+     - +0.000842
+   * - tx: energy
+     - typ
+     - 15.7949
+     - 15.7914
+     - -0.0035
+   * - tx: evenodd_trimmed
+     - typ sample 1
+     - 5.334
+     - 7.558
+     - +2.224
+   * - tx: evenodd_trimmed
+     - typ sample 10
+     - 0.026
+     - 0.828
+     - +0.802
+   * - tx: evenodd_trimmed
+     - typ sample 11
+     - 2.854
+     - 2.749
+     - -0.105
+   * - tx: evenodd_trimmed
+     - typ sample 12
+     - 2.488
+     - 2.211
+     - -0.277
+   * - tx: evenodd_trimmed
+     - typ sample 13
+     - 3.381
+     - 1.788
+     - -1.593
+   * - tx: evenodd_trimmed
+     - typ sample 14
+     - 0.462
+     - 0.903
+     - +0.441
+   * - tx: evenodd_trimmed
+     - typ sample 15
+     - 4.137
+     - 2.533
+     - -1.604
+   * - tx: evenodd_trimmed
+     - typ sample 16
+     - 3.066
+     - 3.801
+     - +0.735
+   * - tx: evenodd_trimmed
+     - typ sample 17
+     - 3.637
+     - 3.652
+     - +0.015
+   * - tx: evenodd_trimmed
+     - typ sample 18
+     - 2.055
+     - 1.358
+     - -0.697
+   * - tx: evenodd_trimmed
+     - typ sample 19
+     - 0.738
+     - 1.396
+     - +0.658
+   * - tx: evenodd_trimmed
+     - typ sample 2
+     - 1.602
+     - 1.137
+     - -0.465
+   * - tx: evenodd_trimmed
+     - typ sample 20
+     - 5.172
+     - 5.978
+     - +0.806
+   * - tx: evenodd_trimmed
+     - typ sample 3
+     - 4.53
+     - 4.267
+     - -0.263
+   * - tx: evenodd_trimmed
+     - typ sample 4
+     - 8.46
+     - 8.36
+     - -0.1
+   * - tx: evenodd_trimmed
+     - typ sample 5
+     - 2.896
+     - 2.818
+     - -0.078
+   * - tx: evenodd_trimmed
+     - typ sample 6
+     - 0.951
+     - 0.394
+     - -0.557
+   * - tx: evenodd_trimmed
+     - typ sample 7
+     - 2.597
+     - 3.432
+     - +0.835
+   * - tx: evenodd_trimmed
+     - typ sample 8
+     - 2.187
+     - 2.404
+     - +0.217
+   * - tx: evenodd_trimmed
+     - typ sample 9
+     - 2.783
+     - 3.57
+     - +0.787
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 1
+     - 5.334
+     - 7.558
+     - +2.224
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 10
+     - 0.026
+     - 0.828
+     - +0.802
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 11
+     - 2.854
+     - 2.749
+     - -0.105
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 12
+     - 2.488
+     - 2.211
+     - -0.277
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 13
+     - 3.381
+     - 1.788
+     - -1.593
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 14
+     - 0.462
+     - 0.903
+     - +0.441
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 15
+     - 4.137
+     - 2.533
+     - -1.604
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 16
+     - 3.066
+     - 3.801
+     - +0.735
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 17
+     - 3.637
+     - 3.652
+     - +0.015
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 18
+     - 2.055
+     - 1.358
+     - -0.697
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 19
+     - 0.738
+     - 1.396
+     - +0.658
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 2
+     - 1.602
+     - 1.137
+     - -0.465
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 20
+     - 5.172
+     - 5.978
+     - +0.806
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 3
+     - 4.53
+     - 4.267
+     - -0.263
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 4
+     - 8.46
+     - 8.36
+     - -0.1
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 5
+     - 2.896
+     - 2.818
+     - -0.078
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 6
+     - 0.951
+     - 0.394
+     - -0.557
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 7
+     - 2.597
+     - 3.432
+     - +0.835
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 8
+     - 2.187
+     - 2.404
+     - +0.217
+   * - tx: evenodd_trimmed_stretch
+     - typ sample 9
+     - 2.783
+     - 3.57
+     - +0.787
+   * - tx: evenodd_untrimmed
+     - typ sample 1
+     - 153.997
+     - 154
+     - +0.003
+   * - tx: evenodd_untrimmed
+     - typ sample 10
+     - 159.143
+     - 159.131
+     - -0.012
+   * - tx: evenodd_untrimmed
+     - typ sample 11
+     - 145.491
+     - 145.501
+     - +0.01
+   * - tx: evenodd_untrimmed
+     - typ sample 12
+     - 162.153
+     - 162.157
+     - +0.004
+   * - tx: evenodd_untrimmed
+     - typ sample 13
+     - 160.823
+     - 160.822
+     - -0.001
+   * - tx: evenodd_untrimmed
+     - typ sample 14
+     - 159.178
+     - 159.179
+     - +0.001
+   * - tx: evenodd_untrimmed
+     - typ sample 15
+     - 155.038
+     - 155.048
+     - +0.01
+   * - tx: evenodd_untrimmed
+     - typ sample 16
+     - 138.156
+     - 138.155
+     - -0.001
+   * - tx: evenodd_untrimmed
+     - typ sample 17
+     - 158.105
+     - 158.103
+     - -0.002
+   * - tx: evenodd_untrimmed
+     - typ sample 18
+     - 136.453
+     - 136.392
+     - -0.061
+   * - tx: evenodd_untrimmed
+     - typ sample 19
+     - 130.544
+     - 130.549
+     - +0.005
+   * - tx: evenodd_untrimmed
+     - typ sample 2
+     - 131.944
+     - 131.954
+     - +0.01
+   * - tx: evenodd_untrimmed
+     - typ sample 20
+     - 151.937
+     - 151.923
+     - -0.014
+   * - tx: evenodd_untrimmed
+     - typ sample 3
+     - 164.917
+     - 164.916
+     - -0.001
+   * - tx: evenodd_untrimmed
+     - typ sample 4
+     - 140.624
+     - 140.641
+     - +0.017
+   * - tx: evenodd_untrimmed
+     - typ sample 5
+     - 147.818
+     - 147.821
+     - +0.003
+   * - tx: evenodd_untrimmed
+     - typ sample 6
+     - 141.886
+     - 141.866
+     - -0.02
+   * - tx: evenodd_untrimmed
+     - typ sample 7
+     - 153.041
+     - 153.037
+     - -0.004
+   * - tx: evenodd_untrimmed
+     - typ sample 8
+     - 146.099
+     - 146.114
+     - +0.015
+   * - tx: evenodd_untrimmed
+     - typ sample 9
+     - 159.25
+     - 159.245
+     - -0.005
+   * - tx: eye_height
+     - slow
+     - 134.483
+     - 132.707
+     - -1.776
+   * - tx: eye_width
+     - slow
+     - 0.86
+     - 0.84
+     - -0.02
+   * - tx: handoff_setup
+     - typ
+     - 393.2
+     - 393.4
+     - +0.2
+   * - tx: handoff_setup
+     - slow
+     - 284.1
+     - 285.7
+     - +1.6
+   * - tx: handoff_setup
+     - cold
+     - 288.3
+     - 288.6
+     - +0.3
+   * - tx: handoff_setup
+     - fast
+     - 466.8
+     - 467
+     - +0.2
+   * - tx: horizontal_margin
+     - typ
+     - 0.811985
+     - 0.811985
+     - +0
+   * - tx: horizontal_margin
+     - slow
+     - 0.79382
+     - 0.79382
+     - +0
+   * - tx: horizontal_margin
+     - cold
+     - 0.79413
+     - 0.797364
+     - +0.003234
+   * - tx: horizontal_margin
+     - fast
+     - 0.810734
+     - 0.81106
+     - +0.000326
+   * - tx: logic_bench
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: logic_hold_fast
+     - typ
+     - 0.1085
+     - 0.1099
+     - +0.0014
+   * - tx: logic_hold_slow
+     - typ
+     - 0.1434
+     - 0.1572
+     - +0.0138
+   * - tx: logic_reset
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: logic_routing
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: logic_setup_fast
+     - typ
+     - 1.3066
+     - 1.4052
+     - +0.0986
+   * - tx: logic_setup_slow
+     - typ
+     - 0.0547
+     - 0.2838
+     - +0.2291
+   * - tx: model_agreement
+     - typ
+     - 3.70839
+     - 4.42017
+     - +0.7118
+   * - tx: model_agreement
+     - slow
+     - 8.00545
+     - 9.45125
+     - +1.446
+   * - tx: model_agreement
+     - cold
+     - 1.39935
+     - 0.958834
+     - -0.4405
+   * - tx: model_agreement
+     - fast
+     - 1.52523
+     - 2.4457
+     - +0.9205
+   * - tx: prbs_bits
+     - typ
+     - 128
+     - 128
+     - +0
+   * - tx: prbs_bits
+     - slow
+     - 128
+     - 128
+     - +0
+   * - tx: prbs_bits
+     - cold
+     - 128
+     - 128
+     - +0
+   * - tx: prbs_bits
+     - fast
+     - 128
+     - 128
+     - +0
+   * - tx: prbs_bits_typ
+     - typ
+     - 128
+     - 128
+     - +0
+   * - tx: prbs_errors
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: prbs_errors
+     - slow
+     - 0
+     - 0
+     - +0
+   * - tx: prbs_errors
+     - cold
+     - 0
+     - 0
+     - +0
+   * - tx: prbs_errors
+     - fast
+     - 0
+     - 0
+     - +0
+   * - tx: prbs_errors_typ
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: return_loss
+     - typ
+     - 19.2043
+     - 19.2043
+     - +0
+   * - tx: return_loss
+     - slow
+     - 18.1585
+     - 18.1585
+     - +0
+   * - tx: return_loss
+     - cold
+     - 18.7091
+     - 18.7091
+     - +0
+   * - tx: return_loss
+     - fast
+     - 19.0297
+     - 19.0297
+     - +0
+   * - tx: trim_monotonic
+     - typ
+     - 0
+     - 0
+     - +0
+   * - tx: trim_monotonic
+     - slow
+     - 0
+     - 0
+     - +0
+   * - tx: trim_monotonic
+     - cold
+     - 0
+     - 0
+     - +0
+   * - tx: trim_monotonic
+     - fast
+     - 0
+     - 0
+     - +0
+   * - tx: trim_range_42
+     - typ
+     - 0.046
+     - 0.045
+     - -0.001
+   * - tx: trim_range_42
+     - slow
+     - 1.022
+     - 0.672
+     - -0.35
+   * - tx: trim_range_42
+     - cold
+     - 0.953
+     - 0.953
+     - +0
+   * - tx: trim_range_42
+     - fast
+     - 0.047
+     - 0.047
+     - +0
+   * - tx: trim_range_58
+     - typ
+     - 0.417
+     - 0.416
+     - -0.001
+   * - tx: trim_range_58
+     - slow
+     - 0.277
+     - 0.277
+     - +0
+   * - tx: trim_range_58
+     - cold
+     - 0.553
+     - 0.553
+     - +0
+   * - tx: trim_range_58
+     - fast
+     - 0.502
+     - 0.502
+     - +0
+   * - tx: trim_step
+     - typ
+     - 2.228
+     - 2.228
+     - +0
+   * - tx: trim_step
+     - slow
+     - 4.502
+     - 4.47
+     - -0.032
+   * - tx: trim_step
+     - cold
+     - 2.233
+     - 2.233
+     - +0
+   * - tx: trim_step
+     - fast
+     - 1.846
+     - 1.846
+     - +0
 
 .. rows end
