@@ -278,7 +278,7 @@ reads 8.36 ps there against 8.46 ps.
 
 Neither reading is the settled value, though. A settled search would also land on other codes,
 since the sensor sees the drift, so the tables and the trimmed figure need one settled start
-(signoff/pending, dccmc-settling).
+(signoff/pending, table-settling).
 
 .. list-table::
    :header-rows: 1

@@ -392,20 +392,25 @@ Logic outputs wider than 32 bits hung the lane
    full CPU without getting past the first output event. The wrapper now has two output ports of 9
    and 27 bits, and a test holds every port to 32 bits.
 
-Check window opens while the clock duty still settles (open)
-   The register writer puts the trim code on the DCC lines at 29 to 33 ns, and the CK duty at the mux
-   clock pins then rises for another 15 to 30 ns: at slow it reads 48.9 % at 45 ns, where the window
-   opens, and 49.6 % from 60 ns on, and at typical 49.45 % and 49.87 % from 54 ns. So the lane's
-   even/odd is an average over the settling, 5.4 ps at slow with 140 bits checked (5.1 ps with the 128
-   bits of the sign-off run of c573683) where the settled value is about 6.5 ps.
-   These figures are from hand runs of the transistor lane alone at the sign-off run's codes, clkmux
-   extracted. A start with IREF on from the operating point and RST released at 2 ns puts the code on
-   the lines at about 21 ns, after which the duty is flat within 0.05 % from about 10 ns on, and would
-   let the window open about 8 ns sooner. It moves the lane's even/odd by +0.4 to +0.5 ps at typical
-   and +1.1 to +1.3 ps at slow, which takes the slow gap to the model's prediction from 5.9 to about
-   7 ps (evenodd-model-gap), and DRVEN's rise at 1 ns then pulls NBIAS down 100 mV, which at slow
-   takes until about 35 ns to come within 1 mV. It is not taken yet, and the lane still starts from
-   zero current (signoff/pending, lane-window-settling).
+Check window opened while the clock duty still settled
+   The register writer put the trim code on the DCC lines at 29 to 33 ns, and the CK duty at the mux
+   clock pins then rose for another 15 to 30 ns, so the lane's even/odd averaged the settling: 5.05
+   ps at slow in the clean-clone run of 9bc9010 against 6.95 ps once settled. d_cosim also holds every
+   logic output at 0 in the operating point, so the lane started with the driver disabled and code 0,
+   and DRVEN's rise at 1 ns pulled NBIAS down by 100 mV. Now IREF is on in the operating point, the
+   wrapper hands over each static line XORed with its reset level and the deck turns the lines that
+   reset high back, so the operating point is the logic's reset state, and RST falls at 2 ns. The
+   code reaches the lines at 18 to 20 ns, and the duty then follows the trim DAC's tail after its
+   step from code 128 until about 58 ns at slow, so the window opens at 60 ns (transient to 112.4
+   ns). Halves of a 256-bit window could not judge the settling, because PRBS7's 127-bit period puts
+   every pattern at the other parity in the second half and the halves differ by 1 to 3 ps of
+   even/odd with nothing moving. Each window was compared with the same window 254 bits later in runs
+   to 261 ns, and from 60 ns every figure agrees within its resolution at every corner but the eye at
+   fast, 1.3 % low for every start from 58 to 80 ns, which is therefore no settling term. In the
+   clean-clone run of e97472b the lane reads 6.53 ps at slow, NBIAS drifts 0.4 mV there (2.3 mV
+   before), and the lane costs about 18 % more CPU at typical. With IREF on, the operating point at
+   fast needs source stepping after both gmin methods fail (about 15 CPU s more), and converges every
+   time.
 
 Model
 -----
@@ -768,7 +773,9 @@ Model's even/odd 6 ps from the lane at slow (evenodd-model-gap)
    slow (clkmux extracted, code 63) where the model's code table predicts -0.5 ps, 6.0 ps apart
    against the 3 ps aimed at (DR10), and 0.5, 2.8 and 0.04 ps apart at typical, cold and fast. With
    the routed logic's delays the lane reads 5.4, 2.1, 9.3 and 3.5 ps, so the gap is 5.9 ps at slow,
-   3.5 ps at cold, and 0.4 and 0.05 ps at typical and fast.
+   3.5 ps at cold, and 0.4 and 0.05 ps at typical and fast. With the lane's settled start and its
+   window at 60 ns (clean-clone run of e97472b) the lane reads 6.5, 2.6, 10.1 and 4.0 ps and the gap
+   is 7.0 ps at slow, 4.3 ps at cold, 0.9 ps at typical and 0.7 ps at fast.
 
    1. The code table was taken on the trim bench with the lane's own 42 % clock, bias block and
       loads. At the code found on the model the lane read 18.6 ps at slow and 14.8 ps at cold,
@@ -796,9 +803,12 @@ Model's even/odd 6 ps from the lane at slow (evenodd-model-gap)
    lane bench, would add over an hour of CPU to a sign-off run that is already over its time
    (Continuous integration over 30 minutes, below).
 
-NBIAS drift at slow (nbias-drift-slow)
-   In the clean-clone sign-off run of 569e52b NBIAS moves 2.4 mV at slow between its 4 ns means at
-   the two ends of the lane's 45 to 101 ns window, and 0.6 mV or less at the other corners.
+NBIAS drift across the lane's window (nbias-drift)
+   In the clean-clone sign-off run of 569e52b NBIAS moved 2.4 mV at slow between its 4 ns means at
+   the two ends of the lane's 45 to 101 ns window, and 0.6 mV or less at the other corners. With the
+   lane's settled start (Check window opened while the clock duty still settled, above) the trend is
+   gone, and the clean-clone run of e97472b reads 0.5, 0.4, 0.9 and 0.6 mV at typical, slow, cold and
+   fast over its 60 to 111 ns window, against the 0.3 mV aimed at.
 
    1. The diode-only bias, which slewed for 76 ns, became a three-unit line with a start-up boost.
       At slow the boost released 7 mV short and the line settled the rest with a 12 ns time
@@ -820,8 +830,8 @@ NBIAS drift at slow (nbias-drift-slow)
       the same code, but bias_tb settles later at typical and fast (30 and 27 ns against 22 and 20
       ns).
 
-   Analysis puts 0.3 mV at slow out of reach for a stronger line or a longer start-up alone,
-   because they remove only the trend, while the figure, a difference of two 4 ns means, also
+   Analysis puts 0.3 mV out of reach for a stronger line or a longer start-up alone, because they
+   remove only the trend, which the settled start has now removed, while the figure, a difference of two 4 ns means, also
    carries the wander that the data pattern puts on NBIAS through the tails (on the hand deck the
    driver's current follows it with a correlation of 0.9), which a line twice as strong cut only
    from 1.2 to 1.0 mV rms in the lane.
@@ -834,6 +844,8 @@ Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
       gave 9.8 ps (seed 4) in the sign-off run with clkmux extracted.
    2. The preamplified comparator (offset sigma 6.1 to 1.12 mV) and the search that votes
       sequentially and confirms outside its bracket gave 8.46 ps (seed 4), the only sample over.
+      Read from the fine run's row at the found code, as dccmc does since the run of e97472b, seed 4
+      gives 8.36 ps.
    3. Halfway means taken up instead of down. Seed 4's searches end at codes 38 and 42, so its mean
       is 40.5 and the logic applies 40, 1.01 codes below its sensor null of 41.01. Its own code
       table (``python3 -m slotdriver.dccmc --corner typ --seed 4 --extracted
@@ -846,7 +858,7 @@ Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
    from the mismatch of the mux select pairs and the stage-2 loads, which the sensor reads as duty
    and the loop cannot see (doc/dccmc.rst). Taking it below 8 ps on every sample needs larger select
    pairs and loads in the drawn block, or a sensor at the mux output, so the row stays printed at
-   8.46 ps.
+   8.36 ps.
 
 Closed duty loop on three samples not finished (sweep-closedloop)
    The closed loop of DR8, tx_logic calibrating the extracted clkmux through the transistor sensor,

@@ -1,7 +1,6 @@
 """Setup and hold of the two CMOS-input retiming latches, 42 % untrimmed clock, loaded as in the lane."""
 
 import argparse
-import re
 import sys
 
 import numpy as np
@@ -16,8 +15,6 @@ SETTLED = 16e-9
 # Five CK625 periods, over each of which the tree's data repeats
 PERIODS = 10
 
-TRAN = re.compile(r"^(\s*tran\s+\S+\s+)([\d.]+)n\s*$", re.MULTILINE)
-
 
 class HandoffError(RuntimeError):
     pass
@@ -31,18 +28,14 @@ def deck(header_text, netlist_text):
 
 def stop_time(text):
     """Stop time in s of the deck's tran line, which gives it in ns."""
-    found = TRAN.search(text)
-    if not found:
-        raise ValueError("the handoff deck has no tran line with a stop time in ns")
-    return float(found.group(2)) * 1e-9
+    return kit.stop_ns(text, "handoff")
 
 
 def lengthened(text, periods):
     """The deck with its transient stretched to a window of `periods` clock periods after SETTLED."""
     if periods < PERIODS:
         raise ValueError(f"a window of {periods} clock periods is shorter than the bench's {PERIODS}")
-    stop = SETTLED + periods * PERIOD
-    return TRAN.sub(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
+    return kit.with_stop(text, SETTLED + periods * PERIOD)
 
 
 def margins(time, clock, data, start):

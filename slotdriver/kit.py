@@ -187,6 +187,23 @@ def transient_stop(text):
     return float(found.group(1)) * SCALE[found.group(2).lower()]
 
 
+# A deck's own control-block tran line with its stop time in ns, as the lane and handoff decks give it
+TRAN_NS = re.compile(r"^(\s*tran\s+\S+\s+)([\d.]+)n\s*$", re.MULTILINE)
+
+
+def stop_ns(text, deck):
+    """Stop time in s of a deck's tran line in ns; a deck without one raises ValueError."""
+    found = TRAN_NS.search(text)
+    if not found:
+        raise ValueError(f"the {deck} deck has no tran line with a stop time in ns")
+    return float(found.group(2)) * 1e-9
+
+
+def with_stop(text, stop):
+    """The deck with the stop time of its tran line in ns set to `stop` in s."""
+    return TRAN_NS.sub(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
+
+
 def deck_label(folder, name):
     """A deck's name in progress lines: its path under progress_root, else its own name."""
     path = Path(folder) / name

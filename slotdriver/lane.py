@@ -3,7 +3,6 @@ corner, then the whole transistor lane at the code the search found."""
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -53,23 +52,16 @@ def deck(header, netlist):
     return run.assemble(DECK.read_text(), header, netlist)
 
 
-TRAN = re.compile(r"^(\s*tran\s+\S+\s+)([\d.]+)n\s*$", re.MULTILINE)
-
-
 def stop_time(text):
     """Stop time in s of the deck's tran line, which gives it in ns."""
-    found = TRAN.search(text)
-    if not found:
-        raise ValueError("the lane deck has no tran line with a stop time in ns")
-    return float(found.group(2)) * 1e-9
+    return kit.stop_ns(text, "lane")
 
 
 def lengthened(text, bits):
     """The deck with its transient stretched to a window of `bits`, keeping the deck's margin after it."""
     if bits < prbs.PERIOD + 1:
         raise ValueError(f"a window of {bits} bits misses some PRBS7 patterns; at least {prbs.PERIOD + 1} are needed")
-    stop = check_stop(bits=bits) + stop_time(text) - check_stop()
-    return TRAN.sub(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
+    return kit.with_stop(text, check_stop(bits=bits) + stop_time(text) - check_stop())
 
 
 def _say(line):
