@@ -48,36 +48,40 @@ the gains alone, but it moves the coarse null by up to six codes, which the fine
 Results
 -------
 
-Bench trim in the clean-clone sign-off run of c573683 (`signoff run signoff/tx.toml`, the same bench
+Bench trim in the clean-clone sign-off run of e97472b (`signoff run signoff/tx.toml`, the same bench
 as `signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), clkmux extracted (the folded
 netlist, doc/layout.rst), 50 ps bench clock edges, fine runs at 10 ps:
 
 =========================================  =======  =======  =======  =======  =======
 Figure                                     Typical  Slow     Cold     Fast     Limit
 =========================================  =======  =======  =======  =======  =======
-residual, 42 % clock (ps)                  0.05     1.02     0.95     0.05     5
+residual, 42 % clock (ps)                  0.05     0.67     0.95     0.05     5
 residual, 58 % clock (ps)                  0.42     0.28     0.55     0.50     5
-largest step, codes 1 to 255 (ps)          2.23     4.50     2.23     1.85     5
+largest step, codes 1 to 255 (ps)          2.23     4.47     2.23     1.85     5
 reversals                                  0        0        0        0        0
-null code, 42 % clock                      36.97    62.44    32.63    27.95
-null code, 58 % clock                      217.7    192.8    221.7    227.4
-codes from null to rail, 42 % clock        36.0     61.4     31.6     27.0
+null code, 42 % clock                      36.97    62.29    32.63    27.95
+null code, 58 % clock                      217.8    192.8    221.7    227.4
+codes from null to rail, 42 % clock        36.0     61.3     31.6     27.0
 codes from null to rail, 58 % clock        37.3     62.2     33.3     27.6
 first stage 20-80 % (ps)                   151      172      167      135
 DAC LSB (uA)                               1.24     1.42     1.04     1.32
-CPU (s), eight runs at once on 8 cores     408      325      367      422
+CPU (s), eight runs at once on 8 cores     249      229      261      260
 =========================================  =======  =======  =======  =======  =======
 
 With 5 ps fine runs, in the clean-clone run of b4dde8e, the residuals were 0.19, 1.13, 0.68 and
 0.30 ps with the 42 % clock and 0.53, 0.45, 0.92 and 0.14 ps with the 58 % clock, the nulls within
-0.25 code of these, and the step, reversals and first-stage edge the same.
+0.25 code of these, and the step, reversals and first-stage edge the same. The run of c573683, before
+the driver's segments, read 1.02 ps at slow with the 42 % clock and a 4.50 ps step there. The
+segments do not move the tables (the coarse deck with both drivers side by side gives the same
+table), but the new netlist's operating point resolves the retiming latches the other way at slow,
+and their kick on NBIAS moves the first codes (signoff/pending, table-settling).
 
 The drawn block's own configuration runs the 42 % half of this bench with clkmux alone from
 sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
 signoff/clkmux.toml, row trim_range_42_drawn). Its one row is the residual, so it runs the coarse
 transient only to code 96, which places the fine run on the same codes, and no DAC sweep; the step
-and reversals on the same netlist are the slice's rows. In the clean-clone run of c573683 it gave least
-even/odd of 0.05, 1.02, 0.95 and 0.05 ps at typical, slow, cold and fast, the same as the slice's
+and reversals on the same netlist are the slice's rows. In the clean-clone run of e97472b it gave least
+even/odd of 0.05, 0.67, 0.95 and 0.05 ps at typical, slow, cold and fast, the same as the slice's
 bench. An earlier run on Magic's own netlist gave 0.11, 0.09, 0.31 and 0.73 ps.
 
 Against the schematic's run before the drawing (0.74, 0.69, 0.24 and 0.51 ps of 42 % residual, steps

@@ -17,13 +17,15 @@ difference at the pad.
 
 ## Results
 
-The table gives every specification row built today, from the clean-clone sign-off run of c573683
+The table gives every specification row built today, from the clean-clone sign-off run of e97472b
 (`make test` on 8 cores). Run is the bench of `signoff run signoff/tx.toml` that printed the row,
 unless it names signoff/clkmux.toml. In View, extracted means clkmux extracted and every other block
 as its schematic with estimated wire loads. The logic rows are judged once, so their figure stands in
 the typical column, and the corner in a flow row's name is the kit's Liberty corner. In that run the
-drawn block's configuration ended SIGNOFF PASS and the slice's SIGNOFF OPEN: every row built was met
-and only the stretch row evenodd_trimmed_stretch, which gates nothing, was missed.
+drawn block's configuration ended SIGNOFF PASS and the slice's SIGNOFF OPEN: every row built was met,
+only the stretch row evenodd_trimmed_stretch, which gates nothing, was missed, and the nine locked rows
+not built yet were open. Rows with model in View come from the lane bench's model part, which runs
+before the transistor lane at the same corner.
 
 | Row | Typical | Slow | Cold | Fast | Limit | View | Run |
 |---|---|---|---|---|---|---|---|
@@ -31,40 +33,40 @@ and only the stretch row evenodd_trimmed_stretch, which gates nothing, was misse
 | prbs_bits_typ, bits compared | 128 | | | | at least 127 | extracted | lane |
 | prbs_errors, far-end PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | extracted | lane |
 | prbs_bits, bits compared | 128 | 128 | 128 | 128 | at least 127 | extracted | lane |
-| eye_height, far-end eye height (mV) | 144.7 | 134.5 | 147.2 | 148.4 | at least 60, at slow | extracted | lane |
-| eye_width, far-end eye width (UI) | 0.86 | 0.86 | 0.87 | 0.87 | at least 0.55, at slow | extracted | lane |
-| evenodd_trimmed, worst of 20 samples (ps) | 8.46 | | | | at most 16 | extracted | dccmc |
+| eye_height, far-end eye height (mV) | 143.7 | 132.7 | 143.5 | 147.1 | at least 60, at slow | extracted | lane |
+| eye_width, far-end eye width (UI) | 0.86 | 0.84 | 0.86 | 0.87 | at least 0.55, at slow | extracted | lane |
+| evenodd_trimmed, worst of 20 samples (ps) | 8.36 | | | | at most 16 | extracted | dccmc |
 | evenodd_untrimmed, 20 samples (ps) | 131 to 165 | | | | printed | extracted | dccmc |
-| evenodd_trimmed_stretch (ps) | 8.46 | | | | at most 8, stretch, not met | extracted | dccmc |
-| trim_range_42, least even/odd, 42 % clock (ps) | 0.05 | 1.02 | 0.95 | 0.05 | at most 5 | extracted | trim |
+| evenodd_trimmed_stretch (ps) | 8.36 | | | | at most 8, stretch, not met | extracted | dccmc |
+| trim_range_42, least even/odd, 42 % clock (ps) | 0.05 | 0.67 | 0.95 | 0.05 | at most 5 | extracted | trim |
 | trim_range_58, least even/odd, 58 % clock (ps) | 0.42 | 0.28 | 0.55 | 0.50 | at most 5 | extracted | trim |
-| trim_step, largest trim step (ps) | 2.23 | 4.50 | 2.23 | 1.85 | at most 5 | extracted | trim |
+| trim_step, largest trim step (ps) | 2.23 | 4.47 | 2.23 | 1.85 | at most 5 | extracted | trim |
 | trim_monotonic, trim reversals | 0 | 0 | 0 | 0 | 0 | extracted | trim |
-| deemphasis_max, at post code 13 (dB) | 6.73 | 6.57 | 6.40 | 6.74 | at least 6 | schematic | deemph |
-| deemphasis_step, largest step (dB) | 0.75 | 0.75 | 0.74 | 0.75 | at most 1 | schematic | deemph |
+| deemphasis_max, at post code 13 (dB) | 6.78 | 6.60 | 6.68 | 6.76 | at least 6 | schematic | deemph |
+| deemphasis_step, largest step (dB) | 0.75 | 0.75 | 0.76 | 0.75 | at most 1 | schematic | deemph |
 | deemphasis_monotonic, reversals | 0 | 0 | 0 | 0 | 0 | schematic | deemph |
 | return_loss, to 1.25 GHz (dB) | 19.2 | 18.2 | 18.7 | 19.0 | at least 12 | schematic | rloss |
-| energy, block by block (pJ/bit) | 15.79 | 14.02 | 13.97 | 17.83 | at most 22, at typical | extracted | lane |
-| handoff_setup, CMOS-input latches (ps) | 393 | 284 | 288 | 467 | at least 0 | extracted | handoff |
-| calibration_time, reset to DCC_DONE (word clocks) | 1638 | 1638 | 1638 | 1638 | at most 4096 | model | model |
-| model_agreement, eye height (%) | 3.7 | 8.0 | 1.4 | 1.5 | at most 20 | model against extracted | lane |
-| horizontal_margin at 1e-12, 1.2 ps rms jitter (UI) | 0.812 | 0.794 | 0.794 | 0.811 | at least 0, stretch | model | model |
+| energy, block by block (pJ/bit) | 15.79 | 14.03 | 13.98 | 17.82 | at most 22, at typical | extracted | lane |
+| handoff_setup, CMOS-input latches (ps) | 393 | 286 | 289 | 467 | at least 0 | extracted | handoff |
+| calibration_time, reset to DCC_DONE (word clocks) | 1638 | 1638 | 1638 | 1638 | at most 4096 | model | lane |
+| model_agreement, eye height (%) | 4.4 | 9.5 | 1.0 | 2.4 | at most 20 | model against extracted | lane |
+| horizontal_margin at 1e-12, 1.2 ps rms jitter (UI) | 0.812 | 0.794 | 0.797 | 0.811 | at least 0, stretch | model | lane |
 | logic_bench, failed checks | 0 | | | | 0 | RTL on the model | logic |
 | logic_reset, outputs unknown after reset | 0 | | | | 0 | RTL | reset |
-| logic_setup_slow, 5 % derate (ns) | 0.055 | | | | at least 0 | routed logic | flow |
-| logic_hold_slow, 5 % derate (ns) | 0.143 | | | | at least 0 | routed logic | flow |
-| logic_setup_fast, 5 % derate (ns) | 1.307 | | | | at least 0 | routed logic | flow |
-| logic_hold_fast, 5 % derate (ns) | 0.109 | | | | at least 0 | routed logic | flow |
+| logic_setup_slow, 5 % derate (ns) | 0.284 | | | | at least 0 | routed logic | flow |
+| logic_hold_slow, 5 % derate (ns) | 0.157 | | | | at least 0 | routed logic | flow |
+| logic_setup_fast, 5 % derate (ns) | 1.405 | | | | at least 0 | routed logic | flow |
+| logic_hold_fast, 5 % derate (ns) | 0.110 | | | | at least 0 | routed logic | flow |
 | logic_routing, router violations | 0 | | | | 0 | routed logic | flow |
 | comparator_offset_sigma, 20 samples (mV) | 1.12 | | | | at most 3.3 | schematic | dccmc |
-| trim_range_42_drawn, least even/odd, 42 % clock (ps) | 0.05 | 1.02 | 0.95 | 0.05 | at most 5 | extracted | trim, signoff/clkmux.toml |
+| trim_range_42_drawn, least even/odd, 42 % clock (ps) | 0.05 | 0.67 | 0.95 | 0.05 | at most 5 | extracted | trim, signoff/clkmux.toml |
 
 The locked rows of the duty tracking (evenodd_drift), the pre-cursor tap (three preshoot rows) and
 the 20 dB channel (five rows) are not built yet, so the slice is not signed off, and
 [signoff/pending](signoff/pending) lists them as such.
 
 The far-end eye at typical comes from the lane of the same run (clkmux extracted, code 37, 128 bits
-after 45 ns). Below it is the drawn clkmux, trim DAC on the left, clock
+from 60 ns). Below it is the drawn clkmux, trim DAC on the left, clock
 buffer in the middle and final muxes on the right (`make layout-png`).
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
@@ -82,7 +84,7 @@ checks for the rest and calls `make test`. Two commands do the work on a fresh m
 
 | Command | What it does |
 |---|---|
-| `make lane` | Compiles the RTL, draws and extracts clkmux, runs the model bench at typical, then the whole transistor lane at the code the logic found on the model: PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes doc/img/eye_typ.png, in about 17 CPU minutes. `CORNER=slow` picks another corner and `CODE=N` runs the lane alone at that code. |
+| `make lane` | Compiles the RTL, draws and extracts clkmux, runs the lane bench at typical: its model part (the code table, sensor and driver pulse, the logic's search on the model), then the whole transistor lane at the code the search found, PRBS7 from tx_logic in d_cosim through every block, the pads and the channel. It prints the figures and writes doc/img/eye_typ.png. It names each stage and each deck as it starts and gives each running deck's progress every minute. From a fresh clone of 9373a41 it took 10.7 minutes and 11.4 CPU minutes on this machine, with every figure the same as the sign-off run's. `CORNER=slow` picks another corner and `CODE=N` runs the lane alone at that code. |
 | `make test` | Builds from source, draws and extracts clkmux, runs the unit tests beside `signoff run` on both configurations in signoff/, then prints signoff/pending. |
 
 Only a run of `signoff run signoff/tx.toml` or `signoff run signoff/clkmux.toml` whose last line is
