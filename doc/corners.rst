@@ -40,7 +40,10 @@ data pairs went in, and clkmux_tb once more (``--bench clkmux_tb``) after the DA
 run again (``--bench dutysense_tb``, the four crossings three at a time) after the comparator got
 its preamplifier. The deck now holds the bias block for the preamplifier's tail, and it fits the
 poles to the filter's differential response (Duty sensor comparator). These runs use the schematic
-of every block, clkmux included.
+of every block, clkmux included. The de-emphasis, return-loss and handoff benches ran again
+(``--bench deemph --bench rloss --bench handoff``, one run at a time) after the driver's switched
+units became segments, the de-emphasis deck went to one transient a code, and the handoff bench to
+its settled start.
 
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
@@ -64,12 +67,12 @@ dutysense_tb     sensor slow pole (ns)                 at most 35     15.73     
 dutysense_tb     sensor supply current (uA)            under 100      51.01       42.34       48.57        46.90
 clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -50.35      -76.14      -53.06       -64.09
 padesd_cap       pad capacitance (fF)                  about 200      188.8       183.8       211.2        197.1
-deemph           de-emphasis, code 13 (dB)             at least 6     6.646       6.415       6.725        6.777
-deemph           largest step (dB)                     at most 1      0.7513      0.7379      0.7492       0.7527
+deemph           de-emphasis, code 13 (dB)             at least 6     6.678       6.750       6.761        6.826
+deemph           largest step (dB)                     at most 1      0.7522      0.7553      0.7515       0.7547
 deemph           reversals                             0              0           0           0            0
 rloss            return loss (dB)                      at least 12    17.29       19.3        18.1         20.18
-handoff          handoff setup (ps)                    above 0        416.9       300.3       457.3        426.2
-handoff          handoff hold (ps)                                    366.3       482.4       328.5        360.8
+handoff          handoff setup (ps)                    above 0        417.2       300.2       455.9        424.8
+handoff          handoff hold (ps)                                    367.7       483.4       330.0        362.1
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 
 Every block works at every crossing, and the locked rows that these benches carry (deemphasis_max,
@@ -95,7 +98,7 @@ mux2cmos_tb      36.2        39.3        33.9         36.8
 dutysense_tb     115.9       120.9       116.3        111.5
 clkmux_tb        28          29.3        28.2         28.3
 padesd_cap       0.3         0.3         0.2          0.2
-deemph           31.9        32.6        30           25.6
-rloss            2.5         1.2         1.3          1.2
-handoff          68.8        73.3        70.7         74.3
+deemph           12.1        11.4        13.3         10.9
+rloss            0.6         1.3         0.8          0.7
+handoff          52.6        59.2        73.7         57.7
 ===============  ==========  ==========  ===========  ============
