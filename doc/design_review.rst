@@ -127,13 +127,11 @@ list (signoff/pending).
      - Breaks CI
      - Tables at every 16th code and around the null, step and monotonicity from a DC sweep of the
        DAC current scaled by the transient gain, and a CPU budget for each bench.
-     - Every bench prints cpu_s. In the last clean-clone CI, on this machine's 8 cores at 2.0 GHz:
-       model 380 to 455 s a corner, lane 867 to 1089 s with its model, trim 419 to 517 s, handoff 189
-       to 195 s, dccmc 164 to 236 s a sample, logic 106 s, and the drawn block's trim bench 200 to 251
-       s a corner. That CI took 47 minutes (258 CPU minutes, both configurations and the four faults
-       included), over the 30 aimed at (open, ci-time). The CI before, on an earlier machine, took 25
-       minutes (139 CPU minutes), and the unchanged handoff bench there cost 89 to 101 s. ``make
-       trimfull`` runs all 256 codes at one corner (doc/trim.rst, 1391 CPU s, on the schematic).
+     - Every bench prints cpu_s, and doc/runtime.rst tables each bench's CPU at each corner in the
+       clean-clone runs of 9bc9010 and e97472b. The run of e97472b took 25.8 minutes on this
+       machine's 8 cores at 2.0 GHz (140.1 CPU minutes, both configurations and the faults
+       included), and the same code took 68.0 minutes on 2 cores. ``make trimfull`` runs all 256
+       codes at one corner (doc/trim.rst, 1391 CPU s, on the schematic).
    * - DR12
      - With retries up to 4096 word clocks, a search that times out printed 4096 and passed.
      - Breaks calibration_time
@@ -245,8 +243,8 @@ list (signoff/pending).
      - Each bench cut where a run measured it, with every row kept within its resolution
        (doc/runtime.rst).
      - Clean-clone ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` on 2, and the table of
-       every bench's CPU at each corner beside the run before (doc/runtime.rst). Open item ci-time
-       while a budget is missed.
+       every bench's CPU at each corner beside the run before (doc/runtime.rst): 25.8 minutes on 8
+       cores for e97472b and 68.0 on 2 for 9373a41 (the same code), within both budgets.
    * - DR24
      - Tracking that judges a code outside each chop state's bracket applies those codes to the DAC,
        which moves the clock by several steps while data flows (+9.8 ps at typical with +5 mV).

@@ -799,8 +799,8 @@ Model's even/odd 6 ps from the lane at slow (evenodd-model-gap)
    Analysis shows the figure within reach: the whole gap is the pattern term that the still-input
    table leaves out, and a model that carries the measured term meets 3 ps at every corner. It is
    not built, because the model must take its parameters from runs at the same corner in the
-   sign-off run, and two more runs of 7 to 9 CPU minutes at each corner, in both the model and the
-   lane bench, would add over an hour of CPU to a sign-off run that is already over its time
+   sign-off run, and two more runs of 7 to 9 CPU minutes at each corner of the lane bench would add
+   about an hour of CPU to a sign-off run that has about 4 minutes of its 30 left on 8 cores
    (Continuous integration over 30 minutes, below).
 
 NBIAS drift across the lane's window (nbias-drift)
@@ -879,9 +879,10 @@ Closed duty loop on three samples not finished (sweep-closedloop)
    The check is out of reach within a working session on this machine, and stays open until a run
    of about ten hours on three cores is made with the make target, outside CI.
 
-Continuous integration over 30 minutes
-   The last clean-clone ``.ci/run`` took 47 minutes on this machine (8 cores at 2.0 GHz, 258 CPU
-   minutes), where the same benches once took 25 minutes on a faster machine.
+Continuous integration over 30 minutes (closed)
+   Clean-clone ``.ci/run`` took 47 minutes on this machine (8 cores at 2.0 GHz, 258 CPU minutes),
+   where the same benches once took 25 minutes on a faster machine, and its CPU was past what 2
+   cores give in 110 minutes.
 
    1. The drawn block's extraction is simulated with each device's fingers folded into m (Extracted
       lane twice as slow, above), which made its benches 2.5 times faster.
@@ -890,9 +891,17 @@ Continuous integration over 30 minutes
       the wall time). The clean-clone run of 569e52b with it and the new flow bench (11 CPU minutes)
       took 42.4 minutes (242 CPU minutes), and the next one, of 1c5c8e7 with only a test and docs
       changed, 46.3 minutes (269 CPU minutes), so runs on this machine differ by 10 %.
+   4. The tables' coarse codes cut where the search never reads them, the trim and dccmc fine steps
+      at 10 ps, the lane's bits and the handoff's window (9bc9010): 34.3 minutes and 217 CPU minutes
+      on this machine, and 124.7 minutes under ``taskset -c 0,1`` on another one, still past both.
+   5. The model's figures printed by the lane bench in place of a second model bench at each
+      corner, the lane's and the handoff's settled start (a shorter transient), the dccmc trimmed
+      figure read from its fine run, dac-sign's reruns first among the faults and the flow on four
+      threads (doc/runtime.rst, Cuts). The clean clone of e97472b took 25.8 minutes and 140.1 CPU
+      minutes on 8 cores, 64.6 % of the CPU of 9bc9010 on the same machine with the same figures
+      within the resolutions the cuts were held to, and the same code (9373a41) took 68.0 minutes
+      under ``taskset -c 0,1``.
 
-   The benches that the locked rows need take about 240 CPU minutes here: 20 mismatch samples of
-   about 200 s, the transistor lane at four corners of 15 to 18 minutes each, the model, trim and
-   handoff benches at four corners, the flow and the faults' reruns (13 minutes of wall time, after
-   the rows). Spread over 8 cores with no idle time, that is still 30 minutes before the faults, so
-   30 minutes is out of reach on this machine without leaving out runs that the rows require.
+   Both budgets are met. The room left is about 4 minutes on 8 cores and 42 on 2; the tracking, the
+   second-temperature tables, the pre-cursor tap and the 20 dB lane still have to fit in it
+   (architecture, Verification: about 190 CPU minutes with them).

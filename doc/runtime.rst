@@ -28,6 +28,47 @@ measured once a corner, not twice as when a separate model bench printed the mod
 Runs
 ----
 
+Each run is a clean clone with an empty HOME, timed as a whole from ``.ci/run`` to its exit (wall
+time, and user plus system CPU of everything it started). The earlier record of 9bc9010, made on
+another machine of the same kind, took 39.8 minutes on 8 cores and 240 CPU minutes, and 124.7
+minutes under ``taskset -c 0,1``. This machine is faster, so the runs below are compared with each
+other only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 14 46
+
+   * - Tree
+     - Cores
+     - Wall (min)
+     - CPU (min)
+     - Verdicts
+   * - 9bc9010
+     - 8
+     - 34.3
+     - 217.0
+     - Every row and fault ran. Both configurations ended SIGNOFF FAIL on the lock check alone,
+       because the locked limits had changed since that tree (the model's figures under the lane,
+       the 20 dB rows moved). Spec 27 of 36 items, the nine open ones not built yet, faults 3 of 3.
+   * - e97472b
+     - 8
+     - 25.8
+     - 140.1
+     - clkmux SIGNOFF PASS. tx SIGNOFF OPEN on the nine locked rows not built yet (spec 27 of 36),
+       faults 3 of 3, lock passed. 409 unit tests passed.
+   * - 9373a41
+     - 2
+     - 68.0
+     - 130.0
+     - The same code as e97472b with the documents of its run, under ``taskset -c 0,1``. clkmux
+       SIGNOFF PASS, tx SIGNOFF OPEN on the same nine rows (spec 27 of 36), faults 3 of 3, 409
+       unit tests passed.
+
+So the run of e97472b took 64.6 % of the CPU of the run of 9bc9010 on the same machine. The rows'
+benches took 122.6 CPU minutes against 194.3, the faults' reruns 13.4 against 18.5, and build,
+extraction and unit tests the rest. On 2 cores the wall time came to the CPU over 2 plus 3
+minutes, and the CPU was 7 % less than on 8 cores, where the runs share the memory bandwidth and
+the clock of a fully loaded chip.
 
 Cuts
 ----

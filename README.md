@@ -90,9 +90,10 @@ checks for the rest and calls `make test`. Two commands do the work on a fresh m
 Only a run of `signoff run signoff/tx.toml` or `signoff run signoff/clkmux.toml` whose last line is
 SIGNOFF PASS is signed off.
 
-The last clean-clone `.ci/run`, of 1c5c8e7, took 46.3 minutes on this machine's 8 cores (2.0 GHz
-Xeon) and 269 CPU minutes, with the drawn block's configuration, the logic flow and the four planted
-faults' reruns, against the 30 minutes aimed at (signoff/pending, ci-time).
+A clean-clone `.ci/run` of e97472b took 25.8 minutes on this machine's 8 cores (2.0 GHz Xeon) and
+140.1 CPU minutes, with the drawn block's configuration, the logic flow and the planted faults'
+reruns; the same code (9373a41) under `taskset -c 0,1` took 68.0 minutes and 130.0 CPU minutes,
+within the 30 and 110 minutes aimed at (doc/runtime.rst).
 
 ## Documents
 
