@@ -63,6 +63,13 @@ other only.
      - The same code as e97472b with the documents of its run, under ``taskset -c 0,1``. clkmux
        SIGNOFF PASS, tx SIGNOFF OPEN on the same nine rows (spec 27 of 36), faults 3 of 3, 409
        unit tests passed.
+   * - a308415
+     - 8
+     - 23.3
+     - 130.4
+     - The code of e97472b with one helper for the decks' stop time, and the documents. clkmux
+       SIGNOFF PASS, tx SIGNOFF OPEN on the same nine rows, faults 3 of 3, 409 unit tests passed;
+       the sign-off table of every row the same as the run of e97472b's, figure for figure.
 
 So the run of e97472b took 64.6 % of the CPU of the run of 9bc9010 on the same machine. The rows'
 benches took 122.6 CPU minutes against 194.3, the faults' reruns 13.4 against 18.5, and build,
