@@ -187,21 +187,24 @@ def transient_stop(text):
     return float(found.group(1)) * SCALE[found.group(2).lower()]
 
 
-# A deck's own control-block tran line with its stop time in ns, as the lane and handoff decks give it
+# A deck's control-block tran line with its stop time in ns, as the lane and handoff decks give it
 TRAN_NS = re.compile(r"^(\s*tran\s+\S+\s+)([\d.]+)n\s*$", re.MULTILINE)
 
 
 def stop_ns(text, deck):
-    """Stop time in s of a deck's tran line in ns; a deck without one raises ValueError."""
-    found = TRAN_NS.search(text)
-    if not found:
-        raise ValueError(f"the {deck} deck has no tran line with a stop time in ns")
-    return float(found.group(2)) * 1e-9
+    """Stop time in s of a deck's tran line; a deck without one raises ValueError."""
+    stop = transient_stop(text)
+    if stop is None:
+        raise ValueError(f"the {deck} deck has no tran line with a stop time")
+    return stop
 
 
 def with_stop(text, stop):
     """The deck with the stop time of its tran line in ns set to `stop` in s."""
-    return TRAN_NS.sub(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
+    changed, count = TRAN_NS.subn(lambda found: f"{found.group(1)}{stop * 1e9:.6g}n", text, count=1)
+    if not count:
+        raise ValueError("the deck has no tran line with a stop time in ns to set")
+    return changed
 
 
 def deck_label(folder, name):
@@ -231,7 +234,7 @@ def run(deck_text, folder, name="run", minutes=30, stop=None):
     deck.write_text(deck_text if deck_text.rstrip().lower().endswith(".end") else deck_text + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     if label:
-        _say(f"{label}: {name} deck in {folder}")
+        say(f"{label}: {name} deck in {folder}")
         stop = stop if stop is not None else transient_stop(deck_text)
 
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
@@ -271,14 +274,14 @@ def _wait(process, deck, minutes, label, stop, tracker, shown=None):
             if time.monotonic() >= deadline:
                 raise SimulationError(f"ngspice had not finished {deck} after {minutes} minutes") from None
             if label:
-                _say(progress_line(label, tracker.latest, stop, _running_cpu(process.pid), shown))
+                say(progress_line(label, tracker.latest, stop, _running_cpu(process.pid), shown))
 
 
 # Decks of one bench run side by side in threads, so each line goes out in one write
 _SAY = threading.Lock()
 
 
-def _say(line):
+def say(line):
     with _SAY:
         sys.stderr.write(line + "\n")
         sys.stderr.flush()

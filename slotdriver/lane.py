@@ -64,10 +64,6 @@ def lengthened(text, bits):
     return kit.with_stop(text, check_stop(bits=bits) + stop_time(text) - check_stop())
 
 
-def _say(line):
-    kit._say(line)
-
-
 def average(time, value, start, stop):
     keep = (time >= start) & (time <= stop)
     if numpy.count_nonzero(keep) < 2:
@@ -258,7 +254,7 @@ def main(argv=None):
         code = options.code
         if code is None:
             from . import model
-            _say(f"lane: model part at {corner}")
+            kit.say(f"lane: model part at {corner}")
             predicted = model.run_model(header, netlist, folder / "model", vdd)
             code = int(predicted["code"])
         model_part = {} if predicted is None else model_figures(predicted) | {"model_cpu_s": kit.cpu_seconds()}
@@ -266,19 +262,19 @@ def main(argv=None):
         # With no code from the search there is nothing to run the lane at, so the bench ends here
         # with the model's figures, calibration_time among them, and exits 0 so that signoff keeps them
         if predicted is not None and not predicted["dcc_done"]:
-            _say(f"lane: the search ended in DCC_FAIL with the code parked at {code}, so no transistor lane runs")
+            kit.say(f"lane: the search ended in DCC_FAIL with the code parked at {code}, so no transistor lane runs")
             for line in figure_lines(model_part, {"cpu_s": kit.cpu_seconds()}):
                 print(line)
             return 0
 
-        _say("lane: compiling the logic")
+        kit.say("lane: compiling the logic")
         rtl.compile_tx(folder, code, LOGIC_SETTLE, corner)
         (folder / "lane.raw").unlink(missing_ok=True)
         text = deck(header, netlist)
         if options.bits != CHECKED_BITS:
             text = lengthened(text, options.bits)
         stop = stop_time(text)
-        _say(f"lane: transistor lane, {stop * 1e9:g} ns")
+        kit.say(f"lane: transistor lane, {stop * 1e9:g} ns")
         kit.run(text, folder, "lane", minutes=40, stop=stop)
         vectors = waves.read_raw(folder / "lane.raw")
         values, eye = figures(vectors, vdd, code, folder, predicted, bits=options.bits)

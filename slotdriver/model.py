@@ -58,7 +58,7 @@ class ModelError(RuntimeError):
 
 def stage(text):
     """What the bench is doing, on stderr, where signoff keeps it in the bench's log."""
-    kit._say(f"model: {text}")
+    kit.say(f"model: {text}")
 
 
 # Bathtub

@@ -119,3 +119,12 @@ def test_run_reports_progress_and_logs_as_without(tmp_path, monkeypatch, capsys)
     assert len(lines) > 1 and all(line.startswith("test: loud/rc ") for line in lines[1:])
     # the deck's own tran line gives the stop time
     assert any(re.search(r"transient at [\d.]+ of 400\.0 ns", line) for line in lines[1:])
+
+
+def test_with_stop_sets_the_ns_tran_line_and_refuses_a_deck_without_one():
+    text = ".control\ntran 10p 24n\n.endc\n"
+    assert kit.stop_ns(kit.with_stop(text, 40e-9), "hand") == pytest.approx(40e-9)
+    with pytest.raises(ValueError):
+        kit.with_stop("* no analysis\n.end\n", 40e-9)
+    with pytest.raises(ValueError):
+        kit.stop_ns("* no analysis\n.end\n", "hand")
