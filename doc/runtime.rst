@@ -70,6 +70,12 @@ other only.
      - The code of e97472b with one helper for the decks' stop time, and the documents. clkmux
        SIGNOFF PASS, tx SIGNOFF OPEN on the same nine rows, faults 3 of 3, 409 unit tests passed;
        the sign-off table of every row the same as the run of e97472b's, figure for figure.
+   * - 0720b65
+     - 8
+     - 25.2
+     - 136.1
+     - a308415 with the stop-time helper reading the deck through the parser kit already had. The
+       same verdicts, 410 unit tests passed, the same sign-off table figure for figure.
 
 So the run of e97472b took 64.6 % of the CPU of the run of 9bc9010 on the same machine. The rows'
 benches took 122.6 CPU minutes against 194.3, the faults' reruns 13.4 against 18.5, and build,
