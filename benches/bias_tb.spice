@@ -5,7 +5,7 @@ Vsupply vdd 0 {vdd}
 Iref 0 irefsrc pwl(0 0 2n 100u)
 Rref irefsrc iref 50
 
-Xbias iref nbias vdd 0 bias
+Xbias iref nbias lineg vdd 0 bias
 
 * tail gates of the slice
 Vdriver tdrv 0 0.3

@@ -11,7 +11,7 @@ VMUX VDDMUX 0 {vdd}
 VLD VDDLD 0 {vdd}
 IIREF 0 IREFS 100u
 RIREF IREFS IREF 50
-XBIAS IREF NBIAS VDDLD 0 bias
+XBIAS IREF NBIAS LINEG VDDLD 0 bias
 
 * bench clock through 50 ohm
 VCKP CKPS 0 PULSE({vdd-0.6} {vdd} 100p {ramp} {ramp} {duty*period-ramp} {period})
@@ -46,7 +46,7 @@ RPBP MH PBP 50
 RPBN ML PBN 50
 
 XDUT CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
-+ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
++ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX 0 clkmux
 
 * the predriver as the muxes' load, its outputs on the driver's gate load
 XPRE MAINP MAINN POSTP POSTN MOP MON POP PON NBIAS VDDLD 0 predriver

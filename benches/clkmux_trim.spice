@@ -19,7 +19,7 @@ VDRV VDDDRV 0 {vdd}
 * reference current through 50 ohm, on from the operating point
 IIREF 0 IREFS 100u
 RIREF IREFS IREF 50
-XBIAS IREF NBIAS VDDBIAS 0 bias
+XBIAS IREF NBIAS LINEG VDDBIAS 0 bias
 
 * bench clock through 50 ohm
 VCKP CKPS 0 PULSE({vdd-0.6} {vdd} 1n {ramp} {ramp} {duty*period-ramp} {period})
@@ -58,7 +58,7 @@ VP3 POSTS3 0 {vdd}
 
 * clock buffer, trim DAC and both final muxes
 XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
-+ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
++ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX 0 clkmux
 
 * clock loads: duty sensor, divider and the five retiming latches wired as in the lane
 XSENSE CK CKB CHOP WCLK CMP NBIAS VDDLAT 0 dutysense
@@ -108,6 +108,7 @@ CWPON PON 0 30f
 CWTXP TXP 0 20f
 CWTXN TXN 0 20f
 CWNBIAS NBIAS 0 50f
+CWLINEG LINEG 0 20f
 
 .options method=gear reltol=1e-3
 .control

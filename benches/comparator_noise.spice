@@ -10,7 +10,7 @@ Vbias vddbias 0 {vdd}
 * reference current through 50 ohm, on from the operating point
 IIREF 0 irefs 100u
 RIREF irefs iref 50
-XBIAS iref nbias vddbias 0 bias
+XBIAS iref nbias lineg vddbias 0 bias
 
 * clock averages through 50 ohm, the noise run's input on CKMP
 Vckp ckps 0 dc {common+difference/2} ac 1

@@ -5,9 +5,10 @@ VBIAS VDDBIAS 0 {vdd}
 VCLK VDDCLK 0 {vdd}
 IIREF 0 IREFS 100u
 RIREF IREFS IREF 50
-XBIAS IREF NBIAS VDDBIAS 0 bias
+XBIAS IREF NBIAS LINEG VDDBIAS 0 bias
 * estimated wire load
 CWNBIAS NBIAS 0 50f
+CWLINEG LINEG 0 20f
 
 * bench clock held at its crossing, so the first stage splits its current evenly
 VCKP CKPS 0 {vdd-0.3}
@@ -46,7 +47,7 @@ RB3 DCCB3S DCCB3 50
 RSG SIGNS SIGN 50
 
 * DAC into the clock buffer, output currents through 0 V probes
-XDAC DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN OUTP OUTN NBIAS VDDCLK 0 dccdac
+XDAC DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN OUTP OUTN NBIAS LINEG VDDCLK 0 dccdac
 VOUTP DACP OUTP 0
 VOUTN DACN OUTN 0
 XBUF CKP CKN DACP DACN CK CKB NBIAS VDDCLK 0 clkbuf

@@ -15,7 +15,7 @@ vbias vddbias 0 {vdd}
 * reference current through 50 ohm
 iiref 0 irefs dc 100u
 riref irefs iref 50
-xbias iref nbias vddbias 0 bias
+xbias iref nbias lineg vddbias 0 bias
 
 * predriver inputs, CML levels through 50 ohm: 6 UI high from launch, post input one UI later
 vmip smip 0 pulse({vdd-swing} {vdd} {launch} {ramp} {ramp} {2.4n-ramp} 100n)

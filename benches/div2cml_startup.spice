@@ -12,7 +12,7 @@ VLAT VDDLAT 0 {vdd}
 * reference current ramps up with the clock already running
 iiref 0 irefs pwl(0 0 2n 100u)
 riref irefs iref 50
-xbias IREF NBIAS VDDBIAS 0 bias
+xbias IREF NBIAS LINEG VDDBIAS 0 bias
 
 * bench clock, 42 % duty, through 50 ohm
 VCKP ckps 0 PULSE({vdd-0.6} {vdd} 1n {ramp} {ramp} {duty*period-ramp} {period})
@@ -29,7 +29,7 @@ VHI DHI 0 {vdd}
 VLO DLO 0 {vdd-0.6}
 
 xclkmux ckp ckn DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW SIGN
-+ DHI DLO DLO DHI DHI DLO DLO DHI MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
++ DHI DLO DLO DHI DHI DLO DLO DHI MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX 0 clkmux
 
 * the five retiming latches on CK, as in the lane
 xlat1 DHI DLO CKB CK Q1P Q1N NBIAS VDDLAT 0 latchcml
@@ -52,6 +52,7 @@ CWCKB CKB 0 40f
 CWD D625 0 8f
 CWDB D625B 0 8f
 CWNB NBIAS 0 50f
+CWLG LINEG 0 20f
 
 .options method=gear reltol=1e-3
 .control

@@ -12,7 +12,7 @@ vesd vddesd 0 {vdd}
 * reference current through 50 ohm
 iiref 0 irefs pwl(0 0 2n 100u)
 riref irefs iref 50
-xbias iref nbias vddbias 0 bias
+xbias iref nbias lineg vddbias 0 bias
 
 * data, CML levels through 50 ohm
 vmain dmain 0 pulse(0 1 1n 80p 80p 720p 1.6n)

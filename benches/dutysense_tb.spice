@@ -28,7 +28,7 @@ Vbias vddbias 0 {vdd}
 * reference current through 50 ohm, on from the operating point
 IIREF 0 irefs 100u
 RIREF irefs iref 50
-XBIAS iref nbias vddbias 0 bias
+XBIAS iref nbias lineg vddbias 0 bias
 
 Xa ckpa ckna chop wclk cmpa nbias vdda 0 dutysense
 Xb ckpb cknb chop wclk cmpb nbias vddb 0 dutysense

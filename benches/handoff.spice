@@ -22,7 +22,7 @@ VBIAS VDDBIAS 0 {vdd}
 * reference current through 50 ohm, on in the operating point
 IIREF 0 IREFS DC 100u
 RIREF IREFS IREF 50
-XBIAS IREF NBIAS VDDBIAS 0 bias
+XBIAS IREF NBIAS LINEG VDDBIAS 0 bias
 
 * bench clock through 50 ohm
 VCKP CKPS 0 PULSE({vdd-0.6} {vdd} 100p {ramp} {ramp} {duty*period-ramp} {period})
@@ -46,7 +46,7 @@ RRST RSTS RST 50
 
 * clock buffer and both final muxes
 XCLK CKP CKN 0 0 0 0 0 0 0 0 0 0 0 SIGN MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB
-+ NBIAS VDDCLK VDDMUX 0 clkmux
++ NBIAS LINEG VDDCLK VDDMUX 0 clkmux
 
 * clock division
 XDIV CK CKB D625 D625B NBIAS VDDDIV 0 div2cml
@@ -82,6 +82,7 @@ CLOADN PADN 0 200f
 
 * estimated wire loads, as in the lane
 CWNB NBIAS 0 50f
+CWLG LINEG 0 20f
 CWCK CK 0 40f
 CWCKB CKB 0 40f
 CWD1 D625 0 8f

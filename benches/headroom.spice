@@ -19,7 +19,7 @@ vbias vddbias 0 {vdd}
 * reference current through 50 ohm
 iiref 0 irefs dc 100u
 riref irefs iref 50
-xbias iref nbias vddbias 0 bias
+xbias iref nbias lineg vddbias 0 bias
 
 * bench clock through 50 ohm: twelve cycles, then CKP stays high
 vckp ckps 0 pulse({vdd} {vdd-0.6} 1n 50p 50p 350p 800p 12)
@@ -45,7 +45,7 @@ rdrven drvens drven 50
 
 * clock buffer, trim DAC and both final muxes
 xclkmux ckp ckn 0 0 0 0 0 0 0 0 0 0 0 sign map man mbp mbn pap pan pbp pbn mainp mainn postp postn ck ckb
-+ nbias vddclk vddmux 0 clkmux
++ nbias lineg vddclk vddmux 0 clkmux
 
 * clock division, CML part
 * The divider starts in a set state, so every corner ends with D625 high and cml2cmos's diode side on.

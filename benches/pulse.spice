@@ -14,7 +14,7 @@ Vpad vddpad 0 {vdd}
 * reference current through 50 ohm
 Iiref 0 irefs dc 100u
 Riref irefs iref 50
-xbias iref nbias vddbias 0 bias
+xbias iref nbias lineg vddbias 0 bias
 
 * main mux output, one bit at CML levels through 50 ohm
 Vmip mips 0 pulse({vdd-swing} {vdd} {launch} {ramp} {ramp} {unit-ramp} 1)

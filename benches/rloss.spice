@@ -14,7 +14,7 @@ vbias vddbias 0 {vdd}
 * reference current through 50 ohm
 iiref 0 irefs dc 100u
 riref irefs iref 50
-xbias iref nbias vddbias 0 bias
+xbias iref nbias lineg vddbias 0 bias
 
 * static predriver inputs through 50 ohm
 vmip smip 0 {vdd}

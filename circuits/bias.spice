@@ -1,5 +1,5 @@
 * NBIAS gate line for every CML tail
-.subckt bias IREF NBIAS VDD VSS
+.subckt bias IREF NBIAS LINEG VDD VSS
 
 * We set NBIAS so that a line unit carries its share of the copied reference at the Vds that the
 * driver's tails see. The line units' drains are held by a cascode whose gate hangs a resistor drop
@@ -30,6 +30,7 @@ XMpdiode PMIR PMIR VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=32 as=0.6p ad=0.6p ps
 XMpout NBIAS PMIR VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=192 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * line cascode gate, a replica of the driver's output drop
+* LINEG is a port, so the trim DAC's reference copies a line unit with its cascode as well
 * 3 kohm typ (11.5 sq) at 100 uA: puts the line units at 0.35 V of Vds at typical and 0.23 V at slow
 XRA VDD LINEG VSS rppd w=1u l=11.54u b=0 m=1
 * diode, as XMCR: the replica unit below it sits at the line units' Vds

@@ -1,23 +1,29 @@
 * sign-magnitude offset current DAC for the clock buffer's first stage
-.subckt dccdac DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN OUTP OUTN NBIAS VDD VSS
+.subckt dccdac DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN OUTP OUTN NBIAS LINEG VDD VSS
 
 * reference for the LSB line
-* 0.92 um of the 4 um bias unit: 23 uA. The drawn block's wiring made the trim law about a quarter
-* steeper, and 25 uA gave a 5.1 ps step at slow near the rails. 21 uA took the 42 % null at fast to
-* 17 codes from the rail.
-XREF PREF NBIAS VSS VSS sg13_lv_nmos w=0.92u l=1u m=1 as=0.28p ad=0.28p ps=2.5u pd=2.5u
-* 4 um PMOS diode: about 0.2 V overdrive at 23 uA
-XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* matched to XPD: 23 uA into the LSB diode
-XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* One whole bias unit on NBIAS, its drain held at the line's own Vds by a cascode on the bias
+* block's LINEG, so it carries the same 100 uA as a line unit at every corner. A 0.92 um device
+* with its drain a PMOS diode drop below VDD drew 7 to 25 % more than a tail-like copy, and the
+* trim gain doubled from cold to slow.
+XREF REFX NBIAS VSS VSS sg13_lv_nmos w=4u l=1u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 8u/1u, as the bias block's line cascodes
+XREFC PREF LINEG REFX VSS sg13_lv_nmos w=8u l=1u m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* PMOS diode, 16 fingers of 4u/1u at about 6 uA each. The low density keeps Vsd(sat) of the
+* mirror near 0.16 V at cold, where NCAS leaves it only 0.2 V. The single 4 um pair ran out of Vds
+* there and passed 89 % of the reference.
+XPD PREF PREF VDD VDD sg13_lv_pmos w=4u l=1u m=16 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 4 of the 16 fingers, 25 uA into the LSB diode. An LSB of 2.7 to 3.0e-3 of the first stage's tail
+* keeps the 42 % null at fast with 3 sigma of mismatch and 4 sigma of offset inside 127 codes, and
+* the largest step at slow near 3.5 ps.
+XPM NCAS PREF VDD VDD sg13_lv_pmos w=4u l=1u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cascode diode, 17 fingers of the 0.5 um unit cascode, so each cell's drain sits at NLSB. Every
 * cascode is built from the same 0.5 um finger: one wide cascode per cell sat at another threshold
 * than the binary cells' narrow ones, and each major carry stepped 1.32 LSB
 XCD NCAS NCAS NLSB VSS sg13_lv_nmos w=0.5u l=0.13u m=17 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* 17 units share 23 uA, so one unit sinks about 1.35 uA (one LSB, about 1.5 ps at typical). The
-* slow corner has twice the fast corner's gain, so this is set by the 5 ps step at slow near the
-* rails. With 12 units the full scale also stopped the clock at code 255 with a 42 % clock at slow,
-* and a stopped clock stops WCLK and the search with it.
+* 17 units share 25 uA, so one unit sinks about 1.45 uA at typical. With 12 units the full scale
+* stopped the clock at code 255 with a 42 % clock at slow, and a stopped clock stops WCLK and the
+* search with it.
 XND NLSB NLSB VSS VSS sg13_lv_nmos w=4u l=1u m=17 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * The cells are cascoded and steered, so a code change moves neither their drains nor NLSB. With

@@ -6,11 +6,11 @@
 + VDDBIAS VDDCLK VDDMUX VDDSNS VDDDIV VDDC2C VDDDVC VDDTREE VDDLAT VDDPRE VDDDRV VDDPAD VSS
 
 * bias
-xbias IREF NBIAS VDDBIAS VSS bias
+xbias IREF NBIAS LINEG VDDBIAS VSS bias
 
 * clock buffer, trim DAC and both final muxes
 xclkmux CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
-+ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS clkmux
++ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX VSS clkmux
 
 * duty sensor on the mux clock pins
 xsense CK CKB CHOP WCLK CMP NBIAS VDDSNS VSS dutysense
@@ -89,4 +89,6 @@ cwpon PON VSS 30f
 cwtxp TXP VSS 20f
 cwtxn TXN VSS 20f
 cwnbias NBIAS VSS 50f
+* LINEG runs beside NBIAS from the bias block to clkmux only
+cwlineg LINEG VSS 20f
 .ends lane

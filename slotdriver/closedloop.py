@@ -73,9 +73,9 @@ RRST RSTS RST 50
 
 * The kit draws each device's mismatch in instance order, so the trim bench's instances come first and
 * in its order. A seed then gives these devices the values of the short method's code tables.
-XBIAS IREF NBIAS VDDBIAS 0 bias
+XBIAS IREF NBIAS LINEG VDDBIAS 0 bias
 XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
-+ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
++ MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX 0 clkmux
 XSENSE CK CKB CHOP WCLK CMP NBIAS VDDLAT 0 dutysense
 XDIV CK CKB D625 D625B NBIAS VDDDIV 0 div2cml
 XLAT1 E EB CKB CK MAP MAN NBIAS VDDLAT 0 latchcml
@@ -142,6 +142,7 @@ CWPOP POP 0 30f
 CWPON PON 0 30f
 CWCMP CMP 0 5f
 CWNBIAS NBIAS 0 50f
+CWLINEG LINEG 0 20f
 {driver_wires}
 * logic: tx_logic in d_cosim, calibrating from reset
 ALOGIC_IN [CK312 RST CMP] [DCK312 DRST DCMP] LOGIC_ADC
