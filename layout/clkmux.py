@@ -946,34 +946,53 @@ def draw_dccdac(layout):
     for net, ys in risers.items():
         m3.wire(net, DAC_RISER[net], feet[net], max(ys))
 
-    # reference: XREF by the left edge, the matched pmos pair beside it
-    yr = y_edge + UNIT_W + 1.2
-    xref = Row(s, "nmos", 1.8, yr + 0.08, 0.92, 1.0, ["NBIAS"], top={"NBIAS"})
-    xref.extend([0], y_edge + UNIT_W + 0.3)
-    x0, c0, x1, c1 = xref.bar["NBIAS"]
-    yc = gate_via(s, xref.bar["NBIAS"], x0 + 0.3)
-    s.rect("m2", 0.0, yc - 0.15, x0 + 0.45, yc + 0.15)
-    ports["NBIAS"] = ("m2", (0.0, yc - 0.15, 0.6, yc + 0.15))
-    xp = 4.6
-    # strips PREF, PREF, VDD, NCAS, VDD, PREF, PREF: XPD, XPM, XPM, XPD
-    gates = [None, "PREF", "PREF", "PREF", "PREF", None]
-    pair = Row(s, "pmos", xp, yr, 2.0, 1.0, gates, top=set())
-    yt_pref, yt_ncas = yr + 0.1, yr + 0.6
-    xs = [strip_via(s, pair.strips[k], yt_pref) for k in (0, 1, 5, 6)]
-    xs.append(strip_via(s, xref.strips[1], yt_pref))
-    s.rect("m2", min(xs) - 0.2, yt_pref, max(xs) + 0.2, yt_pref + BAR_H)
-    xg = pair.fingers[1][0] + 0.3
-    gate_via(s, pair.bar["PREF"], xg)
-    s.rect("m2", xg - 0.145, pair.bar["PREF"][1] - 0.1, xg + 0.145, yt_pref + BAR_H)
-    xn = strip_via(s, pair.strips[3], yt_ncas)
-    s.rect("m2", DAC_NCAS_X - 0.2, yt_ncas, xn + 0.2, yt_ncas + BAR_H)
+    # reference: one bias unit and its LINEG cascode in an nmos row by the left edge, the pmos mirror
+    # in one row above it. Both gate bars face up, so the sources run down to the edge dummies' VSS bar.
+    yn = y_edge + UNIT_W + 1.28
+    ref = Row(s, "nmos", 1.8, yn, UNIT_W, UNIT_L, [None, "NBIAS", "LINEG", "LINEG", None],
+              top={"NBIAS", "LINEG"})
+    ref.extend([0, 1], y_edge + UNIT_W + 0.3)
+    yt_refx, yt_pref_n = yn + 0.1, yn + 3.4
+    xs = [strip_via(s, ref.strips[k], yt_refx) for k in (2, 4, 5)]
+    s.rect("m2", min(xs) - 0.2, yt_refx, max(xs) + 0.2, yt_refx + BAR_H)
+    x_pref = strip_via(s, ref.strips[3], yt_pref_n)
+    ports_y = {}
+    for net, x in (("NBIAS", ref.fingers[1][0] + 0.3), ("LINEG", ref.fingers[2][0] + 0.3)):
+        yc = gate_via(s, ref.bar[net], x)
+        s.rect("m2", 0.0, yc - 0.15, x + 0.145, yc + 0.15)
+        ports[net] = ("m2", (0.0, yc - 0.15, 0.6, yc + 0.15))
+        ports_y[net] = yc
+
+    # mirror: XPD and XPM in pairs of fingers sharing a drain, D D M D D D D M D D, between dummies
+    # tied to VDD, so XPM's centroid is the row's
+    xp = 2.2
+    yp = yn + UNIT_W + 1.8
+    drains = ["PREF", "PREF", "NCAS", "PREF", "PREF", "PREF", "PREF", "NCAS", "PREF", "PREF"]
+    mirror = Row(s, "pmos", xp, yp, UNIT_W, UNIT_L, [None] + ["PREF"] * 20 + [None], top=set())
+    nets = ["VDD", "VDD"]
+    for net in drains:
+        nets += [net, "VDD"]
+    nets.append("VDD")
+    yt_pref, yt_ncas = yp + 0.1, yp + 0.7
+    for net, yt in (("PREF", yt_pref), ("NCAS", yt_ncas)):
+        xs = [strip_via(s, mirror.strips[k], yt) for k, n in enumerate(nets) if n == net]
+        left = DAC_NCAS_X if net == "NCAS" else min(xs + [x_pref])
+        s.rect("m2", left - 0.2, yt, max(xs) + 0.2, yt + BAR_H)
+    # PREF: the cascode's drain up to the mirror's drains, through the mirror's gate bar
+    gate_via(s, mirror.bar["PREF"], x_pref)
+    s.rect("m2", x_pref - 0.145, yt_pref_n, x_pref + 0.145, yt_pref + BAR_H)
     cut_at(s, "v2", DAC_NCAS_X, yt_ncas + BAR_H / 2)
     m3.wire("NCAS", DAC_NCAS_X, ncas_y[0] - 0.145, yt_ncas + BAR_H)
-    y_nt = yr + 2.6
-    tap_row(s, "n", xp - 0.2, y_nt, pair.right + 0.2)
-    pair.extend([2, 4], y_nt + 0.5)
-    s.rect("nwell", xp - 0.44, yr - 0.31, pair.right + 0.44, y_nt + 1.24)
+    y_nt = yp + UNIT_W + 0.6
+    tap_row(s, "n", xp - 0.2, y_nt, mirror.right + 0.2)
+    mirror.extend([k for k, n in enumerate(nets) if n == "VDD"], y_nt + 0.5)
+    # the end sources are VDD as the dummies' ties, so each tie runs on over its neighbour strip
+    c0 = yp + UNIT_W + 0.25
+    s.rect("m1", mirror.strips[0][0], c0, mirror.strips[1][1], c0 + CONT)
+    s.rect("m1", mirror.strips[-2][0], c0, mirror.strips[-1][1], c0 + CONT)
+    s.rect("nwell", xp - 0.44, yp - 0.31, mirror.right + 0.44, y_nt + 1.24)
     top = y_nt + 1.3
+    pair = mirror
 
     # rails: VDD band on top, both edges tied down to the taps and the VSS band
     s.vias("m1", "m3", xp, y_nt + 0.1, pair.right, y_nt + 0.9)
@@ -1284,6 +1303,19 @@ def draw_clkmux(layout):
     top.vias("m3", "m4", x_bl - w / 2, y_over - 0.3, x_bl + w / 2, y_over + 0.3)
     top.rect("m3", x_bl - w / 2, yn, x_bl + w / 2, y_over + 0.3)
 
+    # LINEG, the bias line's cascode gate, one track above NBIAS over the DAC to a pin on the top edge
+    # above the buffer's bias riser
+    y_lineg = y_over + 1.0
+    x_lg = 1.55
+    x0, y0, x1, y1 = dacp["LINEG"][1]
+    yc = (y0 + y1) / 2
+    top.rect("m2", x_lg - 0.2, yc - 0.15, x1, yc + 0.15)
+    top.vias("m2", "m3", x_lg - 0.2, yc - 0.15, x_lg + 0.2, yc + 0.15)
+    top.rect("m3", x_lg - 0.2, yc - 0.15, x_lg + 0.2, y_lineg + 0.3)
+    top.vias("m3", "m4", x_lg - 0.2, y_lineg - 0.3, x_lg + 0.2, y_lineg + 0.3)
+    top.rect("m4", x_lg - 0.2, y_lineg - 0.3, x_bl + w / 2, y_lineg + 0.3)
+    labels["LINEG"] = ("m4", (x_bl - 2.4, y_lineg - 0.3, x_bl + w / 2, y_lineg + 0.3))
+
     # clock supply: the DAC's VDD row and the buffer's joined on Metal4
     x0, y0, x1, y1 = dacp["VDD"][1]
     bx0, by0, bx1, by1 = bufp["VDD"][1]
@@ -1292,7 +1324,7 @@ def draw_clkmux(layout):
     top.rect("m4", bx1 - 8.0, by0, bx1 - 4.0, y1)
     top.vias("m3", "m4", bx1 - 8.0, by0, bx1 - 4.0, by1)
     labels["VDDCLK"] = ("m4", (x0, y0, x0 + 3.0, y1))
-    top_y = max(top_y, y_over + 0.6)
+    top_y = max(top_y, y_lineg + 0.3)
     top.size = (right, top_y)
     return top, labels
 
