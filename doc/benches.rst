@@ -107,6 +107,10 @@ Other decks
    * - benches/headroom.spice
      - every tail and CML swing of the lane at its operating point (doc/headroom.rst)
      - currents, Vds, swings
+   * - benches/dccdac_op.spice
+     - the trim DAC at code 128, biased from the bias block into the clock buffer's first stage
+       (Duty trim code law, Gain against temperature)
+     - the reference's and the PMOS mirror's current and Vds beside a bias line unit's
    * - unit decks (latch_tb, mux2cmos_tb, div_chain_tb, driver_tb and others)
      - each block with its next stage as load
      - swings, currents, delays

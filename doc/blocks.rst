@@ -20,12 +20,13 @@ Ports
 ============  ==============================================================================  ==========================================
 Block         Ports                                                                           Notes
 ============  ==============================================================================  ==========================================
-bias          IREF NBIAS VDD VSS                                                              100 uA into a diode NMOS
+bias          IREF NBIAS LINEG VDD VSS                                                        100 uA into a diode NMOS; LINEG is the
+                                                                                              line cascodes' gate
 clkbuf        CKP CKN DACP DACN CK CKB NBIAS VDD VSS                                          DACP/DACN are the first stage's outputs
-dccdac        DCCT0..DCCT6 DCCB0..DCCB3 SIGN OUTP OUTN NBIAS VDD VSS                          sinks its current from OUTP when SIGN is 1
+dccdac        DCCT0..DCCT6 DCCB0..DCCB3 SIGN OUTP OUTN NBIAS LINEG VDD VSS                    sinks its current from OUTP when SIGN is 1
 mux2cml       AP AN BP BN CK CKB YP YN NBIAS VDD VSS                                          Y = A while CK is high
 clkmux        CKP CKN DCCT0..DCCT6 DCCB0..DCCB3 SIGN MAP MAN MBP MBN PAP PAN PBP PBN          clkbuf, dccdac and both mux2cml, drawn
-              MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS                          (doc/layout.rst); CK/CKB are the mux
+              MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX VSS                    (doc/layout.rst); CK/CKB are the mux
                                                                                               clock pins
 dutysense     CKMP CKMN CHOP WCLK CMP NBIAS VDD VSS                                           CMP is high when CKMP averages higher,
                                                                                               with CHOP low

@@ -214,7 +214,9 @@ list (signoff/pending).
      - Breaks calibration on a fraction of a percent of parts at fast
      - No smaller step at slow. The cause of the gain's temperature dependence is recorded in
        doc/trim.rst (Gain against temperature): the DAC's reference copies NBIAS at another Vds than
-       the tails, and its share of the tail current rises by 1.35 from cold to slow.
+       the tails, and its share of the tail current rises by 1.35 from cold to slow. With the
+       tail-like reference the sum at fast is about 107 codes on bench trim (Duty trim code law,
+       Results); the lane's model part has not been run on it.
      - The lane bench's model part prints cal_cycles_shifted at every corner: the 42 % table shifted by plus and minus
        3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset. It stands in
        signoff/pending while it fails.
@@ -234,8 +236,11 @@ list (signoff/pending).
      - Breaks the trimmed even/odd in operation
      - A DAC reference biased like a tail, a comparator threshold trim and background tracking that
        judges by moving the threshold, never the DAC.
-     - Not built yet. Row evenodd_drift (model, slow process and supply, a ramp from -40 to 105 C and
-       back) stands in signoff/pending as not built.
+     - The DAC reference is built as a bias unit on LINEG, with the LSB at about 2.9e-3 of the first
+       stage's tail (Duty trim code law, Gain against temperature): between cold and slow the 42 %
+       null now moves 4.8 codes, against 29.7. The threshold trim and tracking are not built yet, and
+       row evenodd_drift (model, slow process and supply, a ramp from -40 to 105 C and back) stands
+       in signoff/pending as not built.
    * - DR23
      - 248 CPU minutes is over CI's 120 minutes on a machine with 2 cores, and the run took 42.5
        minutes on 8 against the 30 aimed at.

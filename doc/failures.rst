@@ -98,6 +98,22 @@ Full-scale trim code stopped the clock
    kept the clock running but gave a 5.3 ps step at slow next to the rails, where the slow corner's
    gain is about twice the fast corner's. The LSB is 1.3 uA now (17 diode units in place of 12).
 
+Trim gain doubled from cold to slow
+   The DAC's reference was a 0.92 um device on NBIAS with its drain a PMOS diode drop below VDD,
+   while every tail copies NBIAS at the bias line's low Vds. Hot it drew 25 % more than a tail-like
+   copy and cold 7 % more, and its PMOS mirror ran out of Vds at -40 C and passed 89 %. The LSB's
+   share of the first stage's tail rose 1.35 times from cold to slow, the largest step went from 2.23
+   to 4.50 ps and the 42 % null from code 32.7 to 62.5 at the same process and supply. The reference
+   is now one bias unit under a cascode on the bias block's LINEG, mirrored 16:4 into the LSB line,
+   and the 42 % and 58 % nulls move by 4.8 codes between cold and slow.
+
+DAC reference mirror 7 % short at cold (accepted)
+   NCAS sits at 0.94 V at cold, so the mirror's output has 0.20 V of Vsd against 0.59 V on its diode.
+   At about 6 uA a 4u/1u finger it saturates (Vdsat 0.16 V), but its output conductance still costs
+   7 % of the ideal quarter, against 1 % at typical. In the operating point of the DAC bench at cold
+   (schematic) 4u/0.5u fingers lost 9 %, 8u/1u 6 % and 8u/2u 4 % for four times the area. The LSB's
+   share of the tail is then 6 % lower at cold than at typical, and every trim row is met.
+
 Idle supplies stopped the trim bench
    Some code changes stopped ngspice with a time step too small, naming the branch of the dutysense
    or pad supply, at three corners. Those supplies carry almost no current. Slower code edges and a
@@ -711,6 +727,12 @@ Trim step over 5 ps at slow with the drawn block
    the rails read 5.13 ps against the 5 ps of trim_step. A 21 uA DAC reference (0.85 of the 25 uA
    before) brought it to 3.70 ps but left the 42 % null at fast 17 codes from the rail. The reference
    is 23 uA (XREF 0.92 um): 4.10 ps at slow, 25 codes from the rail at fast.
+
+Tail-like DAC reference too close to its own ties and the VDD band
+   The first drawing of the new reference failed DRC twice: the mirror's end source strips ran up
+   past their dummies' gate ties 0.13 um away (M1.b), and LINEG's Metal3 riser by the DAC's left edge
+   came 0.15 um from the DAC's VDD band (M3.b). The end strips carry VDD as the ties do, so each tie
+   now runs on over its neighbour strip, and the riser moved 0.1 um out. LVS matched at once.
 
 Logic bench cases a code off on the drawn block's tables
    The typical code tables remade on the extracted clkmux failed the logic bench twice. Each table

@@ -23,7 +23,9 @@ The tables were made by ``make headroom`` on the schematic with the kit's models
 four corners), before clkmux was drawn. Its extraction adds only capacitance, and at code 128 the
 DAC steers no current into the clock buffer, so neither the drawing nor the DAC reference's later
 cut from 25 to 23 uA moves these figures. The same command, run again once the driver's switched
-units had become segments, gave every other figure unchanged and the two segment rows below. The
+units had become segments, gave every other figure unchanged and the two segment rows below. Run
+again with the DAC's reference rebuilt as a bias unit on LINEG, it gave the same tables (cpu_s =
+56), the driver's 6-unit segment 1 mV lower in Vds - Vdsat at fast. The
 currents and Vds come from the PSP model's own operating-point outputs (``ids``, ``vds`` and
 ``vdss``). The swing is the difference between the two outputs of a pair in its held state.
 

@@ -20,7 +20,9 @@ The DAC sits on the left, the clock buffer in the middle and the two muxes on th
 back on a shared VSS row with POST mirrored below MAIN. A channel between the buffer and the muxes
 carries the clock trunk, the bias line and the muxes' A inputs, which leave at the top (MAIN) and
 bottom (POST) edges. The B inputs and both mux outputs (on Metal4) leave at the right edge, and the
-clock inputs and DAC code lines at the bottom edge.
+clock inputs and DAC code lines at the bottom edge. The bias line's cascode gate LINEG, which only
+the DAC's reference takes, runs on Metal4 one track above the DAC's bias route over the top of the
+DAC and has its pin on the top edge, above the buffer's bias riser.
 
 Every transistor row is one multi-finger PCell whose fingers may belong to different devices, with
 a tied-off dummy finger at each end. The gates of one device are joined by a poly tab and a Metal1
@@ -36,6 +38,10 @@ bar above or below the row, and each net's strips by Via1 to a Metal2 bar across
   in each of four rows symmetric about the array centre, so each cell's centroid is at the centre;
   the binary cells sit in the middle and the diode's 17 units are spread over the corners and the
   middle. Cascodes, switches, inverters and the sign pair are in slices above their code lines.
+  The reference sits above the array: one 4/1 bias unit and the two 4 um fingers of its LINEG cascode
+  in an nmos row by the left edge, and the PMOS mirror's 20 fingers in one row above it, in pairs
+  sharing a drain (D D M D D D D M D D), so XPM's centroid is the row's. Both ports, NBIAS and LINEG,
+  leave the DAC's left edge on Metal2.
 - Mux: the data pairs run AP AP AN AN AN AN AP AP (and the same for B) in two mirrored rows, so YP
   and YN each get two strips of each row. The select pair runs CK CK CKB CKB CKB CKB CK CK, so SA and
   SB have two strips each, its tail bar lies between the SA and SB bars, and both clocks are
@@ -50,13 +56,14 @@ bar above or below the row, and each net's strips by Via1 to a Metal2 bar across
 - Supplies: VSS is a Metal4 rail along the bottom, a 2.4 um Metal5 strap into the muxes' shared VSS
   row and 2 um Metal3 straps into the buffer's two VSS bands. VDDMUX joins the two mux VDD rows with
   a 3 um Metal5 strap; VDDCLK joins the buffer's and the DAC's VDD rows with 2 um of Metal4. In
-  the lane at typical the muxes draw 2.7 mA and the buffer with its DAC 4.3 mA (sign-off run).
+  the lane at typical the muxes draw 2.7 mA and the buffer with its DAC 4.3 mA (sign-off run before the
+  DAC's reference was rebuilt, which adds about 0.1 mA to VDDCLK).
 
 Checks
 ------
 
 ``signoff run signoff/clkmux.toml`` runs the kit's DRC deck (no violation), Magic's extraction and
-netgen (110 devices and 32 ports match, in the port order of circuits/clkmux.spice, parallel fingers
+netgen (111 devices and 33 ports match, in the port order of circuits/clkmux.spice, parallel fingers
 merged), the same match on the folded netlist below, and the trim bench on that netlist at the four
 corners (row trim_range_42_drawn, at most 5 ps). It ends in SIGNOFF PASS. A run of the same bench on
 Magic's own netlist (before the folded one was signed off, on the same layout) gave 0.11, 0.09,
@@ -69,9 +76,9 @@ calibration_time catches it.
 Wiring
 ------
 
-Magic's extraction (``signoff extract signoff/clkmux.toml clkmux``) gives 830 fF of wiring
+Magic's extraction (``signoff extract signoff/clkmux.toml clkmux``) gives 861 fF of wiring
 capacitance in all (``clkmux.wiring_fF`` of ``signoff run signoff/clkmux.toml``) and a block of
-7,688 um2 (``clkmux.area_um2``, about 119 by 65 um). The nets that the schematic carried
+8,740 um2 (``clkmux.area_um2``, about 118 by 74 um, 7,688 um2 before the DAC's reference was rebuilt). The nets that the schematic carried
 estimates for:
 
 .. list-table::
@@ -149,15 +156,16 @@ doc/dccmc.rst (Twenty samples at typical).
 
 The clock nets' doubled wiring (Wiring, above) slows CK by about 10 ps, and the trim nodes' extra
 17 fF made the trim law about a quarter steeper. The DAC's reference went from 25 to 23 uA to keep
-the step under 5 ps. The drawn stage-2 loads and select pairs kept the trimmed even/odd where the
+the step under 5 ps. Since then the reference has become a bias unit at the line's Vds and the slow
+step reads 3.54 ps (Duty trim code law, Gain against temperature). The drawn stage-2 loads and select pairs kept the trimmed even/odd where the
 schematic had it.
 
 Folded netlist
 --------------
 
-Magic writes one line a finger, 615 MOS lines for 110 schematic devices, and the benches took
+Magic writes one line a finger, 635 lines for 111 schematic devices, and the benches took
 about 2.5 times as long on it. ``python3 -m slotdriver.pex`` folds the fingers that share nets, model, width
-and length into one line with m (178 lines), keeps every capacitor, averages the junction areas and
+and length into one line with m (181 lines), keeps every capacitor, averages the junction areas and
 keeps pre_layout=0. Both configurations simulate this netlist (``extracted``), after sign-off's LVS
 has matched it to the schematic; ``make extract`` blanks that key (``-D folded=``) to have Magic's
 own netlist written first. On the 42 % trim bench's coarse run at typical (every 16th code, 10 ps

@@ -5,11 +5,15 @@ The first clkbuf stage has a pole of about 100 ps, and dccdac steers an offset c
 two loads, which moves the stage's crossings and so the duty of CK. The code is 8-bit offset binary.
 Code 128 adds nothing, codes above it steer into DACP and codes below it into DACN, and code 0
 decodes as code 1. Even/odd at the main mux output falls as the code rises, so a 42 % clock, which
-reads about -155 ps at code 128, is nulled near code 37 at typical and a 58 % clock near code 218.
+reads about -154 ps at code 128, is nulled near code 49 at typical and a 58 % clock near code 206.
 
 The DAC has 7 thermometer cells of 16 LSB and 4 binary cells. Each cell is cascoded and steered
 between MAG and VDD, so a code change moves neither the cell drains nor the LSB gate line, and the
-code law can be stepped every 2 ns in a transient. One LSB is about 1.24 uA at typical.
+code law can be stepped every 2 ns in a transient. The LSB line is fed from one bias unit on NBIAS
+whose drain is held by a cascode on the bias block's LINEG, exactly as the bias line's own units are,
+and a 16:4 PMOS mirror passes a quarter of that unit's 100 uA to the line's 17-unit diode. One LSB is
+about 1.45 uA at typical, 2.7 to 3.0e-3 of the first stage's tail at every corner (Gain against
+temperature, below).
 
 Trim bench
 ----------
@@ -48,50 +52,46 @@ the gains alone, but it moves the coarse null by up to six codes, which the fine
 Results
 -------
 
-Bench trim in the clean-clone sign-off run of e97472b (`signoff run signoff/tx.toml`, the same bench
-as `signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), clkmux extracted (the folded
-netlist, doc/layout.rst), 50 ps bench clock edges, fine runs at 10 ps:
+Bench trim (`signoff sim signoff/tx.toml trim --corner C`, one command a corner, four at once on 8
+cores), clkmux extracted (the folded netlist of Drawn clkmux), on the branch with the tail-like DAC
+reference before it was merged, 50 ps bench clock edges, fine runs at 10 ps:
 
 =========================================  =======  =======  =======  =======  =======
 Figure                                     Typical  Slow     Cold     Fast     Limit
 =========================================  =======  =======  =======  =======  =======
-residual, 42 % clock (ps)                  0.05     0.67     0.95     0.05     5
-residual, 58 % clock (ps)                  0.42     0.28     0.55     0.50     5
-largest step, codes 1 to 255 (ps)          2.23     4.47     2.23     1.85     5
+residual, 42 % clock (ps)                  0.47     0.12     0.31     0.26     5
+residual, 58 % clock (ps)                  0.63     0.27     0.98     0.50     5
+largest step, codes 1 to 255 (ps)          2.73     3.54     2.96     2.29     5
 reversals                                  0        0        0        0        0
-null code, 42 % clock                      36.97    62.29    32.63    27.95
-null code, 58 % clock                      217.8    192.8    221.7    227.4
-codes from null to rail, 42 % clock        36.0     61.3     31.6     27.0
-codes from null to rail, 58 % clock        37.3     62.2     33.3     27.6
-first stage 20-80 % (ps)                   151      172      167      135
-DAC LSB (uA)                               1.24     1.42     1.04     1.32
-CPU (s), eight runs at once on 8 cores     249      229      261      260
+null code, 42 % clock                      48.80    54.96    50.16    42.14
+null code, 58 % clock                      206.3    199.7    204.5    213.5
+codes from null to rail, 42 % clock        47.8     54.0     49.2     41.1
+codes from null to rail, 58 % clock        48.7     55.3     50.5     41.5
+first stage 20-80 % (ps)                   152      172      166      135
+DAC LSB (uA)                               1.445    1.340    1.298    1.544
+CPU (s), four runs at once on 8 cores      255      229      274      282
 =========================================  =======  =======  =======  =======  =======
 
-With 5 ps fine runs, in the clean-clone run of b4dde8e, the residuals were 0.19, 1.13, 0.68 and
-0.30 ps with the 42 % clock and 0.53, 0.45, 0.92 and 0.14 ps with the 58 % clock, the nulls within
-0.25 code of these, and the step, reversals and first-stage edge the same. The run of c573683, before
-the driver's segments, read 1.02 ps at slow with the 42 % clock and a 4.50 ps step there. The
-segments do not move the tables (the coarse deck with both drivers side by side gives the same
-table), but the new netlist's operating point resolves the retiming latches the other way at slow,
-and their kick on NBIAS moves the first codes (signoff/pending, table-settling).
+Every trim row is met at every corner. Hand runs of the same bench on the schematic
+(``python3 -m slotdriver.trim --corner C``) gave largest steps of 2.15, 2.60, 2.20 and 1.88 ps and 42 %
+nulls at codes 38.4, 46.9, 39.9 and 30.7, so the drawn block's wiring makes the law 11 to 13 % steeper
+in the middle of the range and the largest step 22 to 36 % larger.
+
+The slow corner has about 1.5 times the fast corner's gain, so it sets the step and the fast corner
+sets the range. The largest steps lie next to the rails, where the clock is far from either null.
+At fast the 42 % null is 85.9 codes from code 128. The buffer's mismatch (10.5 ps sigma untrimmed in
+dccmc) takes 17.5 codes at 3 sigma at the fast table's least gain below its null (1.80 ps a code),
+and 4 sigma of the comparator's 1.12 mV offset takes 3.2 codes at 1.39 mV a code (CK minus CKB
+averaged, as the sensor sees it). That is 106.6 of the 127 codes, with 20 to spare. Before the
+change the same sum was about 125 codes.
 
 The drawn block's own configuration runs the 42 % half of this bench with clkmux alone from
 sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
 signoff/clkmux.toml, row trim_range_42_drawn). Its one row is the residual, so it runs the coarse
 transient only to code 96, which places the fine run on the same codes, and no DAC sweep; the step
-and reversals on the same netlist are the slice's rows. In the clean-clone run of e97472b it gave least
-even/odd of 0.05, 0.67, 0.95 and 0.05 ps at typical, slow, cold and fast, the same as the slice's
-bench. An earlier run on Magic's own netlist gave 0.11, 0.09, 0.31 and 0.73 ps.
-
-Against the schematic's run before the drawing (0.74, 0.69, 0.24 and 0.51 ps of 42 % residual, steps
-of 2.01, 3.29, 1.85 and 1.72 ps, 42 % nulls 24.4 to 56.3 codes from the rail, first stage 122 to 157
-ps), the drawn block's wiring makes the law about a quarter steeper and the first stage 13 to 15 ps
-slower. With the 25 uA reference of that run the slow step read 5.13 ps, so the reference is 23 uA
-now (doc/failures.rst, Drawn clkmux).
-
-The slow corner has about twice the fast corner's gain, so it sets the step and the fast corner sets
-the range. The largest steps lie next to the rails, where the clock is far from either null.
+and reversals on the same netlist are the slice's rows. In `signoff run signoff/clkmux.toml` on the
+same branch it gave least even/odd of 0.47, 0.12, 0.31 and 0.26 ps at typical, slow, cold and fast,
+the same as the slice's bench, and the configuration ended in SIGNOFF PASS.
 
 The rail distance is counted from the null to code 1 or code 255, whichever is nearer (DR2). The
 first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `--edge 25` and
@@ -100,67 +100,130 @@ first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `
 Gain against temperature
 ------------------------
 
-The step is 2.23 ps at cold and 4.50 ps at slow in the run of 569e52b, the same process and supply
-145 C apart, so the range at fast and the step at slow pull against each other (DR20). We traced the factor of two with
-hand runs on the extracted clkmux (``python3 -m slotdriver.trim --corner C --extracted ...`` at cold,
-typical and slow, and operating points and 4 ns-slot transients of the same deck, schematic DC),
-outside CI:
+The trim gain used to double from cold to slow, the same process and supply 145 C apart. The run of
+569e52b read 2.23, 2.23 and 4.50 ps a step at cold, typical and slow, and put the 42 % null at code
+32.7 at cold and 62.5 at slow, so a part calibrated cold and run hot sat about 85 ps of even/odd
+from its null (DR20, DR22). The table sets the figures of the clean-clone sign-off run of 0720b65
+(before) beside those of the Results above (now), both from bench trim with clkmux extracted. The
+tail is the first stage's XT1 at code 128 from ``make headroom`` (schematic, DC), which the change
+leaves as it was.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 14 14 14
+   :widths: 40 10 10 10 10 10 10
 
    * - Term
-     - Cold
-     - Typical
-     - Slow
+     - Cold, before
+     - Cold, now
+     - Typical, before
+     - Typical, now
+     - Slow, before
+     - Slow, now
    * - DAC LSB, differential (uA)
-     - 1.042
-     - 1.247
-     - 1.429
+     - 1.039
+     - 1.298
+     - 1.244
+     - 1.445
+     - 1.424
+     - 1.340
    * - first-stage tail (uA)
      - 474
-     - 497
-     - 481
+     - 474
+     - 498
+     - 498
+     - 482
+     - 482
    * - LSB over tail (1e-3)
-     - 2.20
-     - 2.51
-     - 2.97
-   * - first-stage load (ohm)
-     - 769
-     - 707
-     - 782
-   * - even/odd a code at the first stage, codes 240 to 255 (ps)
-     - 1.22
-     - 1.21
-     - 1.94
-   * - the same at the main mux output (ps)
      - 2.19
-     - 2.21
-     - 4.64
-   * - CK's weak phase at the mux pins, code 255 (mV)
-     - 375
-     - 367
-     - 191
+     - 2.74
+     - 2.50
+     - 2.90
+     - 2.96
+     - 2.78
+   * - even/odd a code at the main mux output, codes 240 to 255 (ps)
+     - 1.74
+     - 2.42
+     - 1.78
+     - 2.28
+     - 3.69
+     - 2.90
+   * - largest step, codes 1 to 255 (ps)
+     - 2.23
+     - 2.96
+     - 2.23
+     - 2.73
+     - 4.47
+     - 3.54
+   * - null code, 42 % clock
+     - 32.63
+     - 50.16
+     - 36.97
+     - 48.80
+     - 62.29
+     - 54.96
+   * - null code, 58 % clock
+     - 221.7
+     - 204.5
+     - 217.8
+     - 206.3
+     - 192.8
+     - 199.7
+   * - codes from null to rail, 42 % clock
+     - 31.6
+     - 49.2
+     - 36.0
+     - 47.8
+     - 61.3
+     - 54.0
+   * - codes from null to rail, 58 % clock
+     - 33.3
+     - 50.5
+     - 37.3
+     - 48.7
+     - 62.2
+     - 55.3
 
-The first stage is linear and its 20-80 % time, load and tail move by 3 % or less, so its gain
-follows the DAC current as a share of its tail. That share rises by 1.35 from cold to slow. Every
-tail copies NBIAS at the bias line's own low Vds (about 0.23 V at ss), where a 4u/1u unit at 105 C is
-deep in triode and its current follows Vds. The DAC's reference, a 0.92 um device on NBIAS, has its
-drain a PMOS diode drop below VDD (0.34 to 0.40 V) instead, so it draws 25 % more than a tail-like
-copy when hot and 7 % more when cold. Its narrow-width threshold (about 19 mV above the 4 um unit) and
-its PMOS mirror, which runs out of Vds at -40 C and passes 89 % of the reference, add to the spread.
+Between cold and slow the 42 % null now moves by 4.8 codes (29.7 before) and the 58 % null by 4.8
+codes (28.9 before). The step at slow is 1.20 times the one at cold, against 2.0 before.
 
-The rest comes after the first stage. Near the rails the slow corner's larger offset leaves CK's weak
-phase at 0.19 V at the mux pins, the limiter and output stage limit less at 105 C (the chain needs 235
-mV at the first stage to swing CK to 90 % against 165 mV at cold), and the mux select pair passes the
-runt on as a crossing shift. The chain's gain from the first stage to the mux output at the rail is
-2.39 at slow and 1.80 at cold. With the DAC current scaled to cold's share, slow's rail gain fell
-from 4.64 to 2.67 ps a code.
+The first stage is linear and its 20-80 % time, load and tail move by 3 % or less over these corners,
+so its gain follows the DAC current as a share of its tail. Every tail copies NBIAS at the bias
+line's own low Vds (about 0.23 V at ss), where a 4u/1u unit at 105 C is deep in triode and its
+current follows Vds. The old reference, a 0.92 um device on NBIAS with its drain a PMOS diode drop
+below VDD (0.34 to 0.40 V), drew 25 % more than a tail-like copy when hot and 7 % more when cold, and
+its PMOS mirror ran out of Vds at -40 C and passed 89 % of the reference. So the LSB's share of the
+tail rose by 1.35 from cold to slow.
 
-The fix is in the DAC's reference: build it of whole bias units cascoded from the bias block's LINEG
-at the line's Vds, as the bias block does for its own copies, and give the PMOS mirror headroom at
-cold. This has not been made or run, and the step and range rows hold as they are.
+The reference is now built as the bias block builds its own copies: one 4u/1u unit on NBIAS under
+an 8u/1u cascode whose gate is the bias block's LINEG, which clkmux takes as a port. It sits at the
+line's Vds and carries the line unit's current at every corner. The PMOS mirror is 16 fingers of
+4u/1u against 4, so its output runs at about 6 uA a finger and saturates with 0.16 V, where NCAS
+leaves it 0.20 V at cold. ``python3 -m slotdriver.run benches/dccdac_op.spice --corner C`` (schematic,
+code 128) gives:
+
+=====================================  =====  =======  =====  =====
+Figure                                 Cold   Typical  Slow   Fast
+=====================================  =====  =======  =====  =====
+line unit, line current / 12 (uA)      97.9   100.6    96.0   105.1
+reference XREF (uA)                    97.5   100.7    94.3   105.8
+line unit Vds (V)                      0.241  0.347    0.226  0.440
+XREF Vds (V)                           0.237  0.348    0.220  0.467
+mirror output XPM (uA)                 22.8   24.9     23.2   26.5
+XPM Vsd (V)                            0.198  0.441    0.392  0.516
+XPM Vdsat (V)                          0.163  0.193    0.224  0.166
+=====================================  =====  =======  =====  =====
+
+The mirror passes 93 % of a quarter of the reference at cold and 99 to 100 % elsewhere, which leaves
+the LSB's share of the tail 6 % lower at cold than at typical. With the share now nearly the same
+at cold and slow, the rest of the difference at the rails comes after the first stage, where the
+limiter and output stage limit less at 105 C, as the hand runs before the change found. The rail
+gain at slow fell from 3.69 to 2.90 ps a code.
+
+The LSB is about 2.9e-3 of the tail at typical, up from 2.5e-3, because a tail-like reference draws
+less than the old one when cold and the fast corner sets the range. At fast the 42 % null, 3 sigma
+of mismatch and 4 sigma of offset take 106.6 of the 127 codes (Results), and the largest step at slow
+is 3.54 ps against the 5 ps limit. Scaled from these runs, a 10 % smaller LSB would take the slow
+step to about 3.2 ps and leave about 10 codes of the range. That has not been run.
 
 Bench clock edges
 -----------------

@@ -265,7 +265,7 @@ def aligned(coarse, fine):
     return [(code, evenodd - shift_ps, vdiff - shift_mv) for code, evenodd, vdiff in coarse]
 
 
-# A clock under 50 % has its null below code 64 at every corner (26 to 63 with the 42 % clock) and
+# A clock under 50 % has its null below code 64 at every corner (42 to 55 with the 42 % clock) and
 # the search's first decision is at code 128, so its coarse table stops there. The codes up to 96
 # come first, so they are simulated exactly as in the whole table.
 LANE_CODES = list(range(0, 112, 16)) + [128]

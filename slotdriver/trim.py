@@ -336,7 +336,7 @@ def edge_20_80(time, value, start, stop):
 DUTIES = (0.42, 0.58)
 # Under the drawn block's configuration sign-off gives clkmux alone; its loads come from circuits/
 DRAWN = ("lane.spice",) + kit.DRAWN
-# The drawn block's one row is the 42 % residual, whose null lies at codes 26 to 63 over the corners.
+# The drawn block's one row is the 42 % residual, whose null lies at codes 42 to 55 over the corners.
 # Its coarse run stops at code 96, and the codes up to there come first, so they are simulated exactly
 # as in the whole table and place the fine run on the same codes. The step and reversals over all
 # codes, which need the whole table and the DAC sweep, are the slice's trim rows on the same netlist.
