@@ -49,6 +49,8 @@ ROB OBS OB 50
 
 * register levels: sensor idle with CHOP low, driver on at post code 12 (segments of 2, 4 and 6)
 VCHOP CHOP 0 0
+* comparator threshold trim at zero
+VTRIM TRIMZERO 0 0
 VWCLK WCLK 0 0
 VDRVEN DRVEN 0 {vdd}
 VP0 POSTS0 0 0
@@ -61,7 +63,7 @@ XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
 
 * clock loads: duty sensor, divider and the five retiming latches wired as in the lane
-XSENSE CK CKB CHOP WCLK CMP NBIAS VDDLAT 0 dutysense
+XSENSE CK CKB CHOP WCLK TRIMZERO TRIMZERO TRIMZERO TRIMZERO TRIMZERO CMP NBIAS VDDLAT 0 dutysense
 XDIV CK CKB D625 D625B NBIAS VDDDIV 0 div2cml
 XLAT1 E EB CKB CK MAP MAN NBIAS VDDLAT 0 latchcml
 XLAT2 O OB CKB CK L2P L2N NBIAS VDDLAT 0 latchcml

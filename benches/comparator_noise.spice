@@ -26,7 +26,11 @@ Rwclk wclks wclk 50
 Vchop chops 0 0
 Rchop chops chop 50
 
-Xdut ckmp ckmn chop wclk cmp nbias vddsns 0 dutysense
+* threshold trim at zero, through 50 ohm
+Vtrim trims 0 0
+Rtrim trims trim 50
+
+Xdut ckmp ckmn chop wclk trim trim trim trim trim cmp nbias vddsns 0 dutysense
 
 * logic input on CMP
 Xlp cmpl cmp vddlog vddlog sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u

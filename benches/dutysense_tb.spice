@@ -20,6 +20,10 @@ Rwclk wclk_src wclk 50
 Vchop chop_src 0 pulse(0 {vdd} 300n 200p 200p 1u 2u)
 Rchop chop_src chop 50
 
+* threshold trim at zero, through 50 ohm
+Vtrim trim_src 0 0
+Rtrim trim_src trim 50
+
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -30,8 +34,8 @@ IIREF 0 irefs 100u
 RIREF irefs iref 50
 XBIAS iref nbias vddbias 0 bias
 
-Xa ckpa ckna chop wclk cmpa nbias vdda 0 dutysense
-Xb ckpb cknb chop wclk cmpb nbias vddb 0 dutysense
+Xa ckpa ckna chop wclk trim trim trim trim trim cmpa nbias vdda 0 dutysense
+Xb ckpb cknb chop wclk trim trim trim trim trim cmpb nbias vddb 0 dutysense
 
 * logic inputs on CMP
 Xlpa cmpla cmpa vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u

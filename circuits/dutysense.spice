@@ -1,5 +1,5 @@
 * duty sensor at the mux clock pins
-.subckt dutysense CKMP CKMN CHOP WCLK CMP NBIAS VDD VSS
+.subckt dutysense CKMP CKMN CHOP WCLK TSIGN TMAG0 TMAG1 TMAG2 TMAG3 CMP NBIAS VDD VSS
 
 * first pole, 20k and 540 fF
 * rhigh 1u wide, 14 squares plus two 80 ohm heads; 20k keeps the clock pin load light
@@ -100,5 +100,53 @@ XMoutp CMP HOLDN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2
 XMoutn CMP HOLDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMdummyp DUMMY HOLDP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMdummyn DUMMY HOLDP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* threshold trim, sign and magnitude into the preamplifier's loads
+* The cells source current into PREP (TSIGN high) or PREN after the chop switches, so the trim's sign
+* does not follow CHOP, like the offset's. With CHOP low TSIGN high acts as a positive input. Sinking the same current
+* from the other load lowers both outputs by half of it at the decision, and the full code then put
+* the pair 50 mV into triode at slow. Sourcing raises them instead.
+
+* reference: eight line units in series, about half the preamplifier's tail, so the step follows it
+XMtrimref1 TRIMREF NBIAS TRIMSTACK1 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref2 TRIMSTACK1 NBIAS TRIMSTACK2 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref3 TRIMSTACK2 NBIAS TRIMSTACK3 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref4 TRIMSTACK3 NBIAS TRIMSTACK4 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref5 TRIMSTACK4 NBIAS TRIMSTACK5 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref6 TRIMSTACK5 NBIAS TRIMSTACK6 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref7 TRIMSTACK6 NBIAS TRIMSTACK7 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimref8 TRIMSTACK7 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* PMOS diode of 32 cells: a cell carries 0.41 uA at fast, 1.04 mV at the pair's input
+XMtrimdiode TRIMREF TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=32 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* binary cells, 4u/1u like the diode's cells
+* They run in weak inversion, so the largest one stays saturated with 0.19 V across it at fast,
+* where the outputs sit highest.
+XMtrimcell0 TRIMC0 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimcell1 TRIMC1 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimcell2 TRIMC2 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMtrimcell3 TRIMC3 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* magnitude switches, half-micron long and as wide as their cells' share (0.5u for the two smallest)
+* Minimum-length ones leaked enough at ff and 105 C to move code 16 by 0.12 mV with TSIGN.
+XMtrimon0 TRIMSUM TMAGB0 TRIMC0 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMtrimon1 TRIMSUM TMAGB1 TRIMC1 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMtrimon2 TRIMSUM TMAGB2 TRIMC2 VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMtrimon3 TRIMSUM TMAGB3 TRIMC3 VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* sign switches, 2u/0.13u, 6 mV across with the whole trim current
+XMtrimp PREP TSIGNB TRIMSUM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMtrimn PREN TSIGN TRIMSUM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* minimum inverters, the trim lines are static between decisions
+XMtsignp TSIGNB TSIGN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMtsignn TSIGNB TSIGN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMtmag0p TMAGB0 TMAG0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMtmag0n TMAGB0 TMAG0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMtmag1p TMAGB1 TMAG1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMtmag1n TMAGB1 TMAG1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMtmag2p TMAGB2 TMAG2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMtmag2n TMAGB2 TMAG2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMtmag3p TMAGB3 TMAG3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMtmag3n TMAGB3 TMAG3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 .ends dutysense

@@ -71,12 +71,15 @@ RCKN CKNS CKN 50
 VRST RSTS 0 PWL(0 {{vdd}} {reset:.6g} {{vdd}} {release:.6g} 0)
 RRST RSTS RST 50
 
+* comparator threshold trim at zero, as on the trim bench
+VTRIM TRIMZERO 0 0
+
 * The kit draws each device's mismatch in instance order, so the trim bench's instances come first and
 * in its order. A seed then gives these devices the values of the short method's code tables.
 XBIAS IREF NBIAS VDDBIAS 0 bias
 XCLKMUX CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX 0 clkmux
-XSENSE CK CKB CHOP WCLK CMP NBIAS VDDLAT 0 dutysense
+XSENSE CK CKB CHOP WCLK TRIMZERO TRIMZERO TRIMZERO TRIMZERO TRIMZERO CMP NBIAS VDDLAT 0 dutysense
 XDIV CK CKB D625 D625B NBIAS VDDDIV 0 div2cml
 XLAT1 E EB CKB CK MAP MAN NBIAS VDDLAT 0 latchcml
 XLAT2 O OB CKB CK L2P L2N NBIAS VDDLAT 0 latchcml
