@@ -19,7 +19,7 @@ CROSSINGS = {
 # The driver is covered by deemph and rloss, which are shorter than driver_tb
 DECKS = ("bias_tb", "latch_tb", "div2cml_startup", "div_chain_tb", "mux2cmos_tb", "dutysense_tb", "clkmux_tb",
          "padesd_cap", "deemph", "rloss")
-COMMANDS = {"handoff": "slotdriver.handoff"}
+COMMANDS = {"handoff": "slotdriver.handoff", "threshold": "slotdriver.threshold"}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

@@ -29,3 +29,11 @@ is a clock-to-output table in the layout that slotdriver.flow writes.
 `closedloop_short_figures.txt` is the printout of a dccmc hand run that the closed-loop bench reads as
 the short method's code, and `closedloop_cosim_tb.sv` drives the closed-loop wrapper with an ideal
 chopped comparator for tests/test_closedloop.py.
+
+# Threshold trim cases
+
+`threshold_sweep_typ.log` holds the per-code lines and the figure lines of the threshold sweep deck's
+log from `signoff sim signoff/tx.toml threshold --corner typ`, cut from the whole log, which also
+prints every node at the two headroom operating points. tests/test_threshold.py parses it, and drops
+or spoils lines of it to check that the parser refuses them. Its table tests use made-up tables that
+they write themselves.
