@@ -102,10 +102,10 @@ XMdummyp DUMMY HOLDP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p 
 XMdummyn DUMMY HOLDP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * threshold trim, sign and magnitude into the preamplifier's loads
-* The cells source current into PREP (TSIGN high) or PREN after the chop switches, so the trim's sign
-* does not follow CHOP, like the offset's. With CHOP low TSIGN high acts as a positive input. Sinking the same current
-* from the other load lowers both outputs by half of it at the decision, and the full code then put
-* the pair 50 mV into triode at slow. Sourcing raises them instead.
+* The cells source current into PREP (TSIGN high) or PREN after the chop switches, so the trim's
+* sign does not follow CHOP, like the offset's. With CHOP low, TSIGN high acts as a positive input.
+* Sinking the same current from the other load lowers both outputs by half of it at the decision,
+* and the full code then put the pair about 50 mV into triode at slow. Sourcing raises them instead.
 
 * reference: eight line units in series, about half the preamplifier's tail, so the step follows it
 XMtrimref1 TRIMREF NBIAS TRIMSTACK1 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -120,8 +120,8 @@ XMtrimref8 TRIMSTACK7 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.2p ad=1
 XMtrimdiode TRIMREF TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=32 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * binary cells, 4u/1u like the diode's cells
-* They run in weak inversion, so the largest one stays saturated with 0.19 V across it at fast,
-* where the outputs sit highest.
+* They run in weak inversion, so the largest keeps 94 mV above its Vdsat at fast, where the outputs
+* sit highest.
 XMtrimcell0 TRIMC0 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMtrimcell1 TRIMC1 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMtrimcell2 TRIMC2 TRIMREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u

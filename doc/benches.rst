@@ -66,6 +66,13 @@ is in doc/runtime.rst.
        doc/dccmc.rst.
      - evenodd_trimmed_ps, evenodd_untrimmed_ps, code, low, high, spread, offset_mv (its sigma over
        the samples is row comparator_offset_sigma), zero_mv
+   * - threshold (command)
+     - dutysense and the bias block, a dc sweep of the input difference at each of the threshold
+       trim's 32 codes (benches/threshold_sweep.spice), then four strobes at codes 1 and 31, as
+       described in Duty sensor comparator, Threshold trim.
+     - threshold_step_mv with its smallest and largest, threshold_dnl_lsb, threshold_low_mv and
+       threshold_high_mv (codes 1 and 31), threshold_monotonic, threshold_zero_sign_uv, the pair's
+       and the largest cell's margins, CMP at codes 1 and 31, dutysense_current_ua
    * - logic (command)
      - tx_logic around the model's clock buffer and sensor, on the typical and fast tables. Per
        corner, 21 cases must calibrate within one code of the null, 6 run at the must-fail offset,

@@ -12,7 +12,7 @@ Signal levels
 CML nets are differential. A high side sits at VDD and a low side at VDD - I.R, where I.R is about
 0.6 V at the best-case rppd corner and about 0.67 V at typical. Every tail is a mirror of the bias
 block's diode NMOS, so every CML block takes the gate line ``NBIAS``. CMOS nets swing rail to rail.
-Codes (``DCCT``, ``DCCB``, ``SIGN``, ``POSTS``, ``DRVEN``, ``CHOP``, ``RST``) are static CMOS levels.
+Codes (``DCCT``, ``DCCB``, ``SIGN``, ``POSTS``, ``DRVEN``, ``CHOP``, ``TSIGN``, ``TMAG``, ``RST``) are static CMOS levels.
 
 Ports
 -----
@@ -27,8 +27,9 @@ mux2cml       AP AN BP BN CK CKB YP YN NBIAS VDD VSS                            
 clkmux        CKP CKN DCCT0..DCCT6 DCCB0..DCCB3 SIGN MAP MAN MBP MBN PAP PAN PBP PBN          clkbuf, dccdac and both mux2cml, drawn
               MAINP MAINN POSTP POSTN CK CKB NBIAS VDDCLK VDDMUX VSS                          (doc/layout.rst); CK/CKB are the mux
                                                                                               clock pins
-dutysense     CKMP CKMN CHOP WCLK CMP NBIAS VDD VSS                                           CMP is high when CKMP averages higher,
-                                                                                              with CHOP low
+dutysense     CKMP CKMN CHOP WCLK TSIGN TMAG0..TMAG3 CMP NBIAS VDD VSS                        CMP is high when CKMP averages higher,
+                                                                                              with CHOP low. TSIGN high with a
+                                                                                              magnitude acts as a positive input
 div2cml       CK CKB QP QN NBIAS VDD VSS                                                      QP/QN toggle on the rising edge of CK
 cml2cmos      INP INN OUT OUTB NBIAS VDD VSS                                                  OUT follows INP
 div2cmos      CLK RST Q QB VDD VSS                                                            Q toggles on the rising edge of CLK;

@@ -16,6 +16,8 @@ CKMP     in         mux clock pin CK, averaged by the filter
 CKMN     in         mux clock pin CKB, averaged by the filter
 CHOP     in         swaps the two averages ahead of the preamplifier, static during a search
 WCLK     in         strobe, the StrongARM evaluates while it is high
+TSIGN    in         threshold trim sign, high moves the threshold as a positive input would
+TMAG0-3  in         threshold trim magnitude, binary (1, 2, 4 and 8 cells), static between decisions
 CMP      out        high when CKMP averages higher, with CHOP low
 NBIAS    in         the bias block's gate line, for the preamplifier's tail
 VDD      supply     the sensor's own supply (VDDSNS in the lane)
@@ -185,6 +187,8 @@ the strobe at typical and cold and 1.4 ns at slow, well inside the 3.1 ns high p
 current is the preamplifier's 26 to 35 uA plus the StrongARM's switching current, under the 0.1 mA
 budget at every corner. Before the preamplifier the block drew 28.9 uA at typical and 22.1 uA at
 cold.
+These figures were made before the threshold trim went in. With it, dutysense_tb at typical gives
+the same decisions and draws 59.8 uA (Threshold trim, below).
 
 Noise
 -----
@@ -232,3 +236,147 @@ figure, which gives the last row.
 
 Every figure is from the schematic with no mismatch. The per-strobe estimate is 0.10 mV at typical
 and 0.11 mV at slow, far below the 1 mV floor that the logic bench's noisy runs use.
+
+Threshold trim
+--------------
+
+The chopped search leaves the comparator's offset in the spread between its two codes, and tracking
+needs a comparator that can ask whether the null lies a code above or below the applied DAC code
+without moving the DAC (Transmitter slice architecture, Duty tracking over temperature). For both we
+added a threshold trim: a small sign-magnitude current DAC that feeds the preamplifier's loads. After
+DCC_DONE the logic runs a chopped search on the trim, whose mean cancels the offset, and tracking
+then moves the threshold one step either side of that code.
+
+The trim sources current into PREP when TSIGN is high and into PREN when it is low. A current I into
+PREP raises PREP by I times the load, as an input difference of I/gm would, so one cell moves the
+threshold by its current over the pair's gm. The cells sit after the chop switches, so the trim's
+sign does not follow CHOP, like the offset's. With CHOP low, TSIGN high acts as a positive input and
+pushes CMP high.
+
+The cells copy the preamplifier's own tail. The reference is eight line units in series on NBIAS,
+which carry about half the current of the tail's four, into a PMOS diode of 32 cells, and the binary
+cells are 1, 2, 4 and 8 copies of one of those. A cell carries about 1/64 of the tail current at every corner, so the step follows the
+tail's I/gm. That ratio grows with temperature, which makes the step smallest at fast and cold and
+largest at slow. The diode's 32 cells put the fast step at 1.04 mV, so 15 codes reach 15.6 mV.
+
+=====================  ===================  =========================================================
+Devices                Size                 Purpose
+=====================  ===================  =========================================================
+XMtrimref1-8           NMOS 4u/1u, series   reference from NBIAS, 13.4 uA at fast and 17.6 uA at slow
+XMtrimdiode            PMOS 4u/1u, m=32     diode for the cells
+XMtrimcell0-3          PMOS 4u/1u, m=1-8    binary cells, 0.41 uA a cell at fast
+XMtrimon0-3            PMOS 0.5u-2u/0.5u    magnitude switches, 0.5u wide for 1 and 2 cells, 1u for 4, 2u for 8
+XMtrimp, XMtrimn       PMOS 2u/0.13u        sign switches, 6 mV across with the whole trim current
+XMtsign*, XMtmag*      0.6u and 0.3u/0.13u  inverters for the PMOS switches' gates
+=====================  ===================  =========================================================
+
+The cells run in weak inversion, so the largest keeps 94 mV above its Vdsat at fast, where the
+outputs sit highest. The magnitude switches are half a micron long. Minimum-length ones leaked
+enough at ff and 105 C (ff-hot-low in Crossed corners) that TSIGN moved code 16 by 0.12 mV, and the
+long ones bring that to 0.02 mV. Their widths follow their cells' currents, so the largest cell
+sees the same drop as the smallest. Sourcing was chosen over sinking for the preamplifier's headroom. A sink
+from the other load gives the same difference, but at the decision it lowers both outputs by half
+the trim current. In a hand run at slow with the full code's 8.3 uA sunk from PREN, the pair went
+47 to 55 mV into triode (Vds less the model's Vdsat) and the input needed for balance grew from 27.6
+to 29.2 mV. A source raises both outputs instead, and the pair keeps 138 mV of margin at slow with
+the full code.
+
+The logic's code runs from 0 to 31. Code 16 is zero. Above 16 TSIGN is high and the magnitude is
+the code less 16, below 16 TSIGN is low and the magnitude is 16 less the code. Code 0 reads as
+code 1, so the range is 15 steps each side. For example, code 21 sets TSIGN, TMAG0 and TMAG2.
+
+DC sweep
+~~~~~~~~
+
+benches/threshold_sweep.spice biases dutysense from the bias block, holds CKMP and CKMN 50 ohm from
+the clock pins' common mode (VDD less 0.33 V) with a floating source between them, and sets CHOP low
+and every line through 50 ohm. For each code a dc sweep of the difference from -40 to +40 mV in
+0.5 mV steps finds the input difference INP minus INN at which PREP equals PREN. The threshold is
+minus that difference, so a positive threshold acts as a positive input. The deck then checks that
+zero magnitude with TSIGN high reads as code 16, takes the headroom of the pair and of the largest
+cell at the balance of codes 1 and 31, and runs four strobes at zero input at codes 1 and 31 for
+CMP and the supply current. It runs by hand with ``python3 -m slotdriver.run
+benches/threshold_sweep.spice --corner typ``.
+
+``python3 -m slotdriver.threshold`` runs the deck under sign-off or with ``--corner``, prints the
+figures and writes the table (code, mV) as threshold.txt in its run folder. Its functions
+``table``, ``write_table`` and ``load_table`` serve the lane bench's model part. The mean step is
+taken from code 1 to code 31, and the DNL is the largest difference of a step from it, in mean
+steps. The figures below come from the schematic, each made by ``signoff sim signoff/tx.toml
+threshold --corner C``:
+
+===========================================  =======  =======  =======  =======
+Threshold trim, no mismatch                  Typical  Slow     Cold     Fast
+===========================================  =======  =======  =======  =======
+mean step (mV)                               1.321    1.835    1.061    1.038
+smallest step (mV)                           1.314    1.820    1.055    1.032
+largest step (mV)                            1.335    1.864    1.070    1.044
+DNL (LSB)                                    0.011    0.016    0.008    0.006
+code 1 (mV)                                  -19.81   -27.53   -15.92   -15.57
+code 31 (mV)                                 +19.81   +27.53   +15.92   +15.57
+reversals                                    0        0        0        0
+TSIGN high at zero magnitude (uV)            0.01     1.83     -0.01    -0.18
+pair's margin, full code (mV)                273      138      343      322
+largest cell's margin, full code (mV)        85       123      127      94
+CMP at zero input, code 1 and code 31        0 / 1    0 / 1    0 / 1    0 / 1
+supply current, full code, strobed (uA)      59.1     68.6     56.4     61.9
+CPU (s)                                      21.1     16.3     17.4     23.1
+===========================================  =======  =======  =======  =======
+
+The rows threshold_range_low, threshold_range_high, threshold_dnl, threshold_monotonic and
+dutysense_current hold these in signoff/tx.toml. CMP is low at code 1 and high at code 31 with no
+input at every corner, as a positive input with CHOP low makes it high (dutysense_tb), so the sign
+is the one tracking expects. The current includes the reference's 13 to 18 uA and the full trim
+current, and stays under 0.1 mA.
+
+The fast step sits near 1 mV, because tracking judges with one step as a code's worth and the
+sensor gives about 1.0 to 1.1 mV a DAC code there. The slow step of 1.84 mV is above the 1.7 mV
+that the architecture gives as the sensor's largest step a DAC code. It follows from tying the step
+to the tail. The tail current over the pair's gm grows 1.77 times from fast to slow, and a smaller
+share of the tail would cut the fast range under 15 mV. The rows judge the block without mismatch. For a first look at mismatch we ran seeds 1 to 5 at
+typical by hand, each as::
+
+    python3 -c "from slotdriver import kit, threshold; print(threshold.figures(threshold.table(
+        kit.header('typ', 1), kit.circuits(), 'build/run/threshold-s1')))"
+
+The DNL came to 0.05 to 0.15 LSB with no reversal, and the mean step to 1.31 to 1.34 mV. Code 16
+then sits at the preamplifier pair's own dc offset (-0.73 to +1.98 mV over these seeds), which the
+chopped search on the trim removes with the rest of the offset. Twenty samples and the other
+corners were not run.
+
+Effect on the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 16 no cell carries current. The sign switch that is on hangs the magnitude switches' few fF
+of junction on one output. The comparator benches ran at typical before and after the trim went in,
+each with ``python3 -m slotdriver.run DECK --corner typ`` on the schematic, the offset deck also with
+``--seed 5``:
+
+===================================================  ========  ========
+Typical, code 16                                     Before    After
+===================================================  ========  ========
+offset, no mismatch (mV)                             -0.03     -0.03
+offset, seed 5 (mV)                                  +2.49     +2.49
+sensor_offset poles (ns)                             22.78     22.77
+                                                     7.77      7.78
+preamplifier gain                                    5.259     5.259
+preamplifier noise (uV)                              72.7      72.0
+StrongARM noise, kT/C estimate (uV)                  64.2      64.2
+drawn afresh at each strobe (mV)                     0.097     0.096
+one decision, filter included (mV)                   0.200     0.199
+dutysense_tb decisions, +1.4 mV and -1.4 mV          1/0, 0/1  1/0, 0/1
+dutysense_tb strobe to CMP, fall and rise (ps)       1237      1239
+                                                     1172      1192
+dutysense_tb poles (ns)                              22.75     22.74
+                                                     7.78      7.79
+dutysense_tb supply current (uA)                     46.5      59.8
+dutysense_tb CPU (s)                                 160       218
+===================================================  ========  ========
+
+Nothing that the comparator benches measure moved by more than their resolution, except the supply
+current, which gains the reference's 13 uA, and the delay, which grew by 2 to 20 ps. The offset
+without mismatch stays within the bench's 0.06 mV and the noise within 1 %. Each sensor instance has
+29 more devices, so dutysense_tb, which holds two, took about a third more CPU. The new devices
+come last in the block, so the sensor's own devices keep their mismatch draws. The kit draws
+mismatch in instance order, though, so in dccmc's deck the divider, latches, predriver and driver,
+which follow the sensor, now draw other values for the same seed.

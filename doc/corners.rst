@@ -43,7 +43,8 @@ poles to the filter's differential response (Duty sensor comparator). These runs
 of every block, clkmux included. The de-emphasis, return-loss and handoff benches ran again
 (``--bench deemph --bench rloss --bench handoff``, one run at a time) after the driver's switched
 units became segments, the de-emphasis deck went to one transient a code, and the handoff bench to
-its settled start.
+its settled start. The threshold trim's bench (``--bench threshold``, one run at a time) ran once
+the trim went into dutysense.
 
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
@@ -73,16 +74,28 @@ deemph           reversals                             0              0         
 rloss            return loss (dB)                      at least 12    17.29       19.3        18.1         20.18
 handoff          handoff setup (ps)                    above 0        417.2       300.2       455.9        424.8
 handoff          handoff hold (ps)                                    367.7       483.4       330.0        362.1
+threshold        threshold step (mV)                                  1.701       1.036       1.052        1.042
+threshold        threshold DNL (LSB)                   at most 0.5    0.012       0.008       0.006        0.006
+threshold        threshold at code 1 (mV)              at most -15    -25.52      -15.54      -15.77       -15.63
+threshold        threshold at code 31 (mV)             at least 15    25.52       15.54       15.77        15.63
+threshold        threshold reversals                   0              0           0           0            0
+threshold        TSIGN high at zero magnitude (uV)                    20.44       -0.01       -0.14        -0.05
+threshold        largest trim cell's margin (mV)       above 0        47.8        81.2        135.9        109.7
+threshold        CMP at zero input, code 1 and 31      0 and 1        0 and 1     0 and 1     0 and 1      0 and 1
+threshold        sensor current, full trim (uA)        under 100      63.1        55.7        61.2         59.6
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 
 Every block works at every crossing, and the locked rows that these benches carry (deemphasis_max,
-deemphasis_step, deemphasis_monotonic, return_loss and handoff_setup) hold at all four, so
-signoff/crossed.toml is not needed. The figures nearest their need are the divider's swing at
-ss-bcs-low (0.57 V against the 0.55 V a CML latch needs), the CMOS-input latch's swing at ff-hot-low
-(0.59 V), both where the best-case sheet and low supply meet, and the sensor filter's slow pole at
-ff-wcs-high (32.3 ns against 35 ns), where rhigh is at its worst-case sheet and cold. The even/odd of
+deemphasis_step, deemphasis_monotonic, return_loss and handoff_setup) hold at all four, as do the
+threshold trim's own rows, so signoff/crossed.toml is not needed. The figures nearest their need
+are the divider's swing at ss-bcs-low (0.57 V against the 0.55 V a CML latch needs), the CMOS-input
+latch's swing at ff-hot-low (0.59 V), both where the best-case sheet and low supply meet, and the
+sensor filter's slow pole at ff-wcs-high (32.3 ns against 35 ns), where rhigh is at its worst-case
+sheet and cold. The even/odd of
 clkmux_tb is taken at a fixed code and says how far the trim must reach, which the trim bench judges
-at the locked corners.
+at the locked corners. The threshold trim's range is least at ss-bcs-low (15.54 mV), where the
+cold slow process and the low sheet meet. Its step and its largest cell's margin are at their
+extremes at ff-hot-low (1.70 mV and 48 mV), where leakage also moves code 16 by 20 uV with TSIGN.
 
 CPU time of each run in seconds, as each bench printed it (each crossing's runs one at a time, and
 the later dutysense_tb runs three at a time):
@@ -101,4 +114,5 @@ padesd_cap       0.3         0.3         0.2          0.2
 deemph           12.1        11.4        13.3         10.9
 rloss            0.6         1.3         0.8          0.7
 handoff          52.6        59.2        73.7         57.7
+threshold        23.2        29.8        20           25.2
 ===============  ==========  ==========  ===========  ============

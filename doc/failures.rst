@@ -238,6 +238,22 @@ Weak strobe with a large latch missed decisions at slow
    strobe. The latch stays at 2u/0.5u with a 1u/0.13u tail switch, which resolves 0.2 mV in 1.4 ns
    at slow.
 
+Threshold trim sinking from the loads put the pair in triode at slow
+   The first plan for the threshold trim was NMOS cells sinking current from PREP or PREN. At the
+   decision a sink lowers both outputs by half the trim current, and at slow the pair had only
+   46 mV of margin above Vdsat with no trim. A hand run with the full code's 8.3 uA sunk from PREN
+   put the pair 47 to 55 mV into triode and raised the input needed for balance from 27.6 to
+   29.2 mV. The trim now sources current from PMOS cells into the loads, which raises the outputs,
+   and the pair keeps 138 mV of margin at slow with the full code. The largest cell keeps 99 mV at
+   fast, where the outputs sit highest.
+
+Threshold step at slow above the sensor's largest step (open)
+   The trim's step follows the preamplifier's tail current over its gm, which grows 1.77 times from
+   fast to slow. With the fast step at 1.04 mV, so that 15 codes reach 15 mV there, the slow step
+   is 1.84 mV against the 1.7 mV that the sensor's step a DAC code reaches at most. Tracking at slow
+   therefore judges with a threshold step somewhat wider than a DAC code. It stays open until the
+   DAC's own step at slow is measured with its tail-like reference.
+
 Clock division and CMOS tree
 ----------------------------
 
