@@ -273,13 +273,13 @@ XMtsign*, XMtmag*      0.6u and 0.3u/0.13u  inverters for the PMOS switches' gat
 The cells run in weak inversion, so the largest keeps 94 mV above its Vdsat at fast, where the
 outputs sit highest. The magnitude switches are half a micron long. Minimum-length ones leaked
 enough at ff and 105 C (ff-hot-low in Crossed corners) that TSIGN moved code 16 by 0.12 mV, and the
-long ones bring that to 0.02 mV. Their widths follow their cells' currents, so the largest cell
-sees the same drop as the smallest. Sourcing was chosen over sinking for the preamplifier's headroom. A sink
-from the other load gives the same difference, but at the decision it lowers both outputs by half
-the trim current. In a hand run at slow with the full code's 8.3 uA sunk from PREN, the pair went
-47 to 55 mV into triode (Vds less the model's Vdsat) and the input needed for balance grew from 27.6
-to 29.2 mV. A source raises both outputs instead, and the pair keeps 138 mV of margin at slow with
-the full code.
+long ones bring that to 0.02 mV. Their widths follow their cells' currents, so the largest cell sees
+the same drop as the smallest. Sourcing was chosen over sinking for the preamplifier's headroom. A
+sink from the other load gives the same difference, but at the decision it lowers both outputs by
+half the trim current. In a hand run at slow with the full code's 8.3 uA drawn from PREN by an ideal
+current source in place of cells, the pair went 47 to 55 mV into triode (Vds less the model's Vdsat)
+and the input needed for balance grew from 27.6 to 29.2 mV. A source raises both outputs instead,
+and the pair keeps 138 mV of margin at slow with the full code.
 
 The logic's code runs from 0 to 31. Code 16 is zero. Above 16 TSIGN is high and the magnitude is
 the code less 16, below 16 TSIGN is low and the magnitude is 16 less the code. Code 0 reads as

@@ -241,11 +241,18 @@ Weak strobe with a large latch missed decisions at slow
 Threshold trim sinking from the loads put the pair in triode at slow
    The first plan for the threshold trim was NMOS cells sinking current from PREP or PREN. At the
    decision a sink lowers both outputs by half the trim current, and at slow the pair had only
-   46 mV of margin above Vdsat with no trim. A hand run with the full code's 8.3 uA sunk from PREN
-   put the pair 47 to 55 mV into triode and raised the input needed for balance from 27.6 to
-   29.2 mV. The trim now sources current from PMOS cells into the loads, which raises the outputs,
-   and the pair keeps 138 mV of margin at slow with the full code. The largest cell keeps 99 mV at
-   fast, where the outputs sit highest.
+   46 mV of margin above Vdsat with no trim. A hand run with the full code's 8.3 uA drawn from PREN
+   by an ideal current source put the pair 47 to 55 mV into triode and raised the input needed for
+   balance from 27.6 to 29.2 mV. The trim now sources current from PMOS cells into the loads, which
+   raises the outputs, and the pair keeps 138 mV of margin at slow with the full code. The largest
+   cell keeps 94 mV at fast, where the outputs sit highest.
+
+Threshold trim's magnitude switches leaked at ff and 105 C
+   With 1u/0.13u magnitude switches, the off switches' leakage went to whichever output TSIGN
+   selected, and at the ff-hot-low crossing TSIGN alone moved code 16 by 0.12 mV (DNL 0.056 LSB).
+   Half-micron switches, as wide as their cells' share, bring that to 0.02 mV (DNL 0.012 LSB) and
+   keep the largest cell 48 mV above its Vdsat there. Switches 1u long cut the leak further but
+   left that cell only 2 mV above its Vdsat.
 
 Threshold step at slow above the sensor's largest step (open)
    The trim's step follows the preamplifier's tail current over its gm, which grows 1.77 times from
