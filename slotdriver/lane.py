@@ -255,7 +255,7 @@ def main(argv=None):
         if code is None:
             from . import model
             kit.say(f"lane: model part at {corner}")
-            predicted = model.run_model(header, netlist, folder / "model", vdd)
+            predicted = model.run_model(header, netlist, folder / "model", vdd, drift=corner in model.DRIFT_CORNERS)
             code = int(predicted["code"])
         model_part = {} if predicted is None else model_figures(predicted) | {"model_cpu_s": kit.cpu_seconds()}
 

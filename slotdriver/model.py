@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import erfcinv
 
-from . import calibrate, kit, measure, prbs, sensor, trim, waves
+from . import calibrate, kit, measure, prbs, sensor, threshold, trim, waves
 
 UNIT_INTERVAL = 400e-12
 POST_CODE = 12
@@ -36,8 +36,16 @@ EYE_BITS = 2 * prbs.PERIOD
 SAMPLE = UNIT_INTERVAL / 50
 
 TABLES_COMMAND = "python3 -m slotdriver.model --corner {}{} --tables {}"
-# Corners whose tables the logic bench runs on
-TABLE_CORNERS = ("typ", "fast")
+# Corners whose tables the logic bench runs on: typical and fast for the search, slow and cold (the same
+# process and supply at both ends of the temperature range) for the tracking ramp
+TABLE_CORNERS = ("typ", "fast", "slow", "cold")
+
+# Temperature ramp of row evenodd_drift, run at the slow corner's process and supply: calibration at
+# -40 C, then to the corner's own 105 C and back, each way over RAMP_CYCLES word clocks
+DRIFT_CORNERS = ("slow",)
+COLD_TEMP = -40
+RAMP_CYCLES = 100_000
+RAMP_SEED = 1
 
 # Comparator offsets and buffer spread of the calibration runs
 OFFSET_FLOOR_MV = 10.0
@@ -391,8 +399,73 @@ def search_figures(runs, shifted_runs, table, values):
     return figures
 
 
-def run_model(header, netlist, folder, vdd):
-    """Every model figure at one corner; parameters and waveforms are left in folder."""
+# Temperature ramp
+
+def at_temperature(header_text, temp):
+    """The corner's header with its temperature replaced."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header_text, flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError(f"the corner's header holds {count} .temp lines, one is expected")
+    return text
+
+
+def cold_end(header_text, netlist_text, folder):
+    """42 % code table and the sensor's gain and zero at -40 C, the same process and supply."""
+    table = code_table(at_temperature(header_text, COLD_TEMP), netlist_text, Path(folder) / "table42", LANE_DUTY)
+    gain, zero = sensor.fit(table)
+    return table, {"gain_mv_per_ps": gain, "zero_mv": zero}
+
+
+def ramp_runs(folder, table, values, cold_table, cold_values, threshold_rows):
+    """The logic on the model through the ramp at every offset of offsets_mv(), tracking on and off,
+    with the logic bench's comparator noise. Keyed by (tracking, offset_mv)."""
+    from . import logic
+
+    runs = {}
+    for tracking in (True, False):
+        for offset in offsets_mv():
+            plan = calibrate.Tracking(threshold=threshold_rows, cold_table=cold_table, cold_sensor=cold_values,
+                                      ramp=RAMP_CYCLES, off=not tracking)
+            runs[(tracking, offset)] = calibrate.run_many(
+                Path(folder) / "ramp", table, values, offset, 1, RAMP_SEED, logic.bench_noise_mv(),
+                simulator="verilator", slow_noise_mv=logic.bench_slow_noise_mv(), tracking=plan)[0]
+    return runs
+
+
+def ramp_worst_ps(result, table, cold_table):
+    """Largest |even/odd| after DCC_DONE; a calibration that failed holds its parked code through the ramp."""
+    if result.track is not None:
+        return result.track.worst_evenodd_ps
+    if result.done and not result.fail:
+        raise ModelError("a ramp run reached DCC_DONE but printed no track line")
+    return max(abs(calibrate.evenodd_at(table, result.code)), abs(calibrate.evenodd_at(cold_table, result.code)))
+
+
+def drift_figures(runs, table, cold_table, values, cold_values):
+    """evenodd_drift's figure with tracking on, the same ramp with tracking off beside it, and each run's own."""
+    figures = {}
+    worst = {True: 0.0, False: 0.0}
+    for (tracking, offset), result in runs.items():
+        value = ramp_worst_ps(result, table, cold_table)
+        worst[tracking] = max(worst[tracking], value)
+        name = f"{'tracked' if tracking else 'untracked'}_{_label(offset)}"
+        figures[f"drift_{name}_ps"] = value
+        if result.track is not None:
+            figures[f"track_steps_{name}"] = result.track.steps
+            figures[f"track_excursion_{name}"] = result.track.excursion
+            figures[f"track_null_distance_{name}"] = result.track.null_distance
+            figures[f"track_fail_{name}"] = int(result.track.fail)
+        else:
+            figures[f"track_fail_{name}"] = 1
+    figures["drift_evenodd_ps"] = worst[True]
+    figures["drift_evenodd_untracked_ps"] = worst[False]
+    figures["null_code_cold"] = calibrate.null_code(cold_table, dict(values, **cold_values))
+    return figures
+
+
+def run_model(header, netlist, folder, vdd, drift=False):
+    """Every model figure at one corner, and with `drift` the temperature ramp's; parameters and
+    waveforms are left in folder."""
     if not 0.9 < float(vdd) < 1.5:
         raise ModelError(f"supply {vdd!r} V is outside the slice's range")
     folder = Path(folder)
@@ -402,11 +475,17 @@ def run_model(header, netlist, folder, vdd):
     # The 58 % table costs as much as the 42 % one and no row of this bench reads it, so only
     # --tables makes it. The pulse and comparator decks run beside the code table, each in its own
     # folder and ngspice process, which takes them off the bench's wall time.
+    # At a drift corner the -40 C table and the threshold sweep run beside them as well
     stage("42 % code table, with the comparator and driver pulse decks beside it")
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(2 if drift else 1) as pool:
         pulse_run = pool.submit(driver_pulse, header, netlist, folder / "pulse")
+        if drift:
+            cold_run = pool.submit(cold_end, header, netlist, folder / "cold")
         tables, values = block_parameters(header, netlist, folder, duties=(LANE_DUTY,))
         pulse_path = pulse_run.result()
+        if drift:
+            cold_table, cold_values = cold_run.result()
+            threshold_rows = threshold.table(header, netlist, folder / "threshold")
     calibrate.write_table(folder / "dcc_table_42.txt", tables[LANE_DUTY], command)
     calibrate.write_sensor(folder / "sensor.txt", values, command)
 
@@ -428,6 +507,11 @@ def run_model(header, netlist, folder, vdd):
     figures |= {"null_code": calibrate.null_code(table, values), "offset_mv": values["offset_mv"],
                 "gain_mv_per_ps": values["gain_mv_per_ps"], "zero_mv": values["zero_mv"],
                 "tau1_ns": values["tau1_ns"], "tau2_ns": values["tau2_ns"]}
+
+    if drift:
+        stage(f"temperature ramp from {COLD_TEMP} C and back, tracking on and off")
+        runs = ramp_runs(folder, table, values, cold_table, cold_values, threshold_rows)
+        figures |= drift_figures(runs, table, cold_table, values, cold_values)
     return figures
 
 
