@@ -1,11 +1,17 @@
-// Chopped duty search. An 8-step successive-approximation search with CHOP low, then one with CHOP
-// high, bracket the sensor's null in each chop state; the code applied is the mean of the two. Every
-// decision waits STEP_WAIT cycles for the filter, then takes comparator votes until one side leads
-// by LEAD or VOTE_CAP votes are in, so a noisy comparator is outvoted where the input is small and
-// a clear input costs only LEAD votes. A search holds only if its decision is confirmed one whole
-// code outside its bracket on both sides, where a noisy vote still has a code of margin; a failed
-// confirmation moves the bracket by one code, at most MOVES times.
+// Chopped search. A WIDTH-step successive-approximation search with CHOP low, then one with CHOP
+// high, bracket the comparator's null in each chop state; the code applied is the mean of the two.
+// Every decision waits STEP_WAIT cycles, then takes comparator votes until one side leads by LEAD or
+// VOTE_CAP votes are in, so a noisy comparator is outvoted where the input is small and a clear input
+// costs only LEAD votes. A search holds only if its decision is confirmed one whole code outside its
+// bracket on both sides, where a noisy vote still has a code of margin; a failed confirmation moves
+// the bracket by one code, at most MOVES times. The DAC search runs it on the 8-bit DCC code, and
+// the threshold search on the comparator's 5-bit trim.
 module dccsearch #(
+    parameter int WIDTH          = 8,
+    // The threshold trim adds to the comparator's input after the chop switches, as its offset does,
+    // so CHOP leaves its sense alone and a higher code pushes CMP high. A higher DCC code pulls the
+    // sensor's input down, and CHOP swaps it.
+    parameter bit AFTER_CHOP     = 1'b0,
     parameter int STEP_WAIT      = 64,
     parameter int LEAD           = 5,
     parameter int VOTE_CAP       = 95,
@@ -21,16 +27,19 @@ module dccsearch #(
     input  logic       START,
     input  logic       PARK,
     input  logic       CMP,
-    output logic [7:0] CODE,
+    output logic [WIDTH-1:0] CODE,
     output logic       CHOP,
     output logic       FINISHED,
     output logic       PASSED
 );
 
-    localparam logic [7:0] CENTRE = 8'd128;
-    // A bracket's lower code must leave a confirmation code inside 1..254 on both sides
-    localparam logic [7:0] LOWEST_BRACKET = 8'd2;
-    localparam logic [7:0] HIGHEST_BRACKET = 8'd252;
+    localparam logic [WIDTH-1:0] CENTRE = WIDTH'(1) << (WIDTH - 1);
+    localparam logic [WIDTH-1:0] TOP = '1;
+    // A bracket's lower code must leave a confirmation code inside 1..TOP-1 on both sides
+    localparam logic [WIDTH-1:0] LOWEST_BRACKET = WIDTH'(2);
+    localparam logic [WIDTH-1:0] HIGHEST_BRACKET = TOP - WIDTH'(3);
+    localparam int POSITION_WIDTH = $clog2(WIDTH);
+    localparam logic [POSITION_WIDTH-1:0] FIRST = POSITION_WIDTH'(WIDTH - 1);
     localparam int WAIT_WIDTH = $clog2(STEP_WAIT + 1);
     localparam int VOTE_WIDTH = $clog2(VOTE_CAP + 1);
     localparam int LEAD_WIDTH = $clog2(LEAD + 1) + 1;
@@ -47,22 +56,22 @@ module dccsearch #(
     logic [WAIT_WIDTH-1:0] waited;
     logic [VOTE_WIDTH-1:0] votes;
     logic signed [LEAD_WIDTH-1:0] lead;
-    logic [2:0] position;
-    logic [7:0] found;
+    logic [POSITION_WIDTH-1:0] position;
+    logic [WIDTH-1:0] found;
     logic [MOVE_WIDTH-1:0] moves;
-    logic [7:0] low_code;
+    logic [WIDTH-1:0] low_code;
     logic low_good;
-    logic [7:0] mean;
+    logic [WIDTH-1:0] mean;
 
     logic cmp_first, cmp_held;
     logic raise, voting, decided, upward;
     logic signed [LEAD_WIDTH-1:0] next_lead;
     logic [VOTE_WIDTH-1:0] next_votes;
-    logic [7:0] kept, final_code;
+    logic [WIDTH-1:0] kept, final_code;
     logic in_range, can_move, over, good;
-    logic [8:0] sum;
-    logic [7:0] mean_code;
-    logic [8:0] spread;
+    logic [WIDTH:0] sum;
+    logic [WIDTH-1:0] mean_code;
+    logic [WIDTH:0] spread;
 
     // CMP comes from the comparator's own latch and can resolve late on a tiny input, so it passes
     // two flops before the search looks at it.
@@ -76,7 +85,7 @@ module dccsearch #(
         end
 
     // Sequential vote
-    assign raise = cmp_held ^ CHOP;
+    assign raise = AFTER_CHOP ? !cmp_held : cmp_held ^ CHOP;
     assign voting = waited == WAIT_WIDTH'(STEP_WAIT);
     assign next_lead = raise ? lead + 1'b1 : lead - 1'b1;
     assign next_votes = votes + 1'b1;
@@ -94,7 +103,7 @@ module dccsearch #(
         over = 1'b0;
         good = 1'b0;
         case (stage)
-            SEARCH: over = position == 3'd0 && !in_range;
+            SEARCH: over = position == '0 && !in_range;
             BELOW: over = !upward && !(can_move && found > LOWEST_BRACKET);
             ABOVE: begin
                 good = !upward;
@@ -110,8 +119,8 @@ module dccsearch #(
     // sits up to 0.74 code above the null at 10 mV of offset, and the upper code put it 1.33 away.
     // Two searches on the bottom rail give 0, which is applied as 1.
     assign final_code = (stage == SEARCH) ? kept : found;
-    assign sum = {1'b0, low_code} + {1'b0, final_code} + 9'd1;
-    assign mean_code = (sum[8:1] == 8'd0) ? 8'd1 : sum[8:1];
+    assign sum = {1'b0, low_code} + {1'b0, final_code} + (WIDTH + 1)'(1);
+    assign mean_code = (sum[WIDTH:1] == '0) ? WIDTH'(1) : sum[WIDTH:1];
     assign spread = (low_code > final_code) ? {1'b0, low_code - final_code} : {1'b0, final_code - low_code};
 
     always_ff @(posedge WCLK or posedge RST)
@@ -120,8 +129,8 @@ module dccsearch #(
             waited <= '0;
             votes <= '0;
             lead <= '0;
-            position <= 3'd7;
-            found <= 8'd0;
+            position <= FIRST;
+            found <= '0;
             moves <= '0;
             low_code <= CENTRE;
             low_good <= 1'b0;
@@ -141,8 +150,8 @@ module dccsearch #(
                 waited <= '0;
                 votes <= '0;
                 lead <= '0;
-                position <= 3'd7;
-                found <= 8'd0;
+                position <= FIRST;
+                found <= '0;
                 moves <= '0;
                 CODE <= CENTRE;
                 CHOP <= 1'b0;
@@ -161,43 +170,43 @@ module dccsearch #(
                         low_code <= final_code;
                         low_good <= good;
                         stage <= SEARCH;
-                        position <= 3'd7;
-                        found <= 8'd0;
+                        position <= FIRST;
+                        found <= '0;
                         moves <= '0;
                         CODE <= CENTRE;
                         CHOP <= 1'b1;
                     end else if (over) begin
                         stage <= IDLE;
                         FINISHED <= 1'b1;
-                        PASSED <= low_good && good && spread <= 9'(LARGEST_SPREAD);
+                        PASSED <= low_good && good && spread <= (WIDTH + 1)'(LARGEST_SPREAD);
                         mean <= mean_code;
                         CODE <= mean_code;
                     end else
                         case (stage)
                             SEARCH: begin
                                 found <= kept;
-                                if (position != 3'd0) begin
+                                if (position != '0) begin
                                     position <= position - 1'b1;
-                                    CODE <= kept | (8'd1 << (position - 1'b1));
+                                    CODE <= kept | (WIDTH'(1) << (position - 1'b1));
                                 end else begin
                                     stage <= BELOW;
-                                    CODE <= kept - 8'd1;
+                                    CODE <= kept - WIDTH'(1);
                                 end
                             end
                             // Below the bracket the decision must be to raise, else it moves down
                             BELOW:
                                 if (upward) begin
                                     stage <= ABOVE;
-                                    CODE <= found + 8'd2;
+                                    CODE <= found + WIDTH'(2);
                                 end else begin
                                     moves <= moves + 1'b1;
-                                    found <= found - 8'd1;
-                                    CODE <= found - 8'd2;
+                                    found <= found - WIDTH'(1);
+                                    CODE <= found - WIDTH'(2);
                                 end
                             // Above it, to lower, else it moves up and is confirmed again from below
                             default: begin
                                 moves <= moves + 1'b1;
-                                found <= found + 8'd1;
+                                found <= found + WIDTH'(1);
                                 stage <= BELOW;
                                 CODE <= found;
                             end
@@ -210,17 +219,17 @@ module dccsearch #(
     logic search_chop;
     logic first_cycle;
 
-    assign first_cycle = stage == SEARCH && position == 3'd7 && waited == '0;
+    assign first_cycle = stage == SEARCH && position == FIRST && waited == '0;
 
     always @(posedge WCLK or posedge RST)
         if (!RST) begin
             if (first_cycle)
                 search_chop <= CHOP;
-            assert (!$isunknown(CODE)) else $error("DCC code unknown");
+            assert (!$isunknown(CODE)) else $error("search code unknown");
             assert (stage == IDLE || first_cycle || CHOP == search_chop) else $error("CHOP changed inside a search");
-            assert (!(stage == BELOW || stage == ABOVE) || (CODE >= 8'd1 && CODE <= 8'd254))
-                else $error("confirmation at code %0d, outside 1..254", CODE);
-            assert (!(FINISHED && PASSED) || (CODE != 8'd0 && CODE != 8'd255))
+            assert (!(stage == BELOW || stage == ABOVE) || (CODE >= WIDTH'(1) && CODE < TOP))
+                else $error("confirmation at code %0d, outside 1..%0d", CODE, TOP - 1'b1);
+            assert (!(FINISHED && PASSED) || (CODE != '0 && CODE != TOP))
                 else $error("calibration passed at a rail, code %0d", CODE);
         end
 `endif

@@ -1,6 +1,8 @@
 // Bring-up sequencer on WCLK. After reset (or a restart request) it waits SETTLE cycles, starts
 // calibration attempts until one passes (DONE) or the cycle count from reset reaches TIMEOUT, when it
 // parks the code and flags FAIL and TIMED_OUT. Either way it then stays in the run state with READY set.
+// In that state the tracking can still give up (ABANDON), which swaps DONE for FAIL, and a tracking
+// load (LOAD) ends any calibration at once with DONE set.
 module sequencer #(
     parameter int SETTLE  = 256,
     parameter int TIMEOUT = 4096
@@ -8,6 +10,8 @@ module sequencer #(
     input  logic WCLK,
     input  logic RST,
     input  logic RESTART,
+    input  logic LOAD,
+    input  logic ABANDON,
     input  logic FINISHED,
     input  logic PASSED,
     output logic START,
@@ -54,6 +58,11 @@ module sequencer #(
                 DONE <= 1'b0;
                 FAIL <= 1'b0;
                 TIMED_OUT <= 1'b0;
+            end else if (LOAD) begin
+                state <= RUNNING;
+                DONE <= 1'b1;
+                FAIL <= 1'b0;
+                TIMED_OUT <= 1'b0;
             end else
                 case (state)
                     SETTLING:
@@ -71,14 +80,18 @@ module sequencer #(
                             TIMED_OUT <= 1'b1;
                         end else if (FINISHED)
                             START <= 1'b1;
-                    default: ;
+                    default:
+                        if (ABANDON) begin
+                            DONE <= 1'b0;
+                            FAIL <= 1'b1;
+                        end
                 endcase
         end
 
     assign READY = state == RUNNING;
 
     // The search parks its code on the edge that sets FAIL, so STATUS and DCC_CODE never disagree
-    assign expiring = state == CALIBRATING && !RESTART && cycles == WIDTH'(TIMEOUT - 1);
+    assign expiring = state == CALIBRATING && !RESTART && !LOAD && cycles == WIDTH'(TIMEOUT - 1);
     assign PARK = expiring && !(FINISHED && PASSED);
 
 `ifndef SYNTHESIS

@@ -1,6 +1,6 @@
 // Logic of the transmitter slice on WCLK, which the 16:8 stage makes from CK312. It serialises DATA, or
-// PRBS7 when enabled, runs the bring-up sequencer and the chopped duty search, and decodes the DCC and
-// post codes for the analog blocks. RST resets every flop at once, and resetsync releases them together
+// PRBS7 when enabled, runs the bring-up sequencer, the chopped duty search, the threshold search and
+// the background duty tracking, and decodes the DCC, threshold and post codes for the analog blocks. RST resets every flop at once, and resetsync releases them together
 // on a CK312 edge, since the CMOS divider starts CK312 right after RST falls.
 module tx_logic #(
     parameter int SETTLE    = 256,
@@ -11,7 +11,7 @@ module tx_logic #(
     input  logic        RST,
     input  logic [15:0] DATA,
     input  logic        CMP,
-    input  logic [2:0]  ADDR,
+    input  logic [3:0]  ADDR,
     input  logic [7:0]  WDATA,
     input  logic        WE,
     output logic [7:0]  RDATA,
@@ -21,15 +21,19 @@ module tx_logic #(
     output logic [6:0]  DCCT,
     output logic [3:0]  DCCB,
     output logic        CHOP,
+    output logic        TSIGN,
+    output logic [3:0]  TMAG,
     output logic [3:0]  POSTS,
     output logic        DRVEN
 );
 
     logic prbs_enable, override_enable, restart, polarity;
+    logic track_enable, threshold_override_enable, load;
     logic [3:0] post;
-    logic [7:0] override, code, applied;
-    logic start, park, finished, passed;
-    logic ready, done, fail, timed_out;
+    logic [7:0] override, code, applied, interval, steps, search_code;
+    logic [4:0] threshold_override, threshold;
+    logic start, park, finished, passed, search_chop;
+    logic ready, done, fail, timed_out, tracking, abandon;
     logic [15:0] pattern, word;
     logic reset;
 
@@ -40,24 +44,32 @@ module tx_logic #(
     );
 
     registers control (
-        .WCLK            (WCLK),
-        .RST             (reset),
-        .ADDR            (ADDR),
-        .WDATA           (WDATA),
-        .WE              (WE),
-        .RDATA           (RDATA),
-        .PRBS_ENABLE     (prbs_enable),
-        .DRIVER_ENABLE   (DRVEN),
-        .OVERRIDE_ENABLE (override_enable),
-        .RESTART         (restart),
-        .POLARITY        (polarity),
-        .POST            (post),
-        .OVERRIDE        (override),
-        .READY           (ready),
-        .DONE            (done),
-        .FAIL            (fail),
-        .TIMED_OUT       (timed_out),
-        .CODE            (code)
+        .WCLK                      (WCLK),
+        .RST                       (reset),
+        .ADDR                      (ADDR),
+        .WDATA                     (WDATA),
+        .WE                        (WE),
+        .RDATA                     (RDATA),
+        .PRBS_ENABLE               (prbs_enable),
+        .DRIVER_ENABLE             (DRVEN),
+        .OVERRIDE_ENABLE           (override_enable),
+        .RESTART                   (restart),
+        .POLARITY                  (polarity),
+        .TRACK_ENABLE              (track_enable),
+        .THRESHOLD_OVERRIDE_ENABLE (threshold_override_enable),
+        .LOAD                      (load),
+        .POST                      (post),
+        .OVERRIDE                  (override),
+        .INTERVAL                  (interval),
+        .THRESHOLD_OVERRIDE        (threshold_override),
+        .READY                     (ready),
+        .DONE                      (done),
+        .FAIL                      (fail),
+        .TIMED_OUT                 (timed_out),
+        .TRACKING                  (tracking),
+        .CODE                      (code),
+        .STEPS                     (steps),
+        .THRESHOLD                 (threshold)
     );
 
     sequencer #(
@@ -67,6 +79,8 @@ module tx_logic #(
         .WCLK      (WCLK),
         .RST       (reset),
         .RESTART   (restart),
+        .LOAD      (load),
+        .ABANDON   (abandon),
         .FINISHED  (finished),
         .PASSED    (passed),
         .START     (start),
@@ -83,12 +97,37 @@ module tx_logic #(
         .WCLK     (WCLK),
         .RST      (reset),
         .START    (start),
-        .PARK     (park),
+        .PARK     (park || load),
         .CMP      (CMP),
-        .CODE     (code),
-        .CHOP     (CHOP),
+        .CODE     (search_code),
+        .CHOP     (search_chop),
         .FINISHED (finished),
         .PASSED   (passed)
+    );
+
+    dcctrack #(
+        .STEP_WAIT (STEP_WAIT)
+    ) tracker (
+        .WCLK                      (WCLK),
+        .RST                       (reset),
+        .CMP                       (CMP),
+        .RESTART                   (restart),
+        .LOAD                      (load),
+        .DONE                      (done),
+        .ENABLE                    (track_enable),
+        .HOLD                      (override_enable),
+        .INTERVAL                  (interval),
+        .LOAD_CODE                 (override),
+        .THRESHOLD_OVERRIDE_ENABLE (threshold_override_enable),
+        .THRESHOLD_OVERRIDE        (threshold_override),
+        .SEARCH_CODE               (search_code),
+        .SEARCH_CHOP               (search_chop),
+        .CODE                      (code),
+        .CHOP                      (CHOP),
+        .THRESHOLD                 (threshold),
+        .ABANDON                   (abandon),
+        .TRACKING                  (tracking),
+        .STEPS                     (steps)
     );
 
     // Analog controls
@@ -99,6 +138,12 @@ module tx_logic #(
         .SIGN (SIGN),
         .DCCT (DCCT),
         .DCCB (DCCB)
+    );
+
+    thresholddecode comparator_trim (
+        .CODE  (threshold),
+        .TSIGN (TSIGN),
+        .TMAG  (TMAG)
     );
 
     postdecode taps (
