@@ -31,7 +31,7 @@ module closedloop_cosim #(
         .RST   (rst),
         .DATA  (WORD),
         .CMP   (cmp),
-        .ADDR  (3'd0),
+        .ADDR  (4'd0),
         .WDATA (8'd0),
         .WE    (1'b0),
         .RDATA (read_data),
@@ -41,6 +41,8 @@ module closedloop_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
+        .TSIGN (),
+        .TMAG  (),
         .POSTS (posts),
         .DRVEN (drven)
     );

@@ -7,12 +7,13 @@ module reset_tb;
     logic ck312 = 1'b0;
     logic rst;
     logic running = 1'b0;
-    logic [2:0] address = 3'd0;
+    logic [3:0] address = 4'd0;
     logic [7:0] rdata, ser;
-    logic wclk, sign, chop, drven;
+    logic wclk, sign, chop, drven, tsign;
     logic [6:0] dcct;
     logic [3:0] dccb;
     logic [3:0] posts;
+    logic [3:0] tmag;
 
     tx_logic dut (
         .CK312 (ck312),
@@ -29,6 +30,8 @@ module reset_tb;
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
+        .TSIGN (tsign),
+        .TMAG  (tmag),
         .POSTS (posts),
         .DRVEN (drven)
     );
@@ -42,10 +45,12 @@ module reset_tb;
         $display("%s DCCT %b", when, dcct);
         $display("%s DCCB %b", when, dccb);
         $display("%s CHOP %b", when, chop);
+        $display("%s TSIGN %b", when, tsign);
+        $display("%s TMAG %b", when, tmag);
         $display("%s POSTS %b", when, posts);
         $display("%s DRVEN %b", when, drven);
-        for (int index = 0; index < 8; index++) begin
-            address = 3'(index);
+        for (int index = 0; index < 16; index++) begin
+            address = 4'(index);
             #10 $display("%s RDATA%0d %b", when, index, rdata);
         end
     endtask

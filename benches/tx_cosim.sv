@@ -21,7 +21,7 @@ module tx_cosim #(
     localparam logic [7:0] CONTROL = 8'b0000_0111;  // PRBS, driver and DCC override enabled
 
     logic        ck312, rst, cmp;
-    logic [2:0]  address;
+    logic [3:0]  address;
     logic [7:0]  write_data, read_data;
     logic        write_enable;
     logic [1:0]  step;
@@ -44,7 +44,7 @@ module tx_cosim #(
 
     always_comb begin
         write_enable = step != 2'd2;
-        address = step == 2'd0 ? 3'd0 : 3'd2;
+        address = step == 2'd0 ? 4'd0 : 4'd2;
         write_data = step == 2'd0 ? CONTROL : CODE;
     end
 
@@ -63,6 +63,8 @@ module tx_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
+        .TSIGN (),
+        .TMAG  (),
         .POSTS (posts),
         .DRVEN (drven)
     );

@@ -12,9 +12,10 @@ from . import calibrate, kit
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
 
-# Output bits of tx_logic: RDATA at each of 8 addresses, then SER, WCLK, SIGN, DCCT, DCCB, CHOP, POSTS, DRVEN
-WIDTHS = {"SER": 8, "WCLK": 1, "SIGN": 1, "DCCT": 7, "DCCB": 4, "CHOP": 1, "POSTS": 4, "DRVEN": 1}
-WIDTHS.update({f"RDATA{index}": 8 for index in range(8)})
+# Output bits of tx_logic: RDATA at each of 16 addresses, then SER, WCLK, SIGN, DCCT, DCCB, CHOP, TSIGN, TMAG,
+# POSTS, DRVEN
+WIDTHS = {"SER": 8, "WCLK": 1, "SIGN": 1, "DCCT": 7, "DCCB": 4, "CHOP": 1, "TSIGN": 1, "TMAG": 4, "POSTS": 4, "DRVEN": 1}
+WIDTHS.update({f"RDATA{index}": 8 for index in range(16)})
 MOMENTS = ("released", "running")
 LINE = re.compile(r"^(released|running) (\w+) ([01xz]+)$", re.MULTILINE)
 
