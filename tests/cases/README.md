@@ -16,6 +16,11 @@ tests/test_logic.py, `dcc_sensor_tb.sv` steps the model's sensor, whose filter t
 the analytic two-pole step, and `dcc_sensor_noise_tb.sv` counts the noisy comparator's decisions on a
 still input.
 
+`dcc_threshold_typ.txt` and `dcc_threshold_fast.txt` are the comparator's threshold trim tables (code and
+mV for codes 0 to 31) that the logic bench's tracking cases run. They are ideal, 1.3 mV a step at typical
+and 1.0 mV at fast, written by `python3 -m slotdriver.calibrate --threshold-tables tests/cases`, until
+tables measured on the comparator take their place.
+
 # Flow cases
 
 `flow_route.log` and `flow_route_dirty.log` are cut-down detailed-routing logs of the stock flow, the
