@@ -9,11 +9,12 @@ from pathlib import Path
 
 from scipy.stats import beta
 
-from . import calibrate, kit
+from . import calibrate, kit, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SEARCH_RTL = ROOT / "rtl" / "dccsearch.sv"
+TRACK_RTL = ROOT / "rtl" / "dcctrack.sv"
 
 # Corners whose tables the bench runs, and the duties at each
 CORNERS = ("typ", "fast")
@@ -57,6 +58,26 @@ FAR = 1.5
 # A comparator stuck low decides the CHOP-low search to code 0 and the CHOP-high one to 255
 STUCK_PARK = 128
 
+# Tracking cases, on the lane's 42 % clock. The code must stay within NULL_LIMIT codes of the null for
+# TRACK_CYCLES word clocks at the bench's noise, and the even/odd within the evenodd_drift row's 16 ps
+# through a ramp of RAMP_CYCLES word clocks each way.
+TRACK_DUTY = 0.42
+TRACK_CYCLES = 100_000
+RAMP_CYCLES = 50_000
+NULL_LIMIT = 1.0
+EVENODD_LIMIT_PS = 16.0
+# No cold or slow tables are committed yet, so the typical tables stand for the hot end of the ramp and
+# the fast ones for the cold end
+RAMP_ENDS = (("typ", "fast"),)
+# A stuck comparator walks one step an interval (256 word clocks) to the reach of 33 codes and stops
+STUCK_CYCLES = 12_000
+# A restart 2000 word clocks into tracking, and 2000 more after its fresh DCC_DONE
+RESTART_AFTER = 2_000
+RESTART_CYCLES = 2_000
+# Tracking load three codes off the null, then 16 intervals for three steps
+LOAD_DISTANCE = 3
+LOAD_CYCLES = 4_096
+
 
 @dataclass
 class Case:
@@ -91,12 +112,21 @@ def past_rail_duty(table42, table58, sensor):
     return PAST_RAIL_DUTIES[0]
 
 
+def rtl_parameter(name, source):
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", Path(source).read_text())
+    if len(found) != 1:
+        raise calibrate.CalibrationError(f"{source}: {name} is given {len(found)} times, once is expected")
+    return int(found[0])
+
+
 def spread_limit(source=SEARCH_RTL):
     """The search's LARGEST_SPREAD, read from its RTL so that the bench and the logic share one value."""
-    found = re.findall(r"parameter\s+int\s+LARGEST_SPREAD\s*=\s*(\d+)", Path(source).read_text())
-    if len(found) != 1:
-        raise calibrate.CalibrationError(f"{source}: LARGEST_SPREAD is given {len(found)} times, once is expected")
-    return int(found[0])
+    return rtl_parameter("LARGEST_SPREAD", source)
+
+
+def track_reach(source=TRACK_RTL):
+    """The tracking's TRACK_REACH, read from its RTL."""
+    return rtl_parameter("TRACK_REACH", source)
 
 
 def search_nulls(table, sensor, offset_mv):
@@ -337,6 +367,144 @@ def run_conditions(folder, loaded, noisy, noise_mv, slow_noise_mv=0.0):
     return outcome
 
 
+# Tracking cases
+
+@dataclass
+class TrackCase:
+    """A run that goes on tracking after DCC_DONE. `kind` is hold, ramp, stuck, restart or load; noisy
+    cases run at the bench's noise in Verilator, the others without noise in Icarus and Verilator."""
+    name: str
+    kind: str
+    corner: str
+    offset_mv: float
+    noisy: bool
+    cold: str | None = None
+    stuck: int | None = None
+    override: bool = False
+    distance: int = 0
+    seed: int = 1
+
+
+def tracking_offset_mv():
+    """The larger of 10 mV and 4 sigma of the comparator's measured offset."""
+    return max(model.OFFSET_FLOOR_MV, model.OFFSET_SIGMAS * model.OFFSET_SIGMA_MV)
+
+
+def track_cases(reach_offset=None):
+    reach_offset = tracking_offset_mv() if reach_offset is None else reach_offset
+    offsets = (0.0, reach_offset, -reach_offset)
+    found = []
+    for corner in CORNERS:
+        for offset in offsets:
+            found.append(TrackCase(f"hold-{corner}-offset{offset:+g}", "hold", corner, offset, True))
+    for hot, cold in RAMP_ENDS:
+        for offset in offsets:
+            found.append(TrackCase(f"ramp-{hot}hot-{cold}cold-offset{offset:+g}", "ramp", hot, offset, True, cold=cold))
+    for level in (0, 1):
+        for override in (False, True):
+            name = f"stuck{'high' if level else 'low'}-{'threshold-override' if override else 'threshold-search'}"
+            found.append(TrackCase(name, "stuck", "typ", 0.0, False, stuck=level, override=override))
+    for corner in CORNERS:
+        found.append(TrackCase(f"restart-{corner}-offset{reach_offset:+g}", "restart", corner, reach_offset, False))
+    for corner in CORNERS:
+        for offset, distance in zip(offsets, (LOAD_DISTANCE, -LOAD_DISTANCE, LOAD_DISTANCE)):
+            found.append(TrackCase(f"load{distance:+d}-{corner}-offset{offset:+g}", "load", corner, offset, False,
+                                   distance=distance))
+    # Each noisy case draws its own seeds, away from the calibration conditions' blocks
+    for index, case in enumerate(found):
+        case.seed = (100 + index) * SEED_BLOCK + 1
+    return found
+
+
+def load_thresholds(folder):
+    return {corner: calibrate.load_threshold(Path(folder) / calibrate.case_files(corner)["threshold"])
+            for corner in CORNERS}
+
+
+def track_setup(loaded, thresholds, case):
+    """(table, sensor, total offset, Tracking, null) of a tracking case."""
+    table42, table58, sensor = loaded[case.corner]
+    table = calibrate.table_for_duty(table42, table58, TRACK_DUTY)
+    offset = sensor["offset_mv"] + case.offset_mv
+    null = calibrate.null_code(table, sensor)
+    rows = thresholds[case.corner]
+    options = {"threshold": rows}
+    if case.kind == "hold":
+        options["cycles"] = TRACK_CYCLES
+    elif case.kind == "ramp":
+        cold42, cold58, cold_sensor = loaded[case.cold]
+        options.update(cold_table=calibrate.table_for_duty(cold42, cold58, TRACK_DUTY), cold_sensor=cold_sensor,
+                       ramp=RAMP_CYCLES)
+    elif case.kind == "stuck":
+        options.update(cycles=STUCK_CYCLES, stuck_after=case.stuck)
+        if case.override:
+            options["threshold_override"] = calibrate.cancelling_threshold(rows, offset)
+    elif case.kind == "restart":
+        options.update(cycles=RESTART_CYCLES, restart_after=RESTART_AFTER)
+    elif case.kind == "load":
+        options.update(cycles=LOAD_CYCLES, load=round(null) + case.distance,
+                       threshold_override=calibrate.cancelling_threshold(rows, offset))
+    else:
+        raise calibrate.CalibrationError(f"unknown tracking case kind {case.kind!r}")
+    return table, sensor, offset, calibrate.Tracking(**options), null
+
+
+def judge_track(case, result, null, reach):
+    """Reasons a tracking case missed, empty when it held."""
+    track = result.track
+    if track is None:
+        return ["no DCC_DONE, so no tracking"]
+    problems = []
+    if case.kind in ("hold", "ramp", "restart", "load"):
+        if track.fail or not track.done:
+            problems.append("DCC_FAIL raised while tracking")
+        if not track.tracking:
+            problems.append("tracking stopped")
+    if case.kind == "hold" and track.null_distance > NULL_LIMIT:
+        problems.append(f"code {track.null_distance:.2f} from the null")
+    if case.kind == "ramp" and track.worst_evenodd_ps > EVENODD_LIMIT_PS:
+        problems.append(f"even/odd reached {track.worst_evenodd_ps:.2f} ps")
+    if case.kind == "stuck":
+        if not track.fail or track.done:
+            problems.append("no DCC_FAIL")
+        if track.code != track.accepted:
+            problems.append(f"code {track.code} not parked at the accepted {track.accepted}")
+        if track.excursion > reach + 1 or track.highest - track.lowest > reach + 1:
+            problems.append(f"walked {track.excursion} codes, {track.lowest} to {track.highest}")
+    if case.kind == "restart" and track.accepted != result.code:
+        problems.append(f"the restart's search gave {track.accepted}, the first search {result.code}")
+    if case.kind == "restart" and track.recalibration < 0:
+        problems.append("no result after the restart")
+    if case.kind == "load" and abs(track.code - track.null) > NULL_LIMIT:
+        problems.append(f"settled at {track.code}, {track.code - track.null:+.2f} from the null")
+    return problems
+
+
+def run_track_case(folder, loaded, thresholds, case, noise_mv, slow_noise_mv, reach):
+    """(result, null, misses, errors) of one tracking case; a tool or model error leaves result None."""
+    table, sensor, offset, tracking, null = track_setup(loaded, thresholds, case)
+    simulators = ("verilator",) if case.noisy else ("icarus", "verilator")
+    results = {}
+    for simulator in simulators:
+        try:
+            results[simulator] = calibrate.run(Path(folder) / simulator, table, sensor, offset, simulator=simulator,
+                                               noise_mv=noise_mv if case.noisy else 0.0,
+                                               slow_noise_mv=slow_noise_mv if case.noisy else 0.0,
+                                               seed=case.seed, tracking=tracking)
+        except calibrate.CalibrationError as error:
+            return None, null, [], [f"{simulator}: {error}"]
+    result = results["verilator"]
+    misses = judge_track(case, result, null, reach)
+    if "icarus" in results and results["icarus"].track != result.track:
+        misses.append(f"Icarus tracks to {results['icarus'].track}, Verilator to {result.track}")
+    return result, null, misses, []
+
+
+def run_track_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv, reach):
+    return [(case,) + run_track_case(folder, loaded, thresholds, case, noise_mv, slow_noise_mv, reach)
+            for case in track_cases()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", default=str(CASES), help="folder of the typical and fast tables and sensor files")
@@ -351,9 +519,12 @@ def main(argv=None):
     try:
         limit = spread_limit()
         noise_mv, slow_noise_mv = bench_noise_mv(), bench_slow_noise_mv()
+        reach = track_reach()
         loaded, fail_offset, noiseless = plan(options.cases, limit)
+        thresholds = load_thresholds(options.cases)
         outcome = run_cases(folder, loaded, noiseless)
         noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv, slow_noise_mv)
+        tracked = run_track_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv, reach)
     except (calibrate.CalibrationError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -395,8 +566,34 @@ def main(argv=None):
             failures += 1
             print(f"logic: noisy {case.name} failed: {'; '.join(problems)}", file=sys.stderr)
 
+    print()
+    print(f"Tracking on the {TRACK_DUTY * 100:.0f} % clock's tables after DCC_DONE (reach {reach} codes); noisy "
+          f"cases in Verilator at the noise above, the others without noise in Icarus and Verilator. Missed cases "
+          f"are listed and do not count as failures.")
+    print(f"{'case':40s} {'null':>7s} {'code':>4s} {'acc':>4s} {'excursion':>9s} {'range':>9s} {'distance':>8s} "
+          f"{'evenodd':>7s} {'thr':>3s} {'steps':>5s} {'fail':>4s}")
+    misses = 0
+    for case, result, null, problems, errors in tracked:
+        if result is None or result.track is None:
+            print(f"{case.name:40s} {null:7.2f}  no tracking  {'ERROR' if errors else 'miss'}")
+        else:
+            track = result.track
+            print(f"{case.name:40s} {track.null:7.2f} {track.code:4d} {track.accepted:4d} {track.excursion:9d} "
+                  f"{track.lowest:4d}-{track.highest:<4d} {track.null_distance:8.2f} {track.worst_evenodd_ps:7.2f} "
+                  f"{track.threshold:3d} {track.steps:5d} {int(track.fail):4d}  {'miss' if problems else 'ok'}")
+        if errors:
+            print(f"logic: tracking case {case.name} did not run: {'; '.join(errors)}", file=sys.stderr)
+        elif problems:
+            misses += 1
+            print(f"logic: tracking case {case.name} missed: {'; '.join(problems)}", file=sys.stderr)
+    held = [result.track.excursion for case, result, _, _, _ in tracked
+            if result is not None and result.track is not None and case.kind in ("hold", "ramp")]
+
     print(f"failures = {failures}")
     print(f"cases = {len(outcome) + len(noisy)}")
+    print(f"tracking_cases = {len(tracked)}")
+    print(f"tracking_misses = {misses}")
+    print(f"tracking_excursion_max = {max(held, default=-1)}")
     print(f"noise_mv = {noise_mv:g}")
     print(f"slow_noise_mv = {slow_noise_mv:.4g}")
     print(f"spread_limit = {limit}")
@@ -406,7 +603,8 @@ def main(argv=None):
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
 
     # A model that did not run is a failed simulation, not only a failed case
-    return 1 if any(result is None for _, result, _, _ in outcome) or any(c is None for _, c, _, _ in noisy) else 0
+    return 1 if any(result is None for _, result, _, _ in outcome) or any(c is None for _, c, _, _ in noisy) \
+        or any(errors for _, _, _, _, errors in tracked) else 0
 
 
 if __name__ == "__main__":

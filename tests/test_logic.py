@@ -106,21 +106,67 @@ def test_post_register_holds_large_values_at_13(bench):
     assert values == list(range(14)) + [13] * 8
 
 
+# Reset values of the 16 addresses: CONTROL with the driver and tracking enabled, POST 12, DCC_OVERRIDE
+# 128, DCC_CODE 128, TRACK_INTERVAL 64, THRESHOLD and THRESHOLD_OVERRIDE 16; the rest read 0
+RESET_VALUES = {0: 0x22, 1: 12, 2: 128, 3: 0, 4: 128, 5: 64, 6: 0, 7: 16, 8: 16}
+RESET_VALUES.update({address: 0 for address in range(9, 16)})
+
+
 def test_register_reset_values(bench):
     values = {int(row[0]): int(row[1], 16) for row in fields(bench, "reset")}
-    assert values == {0: 0x02, 1: 12, 2: 128, 3: 0, 4: 128, 5: 0, 6: 0, 7: 0}
+    assert values == RESET_VALUES
     (lines,) = fields(bench, "lines")
     # Code 128 and post code 12 (segments of 2, 4 and 6) decoded, CHOP low, driver on
     assert lines == ["1", "0000000", "0", "1110", "0", "00", "1"]
+    # Threshold code 16, which adds nothing
+    assert fields(bench, "trimlines") == [["1", "0000"]]
+
+
+def test_reset_bench_reads_the_reset_values(tmp_path):
+    text = reset.simulate(tmp_path)
+    values = {int(name[5:]): int(bits, 2) for moment, name, bits in reset.LINE.findall(text)
+              if moment == "running" and name.startswith("RDATA")}
+    assert values == RESET_VALUES
 
 
 def test_control_read_back(bench):
     values = [int(row[1], 16) for row in fields(bench, "control")]
-    # Restart (bit 3) and bits 5 to 7 read as 0
-    assert values == [0x15, 0x02]
+    # Restart (bit 3) and tracking load (bit 7) read as 0
+    assert values == [0x75, 0x02, 0x22]
     assert [row[0] for row in fields(bench, "drven")] == ["0", "1"]
     assert [int(row[1], 16) for row in fields(bench, "status")] == [0]
     assert [int(row[1], 16) for row in fields(bench, "code")] != [0x5A]
+
+
+def test_tracking_registers(bench):
+    # An interval of 0 reads back as 0; the read-only and unused addresses ignore writes
+    assert [int(row[1], 16) for row in fields(bench, "interval")] == [0, 200]
+    assert [int(row[1], 16) for row in fields(bench, "steps")] == [0]
+    assert [int(row[1], 16) for row in fields(bench, "threshold")] == [16]
+    assert [int(row[1], 16) for row in fields(bench, "threshold_override")] == [31]
+    assert [(int(row[0]), int(row[1], 16)) for row in fields(bench, "unused")] == [(a, 0) for a in range(9, 16)]
+
+
+@pytest.mark.parametrize("code, tsign, tmag", [(0, 0, "1111"), (1, 0, "1111"), (15, 0, "0001"), (16, 1, "0000"),
+                                               (17, 1, "0001"), (31, 1, "1111")])
+def test_threshold_decoder_known_codes(bench, code, tsign, tmag):
+    lines = {int(row[0]): row[1:] for row in fields(bench, "trim")}
+    assert lines[code] == [str(tsign), tmag]
+
+
+def test_threshold_override_drives_every_code(bench):
+    applied = [int(row[1], 16) for row in fields(bench, "threshold_applied")]
+    assert applied == list(range(32))
+    for code, (tsign, tmag) in ((int(row[0]), row[1:]) for row in fields(bench, "trim")):
+        # Offset binary around 16, code 0 as code 1
+        level = max(code, 1) - 16
+        assert (int(tsign), int(tmag, 2)) == ((1, level) if level >= 0 else (0, -level))
+
+
+def test_tracking_load_sets_done_and_takes_the_override(bench):
+    status, code, control = (int(row[1], 16) for row in fields(bench, "loaded"))
+    # READY, DCC_DONE and TRACKING; DCC_FAIL and the time-out cleared; the load bit reads 0
+    assert (status, code, control) == (0x13, 77, 0x22)
 
 
 def test_words_on_ser(bench):
@@ -385,6 +431,8 @@ def write_linear_cases(folder):
         calibrate.write_table(folder / names["table42"], linear_table(70.3), "hand")
         calibrate.write_table(folder / names["table58"], linear_table(190.6), "hand")
         calibrate.write_sensor(folder / names["sensor"], dict(SENSOR, gain_mv_per_ps=gain, zero_mv=0.3), "hand")
+        calibrate.write_threshold(folder / names["threshold"], calibrate.ideal_threshold(1.25 if corner == "typ" else 1.0),
+                                  "hand")
 
 
 def few_runs(monkeypatch):
@@ -392,6 +440,8 @@ def few_runs(monkeypatch):
     monkeypatch.setattr(logic, "RUNS", 3)
     monkeypatch.setattr(logic, "WORST_RUNS", 5)
     monkeypatch.setattr(logic, "BOUND", 0.6)
+    monkeypatch.setattr(logic, "TRACK_CYCLES", 3000)
+    monkeypatch.setattr(logic, "RAMP_CYCLES", 1500)
 
 
 def test_logic_bench_passes_a_linear_law(tmp_path, capsys, monkeypatch):
@@ -404,7 +454,11 @@ def test_logic_bench_passes_a_linear_law(tmp_path, capsys, monkeypatch):
     assert re.search(r"^cpu_s = [\d.]+$", printed.out, re.M)
     # 1.25 mV a code at typical: the limit of 23 and 4 codes more need 16.9 mV, so 17 on the grid
     assert re.search(r"^must_fail_offset_mv = 17$", printed.out, re.M)
-    assert printed.err == ""
+    # Tracking cases are listed, and a missed one goes to stderr without failing the bench
+    assert re.search(r"^tracking_cases = 21$", printed.out, re.M)
+    misses = int(re.search(r"^tracking_misses = (\d+)$", printed.out, re.M).group(1))
+    assert len(printed.err.splitlines()) == misses
+    assert all("tracking case" in line and "missed" in line for line in printed.err.splitlines())
 
 
 def test_logic_bench_lists_a_case_whose_run_failed(tmp_path, capsys, monkeypatch):
@@ -422,6 +476,7 @@ def test_logic_bench_lists_a_case_whose_run_failed(tmp_path, capsys, monkeypatch
     monkeypatch.setattr(logic, "cases", lambda past_rail, fail_offset, corner:
                         [case for case in original(past_rail, fail_offset, corner) if case.duty == 0.42][:5])
     monkeypatch.setattr(logic, "conditions", lambda noiseless: [])
+    monkeypatch.setattr(logic, "track_cases", lambda: [])
     assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 1
     printed = capsys.readouterr()
     assert "failures = 2" in printed.out and "cases = 10" in printed.out
@@ -430,6 +485,10 @@ def test_logic_bench_lists_a_case_whose_run_failed(tmp_path, capsys, monkeypatch
 
 
 def test_logic_bench_fails_without_the_fast_tables(tmp_path, capsys):
+    write_linear_cases(tmp_path / "cases")
+    (tmp_path / "cases" / calibrate.case_files("typ")["threshold"]).unlink()
+    assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 1
+    assert "no such threshold table" in capsys.readouterr().err
     write_linear_cases(tmp_path / "cases")
     (tmp_path / "cases" / calibrate.case_files("fast")["sensor"]).unlink()
     assert logic.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "run")]) == 1
@@ -614,3 +673,156 @@ def test_search_confirms_one_code_outside_its_bracket(tmp_path):
         steps = [code for index, code in enumerate(trials) if index == 0 or code != trials[index - 1]]
         assert steps[len(steps) - 2 - tail:len(steps) - tail] == [final - 1, final + 2]
     assert steps[-1] == (low + high + 1) // 2
+
+
+# Threshold trim, tracking and the model's second table
+
+def ideal_rows(step=1.0):
+    return calibrate.ideal_threshold(step)
+
+
+def test_threshold_table_round_trip_and_garbles(tmp_path):
+    path = tmp_path / "threshold.txt"
+    calibrate.write_threshold(path, ideal_rows(1.3), "hand", "ideal")
+    rows = calibrate.load_threshold(path)
+    assert rows[16] == (16, 0.0) and rows[0] == (0, pytest.approx(-20.8)) and rows[31] == (31, pytest.approx(19.5))
+    text = path.read_text()
+    for broken in (text.replace("\n5 ", "\n6 "), text.replace("31 19.5000\n", ""), text.replace("7 -11.7000", "7 x"),
+                   text + "32 1.0\n", text.replace("8 -10.4000", "8 -10.4 2")):
+        path.write_text(broken)
+        with pytest.raises(calibrate.CalibrationError):
+            calibrate.load_threshold(path)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.load_threshold(tmp_path / "none.txt")
+
+
+def test_committed_threshold_tables_are_the_generators():
+    for corner, step in calibrate.IDEAL_THRESHOLD_STEP_MV.items():
+        path = CASES / calibrate.case_files(corner)["threshold"]
+        assert path.read_text().startswith(f"# generated by {calibrate.THRESHOLD_COMMAND}\n")
+        assert calibrate.load_threshold(path) == [(code, pytest.approx(mv)) for code, mv in ideal_rows(step)]
+
+
+def test_cancelling_threshold():
+    rows = ideal_rows(1.3)
+    assert calibrate.cancelling_threshold(rows, 0.0) == 16
+    # -10.4 mV at code 8 comes nearest to cancelling +10 mV, +10.4 at 24 cancels -10 mV
+    assert calibrate.cancelling_threshold(rows, 10.0) == 8
+    assert calibrate.cancelling_threshold(rows, -10.0) == 24
+    # Beyond the trim's reach the end code, never code 0
+    assert calibrate.cancelling_threshold(rows, 40.0) == 1
+
+
+def test_tracking_arguments(tmp_path):
+    tracking = calibrate.Tracking(ideal_rows(), cold_table=linear_table(60.0), cold_sensor=SENSOR, ramp=500,
+                                  stuck_after=1, restart_after=20, threshold_override=9, load=40, interval=2, off=True)
+    arguments = tracking.arguments(tmp_path)
+    assert "+threshold=dcc_threshold.txt" in arguments and "+ramp_cycles=500" in arguments
+    assert not [argument for argument in arguments if argument.startswith("+track_cycles")]
+    assert tracking.length() == 1000
+    for expected in ("+table_cold=dcc_table_cold.txt", "+gain_cold=0.8", "+zero_cold=-2", "+stuck_after=1",
+                     "+restart_after=20", "+threshold_override=9", "+track_load=40", "+track_interval=2", "+track_off"):
+        assert expected in arguments
+    assert calibrate.load_threshold(tmp_path / "dcc_threshold.txt") == ideal_rows()
+    for broken in (dict(), dict(cycles=10, ramp=5), dict(cycles=10, stuck_after=2), dict(cycles=10, threshold_override=32),
+                   dict(cycles=10, load=256), dict(cycles=10, interval=-1)):
+        with pytest.raises(calibrate.CalibrationError):
+            calibrate.Tracking(ideal_rows(), **broken).arguments(tmp_path)
+
+
+def test_parse_tracks():
+    line = ("track run=0 seed=3 steps=4 code=38 accepted=37 lowest=36 highest=39 excursion=2 threshold=15 "
+            "worst_evenodd=3.310 null_distance=0.555 null=37.445 done=1 fail=0 tracking=1 interval=64 recalibration=-1\n")
+    (track,) = calibrate.parse_tracks(line).values()
+    assert (track.steps, track.code, track.accepted, track.excursion, track.threshold) == (4, 38, 37, 2, 15)
+    assert (track.worst_evenodd_ps, track.null_distance, track.null) == (3.31, 0.555, 37.445)
+    assert (track.done, track.fail, track.tracking, track.recalibration) == (True, False, True, -1)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.parse_tracks(line + line)
+
+
+def test_sensor_threshold_trim_adds_to_the_comparator(tmp_path):
+    # Code 20 from strobe 49 on, 2 mV a step, is +8 mV: it outvotes the 8 mV step that CHOP swapped
+    path = tmp_path / "threshold.txt"
+    calibrate.write_threshold(path, ideal_rows(2.0), "hand")
+    arguments = ["+gain=0.8", "+zero=0", "+tau1=20", "+tau2=6.5", "+offset=3"]
+    lines = simulate(tmp_path, CASES / "dcc_sensor_tb.sv", "dcc_sensor_tb", [ROOT / "model" / "dcc_sensor.sv"],
+                     arguments + [f"+threshold={path}"])
+    decisions = {int(row[0]): int(row[3]) for row in fields(lines, "sensor")}
+    assert decisions[45] == 0 and decisions[59] == 1
+    path.write_text("# generated by hand\n0 1.0\n")
+    done = subprocess.run([tool("vvp"), "-n", str(tmp_path / "dcc_sensor_tb.vvp")] + arguments + [f"+threshold={path}"],
+                          capture_output=True, text=True, timeout=60)
+    assert "holds 1 codes" in done.stdout + done.stderr
+
+
+def test_tracking_holds_a_code_moved_off_its_null(model_folder):
+    # Loaded 3 codes above the null with no offset, tracking steps down to within a code of it
+    table = linear_table(70.4)
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=3000, load=72, threshold_override=16)
+    result = calibrate.run(model_folder, table, SENSOR, 0.0, tracking=tracking)
+    track = result.track
+    assert result.done and track.done and track.tracking and not track.fail
+    assert track.null == pytest.approx(69.4, abs=0.01)
+    assert track.code == 70 and track.steps == 2 and track.excursion == 2 and (track.lowest, track.highest) == (70, 72)
+
+
+def test_tracking_follows_a_ramp_between_two_tables(model_folder):
+    # The cold table puts the null 10 codes lower; calibration there, then the ramp there and back
+    tracking = calibrate.Tracking(ideal_rows(2.0), cold_table=linear_table(60.4), cold_sensor=SENSOR, ramp=4000)
+    result = calibrate.run(model_folder, linear_table(70.4), SENSOR, 0.0, tracking=tracking)
+    track = result.track
+    assert abs(result.code - 59.4) <= 1
+    assert track.highest - track.lowest >= 9 and track.null == pytest.approx(59.4, abs=0.01)
+    assert track.null_distance < 2.0 and track.tracking and not track.fail
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_comparator_after_done_cannot_walk_the_code_away(model_folder, level):
+    reach = logic.track_reach()
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=(reach + 4) * 256, stuck_after=level, threshold_override=16)
+    track = calibrate.run(model_folder, linear_table(120.4), SENSOR, 0.0, tracking=tracking).track
+    assert track.fail and not track.done and not track.tracking
+    assert track.code == track.accepted and track.excursion == reach and track.steps == reach
+    # With the threshold search, it fails at once
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=1000, stuck_after=level)
+    track = calibrate.run(model_folder, linear_table(120.4), SENSOR, 0.0, tracking=tracking).track
+    assert track.fail and track.excursion == 0 and track.threshold == 16
+
+
+def test_restart_is_a_full_search(model_folder):
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=500, restart_after=300)
+    result = calibrate.run(model_folder, linear_table(70.4), SENSOR, 5.0, tracking=tracking)
+    # The settle count and both searches again
+    assert result.track.recalibration == pytest.approx(result.cycles, abs=4)
+    assert result.track.accepted == result.code and result.track.done
+
+
+def test_track_reach_read_from_the_rtl(tmp_path):
+    assert logic.track_reach() == 33
+    source = tmp_path / "dcctrack.sv"
+    source.write_text("module dcctrack; endmodule\n")
+    with pytest.raises(calibrate.CalibrationError):
+        logic.track_reach(source)
+
+
+def test_track_cases_and_their_verdicts():
+    found = logic.track_cases(10.0)
+    kinds = [case.kind for case in found]
+    assert kinds.count("hold") == 6 and kinds.count("ramp") == 3 and kinds.count("stuck") == 4
+    assert kinds.count("restart") == 2 and kinds.count("load") == 6
+    assert all("typhot" in case.name and "fastcold" in case.name for case in found if case.kind == "ramp")
+    assert len({case.seed for case in found}) == len(found)
+    hold = next(case for case in found if case.kind == "hold")
+    track = calibrate.Track(3, 38, 37, 36, 38, 1, 16, 2.0, 0.9, 37.4, True, False, True, 64)
+    good = calibrate.Result(37, 1638, True, False, 0.0, track=track)
+    assert logic.judge_track(hold, good, 37.4, 33) == []
+    far = calibrate.Result(37, 1638, True, False, 0.0, track=calibrate.Track(3, 38, 37, 36, 39, 2, 16, 2.0, 1.6, 37.4,
+                                                                             True, False, True, 64))
+    assert logic.judge_track(hold, far, 37.4, 33) != []
+    stuck = next(case for case in found if case.kind == "stuck")
+    walked = calibrate.Track(33, 37, 37, 4, 37, 33, 16, 60.0, 33.4, 37.4, False, True, False, 64)
+    assert logic.judge_track(stuck, calibrate.Result(37, 1638, True, False, 0.0, track=walked), 37.4, 33) == []
+    away = calibrate.Track(33, 4, 37, 4, 37, 33, 16, 60.0, 33.4, 37.4, False, True, False, 64)
+    assert logic.judge_track(stuck, calibrate.Result(37, 1638, True, False, 0.0, track=away), 37.4, 33) != []
+    assert logic.judge_track(hold, calibrate.Result(1, 4097, False, True, 0.0), 37.4, 33) != []

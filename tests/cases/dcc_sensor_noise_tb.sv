@@ -18,6 +18,9 @@ module dcc_sensor_noise_tb;
         .RESTART    (restart),
         .SEED       (seed),
         .EVENODD_PS (0.0),
+        .WEIGHT     (1.0),
+        .TSIGN      (1'b1),
+        .TMAG       (4'd0),
         .CMP        (cmp)
     );
 

@@ -6,15 +6,16 @@ module tx_logic_tb;
     logic ck312 = 1'b0;
     logic rst = 1'b0;
     logic running = 1'b0;
-    logic [2:0] address = 3'd0;
+    logic [3:0] address = 4'd0;
     logic [7:0] wdata = 8'h00;
     logic we = 1'b0;
     logic [15:0] data = 16'hC3A5;
     logic [7:0] rdata, ser;
-    logic wclk, sign, chop, drven;
+    logic wclk, sign, chop, drven, tsign;
     logic [6:0] dcct;
     logic [3:0] dccb;
     logic [3:0] posts;
+    logic [3:0] tmag;
     logic [3:0] decoder_post = 4'd0;
     logic [3:0] decoder_posts;
 
@@ -35,6 +36,8 @@ module tx_logic_tb;
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
+        .TSIGN (tsign),
+        .TMAG  (tmag),
         .POSTS (posts),
         .DRVEN (drven)
     );
@@ -47,7 +50,7 @@ module tx_logic_tb;
 
     always #1600 if (running) ck312 = ~ck312;
 
-    task automatic write(input logic [2:0] where, input logic [7:0] value);
+    task automatic write(input logic [3:0] where, input logic [7:0] value);
         @(negedge wclk);
         address = where;
         wdata = value;
@@ -56,7 +59,7 @@ module tx_logic_tb;
         we = 1'b0;
     endtask
 
-    task automatic read(input string label, input logic [2:0] where);
+    task automatic read(input string label, input logic [3:0] where);
         address = where;
         #10 $display("%s %0d %h", label, where, rdata);
     endtask
@@ -66,29 +69,30 @@ module tx_logic_tb;
         #5000 rst = 1'b0;
 
         // Reset values, with CK312 still stopped
-        for (int index = 0; index < 8; index++)
-            read("reset", 3'(index));
+        for (int index = 0; index < 16; index++)
+            read("reset", 4'(index));
         $display("lines %b %b %h %b %b %h %b", sign, dcct, dccb, posts, chop, ser, drven);
+        $display("trimlines %b %b", tsign, tmag);
 
         #700 running = 1'b1;
         repeat (4) @(posedge wclk);
 
         // DCC lines through the override, every code
-        write(3'd0, 8'b0000_0110);
+        write(4'd0, 8'b0000_0110);
         for (int code = 0; code < 256; code++) begin
-            write(3'd2, 8'(code));
-            read("override", 3'd2);
+            write(4'd2, 8'(code));
+            read("override", 4'd2);
             $display("dcc %0d %b %b %b", code, sign, dcct, dccb);
         end
 
         // Post lines, every value an 8-bit write can hold up to 20
         for (int post = 0; post <= 20; post++) begin
-            write(3'd1, 8'(post));
-            read("post", 3'd1);
+            write(4'd1, 8'(post));
+            read("post", 4'd1);
             $display("posts %0d %b", post, posts);
         end
-        write(3'd1, 8'd255);
-        read("post", 3'd1);
+        write(4'd1, 8'd255);
+        read("post", 4'd1);
         $display("posts 255 %b", posts);
         for (int post = 0; post < 16; post++) begin
             decoder_post = 4'(post);
@@ -96,20 +100,46 @@ module tx_logic_tb;
         end
 
         // Control bits back, restart reads as 0, status and code ignore writes
-        write(3'd0, 8'b1111_1101);
-        read("control", 3'd0);
+        write(4'd0, 8'b1111_1101);
+        read("control", 4'd0);
         $display("drven %b", drven);
-        write(3'd0, 8'b0000_0010);
-        read("control", 3'd0);
+        write(4'd0, 8'b0000_0010);
+        read("control", 4'd0);
         $display("drven %b", drven);
-        write(3'd3, 8'hFF);
-        read("status", 3'd3);
-        write(3'd4, 8'h5A);
-        read("code", 3'd4);
+        write(4'd3, 8'hFF);
+        read("status", 4'd3);
+        write(4'd4, 8'h5A);
+        read("code", 4'd4);
+
+        // Tracking registers: interval read back (0 as 0), the read-only ones and unused addresses
+        // ignore writes, the threshold override keeps 5 bits and drives the trim lines when enabled
+        write(4'd5, 8'd0);
+        read("interval", 4'd5);
+        write(4'd5, 8'd200);
+        read("interval", 4'd5);
+        write(4'd6, 8'h33);
+        read("steps", 4'd6);
+        write(4'd7, 8'h0F);
+        read("threshold", 4'd7);
+        write(4'd8, 8'hFF);
+        read("threshold_override", 4'd8);
+        for (int index = 9; index < 16; index++) begin
+            write(4'(index), 8'hA5);
+            read("unused", 4'(index));
+        end
+        for (int code = 0; code < 32; code++) begin
+            write(4'd8, 8'(code));
+            write(4'd0, 8'b0100_0010);
+            read("threshold_applied", 4'd7);
+            $display("trim %0d %b %b", code, tsign, tmag);
+        end
+        write(4'd8, 8'd16);
+        write(4'd0, 8'b0010_0010);
+        read("control", 4'd0);
 
         // Words on SER: DATA, then DATA inverted, then PRBS7
         for (int mode = 0; mode < 3; mode++) begin
-            write(3'd0, mode == 0 ? 8'b0000_0010 : mode == 1 ? 8'b0001_0010 : 8'b0000_0011);
+            write(4'd0, mode == 0 ? 8'b0000_0010 : mode == 1 ? 8'b0001_0010 : 8'b0000_0011);
             repeat (4) @(posedge wclk);
             for (int cycle = 0; cycle < 16; cycle++) begin
                 @(posedge ck312);
@@ -120,19 +150,26 @@ module tx_logic_tb;
         for (int run = 0; run < 2; run++) begin
             int cycles;
             cycles = 0;
-            address = 3'd3;
+            address = 4'd3;
             while (rdata[2] !== 1'b1 && cycles < 5000) begin
                 @(posedge wclk);
                 #10 cycles++;
             end
             $display("timeout %0d %h %0d", run, rdata, cycles);
-            read("parked", 3'd4);
+            read("parked", 4'd4);
             if (run == 0) begin
-                write(3'd0, 8'b0000_1010);
+                write(4'd0, 8'b0000_1010);
                 @(posedge wclk);
-                read("restarted", 3'd3);
+                read("restarted", 4'd3);
             end
         end
+        // A tracking load after the time-out: the override code is taken, DONE set, FAIL and time-out clear
+        write(4'd2, 8'd77);
+        write(4'd0, 8'b1010_0010);
+        @(posedge wclk);
+        read("loaded", 4'd3);
+        read("loaded", 4'd4);
+        read("loaded", 4'd0);
         $display("end");
         $finish;
     end
