@@ -34,7 +34,7 @@ set_load 0.014 [get_ports {SER[*]}]
 # 15 fF of wire as on CK312 and 3 fF for the input of the core's own WCLK tree
 set_load 0.026 [get_ports WCLK]
 # A gate input and its wire at each analog control and at the host, as the lane's wire estimates
-set_load 0.010 [get_ports {SIGN DCCT[*] DCCB[*] CHOP POSTS[*] DRVEN RDATA[*]}]
+set_load 0.010 [get_ports {SIGN DCCT[*] DCCB[*] CHOP TSIGN TMAG[*] POSTS[*] DRVEN RDATA[*]}]
 
 # Word-clock ports count from the WCLK port, which clocks the host, the core and the sensor. The
 # reference pin comes in once the tree is built, since an ideal clock reaches that port at zero.
@@ -64,10 +64,10 @@ set_input_delay {*}$at_wclk_port -min 0.1 [get_ports {DATA[*]}]
 set_input_delay {*}$at_wclk_port -max 2.0 [get_ports CMP]
 set_input_delay {*}$at_wclk_port -min 0.3 [get_ports CMP]
 
-# DCC, post and driver enable lines and CHOP set static analog controls that settle over many word
+# DCC, threshold trim, post and driver enable lines and CHOP set static analog controls that settle over many word
 # clocks. Each must settle within one word clock, less 0.5 ns for the wire to the analog block, and
 # has no hold requirement past the clock edge itself.
-set static_outputs [get_ports {SIGN DCCT[*] DCCB[*] CHOP POSTS[*] DRVEN}]
+set static_outputs [get_ports {SIGN DCCT[*] DCCB[*] CHOP TSIGN TMAG[*] POSTS[*] DRVEN}]
 set_output_delay {*}$at_wclk_port -max 0.5 $static_outputs
 set_output_delay {*}$at_wclk_port -min 0.0 $static_outputs
 
