@@ -18,7 +18,6 @@ module dcc_top #(
     localparam logic [3:0] CODE_ADDRESS = 4'd4;
     localparam logic [3:0] INTERVAL_ADDRESS = 4'd5;
     localparam logic [3:0] STEPS_ADDRESS = 4'd6;
-    localparam logic [3:0] THRESHOLD_ADDRESS = 4'd7;
     localparam logic [3:0] THRESHOLD_OVERRIDE_ADDRESS = 4'd8;
     // CONTROL: driver enable, tracking enable, threshold override enable, restart, tracking load
     localparam logic [7:0] DRIVER_BIT = 8'h02;
@@ -247,7 +246,7 @@ module dcc_top #(
 
     initial begin
         logic done, fail;
-        logic [7:0] control, value, steps, code, threshold, status;
+        logic [7:0] control, value, steps, code, status;
         int run_budget, recalibration;
         trace = $test$plusargs("trace");
         void'($value$plusargs("seed=%d", seed));
@@ -352,11 +351,10 @@ module dcc_top #(
                 #10;
                 read_register(CODE_ADDRESS, code);
                 read_register(STEPS_ADDRESS, steps);
-                read_register(THRESHOLD_ADDRESS, threshold);
                 read_register(STATUS_ADDRESS, status);
                 read_register(INTERVAL_ADDRESS, value);
                 $display("track run=%0d seed=%0d steps=%0d code=%0d accepted=%0d lowest=%0d highest=%0d excursion=%0d threshold=%0d worst_evenodd=%0.3f null_distance=%0.3f null=%0.3f done=%0d fail=%0d tracking=%0d interval=%0d recalibration=%0d",
-                         run, seed, steps, code, logic_top.tracker.accepted, lowest, highest, excursion, threshold,
+                         run, seed, steps, code, logic_top.tracker.accepted, lowest, highest, excursion, logic_top.tracker.base,
                          worst_evenodd, null_distance, null_code(weight), status[1], status[2], status[4], value,
                          recalibration);
             end
