@@ -127,8 +127,7 @@ module dcc_top #(
                 rejected++;
         end
         if (trace != 0)
-            $display("trace %0d code %0d evenodd %0.2f chop %b cmp %b threshold %0d weight %0.4f", cycles,
-                     logic_top.applied, evenodd_ps, chop, cmp, logic_top.threshold, weight);
+            $display("trace %0d code %0d evenodd %0.2f chop %b cmp %b", cycles, logic_top.code, evenodd_ps, chop, cmp);
     end
 
     // The two searches' codes of the last finished attempt, taken before the edge that ends each search
