@@ -23,7 +23,8 @@ Features
 - Duty-cycle calibration of the half-rate clock: an 8-bit offset-current DAC in the clock buffer, a
   two-pole RC sensor at the mux clock pins and a preamplified StrongARM comparator whose inputs the
   logic chops, and a noise-tolerant search that corrects a 42 % to 58 % incoming clock.
-- Built-in PRBS7 source, bring-up sequencer with time-out and failure flag, 8-bit register port.
+- Built-in PRBS7 source, bring-up sequencer with time-out and failure flag, background duty tracking
+  over temperature, 8-bit register port with 16 addresses.
 - 15.8 pJ/bit at typical (39.5 mW), block by block on transistors.
 
 Block diagram
@@ -81,7 +82,8 @@ Pins
      - ground
 
 Inside the slice, the logic and the analog blocks meet on SER[7:0] and CK312 (the 8:4 stage),
-SIGN, DCCT[6:0] and DCCB[3:0] (the trim DAC), CHOP and CMP (the duty sensor), POSTS[3:0] (the post
+SIGN, DCCT[6:0] and DCCB[3:0] (the trim DAC), CHOP and CMP (the duty sensor), TSIGN and TMAG[3:0]
+(the comparator's threshold trim, which the sensor's threshold DAC is to take), POSTS[3:0] (the post
 tap's segment enables) and DRVEN (the driver).
 
 Registers
@@ -96,23 +98,46 @@ Registers
    * - 0
      - CONTROL
      - bit 0 PRBS enable (0), bit 1 driver enable (1), bit 2 DCC override enable (0), bit 3 restart
-       calibration (self-clearing, reads 0), bit 4 output polarity (0)
+       calibration (self-clearing, reads 0), bit 4 output polarity (0), bit 5 tracking enable (1),
+       bit 6 threshold override enable (0), bit 7 tracking load (self-clearing, reads 0)
    * - 1
      - POST
      - post code 0 to 13 (12); larger values are held at 13
    * - 2
      - DCC_OVERRIDE
-     - trim code used while the override is enabled (128)
+     - trim code used while the override is enabled, and the code a tracking load starts from (128)
    * - 3
      - STATUS
-     - bit 0 READY, bit 1 DCC_DONE, bit 2 DCC_FAIL, bit 3 time-out (read only)
+     - bit 0 READY, bit 1 DCC_DONE, bit 2 DCC_FAIL, bit 3 time-out, bit 4 tracking (read only)
    * - 4
      - DCC_CODE
-     - trim code found by the calibration (read only)
+     - trim code found by the calibration, as tracking has moved it since (read only)
+   * - 5
+     - TRACK_INTERVAL
+     - tracking interval in units of 4 word clocks (64, so 256 word clocks); 0 reads back as 0 and
+       acts as 1
+   * - 6
+     - TRACK_STEPS
+     - tracking steps since DCC_DONE or the last tracking load, held at 255 (read only)
+   * - 7
+     - THRESHOLD
+     - comparator threshold trim code applied now, 16 adds nothing (read only)
+   * - 8
+     - THRESHOLD_OVERRIDE
+     - threshold trim code used while the threshold override is enabled, 5 bits (16). An override
+       enabled at DCC_DONE skips the threshold search.
+
+Writes to read-only addresses are ignored, and addresses 9 to 15 read 0.
 
 After reset the sequencer waits 256 word clocks, then runs the chopped search. READY and DCC_DONE
 rise together when it succeeds, and DCC_FAIL rises instead at 4096 word clocks from reset when it
-cannot, with the code parked at the last mean.
+cannot, with the code parked at the last mean. After DCC_DONE the logic holds the code, trims the
+comparator's threshold with a chopped search of its own, and then tracks the duty in the background
+while data flows, one code step at a time (How the slice works, Threshold trim and tracking). A failed
+threshold search, or tracking that would take the code more than 33 codes from the code DCC_DONE
+accepted, clears DCC_DONE, sets DCC_FAIL and parks the code at the accepted one. A restart is always
+the whole calibration from reset state. A tracking load takes DCC_OVERRIDE as the applied and
+accepted code, sets DCC_DONE and starts tracking from it at once with the threshold as it stands.
 
 Operating conditions
 --------------------

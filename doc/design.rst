@@ -115,8 +115,8 @@ The logic is synthesisable SystemVerilog in rtl/, with one top, tx_logic, on CK3
 divides from it. prbs7 is as in the first lane, and so is ser16to8, but for a copy of its /2 flop that
 drives the byte select, so that the flop itself drives WCLK alone. RST sets every flop at once, and a
 two-flop synchroniser on CK312 (resetsync) releases them together on the second CK312 rise after it
-falls. The register port is 8 bits wide and synchronous on WCLK. Its map is in the datasheet
-(Registers).
+falls. The register port is 8 bits wide with 16 addresses and synchronous on WCLK. Its map is in
+the datasheet (Registers).
 
 After reset the sequencer waits 256 word clocks for the bias and the sensor filter, then runs the
 chopped search (dccsearch). The first search runs with CHOP low and the second with CHOP high, and
@@ -183,6 +183,147 @@ condition, each run with its own seed. In the clean-clone sign-off run of 569e52
 The 1 mV a strobe is ten times the comparator's own estimate (0.10 mV at typical,
 doc/comparator.rst, Noise).
 
+Threshold trim and tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code the search finds is right only at the temperature and supply of calibration. The trim gain
+changes with temperature, so the null moves, by about 30 codes between -40 and 105 C with the first
+DAC reference. After DCC_DONE the logic therefore keeps following the null while data flows
+(dcctrack). It does this in two parts: a chopped search that cancels the comparator's offset in its
+threshold, and then tracking with CHOP low that judges by moving the threshold, never the DAC.
+
+The comparator has a threshold trim, a 5-bit offset-binary code on TSIGN and TMAG[3:0] (16 adds
+nothing, above 16 TSIGN is high and TMAG is the code minus 16, below it TMAG is 16 minus the code, and
+code 0 is taken as code 1). A higher code pushes CMP high, as a larger input with CHOP low does. With
+the DAC code held at the accepted one, the logic waits 64 word clocks for the filter to settle there
+(the DAC search ends on a confirmation code) and then runs the same chopped search on the threshold
+code: five successive-approximation steps in each chop state, sequential votes, confirmation a code
+outside each bracket, and the mean of the two codes as the trim. dccsearch serves both searches with
+its code width as a parameter. Since the DAC does not move, only the preamplifier settles between
+decisions, so each waits 8 word clocks instead of 64, and the threshold search ends about 250 word
+clocks after DCC_DONE. The two threshold codes may differ by at most 6. The DAC code can sit up to a
+code from its null, which spreads them by about two steps, noise can move each bracket by a step,
+and two steps are spare. A threshold search that fails this, or ends on a rail, clears DCC_DONE,
+sets DCC_FAIL and leaves the code at the accepted one.
+
+Tracking then runs with CHOP low and the threshold at the trim, or at THRESHOLD_OVERRIDE while its
+enable is set. Every tracking interval (TRACK_INTERVAL, 256 word clocks at reset) it moves the
+threshold one step down, waits 8 word clocks and takes sequential votes as the search does. A firm
+"raise" there means that the sensor reads more than a step of input, so the null lies more than about
+a code above the applied code, and the code steps up by one. If not, it moves the threshold one step
+up and asks for a firm "lower" the same way, which steps the code down by one. A vote run that
+reaches 95 votes without a lead of 5 moves nothing. Each question takes about 15 word clocks when
+the answer is clear. The DAC is never moved to judge, so the clock only moves by the one step it
+takes, at most once an interval, and the first judgement after a step waits 64 word clocks for the
+filter.
+
+For example, at typical with -10 mV of comparator offset the threshold search settles on code 24
+(+10.4 mV on a trim of 1.3 mV a step), and a code loaded three above the null (40 against 37.45) is
+brought to 38 in two steps, 0.55 code from the null. The code then stays, since the null is within the
+step's worth of input either side.
+
+That step's worth is also how far the code may sit from the null without moving: a step of T mV,
+a threshold left e mV off the offset by the trim's resolution and the search's noise, and g mV a
+code give a band of (T + e)/g codes either side. With a trim step of about a code and e up to half a
+step, that is 1 to 1.5 codes, and the logic bench's cases that end more than a code from the null
+(Tracking in the logic bench, below) sit at its edge.
+
+A broken sensor must not walk the clock away. Tracking does not step past codes 1 and 254, which
+keeps every code it applies inside the DAC's range. A step that would take the code more than
+TRACK_REACH codes (33) from the code DCC_DONE accepted clears DCC_DONE, sets DCC_FAIL, parks the code
+at the accepted one and stops tracking. The reach is the spread limit (23) plus the null's drift over
+temperature, taken as 10 codes until the drift with the tail-like DAC reference is measured, and
+both are parameters of dcctrack. A comparator stuck high from DCC_DONE on, with the threshold search
+skipped by its override, walks up 33 steps in about 8,700 word clocks and is parked back.
+
+A restart (CONTROL bit 3) is always the whole calibration from reset state, with the threshold back
+at 16. There is no search from a stored code. Tracking moves only while one chop state's answer is
+firm, so a loop started from a stored code without a chopped bracket would stop short of the null by
+the width of the comparator's offset (DR25 in the design review).
+
+A tracking load (CONTROL bit 7) takes DCC_OVERRIDE as the applied and accepted code, sets DCC_DONE,
+clears DCC_FAIL and the time-out, and starts tracking from it at once with the threshold as it stands
+(the override, or the last trim). No search runs. The closed loop on transistors starts this way a few
+codes off the null, with the threshold override set through its register, and a part in the field
+can resume from a known code. Tracking pauses while the DCC override is enabled, TRACK_ENABLE (CONTROL
+bit 5) switches it off, STATUS bit 4 shows it running and TRACK_STEPS counts its steps.
+
+Assertions hold the tracked code within the reach of the accepted one, CHOP low while tracking judges,
+and the tracking lines known.
+
+Tracking in the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench logic runs 21 tracking cases on the 42 % tables of tests/cases, with ideal threshold tables of
+1.3 mV a step at typical and 1.0 mV at fast until measured ones replace them. The offsets are 0 and
+plus and minus 10 mV (the larger of 10 mV and 4 sigma). No slow or cold tables are committed yet, so
+the ramp runs between the typical tables as the hot end and the fast ones as the cold end, which
+moves the null by 10.7 codes. The figures below are from the logic bench run of fd9758c (RTL on the
+model). Distance is the code's largest distance from the null at any word clock after DCC_DONE, and
+excursion its largest distance from the accepted code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Noise
+     - Distance (codes)
+     - Excursion (codes)
+     - Largest even/odd (ps)
+     - Result
+   * - hold 100,000 word clocks, typical, 0 and +-10 mV
+     - bench
+     - 0.56, 0.45, 0.56
+     - 1, 0, 1
+     - 1.68
+     - held
+   * - hold 100,000 word clocks, fast, 0 and +-10 mV
+     - bench
+     - 1.74, 0.74, 0.74
+     - 2, 1, 1
+     - 5.10, 3.44, 3.44
+     - missed at 0 mV (threshold a step low)
+   * - ramp typical (hot) and fast (cold), 50,000 word clocks each way, 0 and +-10 mV
+     - bench
+     - 1.18, 1.59, 1.92
+     - 11, 10, 9
+     - 3.89, 4.60, 4.67
+     - held, under 16 ps
+   * - comparator stuck low or high from DCC_DONE, threshold search
+     - none
+     - 0.45
+     - 0
+     - 1.68
+     - DCC_FAIL from the threshold search, code kept
+   * - comparator stuck low or high from DCC_DONE, threshold override
+     - none
+     - 33.45, 32.55
+     - 33, 33
+     - 59.37, 57.15
+     - DCC_FAIL at the reach, code parked back
+   * - restart 2000 word clocks into tracking, typical and fast, +10 mV
+     - none
+     - 0.45, 0.26
+     - 0
+     - 1.68, 1.78
+     - fresh DCC_DONE at the first search's code
+   * - tracking load 3 codes off, typical, 0 and +-10 mV
+     - none
+     - final 0.55, 1.45, 0.55
+     - 2, 2, 2
+     - 3.31, 6.48, 3.31
+     - missed at +10 mV (stops 1.45 codes off)
+   * - tracking load 3 codes off, fast, 0 and +-10 mV
+     - none
+     - final 0.26, 0.74, 0.26
+     - 3, 2, 3
+     - 2.39, 6.75, 2.39
+     - settled within a code
+
+The cases without noise agree between Icarus and Verilator. A missed case is listed by the bench and
+does not count in its failures (Design failures, Tracking holds the code up to a code and a half from
+the null).
+
 Model
 -----
 
@@ -192,11 +333,18 @@ long batches) runs around the real tx_logic. The parts are:
 - the clock buffer, a table from code to even/odd at the main mux output, measured at the same
   corner with the lane's own 42 % clock and loads (dcc_clock.sv);
 - the sensor, its two-pole filter of the difference of the CK and CKB averages, Vdiff = gain x
-  evenodd + zero, updated each word clock, and a comparator with its offset whose inputs CHOP swaps
-  (dcc_sensor.sv);
+  evenodd + zero, updated each word clock, and a comparator with its offset and its threshold trim
+  (a code-to-mV table) whose inputs CHOP swaps (dcc_sensor.sv);
 - the far-end signal, the superposition of the driver's measured pulse response through pads and
   channel, with a main weight of (48 - k)/48 and an inverted post weight of k/48 one UI later, and
   odd bits moved by the residual even/odd (farend.sv).
+
+For tracking over temperature, the clock buffer and the sensor also take their table, gain and zero
+at the cold end of the range, and a weight blends each linearly between the two ends (0 at the cold
+end, 1 at the corner's own table). A temperature ramp holds the weight at 0 until DCC_DONE, so that
+calibration happens at -40 C, then takes it to 1 and back. After each run the model prints its
+tracking figures: the code's lowest, highest and largest distance from the accepted code, the
+largest distance from the null of the blended table at each word clock, and the largest even/odd.
 
 ngspice's devices are silent in transient, so the comparator's noise enters the model as two seeded
 terms, sized from the schematic's noise estimate (doc/comparator.rst). One is a Gaussian drawn at

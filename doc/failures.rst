@@ -563,6 +563,35 @@ Reset released inside the first CK312 edge
    times as recovery and removal. Two stages keep WCLK's phase against CK312, and the model counts
    the same word clocks to DCC_DONE.
 
+Tracking holds the code up to a code and a half from the null (open)
+   Tracking moves the code only when the sensor reads more than one threshold step of input. With a
+   step of T mV, a threshold left e mV off the offset and g mV a code, a code up to (T + e)/g codes
+   from the null never moves. The ideal trims of the logic bench have T = 1.0 mV at fast (1.13 mV a
+   code) and 1.3 mV at typical (1.2 mV a code), and e is at least the trim's rounding, so the band
+   is 0.9 to 1.5 codes before noise. In the logic bench run of fd9758c (model, ideal threshold
+   tables) a tracking load three codes below the null at typical with +10 mV of offset stops 1.45
+   codes from it, since the nearest threshold code leaves 0.43 mV. At fast with no offset the
+   threshold search ends one step low in 5 of 20 seeds of a hand run of the same case, when the
+   CHOP-low bracket falls a code low and the mean of the two codes is a half that is taken down, and
+   the code then drifts to 1.74 codes from the null once in 100,000 word clocks. More votes in the
+   threshold search (a lead of 15) still left 4 of 20. Both stay in the bench as listed misses. The even/odd at those codes is
+   under 6 ps, against evenodd_drift's 16 ps.
+
+Tracking load cases read a step low
+   The model first printed the threshold register at the end of each run, and the tracking load
+   cases all read one code below the trim that cancels the offset. Their 4096 word clocks are 16
+   whole intervals, so the read fell in a judgement, when the applied threshold is a step off the
+   trim. The track line now gives the trim itself.
+
+Register assertion fired at every word clock in Icarus
+   An assertion that the interval and threshold override registers were never unknown failed at every
+   word clock in Icarus, though both read back their reset and written values. It was taken out, and
+   the testbench checks both registers' values.
+
+Clock table arrays passed to a task
+   Icarus does not take unpacked arrays as task ports, so the model's loader for the second code
+   table did not compile. The loader now writes into the module's own table arrays.
+
 Duty-cycle mismatch bench
 -------------------------
 

@@ -826,3 +826,13 @@ def test_track_cases_and_their_verdicts():
     away = calibrate.Track(33, 4, 37, 4, 37, 33, 16, 60.0, 33.4, 37.4, False, True, False, 64)
     assert logic.judge_track(stuck, calibrate.Result(37, 1638, True, False, 0.0, track=away), 37.4, 33) != []
     assert logic.judge_track(hold, calibrate.Result(1, 4097, False, True, 0.0), 37.4, 33) != []
+
+
+@pytest.mark.parametrize("load, level, stop", [(3, 0, 1), (252, 1, 254)])
+def test_tracking_stops_at_codes_1_and_254(tmp_path, load, level, stop):
+    # A stuck comparator walks a loaded code to the end of the range, where it stays without DCC_FAIL
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=2000, load=load, stuck_after=level, threshold_override=16,
+                                  interval=8)
+    track = calibrate.run(tmp_path, linear_table(128.4), SENSOR, 0.0, tracking=tracking).track
+    assert track.code == stop and track.steps == 2 and track.done and not track.fail and track.tracking
+    assert track.interval == 8
