@@ -574,8 +574,8 @@ Tracking holds the code up to a code and a half from the null (open)
    threshold search ends one step low in 5 of 20 seeds of a hand run of the same case, when the
    CHOP-low bracket falls a code low and the mean of the two codes is a half that is taken down, and
    the code then drifts to 1.74 codes from the null once in 100,000 word clocks. More votes in the
-   threshold search (a lead of 15) still left 4 of 20. Both stay in the bench as listed misses. The even/odd at those codes is
-   under 6 ps, against evenodd_drift's 16 ps.
+   threshold search (a lead of 15) still left 4 of 20. Both stay in the bench as listed misses. The
+   even/odd at those codes is under 6 ps, against evenodd_drift's 16 ps.
 
 Tracking load cases read a step low
    The model first printed the threshold register at the end of each run, and the tracking load
