@@ -36,6 +36,7 @@ rrst rsts rst 50
 * the slice
 xlane ckp ckn iref rst ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck312 wclk chop cmp
 + dcct0 dcct1 dcct2 dcct3 dcct4 dcct5 dcct6 dccb0 dccb1 dccb2 dccb3 sign
++ tsign tmag0 tmag1 tmag2 tmag3
 + posts0 posts1 posts2 posts3 drven
 + padp padn
 + vddbias vddclk vddmux vddsns vdddiv vddc2c vdddvc vddtree vddlat vddpre vdddrv vddpad 0 lane
@@ -51,21 +52,25 @@ acosim_in [ck312 rst cmp] [dck312 drst dcmp] cosim_adc
 acosim [dck312 drst dcmp]
 + [dser0 dser1 dser2 dser3 dser4 dser5 dser6 dser7 dwclk
 + dsignb ddcct0 ddcct1 ddcct2 ddcct3 ddcct4 ddcct5 ddcct6 ddccb0 ddccb1 ddccb2 ddccb3 dchop
++ dtsignb dtmag0 dtmag1 dtmag2 dtmag3
 + dposts0 dposts1b dposts2b dposts3b ddrvenb]
 + cosim_logic
 acosim_out
 + [dser0 dser1 dser2 dser3 dser4 dser5 dser6 dser7 dwclk
 + dsign ddcct0 ddcct1 ddcct2 ddcct3 ddcct4 ddcct5 ddcct6 ddccb0 ddccb1 ddccb2 ddccb3 dchop
++ dtsign dtmag0 dtmag1 dtmag2 dtmag3
 + dposts0 dposts1 dposts2 dposts3 ddrven]
 + [ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 wclk
 + sign dcct0 dcct1 dcct2 dcct3 dcct4 dcct5 dcct6 dccb0 dccb1 dccb2 dccb3 chop
++ tsign tmag0 tmag1 tmag2 tmag3
 + posts0 posts1 posts2 posts3 drven]
 + cosim_dac
 
-* The lines that reset high (SIGN, POSTS1 to POSTS3 for post code 12, DRVEN) leave the wrapper
+* The lines that reset high (SIGN, TSIGN, POSTS1 to POSTS3 for post code 12, DRVEN) leave the wrapper
 * inverted, and these gates invert them back. In the operating point, where d_cosim gives 0 on every
 * output, they put the reset levels on the lines, so the driver's tails are on from the start.
 ainvsign dsignb dsign cosim_invert
+ainvtsign dtsignb dtsign cosim_invert
 ainvposts1 dposts1b dposts1 cosim_invert
 ainvposts2 dposts2b dposts2 cosim_invert
 ainvposts3 dposts3b dposts3 cosim_invert
@@ -83,7 +88,7 @@ ainvdrven ddrvenb ddrven cosim_invert
 + v(xlane.ck) v(xlane.ckb) v(xlane.mainp) v(xlane.mainn) v(xlane.d625) v(xlane.d625b) v(xlane.ck625)
 + v(xlane.e) v(xlane.o) v(xlane.nbias)
 + v(sign) v(dcct0) v(dcct1) v(dcct2) v(dcct3) v(dcct4) v(dcct5) v(dcct6)
-+ v(dccb0) v(dccb1) v(dccb2) v(dccb3) v(drven)
++ v(dccb0) v(dccb1) v(dccb2) v(dccb3) v(drven) v(tsign) v(tmag0) v(tmag1) v(tmag2) v(tmag3)
 + v(posts0) v(posts1) v(posts2) v(posts3)
 + i(vvddbias) i(vvddclk) i(vvddmux) i(vvddsns) i(vvdddiv) i(vvddc2c) i(vvdddvc) i(vvddtree) i(vvddlat)
 + i(vvddpre) i(vvdddrv) i(vvddpad)

@@ -15,7 +15,7 @@ module tx_cosim #(
 ) (
     input  logic [2:0]  INPUTS,
     output logic [8:0]  DATA_OUT,
-    output logic [17:0] CONTROL_OUT
+    output logic [22:0] CONTROL_OUT
 );
 
     localparam logic [7:0] CONTROL = 8'b0000_0111;  // PRBS, driver and DCC override enabled
@@ -26,7 +26,8 @@ module tx_cosim #(
     logic        write_enable;
     logic [1:0]  step;
     logic [7:0]  ser;
-    logic        wclk, sign, chop, drven;
+    logic        wclk, sign, chop, tsign, drven;
+    logic [3:0]  tmag;
     logic [6:0]  dcct;
     logic [3:0]  dccb;
     logic [3:0]  posts;
@@ -63,8 +64,8 @@ module tx_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .TSIGN (),
-        .TMAG  (),
+        .TSIGN (tsign),
+        .TMAG  (tmag),
         .POSTS (posts),
         .DRVEN (drven)
     );
@@ -80,14 +81,15 @@ module tx_cosim #(
     // level and the deck inverts the lines that reset high. The operating point then has the reset
     // code (128), post code 12 and the driver enabled, as the chip has while RST is held, and the
     // line holds its reset level until the logic's first delayed value arrives rather than going x.
-    localparam logic [17:0] RESET_LEVELS = {1'b1, 7'b0, 4'b0, 1'b0, 4'b0111, 1'b1};
+    localparam logic [22:0] RESET_LEVELS = {1'b1, 7'b0, 4'b0, 1'b0, 5'b10000, 4'b0111, 1'b1};
 
-    logic [17:0] controls;
-    logic [17:0] held = RESET_LEVELS;
+    logic [22:0] controls;
+    logic [22:0] held = RESET_LEVELS;
 
     assign controls = {
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop,
+        tsign, tmag[0], tmag[1], tmag[2], tmag[3],
         posts[0], posts[1], posts[2], posts[3], drven
     };
     always @(controls) held <= #WCLK_DELAY controls;

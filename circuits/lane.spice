@@ -1,6 +1,7 @@
 * Transmitter slice top: every data-path block, one supply pin a block
 .subckt lane CKP CKN IREF RST SER0 SER1 SER2 SER3 SER4 SER5 SER6 SER7 CK312 WCLK CHOP CMP
 + DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB3 SIGN
++ TSIGN TMAG0 TMAG1 TMAG2 TMAG3
 + POSTS0 POSTS1 POSTS2 POSTS3 DRVEN
 + PADP PADN
 + VDDBIAS VDDCLK VDDMUX VDDSNS VDDDIV VDDC2C VDDDVC VDDTREE VDDLAT VDDPRE VDDDRV VDDPAD VSS
@@ -13,7 +14,7 @@ xclkmux CKP CKN DCCT0 DCCT1 DCCT2 DCCT3 DCCT4 DCCT5 DCCT6 DCCB0 DCCB1 DCCB2 DCCB
 + MAP MAN MBP MBN PAP PAN PBP PBN MAINP MAINN POSTP POSTN CK CKB NBIAS LINEG VDDCLK VDDMUX VSS clkmux
 
 * duty sensor on the mux clock pins
-xsense CK CKB CHOP WCLK CMP NBIAS VDDSNS VSS dutysense
+xsense CK CKB CHOP WCLK TSIGN TMAG0 TMAG1 TMAG2 TMAG3 CMP NBIAS VDDSNS VSS dutysense
 
 * clock division
 xdiv2cml CK CKB D625 D625B NBIAS VDDDIV VSS div2cml

@@ -39,6 +39,8 @@ SUPPLIES = {
 CLOCK_NETS = {"ck": ("xlane.ck", "xlane.ckb"), "d625": ("xlane.d625", "xlane.d625b"),
               "ck625": ("xlane.ck625", None), "ck312": ("ck312", None), "wclk": ("wclk", None)}
 DCC_LINES = ["sign", *(f"dcct{index}" for index in range(7)), *(f"dccb{index}" for index in range(4))]
+# The comparator's threshold trim stays at its reset code in the lane: 16, sign high and no magnitude
+THRESHOLD_LINES = ["tsign", *(f"tmag{index}" for index in range(4))]
 DRIVER_LINES = [*(f"posts{index}" for index in range(4)), "drven"]
 # Units in the driver's post segments, on POSTS0 to POSTS3
 SEGMENT_UNITS = (1, 2, 4, 6)
@@ -117,6 +119,7 @@ def expected_levels(code, post):
     levels |= {f"dccb{index}": bit for index, bit in enumerate(bits["binary"])}
     levels |= {f"posts{index}": bit for index, bit in enumerate(post_segments(post))}
     levels |= {"drven": 1}
+    levels |= {name: int(name == "tsign") for name in THRESHOLD_LINES}
     return levels
 
 
@@ -147,7 +150,7 @@ def figures(vectors, vdd, code, folder, predicted=None, start=CHECK_START, bits=
         raise ValueError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the check window and its margin")
 
     # The logic must hold the code and the driver lines before the window opens
-    dcc_settled = lines_settled(vectors, vdd, code, POST_CODE, DCC_LINES)
+    dcc_settled = lines_settled(vectors, vdd, code, POST_CODE, DCC_LINES + THRESHOLD_LINES)
     driver_settled = lines_settled(vectors, vdd, code, POST_CODE, DRIVER_LINES)
     if max(dcc_settled, driver_settled) > start:
         raise ValueError(f"the register lines reach their levels at {max(dcc_settled, driver_settled) * 1e9:.1f} ns, "

@@ -177,7 +177,7 @@ def test_wrapper_ports_fit_the_shim():
     widths = {direction: [int(high) + 1 for kind, high in ports if kind == direction] for direction in ("input", "output")}
     assert max(widths["input"] + widths["output"]) <= 32
     assert sum(widths["input"]) == 3
-    assert sum(widths["output"]) == len(wrapper_outputs()) == 27
+    assert sum(widths["output"]) == len(wrapper_outputs()) == 32
 
 
 def test_deck_bridges_match_the_wrapper_and_the_lane():
@@ -201,7 +201,7 @@ def test_operating_point_lines_are_the_reset_levels():
     bits = "".join(bin(int(value, 16))[2:].zfill(int(width)) if base == "h" else value.zfill(int(width))
                    for width, base, value in re.findall(r"(\d+)'([bh])(\w+)", mask))
     controls = wrapper_outputs()[9:]
-    assert len(bits) == len(controls) == 18
+    assert len(bits) == len(controls) == 23
     assert {name for name, bit in zip(controls, bits) if bit == "1"} == set(inverted)
 
 
@@ -247,7 +247,7 @@ def test_wrapper_writes_the_code_and_enables(tmp_path):
 
     # The control lines start at 0, as d_cosim holds them in the operating point, never x
     start = next(line.split()[1] for line in done.stdout.splitlines() if line.startswith("start "))
-    assert start[9:] == "0" * 18
+    assert start[9:] == "0" * 23
     assert {name: level for name, level in decoded(start).items() if name in reset_levels()} == reset_levels()
 
     # The reset levels until the override is written
@@ -346,7 +346,7 @@ def printed(text):
 def fake_inputs(monkeypatch, tmp_path, predicted, ran):
     from slotdriver import kit, model
     monkeypatch.setattr(kit, "bench_inputs", lambda *_: ("* header\n", "* cells\n", tmp_path, 1.14))
-    monkeypatch.setattr(model, "run_model", lambda *_: dict(predicted))
+    monkeypatch.setattr(model, "run_model", lambda *_, **__: dict(predicted))
     monkeypatch.setattr(rtl, "compile_tx", lambda *_: ran.append("compile"))
     monkeypatch.setattr(kit, "run", lambda *_, **__: ran.append("lane"))
     monkeypatch.setattr(lane.waves, "read_raw", lambda path: {"time": np.zeros(2), "v(farp)": np.zeros(2),

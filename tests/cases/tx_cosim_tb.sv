@@ -4,12 +4,12 @@
 module tx_cosim_tb;
 
     logic        ck312 = 1'b0, rst = 1'b1, cmp = 1'b0;
-    logic [26:0] outputs;
+    logic [31:0] outputs;
 
     tx_cosim #(.CODE(8'd68)) wrapper (
         .INPUTS      ({ck312, rst, cmp}),
-        .DATA_OUT    (outputs[26:18]),
-        .CONTROL_OUT (outputs[17:0])
+        .DATA_OUT    (outputs[31:23]),
+        .CONTROL_OUT (outputs[22:0])
     );
 
     always #1600 ck312 = ~ck312;
