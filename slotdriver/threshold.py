@@ -135,6 +135,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="threshold trim of the duty sensor's comparator, dc sweep")
     parser.add_argument("--corner", help="run by hand at this corner instead of under sign-off")
     parser.add_argument("--out", help="run folder for a hand run")
+    parser.add_argument("--table", metavar="FILE", help="also write the table here (the logic bench's case tables)")
     kit.add_crossing_options(parser)
     options = parser.parse_args(argv)
 
@@ -147,6 +148,8 @@ def main(argv=None):
         values = figures(rows)
         command = " ".join(["python3 -m slotdriver.threshold", *(argv if argv is not None else sys.argv[1:])])
         write_table(Path(folder) / TABLE, rows, f"{command} (corner {label}, schematic)")
+        if options.table:
+            write_table(options.table, rows, f"{command} (corner {label}, schematic)")
     except (kit.SimulationError, ThresholdError, OSError, ValueError) as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
