@@ -1,7 +1,8 @@
 // Logic of the transmitter slice on WCLK, which the 16:8 stage makes from CK312. It serialises DATA, or
 // PRBS7 when enabled, runs the bring-up sequencer, the chopped duty search, the threshold search and
-// the background duty tracking, and decodes the DCC, threshold and post codes for the analog blocks. RST resets every flop at once, and resetsync releases them together
-// on a CK312 edge, since the CMOS divider starts CK312 right after RST falls.
+// the background duty tracking, and decodes the DCC, threshold and post codes for the analog blocks.
+// RST resets every flop at once, and resetsync releases the CK312 flops on one CK312 edge and the
+// WCLK flops on the next, before WCLK's first rise.
 module tx_logic #(
     parameter int SETTLE    = 256,
     parameter int STEP_WAIT = 64,
@@ -35,17 +36,18 @@ module tx_logic #(
     logic start, park, finished, passed, search_chop;
     logic ready, done, fail, timed_out, tracking, abandon;
     logic [15:0] pattern, word;
-    logic reset;
+    logic reset, word_reset;
 
     resetsync synchroniser (
-        .CK312 (CK312),
-        .RST   (RST),
-        .RESET (reset)
+        .CK312      (CK312),
+        .RST        (RST),
+        .RESET      (reset),
+        .WORD_RESET (word_reset)
     );
 
     registers control (
         .WCLK                      (WCLK),
-        .RST                       (reset),
+        .RST                       (word_reset),
         .ADDR                      (ADDR),
         .WDATA                     (WDATA),
         .WE                        (WE),
@@ -77,7 +79,7 @@ module tx_logic #(
         .TIMEOUT (TIMEOUT)
     ) bringup (
         .WCLK      (WCLK),
-        .RST       (reset),
+        .RST       (word_reset),
         .RESTART   (restart),
         .LOAD      (load),
         .ABANDON   (abandon),
@@ -95,7 +97,7 @@ module tx_logic #(
         .STEP_WAIT (STEP_WAIT)
     ) search (
         .WCLK     (WCLK),
-        .RST      (reset),
+        .RST      (word_reset),
         .START    (start),
         .PARK     (park || load),
         .CMP      (CMP),
@@ -109,7 +111,7 @@ module tx_logic #(
         .STEP_WAIT (STEP_WAIT)
     ) tracker (
         .WCLK                      (WCLK),
-        .RST                       (reset),
+        .RST                       (word_reset),
         .CMP                       (CMP),
         .RESTART                   (restart),
         .LOAD                      (load),
@@ -154,7 +156,7 @@ module tx_logic #(
     // Data path
     prbs7 source (
         .WCLK (WCLK),
-        .RST  (reset),
+        .RST  (word_reset),
         .WORD (pattern)
     );
 
