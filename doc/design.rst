@@ -114,8 +114,10 @@ Logic
 The logic is synthesisable SystemVerilog in rtl/, with one top, tx_logic, on CK312 and the WCLK it
 divides from it. prbs7 is as in the first lane, and so is ser16to8, but for a copy of its /2 flop that
 drives the byte select, so that the flop itself drives WCLK alone. RST sets every flop at once, and a
-two-flop synchroniser on CK312 (resetsync) releases them together on the second CK312 rise after it
-falls. The register port is 8 bits wide with 16 addresses and synchronous on WCLK. Its map is in
+synchroniser on CK312 (resetsync) releases the CK312 flops on the second CK312 rise after it falls
+and the WCLK flops on the third. WCLK is held until the second and first rises on the fourth, so
+every flop sees the same first edge as before, and the WCLK flops' reset tree can be delayed past
+their clock tree without taking the CK312 flops' recovery time. The register port is 8 bits wide with 16 addresses and synchronous on WCLK. Its map is in
 the datasheet (Registers).
 
 After reset the sequencer waits 256 word clocks for the bias and the sensor filter, then runs the

@@ -563,6 +563,16 @@ Reset released inside the first CK312 edge
    times as recovery and removal. Two stages keep WCLK's phase against CK312, and the model counts
    the same word clocks to DCC_DONE.
 
+Reset removal at fast short after the logic doubled
+   With the threshold search and tracking, tx_logic went from 122 to 265 flops, and the WCLK clock
+   tree reached its leaves about 0.75 ns after CK312 at fast. The reset tree from resetsync, shared
+   by the CK312 and the WCLK flops, arrived at about 0.6 ns, so the removal check against WCLK at
+   the release edge failed by 38 ps at fast (and 23 ps at typical). The hold repair could not add
+   delay there, since the same net must meet the CK312 flops' recovery at slow, and a hold margin of
+   150 ps instead of 50 left it as it was. The WCLK flops now take their own reset, released one
+   CK312 edge later. WCLK is still held then and first rises on the next edge, so every flop sees
+   the same first edge and the model the same word clocks.
+
 Tracking holds the code up to a code and a half from the null (open)
    Tracking moves the code only when the sensor reads more than one threshold step of input. With a
    step of T mV, a threshold left e mV off the offset and g mV a code, a code up to (T + e)/g codes
