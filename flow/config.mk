@@ -25,10 +25,11 @@ export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS = $(TX_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(TX_FLOW)/fastroute.tcl
 
-# Both Liberty corners are repaired in one run. 50 ps of hold margin keep the one-corner sessions on
-# the final extraction above zero after routing has added its wire.
+# Both Liberty corners are repaired in one run. 150 ps of hold margin keep the one-corner sessions on
+# the final extraction above zero after routing has added its wire, with the tracking logic's deeper
+# WCLK tree.
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.15
 
 # Clock tree. Liberty's fanout limit of 8 binds the tree, so leaves take 8 sinks at most. The root
 # needs a buffer distance, and 50 to 200 um served on this kit.

@@ -78,8 +78,8 @@ set_output_delay {*}$at_wclk_port -min 0.0 $static_outputs
 set_output_delay -clock CK312 -max 0.3 [get_ports {SER[*]}]
 set_output_delay -clock CK312 -min -0.1 [get_ports {SER[*]}]
 
-# RST is asynchronous and only sets resetsync's two flops, whose output releases every other flop on
-# a CK312 edge (timed as recovery and removal). div2cmos starts CK312 0.2 to 0.65 ns after RST falls
-# (div_chain_tb with a release probe), so the first flop may miss or catch that edge, and the second
-# takes over.
+# RST is asynchronous and only sets resetsync's flops, whose outputs release every other flop on a
+# CK312 edge (timed as recovery and removal), the WCLK flops one edge after the CK312 flops. div2cmos
+# starts CK312 0.2 to 0.65 ns after RST falls (div_chain_tb with a release probe), so the first flop
+# may miss or catch that edge, and the second takes over.
 set_false_path -from [get_ports RST]
