@@ -117,8 +117,8 @@ drives the byte select, so that the flop itself drives WCLK alone. RST sets ever
 synchroniser on CK312 (resetsync) releases the CK312 flops on the second CK312 rise after it falls
 and the WCLK flops on the third. WCLK is held until the second and first rises on the fourth, so
 every flop sees the same first edge as before, and the WCLK flops' reset tree can be delayed past
-their clock tree without taking the CK312 flops' recovery time. The register port is 8 bits wide with 16 addresses and synchronous on WCLK. Its map is in
-the datasheet (Registers).
+their clock tree without taking the CK312 flops' recovery time. The register port is 8 bits wide
+with 16 addresses and synchronous on WCLK. Its map is in the datasheet (Registers).
 
 After reset the sequencer waits 256 word clocks for the bias and the sensor filter, then runs the
 chopped search (dccsearch). The first search runs with CHOP low and the second with CHOP high, and
