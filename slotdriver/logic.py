@@ -69,8 +69,10 @@ EVENODD_LIMIT_PS = 16.0
 # No cold or slow tables are committed yet, so the typical tables stand for the hot end of the ramp and
 # the fast ones for the cold end
 RAMP_ENDS = (("typ", "fast"),)
-# A stuck comparator walks one step an interval (256 word clocks) to the reach of 33 codes and stops
+# A stuck comparator walks one step an interval (256 word clocks) to the reach of 33 codes and stops;
+# with the threshold search it fails that search about 250 word clocks after DCC_DONE
 STUCK_CYCLES = 12_000
+STUCK_SEARCH_CYCLES = 1_000
 # A restart 2000 word clocks into tracking, and 2000 more after its fresh DCC_DONE
 RESTART_AFTER = 2_000
 RESTART_CYCLES = 2_000
@@ -436,7 +438,7 @@ def track_setup(loaded, thresholds, case):
         options.update(cold_table=calibrate.table_for_duty(cold42, cold58, TRACK_DUTY), cold_sensor=cold_sensor,
                        ramp=RAMP_CYCLES)
     elif case.kind == "stuck":
-        options.update(cycles=STUCK_CYCLES, stuck_after=case.stuck)
+        options.update(cycles=STUCK_CYCLES if case.override else STUCK_SEARCH_CYCLES, stuck_after=case.stuck)
         if case.override:
             options["threshold_override"] = calibrate.cancelling_threshold(rows, offset)
     elif case.kind == "restart":
