@@ -641,6 +641,30 @@ Clock table arrays passed to a task
    Icarus does not take unpacked arrays as task ports, so the model's loader for the second code
    table did not compile. The loader now writes into the module's own table arrays.
 
+Logic bench's 42 % tables cut to the lane's codes
+   The model part's 42 % table stops at code 128 since the lane's CPU was cut (every 16th code to
+   112, then 128), and the logic bench's tables were made by the same call. The bench blends its
+   42 % and 58 % tables into the 50 % law, which then stood flat above code 128, and with the new
+   DAC every 50 % case at 5 or 10 mV of offset read 1.1 to 3.1 codes off the null (7 failures). The
+   tables for the logic bench (``python3 -m slotdriver.model --tables``) take every 16th code at
+   both duties again.
+
+Spread limit of 23 codes under the new LSB
+   With the tail-like DAC reference the fast corner's 50 % law gives 0.85 mV a code near code 126,
+   against 1.01 mV before, so 10 mV a side put the chopped searches 23.4 codes apart, past the limit
+   of 23. The limit is sized again by its own rule, the widest spread at the model's offsets on the
+   fast tables and 3 codes more, so it is 27. The must-fail offset that follows from it is 25 mV, and
+   the walk-away limit of tracking is 27 plus the sensor null's 8 codes of drift over temperature.
+
+Chopped mean across a table bend at fast
+   With the 42 % tables remade, the fast case at +10 mV still read 1.05 codes above its null (code
+   42 against 40.95). Its searches ended at codes 49 and 34, outside the fine run's few codes, where
+   the table runs straight between coarse codes that the fine run had shifted by a constant. The
+   law between codes 32 and 41 read 1.58 mV a code and between 41 and 46 1.13 mV, a bend that
+   the circuit does not have, and the chopped mean followed it. The logic bench's tables now take
+   every code within 13 of the null, where its searches and tracking land. The same case then ends
+   at code 42 against a null of 42.06, and no noiseless case is more than a code off.
+
 Duty-cycle mismatch bench
 -------------------------
 

@@ -12,8 +12,9 @@ module dcctrack #(
     parameter int VOTE_CAP         = 95,
     // Two trim steps for a DAC code up to a code from its null, one a search for noise, two to spare
     parameter int THRESHOLD_SPREAD = 6,
-    // Spread limit (23) plus the null's drift over temperature (10, not yet measured on this DAC)
-    parameter int TRACK_REACH      = 33
+    // Spread limit (27) plus the sensor null's largest drift over temperature, 7.7 codes between the
+    // cold and slow 42 % tables (the same process and supply), taken as 8
+    parameter int TRACK_REACH      = 35
 ) (
     input  logic       WCLK,
     input  logic       RST,

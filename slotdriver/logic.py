@@ -66,10 +66,9 @@ TRACK_CYCLES = 100_000
 RAMP_CYCLES = 50_000
 NULL_LIMIT = 1.0
 EVENODD_LIMIT_PS = 16.0
-# No cold or slow tables are committed yet, so the typical tables stand for the hot end of the ramp and
-# the fast ones for the cold end
-RAMP_ENDS = (("typ", "fast"),)
-# A stuck comparator walks one step an interval (256 word clocks) to the reach of 33 codes and stops;
+# Hot and cold ends of the ramp: the slow corner's process and supply at 105 C and at -40 C
+RAMP_ENDS = (("slow", "cold"),)
+# A stuck comparator walks one step an interval (256 word clocks) to the reach of 35 codes and stops;
 # with the threshold search it fails that search about 250 word clocks after DCC_DONE
 STUCK_CYCLES = 12_000
 STUCK_SEARCH_CYCLES = 1_000
@@ -401,7 +400,7 @@ def track_cases(reach_offset=None):
             found.append(TrackCase(f"hold-{corner}-offset{offset:+g}", "hold", corner, offset, True))
     for hot, cold in RAMP_ENDS:
         for offset in offsets:
-            found.append(TrackCase(f"ramp-{hot}hot-{cold}cold-offset{offset:+g}", "ramp", hot, offset, True, cold=cold))
+            found.append(TrackCase(f"ramp-{hot}-{cold}-offset{offset:+g}", "ramp", hot, offset, True, cold=cold))
     for level in (0, 1):
         for override in (False, True):
             name = f"stuck{'high' if level else 'low'}-{'threshold-override' if override else 'threshold-search'}"
@@ -418,9 +417,14 @@ def track_cases(reach_offset=None):
     return found
 
 
-def load_thresholds(folder):
+def track_corners():
+    """Corners the tracking cases run on: the search's own and both ends of each ramp."""
+    return tuple(dict.fromkeys([*CORNERS, *(corner for ends in RAMP_ENDS for corner in ends)]))
+
+
+def load_thresholds(folder, corners=CORNERS):
     return {corner: calibrate.load_threshold(Path(folder) / calibrate.case_files(corner)["threshold"])
-            for corner in CORNERS}
+            for corner in corners}
 
 
 def track_setup(loaded, thresholds, case):
@@ -509,7 +513,7 @@ def run_track_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv, reach):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cases", default=str(CASES), help="folder of the typical and fast tables and sensor files")
+    parser.add_argument("--cases", default=str(CASES), help="folder of the case tables, sensor files and threshold tables")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR/logic or build/run/logic)")
     options = parser.parse_args(argv)
 
@@ -523,10 +527,12 @@ def main(argv=None):
         noise_mv, slow_noise_mv = bench_noise_mv(), bench_slow_noise_mv()
         reach = track_reach()
         loaded, fail_offset, noiseless = plan(options.cases, limit)
-        thresholds = load_thresholds(options.cases)
+        thresholds = load_thresholds(options.cases, track_corners())
+        track_loaded = {corner: loaded[corner] if corner in loaded else load_corner(options.cases, corner)
+                        for corner in track_corners()}
         outcome = run_cases(folder, loaded, noiseless)
         noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv, slow_noise_mv)
-        tracked = run_track_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv, reach)
+        tracked = run_track_cases(folder, track_loaded, thresholds, noise_mv, slow_noise_mv, reach)
     except (calibrate.CalibrationError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -278,8 +278,13 @@ def aligned(coarse, fine):
 # come first, so they are simulated exactly as in the whole table.
 LANE_CODES = list(range(0, 112, 16)) + [128]
 
+# The logic bench's searches at +-10 mV and its tracking land up to 12 codes from the null, so its
+# tables take every code that far. Between coarse codes the table bends where the fine rows meet the
+# shifted coarse ones, and a chopped mean across such a bend read 1.05 codes off the null at fast.
+WHOLE_NEAR = 14
 
-def code_table(header_text, netlist_text, folder, duty):
+
+def code_table(header_text, netlist_text, folder, duty, whole=False):
     """Every 16th code (LANE_CODES below 50 % duty), then the codes around the null, from trim's
     code-stepping transients.
 
@@ -294,7 +299,7 @@ def code_table(header_text, netlist_text, folder, duty):
     # current, and none at a run's first code. With the drawn block that bent the law by 2.6 ps across
     # code 128 and put a smaller step where the fine run began, and moved chopped means a code off
     # the null.
-    codes = LANE_CODES if duty < 0.5 else trim.TABLE_CODES
+    codes = LANE_CODES if duty < 0.5 and not whole else trim.TABLE_CODES
     coarse = held_table(header_text, netlist_text, folder / "coarse", duty, codes, trim.COARSE_STEP)
 
     # A law with no sign change over the coarse codes (a reversed DAC, say) has no null to resolve, so
@@ -305,7 +310,7 @@ def code_table(header_text, netlist_text, folder, duty):
     # Both runs take 10 ps steps, which move every code by about 0.3 ps together and keep CI's
     # fault reruns of this bench short. The fine run also holds the coarse code nearest its window,
     # and the coarse rows are moved onto it, so the table has no step where the two meet.
-    near = trim.codes_near(crossing_code(coarse))
+    near = trim.codes_near(crossing_code(coarse), WHOLE_NEAR if whole else trim.NEAR_NULL)
     middle = (near[0] + near[-1]) / 2
     anchor = min(codes, key=lambda code: abs(code - middle))
     fine = held_table(header_text, netlist_text, folder / "fine", duty, sorted(set(near) | {anchor}), trim.COARSE_STEP)
@@ -325,12 +330,16 @@ def settled_table(header_text, netlist_text, folder, duty, codes, max_step=trim.
     return rows[WARM_UP:]
 
 
-def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER_DUTY)):
-    """Code tables at the given clock duties, and the sensor's parameters fitted on the lane's own table."""
+def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER_DUTY), whole=False):
+    """Code tables at the given clock duties, and the sensor's parameters fitted on the lane's own table.
+
+    `whole` takes every 16th code at every duty: the logic bench blends the 42 % and 58 % tables into
+    its 50 % law, which crosses code 128.
+    """
     folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         comparator_run = pool.submit(sensor.measure, header_text, netlist_text, folder / "sensor")
-        tables = {duty: code_table(header_text, netlist_text, folder / f"table{round(duty * 100)}", duty)
+        tables = {duty: code_table(header_text, netlist_text, folder / f"table{round(duty * 100)}", duty, whole)
                   for duty in duties}
         comparator = comparator_run.result()
     gain, zero = sensor.fit(tables[LANE_DUTY])
@@ -525,7 +534,7 @@ def _label(value, unit="mv"):
 
 def write_tables(header, netlist, folder, out, argument, corner, extracted=None):
     """42 % and 58 % code tables and the sensor file of one corner for the logic bench."""
-    tables, values = block_parameters(header, netlist, folder)
+    tables, values = block_parameters(header, netlist, folder, whole=True)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     command = TABLES_COMMAND.format(corner, f" --extracted {extracted}" if extracted else "", argument)
