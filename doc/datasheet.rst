@@ -134,7 +134,7 @@ rise together when it succeeds, and DCC_FAIL rises instead at 4096 word clocks f
 cannot, with the code parked at the last mean. After DCC_DONE the logic holds the code, trims the
 comparator's threshold with a chopped search of its own, and then tracks the duty in the background
 while data flows, one code step at a time (How the slice works, Threshold trim and tracking). A failed
-threshold search, or tracking that would take the code more than 35 codes from the code DCC_DONE
+threshold search, or tracking that would take the code more than 27 codes from the code DCC_DONE
 accepted, clears DCC_DONE, sets DCC_FAIL and parks the code at the accepted one. A restart is always
 the whole calibration from reset state. A tracking load takes DCC_OVERRIDE as the applied and
 accepted code, sets DCC_DONE and starts tracking from it at once with the threshold as it stands.

@@ -168,7 +168,7 @@ Largest comparator offsets at fast (DR16)
 
 The preamplified comparator (Duty sensor comparator) has 1.12 mV sigma of offset over seeds 1 to 20
 at typical on its own offset bench, so the lane bench's model part and the logic hold the search to 10 mV a side
-with a spread limit of 27 codes (23 before the tail-like DAC reference). ``make dccmc-fast`` reruns this bench at fast, where the sensor
+with a spread limit of 19 codes (23 before the tail-like DAC reference). ``make dccmc-fast`` reruns this bench at fast, where the sensor
 gives the fewest millivolts a code, on the three seeds whose offset is largest at typical (5, 18 and
 4), with clkmux extracted. The samples are those of the sign-off run's benches, because the kit draws
 a seed's values in instance order and the decks are the same. The hand run on the committed cells,

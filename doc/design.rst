@@ -132,7 +132,7 @@ one within the comparator's noise gets as many as it needs.
 The bracket is then confirmed one whole code outside it, at c - 1 (must raise) and c + 2 (must
 lower), where a noisy comparator still has a code of margin. A failed confirmation moves the bracket
 one code that way and confirms again, at most three times, and a bracket whose confirmation codes
-would leave codes 1 to 254 fails. The two codes may differ by at most the spread limit (27 codes,
+would leave codes 1 to 254 fails. The two codes may differ by at most the spread limit (19 codes,
 below), and the code applied is the mean of the two nulls, (c1 + c2 + 1)/2, with a half-way mean
 taken down. Nothing is checked at the mean, where both chop states agree whenever the comparator's
 offset exceeds a step.
@@ -152,14 +152,14 @@ Spread limit
 
 The spread limit must hold every offset that the lane bench's model part runs, the larger of 10 mV and 4 sigma
 of the comparator's measured offset (4 x 1.12 mV), at the corner where the sensor gives the fewest
-millivolts a code. That is fast, at 0.85 mV a code on its 50 % table with the tail-like DAC reference.
-There 10 mV a side puts the two searches 23.4 codes apart, and 3 codes more cover a bracket that noise
-has moved, so the limit is 27.
+millivolts a code. That is fast, at 1.25 mV a code on its 50 % table with the tail-like DAC reference.
+There 10 mV a side puts the two searches 16.0 codes apart, and 3 codes more cover a bracket that noise
+has moved, so the limit is 19.
 
 The logic bench's must-fail offset comes from the limit. It is the least offset, on a 0.5 mV grid,
-that puts the searches 4 codes past the limit on every table the bench runs, which is 25 mV on
+that puts the searches 4 codes past the limit on every table the bench runs, which is 18.5 mV on
 today's typical and fast tables. An offset that large also lies outside the threshold trim's range
-at fast (+-15.6 mV), so a part that passed the DAC search with it would fail the threshold search.
+at fast (+-15.6 mV).
 
 Search under noise
 ~~~~~~~~~~~~~~~~~~
@@ -234,11 +234,11 @@ step, that is 1 to 1.5 codes, and the logic bench's cases that end more than a c
 
 A broken sensor must not walk the clock away. Tracking does not step past codes 1 and 254, which
 keeps every code it applies inside the DAC's range. A step that would take the code more than
-TRACK_REACH codes (35) from the code DCC_DONE accepted clears DCC_DONE, sets DCC_FAIL, parks the code
-at the accepted one and stops tracking. The reach is the spread limit (27) plus the sensor null's
+TRACK_REACH codes (27) from the code DCC_DONE accepted clears DCC_DONE, sets DCC_FAIL, parks the code
+at the accepted one and stops tracking. The reach is the spread limit (19) plus the sensor null's
 largest drift over temperature, 7.7 codes between the cold and slow 42 % tables (the same process and
 supply), taken as 8. Both are parameters of dcctrack. A comparator stuck high from DCC_DONE on, with
-the threshold search skipped by its override, walks up 35 steps in about 9,200 word clocks and is
+the threshold search skipped by its override, walks up 27 steps in about 7,100 word clocks and is
 parked back.
 
 A restart (CONTROL bit 3) is always the whole calibration from reset state, with the threshold back

@@ -27,11 +27,11 @@ list (signoff/pending).
        check there retries until time-out on about 75 % of parts.
      - Breaks calibration
      - Each search is checked in its own chop state (rtl/dccsearch.sv), the two codes may differ by
-       at most the spread limit (27 codes since the tail-like DAC reference), and nothing is checked at the mean.
+       at most the spread limit (19 codes since the tail-like DAC reference), and nothing is checked at the mean.
      - Bench logic (``python3 -m slotdriver.logic``, row logic_bench): offsets of 0, 1.4, 5 and 10 mV
        of both signs at 42, 50 and 58 % on the typical and fast tables in tests/cases (made on the
        extracted clkmux) all reach DCC_DONE within one code of the null, in Icarus and in Verilator
-       with the same codes. The must-fail offset (25 mV, DR21) ends
+       with the same codes (0.89 code at worst, typical 42 %). The must-fail offset (18.5 mV, DR21) ends
        in DCC_FAIL with the code parked at the mean of the last two codes. Fault chop-undo
        (tests/faults/chop_undo.patch) leaves the second search's decision as it is, and every case
        that must calibrate fails. Tests ``test_search_on_model_*``.
@@ -176,7 +176,7 @@ list (signoff/pending).
      - A resistively loaded preamplifier (gain 5.1 to 7.1, 26 to 35 uA) ahead of the StrongARM, with
        48 um2 input devices, behind the chop switches (circuits/dutysense.spice, doc/comparator.rst).
        By hand over seeds 1 to 20 the offset is 1.12 mV sigma at typical and 1.09 mV at fast. The
-       spread limit is 27 codes, sized at fast from the larger of 10 mV and 4 sigma (rtl/dccsearch.sv).
+       spread limit is 19 codes, sized at fast from the larger of 10 mV and 4 sigma (rtl/dccsearch.sv).
      - Row comparator_offset_sigma (bench dccmc, 20 samples, at most 3.3 mV). The lane bench's model part runs 0 and
        plus and minus the larger of 10 mV and 4 sigma at every corner and prints each search's code and
        the spread. Bench logic runs the fast corner's tables too. ``make dccmc-fast`` reruns dccmc at
@@ -225,7 +225,7 @@ list (signoff/pending).
        about 4.5 mV; at slow 25 mV spread the searches only 25 codes and calibrated.
      - Breaks calibration_time or logic_bench
      - The must-fail offset is derived from the spread limit: the least offset, on a 0.5 mV grid,
-       whose spread exceeds the limit by 4 codes on every table the bench runs (25 mV today).
+       whose spread exceeds the limit by 4 codes on every table the bench runs (18.5 mV today).
      - Bench logic prints must_fail_offset_mv and runs it of both signs at 42, 50 and 58 % on the
        typical and fast tables, noiseless and with noise. Test
        ``test_chopped_spread_and_must_fail_offset_known_answers``.

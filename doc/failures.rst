@@ -649,12 +649,13 @@ Logic bench's 42 % tables cut to the lane's codes
    tables for the logic bench (``python3 -m slotdriver.model --tables``) take every 16th code at
    both duties again.
 
-Spread limit of 23 codes under the new LSB
-   With the tail-like DAC reference the fast corner's 50 % law gives 0.85 mV a code near code 126,
-   against 1.01 mV before, so 10 mV a side put the chopped searches 23.4 codes apart, past the limit
-   of 23. The limit is sized again by its own rule, the widest spread at the model's offsets on the
-   fast tables and 3 codes more, so it is 27. The must-fail offset that follows from it is 25 mV, and
-   the walk-away limit of tracking is 27 plus the sensor null's 8 codes of drift over temperature.
+Spread limit sized on a truncated table
+   Sized by its rule on those truncated tables, the spread limit came out at 27 codes: the flat 50 %
+   law above code 128 gave 0.85 mV a code at fast and put the searches at 10 mV a side 23.4 codes
+   apart. On the whole tables the same law gives 1.25 mV a code there and a spread of 16.0 codes, so
+   the limit is 19 (23 with the old DAC, whose LSB was smaller). The must-fail offset that follows is
+   18.5 mV, and the walk-away limit of tracking is 19 plus the sensor null's 8 codes of drift over
+   temperature, 27.
 
 Chopped mean across a table bend at fast
    With the 42 % tables remade, the fast case at +10 mV still read 1.05 codes above its null (code

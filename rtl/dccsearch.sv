@@ -19,8 +19,8 @@ module dccsearch #(
     // Codes further apart than this mean a faulty sensor. The limit holds the offsets the model bench
     // runs at every corner, the larger of 10 mV and 4 sigma of the comparator's measured 1.12 mV, at
     // fast, where the sensor gives the fewest mV a code: 10 mV a side spread the fast 50 % table's
-    // searches 23.4 codes (0.85 mV a code), and 3 codes more cover a bracket moved by noise.
-    parameter int LARGEST_SPREAD = 27
+    // searches 16.0 codes (1.25 mV a code), and 3 codes more cover a bracket moved by noise.
+    parameter int LARGEST_SPREAD = 19
 ) (
     input  logic       WCLK,
     input  logic       RST,

@@ -12,9 +12,9 @@ module dcctrack #(
     parameter int VOTE_CAP         = 95,
     // Two trim steps for a DAC code up to a code from its null, one a search for noise, two to spare
     parameter int THRESHOLD_SPREAD = 6,
-    // Spread limit (27) plus the sensor null's largest drift over temperature, 7.7 codes between the
+    // Spread limit (19) plus the sensor null's largest drift over temperature, 7.7 codes between the
     // cold and slow 42 % tables (the same process and supply), taken as 8
-    parameter int TRACK_REACH      = 35
+    parameter int TRACK_REACH      = 27
 ) (
     input  logic       WCLK,
     input  logic       RST,

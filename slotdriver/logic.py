@@ -68,7 +68,7 @@ NULL_LIMIT = 1.0
 EVENODD_LIMIT_PS = 16.0
 # Hot and cold ends of the ramp: the slow corner's process and supply at 105 C and at -40 C
 RAMP_ENDS = (("slow", "cold"),)
-# A stuck comparator walks one step an interval (256 word clocks) to the reach of 35 codes and stops;
+# A stuck comparator walks one step an interval (256 word clocks) to the reach of 27 codes and stops;
 # with the threshold search it fails that search about 250 word clocks after DCC_DONE
 STUCK_CYCLES = 12_000
 STUCK_SEARCH_CYCLES = 1_000

@@ -452,8 +452,8 @@ def test_logic_bench_passes_a_linear_law(tmp_path, capsys, monkeypatch):
     # 30 noiseless cases and 28 noisy conditions a corner
     assert "failures = 0" in printed.out and "cases = 116" in printed.out
     assert re.search(r"^cpu_s = [\d.]+$", printed.out, re.M)
-    # 1.25 mV a code at typical: the limit of 27 and 4 codes more need 19.4 mV, so 19.5 on the grid
-    assert re.search(r"^must_fail_offset_mv = 19.5$", printed.out, re.M)
+    # 1.25 mV a code at typical: the limit of 19 and 4 codes more need 14.4 mV, so 14.5 on the grid
+    assert re.search(r"^must_fail_offset_mv = 14.5$", printed.out, re.M)
     # Tracking cases are listed, and a missed one goes to stderr without failing the bench
     assert re.search(r"^tracking_cases = 21$", printed.out, re.M)
     misses = int(re.search(r"^tracking_misses = (\d+)$", printed.out, re.M).group(1))
@@ -802,7 +802,7 @@ def test_restart_is_a_full_search(model_folder):
 
 
 def test_track_reach_read_from_the_rtl(tmp_path):
-    assert logic.track_reach() == 35
+    assert logic.track_reach() == 27
     source = tmp_path / "dcctrack.sv"
     source.write_text("module dcctrack; endmodule\n")
     with pytest.raises(calibrate.CalibrationError):
