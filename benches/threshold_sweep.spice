@@ -10,7 +10,7 @@ Vbias vddbias 0 {vdd}
 * reference current through 50 ohm, on from the operating point
 IIREF 0 irefs 100u
 RIREF irefs iref 50
-XBIAS iref nbias vddbias 0 bias
+XBIAS iref nbias lineg vddbias 0 bias
 
 * filter inputs 50 ohm from the clock pins' common mode, the difference across them from one source
 Vcm cm 0 {common}
