@@ -142,12 +142,13 @@ figures:
 deemph-plot:
 	$(PYTHON) -m slotdriver.figures --deemph
 
-# Closed duty loop: tx_logic in d_cosim calibrating the transistor clkmux (extracted, make extract
-# first) through dutysense, each seed against dccmc's code for the same sample, 3 runs at
-# once. A sample takes about 10 CPU hours. One that misses by more than a code, ends in DCC_FAIL or
-# has neither flag after CYCLES word clocks fails, and the other seeds still run (-k).
+# Closed duty loop: tx_logic in d_cosim tracking the transistor clkmux (extracted, make extract
+# first) through dutysense from three codes above dccmc's code for the same sample, 3 runs at once.
+# A sample takes about 3 CPU hours. One that ends more than a code from dccmc's code or in DCC_FAIL
+# fails, and the other seeds still run (-k). The trace in each run folder shows how far a run got
+# (python3 -m slotdriver.closedloop --seed N --progress).
 CLOSEDLOOP_RUNS := $(foreach seed,$(SEEDS),closedloop-$(CORNER)-$(seed))
-CYCLES ?= 2000
+CYCLES ?= 450
 
 .PHONY: closedloop $(CLOSEDLOOP_RUNS)
 closedloop:

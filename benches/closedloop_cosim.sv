@@ -1,28 +1,43 @@
 // Simulation-only wrapper of tx_logic for the closed duty loop in ngspice d_cosim (Icarus)
 `timescale 1ps / 1ps
 
-// No register is written, so the logic calibrates from reset exactly as on the chip. The bridge hands
-// each vector over most significant bit first and the ports in their order, so INPUTS[2] is the first
-// node of the d_cosim input list (CK312) and LINES[21] the first of the output list (SER[0]). The
-// Icarus shim reads one 32-bit word a port, so no port may be wider than 32 bits.
+// After reset the wrapper writes the tracking registers through the register port and ends with a
+// tracking load, so the logic skips its own calibration and tracks from START_CODE with the threshold
+// trim held at THRESHOLD. The bridge hands each vector over most significant bit first and the ports in
+// their order, so INPUTS[2] is the first node of the d_cosim input list (CK312) and LINES[21] the
+// first of the output list (SER[0]). The Icarus shim reads one 32-bit word a port, so no port may be
+// wider than 32 bits.
 module closedloop_cosim #(
-    parameter int          DELAY_PS = 300,
+    parameter int          DELAY_PS   = 300,
+    parameter int          START_CODE = 128,
+    parameter int          THRESHOLD  = 16,
     // E high and O low, so the main mux sends 1010 with the even bit high, as on the trim bench
-    parameter logic [15:0] WORD     = 16'h5555
+    parameter logic [15:0] WORD       = 16'h5555,
+    // 4 x 1 word clocks, so that the filter's STEP_WAIT alone paces the steps
+    parameter int          INTERVAL   = 1
 ) (
     input  logic [2:0]  INPUTS,
     output logic [21:0] LINES,
-    output logic [4:0]  DRIVER,
+    output logic [4:0]  TRIM,
     output logic [9:0]  RESULT
 );
+
+    localparam logic [3:0] CONTROL_ADDRESS = 4'd0;
+    localparam logic [3:0] OVERRIDE_ADDRESS = 4'd2;
+    localparam logic [3:0] INTERVAL_ADDRESS = 4'd5;
+    localparam logic [3:0] THRESHOLD_OVERRIDE_ADDRESS = 4'd8;
+    // PRBS off, driver on, no override, TRACK_ENABLE, THRESHOLD_OVERRIDE_ENABLE and TRACK_LOAD
+    localparam logic [7:0] CONTROL = 8'b1110_0010;
 
     logic        ck312, rst, cmp;
     logic [7:0]  read_data;
     logic [7:0]  ser;
-    logic        wclk, sign, chop, drven;
+    logic        wclk, sign, chop, tsign, drven;
     logic [6:0]  dcct;
-    logic [3:0]  dccb;
-    logic [3:0]  posts;
+    logic [3:0]  dccb, tmag, posts;
+    logic [3:0]  address = 4'd0;
+    logic [7:0]  write_data = 8'd0;
+    logic        write_enable = 1'b0;
 
     assign {ck312, rst, cmp} = INPUTS;
 
@@ -31,9 +46,9 @@ module closedloop_cosim #(
         .RST   (rst),
         .DATA  (WORD),
         .CMP   (cmp),
-        .ADDR  (4'd0),
-        .WDATA (8'd0),
-        .WE    (1'b0),
+        .ADDR  (address),
+        .WDATA (write_data),
+        .WE    (write_enable),
         .RDATA (read_data),
         .SER   (ser),
         .WCLK  (wclk),
@@ -41,8 +56,8 @@ module closedloop_cosim #(
         .DCCT  (dcct),
         .DCCB  (dccb),
         .CHOP  (chop),
-        .TSIGN (),
-        .TMAG  (),
+        .TSIGN (tsign),
+        .TMAG  (tmag),
         .POSTS (posts),
         .DRVEN (drven)
     );
@@ -54,40 +69,59 @@ module closedloop_cosim #(
         sign, dcct[0], dcct[1], dcct[2], dcct[3], dcct[4], dcct[5], dcct[6],
         dccb[0], dccb[1], dccb[2], dccb[3], chop
     };
-    assign #(DELAY_PS) DRIVER = {
-        posts[0], posts[1], posts[2], posts[3], drven
-    };
+    assign #(DELAY_PS) TRIM = {tsign, tmag[0], tmag[1], tmag[2], tmag[3]};
     assign #(DELAY_PS) RESULT = {logic_top.done, logic_top.fail, logic_top.code};
 
-    // Word clocks from the release of reset, counted as the model bench counts them
+    // Register writes, one a word clock, changed on the falling edge so they are stable at the rising one
     int cycles = 0;
-    int low_code = -1, high_code = -1, pending_low = -1;
 
-    always @(posedge wclk) if (!rst) cycles++;
+    always @(posedge wclk) if (!logic_top.reset) cycles++;
 
-    // Each search's code, taken before the edge that ends it
-    always @(negedge wclk) if (!rst && logic_top.search.decided && logic_top.search.over) begin
-        if (logic_top.search.CHOP) begin
-            low_code = pending_low;
-            high_code = logic_top.search.final_code;
-        end else
-            pending_low = logic_top.search.final_code;
+    task automatic write_register(input logic [3:0] where, input logic [7:0] value);
+        @(negedge wclk);
+        address = where;
+        write_data = value;
+        write_enable = 1'b1;
+        @(negedge wclk);
+        write_enable = 1'b0;
+    endtask
+
+    initial begin
+        wait (logic_top.reset === 1'b1);
+        wait (logic_top.reset === 1'b0);
+        write_register(THRESHOLD_OVERRIDE_ADDRESS, 8'(THRESHOLD));
+        write_register(INTERVAL_ADDRESS, 8'(INTERVAL));
+        write_register(OVERRIDE_ADDRESS, 8'(START_CODE));
+        write_register(CONTROL_ADDRESS, CONTROL);
+        $display("closedloop load cycles=%0d code=%0d threshold=%0d time_ps=%0t", cycles, START_CODE, THRESHOLD,
+                 $time);
     end
 
-    // Trace of every decision, and of every 64th word clock, flushed at once so that a run of many
-    // hours can be followed while ngspice holds its own output
+    // Trace of every DAC step and every 16th word clock, flushed at once so that a run of many hours can
+    // be followed and a stopped run still leaves its trajectory
     int trace;
+    logic [7:0] last_code = 8'd0;
+    logic [7:0] last_steps = 8'd0;
 
-    initial trace = $fopen("closedloop_trace.txt", "w");
-
-    always @(negedge wclk) if (!rst && (logic_top.search.decided || cycles % 64 == 0)) begin
-        $fdisplay(trace, "cycles=%0d chop=%0d code=%0d decided=%0d raise=%0d time_ps=%0t", cycles, chop,
-                  logic_top.search.CODE, logic_top.search.decided, logic_top.search.upward, $time);
+    initial begin
+        trace = $fopen("closedloop_trace.txt", "w");
+        $fdisplay(trace, "# start_code=%0d threshold=%0d word=%h interval=%0d", START_CODE, THRESHOLD, WORD,
+                  INTERVAL);
         $fflush(trace);
     end
 
-    always @(posedge logic_top.done or posedge logic_top.fail)
-        $display("closedloop cycles=%0d code=%0d done=%0d fail=%0d low=%0d high=%0d time_ps=%0t",
-                 cycles, logic_top.code, logic_top.done, logic_top.fail, low_code, high_code, $time);
+    always @(negedge wclk) if (!logic_top.reset) begin
+        if (logic_top.code != last_code || logic_top.steps != last_steps || cycles % 16 == 0) begin
+            $fdisplay(trace, "time_ps=%0t cycles=%0d code=%0d threshold=%0d cmp=%0d steps=%0d done=%0d fail=%0d",
+                      $time, cycles, logic_top.code, logic_top.threshold, cmp, logic_top.steps,
+                      logic_top.done, logic_top.fail);
+            $fflush(trace);
+        end
+        last_code = logic_top.code;
+        last_steps = logic_top.steps;
+    end
+
+    always @(posedge logic_top.fail)
+        $display("closedloop fail cycles=%0d code=%0d time_ps=%0t", cycles, logic_top.code, $time);
 
 endmodule

@@ -1,4 +1,4 @@
-"""Closed duty loop: deck, wrapper ports, the logic's report, the output lines and the agreement rule."""
+"""Closed duty loop: the plain deck, the wrapper's ports and writes, the trace and the judgement."""
 
 import re
 import shutil
@@ -12,6 +12,7 @@ from slotdriver import closedloop
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+DECK = (ROOT / closedloop.DECK).read_text()
 VDD = 1.2
 
 
@@ -32,65 +33,142 @@ def kit_instances(text):
     return names
 
 
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 # Deck
 
 def test_trim_bench_instances_come_first_in_its_order():
-    trim = kit_instances((ROOT / "benches" / "clkmux_trim.spice").read_text())
-    loop = kit_instances(closedloop.deck("* header", "* cells", VDD, driver=True))
-    assert loop[:len(trim)] == trim
-    assert {"XC2C", "XDVC", "XM84A", "XM42E", "XM42O"} <= set(loop[len(trim):])
-
-
-def test_without_driver_the_blocks_before_it_keep_their_order():
     trim = [name for name in kit_instances((ROOT / "benches" / "clkmux_trim.spice").read_text())
             if name not in ("XDRV", "XPADP", "XPADN")]
-    text = closedloop.deck("* header", "* cells", VDD)
-    assert kit_instances(text)[:len(trim)] == trim
-    assert "driver" not in re.findall(r"^X\S+ .* (\w+)$", text, re.MULTILINE)
+    loop = kit_instances(DECK)
+    assert loop[:len(trim)] == trim
+    assert loop[len(trim):len(trim) + 8] == ["XC2C", "XDVC", "XM84A", "XM84B", "XM84C", "XM84D", "XM42E", "XM42O"]
+    assert "XDRV" not in loop
 
 
-def test_deck_stops_on_either_flag_and_runs_its_word_clocks():
-    text = closedloop.deck("* header", "* cells", VDD, cycles=100)
-    assert "stop when v(done) > 0.6" in text
-    assert "stop when v(fail) > 0.6" in text
+def test_sensor_takes_the_threshold_lines_from_the_logic():
+    (sense,) = [line for line in joined(DECK) if line.startswith("XSENSE ")]
+    assert sense.split()[1:11] == ["CK", "CKB", "CHOP", "WCLK", "TSIGN", "TMAG0", "TMAG1", "TMAG2", "TMAG3", "CMP"]
+    assert "TRIMZERO" not in DECK
+
+
+def test_no_ideal_source_drives_a_block_input():
+    sources = [line.split() for line in joined(DECK) if line and line[0] in "VvIi"]
+    driven = {words[1] for words in sources} | {words[2] for words in sources}
+    assert driven <= {"0", "VDDBIAS", "VDDCLK", "VDDMUX", "VDDDIV", "VDDLAT", "VDDPRE", "VDDC2C", "VDDDVC",
+                      "VDDTREE", "VDDLOG", "IREFS", "CKPS", "CKNS", "RSTS"}
+
+
+def test_deck_runs_its_word_clocks():
+    text = closedloop.deck_text(100, DECK)
     (tran,) = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.MULTILINE)
-    assert float(tran[1]) == pytest.approx(closedloop.RESET + 100 * closedloop.WORD_CLOCK)
-    assert float(tran[2]) == closedloop.MAX_STEP
+    assert float(tran[1].rstrip("n")) * 1e-9 == pytest.approx(closedloop.RESET + 100 * closedloop.WORD_CLOCK)
+    assert tran[2] == "10p"
+    default = re.findall(r"^tran \S+ (\S+)n ", DECK, re.MULTILINE)
+    assert float(default[0]) * 1e-9 == pytest.approx(closedloop.stop_time(closedloop.CYCLES), abs=1e-9)
+    assert "stop when v(fail) > 0.5" in text and "v(done)" not in re.findall(r"^stop .*$", text, re.MULTILINE)[0]
+
+
+def test_deck_without_a_tran_line_is_refused():
+    with pytest.raises(closedloop.LoopError, match="no 'tran"):
+        closedloop.deck_text(100, "title\n.control\nrun\n.endc\n")
 
 
 def test_bridge_lists_match_the_wrapper_ports():
     wrapper = (ROOT / closedloop.WRAPPER).read_text()
     widths = {name: int(high) + 1 for high, name in re.findall(r"output\s+logic\s+\[(\d+):0\]\s+(\w+)", wrapper)}
-    assert widths == {"LINES": 22, "DRIVER": 5, "RESULT": 10}
+    assert widths == {"LINES": 22, "TRIM": 5, "RESULT": 10}
     assert all(width <= 32 for width in widths.values())
 
-    text = closedloop.deck("* header", "* cells", VDD, driver=True)
-    logic = re.search(r"^ALOGIC \[.*?\] \[(.*?)\] LOGIC_SIM", text, re.MULTILINE).group(1).split()
+    text = " ".join(joined(DECK))
+    logic = re.search(r"ALOGIC \[.*?\] \[(.*?)\] LOGIC_SIM", text).group(1).split()
+    analog = re.search(r"ALOGIC_OUT \[.*?\] \[(.*?)\] LOGIC_DAC", text).group(1).split()
     assert len(logic) == sum(widths.values())
+    assert [f"D{name}" for name in analog] == logic
     assert logic[:9] == [f"DSER{bit}" for bit in range(8)] + ["DWCLK"]
+    assert logic[22:27] == ["DTSIGN", "DTMAG0", "DTMAG1", "DTMAG2", "DTMAG3"]
     assert logic[-10:] == ["DDONE", "DFAIL"] + [f"DCODE{bit}" for bit in range(7, -1, -1)]
 
 
-# The logic's report
-
-REPORT = "closedloop cycles=1638 code=47 done=1 fail=0 low=49 high=44 time_ps=10496400\n"
-
-
-def test_logic_line():
-    found = closedloop.logic_line("ngspice chatter\n" + REPORT + "more\n")
-    assert found == {"cycles": 1638, "code": 47, "done": True, "fail": False, "low": 49, "high": 44,
-                     "time_ns": 10496.4}
+def test_compile_refuses_codes_out_of_range(tmp_path):
+    with pytest.raises(ValueError, match="start code"):
+        closedloop.compile_logic(tmp_path, 255, 16)
+    with pytest.raises(ValueError, match="threshold code"):
+        closedloop.compile_logic(tmp_path, 47, 32)
 
 
-def test_logic_line_absent_or_twice():
-    assert closedloop.logic_line("no result here\n") is None
-    with pytest.raises(closedloop.LoopError, match="2 results"):
-        closedloop.logic_line(REPORT + REPORT)
+# Trace
+
+TRACE = (CASES / "closedloop_trace.txt").read_text()
 
 
-def test_logic_line_without_search_codes():
-    found = closedloop.logic_line("closedloop cycles=4096 code=30 done=0 fail=1 low=-1 high=-1 time_ps=26227100\n")
-    assert found["fail"] and found["low"] is None and found["high"] is None
+def test_trace_and_its_trajectory():
+    trace = closedloop.read_trace(TRACE)
+    assert (trace["start_code"], trace["threshold"], trace["word"], trace["interval"]) == (47, 14, 0x5555, 1)
+    assert trace["rows"][0]["cmp"] is None and trace["rows"][0]["code"] == 128
+    state = closedloop.progress(trace)
+    assert state["path"] == [(8, 47), (99, 46), (190, 45), (282, 44)]
+    assert (state["code"], state["steps"], state["cycles"]) == (44, 3, 448)
+    assert state["time_ns"] == pytest.approx(2888.0)
+
+
+def test_trace_cut_off_by_a_stopped_run():
+    trace = closedloop.read_trace(TRACE + "time_ps=2893")
+    assert trace["rows"][-1]["cycles"] == 448
+    with pytest.raises(closedloop.LoopError, match="unparsed"):
+        closedloop.read_trace(TRACE + "time_ps=2893\n")
+    with pytest.raises(closedloop.LoopError, match="start line"):
+        closedloop.read_trace("time_ps=1 cycles=0\n")
+    with pytest.raises(closedloop.LoopError, match="empty"):
+        closedloop.read_trace("")
+    with pytest.raises(closedloop.LoopError, match="no word clock"):
+        closedloop.progress(closedloop.read_trace(TRACE.splitlines()[0] + "\n"))
+
+
+# Judgement
+
+@pytest.mark.parametrize("short, expected", [(44, True), (43, True), (45, True), (42, False), (46, False)])
+def test_judged_within_one_code(short, expected):
+    passed, misses = closedloop.judge(closedloop.read_trace(TRACE), short, 450)
+    assert passed is expected
+    assert bool(misses) is not expected
+
+
+def test_judged_short_run_and_fail():
+    trace = closedloop.read_trace(TRACE)
+    passed, misses = closedloop.judge(trace, 44, 1000)
+    assert not passed and "stops at word clock 448 of 1000" in misses[0]
+
+    last = TRACE.splitlines()[-1]
+    failed = closedloop.read_trace(TRACE.replace(last, last.replace("done=1 fail=0", "done=0 fail=1")))
+    assert closedloop.progress(failed)["fail"]
+    passed, misses = closedloop.judge(failed, 44, 450)
+    assert not passed and any("DCC_FAIL" in miss for miss in misses)
+
+
+def test_judged_without_the_load():
+    lines = TRACE.splitlines()
+    trace = closedloop.read_trace("\n".join(lines[:2]) + "\n")
+    passed, misses = closedloop.judge(trace, 128, 1)
+    assert not passed and "never shows" in misses[0]
+
+
+def test_report():
+    short = closedloop.short_figures((CASES / "closedloop_short_figures.txt").read_text())
+    text, passed = closedloop.report("typ", 18, "clkmux extracted", short, 47, 14, closedloop.read_trace(TRACE),
+                                     450, 5400.0)
+    assert not passed
+    assert "code_short = 47" in text and "code_closed = 44" in text and "difference = -3" in text
+    assert "trajectory = 47@8 46@99 45@190 44@282" in text and "cpu_s = 5400.0" in text
+    assert "time_reached_us = 2.8880" in text and "misses: the code ends at 44" in text
 
 
 # Output lines at the end of the run
@@ -102,10 +180,6 @@ def vectors(done, fail, code, level=VDD):
 
 def test_result_lines():
     assert closedloop.result_lines(vectors(1, 0, 47), VDD) == {"done": True, "fail": False, "code": 47}
-    assert closedloop.result_lines(vectors(0, 1, 200), VDD)["code"] == 200
-
-
-def test_result_lines_in_between_or_missing():
     lines = vectors(1, 0, 47)
     lines["v(code3)"][-1] = 0.55
     with pytest.raises(closedloop.LoopError, match="CODE3 ends at 0.550 V"):
@@ -115,32 +189,20 @@ def test_result_lines_in_between_or_missing():
         closedloop.result_lines(lines, VDD)
 
 
-def test_outcome_needs_lines_and_report_to_agree():
-    logic = closedloop.logic_line(REPORT)
-    assert closedloop.outcome({"done": True, "fail": False, "code": 47}, logic, 2000) is logic
-    with pytest.raises(closedloop.LoopError, match="disagree"):
-        closedloop.outcome({"done": True, "fail": False, "code": 46}, logic, 2000)
-
-
-def test_outcome_without_a_flag_is_a_failure():
-    with pytest.raises(closedloop.LoopError, match="within 2000 word clocks"):
-        closedloop.outcome({"done": False, "fail": False, "code": 128}, None, 2000)
-    with pytest.raises(closedloop.LoopError, match="printed no result"):
-        closedloop.outcome({"done": True, "fail": False, "code": 47}, None, 2000)
-
-
-# Short method and agreement
+# Short method
 
 def test_short_figures_of_a_dccmc_run():
     values = closedloop.short_figures((CASES / "closedloop_short_figures.txt").read_text())
-    assert values["code"] == 47 and values["seed"] == 18 and values["low"] == 49
+    assert values["code"] == 47 and values["seed"] == 18 and values["offset_mv"] == 2.373
 
 
-def test_short_figures_without_code_or_unparsed():
+def test_short_figures_without_code_offset_or_unparsed():
     with pytest.raises(closedloop.LoopError, match="no code"):
-        closedloop.short_figures("seed = 18\nlow = 49\n")
+        closedloop.short_figures("seed = 18\nlow = 49\noffset_mv = 1\n")
+    with pytest.raises(closedloop.LoopError, match="no offset_mv"):
+        closedloop.short_figures("seed = 18\ncode = 47\n")
     with pytest.raises(closedloop.LoopError, match="unparsed"):
-        closedloop.short_figures("seed = 18\ncode = many\n")
+        closedloop.short_figures("seed = 18\ncode = many\noffset_mv = 1\n")
 
 
 def test_short_method_reuses_figures_of_its_own_seed(tmp_path):
@@ -156,27 +218,9 @@ def test_agreement_within_one_code(closed, short, expected):
     assert closedloop.agrees(closed, short) is expected
 
 
-def test_report_passes_within_a_code():
-    logic = closedloop.logic_line(REPORT.replace("code=47", "code=48"))
-    text, passed = closedloop.report("typ", 18, "clkmux extracted", logic, {"code": 47.0, "low": 49.0}, 5400.0)
-    assert passed
-    assert "code_closed = 48" in text and "code_short = 47" in text and "difference = 1" in text
-    assert "low_closed = 49" in text and "low_short = 49" in text and "cycles = 1638" in text
-
-
-def test_report_fails_a_miss_and_a_dcc_fail():
-    logic = closedloop.logic_line(REPORT)
-    text, passed = closedloop.report("typ", 18, "clkmux extracted", logic, {"code": 45.0}, 1.0)
-    assert not passed and "misses" in text and "difference = 2" in text
-
-    failed = closedloop.logic_line("closedloop cycles=4096 code=47 done=0 fail=1 low=49 high=44 time_ps=1\n")
-    text, passed = closedloop.report("typ", 18, "clkmux extracted", failed, {"code": 47.0}, 1.0)
-    assert not passed and "DCC_FAIL" in text
-
-
 # Wrapper in Icarus alone
 
-def test_wrapper_reports_the_search_and_drives_its_result_lines(tmp_path):
+def test_wrapper_writes_its_registers_and_tracks(tmp_path):
     for name in ("iverilog", "vvp"):
         assert shutil.which(name), f"{name} is not on PATH"
     target = tmp_path / "closedloop_cosim_tb.vvp"
@@ -186,9 +230,8 @@ def test_wrapper_reports_the_search_and_drives_its_result_lines(tmp_path):
     done = subprocess.run(["vvp", "-n", str(target)], cwd=tmp_path, check=True, capture_output=True, text=True,
                           timeout=120)
 
-    logic = closedloop.logic_line(done.stdout)
-    assert logic == {"cycles": 1638, "code": 39, "done": True, "fail": False, "low": 37, "high": 41,
-                     "time_ns": logic["time_ns"]}
-    assert "result done=1 fail=0 code=39 drven=1" in done.stdout
-    trace = (tmp_path / "closedloop_trace.txt").read_text().splitlines()
-    assert sum("decided=1" in line for line in trace) == 2 * 10
+    assert "closedloop load cycles=7 code=42 threshold=20" in done.stdout
+    assert "result done=1 fail=0 code=40 steps=2" in done.stdout
+    state = closedloop.progress(closedloop.read_trace((tmp_path / closedloop.TRACE).read_text()))
+    assert [code for _, code in state["path"]] == [42, 41, 40]
+    assert state["steps"] == 2 and abs(state["threshold"] - 20) <= 1
