@@ -282,8 +282,8 @@ def test_hand_run_compiles_the_logic_into_its_folder(tmp_path, monkeypatch):
     from slotdriver import kit, run
     seen = {}
     monkeypatch.setattr(kit, "header", lambda corner, seed=None: f"* corner {corner}\n")
-    monkeypatch.setattr(kit, "circuits", lambda: "* cells\n")
-    monkeypatch.setattr(kit, "run", lambda text, folder, name: seen.setdefault("text", text) and "log\n")
+    monkeypatch.setattr(kit, "circuits", lambda extracted=None: "* cells\n")
+    monkeypatch.setattr(kit, "run", lambda text, folder, name, minutes: seen.setdefault("text", text) and "log\n")
     assert run.main([str(lane.DECK), "--corner", "slow", "--code", "66", "--out", str(tmp_path)]) == 0
     assert (tmp_path / rtl.TX_VVP_NAME).is_file()
     assert seen["text"].splitlines()[:2] == [lane.DECK.read_text().splitlines()[0], "* corner slow"]
@@ -346,7 +346,7 @@ def printed(text):
 def fake_inputs(monkeypatch, tmp_path, predicted, ran):
     from slotdriver import kit, model
     monkeypatch.setattr(kit, "bench_inputs", lambda *_: ("* header\n", "* cells\n", tmp_path, 1.14))
-    monkeypatch.setattr(model, "run_model", lambda *_: dict(predicted))
+    monkeypatch.setattr(model, "run_model", lambda *_, **__: dict(predicted))
     monkeypatch.setattr(rtl, "compile_tx", lambda *_: ran.append("compile"))
     monkeypatch.setattr(kit, "run", lambda *_, **__: ran.append("lane"))
     monkeypatch.setattr(lane.waves, "read_raw", lambda path: {"time": np.zeros(2), "v(farp)": np.zeros(2),
