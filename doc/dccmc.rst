@@ -505,19 +505,94 @@ Closed loop on three samples
 ----------------------------
 
 The short method above never runs the sensor and the logic together, and the closed-loop bench
-does. tx_logic sits in d_cosim as in the lane, leaves reset with no register written and runs its own
-calibration (SETTLE 256, STEP_WAIT 64). Its search drives SIGN, DCCT, DCCB and CHOP into the
-transistor clkmux and dutysense, and CMP comes back from the transistor comparator, loaded by the
-logic's input inverter as on the comparator's offset bench. WCLK also comes from the logic, which
-divides the CK312 that div2cml, cml2cmos and div2cmos make of the slice's own CK. Besides these the
-deck (written by slotdriver/closedloop.py) holds the bias block, the five retiming latches, the
-predriver as the muxes' load and the serialiser tree that loads CK625 and CK312, with the lane's wire
-loads and the dccmc bench clock (42 %, 50 ps edges). Every block sees the mismatch of the seed.
+does. tx_logic sits in d_cosim as in the lane and drives SIGN, DCCT, DCCB, CHOP and the comparator's
+threshold trim lines (TSIGN, TMAG0 to TMAG3) into the transistor clkmux and dutysense, and CMP comes
+back from the transistor comparator, loaded by the logic's input inverter as on the comparator's
+offset bench. WCLK also comes from the logic, which divides the CK312 that div2cml, cml2cmos and
+div2cmos make of the slice's own CK. A whole calibration is 10.5 us of simulated time, about 10 CPU
+hours a sample, so the loop is not run from reset. It starts in tracking three codes above the
+sample's null with the threshold trim set to cancel the comparator's offset (DR25), and tracking
+has to walk the code back to the null one step at a time. That is three decisions in about 2.9 us.
 
-The wrapper benches/closedloop_cosim.sv sends the word 5555 hex, so the main mux sends 1010 with the
-even bit high as on the trim bench, and delays every output by ``DELAY_PS`` (300 ps, the lane's
-earlier estimate; the lane's wrappers now take the routed logic's figures, but the DCC lines and CHOP
-settle over many word clocks, so this delay does not bear on the code). Its ports, in the order in which the bridges list their nodes:
+Deck
+~~~~
+
+benches/closedloop.spice is a plain deck. It holds the bias block, clkmux (its schematic, or the
+extracted netlist with ``--extracted``), dutysense, div2cml, the five retiming latches, the predriver
+as the muxes' load, cml2cmos, div2cmos and the serialiser tree that loads CK625 and CK312, with the
+lane's wire loads. IREF and the dccmc bench clock (42 %, 50 ps edges) come through 50 ohm, and RST
+is released at 12 ns. The driver and pads are left out because they lie past the predriver and do
+not load the clock net, and they cost a quarter of the CPU. Every block sees the mismatch of the seed.
+
+Both methods must see the same part. The kit draws a seed's values in the order of the deck's
+instances, so the deck places the trim bench's instances first and in its order, and the divider
+chain after the predriver, where the trim bench has its driver. We checked this after the threshold
+trim's cells and the DAC reference rows went in, on seed 5 at typical with clkmux extracted, by
+listing the expanded netlists of both decks in ngspice (``listing e``). ngspice cuts part of a long
+listing short, and every width and length that both listings hold whole agrees: 691 values of 349
+devices of bias, clkmux, dutysense, div2cml, the latches and the predriver, 73 of them in dutysense.
+
+The comparator is the exception. Its offset bench and the threshold sweep deck place dutysense
+straight after the bias block, so they draw another sample of it than the loop does. That did not
+matter while the chopped search cancelled the offset, but tracking judges with CHOP low, so a
+threshold code taken from the other sample leaves the difference of the two offsets in the loop.
+The bench therefore measures the loop's own comparator. It runs both decks with a clkmux placed
+between the bias block and dutysense, wired to NBIAS and LINEG as in the loop and held still by
+sources, so that dutysense draws the loop's values (151 of 151 widths and lengths agree with the
+closed-loop deck's listing for seed 5). The offsets differ by up to 3.5 mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Comparator offset (mV), typical, clkmux extracted
+     - Seed 5
+     - Seed 18
+     - Seed 4
+   * - offset bench, dutysense after the bias block (dccmc)
+     - +2.49
+     - +2.37
+     - -2.02
+   * - the same deck in the loop's instance order
+     - +1.73
+     - +0.79
+     - +1.49
+
+The threshold table is taken relative to its code 16, which holds the preamplifier's share of the
+offset that the offset bench already measures, and ``calibrate.cancelling_threshold`` picks the code
+whose trim comes nearest to minus the offset.
+
+Logic
+~~~~~
+
+The wrapper benches/closedloop_cosim.sv takes the start code, the threshold code and the data word
+as parameters at compile time. After reset it writes, one register a word clock:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Register
+     - Address
+     - Value
+   * - THRESHOLD_OVERRIDE
+     - 8
+     - the threshold code
+   * - TRACK_INTERVAL
+     - 5
+     - 1 (4 word clocks), so that the filter's STEP_WAIT alone paces the steps
+   * - DCC_OVERRIDE
+     - 2
+     - the start code
+   * - CONTROL
+     - 0
+     - E2 hex: PRBS off, driver on, TRACK_ENABLE, THRESHOLD_OVERRIDE_ENABLE and TRACK_LOAD
+
+The load lands on word clock 8, before the sequencer's SETTLE of 256 ends, so no search runs, and
+the logic tracks from the start code at once. The word 5555 hex makes the main mux send 1010 with the
+even bit high, as on the trim bench. Each step waits STEP_WAIT (64 word clocks) for the filter, then
+8 word clocks with the threshold a step off and at least 5 votes, so a step takes about 90 word
+clocks. The ports, in the order in which the bridges list their nodes:
 
 .. list-table::
    :header-rows: 1
@@ -532,121 +607,80 @@ settle over many word clocks, so this delay does not bear on the code). Its port
    * - LINES
      - 22
      - SER[0] to SER[7], WCLK, SIGN, DCCT[0] to DCCT[6], DCCB[0] to DCCB[3], CHOP
-   * - DRIVER
+   * - TRIM
      - 5
-     - POSTS[0] to POSTS[3], DRVEN (left open when the driver is left out)
+     - TSIGN, TMAG[0] to TMAG[3]
    * - RESULT
      - 10
      - DONE, FAIL, CODE[7] to CODE[0]
 
-When DONE or FAIL rises the wrapper prints the word clocks from reset, counted as the lane bench's
-model part counts them, the code and the code of each search. It writes every decision, and every
-64th word clock, to closedloop_trace.txt in the run folder at once, so that a long run can be
-followed while ngspice holds its own output.
+The wrapper writes a line to closedloop_trace.txt in the run folder at every change of the DAC code
+or the step count and at every 16th word clock, with the time, code, threshold code, CMP and
+TRACK_STEPS, and flushes it at once. A run of hours can be followed while ngspice holds its own
+output, and a stopped run still leaves its trajectory.
 
-The run stops when DONE or FAIL rises, and a sample with neither flag after ``CYCLES`` word clocks
-(2000 by default, against 1638 on the model) fails. The loop agrees with the short method when its
-code lies within one code of the code dccmc finds for the same corner and seed. ``make closedloop``
-runs the seeds 5, 18 and 4 at typical, three at once, each in build/run/closedloop-CORNER-SEED with
-the dccmc run it compares against in its subfolder short.
+Running it
+~~~~~~~~~~
 
-Both methods must see the same part. The kit draws a seed's values in the order of the deck's
-instances, so the closed-loop deck places the trim bench's instances first and in its order, and the
-extra blocks after them. We checked this on seed 5 at typical by listing the expanded netlists of
-both decks in ngspice (``listing e``). The 2904 device and model lines of bias, clkmux, dutysense,
-div2cml, the latches and the predriver are the same to the last digit, and so are the 4254 lines
-with the driver and pads in the deck. The comparator is the exception. Its offset in the short method
-comes from its own offset bench, which draws other values, so the loop's comparator is another
-sample of the comparator alone. The chopped search cancels its offset to within a code, and the two
-search codes of the loop show its size.
+By hand, at a corner and seed, with the start and threshold codes given:
 
-CPU
-~~~
+.. code-block:: sh
 
-Pieces of the deck from the operating point (seed 5, typical, clkmux extracted) cost far more than
-the 80 CPU minutes a sample once estimated, because a calibration is 10.5 us of simulated time and
-ngspice cuts its truncation tolerance (trtol) from 7 to 1 whenever XSPICE devices are present, which
-the trim bench's decks do not have. Most of the time is device evaluation. Transient CPU alone:
+   python3 -m slotdriver.run benches/closedloop.spice --corner typ --seed 5 --code 47 --threshold 15 \
+       --extracted build/extracted/clkmux_folded.spice --out build/run/closedloop-hand
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 16 14 14
-
-   * - Piece
-     - Time points a ns
-     - CPU s a ns
-     - A sample (h)
-   * - lane options, largest step 10 ps, with driver and pads (40 ns)
-     - 124
-     - 4.6
-     - 13.4
-   * - the same with trtol set back to 7 (``set xtrtol=7``, 40 ns)
-     - 115
-     - 4.6
-     - 13.4
-   * - driver and pads left out (50.4 ns)
-     - 123
-     - 3.3
-     - 9.7
-   * - driver and pads left out, largest step 20 ps (50.4 ns)
-     - 117
-     - 3.4
-     - 9.9
-   * - driver and pads left out, largest step 20 ps, trtol 7 (50.4 ns)
-     - 67
-     - 2.0
-     - 5.8
-
-The bench leaves out the driver and the pads, which lie past the predriver and do not load the
-clock net (the predriver's outputs keep their wire loads), and runs with the lane's options and
-largest step. That is the only speed-up it takes. A larger step alone gains nothing while trtol is
-1, and ``set xtrtol=7`` is not among the lane's options, so neither is used. Note that at about 10
-CPU hours a sample, even three cores in parallel take most of a working day.
+The run folder then holds the trace and closedloop.raw. ``python3 -m slotdriver.closedloop --seed N
+--extracted build/extracted/clkmux_folded.spice`` does the whole check for a sample. It takes
+dccmc's code from a dccmc run of the seed at typical (FOLDER/short/figures.txt is reused when
+present), measures the loop's own comparator as above, starts at dccmc's code plus 3 with the
+cancelling threshold code and runs 450 word clocks (``--cycles``). The sample passes when the code
+at the end lies within one code of dccmc's, the step counter agrees with the moves in the trace,
+tracking never gave up (DCC_FAIL) and the trace reached the last word clock. It prints the CPU, the
+simulated time reached and the trajectory (code and word clock of each step), and ``--progress``
+prints the same from the trace of a run still going. ``make closedloop`` runs the seeds 5, 18 and 4
+at typical with clkmux extracted, three at once, each in build/run/closedloop-typ-SEED. A 140 ns
+run of the deck at typical without mismatch took 485 CPU seconds, so a seed takes about 3 CPU hours.
+It is not part of CI.
 
 Results
 ~~~~~~~
 
-``make closedloop`` at typical with clkmux extracted, seeds 5, 18 and 4. The short method's runs
-were made beforehand into each run's folder short with ``python3 -m slotdriver.dccmc --corner typ
---seed N --extracted build/extracted/clkmux_folded.spice --out build/run/closedloop-typ-N/short``,
-which the target then takes instead of running dccmc again.
+The three runs were started with ``make closedloop``'s command lines at typical with clkmux
+extracted. dccmc's codes come from fresh dccmc runs of each seed with the threshold trim and the
+new DAC reference in the cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 18 18
+   :widths: 40 20 20 20
 
-   * - Figure (typical, extracted)
+   * - Figure (typical, clkmux extracted)
      - Seed 5
      - Seed 18
      - Seed 4
-   * - short method: code, and the codes of its two searches
-     - 39 (42 and 36)
-     - 47 (49 and 44)
-     - 40 (38 and 42)
-   * - short method: null of the sensor
-     - 39.29
-     - 46.58
-     - 41.01
-   * - short method: comparator offset, sensor zero (mV)
-     - +2.55, -1.80
-     - +2.37, +0.30
-     - -2.02, -5.03
-   * - short method: CPU (s)
-     - 247
-     - 176
-     - 193
-   * - closed loop: code, its two searches, word clocks to DCC_DONE
-     - not reached
-     - not reached
-     - not reached
-   * - closed loop: simulated time and word clocks reached, CPU
-     - 0.83 us, 128 of about 1640, 69 min
-     - 0.83 us, 128, 69 min
-     - 0.83 us, 128, 69 min
+   * - dccmc: code, and the codes of its two searches
+     - 44 (45 and 42)
+     - 48 (50 and 46)
+     - 45 (43 and 47)
+   * - dccmc: null of the sensor
+     - 44.60
+     - 48.11
+     - 45.50
+   * - closed loop: start code
+     - 47
+     - 51
+     - 48
+   * - closed loop: threshold code
+     - 15
+     - 15
+     - 15
+   * - closed loop: code at the end, steps
+     - RESULT
+     - RESULT
+     - RESULT
+   * - closed loop: simulated time reached, CPU
+     - RESULT
+     - RESULT
+     - RESULT
 
-The three runs were started together on this machine and stopped after 69 CPU minutes each, past
-word clock 128 but still in the 256 word clocks that the logic waits before its first decision
-(the trace logs every 64 word clocks), because at 3.4 CPU seconds a simulated ns a
-sample takes about 10 CPU hours. The closed loop has therefore not checked the short method on any
-sample, and DR8 stays open (signoff/pending, sweep-closedloop). The make target is kept for a run
-outside CI.
+RESULT stands for the figures of each run's figures.txt once it finishes, or of ``--progress`` on
+its trace. DR8 stays open (signoff/pending, sweep-closedloop) until they are in.
