@@ -94,13 +94,12 @@ list (signoff/pending).
      - Short transients give each sample's sensor zero, comparator offset and code law, and the RTL
        search on the model finds the code.
      - Bench dccmc does this for 20 samples in 164 to 236 CPU seconds each on this machine. The
-       closed loop is built (``make closedloop``, slotdriver/closedloop.py): tx_logic in d_cosim
-       calibrating the extracted clkmux through the transistor dutysense on seeds 5, 18 and 4, each
-       against dccmc's code for the same sample, with the deck's instances in the trim bench's order
-       so that both draw the same devices. The three runs passed 0.83 us of the 10.5 us that a
-       calibration takes and were stopped after 69 CPU minutes each, since a sample needs about 10
-       CPU hours here (3.4 CPU seconds a simulated ns), so the check within one code is still open (pending, sweep-closedloop;
-       doc/dccmc.rst).
+       closed loop (``make closedloop``, benches/closedloop.spice) runs tx_logic in d_cosim with the
+       extracted clkmux and the transistor dutysense on seeds 5, 18 and 4, with the deck's instances
+       in the trim bench's order so that both draw the same devices. A calibration from reset needs
+       about 10 CPU hours a sample, so the loop starts in tracking three codes above dccmc's code
+       (DR25) and runs 2.9 us, about 3 CPU hours. The three runs were started and the check within
+       one code is still open (pending, sweep-closedloop; doc/dccmc.rst).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.
      - Verification gap
@@ -264,8 +263,8 @@ list (signoff/pending).
      - Breaks a restart and the closed-loop check
      - A restart is always the full search; the closed loop starts in tracking with the threshold
        trim set through its register.
-     - Not built yet. The logic bench's restart case and the closed loop in tracking on three samples
-       (sweep-closedloop in signoff/pending) come with the tracking.
+     - The logic bench's restart case is built. The closed loop in tracking on three samples is built
+       and its runs were started (sweep-closedloop in signoff/pending, doc/dccmc.rst).
    * - DR26
      - The first CPU budget left under 0.5 CPU s a bit for the lane against 2.6 measured, counted a
        cut for xtrtol that measured under 10 %, and left out the 20 dB lane, the second-temperature
