@@ -235,3 +235,18 @@ def test_wrapper_writes_its_registers_and_tracks(tmp_path):
     state = closedloop.progress(closedloop.read_trace((tmp_path / closedloop.TRACE).read_text()))
     assert [code for _, code in state["path"]] == [42, 41, 40]
     assert state["steps"] == 2 and abs(state["threshold"] - 20) <= 1
+
+
+def test_hand_run_compiles_the_loop_logic_with_its_codes(tmp_path, monkeypatch):
+    from slotdriver import kit, run
+    seen = {}
+    monkeypatch.setattr(kit, "header", lambda corner, seed=None: f"* corner {corner} seed {seed}\n")
+    monkeypatch.setattr(kit, "circuits", lambda extracted=None: f"* cells {extracted}\n")
+    monkeypatch.setattr(kit, "run", lambda text, folder, name, minutes: seen.update(text=text, minutes=minutes) or "log\n")
+    arguments = [str(ROOT / closedloop.DECK), "--corner", "typ", "--seed", "5", "--code", "47", "--threshold", "15",
+                 "--extracted", "clkmux_folded.spice", "--out", str(tmp_path)]
+    assert run.main(arguments) == 0
+    assert (tmp_path / closedloop.VVP_NAME).is_file()
+    assert seen["text"].splitlines()[1:4] == ["* corner typ seed 5", "", "* cells clkmux_folded.spice"]
+    assert seen["minutes"] > 24 * 60
+    assert run.main(arguments[:7] + ["--threshold", "32", "--out", str(tmp_path / "bad")]) == 1
