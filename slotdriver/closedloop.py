@@ -183,7 +183,8 @@ def short_method(corner, seed, extracted, folder):
     figures = folder / "figures.txt"
     if not figures.is_file() or not figures.read_text().strip():
         folder.mkdir(parents=True, exist_ok=True)
-        command = [sys.executable, "-m", "slotdriver.dccmc", "--corner", corner, "--seed", str(seed), "--out", str(folder)]
+        command = [sys.executable, "-m", "slotdriver.dccmc", "--corner", corner, "--seed", str(seed),
+                   "--out", str(folder)]
         if extracted:
             command += ["--extracted", str(extracted)]
         done = subprocess.run(command, cwd=kit.ROOT, capture_output=True, text=True)

@@ -242,7 +242,8 @@ def test_hand_run_compiles_the_loop_logic_with_its_codes(tmp_path, monkeypatch):
     seen = {}
     monkeypatch.setattr(kit, "header", lambda corner, seed=None: f"* corner {corner} seed {seed}\n")
     monkeypatch.setattr(kit, "circuits", lambda extracted=None: f"* cells {extracted}\n")
-    monkeypatch.setattr(kit, "run", lambda text, folder, name, minutes: seen.update(text=text, minutes=minutes) or "log\n")
+    monkeypatch.setattr(kit, "run",
+                        lambda text, folder, name, minutes: seen.update(text=text, minutes=minutes) or "log\n")
     arguments = [str(ROOT / closedloop.DECK), "--corner", "typ", "--seed", "5", "--code", "47", "--threshold", "15",
                  "--extracted", "clkmux_folded.spice", "--out", str(tmp_path)]
     assert run.main(arguments) == 0
