@@ -251,3 +251,25 @@ def test_hand_run_compiles_the_loop_logic_with_its_codes(tmp_path, monkeypatch):
     assert seen["text"].splitlines()[1:4] == ["* corner typ seed 5", "", "* cells clkmux_folded.spice"]
     assert seen["minutes"] > 24 * 60
     assert run.main(arguments[:7] + ["--threshold", "32", "--out", str(tmp_path / "bad")]) == 1
+
+
+@pytest.mark.parametrize("deck", ["sensor_offset.spice", "threshold_sweep.spice"])
+def test_comparator_decks_in_the_loops_order(deck):
+    text = closedloop.loop_ordered((ROOT / "benches" / deck).read_text())
+    assert kit_instances(text)[:3] == ["XBIAS", "XCLKMUX", "XDUT"]
+    assert kit_instances(DECK)[:3] == ["XBIAS", "XCLKMUX", "XSENSE"]
+    (clkmux,) = [line for line in joined(text) if line.startswith("XCLKMUX ")]
+    assert clkmux.split()[-6:] == ["nbias", "lineg", "VDDCLKORDER", "VDDCLKORDER", "0", "clkmux"]
+    with pytest.raises(closedloop.LoopError, match="0 XBIAS lines"):
+        closedloop.loop_ordered("title\nXdut a b dutysense\n")
+
+
+def test_threshold_tables_relative_to_code_16(tmp_path):
+    from slotdriver import threshold
+    rows = [(code, 0.5 + 1.3 * (code - 16)) for code in range(32)]
+    threshold.write_table(tmp_path / threshold.TABLE, rows, "hand-made case")
+    relative = closedloop.threshold_table("typ", 5, tmp_path)
+    assert relative[16] == (16, 0.0) and relative[14][1] == pytest.approx(-2.6)
+    (tmp_path / "offset.txt").write_text("offset_mv = 2.49\n")
+    offset, rows = closedloop.comparator("typ", 5, None, tmp_path)
+    assert offset == 2.49 and rows == relative
