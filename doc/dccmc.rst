@@ -512,7 +512,8 @@ offset bench. WCLK also comes from the logic, which divides the CK312 that div2c
 div2cmos make of the slice's own CK. A whole calibration is 10.5 us of simulated time, about 10 CPU
 hours a sample, so the loop is not run from reset. It starts in tracking three codes above the
 sample's null with the threshold trim set to cancel the comparator's offset (DR25), and tracking
-has to walk the code back to the null one step at a time. That is three decisions in about 2.9 us.
+has to walk the code back to the null one step at a time. Three steps and a check that holds fit in
+450 word clocks (2.9 us).
 
 Deck
 ~~~~
