@@ -685,3 +685,13 @@ new DAC reference in the cells.
 
 RESULT stands for the figures of each run's figures.txt once it finishes, or of ``--progress`` on
 its trace. DR8 stays open (signoff/pending, sweep-closedloop) until they are in.
+
+When this page was written the runs had reached word clock 176 to 192 (1.15 to 1.25 us) after 66
+CPU minutes each, about 55 CPU minutes a simulated us. Seed 18 had stepped once, from 51 to 50 at
+word clock 99, and then read "raise" at its base threshold. Seeds 5 and 4 held their start codes,
+47 and 48: at every judgement the comparator read "lower" with the threshold a step down and
+"raise" with it a step up, so tracking finds the null within a code of the start code. If that
+holds, all three end 2 to 3 codes above dccmc's code, and the loop's null lies about 2.5 codes
+(roughly 3.5 mV at the comparator) above the short method's. The threshold code cancels the
+comparator's offset as measured with the filter inputs held at DC, and what the sensor does with the
+clock running and WCLK strobing is not in that figure, so the difference points there first.
