@@ -282,8 +282,8 @@ def test_hand_run_compiles_the_logic_into_its_folder(tmp_path, monkeypatch):
     from slotdriver import kit, run
     seen = {}
     monkeypatch.setattr(kit, "header", lambda corner, seed=None: f"* corner {corner}\n")
-    monkeypatch.setattr(kit, "circuits", lambda: "* cells\n")
-    monkeypatch.setattr(kit, "run", lambda text, folder, name: seen.setdefault("text", text) and "log\n")
+    monkeypatch.setattr(kit, "circuits", lambda extracted=None: "* cells\n")
+    monkeypatch.setattr(kit, "run", lambda text, folder, name, minutes: seen.setdefault("text", text) and "log\n")
     assert run.main([str(lane.DECK), "--corner", "slow", "--code", "66", "--out", str(tmp_path)]) == 0
     assert (tmp_path / rtl.TX_VVP_NAME).is_file()
     assert seen["text"].splitlines()[:2] == [lane.DECK.read_text().splitlines()[0], "* corner slow"]
