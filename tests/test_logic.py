@@ -424,10 +424,10 @@ ALL_CASES = logic.cases()
 
 
 def write_linear_cases(folder):
-    # 2.5 ps a code and 0.5 mV/ps at typical, 0.4 mV/ps at fast, so 1.25 and 1.0 mV a code; the ramp's
-    # slow and cold ends put the 42 % null four codes apart
+    # 2.5 ps a code and 0.5 mV/ps, so 1.25 mV a code, near the fast tables' 1.25 on which the spread
+    # limit is sized; the ramp's slow and cold ends put the 42 % null four codes apart
     folder.mkdir(parents=True, exist_ok=True)
-    for corner, gain, null in (("typ", 0.5, 70.3), ("fast", 0.4, 70.3), ("slow", 0.5, 74.3), ("cold", 0.5, 70.3)):
+    for corner, gain, null in (("typ", 0.5, 70.3), ("fast", 0.5, 70.3), ("slow", 0.5, 74.3), ("cold", 0.5, 70.3)):
         names = calibrate.case_files(corner)
         calibrate.write_table(folder / names["table42"], linear_table(null), "hand")
         calibrate.write_table(folder / names["table58"], linear_table(190.6), "hand")
