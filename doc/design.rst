@@ -259,13 +259,14 @@ and the tracking lines known.
 Tracking in the logic bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench logic runs 21 tracking cases on the 42 % tables of tests/cases, with ideal threshold tables of
-1.3 mV a step at typical and 1.0 mV at fast until measured ones replace them. The offsets are 0 and
-plus and minus 10 mV (the larger of 10 mV and 4 sigma). No slow or cold tables are committed yet, so
-the ramp runs between the typical tables as the hot end and the fast ones as the cold end, which
-moves the null by 10.7 codes. The figures below are from the logic bench run of fd9758c (RTL on the
-model). Distance is the code's largest distance from the null at any word clock after DCC_DONE, and
-excursion its largest distance from the accepted code.
+Bench logic runs 21 tracking cases on the 42 % tables of tests/cases with the threshold trim tables
+that the threshold bench measured at each corner (1.32 mV a step at typical, 1.04 mV at fast). The
+offsets are 0 and plus and minus 10 mV (the larger of 10 mV and 4 sigma). The ramp runs between the
+slow tables (105 C) and the cold ones (-40 C), the same process and supply, which move the sensor
+null from code 49.6 to 57.3 and back over 50,000 word clocks each way. The figures below are from
+the logic bench of the clean-clone sign-off run of ac6dec9 (RTL on the model). Distance is the
+code's largest distance from the null at any word clock after DCC_DONE, and excursion its largest
+distance from the accepted code.
 
 .. list-table::
    :header-rows: 1
@@ -278,56 +279,57 @@ excursion its largest distance from the accepted code.
      - Result
    * - hold 100,000 word clocks, typical, 0 and +-10 mV
      - bench
-     - 0.56, 0.45, 0.56
-     - 1, 0, 1
-     - 1.68
+     - 0.89, 0.89, 0.89
+     - 1, 1, 1
+     - 2.35
      - held
    * - hold 100,000 word clocks, fast, 0 and +-10 mV
      - bench
-     - 1.74, 0.74, 0.74
-     - 2, 1, 1
-     - 5.10, 3.44, 3.44
-     - missed at 0 mV (threshold a step low)
-   * - ramp typical (hot) and fast (cold), 50,000 word clocks each way, 0 and +-10 mV
+     - 0.06, 1.06, 1.06
+     - 0, 1, 1
+     - 1.61, 3.46, 3.46
+     - missed at +-10 mV (1.06 codes)
+   * - ramp slow (105 C) and cold (-40 C), 50,000 word clocks each way, 0 and +-10 mV
      - bench
-     - 1.18, 1.59, 1.92
-     - 11, 10, 9
-     - 3.89, 4.60, 4.67
+     - 1.09, 1.50, 1.53
+     - 8, 8, 7
+     - 5.09, 4.96, 6.19
      - held, under 16 ps
    * - comparator stuck low or high from DCC_DONE, threshold search
      - none
-     - 0.45
+     - 0.89
      - 0
-     - 1.68
+     - 2.35
      - DCC_FAIL from the threshold search, code kept
    * - comparator stuck low or high from DCC_DONE, threshold override
      - none
-     - 33.45, 32.55
-     - 33, 33
-     - 59.37, 57.15
+     - 27.89, 26.11
+     - 27, 27
+     - 60.84, 52.01
      - DCC_FAIL at the reach, code parked back
    * - restart 2000 word clocks into tracking, typical and fast, +10 mV
      - none
-     - 0.45, 0.26
+     - 0.11, 0.06
      - 0
-     - 1.68, 1.78
+     - 0.29, 1.61
      - fresh DCC_DONE at the first search's code
    * - tracking load 3 codes off, typical, 0 and +-10 mV
      - none
-     - final 0.55, 1.45, 0.55
-     - 2, 2, 2
-     - 3.31, 6.48, 3.31
-     - missed at +10 mV (stops 1.45 codes off)
+     - final 0.11, 0.89, 1.11
+     - 3, 2, 2
+     - 5.81, 6.48, 5.81
+     - missed at -10 mV (stops 1.11 codes off)
    * - tracking load 3 codes off, fast, 0 and +-10 mV
      - none
-     - final 0.26, 0.74, 0.26
-     - 3, 2, 3
-     - 2.39, 6.75, 2.39
+     - final 0.06, 0.06, 0.94
+     - 3, 3, 2
+     - 3.78, 7.12, 3.78
      - settled within a code
 
 The cases without noise agree between Icarus and Verilator. A missed case is listed by the bench and
 does not count in its failures (Design failures, Tracking holds the code up to a code and a half from
-the null).
+the null). The three misses lie 1.06 to 1.11 codes from the null, at the band's edge, where the
+even/odd is under 6 ps.
 
 Model
 -----

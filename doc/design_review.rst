@@ -237,9 +237,12 @@ list (signoff/pending).
        judges by moving the threshold, never the DAC.
      - The DAC reference is built as a bias unit on LINEG, with the LSB at about 2.9e-3 of the first
        stage's tail (Duty trim code law, Gain against temperature): between cold and slow the 42 %
-       null now moves 4.8 codes, against 29.7. The threshold trim and tracking are not built yet, and
-       row evenodd_drift (model, slow process and supply, a ramp from -40 to 105 C and back) stands
-       in signoff/pending as not built.
+       even/odd null now moves 4.8 codes, against 29.7, and the sensor null 7.7 codes. Row
+       evenodd_drift (lane bench's model part at slow: its own 105 C and -40 C tables, a ramp from -40
+       to 105 C and back over 100,000 word clocks each way with the logic bench's noise, offsets 0
+       and +-10 mV) reads 7.05 ps with tracking, against 20.23 ps for the same ramp with tracking off,
+       which the bench prints beside it. The logic bench's ramp case runs the same on the committed
+       slow and cold tables (doc/design.rst, Tracking in the logic bench).
    * - DR23
      - 248 CPU minutes is over CI's 120 minutes on a machine with 2 cores, and the run took 42.5
        minutes on 8 against the 30 aimed at.
@@ -255,16 +258,21 @@ list (signoff/pending).
      - Breaks evenodd_drift
      - A threshold trim in the comparator's preamplifier; tracking moves the threshold a code's worth
        either side and the DAC by one step at a time.
-     - Not built yet. Row evenodd_drift and the logic bench's tracking cases, which print the largest
-       DAC excursion, come with the tracking.
+     - The threshold trim (circuits/dutysense.spice, about 1.0 to 1.8 mV a step and +-15.6 mV at
+       least, bench threshold with its own rows at every corner) and tracking (rtl/dcctrack.sv).
+       Row evenodd_drift, and the logic bench's 21 tracking cases, each printing its largest DAC
+       excursion (8 codes at most, in the ramp, where the null moves 7.7 codes). The lane's model
+       part prints each ramp run's steps and excursion (track_steps_*, track_excursion_*).
    * - DR25
      - A restart from a stored code has no chopped bracket and stops the offset's width short of the
        null (seed 5 started at 43 stops at 41 against a null at 39.29).
      - Breaks a restart and the closed-loop check
      - A restart is always the full search; the closed loop starts in tracking with the threshold
        trim set through its register.
-     - The logic bench's restart case is built. The closed loop in tracking on three samples is built
-       and its runs were started (sweep-closedloop in signoff/pending, doc/dccmc.rst).
+     - The logic bench's restart cases (a restart 2000 word clocks into tracking at typical and fast
+       ends in a fresh DCC_DONE at the first search's code) and its tracking-load cases. The closed
+       loop in tracking on three samples is built and its runs were started (sweep-closedloop in
+       signoff/pending, doc/dccmc.rst).
    * - DR26
      - The first CPU budget left under 0.5 CPU s a bit for the lane against 2.6 measured, counted a
        cut for xtrtol that measured under 10 %, and left out the 20 dB lane, the second-temperature

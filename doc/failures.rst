@@ -615,16 +615,18 @@ Reset removal at fast short after the logic doubled
 Tracking holds the code up to a code and a half from the null (open)
    Tracking moves the code only when the sensor reads more than one threshold step of input. With a
    step of T mV, a threshold left e mV off the offset and g mV a code, a code up to (T + e)/g codes
-   from the null never moves. The ideal trims of the logic bench have T = 1.0 mV at fast (1.13 mV a
-   code) and 1.3 mV at typical (1.2 mV a code), and e is at least the trim's rounding, so the band
-   is 0.9 to 1.5 codes before noise. In the logic bench run of fd9758c (model, ideal threshold
-   tables) a tracking load three codes below the null at typical with +10 mV of offset stops 1.45
-   codes from it, since the nearest threshold code leaves 0.43 mV. At fast with no offset the
-   threshold search ends one step low in 5 of 20 seeds of a hand run of the same case, when the
-   CHOP-low bracket falls a code low and the mean of the two codes is a half that is taken down, and
-   the code then drifts to 1.74 codes from the null once in 100,000 word clocks. More votes in the
-   threshold search (a lead of 15) still left 4 of 20. Both stay in the bench as listed misses. The
-   even/odd at those codes is under 6 ps, against evenodd_drift's 16 ps.
+   from the null never moves. The measured trims have T = 1.04 mV at fast and 1.32 mV at typical
+   against about 1.2 mV a code, and e is at least the trim's rounding, so the band is 0.9 to 1.5
+   codes before noise. In the first logic bench run on ideal tables (fd9758c, model) a tracking load
+   three codes below the null at typical with +10 mV of offset stopped 1.45 codes from it, since the
+   nearest threshold code left 0.43 mV, and at fast with no offset the threshold search ended one
+   step low in 5 of 20 seeds of a hand run, when the CHOP-low bracket fell a code low and the half
+   mean of the two codes was taken down. More votes in the threshold search (a lead of 15) still
+   left 4 of 20. On the measured tables of the sign-off run of ac6dec9 three cases miss, at 1.06 to
+   1.11 codes: the fast hold at plus and minus 10 mV and the typical load at -10 mV. They stay in the
+   bench as listed misses. The even/odd at those codes is under 6 ps, against evenodd_drift's 16 ps.
+   Judging in both chop states would take the threshold's error e out of the band, and a finer trim
+   step would narrow it, and neither has been tried.
 
 Tracking load cases read a step low
    The model first printed the threshold register at the end of each run, and the tracking load

@@ -5,14 +5,16 @@ built from the SG13G2 1.2 V CMOS devices alone for 1.14 to 1.26 V and -40 to 105
 2:1 mux, clocked on both phases of a 1.25 GHz clock, feeds a segmented two-tap current-mode driver
 with rppd back-termination, and no clock in the slice runs at 2.5 GHz. A chopped duty-cycle
 calibration trims the half-rate clock, so that its duty error does not become an even/odd UI
-difference at the pad.
+difference at the pad, and background tracking holds that trim while the die moves between -40 and
+105 C.
 
 ```
  DATA[15:0] -> [ser16to8 RTL] -SER[7:0]-> [mux2cmos x4] -> [mux2cmos x2] -E,O-> [latchcml x5] -> [mux2cml main] -> [predriver] -> [driver] -> [padesd] -> TXP/TXN
    WCLK <- /2 RTL <- CK312 <- [div2cmos] <- CK625 <- [cml2cmos] <- [div2cml] <-+        [mux2cml post] -> (post pair) ^
                                                                             |                ^                       |
  CKP/CKN -> [clkbuf + dccdac] ----------------- CK (1.25 GHz) --------------+-> latches, both muxes            [bias] <- IREF
-                  ^ DCC[7:0]                            CK at mux pins -> [dutysense] -> CMP -> logic (CHOP, search)
+                  ^ DCC[7:0]                            CK at mux pins -> [dutysense] -> CMP -> logic (CHOP, search, tracking)
+                                                                              ^ THRESHOLD[4:0] (TSIGN, TMAG) from the logic
 ```
 
 ## Results
