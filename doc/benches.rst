@@ -31,13 +31,19 @@ is in doc/runtime.rst.
        Then tx_logic's search on the real-number model with 0 and plus and minus the larger of 10 mV
        and 4 sigma of the comparator's offset, and on the table shifted by plus and minus 3 sigma of
        dccmc's untrimmed spread with plus and minus 4 sigma of offset, and the far-end eye of the
-       model. Then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in
+       model. At slow it also runs the same code table at -40 C (the deck's temperature changed, the
+       same process and supply) and the threshold sweep beside the 105 C table, and then the
+       temperature ramp: calibration at -40 C, to 105 C and back over 100,000 word clocks each way,
+       tracking on and off, offsets 0 and plus and minus 10 mV, at the logic bench's noise, in
+       Verilator. Then the whole transistor lane (benches/lane.spice) at the code found, with tx_logic in
        d_cosim, pads, channel and far-end receiver (100 ohm, 200 fF a side), started with IREF on and
        the logic's reset levels on its lines, 128 bits from 60 ns. When the search ends in DCC_FAIL
        the bench prints the model part's figures and stops there with exit 0.
      - Model part: cal_cycles (worst of the offset runs), model_code, low, high and spread of each
        run, cal_cycles_shifted, evenodd_predicted_ps, model_eye_height_mv, model_eye_width_ui,
-       margin_ui with jitter_rms_ps, dcc_done. Transistor lane: bit_errors, bits_checked,
+       margin_ui with jitter_rms_ps, dcc_done, and at slow drift_evenodd_ps (largest even/odd after
+       DCC_DONE through the ramp, tracking on), drift_evenodd_untracked_ps, each run's drift, steps,
+       excursion and null distance, and null_code_cold. Transistor lane: bit_errors, bits_checked,
        eye_height_mv, eye_width_ui, energy_pj with each block's power, model_eye_error_pct,
        evenodd_ps, ck_duty_pct, nbias_drift_mv, clock frequencies. No name is printed twice, so no
        model figure stands in a transistor row.

@@ -95,20 +95,24 @@ Twenty samples at typical
 -------------------------
 
 The sign-off run of bench dccmc (``signoff run signoff/tx.toml``, the locked rows' 20 seeds at
-typical) calibrated every sample in three states of the tree: on the schematic before clkmux was
-drawn, with clkmux extracted and the StrongARM alone, and with clkmux extracted, the preamplified
-comparator and the search that votes sequentially and confirms outside its bracket (the current
-tree, in the last clean-clone CI run on this machine):
+typical) calibrated every sample in four states of the tree: on the schematic before clkmux was
+drawn, with clkmux extracted and the StrongARM alone, with clkmux extracted, the preamplified
+comparator and the search that votes sequentially and confirms outside its bracket (the clean-clone
+run of e97472b), and with the tail-like DAC reference and the comparator's threshold cells (the
+clean-clone sign-off run of c7e1040). The new devices change the order in which the kit draws a
+seed's values, so a seed in the last column need not be the same part as in the one before it:
 
 .. list-table::
    :header-rows: 1
-   :widths: 37 21 21 21
+   :widths: 28 18 18 18 18
 
    * - Figure
      - Schematic
      - Extracted, StrongARM alone
      - Extracted, preamplifier
+     - Tail-like DAC, threshold trim
    * - samples calibrated
+     - 20 of 20
      - 20 of 20
      - 20 of 20
      - 20 of 20
@@ -116,40 +120,49 @@ tree, in the last clean-clone CI run on this machine):
      - 3.0 and 2.7
      - 2.3 and 3.4
      - 1.8 and 3.1
+     - 2.2 and 2.4
    * - trimmed even/odd, worst magnitude (ps)
      - 10.0 (seed 18), the only sample over the 8 ps stretch row
      - 9.8 (seed 4), the only sample over 8 ps
      - 8.46 (seed 4), the only sample over 8 ps
+     - 5.76 (seed 2), none over 8 ps
    * - untrimmed even/odd, mean and sigma (ps)
      - -150.0 and 10.3
      - -149.9 and 10.5
      - -149.8 and 10.5
+     - -154.5 and 9.9
    * - sensor zero, mean and sigma (mV)
      - -2.1 and 1.9
      - -1.3 and 2.0
      - -1.4 and 2.0
+     - -1.2 and 1.7
    * - comparator offset, mean and sigma (mV)
      - -1.9 and 6.1, from -17.6 to +12.7
      - the same
      - +0.08 and 1.12, from -2.02 to +2.49 (row comparator_offset_sigma)
+     - +0.08 and 1.12, from -2.02 to +2.49
    * - spread of the two searches (codes)
      -
      -
      - 0 to 6
+     - 0 to 4
    * - codes found
      - 21 to 44
      - 29 to 51
      - 29 to 51, from 1.01 codes below the sensor null to 0.42 above
+     - 38 to 57, from 0.85 codes below the sensor null to 0.36 above
    * - model's even/odd at the found code against the transient
      - within 0.8 ps
      - within 1.9 ps
      - within 1.9 ps
+     - the same, read from the fine run's row
    * - CPU a sample (s)
      - 65 to 136, mean 105
      - 91 to 160, mean 120
      - 164 to 236, mean 196, on a slower machine
+     - 70 to 89, mean 78
 
-The comparator's offsets in the last column are those of its own offset bench by hand (Duty sensor
+The comparator's offsets in the last two columns are those of its own offset bench by hand (Duty sensor
 comparator, Offset), seed for seed, since both run the same deck. Halfway means are taken down, so a
 code lies on average 0.4 code below its sensor null over the 20 samples. Seed 4 ends 1.01 codes
 below its null, and its -5.0 mV sensor zero is most of its 8.46 ps.
@@ -674,24 +687,31 @@ new DAC reference in the cells.
      - 15
      - 15
      - 15
-   * - closed loop: code at the end, steps
-     - RESULT
-     - RESULT
-     - RESULT
+   * - closed loop: code reached, steps
+     - 47, none
+     - 50, one (51 to 50 at word clock 99)
+     - 48, none
    * - closed loop: simulated time reached, CPU
-     - RESULT
-     - RESULT
-     - RESULT
+     - 1.96 us (word clock 304), 102 CPU min
+     - 1.86 us (word clock 288), 102 CPU min
+     - 1.86 us (word clock 288), 102 CPU min
+   * - code reached less dccmc's code
+     - +3
+     - +2
+     - +3
 
-RESULT stands for the figures of each run's figures.txt once it finishes, or of ``--progress`` on
-its trace. DR8 stays open (signoff/pending, sweep-closedloop) until they are in.
+The figures are those of ``--progress`` on each run's trace when the runs were held for the
+sign-off run at the end of the session (commit of the closed-loop branch with the tracking RTL
+before the reset split, which these runs do not exercise, and the reach of 33 codes, which they
+never approach). None had reached its 450 word clocks, so no sample is judged, and DR8 stays open
+(signoff/pending, sweep-closedloop). The trajectories already differ from dccmc by 2 to 3 codes.
 
-When this page was written the runs had reached word clock 176 to 192 (1.15 to 1.25 us) after 66
-CPU minutes each, about 55 CPU minutes a simulated us. Seed 18 had stepped once, from 51 to 50 at
-word clock 99, and then read "raise" at its base threshold. Seeds 5 and 4 held their start codes,
-47 and 48: at every judgement the comparator read "lower" with the threshold a step down and
-"raise" with it a step up, so tracking finds the null within a code of the start code. If that
-holds, all three end 2 to 3 codes above dccmc's code, and the loop's null lies about 2.5 codes
-(roughly 3.5 mV at the comparator) above the short method's. The threshold code cancels the
-comparator's offset as measured with the filter inputs held at DC, and what the sensor does with the
-clock running and WCLK strobing is not in that figure, so the difference points there first.
+From word clock 8 on, seeds 5 and 4 held their start codes, 47 and 48: at every judgement the
+comparator read "lower" with the threshold a step down and "raise" with it a step up, so tracking
+finds the null within a code of the start code. Seed 18 stepped once and then read "raise" at its
+base threshold. So far the loop's null appears to lie about 2.5 codes (roughly 3 mV at the comparator,
+4 ps of even/odd at typical) above the short method's. The threshold code cancels the comparator's
+offset as measured with the filter inputs held at DC, and what the sensor does with the clock
+running and WCLK strobing is not in that figure, so the difference points there first. If it holds
+to the end of the runs, the short method misses a term of about 4 ps in bench dccmc's trimmed
+even/odd, which stays under the row's 16 ps.

@@ -98,8 +98,9 @@ list (signoff/pending).
        extracted clkmux and the transistor dutysense on seeds 5, 18 and 4, with the deck's instances
        in the trim bench's order so that both draw the same devices. A calibration from reset needs
        about 10 CPU hours a sample, so the loop starts in tracking three codes above dccmc's code
-       (DR25) and runs 2.9 us, about 3 CPU hours. The three runs were started and the check within
-       one code is still open (pending, sweep-closedloop; doc/dccmc.rst).
+       (DR25) and runs 2.9 us, about 3 CPU hours. The three runs reached 1.86 to 1.96 us and were
+       held unfinished, 2 to 3 codes above dccmc's codes, so the check within one code is still open
+       and looks likely to miss (pending, sweep-closedloop; doc/dccmc.rst).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.
      - Verification gap
@@ -215,10 +216,11 @@ list (signoff/pending).
        doc/trim.rst (Gain against temperature): the DAC's reference copies NBIAS at another Vds than
        the tails, and its share of the tail current rises by 1.35 from cold to slow. With the
        tail-like reference the sum at fast is about 107 codes on bench trim (Duty trim code law,
-       Results); the lane's model part has not been run on it.
+       Results).
      - The lane bench's model part prints cal_cycles_shifted at every corner: the 42 % table shifted by plus and minus
-       3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset. It stands in
-       signoff/pending while it fails.
+       3 sigma of dccmc's untrimmed spread with plus and minus 4 sigma of offset. In the clean-clone
+       sign-off run of c7e1040 every shifted run calibrates in 1638 word clocks at every corner, the
+       lowest shifted null at code 25.0 (fast).
    * - DR21
      - A spread limit and a fixed 25 mV must-fail case coexist only while the offset sigma is under
        about 4.5 mV; at slow 25 mV spread the searches only 25 codes and calibrated.

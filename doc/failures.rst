@@ -622,7 +622,7 @@ Tracking holds the code up to a code and a half from the null (open)
    nearest threshold code left 0.43 mV, and at fast with no offset the threshold search ended one
    step low in 5 of 20 seeds of a hand run, when the CHOP-low bracket fell a code low and the half
    mean of the two codes was taken down. More votes in the threshold search (a lead of 15) still
-   left 4 of 20. On the measured tables of the sign-off run of ac6dec9 three cases miss, at 1.06 to
+   left 4 of 20. On the measured tables of the sign-off run of c7e1040 three cases miss, at 1.06 to
    1.11 codes: the fast hold at plus and minus 10 mV and the typical load at -10 mV. They stay in the
    bench as listed misses. The even/odd at those codes is under 6 ps, against evenodd_drift's 16 ps.
    Judging in both chop states would take the threshold's error e out of the band, and a finer trim
@@ -966,7 +966,7 @@ NBIAS drift across the lane's window (nbias-drift)
    driver's current follows it with a correlation of 0.9), which a line twice as strong cut only
    from 1.2 to 1.0 mV rms in the lane.
 
-Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
+Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch, closed)
    The worst of the 20 samples of bench dccmc at typical is seed 4, over the stretch row's 8 ps
    (the binding row, 16 ps, is met). On the schematic the worst was 10.0 ps (seed 18).
 
@@ -987,8 +987,15 @@ Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch)
    What is left is seed 4's sensor zero of -5.0 mV, 7.06 ps of even/odd at its sensor null. It comes
    from the mismatch of the mux select pairs and the stage-2 loads, which the sensor reads as duty
    and the loop cannot see (doc/dccmc.rst). Taking it below 8 ps on every sample needs larger select
-   pairs and loads in the drawn block, or a sensor at the mux output, so the row stays printed at
+   pairs and loads in the drawn block, or a sensor at the mux output, so the row stayed printed at
    8.36 ps.
+
+   With the tail-like DAC reference and the comparator's threshold cells the decks hold more
+   devices ahead of the muxes, so the kit draws other values for the same seeds, and the LSB is
+   larger. In the clean-clone sign-off run of c7e1040 the worst of the 20 samples is 5.76 ps (sample
+   2), so the stretch row is met. Nothing was done to the select pairs or the loads, so the sensor
+   zero that the loop cannot see is still there and a draw like seed 4's earlier one would read
+   over 7 ps again.
 
 Closed duty loop on three samples not finished (sweep-closedloop)
    The closed loop of DR8 must give each of three samples a code within one code of bench dccmc's.
@@ -999,8 +1006,12 @@ Closed duty loop on three samples not finished (sweep-closedloop)
    The loop now starts in tracking three codes above dccmc's code, with the threshold trim set to
    cancel the loop's own comparator offset, and runs 450 word clocks (2.9 us). A 140 ns run of the
    deck without mismatch took 485 CPU seconds (3.5 s a ns), so a sample takes about 3 CPU hours. The
-   three runs of seeds 5, 18 and 4 were started together and had not finished when this was written
-   (doc/dccmc.rst, Results).
+   three runs of seeds 5, 18 and 4 ran at about 53 CPU minutes a simulated us and were held at 1.86
+   to 1.96 us, unfinished. Seeds 5 and 4 never stepped and seed 18 stepped once, so all three sit 2
+   to 3 codes above dccmc's code, where the comparator reads the null within a code. That points at
+   a term of about 3 mV that the short method's DC offset does not hold, such as the comparator's
+   offset with the clock running and WCLK strobing, which has not been measured (doc/dccmc.rst,
+   Results).
 
 Continuous integration over 30 minutes (closed)
    Clean-clone ``.ci/run`` took 47 minutes on this machine (8 cores at 2.0 GHz, 258 CPU minutes),

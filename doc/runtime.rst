@@ -76,6 +76,24 @@ other only.
      - 136.1
      - a308415 with the stop-time helper reading the deck through the parser kit already had. The
        same verdicts, 410 unit tests passed, the same sign-off table figure for figure.
+   * - c7e1040
+     - 8
+     - 23.7
+     - 130.5
+     - With the duty tracking: the tail-like DAC reference, the threshold trim and its bench, the
+       tracking logic and the temperature ramp in the lane's model part at slow. clkmux SIGNOFF PASS,
+       tx SIGNOFF OPEN on the eight locked rows of the pre-cursor tap and the 20 dB channel (spec 33
+       of 41, evenodd_drift met), faults 3 of 3, 463 unit tests passed. The closed-loop runs outside
+       CI were held for its length.
+
+The duty tracking added, against the run of 0720b65: the -40 C code table, the threshold sweep and
+the six ramp runs in the lane's model part at slow (345 CPU s against 198), bench threshold at four
+corners (77 CPU s), the tracking cases of bench logic (105 CPU s against 99) and the flow on the
+larger logic (1196 CPU s against 919). The other benches read 10 to 25 % less CPU in this run than in
+that of 0720b65 with the same decks (trim 766 against 990 CPU s, dccmc 1552 against 1853), which we
+put down to the machine's load in the two runs rather than to the change, so the whole run's 130.5
+CPU minutes against 136.1 is not a saving. On 2 cores the wall time has come to the CPU over 2 plus
+about 6 minutes, which puts this run near 71 minutes there; it was not timed under ``taskset``.
 
 So the run of e97472b took 64.6 % of the CPU of the run of 9bc9010 on the same machine. The rows'
 benches took 122.6 CPU minutes against 194.3, the faults' reruns 13.4 against 18.5, and build,

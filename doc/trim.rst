@@ -52,25 +52,30 @@ the gains alone, but it moves the coarse null by up to six codes, which the fine
 Results
 -------
 
-Bench trim (`signoff sim signoff/tx.toml trim --corner C`, one command a corner, four at once on 8
-cores), clkmux extracted (the folded netlist of Drawn clkmux), on the branch with the tail-like DAC
-reference before it was merged, 50 ps bench clock edges, fine runs at 10 ps:
+Bench trim in the clean-clone sign-off run of c7e1040 (`signoff run signoff/tx.toml`, the same bench
+as `signoff sim signoff/tx.toml trim --corner typ,slow,cold,fast`), clkmux extracted (the folded
+netlist of Drawn clkmux), 50 ps bench clock edges, fine runs at 10 ps:
 
 =========================================  =======  =======  =======  =======  =======
 Figure                                     Typical  Slow     Cold     Fast     Limit
 =========================================  =======  =======  =======  =======  =======
-residual, 42 % clock (ps)                  0.47     0.12     0.31     0.26     5
-residual, 58 % clock (ps)                  0.63     0.27     0.98     0.50     5
-largest step, codes 1 to 255 (ps)          2.73     3.54     2.96     2.29     5
+residual, 42 % clock (ps)                  0.47     0.12     0.39     0.27     5
+residual, 58 % clock (ps)                  0.62     0.28     0.71     0.49     5
+largest step, codes 1 to 255 (ps)          2.73     3.54     2.95     2.29     5
 reversals                                  0        0        0        0        0
-null code, 42 % clock                      48.80    54.96    50.16    42.14
-null code, 58 % clock                      206.3    199.7    204.5    213.5
+null code, 42 % clock                      48.80    54.96    50.17    42.14
+null code, 58 % clock                      206.3    199.7    204.4    213.5
 codes from null to rail, 42 % clock        47.8     54.0     49.2     41.1
-codes from null to rail, 58 % clock        48.7     55.3     50.5     41.5
+codes from null to rail, 58 % clock        48.7     55.3     50.7     41.6
 first stage 20-80 % (ps)                   152      172      166      135
 DAC LSB (uA)                               1.445    1.340    1.298    1.544
-CPU (s), four runs at once on 8 cores      255      229      274      282
+CPU (s), in the sign-off run               189      170      204      203
 =========================================  =======  =======  =======  =======  =======
+
+The same bench on the branch before it was merged, one corner a command and without the
+comparator's threshold cells, gave the same figures but at cold (0.31 and 0.98 ps of residual, step
+2.96 ps, 58 % null 204.5). The cause of that difference was not looked into. It is of the size that
+the decks' unsettled start gives (signoff/pending, table-settling).
 
 Every trim row is met at every corner. Hand runs of the same bench on the schematic
 (``python3 -m slotdriver.trim --corner C``) gave largest steps of 2.15, 2.60, 2.20 and 1.88 ps and 42 %
@@ -89,9 +94,9 @@ The drawn block's own configuration runs the 42 % half of this bench with clkmux
 sign-off and its loads from circuits/ (`python3 -m slotdriver.trim --drawn`, bench trim of
 signoff/clkmux.toml, row trim_range_42_drawn). Its one row is the residual, so it runs the coarse
 transient only to code 96, which places the fine run on the same codes, and no DAC sweep; the step
-and reversals on the same netlist are the slice's rows. In `signoff run signoff/clkmux.toml` on the
-same branch it gave least even/odd of 0.47, 0.12, 0.31 and 0.26 ps at typical, slow, cold and fast,
-the same as the slice's bench, and the configuration ended in SIGNOFF PASS.
+and reversals on the same netlist are the slice's rows. In the clean-clone sign-off run of c7e1040 it
+gave least even/odd of 0.47, 0.12, 0.39 and 0.27 ps at typical, slow, cold and fast, the same as the
+slice's bench, and the configuration ended in SIGNOFF PASS.
 
 The rail distance is counted from the null to code 1 or code 255, whichever is nearer (DR2). The
 first stage's 20-80 % time is taken on DACP minus DACN at the best code (DR3); `--edge 25` and
