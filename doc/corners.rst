@@ -44,13 +44,17 @@ of every block, clkmux included. The de-emphasis, return-loss and handoff benche
 (``--bench deemph --bench rloss --bench handoff``, one run at a time) after the driver's switched
 units became segments, the de-emphasis deck went to one transient a code, and the handoff bench to
 its settled start. The threshold trim's bench (``--bench threshold``, one run at a time) ran once
-the trim went into dutysense.
+the trim went into dutysense. bias_tb, clkmux_tb and dutysense_tb ran once more (``--bench
+clkmux_tb --bench bias_tb --bench dutysense_tb``, the four crossings at once beside three closed-loop
+runs) after the DAC reference became a bias unit cascoded from LINEG with the larger LSB and the
+comparator got its threshold cells. Every decision of dutysense_tb stayed as it was, and at code 65
+the 42 % clock now reads 7 to 18 ps nearer its null, because the LSB is larger.
 
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bias_tb          NBIAS (V)                                            0.6473      0.663       0.5682       0.613
-bias_tb          NBIAS within 1 mV (ns)                under 45       31.29       20.31       22.68        19.51
+bias_tb          NBIAS within 1 mV (ns)                under 45       31.29       20.32       22.68        19.50
 latch_tb         latch swing, CMOS input (V)           at least 0.55  0.5884      0.6618      0.7385       0.7356
 latch_tb         latch swing, CML input (V)            at least 0.55  0.6347      0.686       0.8288       0.7757
 latch_tb         latch CK to Q (ps)                                   105.5       104.8       125.8        115.3
@@ -64,9 +68,9 @@ dutysense_tb     decision +1.4 mV, CHOP low            1              1.000     
 dutysense_tb     decision +1.4 mV, CHOP high           0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP low            0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP high           1              1.000       1.000       1.000        1.000
-dutysense_tb     sensor slow pole (ns)                 at most 35     15.73       20.66       32.27        26.18
-dutysense_tb     sensor supply current (uA)            under 100      51.01       42.34       48.57        46.90
-clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -50.35      -76.14      -53.06       -64.09
+dutysense_tb     sensor slow pole (ns)                 at most 35     15.73       20.65       32.23        26.16
+dutysense_tb     sensor supply current (uA)            under 100      65.14       55.45       61.88        60.00
+clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -43.58      -57.74      -36.62       -47.00
 padesd_cap       pad capacitance (fF)                  about 200      188.8       183.8       211.2        197.1
 deemph           de-emphasis, code 13 (dB)             at least 6     6.678       6.750       6.761        6.826
 deemph           largest step (dB)                     at most 1      0.7522      0.7553      0.7515       0.7547
@@ -97,19 +101,19 @@ at the locked corners. The threshold trim's range is least at ss-bcs-low (15.54 
 cold slow process and the low sheet meet. Its step and its largest cell's margin are at their
 extremes at ff-hot-low (1.70 mV and 48 mV), where leakage also moves code 16 by 20 uV with TSIGN.
 
-CPU time of each run in seconds, as each bench printed it (each crossing's runs one at a time, and
-the later dutysense_tb runs three at a time):
+CPU time of each run in seconds, as each bench printed it (each crossing's runs one at a time; the
+last bias_tb, clkmux_tb and dutysense_tb runs four at a time beside other runs, which slows them):
 
 ===============  ==========  ==========  ===========  ============
 bench            ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
 ===============  ==========  ==========  ===========  ============
-bias_tb          2           3.1         3.5          2.9
+bias_tb          5.3         4.8         5.1          5.5
 latch_tb         1.8         1.8         1.9          1.7
 div2cml_startup  30.1        29          26.5         28
 div_chain_tb     75.1        76.6        85.1         75.1
 mux2cmos_tb      36.2        39.3        33.9         36.8
-dutysense_tb     115.9       120.9       116.3        111.5
-clkmux_tb        28          29.3        28.2         28.3
+dutysense_tb     271.9       279.4       269.5        268.3
+clkmux_tb        40          40.1        41.5         36.1
 padesd_cap       0.3         0.3         0.2          0.2
 deemph           12.1        11.4        13.3         10.9
 rloss            0.6         1.3         0.8          0.7
