@@ -796,6 +796,13 @@ Slow setup missed after the post decode changed
    the earlier run rested on abc's buffering of that net. The byte select now takes a copy of the
    flop, the flop drives the WCLK inverter alone, and the slack at slow is 0.28 ns.
 
+Clock-to-output table stale after a parameter change
+   The spread limit and the tracking reach were resized after the flow's clock-to-output table had
+   been made for the tracking logic. The routed logic changed with them (WCLK 22 to 64 ps earlier,
+   SER up to 22 ps later), and the flow bench refused the committed table in the clean-clone run of
+   ac6dec9, which ended with that error alone. ``make flow`` made the table again, and the lane's
+   bridge now takes those delays.
+
 Drawn clkmux
 ------------
 
