@@ -10,16 +10,17 @@ once in ascii, and the tests check both against the analytic RC response.
 `dcc_table_42_typ.txt` and `dcc_table_58_typ.txt` are the typical code tables of the logic bench (code,
 even/odd at the main mux output in ps, CK minus CKB average in mV), and `dcc_sensor_typ.txt` holds the
 sensor's gain and zero fitted to them with the filter poles and the comparator's offset. The `_fast`
-files are the same at the fast corner, where the sensor gives the fewest millivolts a code. Their first
-line names the command that wrote them. `tx_logic_tb.sv` drives tx_logic's register port for
+files are the same at the fast corner, where the sensor gives the fewest millivolts a code, and the
+`_slow` and `_cold` files the two ends of the tracking ramp (the same process and supply at 105 C and
+-40 C). Each table holds every 16th code and every code within 13 of its null. Their first line names
+the command that wrote them. `tx_logic_tb.sv` drives tx_logic's register port for
 tests/test_logic.py, `dcc_sensor_tb.sv` steps the model's sensor, whose filter the test compares with
 the analytic two-pole step, and `dcc_sensor_noise_tb.sv` counts the noisy comparator's decisions on a
 still input.
 
-`dcc_threshold_typ.txt` and `dcc_threshold_fast.txt` are the comparator's threshold trim tables (code and
-mV for codes 0 to 31) that the logic bench's tracking cases run. They are ideal, 1.3 mV a step at typical
-and 1.0 mV at fast, written by `python3 -m slotdriver.calibrate --threshold-tables tests/cases`, until
-tables measured on the comparator take their place.
+`dcc_threshold_typ.txt`, `_fast`, `_slow` and `_cold` are the comparator's threshold trim tables (code and
+mV for codes 0 to 31) that the logic bench's tracking cases run, measured by the threshold bench's DC
+sweep at each corner (schematic); their first line names the command that wrote them.
 
 # Flow cases
 
