@@ -687,31 +687,31 @@ new DAC reference in the cells.
      - 15
      - 15
      - 15
-   * - closed loop: code reached, steps
+   * - closed loop: final code, steps
      - 47, none
      - 50, one (51 to 50 at word clock 99)
      - 48, none
-   * - closed loop: simulated time reached, CPU
-     - 1.96 us (word clock 304), 102 CPU min
-     - 1.86 us (word clock 288), 102 CPU min
-     - 1.86 us (word clock 288), 102 CPU min
-   * - code reached less dccmc's code
-     - +3
-     - +2
-     - +3
+   * - closed loop: simulated time, CPU
+     - 2.89 us (448 word clocks), 146 CPU min
+     - 2.89 us (448 word clocks), 153 CPU min
+     - 2.89 us (448 word clocks), 149 CPU min
+   * - final code less dccmc's code
+     - +3, missed
+     - +2, missed
+     - +3, missed
 
-The figures are those of ``--progress`` on each run's trace when the runs were held for the
-sign-off run at the end of the session (commit of the closed-loop branch with the tracking RTL
-before the reset split, which these runs do not exercise, and the reach of 33 codes, which they
-never approach). None had reached its 450 word clocks, so no sample is judged, and DR8 stays open
-(signoff/pending, sweep-closedloop). The trajectories already differ from dccmc by 2 to 3 codes.
+The figures are each run's figures.txt. The runs used the closed-loop branch's tree with the
+tracking RTL before the reset split, which they do not exercise (the tracking load lands long after
+the release), and a reach of 33 codes, which they never approach. Every sample misses the check
+within one code, so DR8 stays open (signoff/pending, sweep-closedloop).
 
-From word clock 8 on, seeds 5 and 4 held their start codes, 47 and 48: at every judgement the
+From word clock 8 to the end, seeds 5 and 4 held their start codes, 47 and 48: at every judgement the
 comparator read "lower" with the threshold a step down and "raise" with it a step up, so tracking
 finds the null within a code of the start code. Seed 18 stepped once and then read "raise" at its
-base threshold. So far the loop's null appears to lie about 2.5 codes (roughly 3 mV at the comparator,
+base threshold. The loop's null lies about 2.5 codes (roughly 3 mV at the comparator,
 4 ps of even/odd at typical) above the short method's. The threshold code cancels the comparator's
 offset as measured with the filter inputs held at DC, and what the sensor does with the clock
-running and WCLK strobing is not in that figure, so the difference points there first. If it holds
-to the end of the runs, the short method misses a term of about 4 ps in bench dccmc's trimmed
-even/odd, which stays under the row's 16 ps.
+running and WCLK strobing is not in that figure, so the difference points there first. The short
+method then misses a term of about 4 ps in bench dccmc's trimmed even/odd, which stays under the
+row's 16 ps but is not in its figure. The comparator's offset with the clock running has not been
+measured yet.

@@ -98,9 +98,10 @@ list (signoff/pending).
        extracted clkmux and the transistor dutysense on seeds 5, 18 and 4, with the deck's instances
        in the trim bench's order so that both draw the same devices. A calibration from reset needs
        about 10 CPU hours a sample, so the loop starts in tracking three codes above dccmc's code
-       (DR25) and runs 2.9 us, about 3 CPU hours. The three runs reached 1.86 to 1.96 us and were
-       held unfinished, 2 to 3 codes above dccmc's codes, so the check within one code is still open
-       and looks likely to miss (pending, sweep-closedloop; doc/dccmc.rst).
+       (DR25) and runs 2.9 us, 146 to 153 CPU minutes a sample. The three runs end 3, 2 and 3 codes
+       above dccmc's codes, so the check within one code misses on every sample, which points at a
+       comparator offset with the clock running that the short method's DC offset does not hold
+       (pending, sweep-closedloop; doc/dccmc.rst).
    * - DR9
      - The trim rows measured reach from the 50 % code, which says nothing about a 42 % clock.
      - Verification gap

@@ -1004,7 +1004,7 @@ Trimmed even/odd over 8 ps on one sample (stretch row evenodd_trimmed_stretch, c
    zero that the loop cannot see is still there and a draw like seed 4's earlier one would read
    over 7 ps again.
 
-Closed duty loop on three samples not finished (sweep-closedloop)
+Closed duty loop on three samples two to three codes off (sweep-closedloop)
    The closed loop of DR8 must give each of three samples a code within one code of bench dccmc's.
    A calibration from reset is 10.5 us of simulated time, and at 3.4 CPU seconds a simulated ns
    (driver and pads left out, ngspice's trtol cut to 1 by the XSPICE devices) about 10 CPU hours a
@@ -1013,12 +1013,12 @@ Closed duty loop on three samples not finished (sweep-closedloop)
    The loop now starts in tracking three codes above dccmc's code, with the threshold trim set to
    cancel the loop's own comparator offset, and runs 450 word clocks (2.9 us). A 140 ns run of the
    deck without mismatch took 485 CPU seconds (3.5 s a ns), so a sample takes about 3 CPU hours. The
-   three runs of seeds 5, 18 and 4 ran at about 53 CPU minutes a simulated us and were held at 1.86
-   to 1.96 us, unfinished. Seeds 5 and 4 never stepped and seed 18 stepped once, so all three sit 2
-   to 3 codes above dccmc's code, where the comparator reads the null within a code. That points at
-   a term of about 3 mV that the short method's DC offset does not hold, such as the comparator's
-   offset with the clock running and WCLK strobing, which has not been measured (doc/dccmc.rst,
-   Results).
+   three runs of seeds 5, 18 and 4 finished in 146 to 153 CPU minutes each and all three miss:
+   seeds 5 and 4 never stepped and seed 18 stepped once, so they end 3, 2 and 3 codes above
+   dccmc's code, where the comparator reads the null within a code. That points at a term of about
+   3 mV that the short method's DC offset does not hold, such as the comparator's offset with the
+   clock running and WCLK strobing, which has not been measured (doc/dccmc.rst, Results). This is
+   the first attempt on the check in tracking.
 
 Continuous integration over 30 minutes (closed)
    Clean-clone ``.ci/run`` took 47 minutes on this machine (8 cores at 2.0 GHz, 258 CPU minutes),

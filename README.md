@@ -136,7 +136,7 @@ Longer runs take `CORNER=typ|slow|cold|fast` where it applies:
 | `make trimfull`, `make trimedges` | every trim code in one transient, 25 and 100 ps clock edges |
 | `make handoff`, `make headroom` | handoff setup and hold, operating points |
 | `make dccmc-split`, `make dccmc-fast` | mismatch split, dccmc at fast on three seeds |
-| `make closedloop` | closed duty loop in tracking on the transistor sensor, about 3 CPU hours a seed |
+| `make closedloop` | closed duty loop in tracking on the transistor sensor, about 2.5 CPU hours a seed |
 | `make flow` | OpenROAD flow on tx_logic and its clock-to-output table |
 | `make figures`, `make deemph-plot` | training trace and bathtub, de-emphasis plot |
 | `python3 -m slotdriver.crossed` | every block's shortest bench at the crossed corners |
