@@ -247,9 +247,7 @@ def comparator(corner, seed, extracted, folder):
         offset = sensor.printed(log, ("offset_mv",))["offset_mv"]
         figures.write_text(f"offset_mv = {offset:.6g}\n")
     offset = short_figures_of(figures.read_text(), ("offset_mv",))["offset_mv"]
-    rows = threshold.load_table(path)
-    centre = rows[threshold.ZERO][1]
-    return offset, [(code, value - centre) for code, value in rows]
+    return offset, threshold.relative(threshold.load_table(path))
 
 
 def threshold_table(corner, seed, folder):
@@ -259,9 +257,7 @@ def threshold_table(corner, seed, folder):
         rows = threshold.table(kit.header(corner, seed), kit.circuits(), folder)
         threshold.write_table(path, rows, f"python3 -m slotdriver.closedloop --corner {corner} --seed {seed} "
                                           f"(threshold sweep deck, schematic)")
-    rows = threshold.load_table(path)
-    centre = rows[threshold.ZERO][1]
-    return [(code, value - centre) for code, value in rows]
+    return threshold.relative(threshold.load_table(path))
 
 
 def short_figures_of(text, names):

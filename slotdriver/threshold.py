@@ -131,6 +131,13 @@ def load_table(path):
     return checked(rows)
 
 
+def relative(rows):
+    """The table less its code 16, which holds the preamplifier's own share of the comparator's offset."""
+    rows = checked(rows)
+    centre = rows[ZERO][1]
+    return [(code, value - centre) for code, value in rows]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="threshold trim of the duty sensor's comparator, dc sweep")
     parser.add_argument("--corner", help="run by hand at this corner instead of under sign-off")

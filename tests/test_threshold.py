@@ -151,3 +151,10 @@ def test_malformed_tables_are_refused(tmp_path, change):
 def test_write_table_refuses_a_short_table(tmp_path):
     with pytest.raises(threshold.ThresholdError):
         threshold.write_table(tmp_path / "threshold.txt", made_up()[:31], "python3 -m slotdriver.threshold")
+
+
+def test_relative_takes_code_16_off_every_code():
+    rows = [(code, (code - 16) * 1.2 + 0.5) for code in range(32)]
+    shifted = threshold.relative(rows)
+    assert shifted[16] == (16, 0.0)
+    assert shifted[0][1] == pytest.approx(-19.2) and shifted[31][1] == pytest.approx(18.0)
