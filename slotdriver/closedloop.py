@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 from . import calibrate, kit, rtl, sensor, threshold, waves
-from .run import assemble
 
 DECK = Path("benches") / "closedloop.spice"
 WRAPPER = Path("benches") / "closedloop_cosim.sv"
@@ -280,7 +279,7 @@ def run(corner, seed, folder, start_code, threshold_code, extracted=None, cycles
     compile_logic(folder, start_code, threshold_code)
     for name in (RAW, TRACE):
         (folder / name).unlink(missing_ok=True)
-    text = assemble(deck_text(cycles), kit.header(corner, seed), kit.circuits(extracted=extracted))
+    text = kit.assemble(deck_text(cycles), kit.header(corner, seed), kit.circuits(extracted=extracted))
     # The word clocks bound the run, and the limit in minutes only catches a hung process
     log = kit.run(text, folder, "closedloop", minutes=7 * 24 * 60)
     trace = read_trace((folder / TRACE).read_text())

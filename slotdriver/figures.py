@@ -151,9 +151,8 @@ def deemph_codes(text):
 
 def deemph_run(folder, corner):
     """benches/deemph.spice at one corner, as sign-off runs it; the de-emphasis of each code."""
-    from . import run
     deck = (kit.ROOT / "benches" / "deemph.spice").read_text()
-    log = kit.run(run.assemble(deck, kit.header(corner), kit.circuits()), Path(folder) / corner, "deemph", minutes=10)
+    log = kit.run(kit.assemble(deck, kit.header(corner), kit.circuits()), Path(folder) / corner, "deemph", minutes=10)
     return deemph_codes(log)
 
 

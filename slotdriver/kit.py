@@ -173,6 +173,16 @@ def drawn_source(netlist):
 # the lines name each deck from.
 progress_label = None
 progress_root = None
+CHANNEL = ROOT / "channel" / "channel.spice"
+
+
+def assemble(deck_text, header_text, netlist):
+    """The deck with the corner's models, the leaf cells and the channel after its title line."""
+    title, _, body = deck_text.partition("\n")
+    channel = f'.include "{CHANNEL}"' if CHANNEL.exists() else ""
+    return "\n".join([title, header_text, netlist, channel, body])
+
+
 PROGRESS_SECONDS = 60
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

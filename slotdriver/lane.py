@@ -9,7 +9,7 @@ import sys
 
 import numpy
 
-from . import dcc, kit, measure, prbs, rtl, run, waves
+from . import dcc, kit, measure, prbs, rtl, waves
 from .trim import edge_20_80
 
 DECK = kit.ROOT / "benches" / "lane.spice"
@@ -51,7 +51,7 @@ def check_stop(start=CHECK_START, bits=CHECKED_BITS):
 
 
 def deck(header, netlist):
-    return run.assemble(DECK.read_text(), header, netlist)
+    return kit.assemble(DECK.read_text(), header, netlist)
 
 
 def stop_time(text):

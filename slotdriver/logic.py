@@ -9,7 +9,7 @@ from pathlib import Path
 
 from scipy.stats import beta
 
-from . import calibrate, kit, model
+from . import calibrate, comparator, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -22,14 +22,6 @@ DUTIES = (0.42, 0.50, 0.58)
 
 # Comparator offsets that must calibrate
 OFFSETS_MV = (0.0, 1.4, -1.4, 5.0, -5.0, 10.0, -10.0)
-
-# Noise at the comparator input, mV rms, estimated on the schematic at typical and slow (Duty sensor
-# comparator, Noise): the preamplifier's and the StrongARM's, drawn afresh at every strobe, and the
-# filter's, which its slow pole holds across strobes. The noisy runs take twice the larger of each,
-# and the strobe's never less than 1 mV.
-NOISE_ESTIMATE_MV = {"typ": 0.10, "slow": 0.11}
-SLOW_NOISE_ESTIMATE_MV = {"typ": 0.175, "slow": 0.193}
-NOISE_FLOOR_MV = 1.0
 
 # Noisy runs: each condition that must calibrate gets RUNS, the three worst get WORST_RUNS, and the
 # upper end of the two-sided 95 % interval of their false-fail rate must stay under BOUND (at most 3
@@ -153,16 +145,6 @@ def must_fail_offset(tables, limit, margin=SPREAD_MARGIN):
             return offset
         steps += 1
     raise calibrate.CalibrationError(f"no offset up to 200 mV spreads the searches {limit + margin} codes")
-
-
-def bench_noise_mv(estimates=None):
-    estimates = NOISE_ESTIMATE_MV if estimates is None else estimates
-    return max(NOISE_FLOOR_MV, 2.0 * max(estimates.values()))
-
-
-def bench_slow_noise_mv(estimates=None):
-    estimates = SLOW_NOISE_ESTIMATE_MV if estimates is None else estimates
-    return 2.0 * max(estimates.values())
 
 
 def upper_bound(failures, runs, confidence=CONFIDENCE):
@@ -386,13 +368,8 @@ class TrackCase:
     seed: int = 1
 
 
-def tracking_offset_mv():
-    """The larger of 10 mV and 4 sigma of the comparator's measured offset."""
-    return max(model.OFFSET_FLOOR_MV, model.OFFSET_SIGMAS * model.OFFSET_SIGMA_MV)
-
-
 def track_cases(reach_offset=None):
-    reach_offset = tracking_offset_mv() if reach_offset is None else reach_offset
+    reach_offset = comparator.offset_reach_mv() if reach_offset is None else reach_offset
     offsets = (0.0, reach_offset, -reach_offset)
     found = []
     for corner in CORNERS:
@@ -524,7 +501,7 @@ def main(argv=None):
 
     try:
         limit = spread_limit()
-        noise_mv, slow_noise_mv = bench_noise_mv(), bench_slow_noise_mv()
+        noise_mv, slow_noise_mv = comparator.bench_noise_mv(), comparator.bench_slow_noise_mv()
         reach = track_reach()
         loaded, fail_offset, noiseless = plan(options.cases, limit)
         thresholds = load_thresholds(options.cases, track_corners())

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import erfcinv
 
-from . import calibrate, kit, measure, prbs, sensor, threshold, trim, waves
+from . import calibrate, comparator, kit, measure, prbs, sensor, threshold, trim, waves
 
 UNIT_INTERVAL = 400e-12
 POST_CODE = 12
@@ -47,16 +47,12 @@ COLD_TEMP = -40
 RAMP_CYCLES = 100_000
 RAMP_SEED = 1
 
-# Comparator offsets and buffer spread of the calibration runs
-OFFSET_FLOOR_MV = 10.0
-OFFSET_SIGMAS = 4
+# Buffer spread of the shifted calibration runs
 SHIFT_SIGMAS = 3
 
-# Benches share no results, so these are records: the comparator's offset sigma over seeds 1 to 20 at
-# typical from its own offset bench (Duty sensor comparator, Offset), and the untrimmed even/odd
-# sigma of bench dccmc's 20 samples in the last sign-off run with clkmux extracted (Duty-cycle
-# correction under mismatch, Twenty samples at typical). They are set again from each new record.
-OFFSET_SIGMA_MV = 1.12
+# Benches share no results, so this is a record: the untrimmed even/odd sigma of bench dccmc's 20
+# samples in the last sign-off run with clkmux extracted (Duty-cycle correction under mismatch, Twenty
+# samples at typical), set again from each new record
 UNTRIMMED_SIGMA_PS = 10.5
 
 
@@ -350,14 +346,14 @@ def block_parameters(header_text, netlist_text, folder, duties=(LANE_DUTY, OTHER
 
 def offsets_mv():
     """Comparator offsets of the timed calibration runs: 0 and plus and minus the larger of the floor and 4 sigma."""
-    reach = max(OFFSET_FLOOR_MV, OFFSET_SIGMAS * OFFSET_SIGMA_MV)
+    reach = comparator.offset_reach_mv()
     return (0.0, reach, -reach)
 
 
 def shifts():
     """(shift_ps, offset_mv) of the four runs on the shifted table, every sign of each."""
     shift = SHIFT_SIGMAS * UNTRIMMED_SIGMA_PS
-    offset = OFFSET_SIGMAS * OFFSET_SIGMA_MV
+    offset = comparator.OFFSET_SIGMAS * comparator.OFFSET_SIGMA_MV
     return [(sign_ps * shift, sign_mv * offset) for sign_ps in (1, -1) for sign_mv in (1, -1)]
 
 
@@ -428,16 +424,14 @@ def cold_end(header_text, netlist_text, folder):
 def ramp_runs(folder, table, values, cold_table, cold_values, threshold_rows):
     """The logic on the model through the ramp at every offset of offsets_mv(), tracking on and off,
     with the logic bench's comparator noise. Keyed by (tracking, offset_mv)."""
-    from . import logic
-
     runs = {}
     for tracking in (True, False):
         for offset in offsets_mv():
             plan = calibrate.Tracking(threshold=threshold_rows, cold_table=cold_table, cold_sensor=cold_values,
                                       ramp=RAMP_CYCLES, off=not tracking)
             runs[(tracking, offset)] = calibrate.run_many(
-                Path(folder) / "ramp", table, values, offset, 1, RAMP_SEED, logic.bench_noise_mv(),
-                simulator="verilator", slow_noise_mv=logic.bench_slow_noise_mv(), tracking=plan)[0]
+                Path(folder) / "ramp", table, values, offset, 1, RAMP_SEED, comparator.bench_noise_mv(),
+                simulator="verilator", slow_noise_mv=comparator.bench_slow_noise_mv(), tracking=plan)[0]
     return runs
 
 

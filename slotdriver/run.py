@@ -5,21 +5,10 @@ import resource
 import sys
 from pathlib import Path
 
-from . import kit, rtl
-
-CHANNEL = kit.ROOT / "channel" / "channel.spice"
-
-
-def assemble(deck_text, header, netlist):
-    """The deck with the corner's models, the leaf cells and the channel after its title line."""
-    title, _, body = deck_text.partition("\n")
-    channel = f'.include "{CHANNEL}"' if CHANNEL.exists() else ""
-    return "\n".join([title, header, netlist, channel, body])
+from . import closedloop, kit, rtl
 
 
 def main(argv=None):
-    from . import closedloop
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--corner", default="typ")
@@ -51,7 +40,7 @@ def main(argv=None):
             closedloop.compile_logic(folder, options.code, options.threshold, options.word)
             minutes = 7 * 24 * 60
         netlist = kit.circuits(extracted=options.extracted)
-        log = kit.run(assemble(text, kit.header(corner, options.seed), netlist), folder, deck.stem, minutes=minutes)
+        log = kit.run(kit.assemble(text, kit.header(corner, options.seed), netlist), folder, deck.stem, minutes=minutes)
     except (kit.SimulationError, rtl.CosimError, closedloop.LoopError, ValueError) as error:
         print(f"run: {error}", file=sys.stderr)
         return 1

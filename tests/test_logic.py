@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.stats import multivariate_normal, norm
 
-from slotdriver import calibrate, dcc, logic, model, prbs, reset
+from slotdriver import calibrate, comparator, dcc, logic, prbs, reset
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -537,7 +537,7 @@ def test_spread_limit_read_from_the_rtl(tmp_path):
 def test_spread_limit_holds_the_model_offsets_at_fast_with_3_codes_to_spare():
     # The model bench's offsets, the larger of 10 mV and 4 sigma, on the committed fast tables
     table42, table58, sensor = logic.load_corner(CASES, "fast")
-    reach = max(model.OFFSET_FLOOR_MV, model.OFFSET_SIGMAS * model.OFFSET_SIGMA_MV)
+    reach = comparator.offset_reach_mv()
     widest = max(logic.chopped_spread(calibrate.table_for_duty(table42, table58, duty), sensor,
                                       sensor["offset_mv"] + sign * reach)
                  for duty in logic.DUTIES for sign in (1, -1))
@@ -545,9 +545,9 @@ def test_spread_limit_holds_the_model_offsets_at_fast_with_3_codes_to_spare():
 
 
 def test_bench_noise_is_twice_the_estimate_and_at_least_1_mv():
-    assert logic.bench_noise_mv({"typ": 0.2, "slow": 0.3}) == 1.0
-    assert logic.bench_noise_mv({"typ": 0.9, "slow": 0.7}) == pytest.approx(1.8)
-    assert logic.bench_noise_mv({"typ": 0.7, "slow": 0.9}) == pytest.approx(1.8)
+    assert comparator.bench_noise_mv({"typ": 0.2, "slow": 0.3}) == 1.0
+    assert comparator.bench_noise_mv({"typ": 0.9, "slow": 0.7}) == pytest.approx(1.8)
+    assert comparator.bench_noise_mv({"typ": 0.7, "slow": 0.9}) == pytest.approx(1.8)
 
 
 def result(code=70, cycles=1640, done=True, rejected=0):

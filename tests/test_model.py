@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from slotdriver import calibrate, measure, model, prbs, sensor
+from slotdriver import calibrate, comparator, measure, model, prbs, sensor
 
 UI = 400e-12
 
@@ -209,14 +209,14 @@ def test_coarse_rows_move_onto_the_fine_run():
 def recorded_sigmas(monkeypatch):
     # The known answers below take a 6.1 mV offset sigma and 10.5 ps of untrimmed spread, whatever the
     # records hold now
-    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 6.1)
+    monkeypatch.setattr(comparator, "OFFSET_SIGMA_MV", 6.1)
     monkeypatch.setattr(model, "UNTRIMMED_SIGMA_PS", 10.5)
 
 
 def test_offsets_are_the_larger_of_the_floor_and_four_sigma(monkeypatch):
-    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 2.0)
+    monkeypatch.setattr(comparator, "OFFSET_SIGMA_MV", 2.0)
     assert model.offsets_mv() == (0.0, 10.0, -10.0)
-    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 3.0)
+    monkeypatch.setattr(comparator, "OFFSET_SIGMA_MV", 3.0)
     assert model.offsets_mv() == pytest.approx((0.0, 12.0, -12.0))
 
 
@@ -228,7 +228,7 @@ def test_shifted_runs_take_every_sign_of_both():
 
 
 def test_shifted_offset_has_no_floor(monkeypatch):
-    monkeypatch.setattr(model, "OFFSET_SIGMA_MV", 2.0)
+    monkeypatch.setattr(comparator, "OFFSET_SIGMA_MV", 2.0)
     monkeypatch.setattr(model, "UNTRIMMED_SIGMA_PS", 4.0)
     assert sorted(model.shifts()) == [(-12.0, -8.0), (-12.0, 8.0), (12.0, -8.0), (12.0, 8.0)]
 
