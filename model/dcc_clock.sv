@@ -1,7 +1,8 @@
 // Clock buffer of the duty loop as a code-to-even/odd table, read from a code table file
 // ("code evenodd_ps vdiff_mv" lines, codes ascending) and interpolated linearly between its codes.
-// +table_cold gives the table at the cold end of the temperature range, and WEIGHT blends the two:
-//   evenodd = WEIGHT * table(code) + (1 - WEIGHT) * table_cold(code)
+// +table_cold gives the table at the cold end of the temperature range, WEIGHT blends the two, and
+// SHIFT_PS moves every code alike (a step of the incoming duty):
+//   evenodd = WEIGHT * table(code) + (1 - WEIGHT) * table_cold(code) + SHIFT_PS
 // The code is rebuilt from the DAC lines, so code 0 reads the table at code 1, as the DAC does.
 `timescale 1ps / 1ps
 
@@ -10,6 +11,7 @@ module dcc_clock (
     input  logic [6:0] DCCT,
     input  logic [3:0] DCCB,
     input  real        WEIGHT,
+    input  real        SHIFT_PS,
     output real        EVENODD_PS
 );
 
@@ -95,7 +97,7 @@ module dcc_clock (
 
     always @* begin
         code = decoded(SIGN, DCCT, DCCB);
-        EVENODD_PS = evenodd_at(code, WEIGHT);
+        EVENODD_PS = evenodd_at(code, WEIGHT) + SHIFT_PS;
     end
 
 endmodule

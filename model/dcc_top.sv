@@ -2,7 +2,12 @@
 // once) with the sensor's noise seeded from +seed, +seed + 1 and so on. CK312 stands still while RST
 // is asserted, as the CMOS divider holds it, and the word clocks are counted from the release.
 // STATUS and DCC_CODE are read through the register port. With +track_cycles a run goes on tracking
-// after DCC_DONE, and a second line gives the tracking's figures.
+// after DCC_DONE, and a second line gives the tracking's figures. +schedule=FILE adds register writes
+// and steps of the incoming duty at given word clocks, one a line:
+//   reset|done CYCLE write ADDRESS VALUE
+//   reset|done CYCLE shift PS
+// counted from the release of reset or from the run's first DCC_DONE. A write at word clock N is
+// taken by the register port on the N-th rising edge of WCLK.
 `timescale 1ps / 1ps
 
 module dcc_top #(
@@ -46,8 +51,11 @@ module dcc_top #(
     logic [3:0] tmag;
     real evenodd_ps;
     real weight = 1.0;
+    real shift_ps = 0.0;
 
     int cycles = 0;
+    int first_done = -1;
+    int first_fail = -1;
     int chop_changes = 0;
     int attempts = 0;
     int rejected = 0;
@@ -94,6 +102,7 @@ module dcc_top #(
         .DCCT       (dcct),
         .DCCB       (dccb),
         .WEIGHT     (weight),
+        .SHIFT_PS   (shift_ps),
         .EVENODD_PS (evenodd_ps)
     );
 
@@ -126,9 +135,158 @@ module dcc_top #(
             if (!logic_top.passed)
                 rejected++;
         end
+        if (first_done < 0 && logic_top.done)
+            first_done = cycles;
+        if (first_fail < 0 && logic_top.fail)
+            first_fail = cycles;
         if (trace != 0)
-            $display("trace %0d code %0d evenodd %0.2f chop %b cmp %b", cycles, logic_top.code, evenodd_ps, chop, cmp);
+            $display("trace %0d code %0d evenodd %0.2f chop %b cmp %b sequencer %0d search %0d tracker %0d", cycles,
+                     logic_top.code, evenodd_ps, chop, cmp, int'(logic_top.bringup.state), int'(logic_top.search.stage),
+                     int'(logic_top.tracker.state));
     end
+
+    // Scheduled writes and duty steps
+    localparam int EVENTS = 32;
+    int events = 0;
+    int latest_reset_event = 0;
+    bit has_schedule = 1'b0;
+    bit event_after_done[EVENTS];
+    bit event_is_shift[EVENTS];
+    int event_cycle[EVENTS];
+    logic [3:0] event_address[EVENTS];
+    logic [7:0] event_value[EVENTS];
+    real event_shift_ps[EVENTS];
+    bit scheduled_write = 1'b0;
+
+    task automatic read_schedule(input string path);
+        string line, anchor, kind;
+        int file, found, cycle, where, value;
+        real step;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "dcc_top: cannot open schedule %s", path);
+        while ($fgets(line, file) > 0) begin
+            if (line.len() == 0 || line.substr(0, 0) == "#" || line == "\n")
+                continue;
+            if (events == EVENTS)
+                $fatal(1, "dcc_top: %s holds more than %0d events", path, EVENTS);
+            found = $sscanf(line, "%s %d %s", anchor, cycle, kind);
+            if (found != 3 || !(anchor == "reset" || anchor == "done") || cycle < 1)
+                $fatal(1, "dcc_top: %s: unreadable event '%s'", path, line);
+            event_after_done[events] = anchor == "done";
+            event_cycle[events] = cycle;
+            if (kind == "write") begin
+                found = $sscanf(line, "%s %d %s %d %d", anchor, cycle, kind, where, value);
+                if (found != 5 || where < 0 || where > 15 || value < 0 || value > 255)
+                    $fatal(1, "dcc_top: %s: unreadable write '%s'", path, line);
+                event_is_shift[events] = 1'b0;
+                event_address[events] = 4'(where);
+                event_value[events] = 8'(value);
+            end else if (kind == "shift") begin
+                found = $sscanf(line, "%s %d %s %f", anchor, cycle, kind, step);
+                if (found != 4)
+                    $fatal(1, "dcc_top: %s: unreadable shift '%s'", path, line);
+                event_is_shift[events] = 1'b1;
+                event_shift_ps[events] = step;
+            end else
+                $fatal(1, "dcc_top: %s: unknown event '%s'", path, line);
+            if (!event_after_done[events] && cycle > latest_reset_event)
+                latest_reset_event = cycle;
+            events++;
+        end
+        $fclose(file);
+    endtask
+
+    function automatic bit event_due(input int index, input int edge_number);
+        if (event_after_done[index])
+            return first_done >= 0 && edge_number == first_done + event_cycle[index];
+        return edge_number == event_cycle[index];
+    endfunction
+
+    // Set up between two edges for the next one, and released just after it, before the status is read
+    always @(negedge wclk) if (!rst && running)
+        for (int index = 0; index < events; index++)
+            if (event_due(index, cycles + 1)) begin
+                if (event_is_shift[index])
+                    shift_ps += event_shift_ps[index];
+                else begin
+                    if (we)
+                        $fatal(1, "dcc_top: two register writes on word clock %0d", cycles + 1);
+                    address = event_address[index];
+                    wdata = event_value[index];
+                    we = 1'b1;
+                    scheduled_write = 1'b1;
+                end
+            end
+
+    always @(posedge wclk) if (scheduled_write) begin
+        #1;
+        we = 1'b0;
+        address = STATUS_ADDRESS;
+        scheduled_write = 1'b0;
+    end
+
+    // Mode-change figures from the release on, sampled mid-cycle: votes taken while the DCC override
+    // holds the code, the least word clocks from a change of the applied code to a vote, word clocks
+    // with DCC_FAIL and the tracked code off the accepted one, the least word clocks between two
+    // tracking steps, and the DCC_DONE rises. A vote counts where the search or the tracker takes it in.
+    localparam int NEVER = 1000000;
+    int judged_held, least_settle, unparked, least_gap, dones, since_change, last_step;
+    logic [7:0] applied_before, steps_before;
+    logic done_before;
+
+    task automatic clear_monitors();
+        judged_held = 0;
+        least_settle = NEVER;
+        unparked = 0;
+        least_gap = NEVER;
+        dones = 0;
+        since_change = 0;
+        last_step = -1;
+        applied_before = 8'd128;
+        steps_before = 8'd0;
+        done_before = 1'b0;
+    endtask
+
+    always @(negedge wclk) if (!rst) begin
+        logic vote;
+        if (logic_top.applied != applied_before)
+            since_change = 0;
+        else
+            since_change++;
+        applied_before = logic_top.applied;
+
+        vote = (logic_top.search.stage != 0 && logic_top.search.voting && !logic_top.search.PARK
+                && !logic_top.search.START)
+            || (logic_top.tracker.threshold_search.stage != 0 && logic_top.tracker.threshold_search.voting
+                && !logic_top.tracker.threshold_search.PARK && !logic_top.tracker.threshold_search.START)
+            || (logic_top.tracker.asking && logic_top.tracker.voting && logic_top.tracker.ENABLE
+                && !logic_top.tracker.HOLD && !logic_top.tracker.RESTART && !logic_top.tracker.LOAD);
+        if (vote && logic_top.override_enable)
+            judged_held++;
+        if (vote && since_change < least_settle)
+            least_settle = since_change;
+
+        if (logic_top.fail && int'(logic_top.tracker.state) != 0 && logic_top.code != logic_top.tracker.accepted)
+            unparked++;
+
+        if (logic_top.steps < steps_before)
+            last_step = -1;
+        else if (logic_top.steps != steps_before) begin
+            if (last_step >= 0 && cycles - last_step < least_gap)
+                least_gap = cycles - last_step;
+            last_step = cycles;
+        end
+        steps_before = logic_top.steps;
+
+        if (logic_top.done && !done_before)
+            dones++;
+        done_before = logic_top.done;
+    end
+
+    function automatic int shown(input int value);
+        return (value == NEVER) ? -1 : value;
+    endfunction
 
     // The two searches' codes of the last finished attempt, taken before the edge that ends each search
     int pending_low = -1;
@@ -150,7 +308,7 @@ module dcc_top #(
         real gain, zero;
         gain = blend * sensor.gain_mv_per_ps + (1.0 - blend) * sensor.gain_cold_mv_per_ps;
         zero = blend * sensor.zero_mv + (1.0 - blend) * sensor.zero_cold_mv;
-        return gain * (blend * buffer.own[at] + (1.0 - blend) * buffer.cold[at]) + zero;
+        return gain * (blend * buffer.own[at] + (1.0 - blend) * buffer.cold[at] + shift_ps) + zero;
     endfunction
 
     function automatic real null_code(input real blend);
@@ -247,7 +405,12 @@ module dcc_top #(
         logic done, fail;
         logic [7:0] control, value, steps, code, status;
         int run_budget, recalibration;
+        string schedule;
         trace = $test$plusargs("trace");
+        if ($value$plusargs("schedule=%s", schedule)) begin
+            read_schedule(schedule);
+            has_schedule = 1'b1;
+        end
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("runs=%d", runs));
         void'($value$plusargs("stuck=%d", stuck));
@@ -274,7 +437,9 @@ module dcc_top #(
             $fatal(1, "dcc_top: tracking needs the threshold trim's table (+threshold)");
         if ((stuck_after >= 0 || restart_after >= 0) && track_cycles == 0)
             $fatal(1, "dcc_top: +stuck_after and +restart_after need tracking cycles");
-        run_budget = LIMIT + 128 + track_cycles + ((restart_after >= 0) ? restart_after + LIMIT : 0);
+        if (has_schedule && track_cycles == 0)
+            $fatal(1, "dcc_top: +schedule needs tracking cycles");
+        run_budget = LIMIT + 128 + latest_reset_event + track_cycles + ((restart_after >= 0) ? restart_after + LIMIT : 0);
         budget = run_budget * runs;
 
         control = DRIVER_BIT | (track_off ? 8'h00 : TRACK_BIT) | ((threshold_override >= 0) ? THRESHOLD_BIT : 8'h00);
@@ -291,6 +456,10 @@ module dcc_top #(
             chop_before = 1'b0;
             stuck_now = -1;
             weight = (ramp_cycles > 0) ? 0.0 : 1.0;
+            shift_ps = 0.0;
+            first_done = -1;
+            first_fail = -1;
+            clear_monitors();
             address = STATUS_ADDRESS;
             #(10 * HALF_PERIOD_PS) rst = 1'b0;
             restart = 1'b0;
@@ -315,17 +484,17 @@ module dcc_top #(
                 #2;
                 done = rdata[1];
                 fail = rdata[2];
-            end while (!done && !fail && cycles < LIMIT);
+            end while (!done && !fail && cycles < LIMIT + latest_reset_event);
 
-            // A failed calibration counts one word clock past the time-out
-            if (fail && cycles != TIMEOUT)
+            // A failed calibration counts one word clock past the time-out, unless a write moved it
+            if (fail && cycles != TIMEOUT && !has_schedule)
                 $error("dcc_top: DCC_FAIL after %0d word clocks, not at the time-out", cycles);
             read_register(CODE_ADDRESS, code);
             $display("dcc run=%0d seed=%0d cycles=%0d code=%0d done=%0d fail=%0d chop_changes=%0d low=%0d high=%0d attempts=%0d rejected=%0d",
                      run, seed, fail ? TIMEOUT + 1 : cycles, code, done, fail, chop_changes, low_code, high_code,
                      attempts, rejected);
 
-            if (track_cycles > 0 && done) begin
+            if (track_cycles > 0 && (done || has_schedule)) begin
                 accepted_code = code;
                 lowest = code;
                 highest = code;
@@ -352,10 +521,10 @@ module dcc_top #(
                 read_register(STEPS_ADDRESS, steps);
                 read_register(STATUS_ADDRESS, status);
                 read_register(INTERVAL_ADDRESS, value);
-                $display("track run=%0d seed=%0d steps=%0d code=%0d accepted=%0d lowest=%0d highest=%0d excursion=%0d threshold=%0d worst_evenodd=%0.3f null_distance=%0.3f null=%0.3f done=%0d fail=%0d tracking=%0d interval=%0d recalibration=%0d",
+                $display("track run=%0d seed=%0d steps=%0d code=%0d accepted=%0d lowest=%0d highest=%0d excursion=%0d threshold=%0d worst_evenodd=%0.3f null_distance=%0.3f null=%0.3f done=%0d fail=%0d tracking=%0d interval=%0d recalibration=%0d least_gap=%0d judged_held=%0d least_settle=%0d unparked=%0d dones=%0d first_done=%0d first_fail=%0d",
                          run, seed, steps, code, logic_top.tracker.accepted, lowest, highest, excursion, logic_top.tracker.base,
                          worst_evenodd, null_distance, null_code(weight), status[1], status[2], status[4], value,
-                         recalibration);
+                         recalibration, shown(least_gap), judged_held, shown(least_settle), unparked, dones, first_done, first_fail);
             end
 
             // Clock held low, as in reset, before the next run

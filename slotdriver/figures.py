@@ -28,7 +28,7 @@ MODEL_RUN = kit.ROOT / "build" / "run" / "model-typ"
 # Bit error ratios of the bathtub walls, from just inside the Diracs down past the 1e-12 target
 BATHTUB_BERS = np.logspace(math.log10(0.49), -16, 200)
 
-TRACE = re.compile(r"trace (\d+) code (\d+) evenodd (\S+) chop ([01]) cmp ([01])")
+TRACE = re.compile(r"trace (\d+) code (\d+) evenodd (\S+) chop ([01]) cmp ([01]) sequencer \d+ search \d+ tracker \d+")
 
 
 class FigureError(RuntimeError):

@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SEARCH_RTL = ROOT / "rtl" / "dccsearch.sv"
 TRACK_RTL = ROOT / "rtl" / "dcctrack.sv"
+TOP_RTL = ROOT / "rtl" / "tx_logic.sv"
+# TRACK_INTERVAL at reset, in units of 4 word clocks
+DEFAULT_INTERVAL = 64
 
 # Corners whose tables the bench runs, and the duties at each
 CORNERS = ("typ", "fast")
@@ -70,6 +73,34 @@ RESTART_CYCLES = 2_000
 # Tracking load three codes off the null, then 16 intervals for three steps
 LOAD_DISTANCE = 3
 LOAD_CYCLES = 4_096
+
+# Mode changes: register writes at given word clocks. Each case runs MODE_CYCLES word clocks after its
+# first result, long enough for a restart's whole calibration and a walk of three codes after it.
+MODE_CYCLES = 6_000
+MODE_OFFSET_MV = 10.0
+# Tracking off for 1100 word clocks while the null moves 5 codes, then 20,000 word clocks on (DR34)
+OFF_CYCLES = 1_100
+OFF_AFTER = 500
+NULL_MOVE = 5
+OFF_RUN_CYCLES = 20_000
+# A DCC override held 300 word clocks, 50 codes from the null (DR35)
+OVERRIDE_CYCLES = 300
+OVERRIDE_AWAY = 50
+# The threshold override of the DR36 sequence, cleared 2000 word clocks after DCC_DONE
+THRESHOLD_OVERRIDE_CODE = 8
+CLEAR_AFTER = 2_000
+# Writes during the settle count, and a tracking load well after the threshold search
+SETTLE_WRITE = 20
+LOAD_AFTER = 1_000
+# The interval the walk writes, in units of 4 word clocks
+WALK_INTERVAL = 16
+WALK_CORNER = "typ"
+# Word clocks into a state at which the walk's first write lands
+WALK_INTO = 2
+# State numbers in the trace, in the order of each state machine's enum
+SEQUENCER_SETTLING = 0
+SEARCH_STAGES = {"search": (1,), "confirm": (2, 3)}
+TRACKER_STATES = {"threshold-settle": 1, "threshold-search": 2, "waiting": 3, "asking-up": 4, "asking-down": 5}
 
 
 @dataclass
@@ -445,6 +476,8 @@ def judge_track(case, result, null, reach):
             problems.append("tracking stopped")
     if case.kind == "hold" and track.null_distance > NULL_LIMIT:
         problems.append(f"code {track.null_distance:.2f} from the null")
+    if case.kind == "hold" and 0 <= track.least_gap < 4 * track.interval:
+        problems.append(f"two steps {track.least_gap} word clocks apart, the interval is {4 * track.interval}")
     if case.kind == "ramp" and track.worst_evenodd_ps > EVENODD_LIMIT_PS:
         problems.append(f"even/odd reached {track.worst_evenodd_ps:.2f} ps")
     if case.kind == "stuck":
@@ -488,6 +521,253 @@ def run_track_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv, reach):
             for case in track_cases()]
 
 
+
+# Mode changes
+
+@dataclass
+class ModeCase:
+    """Register writes at given word clocks. `recipe` names the writes, `expect` the end: tracking within
+    a code of the null ("track"), DCC_FAIL with the code parked ("fail"), or either ("either"). A walk
+    case's first write lands at reset-anchored word clock `at`, in the state `state`."""
+    name: str
+    finding: str
+    corner: str
+    offset_mv: float
+    recipe: str
+    expect: str
+    state: str = ""
+    at: int = 0
+    cycles: int = MODE_CYCLES
+    stuck: int | None = None
+
+
+def mode_cases():
+    """The mode-change cases of the design review's findings, each as written there."""
+    found = []
+    for corner in CORNERS:
+        found += [
+            ModeCase(f"off-window-{corner}", "DR34", corner, 0.0, "off-window", "track", cycles=OFF_RUN_CYCLES),
+            ModeCase(f"override-after-done-{corner}", "DR35", corner, 0.0, "override-after-done", "track"),
+            ModeCase(f"override-window-{corner}", "DR35", corner, 0.0, "override-window", "track"),
+            ModeCase(f"threshold-override-cleared-{corner}", "DR36", corner, MODE_OFFSET_MV,
+                     "threshold-override-cleared", "track", cycles=CLEAR_AFTER + MODE_CYCLES),
+            ModeCase(f"reach-on-disable-{corner}", "DR38", corner, 0.0, "reach-on-disable", "fail",
+                     cycles=STUCK_CYCLES, stuck=1),
+            ModeCase(f"load-trim-found-{corner}", "DR40", corner, MODE_OFFSET_MV, "load-trim-found", "track"),
+            ModeCase(f"load-none-null-{corner}", "DR40", corner, MODE_OFFSET_MV, "load-none-null", "track"),
+            ModeCase(f"load-none-off-{corner}", "DR40", corner, 0.0, "load-none-off", "fail"),
+        ]
+    return found
+
+
+WALK_WRITES = ("track-off", "dcc-override", "threshold-override", "threshold-override-window", "restart",
+               "load-null", "load-off", "interval", "read-only")
+
+
+def walk_cases(points):
+    """A case for every write of WALK_WRITES landing in every state of `points` ({state: word clock})."""
+    found = []
+    for state, cycle in points.items():
+        for recipe in WALK_WRITES:
+            before_trim = state not in ("waiting", "asking-up", "asking-down")
+            expect = "either" if recipe == "load-off" and before_trim else "track"
+            found.append(ModeCase(f"{recipe}-in-{state}", "walk", WALK_CORNER, MODE_OFFSET_MV, recipe, expect,
+                                  state=state, at=cycle))
+    return found
+
+
+TRACE_ROW = re.compile(r"^trace (\d+) code \d+ evenodd \S+ chop ([01]) cmp [01xz] sequencer (\d+) search (\d+) "
+                       r"tracker (\d+)\s*$", re.MULTILINE)
+
+
+def walk_points(trace_text):
+    """First word clock of each state of calibration and tracking in a traced run, plus WALK_INTO."""
+    rows = [tuple(map(int, row)) for row in TRACE_ROW.findall(trace_text)]
+    if not rows:
+        raise calibrate.CalibrationError("the walk's traced run printed no trace lines")
+    tests = {"settle": lambda chop, sequencer, search, tracker: sequencer == SEQUENCER_SETTLING}
+    for chop, label in ((0, "low"), (1, "high")):
+        for stage, numbers in SEARCH_STAGES.items():
+            tests[f"{stage}-{label}"] = (lambda chop_wanted, numbers: lambda chop, sequencer, search, tracker:
+                                         chop == chop_wanted and search in numbers and tracker == 0)(chop, numbers)
+    for state, number in TRACKER_STATES.items():
+        tests[state] = (lambda wanted: lambda chop, sequencer, search, tracker: tracker == wanted)(number)
+    points = {}
+    for state, test in tests.items():
+        first = next((cycle for cycle, *rest in rows if test(*rest)), None)
+        if first is None:
+            raise calibrate.CalibrationError(f"the walk's traced run never shows the state {state}")
+        points[state] = first + WALK_INTO
+    return points
+
+
+def far_code(null):
+    return min(254, max(1, round(null) + OVERRIDE_AWAY))
+
+
+def null_move_ps(table, sensor, codes):
+    """Shift of every code's even/odd that moves the null by `codes`, from the table's local slope."""
+    here = round(calibrate.null_code(table, sensor))
+    return -(calibrate.evenodd_at(table, here + codes) - calibrate.evenodd_at(table, here))
+
+
+def mode_schedule(case, table, sensor, rows, offset, first_fail=None):
+    """The case's register writes and duty steps."""
+    write, step = calibrate.write, calibrate.duty_step
+    running, null = calibrate.CONTROL_RUNNING, calibrate.null_code(table, sensor)
+    cancel = calibrate.cancelling_threshold(rows, offset)
+    recipe, at = case.recipe, case.at
+    if recipe == "off-window":
+        return (write("done", OFF_AFTER, calibrate.CONTROL, calibrate.DRIVER_BIT),
+                step("done", OFF_AFTER + OFF_CYCLES // 2, null_move_ps(table, sensor, NULL_MOVE)),
+                write("done", OFF_AFTER + OFF_CYCLES, calibrate.CONTROL, running))
+    if recipe == "override-after-done":
+        return (write("done", 1, calibrate.CONTROL, running | calibrate.OVERRIDE_BIT),
+                write("done", 1 + OVERRIDE_CYCLES, calibrate.CONTROL, running))
+    if recipe == "override-window":
+        return (write("done", LOAD_AFTER, calibrate.OVERRIDE, far_code(null)),
+                write("done", LOAD_AFTER + 1, calibrate.CONTROL, running | calibrate.OVERRIDE_BIT),
+                write("done", LOAD_AFTER + 1 + OVERRIDE_CYCLES, calibrate.CONTROL, running))
+    if recipe == "threshold-override-cleared":
+        return (write("reset", SETTLE_WRITE, calibrate.THRESHOLD_OVERRIDE, THRESHOLD_OVERRIDE_CODE),
+                write("reset", SETTLE_WRITE + 1, calibrate.CONTROL, running | calibrate.THRESHOLD_OVERRIDE_BIT),
+                write("done", CLEAR_AFTER, calibrate.CONTROL, running))
+    if recipe == "reach-on-disable":
+        held = running | calibrate.THRESHOLD_OVERRIDE_BIT
+        events = (write("reset", SETTLE_WRITE, calibrate.THRESHOLD_OVERRIDE, cancel),
+                  write("reset", SETTLE_WRITE + 1, calibrate.CONTROL, held))
+        if first_fail is None:
+            return events
+        # Tracking off on the edge before the reach step's vote decides, on again 1000 word clocks later
+        return events + (write("reset", first_fail - 1, calibrate.CONTROL, held & ~calibrate.TRACK_BIT),
+                         write("reset", first_fail + 999, calibrate.CONTROL, held))
+    if recipe == "load-trim-found":
+        return (write("done", LOAD_AFTER, calibrate.OVERRIDE, round(null) + LOAD_DISTANCE),
+                write("done", LOAD_AFTER + 1, calibrate.CONTROL, running | calibrate.LOAD_BIT))
+    if recipe in ("load-none-null", "load-none-off"):
+        code = round(null) + (LOAD_DISTANCE if recipe == "load-none-off" else 0)
+        return (write("reset", SETTLE_WRITE, calibrate.OVERRIDE, code),
+                write("reset", SETTLE_WRITE + 1, calibrate.CONTROL, running | calibrate.LOAD_BIT))
+    # The walk's writes, from word clock `at`
+    if recipe == "track-off":
+        return (write("reset", at, calibrate.CONTROL, calibrate.DRIVER_BIT),
+                write("reset", at + OFF_CYCLES, calibrate.CONTROL, running))
+    if recipe == "dcc-override":
+        return (write("reset", at, calibrate.OVERRIDE, far_code(null)),
+                write("reset", at + 1, calibrate.CONTROL, running | calibrate.OVERRIDE_BIT),
+                write("reset", at + 1 + OVERRIDE_CYCLES, calibrate.CONTROL, running))
+    if recipe in ("threshold-override", "threshold-override-window"):
+        events = (write("reset", at, calibrate.THRESHOLD_OVERRIDE, cancel),
+                  write("reset", at + 1, calibrate.CONTROL, running | calibrate.THRESHOLD_OVERRIDE_BIT))
+        if recipe == "threshold-override":
+            return events
+        return events + (write("reset", at + 1 + CLEAR_AFTER // 4, calibrate.CONTROL, running),)
+    if recipe == "restart":
+        return (write("reset", at, calibrate.CONTROL, running | calibrate.RESTART_BIT),)
+    if recipe in ("load-null", "load-off"):
+        code = round(null) + (LOAD_DISTANCE if recipe == "load-off" else 0)
+        return (write("reset", at, calibrate.OVERRIDE, code),
+                write("reset", at + 1, calibrate.CONTROL, running | calibrate.LOAD_BIT))
+    if recipe == "interval":
+        return (write("reset", at, calibrate.INTERVAL, WALK_INTERVAL),)
+    if recipe == "read-only":
+        return tuple(write("reset", at + index, address, value) for index, (address, value) in
+                     enumerate(((calibrate.STATUS, 0xFF), (calibrate.CODE, 0x5A), (calibrate.STEPS, 0x33),
+                                (calibrate.THRESHOLD, 0x07))))
+    raise calibrate.CalibrationError(f"unknown mode-change recipe {recipe!r}")
+
+
+def least_interval(case):
+    """Word clocks of the shortest tracking interval in force during the case."""
+    return 4 * (WALK_INTERVAL if case.recipe == "interval" else DEFAULT_INTERVAL)
+
+
+def judge_mode(case, result, rows, offset, settle):
+    """Reasons a mode-change case missed, empty when it held."""
+    track = result.track
+    if track is None:
+        return ["no DCC_DONE and no track line"]
+    problems = []
+    if track.judged_held:
+        problems.append(f"{track.judged_held} votes taken while the DCC override held the code")
+    if 0 <= track.least_settle < settle:
+        problems.append(f"a vote {track.least_settle} word clocks after the applied code changed")
+    if track.unparked:
+        problems.append(f"DCC_FAIL with the code off the accepted one for {track.unparked} word clocks")
+    if 0 <= track.least_gap < least_interval(case):
+        problems.append(f"two steps {track.least_gap} word clocks apart")
+    tracked = track.done and not track.fail and track.tracking and abs(track.code - track.null) <= NULL_LIMIT
+    parked = track.fail and not track.done and track.code == track.accepted
+    if case.expect == "track" and not tracked:
+        problems.append(f"ends with DCC_DONE {int(track.done)}, DCC_FAIL {int(track.fail)}, tracking "
+                        f"{int(track.tracking)}, code {track.code} {track.code - track.null:+.2f} from the null")
+    if case.expect == "fail" and not parked:
+        problems.append(f"ends with DCC_DONE {int(track.done)}, DCC_FAIL {int(track.fail)}, code {track.code} and "
+                        f"accepted {track.accepted}, where DCC_FAIL with the code parked was expected")
+    if case.expect == "either" and not (tracked or parked):
+        problems.append(f"ends neither tracking near the null nor parked: code {track.code}, DCC_DONE "
+                        f"{int(track.done)}, DCC_FAIL {int(track.fail)}")
+    if case.recipe == "off-window" and track.steps < NULL_MOVE - 1:
+        problems.append(f"{track.steps} steps after the null moved {NULL_MOVE} codes")
+    if case.recipe == "threshold-override-cleared" and track.dones < 2:
+        problems.append("clearing the threshold override did not restart calibration")
+    if case.recipe == "load-none-null" and abs(track.threshold - calibrate.cancelling_threshold(rows, offset)) > 1:
+        problems.append(f"threshold {track.threshold}, where the search would find "
+                        f"{calibrate.cancelling_threshold(rows, offset)}")
+    return problems
+
+
+def mode_setup(loaded, thresholds, case):
+    table42, table58, sensor = loaded[case.corner]
+    table = calibrate.table_for_duty(table42, table58, TRACK_DUTY)
+    return table, sensor, sensor["offset_mv"] + case.offset_mv, thresholds[case.corner]
+
+
+def run_mode_case(folder, loaded, thresholds, case, simulators=("icarus", "verilator")):
+    """(result, misses, errors) of one mode-change case; a tool or model error leaves result None."""
+    table, sensor, offset, rows = mode_setup(loaded, thresholds, case)
+    settle = rtl_parameter("STEP_WAIT", TOP_RTL)
+    results = {}
+    for simulator in simulators:
+        def run(schedule):
+            tracking = calibrate.Tracking(threshold=rows, cycles=case.cycles, schedule=schedule,
+                                          stuck_after=case.stuck)
+            return calibrate.run(Path(folder) / simulator, table, sensor, offset, simulator=simulator,
+                                 tracking=tracking)
+        try:
+            result = run(mode_schedule(case, table, sensor, rows, offset))
+            if case.recipe == "reach-on-disable":
+                if result.track is None or result.track.first_fail < 2:
+                    return None, [], [f"{simulator}: the stuck comparator never reached DCC_FAIL"]
+                result = run(mode_schedule(case, table, sensor, rows, offset, result.track.first_fail))
+        except calibrate.CalibrationError as error:
+            return None, [], [f"{simulator}: {error}"]
+        results[simulator] = result
+    result = results[simulators[-1]]
+    misses = judge_mode(case, result, rows, offset, settle)
+    if len(results) == 2 and results["icarus"].track != result.track:
+        misses.append(f"Icarus tracks to {results['icarus'].track}, Verilator to {result.track}")
+    return result, misses, []
+
+
+def walk_trace(folder, loaded, thresholds):
+    """Trace of an undisturbed run at the walk's corner and offset, as the walk's cases start."""
+    case = ModeCase("walk-trace", "walk", WALK_CORNER, MODE_OFFSET_MV, "", "track")
+    table, sensor, offset, rows = mode_setup(loaded, thresholds, case)
+    calibrate.run(Path(folder), table, sensor, offset, simulator="icarus", trace=True,
+                  tracking=calibrate.Tracking(threshold=rows, cycles=MODE_CYCLES))
+    return (Path(folder) / "dcc_top.log").read_text()
+
+
+def run_mode_cases(folder, loaded, thresholds):
+    """The findings' cases in Icarus and Verilator, then the walk in Verilator; (case, result, misses, errors)."""
+    outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case) for case in mode_cases()]
+    points = walk_points(walk_trace(Path(folder) / "walk-trace", loaded, thresholds))
+    outcome += [(case,) + run_mode_case(Path(folder) / "walk", loaded, thresholds, case, ("verilator",))
+                for case in walk_cases(points)]
+    return outcome, points
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", default=str(CASES), help="folder of the case tables, sensor files and threshold tables")
@@ -510,6 +790,7 @@ def main(argv=None):
         outcome = run_cases(folder, loaded, noiseless)
         noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv, slow_noise_mv)
         tracked = run_track_cases(folder, track_loaded, thresholds, noise_mv, slow_noise_mv, reach)
+        changed, points = run_mode_cases(folder, track_loaded, thresholds)
     except (calibrate.CalibrationError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -556,7 +837,7 @@ def main(argv=None):
           f"cases in Verilator at the noise above, the others without noise in Icarus and Verilator. Missed cases "
           f"are listed and do not count as failures.")
     print(f"{'case':40s} {'null':>7s} {'code':>4s} {'acc':>4s} {'excursion':>9s} {'range':>9s} {'distance':>8s} "
-          f"{'evenodd':>7s} {'thr':>3s} {'steps':>5s} {'fail':>4s}")
+          f"{'evenodd':>7s} {'thr':>3s} {'steps':>5s} {'gap':>5s} {'fail':>4s}")
     misses = 0
     for case, result, null, problems, errors in tracked:
         if result is None or result.track is None:
@@ -565,7 +846,8 @@ def main(argv=None):
             track = result.track
             print(f"{case.name:40s} {track.null:7.2f} {track.code:4d} {track.accepted:4d} {track.excursion:9d} "
                   f"{track.lowest:4d}-{track.highest:<4d} {track.null_distance:8.2f} {track.worst_evenodd_ps:7.2f} "
-                  f"{track.threshold:3d} {track.steps:5d} {int(track.fail):4d}  {'miss' if problems else 'ok'}")
+                  f"{track.threshold:3d} {track.steps:5d} {track.least_gap:5d} {int(track.fail):4d}  "
+                  f"{'miss' if problems else 'ok'}")
         if errors:
             print(f"logic: tracking case {case.name} did not run: {'; '.join(errors)}", file=sys.stderr)
         elif problems:
@@ -573,12 +855,42 @@ def main(argv=None):
             print(f"logic: tracking case {case.name} missed: {'; '.join(problems)}", file=sys.stderr)
     held = [result.track.excursion for case, result, _, _, _ in tracked
             if result is not None and result.track is not None and case.kind in ("hold", "ramp")]
+    gaps = [result.track.least_gap for case, result, _, _, _ in tracked
+            if result is not None and result.track is not None and case.kind == "hold" and result.track.least_gap >= 0]
+
+    print()
+    print(f"Mode changes: register writes at given word clocks, the findings' cases in Icarus and Verilator, then "
+          f"each write of the walk landing in each state of an undisturbed run at {WALK_CORNER} in Verilator "
+          f"(first word clocks {', '.join(f'{state} {cycle}' for state, cycle in points.items())}). A vote under the "
+          f"DCC override, a vote within {rtl_parameter('STEP_WAIT', TOP_RTL)} word clocks of a change of the "
+          f"applied code, DCC_FAIL with the code unparked and steps closer than an interval are misses, listed "
+          f"and not counted as failures.")
+    print(f"{'case':44s} {'found':>5s} {'null':>7s} {'code':>4s} {'acc':>4s} {'thr':>3s} {'steps':>5s} {'gap':>5s} "
+          f"{'held':>4s} {'settle':>6s} {'unpark':>6s} {'dones':>5s} {'done':>4s} {'fail':>4s} {'trk':>3s}")
+    mode_misses = 0
+    for case, result, problems, errors in changed:
+        if result is None or result.track is None:
+            print(f"{case.name:44s} {case.finding:>5s}  no track line  {'ERROR' if errors else 'miss'}")
+        else:
+            track = result.track
+            print(f"{case.name:44s} {case.finding:>5s} {track.null:7.2f} {track.code:4d} {track.accepted:4d} "
+                  f"{track.threshold:3d} {track.steps:5d} {track.least_gap:5d} {track.judged_held:4d} "
+                  f"{track.least_settle:6d} {track.unparked:6d} {track.dones:5d} {int(track.done):4d} "
+                  f"{int(track.fail):4d} {int(track.tracking):3d}  {'miss' if problems else 'ok'}")
+        if errors:
+            print(f"logic: mode case {case.name} did not run: {'; '.join(errors)}", file=sys.stderr)
+        elif problems:
+            mode_misses += 1
+            print(f"logic: mode case {case.name} missed: {'; '.join(problems)}", file=sys.stderr)
 
     print(f"failures = {failures}")
     print(f"cases = {len(outcome) + len(noisy)}")
     print(f"tracking_cases = {len(tracked)}")
     print(f"tracking_misses = {misses}")
     print(f"tracking_excursion_max = {max(held, default=-1)}")
+    print(f"tracking_least_gap = {min(gaps, default=-1)}")
+    print(f"mode_cases = {len(changed)}")
+    print(f"mode_misses = {mode_misses}")
     print(f"noise_mv = {noise_mv:g}")
     print(f"slow_noise_mv = {slow_noise_mv:.4g}")
     print(f"spread_limit = {limit}")
@@ -589,7 +901,7 @@ def main(argv=None):
 
     # A model that did not run is a failed simulation, not only a failed case
     return 1 if any(result is None for _, result, _, _ in outcome) or any(c is None for _, c, _, _ in noisy) \
-        or any(errors for _, _, _, _, errors in tracked) else 0
+        or any(errors for _, _, _, _, errors in tracked) or any(errors for _, _, _, errors in changed) else 0
 
 
 if __name__ == "__main__":

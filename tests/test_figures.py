@@ -5,9 +5,9 @@ from slotdriver import calibrate, figures, model
 
 TRACE = """\
 VCD info: dumpfile off
-trace 1 code 128 evenodd -142.32 chop 0 cmp 1
-trace 2 code 64 evenodd -44.78 chop 0 cmp 0
-trace 3 code 32 evenodd 6.53 chop 1 cmp 1
+trace 1 code 128 evenodd -142.32 chop 0 cmp 1 sequencer 1 search 1 tracker 0
+trace 2 code 64 evenodd -44.78 chop 0 cmp 0 sequencer 1 search 1 tracker 0
+trace 3 code 32 evenodd 6.53 chop 1 cmp 1 sequencer 1 search 1 tracker 0
 dcc run=0 seed=1 cycles=3 code=32 done=1 fail=0 chop_changes=1 low=31 high=32 attempts=1 rejected=0
 """
 
@@ -29,8 +29,13 @@ def test_trace_columns():
     assert list(cmp) == [1, 0, 1]
 
 
-@pytest.mark.parametrize("line", ["trace 4 code 33 evenodd 3.73 chop 1", "trace 4 code x evenodd 3.73 chop 1 cmp 1",
-                                  "trace 4 code 33 evenodd nan chop 1 cmp 1", "trace 4 code 33 evenodd 3.7 chop 2 cmp 1"])
+STATES = " sequencer 1 search 2 tracker 0"
+
+
+@pytest.mark.parametrize("line", ["trace 4 code 33 evenodd 3.73 chop 1 cmp 1", "trace 4 code 33 evenodd 3.73 chop 1" + STATES,
+                                  "trace 4 code x evenodd 3.73 chop 1 cmp 1" + STATES,
+                                  "trace 4 code 33 evenodd nan chop 1 cmp 1" + STATES,
+                                  "trace 4 code 33 evenodd 3.7 chop 2 cmp 1" + STATES])
 def test_garbled_trace_line_fails(line):
     with pytest.raises(figures.FigureError):
         figures.parse_trace(TRACE + line + "\n")
