@@ -5,6 +5,11 @@
 // and asks whether it reads "lower", so a firm answer means the null lies more than a code away and
 // the DAC code steps by one towards it. A step that would take the code more than TRACK_REACH from the
 // accepted code abandons tracking with DCC_FAIL and parks the code at the accepted one.
+//
+// Mode changes: every change of the applied code restarts the settle, and nothing is judged while
+// the DCC override (HOLD) holds the code. The threshold search runs only at the accepted code, which
+// is the DAC search's or a loaded one, and a trim that no search found is never used to judge, so
+// clearing the threshold override before a threshold search has passed asks for a recalibration.
 module dcctrack #(
     parameter int STEP_WAIT        = 64,
     parameter int THRESHOLD_WAIT   = 8,
@@ -31,9 +36,11 @@ module dcctrack #(
     input  logic [7:0] SEARCH_CODE,
     input  logic       SEARCH_CHOP,
     output logic [7:0] CODE,
+    output logic [7:0] APPLIED,
     output logic       CHOP,
     output logic [4:0] THRESHOLD,
     output logic       ABANDON,
+    output logic       RECALIBRATE,
     output logic       TRACKING,
     output logic [7:0] STEPS
 );
@@ -45,6 +52,7 @@ module dcctrack #(
     localparam int WAIT_WIDTH = $clog2(THRESHOLD_WAIT + 1);
     localparam int VOTE_WIDTH = $clog2(VOTE_CAP + 1);
     localparam int LEAD_WIDTH = $clog2(LEAD + 1) + 1;
+    localparam logic [9:0] ELAPSED_TOP = '1;
 
     typedef enum logic [2:0] {
         STANDBY,
@@ -57,8 +65,9 @@ module dcctrack #(
     } state_t;
 
     state_t state;
-    logic [7:0] tracked, accepted;
+    logic [7:0] tracked, accepted, applied_before;
     logic [4:0] trim;
+    logic trim_found, threshold_override_before;
     logic [SETTLE_WIDTH-1:0] settled_for;
     logic [9:0] elapsed;
     logic [WAIT_WIDTH-1:0] waited;
@@ -66,18 +75,18 @@ module dcctrack #(
     logic signed [LEAD_WIDTH-1:0] lead;
 
     logic cmp_first, cmp_held;
-    logic trim_start, trim_park, trim_chop, trim_finished, trim_passed;
+    logic trim_start, trim_park, trim_chop, trim_finished, trim_passed, trim_failed;
     logic [4:0] trim_code, base;
     logic [9:0] interval_cycles;
-    logic settled, due, asking, voting, decided, firm_raise, firm_lower;
+    logic moved, settled, due, asking, voting, judging, decided, firm_raise, firm_lower;
     logic signed [LEAD_WIDTH-1:0] next_lead;
     logic [VOTE_WIDTH-1:0] next_votes;
-    logic stepping, upward, at_limit, too_far, abandon;
+    logic stepping, upward, at_limit, too_far, walked_off, interrupted, stopping;
     logic [7:0] target;
 
-    // Threshold search, the DAC search's scheme on the 5-bit trim
-    assign trim_start = state == SETTLING && settled && !THRESHOLD_OVERRIDE_ENABLE && !RESTART && !LOAD;
-    assign trim_park = RESTART || LOAD;
+    // Threshold search, the DAC search's scheme on the 5-bit trim, at the accepted code alone
+    assign trim_start = state == SETTLING && settled && !THRESHOLD_OVERRIDE_ENABLE && !trim_found && !interrupted;
+    assign trim_park = interrupted || (state == TRIMMING && (HOLD || THRESHOLD_OVERRIDE_ENABLE));
 
     dccsearch #(
         .WIDTH          (5),
@@ -108,19 +117,28 @@ module dcctrack #(
             cmp_held <= cmp_first;
         end
 
-    // Interval of 4 x INTERVAL word clocks, 0 acting as 1
+    // Code at the DAC, and its settle. The override's start and end count as changes, and the settle
+    // does not run while the override holds.
+    assign CODE = (state == STANDBY) ? SEARCH_CODE : tracked;
+    assign APPLIED = HOLD ? LOAD_CODE : CODE;
+    assign moved = APPLIED != applied_before;
+    assign settled = settled_for == SETTLE_WIDTH'(STEP_WAIT) && !moved && !HOLD;
+
+    // Interval of 4 x INTERVAL word clocks (0 acting as 1) from the end of the last question, so steps
+    // are at least an interval apart. elapsed holds at its top, above any interval, however long
+    // tracking was off.
     assign interval_cycles = {(INTERVAL == 8'd0) ? 8'd1 : INTERVAL, 2'b00};
-    assign settled = settled_for == SETTLE_WIDTH'(STEP_WAIT);
-    assign due = elapsed + 10'd1 >= interval_cycles;
+    assign due = elapsed >= interval_cycles;
 
     // Sequential vote on CMP with the threshold a step off; CHOP is low, so CMP high asks to raise
     assign asking = state == ASKING_UP || state == ASKING_DOWN;
     assign voting = waited == WAIT_WIDTH'(THRESHOLD_WAIT);
+    assign judging = asking && voting && ENABLE && !HOLD;
     assign next_lead = cmp_held ? lead + 1'b1 : lead - 1'b1;
     assign next_votes = votes + 1'b1;
     assign firm_raise = next_lead >= LEAD_WIDTH'(LEAD);
     assign firm_lower = next_lead <= -LEAD_WIDTH'(LEAD);
-    assign decided = asking && voting && (firm_raise || firm_lower || next_votes >= VOTE_WIDTH'(VOTE_CAP));
+    assign decided = judging && (firm_raise || firm_lower || next_votes >= VOTE_WIDTH'(VOTE_CAP));
 
     // One step towards the null, none past codes 1 and 254, and none beyond the reach
     assign upward = state == ASKING_UP;
@@ -128,107 +146,131 @@ module dcctrack #(
     assign at_limit = upward ? tracked >= HIGHEST_CODE : tracked <= LOWEST_CODE;
     assign target = upward ? tracked + 8'd1 : tracked - 8'd1;
     assign too_far = (target > accepted ? target - accepted : accepted - target) > 8'(TRACK_REACH);
-    assign abandon = (state == TRIMMING && trim_finished && !trim_passed) || (stepping && !at_limit && too_far);
-    assign ABANDON = abandon && !RESTART && !LOAD;
+    assign walked_off = stepping && !at_limit && too_far;
+
+    // Clearing the threshold override with no trim found leaves nothing to judge with
+    assign RECALIBRATE = threshold_override_before && !THRESHOLD_OVERRIDE_ENABLE && !trim_found
+                         && (state == WAITING || asking) && !RESTART && !LOAD;
+    assign interrupted = RESTART || LOAD || RECALIBRATE;
+
+    // DCC_FAIL comes on the same edge as the park, and only where the state machine parks
+    assign trim_failed = state == TRIMMING && !HOLD && !THRESHOLD_OVERRIDE_ENABLE && trim_finished && !trim_passed;
+    assign stopping = (trim_failed || walked_off) && !interrupted;
+    assign ABANDON = stopping;
 
     always_ff @(posedge WCLK or posedge RST)
         if (RST) begin
             state <= STANDBY;
             tracked <= 8'd128;
             accepted <= 8'd128;
+            applied_before <= 8'd128;
             trim <= THRESHOLD_CENTRE;
+            trim_found <= 1'b0;
+            threshold_override_before <= 1'b0;
             settled_for <= '0;
             elapsed <= '0;
             waited <= '0;
             votes <= '0;
             lead <= '0;
             STEPS <= 8'd0;
-        end else if (RESTART) begin
-            state <= STANDBY;
-            trim <= THRESHOLD_CENTRE;
-            STEPS <= 8'd0;
-        end else if (LOAD) begin
-            // The code moves at once, so the filter settles before the first judgement
-            state <= WAITING;
-            tracked <= LOAD_CODE;
-            accepted <= LOAD_CODE;
-            settled_for <= '0;
-            elapsed <= '0;
-            STEPS <= 8'd0;
         end else begin
-            if (!settled)
+            applied_before <= APPLIED;
+            threshold_override_before <= THRESHOLD_OVERRIDE_ENABLE;
+            if (moved || HOLD)
+                settled_for <= '0;
+            else if (!settled)
                 settled_for <= settled_for + 1'b1;
-            if (elapsed != 10'h3FF)
+            if (elapsed != ELAPSED_TOP)
                 elapsed <= elapsed + 10'd1;
 
-            case (state)
-                // The DAC search ends on a confirmation code, so the filter settles at the accepted code first
-                STANDBY:
-                    if (DONE) begin
-                        state <= SETTLING;
-                        tracked <= SEARCH_CODE;
-                        accepted <= SEARCH_CODE;
-                        settled_for <= '0;
-                        STEPS <= 8'd0;
-                    end
-                SETTLING:
-                    if (settled) begin
-                        if (THRESHOLD_OVERRIDE_ENABLE)
+            if (RESTART || RECALIBRATE) begin
+                state <= STANDBY;
+                trim <= THRESHOLD_CENTRE;
+                trim_found <= 1'b0;
+                STEPS <= 8'd0;
+            end else if (LOAD) begin
+                // The loaded code is the accepted one, and a trim found stays
+                state <= SETTLING;
+                tracked <= LOAD_CODE;
+                accepted <= LOAD_CODE;
+                settled_for <= '0;
+                STEPS <= 8'd0;
+            end else if (stopping) begin
+                state <= STOPPED;
+                tracked <= accepted;
+                waited <= '0;
+                votes <= '0;
+                lead <= '0;
+            end else
+                case (state)
+                    // The DAC search ends on a confirmation code, so the filter settles at the accepted code first
+                    STANDBY:
+                        if (DONE) begin
+                            state <= SETTLING;
+                            tracked <= SEARCH_CODE;
+                            accepted <= SEARCH_CODE;
+                            settled_for <= '0;
+                            STEPS <= 8'd0;
+                        end
+                    SETTLING:
+                        if (settled) begin
+                            if (THRESHOLD_OVERRIDE_ENABLE || trim_found) begin
+                                state <= WAITING;
+                                elapsed <= '0;
+                            end else
+                                state <= TRIMMING;
+                        end
+                    // The override stops the search: a DCC override until its release and a new settle,
+                    // a threshold override for good
+                    TRIMMING:
+                        if (HOLD)
+                            state <= SETTLING;
+                        else if (THRESHOLD_OVERRIDE_ENABLE) begin
                             state <= WAITING;
-                        else
-                            state <= TRIMMING;
-                        elapsed <= '0;
-                    end
-                TRIMMING:
-                    if (trim_finished) begin
-                        if (trim_passed) begin
+                            elapsed <= '0;
+                        end else if (trim_finished) begin
                             state <= WAITING;
                             trim <= trim_code;
+                            trim_found <= 1'b1;
                             elapsed <= '0;
-                        end else
-                            state <= STOPPED;
-                    end
-                WAITING:
-                    if (ENABLE && !HOLD && settled && due) begin
-                        state <= ASKING_UP;
-                        elapsed <= '0;
-                        waited <= '0;
-                        votes <= '0;
-                        lead <= '0;
-                    end
-                ASKING_UP, ASKING_DOWN:
-                    if (!ENABLE || HOLD)
-                        state <= WAITING;
-                    else if (!voting)
-                        waited <= waited + 1'b1;
-                    else if (!decided) begin
-                        votes <= next_votes;
-                        lead <= next_lead;
-                    end else begin
-                        waited <= '0;
-                        votes <= '0;
-                        lead <= '0;
-                        if (stepping && !at_limit && too_far) begin
-                            state <= STOPPED;
-                            tracked <= accepted;
-                        end else if (stepping && !at_limit) begin
+                        end
+                    WAITING:
+                        if (ENABLE && settled && due) begin
+                            state <= ASKING_UP;
+                            waited <= '0;
+                            votes <= '0;
+                            lead <= '0;
+                        end
+                    ASKING_UP, ASKING_DOWN:
+                        if (!ENABLE || HOLD)
                             state <= WAITING;
-                            tracked <= target;
-                            settled_for <= '0;
-                            if (STEPS != 8'hFF)
-                                STEPS <= STEPS + 8'd1;
-                        end else if (upward && !stepping)
-                            state <= ASKING_DOWN;
-                        else
-                            state <= WAITING;
-                    end
-                default: ;
-            endcase
+                        else if (!voting)
+                            waited <= waited + 1'b1;
+                        else if (!decided) begin
+                            votes <= next_votes;
+                            lead <= next_lead;
+                        end else begin
+                            waited <= '0;
+                            votes <= '0;
+                            lead <= '0;
+                            if (upward && !stepping)
+                                state <= ASKING_DOWN;
+                            else begin
+                                state <= WAITING;
+                                elapsed <= '0;
+                                if (stepping && !at_limit) begin
+                                    tracked <= target;
+                                    if (STEPS != 8'hFF)
+                                        STEPS <= STEPS + 8'd1;
+                                end
+                            end
+                        end
+                    default: ;
+                endcase
         end
 
-    // Lines to the DAC, the chop switches and the threshold trim
+    // Lines to the chop switches and the threshold trim
     assign base = THRESHOLD_OVERRIDE_ENABLE ? THRESHOLD_OVERRIDE : trim;
-    assign CODE = (state == STANDBY) ? SEARCH_CODE : tracked;
     assign CHOP = (state == STANDBY) ? SEARCH_CHOP : (state == TRIMMING) ? trim_chop : 1'b0;
     assign TRACKING = (state == WAITING || asking) && ENABLE && !HOLD;
 
@@ -245,8 +287,13 @@ module dcctrack #(
         if (!RST) begin
             assert (!$isunknown(CODE) && !$isunknown(THRESHOLD)) else $error("tracking lines unknown");
             assert (!asking || !CHOP) else $error("tracking judged with CHOP high");
+            assert (!judging || THRESHOLD_OVERRIDE_ENABLE || trim_found || RECALIBRATE)
+                else $error("tracking judged with a threshold trim that no search found");
+            assert (!(trim_start || state == TRIMMING) || tracked == accepted)
+                else $error("threshold search at code %0d, away from the accepted %0d", tracked, accepted);
             assert (state == STANDBY || (tracked > accepted ? tracked - accepted : accepted - tracked) <= 8'(TRACK_REACH))
                 else $error("tracked code %0d beyond reach of the accepted %0d", tracked, accepted);
+            assert (state != STOPPED || tracked == accepted) else $error("stopped with the code unparked");
         end
 `endif
 

@@ -2,7 +2,9 @@
 // calibration attempts until one passes (DONE) or the cycle count from reset reaches TIMEOUT, when it
 // parks the code and flags FAIL and TIMED_OUT. Either way it then stays in the run state with READY set.
 // In that state the tracking can still give up (ABANDON), which swaps DONE for FAIL, and a tracking
-// load (LOAD) ends any calibration at once with DONE set.
+// load (LOAD) ends any calibration at once with DONE set. A DCC override (HOLD) during the settle or
+// the search parks the search, since the code it judges is not applied, and its release restarts
+// calibration from the settle.
 module sequencer #(
     parameter int SETTLE  = 256,
     parameter int TIMEOUT = 4096
@@ -11,6 +13,7 @@ module sequencer #(
     input  logic RST,
     input  logic RESTART,
     input  logic LOAD,
+    input  logic HOLD,
     input  logic ABANDON,
     input  logic FINISHED,
     input  logic PASSED,
@@ -28,18 +31,22 @@ module sequencer #(
     typedef enum logic [1:0] {
         SETTLING,
         CALIBRATING,
-        RUNNING
+        RUNNING,
+        HELD
     } state_t;
 
     state_t state;
     logic [WIDTH-1:0] cycles;
-    logic expiring;
+    logic expiring, holding, released;
 
-    // Cycles from reset, held at TIMEOUT
+    assign holding = HOLD && (state == SETTLING || state == CALIBRATING) && !RESTART && !LOAD;
+    assign released = state == HELD && !HOLD && !RESTART && !LOAD;
+
+    // Cycles from reset, or from a restart or a release, held at TIMEOUT
     always_ff @(posedge WCLK or posedge RST)
         if (RST)
             cycles <= '0;
-        else if (RESTART)
+        else if (RESTART || released)
             cycles <= '0;
         else if (cycles != WIDTH'(TIMEOUT))
             cycles <= cycles + 1'b1;
@@ -63,8 +70,13 @@ module sequencer #(
                 DONE <= 1'b1;
                 FAIL <= 1'b0;
                 TIMED_OUT <= 1'b0;
-            end else
+            end else if (holding)
+                state <= HELD;
+            else
                 case (state)
+                    HELD:
+                        if (released)
+                            state <= SETTLING;
                     SETTLING:
                         if (cycles == WIDTH'(SETTLE_LAST)) begin
                             state <= CALIBRATING;
@@ -90,9 +102,10 @@ module sequencer #(
 
     assign READY = state == RUNNING;
 
-    // The search parks its code on the edge that sets FAIL, so STATUS and DCC_CODE never disagree
-    assign expiring = state == CALIBRATING && !RESTART && !LOAD && cycles == WIDTH'(TIMEOUT - 1);
-    assign PARK = expiring && !(FINISHED && PASSED);
+    // The search parks its code on the edge that sets FAIL, so STATUS and DCC_CODE never disagree, and
+    // stops on the edge that the override is seen
+    assign expiring = state == CALIBRATING && !RESTART && !LOAD && !HOLD && cycles == WIDTH'(TIMEOUT - 1);
+    assign PARK = (expiring && !(FINISHED && PASSED)) || holding;
 
 `ifndef SYNTHESIS
     always @(posedge WCLK or posedge RST)

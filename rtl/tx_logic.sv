@@ -34,7 +34,7 @@ module tx_logic #(
     logic [7:0] override, code, applied, interval, steps, search_code;
     logic [4:0] threshold_override, threshold;
     logic start, park, finished, passed, search_chop;
-    logic ready, done, fail, timed_out, tracking, abandon;
+    logic ready, done, fail, timed_out, tracking, abandon, recalibrate, restarting;
     logic [15:0] pattern, word;
     logic reset, word_reset;
 
@@ -74,14 +74,19 @@ module tx_logic #(
         .THRESHOLD                 (threshold)
     );
 
+    // A restart asked for in CONTROL, or by the tracker when the threshold override is cleared before
+    // any threshold search has passed
+    assign restarting = restart || recalibrate;
+
     sequencer #(
         .SETTLE  (SETTLE),
         .TIMEOUT (TIMEOUT)
     ) bringup (
         .WCLK      (WCLK),
         .RST       (word_reset),
-        .RESTART   (restart),
+        .RESTART   (restarting),
         .LOAD      (load),
+        .HOLD      (override_enable),
         .ABANDON   (abandon),
         .FINISHED  (finished),
         .PASSED    (passed),
@@ -125,16 +130,16 @@ module tx_logic #(
         .SEARCH_CODE               (search_code),
         .SEARCH_CHOP               (search_chop),
         .CODE                      (code),
+        .APPLIED                   (applied),
         .CHOP                      (CHOP),
         .THRESHOLD                 (threshold),
         .ABANDON                   (abandon),
+        .RECALIBRATE               (recalibrate),
         .TRACKING                  (tracking),
         .STEPS                     (steps)
     );
 
     // Analog controls
-    assign applied = override_enable ? override : code;
-
     dccdecode trim (
         .CODE (applied),
         .SIGN (SIGN),

@@ -165,8 +165,15 @@ def test_threshold_override_drives_every_code(bench):
 
 def test_tracking_load_sets_done_and_takes_the_override(bench):
     status, code, control = (int(row[1], 16) for row in fields(bench, "loaded"))
-    # READY, DCC_DONE and TRACKING; DCC_FAIL and the time-out cleared; the load bit reads 0
-    assert (status, code, control) == (0x13, 77, 0x22)
+    # READY and DCC_DONE, with TRACKING after the threshold search; DCC_FAIL and the time-out cleared;
+    # the load bit reads 0
+    assert (status, code, control) == (0x03, 77, 0x22)
+
+
+def test_tracking_load_with_no_trim_runs_the_threshold_search_at_the_loaded_code(bench):
+    # CMP held low fails that search: READY and DCC_FAIL, the code parked at the loaded one
+    status, code = (int(row[1], 16) for row in fields(bench, "trimfail"))
+    assert (status, code) == (0x05, 77)
 
 
 def test_words_on_ser(bench):
@@ -735,11 +742,14 @@ def test_tracking_arguments(tmp_path):
 
 def test_parse_tracks():
     line = ("track run=0 seed=3 steps=4 code=38 accepted=37 lowest=36 highest=39 excursion=2 threshold=15 "
-            "worst_evenodd=3.310 null_distance=0.555 null=37.445 done=1 fail=0 tracking=1 interval=64 recalibration=-1\n")
+            "worst_evenodd=3.310 null_distance=0.555 null=37.445 done=1 fail=0 tracking=1 interval=64 recalibration=-1 "
+            "least_gap=283 judged_held=0 least_settle=64 unparked=0 dones=2 first_done=1638 first_fail=-1\n")
     (track,) = calibrate.parse_tracks(line).values()
     assert (track.steps, track.code, track.accepted, track.excursion, track.threshold) == (4, 38, 37, 2, 15)
     assert (track.worst_evenodd_ps, track.null_distance, track.null) == (3.31, 0.555, 37.445)
     assert (track.done, track.fail, track.tracking, track.recalibration) == (True, False, True, -1)
+    assert (track.least_gap, track.judged_held, track.least_settle, track.unparked) == (283, 0, 64, 0)
+    assert (track.dones, track.first_done, track.first_fail) == (2, 1638, -1)
     with pytest.raises(calibrate.CalibrationError):
         calibrate.parse_tracks(line + line)
 
@@ -783,7 +793,8 @@ def test_tracking_follows_a_ramp_between_two_tables(model_folder):
 @pytest.mark.parametrize("level", [0, 1])
 def test_stuck_comparator_after_done_cannot_walk_the_code_away(model_folder, level):
     reach = logic.track_reach()
-    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=(reach + 4) * 256, stuck_after=level, threshold_override=16)
+    # A step an interval (256 word clocks) and its two questions
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=(reach + 4) * 320, stuck_after=level, threshold_override=16)
     track = calibrate.run(model_folder, linear_table(120.4), SENSOR, 0.0, tracking=tracking).track
     assert track.fail and not track.done and not track.tracking
     assert track.code == track.accepted and track.excursion == reach and track.steps == reach
@@ -839,3 +850,115 @@ def test_tracking_stops_at_codes_1_and_254(tmp_path, load, level, stop):
     track = calibrate.run(tmp_path, linear_table(128.4), SENSOR, 0.0, tracking=tracking).track
     assert track.code == stop and track.steps == 2 and track.done and not track.fail and track.tracking
     assert track.interval == 8
+
+
+# Mode changes: scheduled writes and duty steps, the model's monitors and the cases
+
+def test_event_lines_and_refusals(tmp_path):
+    assert calibrate.write("done", 5, calibrate.OVERRIDE, 77).line() == "done 5 write 2 77"
+    assert calibrate.duty_step("reset", 100, -3.5).line() == "reset 100 shift -3.5"
+    for broken in (calibrate.write("start", 5, 0, 1), calibrate.write("done", 0, 0, 1), calibrate.write("done", 5, 16, 1),
+                   calibrate.write("done", 5, 0, 256), calibrate.duty_step("done", 5, math.nan),
+                   calibrate.Event("done", 5)):
+        with pytest.raises(calibrate.CalibrationError):
+            broken.line()
+    tracking = calibrate.Tracking(ideal_rows(), cycles=10, schedule=(calibrate.write("reset", 30, 5, 9),))
+    assert "+schedule=dcc_schedule.txt" in tracking.arguments(tmp_path)
+    assert (tmp_path / "dcc_schedule.txt").read_text().splitlines()[1:] == ["reset 30 write 5 9"]
+
+
+def test_scheduled_restart_lands_on_its_word_clock(model_folder):
+    # Taken on edge 300, the restart starts the settle count again on edge 301
+    running = calibrate.CONTROL_RUNNING
+    plain = calibrate.run(model_folder, linear_table(70.4), SENSOR, 0.0,
+                          tracking=calibrate.Tracking(ideal_rows(2.0), cycles=100))
+    restarted = calibrate.run(model_folder, linear_table(70.4), SENSOR, 0.0, tracking=calibrate.Tracking(
+        ideal_rows(2.0), cycles=100, schedule=(calibrate.write("reset", 300, calibrate.CONTROL,
+                                                               running | calibrate.RESTART_BIT),)))
+    assert restarted.track.first_done == plain.track.first_done + 301
+
+
+def test_duty_step_moves_the_null_and_tracking_follows(model_folder):
+    table = linear_table(70.4)
+    step = calibrate.duty_step("done", 100, -2.5 * 4)
+    track = calibrate.run(model_folder, table, SENSOR, 0.0,
+                          tracking=calibrate.Tracking(ideal_rows(2.0), cycles=3000, schedule=(step,))).track
+    assert track.null == pytest.approx(calibrate.null_code(calibrate.shifted(table, -10.0), SENSOR), abs=0.01)
+    assert abs(track.code - track.null) <= 1 and track.steps >= 3 and track.least_gap >= 256
+
+
+def test_monitor_counts_votes_under_the_override(model_folder, tmp_path):
+    # A DCC override through the power-up search, released at word clock 1200
+    running = calibrate.CONTROL_RUNNING
+    schedule = (calibrate.write("reset", 500, calibrate.CONTROL, running | calibrate.OVERRIDE_BIT),
+                calibrate.write("reset", 1200, calibrate.CONTROL, running))
+    tracking = calibrate.Tracking(ideal_rows(2.0), cycles=600, schedule=schedule)
+    track = calibrate.run(model_folder, linear_table(70.4), SENSOR, 0.0, tracking=tracking).track
+    assert track.judged_held == 0 and track.least_settle >= 64 and track.done
+    assert track.first_done == 1200 + 1 + 1638
+    # Deliberate test bug on a copy of the RTL: the sequencer never sees the override
+    broken = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", broken)
+    top = broken / "tx_logic.sv"
+    top.write_text(top.read_text().replace(".HOLD      (override_enable),", ".HOLD      (1'b0),"))
+    track = calibrate.run(tmp_path / "model", linear_table(70.4), SENSOR, 0.0, rtl_folder=broken, tracking=tracking).track
+    assert track.judged_held > 0 and track.least_settle < 64
+
+
+def test_walk_points_from_a_trace():
+    rows = [(1, 0, 0, 0, 0), (2, 0, 1, 1, 0), (3, 0, 1, 2, 0), (4, 1, 1, 1, 0), (5, 1, 1, 3, 0), (6, 1, 2, 0, 1),
+            (7, 0, 2, 0, 2), (8, 0, 2, 0, 3), (9, 0, 2, 0, 4), (10, 0, 2, 0, 5)]
+    text = "\n".join(f"trace {cycle} code 128 evenodd 1.00 chop {chop} cmp 0 sequencer {sequencer} search {search} "
+                     f"tracker {tracker}" for cycle, chop, sequencer, search, tracker in rows) + "\n"
+    points = logic.walk_points(text)
+    assert points == {name: cycle + logic.WALK_INTO for name, cycle in (
+        ("settle", 1), ("search-low", 2), ("confirm-low", 3), ("search-high", 4), ("confirm-high", 5),
+        ("threshold-settle", 6), ("threshold-search", 7), ("waiting", 8), ("asking-up", 9), ("asking-down", 10))}
+    with pytest.raises(calibrate.CalibrationError, match="asking-down"):
+        logic.walk_points(text.replace("tracker 5", "tracker 3"))
+    with pytest.raises(calibrate.CalibrationError):
+        logic.walk_points("nothing\n")
+
+
+def test_mode_cases_cover_the_findings():
+    found = logic.mode_cases()
+    assert {case.finding for case in found} == {"DR34", "DR35", "DR36", "DR38", "DR40"}
+    assert all(sum(case.finding == finding and case.corner == corner for case in found) >= 1
+               for finding in ("DR34", "DR35", "DR36", "DR38", "DR40") for corner in logic.CORNERS)
+    walk = logic.walk_cases({"settle": 3, "waiting": 1900})
+    assert len(walk) == 2 * len(logic.WALK_WRITES)
+    assert {case.expect for case in walk if case.recipe == "load-off"} == {"either", "track"}
+
+
+def test_reach_on_disable_turns_tracking_off_on_the_edge_before_the_fail():
+    case = next(case for case in logic.mode_cases() if case.recipe == "reach-on-disable")
+    table, rows = linear_table(70.4), ideal_rows(1.3)
+    first = logic.mode_schedule(case, table, SENSOR, rows, 0.0)
+    second = logic.mode_schedule(case, table, SENSOR, rows, 0.0, first_fail=8000)
+    extra = second[len(first):]
+    assert [(event.anchor, event.cycle, event.address) for event in extra] == [
+        ("reset", 7999, calibrate.CONTROL), ("reset", 8999, calibrate.CONTROL)]
+    assert not extra[0].value & calibrate.TRACK_BIT and extra[1].value & calibrate.TRACK_BIT
+    assert all(event.value & calibrate.THRESHOLD_OVERRIDE_BIT for event in extra)
+
+
+def test_judge_mode_verdicts():
+    case = logic.ModeCase("x", "DR35", "typ", 0.0, "override-window", "track")
+    rows = ideal_rows(1.3)
+
+    def result(**changes):
+        fields = dict(steps=1, code=50, accepted=50, lowest=49, highest=50, excursion=1, threshold=16,
+                      worst_evenodd_ps=2.0, null_distance=0.4, null=49.9, done=True, fail=False, tracking=True,
+                      interval=64, least_gap=300, judged_held=0, least_settle=64, unparked=0, dones=1)
+        fields.update(changes)
+        return calibrate.Result(50, 1638, True, False, 0.0, track=calibrate.Track(**fields))
+
+    assert logic.judge_mode(case, result(), rows, 0.0, 64) == []
+    for changes in (dict(judged_held=3), dict(least_settle=9), dict(unparked=2), dict(least_gap=200),
+                    dict(code=52), dict(fail=True, done=False), dict(tracking=False)):
+        assert logic.judge_mode(case, result(**changes), rows, 0.0, 64) != [], changes
+    failing = logic.ModeCase("y", "DR40", "typ", 0.0, "load-none-off", "fail")
+    assert logic.judge_mode(failing, result(done=False, fail=True, tracking=False, code=53, accepted=53), rows, 0.0,
+                            64) == []
+    assert logic.judge_mode(failing, result(done=False, fail=True, code=52, accepted=53), rows, 0.0, 64) != []
+    assert logic.judge_mode(case, calibrate.Result(50, 4097, False, True, 0.0), rows, 0.0, 64) != []

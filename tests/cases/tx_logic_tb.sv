@@ -163,13 +163,26 @@ module tx_logic_tb;
                 read("restarted", 4'd3);
             end
         end
-        // A tracking load after the time-out: the override code is taken, DONE set, FAIL and time-out clear
+        // A tracking load after the time-out: the override code is taken, DONE set, FAIL and time-out clear.
+        // No trim has been found, so the threshold search runs at the loaded code, where CMP held low
+        // fails it and the code stays parked there.
         write(4'd2, 8'd77);
         write(4'd0, 8'b1010_0010);
         @(posedge wclk);
         read("loaded", 4'd3);
         read("loaded", 4'd4);
         read("loaded", 4'd0);
+        begin
+            int cycles;
+            cycles = 0;
+            address = 4'd3;
+            while (rdata[2] !== 1'b1 && cycles < 2000) begin
+                @(posedge wclk);
+                #10 cycles++;
+            end
+            read("trimfail", 4'd3);
+            read("trimfail", 4'd4);
+        end
         $display("end");
         $finish;
     end
