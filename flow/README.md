@@ -11,7 +11,7 @@ sign-off), never in this folder.
 | config.mk | the flow's settings (DESIGN_CONFIG) |
 | tx_logic.sdc | clocks, derate, drivers, loads and port delays, each with its reason |
 | wclk.tcl | finds the cell that drives WCLK, for the SDC and the clock-tree hooks |
-| pre_cts.tcl, post_cts.tcl | hold that cell through the tree, then read the SDC again and repair timing |
+| pre_cts.tcl, post_cts.tcl | size that cell up and hold it through the tree, then read the SDC again and repair timing |
 | make_tracks.tcl, fastroute.tcl | tracks on the cells' grid, and the global router's layer adjustment |
 | corner.tcl | one timing session on 6_final.odb and its SPEF with one Liberty corner |
 | clock_to_output.txt | CK312 to the SER and WCLK ports at each corner, generated, read by slotdriver/rtl.py |
@@ -42,30 +42,30 @@ and the core's tree) and the other outputs 10 fF.
 
 ## Results
 
-`make flow` takes about 8 minutes on this machine with the other cores busy. It runs on up to 4 threads, since the routed database is the same whatever the thread count and OpenROAD's idle threads still take CPU (907 CPU s on 8 threads against 790 on 4, with the same figures). These figures are from `signoff sim signoff/tx.toml flow
---corner typ` (routed layout, the flow's extraction), with the post decode to segment enables and the
-/2 flop's copy for the byte select (Notes).
+`make flow` takes about 7 minutes on this machine. It runs on up to 4 threads, since the routed database is the same whatever the thread count and OpenROAD's idle threads still take CPU (907 CPU s on 8 threads against 790 on 4, with the same figures). These figures are from `make flow` on the logic with the mode-change rules of tracking and the 4x WCLK source inverter (Notes), routed layout and the flow's extraction, 672 CPU seconds.
 
 | Figure | Slow | Fast | Typical | Limit |
 |---|---|---|---|---|
-| Worst setup slack (ns) | 0.284 | 1.405 | 1.001 | at least 0 at slow and fast |
-| Worst hold slack (ns) | 0.157 | 0.110 | 0.126 | at least 0 at slow and fast |
+| Worst setup slack (ns) | 0.199 | 1.391 | 0.990 | at least 0 at slow and fast |
+| Worst hold slack (ns) | 0.182 | 0.123 | 0.162 | at least 0 at slow and fast |
 | Routing violations | 0 | | | 0 |
-| CK312 to SER, earliest to latest (ps) | 608 to 708 | 259 to 303 | 382 to 450 | |
-| CK312 to WCLK, earliest to latest (ps) | 1128 to 1280 | 474 to 545 | 714 to 813 | |
+| CK312 to SER, earliest to latest (ps) | 613 to 711 | 264 to 306 | 388 to 454 | |
+| CK312 to WCLK, earliest to latest (ps) | 1124 to 1315 | 479 to 566 | 709 to 841 | |
 
 The slow and fast columns are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
-layout holds 1368 cells (fill left out) with 135 flops on a 40,966 um2 core, and the bench took 714
-CPU seconds on 3 threads. Setup at slow is set by DATA, which the core launches on WCLK and the 16:8
-stage takes on the next CK312 rise.
+layout holds 3055 cells (fill left out) with 277 flops on a 90,016 um2 core. Setup at slow is set by
+the paths that the core launches on WCLK and the 16:8 stage takes on the next CK312 rise (DATA, and
+the polarity and PRBS select ahead of it), so WCLK's latency at the port comes straight off their
+slack.
 
 RST is asynchronous, but div2cmos gives CK312's first rise 0.2 to 0.65 ns after RST falls, sooner
 than the routed reset tree (about 0.7 ns at typical) reaches every flop. So RST sets only a two-flop
 synchroniser on CK312 (rtl/resetsync.sv), which releases every other flop on the second CK312 rise,
 and the flow times that release as recovery and removal (0.43 and 1.22 ns of slack at slow).
 
-The logic draws 3.57 mW at typical in the same run. It is kept out of the lane's energy figure
-(15.79 pJ/bit at typical), and added to it would bring 1.43 pJ/bit more.
+The logic draws 8.44 mW at typical in the same run, with every input toggling 0.1 times a clock
+period. It is kept out of the lane's energy figure (15.85 pJ/bit at typical), and added to it would
+bring 3.4 pJ/bit more.
 
 ## Delays in the lane
 
@@ -85,6 +85,10 @@ flat 0.3 ns estimate, the lane's eye moved by 1 mV or less and its even/odd by 0
   one session. Any two of the three ran.
 - The /2 flop resets high, so synthesis gives WCLK a flop and an inverter. The generated clock sits
   on that inverter, and PRE_CTS_TCL marks it dont_touch so that repair_clock_inverters keeps it.
+- abc maps the WCLK inverter as sg13g2_inv_1, which drives both halves of the WCLK tree. With the
+  tracking's mode-change logic (277 flops) that put CK312 to WCLK at slow at 1.61 ns and the slow
+  setup slack at -0.012 ns. PRE_CTS_TCL puts a sg13g2_inv_4 in its place before the tree is built,
+  which gives 1.31 ns and +0.199 ns.
 - The /2 flop drives only the WCLK inverter, and ser16to8's byte select takes a copy of the flop.
   While the select's 16 loads shared the flop, abc put two or three buffers ahead of the inverter,
   and WCLK's latency moved with any change elsewhere in the logic. The post decode to segment
