@@ -85,20 +85,26 @@ is in doc/runtime.rst.
        and one each has a clock past the rail, a stuck-low and a stuck-high comparator. Each case
        runs once without noise in Icarus and in Verilator. Then every case but the stuck ones runs
        with comparator noise in Verilator, 40 runs each and 1000 at fast 42 %, fast 58 % and typical
-       50 %, each run with its own seed. Then 21 tracking cases on the 42 % tables and the ideal
+       50 %, each run with its own seed. Then 21 tracking cases on the 42 % tables and the measured
        threshold tables of tests/cases: the code held for 100,000 word clocks at the bench's noise
-       at both corners and offsets of 0 and plus and minus 10 mV; a ramp between the typical tables
-       (hot end) and the fast ones (cold end), 50,000 word clocks each way with calibration at the
-       cold end, at the same offsets, until slow and cold tables are committed; a comparator stuck
-       low and high from DCC_DONE, with the threshold search and with it skipped by the override; a
-       restart during tracking; and a tracking load three codes off the null with the threshold
-       override that cancels the offset. The cases without noise run in Icarus and in Verilator,
-       which must agree. A missed tracking case is listed on stderr and in tracking_misses, and does
-       not count in failures.
+       at both corners and offsets of 0 and plus and minus 10 mV; a ramp between the slow tables
+       (hot end) and the cold ones, 50,000 word clocks each way with calibration at the cold end, at
+       the same offsets; a comparator stuck low and high from DCC_DONE, with the threshold search and
+       with it skipped by the override; a restart during tracking; and a tracking load three codes
+       off the null with the threshold override that cancels the offset. Then 107 mode-change cases
+       of register writes at given word clocks (design.rst, Mode changes in the logic bench): the
+       design review's sequences at both corners in Icarus and Verilator, and a walk of nine writes
+       through each of ten states of an undisturbed run at typical, with a restart timed to the DAC
+       search's end, in Verilator. The cases without
+       noise run in Icarus and in Verilator, which must agree. A missed tracking or mode-change case
+       is listed on stderr and in tracking_misses or mode_misses, and does not count in failures.
      - failures (of 116 cases), cases, noise_mv, slow_noise_mv, spread_limit, must_fail_offset_mv,
        worst_false_fail_bound_pct, far_codes, tracking_cases, tracking_misses,
-       tracking_excursion_max (largest excursion of the hold and ramp cases), a line for each noisy
-       condition and one for each tracking case with its largest DAC excursion
+       tracking_excursion_max (largest excursion of the hold and ramp cases), tracking_least_gap
+       (least word clocks between two steps of the hold cases), mode_cases, mode_misses, a line for
+       each noisy condition, one for each tracking case with its largest DAC excursion and least gap,
+       and one for each mode-change case with its votes under the override, least settle before a
+       vote, word clocks unparked, DCC_DONE rises and end state
    * - reset (command)
      - tx_logic in Icarus from power-up with every flop unknown.
      - unknown_outputs (of 160 output bits: RDATA at 16 addresses and every control line)

@@ -110,7 +110,7 @@ Registers
      - post code 0 to 13 (12); larger values are held at 13
    * - 2
      - DCC_OVERRIDE
-     - trim code used while the override is enabled, and the code a tracking load starts from (128)
+     - trim code applied while the override is enabled, and the code a tracking load takes (128)
    * - 3
      - STATUS
      - bit 0 READY, bit 1 DCC_DONE, bit 2 DCC_FAIL, bit 3 time-out, bit 4 tracking (read only)
@@ -126,11 +126,13 @@ Registers
      - tracking steps since DCC_DONE or the last tracking load, held at 255 (read only)
    * - 7
      - THRESHOLD
-     - comparator threshold trim code applied now, 16 adds nothing (read only)
+     - comparator threshold trim code applied now, 16 adds nothing and is used through the DAC
+       search (read only)
    * - 8
      - THRESHOLD_OVERRIDE
-     - threshold trim code used while the threshold override is enabled, 5 bits (16). An override
-       enabled at DCC_DONE skips the threshold search.
+     - threshold trim code used from DCC_DONE on while the threshold override is enabled, 5 bits
+       (16). An override enabled when the threshold search would start skips it, and one set during
+       the search ends it.
 
 Writes to read-only addresses are ignored, and addresses 9 to 15 read 0.
 
@@ -140,9 +142,20 @@ cannot, with the code parked at the last mean. After DCC_DONE the logic holds th
 comparator's threshold with a chopped search of its own, and then tracks the duty in the background
 while data flows, one code step at a time (How the slice works, Threshold trim and tracking). A failed
 threshold search, or tracking that would take the code more than 27 codes from the code DCC_DONE
-accepted, clears DCC_DONE, sets DCC_FAIL and parks the code at the accepted one. A restart is always
-the whole calibration from reset state. A tracking load takes DCC_OVERRIDE as the applied and
-accepted code, sets DCC_DONE and starts tracking from it at once with the threshold as it stands.
+accepted, clears DCC_DONE, sets DCC_FAIL and parks the code at the accepted one on the same edge. A
+restart is always the whole calibration from reset state. A tracking load takes DCC_OVERRIDE as the
+applied and accepted code and sets DCC_DONE. It keeps a trim that a threshold search has found, and
+with none it runs the threshold search at the loaded code, which fails its spread check more than
+about a code from the null.
+
+Registers may be written in any order and at any moment. Every change of the applied code, a DCC
+override's start and end included, restarts a 64 word clock settle before the comparator is read
+again, and nothing is judged while the DCC override is enabled. An override enabled during the settle
+count or the search restarts calibration when it is released, so READY and DCC_DONE stay low until
+the new search ends. A restart stops the running search at once. Tracking resumes at the next interval however long it was switched off or
+overridden, and two steps are always more than an interval apart. Clearing the threshold override
+before any threshold search has passed restarts calibration, because a trim that no search found is
+never used to judge.
 
 Operating conditions
 --------------------

@@ -217,9 +217,10 @@ threshold one step down, waits 8 word clocks and takes sequential votes as the s
 a code above the applied code, and the code steps up by one. If not, it moves the threshold one step
 up and asks for a firm "lower" the same way, which steps the code down by one. A vote run that
 reaches 95 votes without a lead of 5 moves nothing. Each question takes about 15 word clocks when
-the answer is clear. The DAC is never moved to judge, so the clock only moves by the one step it
-takes, at most once an interval, and the first judgement after a step waits 64 word clocks for the
-filter.
+the answer is clear. The interval is counted from the end of the last question, whether it stepped
+or not, so two steps are always more than an interval apart (270 word clocks at least in the
+logic bench's hold cases). The DAC is never moved to judge, so the clock only moves by the one step
+it takes, and the first judgement after a step waits 64 word clocks for the filter.
 
 For example, at typical with -10 mV of comparator offset the threshold search settles on code 24
 (+10.4 mV on a trim of 1.3 mV a step), and a code loaded three above the null (40 against 37.45) is
@@ -247,14 +248,51 @@ firm, so a loop started from a stored code without a chopped bracket would stop 
 the width of the comparator's offset (DR25 in the design review).
 
 A tracking load (CONTROL bit 7) takes DCC_OVERRIDE as the applied and accepted code, sets DCC_DONE,
-clears DCC_FAIL and the time-out, and starts tracking from it at once with the threshold as it stands
-(the override, or the last trim). No search runs. The closed loop on transistors starts this way a few
-codes off the null, with the threshold override set through its register, and a part in the field
-can resume from a known code. Tracking pauses while the DCC override is enabled, TRACK_ENABLE (CONTROL
-bit 5) switches it off, STATUS bit 4 shows it running and TRACK_STEPS counts its steps.
+clears DCC_FAIL and the time-out, and lets the filter settle there for 64 word clocks. No DAC search
+runs. If a threshold search has already passed, its trim is kept and tracking starts at once, so a
+load a few codes off walks back to the null. If none has, the threshold search runs at the loaded
+code (or the threshold override is used while its enable is set). A part in the field can resume
+from a known code this way, and the closed loop on transistors starts from dccmc's code. TRACK_ENABLE
+(CONTROL bit 5) switches tracking off, STATUS bit 4 shows it running and TRACK_STEPS counts its steps.
 
 Assertions hold the tracked code within the reach of the accepted one, CHOP low while tracking judges,
-and the tracking lines known.
+the tracking lines known, the threshold search at the accepted code, a judgement only with a trim
+that a search found or the override, and the code parked whenever tracking has stopped.
+
+Mode changes
+~~~~~~~~~~~~
+
+Bring-up writes the registers in any order and at any moment, so the logic keeps the same rules
+whatever state a write finds it in. They came out of a review of the first tracking logic, whose
+failing sequences are in the design review (DR34 to DR38, DR40) and in Design failures.
+
+- The applied code is DCC_OVERRIDE while the DCC override is enabled and the logic's code
+  otherwise. Every change of it, the override's start and end included, restarts the 64 word clock
+  settle before anything is judged.
+- Nothing is judged while the DCC override holds the code. The DAC search is parked, the threshold
+  search is stopped and runs again from its start after the release and a settle, and tracking
+  waits. An override during the settle count or the DAC search restarts calibration from the settle
+  count when it is released, since the search judged a code that was not applied. STATUS then shows
+  neither READY nor DCC_DONE until the new search ends.
+- Tracking resumes once the code has settled and an interval has passed, however long it was
+  switched off or overridden. The interval counter stops at 1023 word clocks, above any interval.
+- The threshold search runs only at the accepted code, the DAC search's or a loaded one, because
+  its spread check of 6 trim steps holds only within about a code of the null. Three codes off, the
+  two chop states differ by twice the input, 7.3 steps at typical, so a search there ends in DCC_FAIL.
+- A trim that no search found is never used to judge. Tracking uses the trim found or the threshold
+  override, and clearing the override before a threshold search has passed restarts calibration
+  (the reset trim of 16 would otherwise walk the code by the comparator's offset, 6 to 7 codes at
+  10 mV). Setting the threshold override during the threshold search ends that search.
+- DCC_FAIL comes on the same edge as the park at the accepted code. A vote is taken into account only
+  when tracking is enabled and no override holds, and the reach check uses the same gate, so
+  CONTROL written on the deciding edge can at most cancel the step.
+- The DAC search runs with the threshold at 16, and the threshold override acts from DCC_DONE on.
+  The chopped mean cancels any fixed threshold, but one changed between the two halves would shift
+  it (a threshold override set during the CHOP-high half once gave an accepted code 3 codes off).
+  A write that moves the threshold in force during a tracking question drops the question, which
+  starts again and waits for the comparator.
+- A restart parks the running search at once. Left running, a search could finish on the very edge
+  where the new settle count ends, and the sequencer took that stale pass as DCC_DONE at code 128.
 
 Tracking in the logic bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -264,9 +302,9 @@ that the threshold bench measured at each corner (1.32 mV a step at typical, 1.0
 offsets are 0 and plus and minus 10 mV (the larger of 10 mV and 4 sigma). The ramp runs between the
 slow tables (105 C) and the cold ones (-40 C), the same process and supply, which move the sensor
 null from code 49.6 to 57.3 and back over 50,000 word clocks each way. The figures below are from
-the logic bench of the clean-clone sign-off run of c7e1040 (RTL on the model). Distance is the
-code's largest distance from the null at any word clock after DCC_DONE, and excursion its largest
-distance from the accepted code.
+the logic bench of the clean-clone sign-off run of RUNID (RTL on the model). Distance is the
+code's largest distance from the null at any word clock after DCC_DONE, excursion its largest
+distance from the accepted code, and gap the least word clocks between two steps.
 
 .. list-table::
    :header-rows: 1
@@ -276,60 +314,146 @@ distance from the accepted code.
      - Distance (codes)
      - Excursion (codes)
      - Largest even/odd (ps)
+     - Gap (word clocks)
      - Result
    * - hold 100,000 word clocks, typical, 0 and +-10 mV
      - bench
      - 0.89, 0.89, 0.89
      - 1, 1, 1
      - 2.35
+     - none, 294, 284
      - held
    * - hold 100,000 word clocks, fast, 0 and +-10 mV
      - bench
      - 0.06, 1.06, 1.06
      - 0, 1, 1
      - 1.61, 3.46, 3.46
+     - none, 270, 270
      - missed at +-10 mV (1.06 codes)
    * - ramp slow (105 C) and cold (-40 C), 50,000 word clocks each way, 0 and +-10 mV
      - bench
-     - 1.09, 1.50, 1.53
+     - 1.14, 1.48, 1.66
      - 8, 8, 7
-     - 5.09, 4.96, 6.19
+     - 5.40, 4.97, 6.41
+     - 5423, 4579, 4264
      - held, under 16 ps
    * - comparator stuck low or high from DCC_DONE, threshold search
      - none
      - 0.89
      - 0
      - 2.35
+     - none
      - DCC_FAIL from the threshold search, code kept
    * - comparator stuck low or high from DCC_DONE, threshold override
      - none
      - 27.89, 26.11
      - 27, 27
      - 60.84, 52.01
+     - 283, 270
      - DCC_FAIL at the reach, code parked back
    * - restart 2000 word clocks into tracking, typical and fast, +10 mV
      - none
      - 0.11, 0.06
      - 0
      - 0.29, 1.61
+     - none
      - fresh DCC_DONE at the first search's code
    * - tracking load 3 codes off, typical, 0 and +-10 mV
      - none
      - final 0.11, 0.89, 1.11
      - 3, 2, 2
      - 5.81, 6.48, 5.81
+     - 283, 270, 283
      - missed at -10 mV (stops 1.11 codes off)
    * - tracking load 3 codes off, fast, 0 and +-10 mV
      - none
      - final 0.06, 0.06, 0.94
      - 3, 3, 2
      - 3.78, 7.12, 3.78
+     - 283, 270, 283
      - settled within a code
 
 The cases without noise agree between Icarus and Verilator. A missed case is listed by the bench and
 does not count in its failures (Design failures, Tracking holds the code up to a code and a half from
 the null). The three misses lie 1.06 to 1.11 codes from the null, at the band's edge, where the
-even/odd is under 6 ps.
+even/odd is under 6 ps. The tracking loads in this table set the threshold override with the load,
+as the first closed loop did, so each tracks with the trim that cancels its offset.
+
+Mode changes in the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model takes a schedule of register writes and steps of the incoming duty at given word clocks,
+counted from the release of reset or from the first DCC_DONE. It counts, from the release on, the
+votes taken while the DCC override holds the code, the least word clocks from a change of the applied
+code to a vote, the word clocks with DCC_FAIL and the code off the accepted one, and the least gap
+between steps. The bench runs the design review's sequences at typical and fast in Icarus and
+Verilator, without noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finding
+     - Writes (word clocks)
+     - Must end
+   * - off-window
+     - DR34
+     - tracking off at DCC_DONE + 500, the null moved 5 codes at + 1050, tracking on at + 1600,
+       20,000 word clocks on
+     - tracking within a code of the moved null, after at least 4 steps
+   * - override-after-done
+     - DR35
+     - DCC override (128, its reset value) at DCC_DONE + 1, released 300 later
+     - tracking within a code of the null
+   * - override-window
+     - DR35
+     - DCC override 50 codes above the null at DCC_DONE + 1001, released 300 later
+     - tracking within a code of the null
+   * - threshold-override-cleared
+     - DR36
+     - THRESHOLD_OVERRIDE 8 and its enable at word clocks 20 and 21, +10 mV of offset, the enable
+       cleared at DCC_DONE + 2000
+     - a second calibration, then tracking within a code of the null
+   * - reach-on-disable
+     - DR38
+     - comparator stuck high from DCC_DONE with the threshold override, tracking off on the edge
+       before the reach step's vote decides, on again 1000 word clocks later
+     - DCC_FAIL with the code parked
+   * - load-trim-found
+     - DR40
+     - tracking load 3 codes above the null at DCC_DONE + 1001, +10 mV
+     - back within a code of the null, the trim kept
+   * - load-none-null
+     - DR40
+     - tracking load at the null's code at word clock 21, +10 mV
+     - the threshold search passes there (the trim that cancels the offset), tracking
+   * - load-none-off
+     - DR40
+     - tracking load 3 codes above the null at word clock 21
+     - the threshold search's spread check fails, DCC_FAIL with the code parked
+
+Every case also must take no vote under the DCC override, none within 64 word clocks of a change of
+the applied code, never show DCC_FAIL with the code unparked, and keep its steps an interval apart
+(DR37, whose test is the hold cases' least gap above). The bench then walks every write of bring-up
+through every state of calibration and tracking. An undisturbed run at typical with +10 mV is traced,
+and for each state (the settle count, the DAC search and its confirmation in each chop state, the
+settle before the threshold search, the threshold search, waiting, and asking up and down) each of
+nine writes lands two word clocks into its first occurrence: tracking off for 1100 word clocks, a DCC
+override for 300, the threshold override set, set and cleared 500 later, a restart, a tracking load
+at the null and 3 codes off, TRACK_INTERVAL 16, and writes to the read-only registers. One more case
+writes a restart 258 word clocks before the undisturbed DCC_DONE, so that its settle count ends on
+the edge where the abandoned search would finish. Each walk case runs 6000 word clocks after its
+first result in Verilator and must end tracking within a code of the null with the accepted code
+within a code of it too, or, for a load 3 codes off before any trim is found, either that or
+DCC_FAIL with the code parked.
+
+Run on the RTL before the mode-change rules, the findings' cases all missed but load-trim-found, and
+39 of the 106 mode-change cases of that time missed in all (Design failures, Tracking through mode
+changes). A review of the mended RTL then found the threshold override acting on the DAC search and
+the restart's stale pass, which three walk cases miss on that RTL. On today's RTL none of the 107
+misses, and the calibration cases gave the same codes and word clocks as before. The tracking cases
+kept their codes, and took fewer steps where the interval is now counted from the end of a
+question.
 
 Model
 -----

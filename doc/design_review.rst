@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
 through it, the verification plan was reviewed again after the first lane (DR11 to DR14), and the
 calibration was reviewed on a noisy and offset comparator after clkmux was drawn (DR15 to DR21), and
 the plan for duty tracking, the pre-cursor tap and the sign-off run's CPU was reviewed once every row
-of the specification was met (DR22 to DR28), and the sign-off run's structure was reviewed after its
-first cuts (DR29 to DR33). Each
-finding below is kept with its failing case, its severity, the fix that went into the plan or the
+of the specification was met (DR22 to DR28), the sign-off run's structure was reviewed after its
+first cuts (DR29 to DR33), duty tracking was reviewed as landed (DR34 to DR39), and the mode-change
+rules and the plan beyond the specification were reviewed after that (DR40 to DR42). Each finding below is kept with its failing case, its severity, the fix that went into the plan or the
 circuits, and the test or run that covers it. Figures are from the sign-off run with clkmux
 extracted unless they say schematic or model.
 A covering test that does not exist yet, or a figure still missed, also stands in the open-items
@@ -273,7 +273,9 @@ list (signoff/pending).
      - A restart is always the full search; the closed loop starts in tracking with the threshold
        trim set through its register.
      - The logic bench's restart cases (a restart 2000 word clocks into tracking at typical and fast
-       ends in a fresh DCC_DONE at the first search's code) and its tracking-load cases. The closed
+       ends in a fresh DCC_DONE at the first search's code), its tracking-load cases, and the
+       mode-change walk's restart in every state and at the DAC search's last edge, after which a
+       restart parks the running search (Design failures). The closed
        loop in tracking on three samples is built and its runs were started (sweep-closedloop in
        signoff/pending, doc/dccmc.rst).
    * - DR26
@@ -342,3 +344,84 @@ list (signoff/pending).
        evenodd_predicted_ps and model_code.
      - Tests ``test_figure_lines_refuse_a_name_printed_twice`` (the lane refuses to print a name
        twice) and ``test_model_part_names_differ_from_every_transistor_name``.
+   * - DR34
+     - The interval counter stopped at 1023 while tracking was off and its test ``elapsed + 1``
+       wrapped to 0, so after about 1000 word clocks off tracking never asked again while STATUS
+       showed TRACKING.
+     - Tracking silently dead
+     - The interval is tested without the wrapping sum, and tracking resumes once the code has settled
+       and an interval has passed, however long it was off (rtl/dcctrack.sv).
+     - The logic bench's mode-change case off-window at typical and fast (tracking off for 1100 word
+       clocks while the null moves 5 codes): the code follows to within a code of the moved null.
+       The walk's tracking-off writes in every state.
+   * - DR35
+     - The DCC override neither paused the threshold search nor restarted the settle: written a word
+       clock after DCC_DONE it made the threshold search judge code 128 and fail, and released after
+       300 word clocks it drew a vote 9 word clocks later.
+     - A false DCC_FAIL or a wrong step
+     - Every change of the applied code restarts the 64 word clock settle, nothing is judged while the
+       override holds, the threshold search runs again after the release, and an override held across
+       the power-up search restarts calibration when released (rtl/dcctrack.sv, rtl/sequencer.sv).
+     - Mode-change cases override-after-done and override-window at typical and fast, and the walk's
+       DCC override in every state. The model counts votes under the override and the least word
+       clocks from a change of the applied code to a vote in every case (none, and 64 at least).
+   * - DR36
+     - Clearing the threshold override that was set during the settle count put the reset trim of 16
+       in place, so with +10 mV of offset the code walked 6 to 7 codes.
+     - Breaks evenodd_drift
+     - A trim that no search found is never used to judge, and clearing the override before a
+       threshold search has passed restarts calibration.
+     - Mode-change case threshold-override-cleared at typical and fast: a second calibration, then
+       tracking within a code of the null. An assertion in rtl/dcctrack.sv refuses a judgement with a
+       trim that no search found. The walk sets and clears the threshold override in every state
+       and checks the accepted code, since the DAC search now runs at the centre trim.
+   * - DR37
+     - The interval restarted when a question started, so two steps came 225 to 255 word clocks apart
+       at 1 mV a strobe against an interval of 256.
+     - Minor breach of the pacing
+     - The interval restarts at the end of each question.
+     - The hold cases print the least gap between steps (270 word clocks at least), and every
+       mode-change case checks it against the interval in force.
+   * - DR38
+     - A reach step whose vote decided on the edge where CONTROL switched tracking off raised DCC_FAIL
+       and left the code unparked.
+     - A one-word-clock coincidence
+     - The reach check and the park come from one signal, gated as the state machine is.
+     - Mode-change case reach-on-disable at typical and fast (tracking off on the edge before the
+       deciding vote, found by a first run of the same case): no word clock with DCC_FAIL and the code
+       unparked, and DCC_FAIL parked once tracking is back on. An assertion holds the code parked
+       whenever tracking has stopped.
+   * - DR39
+     - The closed loop on transistors settled 2 to 3 codes above dccmc's code on three samples, always
+       on the same side.
+     - The closed-loop check fails
+     - The loop runs the logic's own threshold search at dccmc's code, and the sensor's zero with the
+       clock running is measured and given to the model.
+     - Not built yet. The tracking load that the loop needs is in place (a load with no trim found
+       runs the threshold search at the loaded code, DR40). The sensor-zero deck and the reruns of
+       ``make closedloop`` stand open (sweep-closedloop in signoff/pending).
+   * - DR40
+     - A threshold search three codes off the null fails its spread check of 6 trim steps, since the
+       two chop states differ by twice the input (7.3 steps at typical), so a search after a load or
+       after a walked code ends in DCC_FAIL exactly when the loop is right.
+     - Breaks the closed-loop check and every tracking load
+     - The threshold search judges only at the accepted code, the DAC search's or a loaded one when no
+       trim has been found, a later load keeps the trim found, and clearing the threshold override
+       before a threshold search has passed restarts calibration.
+     - Mode-change cases load-trim-found (walks back with the trim kept), load-none-null (the search
+       passes at the null's code and finds the trim that cancels the offset) and load-none-off
+       (DCC_FAIL with the code parked) at typical and fast, and the walk's loads in every state. An
+       assertion holds the threshold search at the accepted code.
+   * - DR41
+     - A Touchstone channel fitted on its differential S21 alone leaves the lane's floating far end
+       with no DC level.
+     - The feature's only use fails
+     - Fit the single-ended 4-port, so each conductor keeps its DC path.
+     - Not built yet, with the Touchstone reader (touchstone-channels in signoff/pending).
+   * - DR42
+     - The energy row at the lowest swing had no run at typical and left out the driver line's bias
+       and the routed logic's power.
+     - A row with no run
+     - The SWING 0 lane runs at typical for the energy, NBIASD is counted and the logic's power is
+       printed beside it.
+     - Not built yet, with the swing modes (swing-modes in signoff/pending).

@@ -612,6 +612,100 @@ Reset removal at fast short after the logic doubled
    CK312 edge later. WCLK is still held then and first rises on the next edge, so every flop sees
    the same first edge and the model the same word clocks.
 
+Tracking through mode changes
+   The first tracking logic followed the null while nothing else was written, and a review of it
+   found five sequences of register writes that broke it (DR34 to DR38), with a sixth from the spread
+   check of the threshold search (DR40). The logic bench's mode-change cases, run on that RTL with
+   today's model (hand run of the logic bench on the RTL of 70af547), showed each of them. Four hold
+   cases also missed by the new least-gap check, and 25 of the 90 walk cases missed, all with a DCC
+   override or a tracking load written before a threshold search had passed. The entries below give
+   each with its cause and the fix in rtl/dcctrack.sv and rtl/sequencer.sv. On the mended RTL no
+   mode-change case misses.
+
+Tracking never came back after 1023 word clocks off
+   With tracking off for 1100 word clocks while the null moved 5 codes, the code stayed at 49
+   against a null of 54.89 at typical (42 against 47.06 at fast) for 20,000 word clocks, with no step
+   and STATUS showing TRACKING. The interval counter stopped at 1023 while tracking was off, and the
+   test ``elapsed + 1 >= interval`` wrapped to 0 in 10 bits, so an interval was never due again (DR34).
+   The counter is now compared without the sum. It still stops at 1023, above any interval, so
+   tracking asks again as soon as the code has settled.
+
+DCC override judged by the threshold search and stepped on an unsettled filter
+   The DCC override (at its reset code of 128) written one word clock after DCC_DONE left the
+   threshold search judging the sensor at code 128. It took 50 votes there, failed its spread check,
+   and DCC_FAIL stayed after the release. An override 50 codes above the null held for 300 word
+   clocks and released drew a tracking vote 9 word clocks after the applied code came back, with the
+   filter still far from settled (DR35). The override paused tracking's questions only, and the
+   settle count restarted only at tracking's own steps. The applied code is now compared with its
+   value a word clock before, and any change restarts the settle. The threshold search stops under
+   the override and runs again from its start after the release, the DAC search is parked, and an
+   override during the power-up settle count or search restarts calibration when released. The walk
+   had shown the same in every state, with a vote 5 to 39 word clocks after the applied code changed
+   and 20 votes under the override in the DAC search (50 in the threshold search).
+
+Cleared threshold override judged with a trim no search had found
+   With THRESHOLD_OVERRIDE 8 and its enable written during the settle count and +10 mV of offset,
+   the threshold search was skipped, and clearing the enable 2000 word clocks after DCC_DONE put the
+   reset trim of 16 in place. Tracking then judged the 10 mV offset as input and walked the code 6
+   codes up at typical (to 56) and 7 at fast (DR36). Clearing the override before any threshold
+   search has passed now restarts calibration, which ends with a threshold search.
+
+Steps closer than an interval
+   The interval restarted when a question started, so a slow question followed by a quick one put
+   two steps 225 to 255 word clocks apart in four of the hold cases at 1 mV a strobe, against an
+   interval of 256 (DR37). The interval now restarts at the end of each question, so steps are at
+   least an interval and a question apart (270 word clocks at least in the hold cases).
+
+DCC_FAIL without the park when tracking was switched off on the deciding edge
+   A comparator stuck high walked the code to the reach, and tracking was switched off on the edge
+   before the vote that would step past it decided. The reach check raised DCC_FAIL, which did not
+   look at TRACK_ENABLE, while the state machine, which did, went back to waiting and left the code
+   at the reach. DCC_FAIL then stood for 1013 word clocks with the code 27 codes from the accepted
+   one (DR38). The reach check and the park now come from one signal, gated as the state machine is,
+   so DCC_FAIL and the park always share an edge, and the vote on that edge is simply dropped.
+
+Tracking load judged with the reset trim, and no threshold search after it
+   A tracking load went straight to tracking with the trim as it stood. Loaded during the settle
+   count at the null's code with +10 mV of offset, tracking used the reset trim of 16 and walked 6
+   codes off at typical and 7 at fast. Loaded three codes off, it walked back with the same trim
+   instead of running a threshold search (DR40). A load now sets the loaded code as the accepted one
+   and lets the filter settle. A trim found before is kept. With none, the threshold search runs
+   there, and three codes off its spread check fails (the two chop states differ by twice the
+   sensor's input, 7.3 steps at typical), which ends in DCC_FAIL with the code parked at the loaded
+   code. The unit test of the tracking load expected TRACKING at once after a load with no trim and
+   now expects it after the threshold search.
+
+WCLK's 1x source inverter took the slow setup below zero
+   With the mode-change logic, tx_logic grew to 277 flops and 3051 cells, and the flow put CK312 to
+   WCLK at slow at 1.61 ns against 1.48 before, so the slow setup slack of DATA (launched by the core
+   on WCLK, taken by the 16:8 stage one CK312 period later) fell from +0.075 to -0.012 ns. abc had
+   mapped the /2 flop's output inverter, which drives both halves of the WCLK tree, as an
+   sg13g2_inv_1 with 0.33 ns of delay at slow. The flow's pre-CTS hook now puts an sg13g2_inv_4 in
+   its place before the tree is built: CK312 to WCLK at slow came to 1.31 ns and the slow setup
+   slack to +0.199 ns (1.37 ns and +0.243 ns with the review's fixes that followed, 282 flops), and
+   the clock-to-output table that the lane reads was made again (``make flow``).
+
+Threshold override changed between the DAC search's two halves
+   With the mode-change rules in, a review drove tx_logic with register writes at random word
+   clocks. The threshold override, set during the settle count and cleared while the CHOP-high half
+   of the DAC search ran, left the two halves judging with trims 8 and 16. Their codes (49 and 43 at
+   typical with +10 mV) no longer cancelled the offset, DCC_DONE came at code 46 against a null of
+   49.9, and the threshold search there failed its spread check (DCC_FAIL, 8.5 ps of even/odd).
+   Setting the override during the CHOP-high half instead gave an accepted code 3 codes high, which
+   tracking walked back. The tracker drove the threshold from the override in every state. It now
+   holds the threshold at 16 until DCC_DONE, since the chopped mean cancels any fixed threshold, and
+   a write that moves the threshold in force during a tracking question drops that question. The
+   walk's cases now also check the accepted code, which missed by 3.11 and 1.11 codes on the RTL
+   before this change.
+
+Restart's settle count ended on the abandoned search's last edge
+   A restart did not stop the running DAC search. Written 258 word clocks before DCC_DONE, the old
+   search finished on the edge where the new settle count ended, so the sequencer took its stale
+   pass as DCC_DONE while the search restarted from code 128. The tracker accepted 128, the threshold
+   search failed there, and the code was parked 78 codes from the null. The earlier RTL had the same
+   one-word-clock window. A restart now parks the search at once, and the walk has a case with the
+   restart at that word clock.
+
 Tracking holds the code up to a code and a half from the null (open)
    Tracking moves the code only when the sensor reads more than one threshold step of input. With a
    step of T mV, a threshold left e mV off the offset and g mV a code, a code up to (T + e)/g codes

@@ -66,7 +66,7 @@ module dcctrack #(
 
     state_t state;
     logic [7:0] tracked, accepted, applied_before;
-    logic [4:0] trim;
+    logic [4:0] trim, base_before;
     logic trim_found, threshold_override_before;
     logic [SETTLE_WIDTH-1:0] settled_for;
     logic [9:0] elapsed;
@@ -78,7 +78,7 @@ module dcctrack #(
     logic trim_start, trim_park, trim_chop, trim_finished, trim_passed, trim_failed;
     logic [4:0] trim_code, base;
     logic [9:0] interval_cycles;
-    logic moved, settled, due, asking, voting, judging, decided, firm_raise, firm_lower;
+    logic moved, rebased, settled, due, asking, voting, judging, decided, firm_raise, firm_lower;
     logic signed [LEAD_WIDTH-1:0] next_lead;
     logic [VOTE_WIDTH-1:0] next_votes;
     logic stepping, upward, at_limit, too_far, walked_off, interrupted, stopping;
@@ -130,10 +130,13 @@ module dcctrack #(
     assign interval_cycles = {(INTERVAL == 8'd0) ? 8'd1 : INTERVAL, 2'b00};
     assign due = elapsed >= interval_cycles;
 
-    // Sequential vote on CMP with the threshold a step off; CHOP is low, so CMP high asks to raise
+    // Sequential vote on CMP with the threshold a step off; CHOP is low, so CMP high asks to raise. A
+    // write that moves the threshold in force drops the question, which then starts again and waits
+    // for the comparator at the new threshold.
     assign asking = state == ASKING_UP || state == ASKING_DOWN;
     assign voting = waited == WAIT_WIDTH'(THRESHOLD_WAIT);
-    assign judging = asking && voting && ENABLE && !HOLD;
+    assign rebased = base != base_before;
+    assign judging = asking && voting && ENABLE && !HOLD && !rebased;
     assign next_lead = cmp_held ? lead + 1'b1 : lead - 1'b1;
     assign next_votes = votes + 1'b1;
     assign firm_raise = next_lead >= LEAD_WIDTH'(LEAD);
@@ -164,6 +167,7 @@ module dcctrack #(
             tracked <= 8'd128;
             accepted <= 8'd128;
             applied_before <= 8'd128;
+            base_before <= THRESHOLD_CENTRE;
             trim <= THRESHOLD_CENTRE;
             trim_found <= 1'b0;
             threshold_override_before <= 1'b0;
@@ -175,6 +179,7 @@ module dcctrack #(
             STEPS <= 8'd0;
         end else begin
             applied_before <= APPLIED;
+            base_before <= base;
             threshold_override_before <= THRESHOLD_OVERRIDE_ENABLE;
             if (moved || HOLD)
                 settled_for <= '0;
@@ -242,7 +247,7 @@ module dcctrack #(
                             lead <= '0;
                         end
                     ASKING_UP, ASKING_DOWN:
-                        if (!ENABLE || HOLD)
+                        if (!ENABLE || HOLD || rebased)
                             state <= WAITING;
                         else if (!voting)
                             waited <= waited + 1'b1;
@@ -269,13 +274,16 @@ module dcctrack #(
                 endcase
         end
 
-    // Lines to the chop switches and the threshold trim
+    // Lines to the chop switches and the threshold trim. The DAC search's chopped mean cancels any fixed
+    // threshold but not one that changes between its two halves, so it runs at the centre code and
+    // the threshold override acts from DCC_DONE on.
     assign base = THRESHOLD_OVERRIDE_ENABLE ? THRESHOLD_OVERRIDE : trim;
     assign CHOP = (state == STANDBY) ? SEARCH_CHOP : (state == TRIMMING) ? trim_chop : 1'b0;
     assign TRACKING = (state == WAITING || asking) && ENABLE && !HOLD;
 
     always_comb
         case (state)
+            STANDBY: THRESHOLD = THRESHOLD_CENTRE;
             TRIMMING: THRESHOLD = trim_code;
             ASKING_UP: THRESHOLD = (base == 5'd0) ? base : base - 5'd1;
             ASKING_DOWN: THRESHOLD = (base == 5'd31) ? base : base + 5'd1;

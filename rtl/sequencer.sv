@@ -102,10 +102,11 @@ module sequencer #(
 
     assign READY = state == RUNNING;
 
-    // The search parks its code on the edge that sets FAIL, so STATUS and DCC_CODE never disagree, and
-    // stops on the edge that the override is seen
+    // The search parks its code on the edge that sets FAIL, so STATUS and DCC_CODE never disagree. It
+    // stops on the edge that the override or a restart is seen, since a search left running could
+    // finish on the edge that ends the new settle count and pass its stale result.
     assign expiring = state == CALIBRATING && !RESTART && !LOAD && !HOLD && cycles == WIDTH'(TIMEOUT - 1);
-    assign PARK = (expiring && !(FINISHED && PASSED)) || holding;
+    assign PARK = (expiring && !(FINISHED && PASSED)) || holding || RESTART;
 
 `ifndef SYNTHESIS
     always @(posedge WCLK or posedge RST)

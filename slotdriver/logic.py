@@ -97,6 +97,9 @@ WALK_INTERVAL = 16
 WALK_CORNER = "typ"
 # Word clocks into a state at which the walk's first write lands
 WALK_INTO = 2
+# A restart this many word clocks before an undisturbed DCC_DONE starts a settle count that ends on
+# the edge where the abandoned search would finish
+RESTART_LEAD = 258
 # State numbers in the trace, in the order of each state machine's enum
 SEQUENCER_SETTLING = 0
 SEARCH_STAGES = {"search": (1,), "confirm": (2, 3)}
@@ -564,8 +567,9 @@ WALK_WRITES = ("track-off", "dcc-override", "threshold-override", "threshold-ove
                "load-null", "load-off", "interval", "read-only")
 
 
-def walk_cases(points):
-    """A case for every write of WALK_WRITES landing in every state of `points` ({state: word clock})."""
+def walk_cases(points, first_done=None):
+    """A case for every write of WALK_WRITES landing in every state of `points` ({state: word clock}),
+    and a restart RESTART_LEAD word clocks before the undisturbed run's DCC_DONE."""
     found = []
     for state, cycle in points.items():
         for recipe in WALK_WRITES:
@@ -573,6 +577,9 @@ def walk_cases(points):
             expect = "either" if recipe == "load-off" and before_trim else "track"
             found.append(ModeCase(f"{recipe}-in-{state}", "walk", WALK_CORNER, MODE_OFFSET_MV, recipe, expect,
                                   state=state, at=cycle))
+    if first_done is not None:
+        found.append(ModeCase("restart-at-search-end", "walk", WALK_CORNER, MODE_OFFSET_MV, "restart", "track",
+                              state="search-end", at=first_done - RESTART_LEAD))
     return found
 
 
@@ -707,6 +714,8 @@ def judge_mode(case, result, rows, offset, settle):
     if case.expect == "either" and not (tracked or parked):
         problems.append(f"ends neither tracking near the null nor parked: code {track.code}, DCC_DONE "
                         f"{int(track.done)}, DCC_FAIL {int(track.fail)}")
+    if case.finding == "walk" and case.recipe != "load-off" and tracked and abs(track.accepted - track.null) > NULL_LIMIT:
+        problems.append(f"accepted code {track.accepted} is {track.accepted - track.null:+.2f} from the null")
     if case.recipe == "off-window" and track.steps < NULL_MOVE - 1:
         problems.append(f"{track.steps} steps after the null moved {NULL_MOVE} codes")
     if case.recipe == "threshold-override-cleared" and track.dones < 2:
@@ -751,20 +760,24 @@ def run_mode_case(folder, loaded, thresholds, case, simulators=("icarus", "veril
 
 
 def walk_trace(folder, loaded, thresholds):
-    """Trace of an undisturbed run at the walk's corner and offset, as the walk's cases start."""
+    """Trace of an undisturbed run at the walk's corner and offset, as the walk's cases start, and the
+    word clock of its DCC_DONE."""
     case = ModeCase("walk-trace", "walk", WALK_CORNER, MODE_OFFSET_MV, "", "track")
     table, sensor, offset, rows = mode_setup(loaded, thresholds, case)
-    calibrate.run(Path(folder), table, sensor, offset, simulator="icarus", trace=True,
-                  tracking=calibrate.Tracking(threshold=rows, cycles=MODE_CYCLES))
-    return (Path(folder) / "dcc_top.log").read_text()
+    result = calibrate.run(Path(folder), table, sensor, offset, simulator="icarus", trace=True,
+                           tracking=calibrate.Tracking(threshold=rows, cycles=MODE_CYCLES))
+    if result.track is None or result.track.first_done < 0:
+        raise calibrate.CalibrationError("the walk's traced run never reached DCC_DONE")
+    return (Path(folder) / "dcc_top.log").read_text(), result.track.first_done
 
 
 def run_mode_cases(folder, loaded, thresholds):
     """The findings' cases in Icarus and Verilator, then the walk in Verilator; (case, result, misses, errors)."""
     outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case) for case in mode_cases()]
-    points = walk_points(walk_trace(Path(folder) / "walk-trace", loaded, thresholds))
+    text, first_done = walk_trace(Path(folder) / "walk-trace", loaded, thresholds)
+    points = walk_points(text)
     outcome += [(case,) + run_mode_case(Path(folder) / "walk", loaded, thresholds, case, ("verilator",))
-                for case in walk_cases(points)]
+                for case in walk_cases(points, first_done)]
     return outcome, points
 
 

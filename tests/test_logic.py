@@ -163,6 +163,11 @@ def test_threshold_override_drives_every_code(bench):
         assert (int(tsign), int(tmag, 2)) == ((1, level) if level >= 0 else (0, -level))
 
 
+def test_threshold_override_waits_for_dcc_done(bench):
+    assert [int(row[1], 16) for row in fields(bench, "standby_threshold")] == [16]
+    assert fields(bench, "standby_trim") == [["1", "0000"]]
+
+
 def test_tracking_load_sets_done_and_takes_the_override(bench):
     status, code, control = (int(row[1], 16) for row in fields(bench, "loaded"))
     # READY and DCC_DONE, with TRACKING after the threshold search; DCC_FAIL and the time-out cleared;
@@ -928,6 +933,8 @@ def test_mode_cases_cover_the_findings():
     walk = logic.walk_cases({"settle": 3, "waiting": 1900})
     assert len(walk) == 2 * len(logic.WALK_WRITES)
     assert {case.expect for case in walk if case.recipe == "load-off"} == {"either", "track"}
+    last = logic.walk_cases({"settle": 3}, first_done=1638)[-1]
+    assert (last.recipe, last.at) == ("restart", 1638 - logic.RESTART_LEAD)
 
 
 def test_reach_on_disable_turns_tracking_off_on_the_edge_before_the_fail():
@@ -962,3 +969,8 @@ def test_judge_mode_verdicts():
                             64) == []
     assert logic.judge_mode(failing, result(done=False, fail=True, code=52, accepted=53), rows, 0.0, 64) != []
     assert logic.judge_mode(case, calibrate.Result(50, 4097, False, True, 0.0), rows, 0.0, 64) != []
+    # A walk case also holds the accepted code within a code of the null, but for a load 3 codes off
+    walked = logic.ModeCase("z", "walk", "typ", 0.0, "threshold-override", "track")
+    assert logic.judge_mode(walked, result(accepted=53), rows, 0.0, 64) != []
+    loaded = logic.ModeCase("z", "walk", "typ", 0.0, "load-off", "track")
+    assert logic.judge_mode(loaded, result(accepted=53), rows, 0.0, 64) == []

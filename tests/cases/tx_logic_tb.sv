@@ -112,7 +112,7 @@ module tx_logic_tb;
         read("code", 4'd4);
 
         // Tracking registers: interval read back (0 as 0), the read-only ones and unused addresses
-        // ignore writes, the threshold override keeps 5 bits and drives the trim lines when enabled
+        // ignore writes, and the threshold override keeps 5 bits
         write(4'd5, 8'd0);
         read("interval", 4'd5);
         write(4'd5, 8'd200);
@@ -127,15 +127,12 @@ module tx_logic_tb;
             write(4'(index), 8'hA5);
             read("unused", 4'(index));
         end
-        for (int code = 0; code < 32; code++) begin
-            write(4'd8, 8'(code));
-            write(4'd0, 8'b0100_0010);
-            read("threshold_applied", 4'd7);
-            $display("trim %0d %b %b", code, tsign, tmag);
-        end
-        write(4'd8, 8'd16);
-        write(4'd0, 8'b0010_0010);
-        read("control", 4'd0);
+
+        // Before DCC_DONE the threshold stays at 16 whatever the override holds
+        write(4'd8, 8'd3);
+        write(4'd0, 8'b0100_0010);
+        read("standby_threshold", 4'd7);
+        $display("standby_trim %b %b", tsign, tmag);
 
         // Words on SER: DATA, then DATA inverted, then PRBS7
         for (int mode = 0; mode < 3; mode++) begin
@@ -183,6 +180,17 @@ module tx_logic_tb;
             read("trimfail", 4'd3);
             read("trimfail", 4'd4);
         end
+
+        // The threshold override drives the trim lines from DCC_DONE on; the DAC search runs at 16
+        for (int code = 0; code < 32; code++) begin
+            write(4'd8, 8'(code));
+            write(4'd0, 8'b0100_0010);
+            read("threshold_applied", 4'd7);
+            $display("trim %0d %b %b", code, tsign, tmag);
+        end
+        write(4'd8, 8'd16);
+        write(4'd0, 8'b0010_0010);
+        read("control", 4'd0);
         $display("end");
         $finish;
     end

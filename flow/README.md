@@ -42,18 +42,18 @@ and the core's tree) and the other outputs 10 fF.
 
 ## Results
 
-`make flow` takes about 7 minutes on this machine. It runs on up to 4 threads, since the routed database is the same whatever the thread count and OpenROAD's idle threads still take CPU (907 CPU s on 8 threads against 790 on 4, with the same figures). These figures are from `make flow` on the logic with the mode-change rules of tracking and the 4x WCLK source inverter (Notes), routed layout and the flow's extraction, 672 CPU seconds.
+`make flow` takes about 7 minutes on this machine. It runs on up to 4 threads, since the routed database is the same whatever the thread count and OpenROAD's idle threads still take CPU (907 CPU s on 8 threads against 790 on 4, with the same figures). These figures are from `make flow` on the logic with the mode-change rules of tracking and the 4x WCLK source inverter (Notes), routed layout and the flow's extraction, 1156 CPU seconds with the unit tests running beside it.
 
 | Figure | Slow | Fast | Typical | Limit |
 |---|---|---|---|---|
-| Worst setup slack (ns) | 0.199 | 1.391 | 0.990 | at least 0 at slow and fast |
-| Worst hold slack (ns) | 0.182 | 0.123 | 0.162 | at least 0 at slow and fast |
+| Worst setup slack (ns) | 0.243 | 1.382 | 0.976 | at least 0 at slow and fast |
+| Worst hold slack (ns) | 0.180 | 0.134 | 0.169 | at least 0 at slow and fast |
 | Routing violations | 0 | | | 0 |
-| CK312 to SER, earliest to latest (ps) | 613 to 711 | 264 to 306 | 388 to 454 | |
-| CK312 to WCLK, earliest to latest (ps) | 1124 to 1315 | 479 to 566 | 709 to 841 | |
+| CK312 to SER, earliest to latest (ps) | 606 to 709 | 261 to 306 | 383 to 452 | |
+| CK312 to WCLK, earliest to latest (ps) | 1169 to 1371 | 498 to 588 | 738 to 877 | |
 
 The slow and fast columns are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
-layout holds 3055 cells (fill left out) with 277 flops on a 90,016 um2 core. Setup at slow is set by
+layout holds 3160 cells (fill left out) with 282 flops on a 94,059 um2 core. Setup at slow is set by
 the paths that the core launches on WCLK and the 16:8 stage takes on the next CK312 rise (DATA, and
 the polarity and PRBS select ahead of it), so WCLK's latency at the port comes straight off their
 slack.
@@ -63,9 +63,9 @@ than the routed reset tree (about 0.7 ns at typical) reaches every flop. So RST 
 synchroniser on CK312 (rtl/resetsync.sv), which releases every other flop on the second CK312 rise,
 and the flow times that release as recovery and removal (0.43 and 1.22 ns of slack at slow).
 
-The logic draws 8.44 mW at typical in the same run, with every input toggling 0.1 times a clock
+The logic draws 9.29 mW at typical in the same run, with every input toggling 0.1 times a clock
 period. It is kept out of the lane's energy figure (15.85 pJ/bit at typical), and added to it would
-bring 3.4 pJ/bit more.
+bring 3.7 pJ/bit more.
 
 ## Delays in the lane
 
@@ -88,7 +88,7 @@ flat 0.3 ns estimate, the lane's eye moved by 1 mV or less and its even/odd by 0
 - abc maps the WCLK inverter as sg13g2_inv_1, which drives both halves of the WCLK tree. With the
   tracking's mode-change logic (277 flops) that put CK312 to WCLK at slow at 1.61 ns and the slow
   setup slack at -0.012 ns. PRE_CTS_TCL puts a sg13g2_inv_4 in its place before the tree is built,
-  which gives 1.31 ns and +0.199 ns.
+  which gave 1.31 ns and +0.199 ns on the same logic.
 - The /2 flop drives only the WCLK inverter, and ser16to8's byte select takes a copy of the flop.
   While the select's 16 loads shared the flop, abc put two or three buffers ahead of the inverter,
   and WCLK's latency moved with any change elsewhere in the logic. The post decode to segment
