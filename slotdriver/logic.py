@@ -781,6 +781,17 @@ def run_mode_cases(folder, loaded, thresholds):
     return outcome, points
 
 
+def listed(kind, case, problems, errors):
+    """Say on stderr why a listed case did not run or missed; 1 for a miss."""
+    if errors:
+        print(f"logic: {kind} case {case.name} did not run: {'; '.join(errors)}", file=sys.stderr)
+        return 0
+    if problems:
+        print(f"logic: {kind} case {case.name} missed: {'; '.join(problems)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", default=str(CASES), help="folder of the case tables, sensor files and threshold tables")
@@ -861,11 +872,7 @@ def main(argv=None):
                   f"{track.lowest:4d}-{track.highest:<4d} {track.null_distance:8.2f} {track.worst_evenodd_ps:7.2f} "
                   f"{track.threshold:3d} {track.steps:5d} {track.least_gap:5d} {int(track.fail):4d}  "
                   f"{'miss' if problems else 'ok'}")
-        if errors:
-            print(f"logic: tracking case {case.name} did not run: {'; '.join(errors)}", file=sys.stderr)
-        elif problems:
-            misses += 1
-            print(f"logic: tracking case {case.name} missed: {'; '.join(problems)}", file=sys.stderr)
+        misses += listed("tracking", case, problems, errors)
     held = [result.track.excursion for case, result, _, _, _ in tracked
             if result is not None and result.track is not None and case.kind in ("hold", "ramp")]
     gaps = [result.track.least_gap for case, result, _, _, _ in tracked
@@ -890,11 +897,7 @@ def main(argv=None):
                   f"{track.threshold:3d} {track.steps:5d} {track.least_gap:5d} {track.judged_held:4d} "
                   f"{track.least_settle:6d} {track.unparked:6d} {track.dones:5d} {int(track.done):4d} "
                   f"{int(track.fail):4d} {int(track.tracking):3d}  {'miss' if problems else 'ok'}")
-        if errors:
-            print(f"logic: mode case {case.name} did not run: {'; '.join(errors)}", file=sys.stderr)
-        elif problems:
-            mode_misses += 1
-            print(f"logic: mode case {case.name} missed: {'; '.join(problems)}", file=sys.stderr)
+        mode_misses += listed("mode", case, problems, errors)
 
     print(f"failures = {failures}")
     print(f"cases = {len(outcome) + len(noisy)}")

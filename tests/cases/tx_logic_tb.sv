@@ -64,6 +64,16 @@ module tx_logic_tb;
         #10 $display("%s %0d %h", label, where, rdata);
     endtask
 
+    // Word clocks until STATUS shows DCC_FAIL, at most limit
+    task automatic wait_for_fail(input int limit, output int cycles);
+        cycles = 0;
+        address = 4'd3;
+        while (rdata[2] !== 1'b1 && cycles < limit) begin
+            @(posedge wclk);
+            #10 cycles++;
+        end
+    endtask
+
     initial begin
         #100 rst = 1'b1;
         #5000 rst = 1'b0;
@@ -146,12 +156,7 @@ module tx_logic_tb;
         // With CMP held low both searches end on a rail, so calibration times out, then again after a restart
         for (int run = 0; run < 2; run++) begin
             int cycles;
-            cycles = 0;
-            address = 4'd3;
-            while (rdata[2] !== 1'b1 && cycles < 5000) begin
-                @(posedge wclk);
-                #10 cycles++;
-            end
+            wait_for_fail(5000, cycles);
             $display("timeout %0d %h %0d", run, rdata, cycles);
             read("parked", 4'd4);
             if (run == 0) begin
@@ -171,12 +176,7 @@ module tx_logic_tb;
         read("loaded", 4'd0);
         begin
             int cycles;
-            cycles = 0;
-            address = 4'd3;
-            while (rdata[2] !== 1'b1 && cycles < 2000) begin
-                @(posedge wclk);
-                #10 cycles++;
-            end
+            wait_for_fail(2000, cycles);
             read("trimfail", 4'd3);
             read("trimfail", 4'd4);
         end
