@@ -587,6 +587,11 @@ TRACE_ROW = re.compile(r"^trace (\d+) code \d+ evenodd \S+ chop ([01]) cmp [01xz
                        r"tracker (\d+)\s*$", re.MULTILINE)
 
 
+class WalkMiss(Exception):
+    """The undisturbed run that places the walk's writes did not show every state: a failure of the
+    logic, listed as a miss, where CalibrationError is a failure of the tools or the model."""
+
+
 def walk_points(trace_text):
     """First word clock of each state of calibration and tracking in a traced run, plus WALK_INTO."""
     rows = [tuple(map(int, row)) for row in TRACE_ROW.findall(trace_text)]
@@ -603,7 +608,7 @@ def walk_points(trace_text):
     for state, test in tests.items():
         first = next((cycle for cycle, *rest in rows if test(*rest)), None)
         if first is None:
-            raise calibrate.CalibrationError(f"the walk's traced run never shows the state {state}")
+            raise WalkMiss(f"the undisturbed run never shows the state {state}, so no write was placed in it")
         points[state] = first + WALK_INTO
     return points
 
@@ -747,7 +752,7 @@ def run_mode_case(folder, loaded, thresholds, case, simulators=("icarus", "veril
             result = run(mode_schedule(case, table, sensor, rows, offset))
             if case.recipe == "reach-on-disable":
                 if result.track is None or result.track.first_fail < 2:
-                    return None, [], [f"{simulator}: the stuck comparator never reached DCC_FAIL"]
+                    return None, [f"{simulator}: the stuck comparator never reached DCC_FAIL"], []
                 result = run(mode_schedule(case, table, sensor, rows, offset, result.track.first_fail))
         except calibrate.CalibrationError as error:
             return None, [], [f"{simulator}: {error}"]
@@ -767,15 +772,19 @@ def walk_trace(folder, loaded, thresholds):
     result = calibrate.run(Path(folder), table, sensor, offset, simulator="icarus", trace=True,
                            tracking=calibrate.Tracking(threshold=rows, cycles=MODE_CYCLES))
     if result.track is None or result.track.first_done < 0:
-        raise calibrate.CalibrationError("the walk's traced run never reached DCC_DONE")
+        raise WalkMiss("the undisturbed run never reached DCC_DONE, so no write was placed")
     return (Path(folder) / "dcc_top.log").read_text(), result.track.first_done
 
 
 def run_mode_cases(folder, loaded, thresholds):
     """The findings' cases in Icarus and Verilator, then the walk in Verilator; (case, result, misses, errors)."""
     outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case) for case in mode_cases()]
-    text, first_done = walk_trace(Path(folder) / "walk-trace", loaded, thresholds)
-    points = walk_points(text)
+    try:
+        text, first_done = walk_trace(Path(folder) / "walk-trace", loaded, thresholds)
+        points = walk_points(text)
+    except WalkMiss as miss:
+        walk = ModeCase("walk", "walk", WALK_CORNER, MODE_OFFSET_MV, "", "track")
+        return outcome + [(walk, None, [str(miss)], [])], {}
     outcome += [(case,) + run_mode_case(Path(folder) / "walk", loaded, thresholds, case, ("verilator",))
                 for case in walk_cases(points, first_done)]
     return outcome, points
@@ -881,7 +890,7 @@ def main(argv=None):
     print()
     print(f"Mode changes: register writes at given word clocks, the findings' cases in Icarus and Verilator, then "
           f"each write of the walk landing in each state of an undisturbed run at {WALK_CORNER} in Verilator "
-          f"(first word clocks {', '.join(f'{state} {cycle}' for state, cycle in points.items())}). A vote under the "
+          f"(first word clocks {', '.join(f'{state} {cycle}' for state, cycle in points.items()) or 'none'}). A vote under the "
           f"DCC override, a vote within {rtl_parameter('STEP_WAIT', TOP_RTL)} word clocks of a change of the "
           f"applied code, DCC_FAIL with the code unparked and steps closer than an interval are misses, listed "
           f"and not counted as failures.")

@@ -919,7 +919,7 @@ def test_walk_points_from_a_trace():
     assert points == {name: cycle + logic.WALK_INTO for name, cycle in (
         ("settle", 1), ("search-low", 2), ("confirm-low", 3), ("search-high", 4), ("confirm-high", 5),
         ("threshold-settle", 6), ("threshold-search", 7), ("waiting", 8), ("asking-up", 9), ("asking-down", 10))}
-    with pytest.raises(calibrate.CalibrationError, match="asking-down"):
+    with pytest.raises(logic.WalkMiss, match="asking-down"):
         logic.walk_points(text.replace("tracker 5", "tracker 3"))
     with pytest.raises(calibrate.CalibrationError):
         logic.walk_points("nothing\n")
