@@ -302,7 +302,7 @@ that the threshold bench measured at each corner (1.32 mV a step at typical, 1.0
 offsets are 0 and plus and minus 10 mV (the larger of 10 mV and 4 sigma). The ramp runs between the
 slow tables (105 C) and the cold ones (-40 C), the same process and supply, which move the sensor
 null from code 49.6 to 57.3 and back over 50,000 word clocks each way. The figures below are from
-the logic bench of the clean-clone sign-off run of RUNID (RTL on the model). Distance is the
+the logic bench of the clean-clone sign-off run of 6665fd1 (RTL on the model). Distance is the
 code's largest distance from the null at any word clock after DCC_DONE, excursion its largest
 distance from the accepted code, and gap the least word clocks between two steps.
 
@@ -432,8 +432,8 @@ Verilator, without noise:
      - tracking load 3 codes above the null at word clock 21
      - the threshold search's spread check fails, DCC_FAIL with the code parked
 
-Every case also must take no vote under the DCC override, none within 64 word clocks of a change of
-the applied code, never show DCC_FAIL with the code unparked, and keep its steps an interval apart
+Every case must also take no vote under the DCC override and none within 64 word clocks of a change
+of the applied code, never show DCC_FAIL with the code unparked, and keep its steps an interval apart
 (DR37, whose test is the hold cases' least gap above). The bench then walks every write of bring-up
 through every state of calibration and tracking. An undisturbed run at typical with +10 mV is traced,
 and for each state (the settle count, the DAC search and its confirmation in each chop state, the

@@ -85,6 +85,13 @@ other only.
        tx SIGNOFF OPEN on the eight locked rows of the pre-cursor tap and the 20 dB channel (spec 33
        of 41, evenodd_drift met), faults 3 of 3, 463 unit tests passed. The closed-loop runs outside
        CI were held for its length.
+   * - 6665fd1
+     - 8
+     - 16.5
+     - 93.8
+     - Tracking through every mode change, on an AMD EPYC machine of the same kind with 8 cores,
+       not the Xeon of the runs above. clkmux SIGNOFF PASS, tx SIGNOFF OPEN on the same eight rows
+       (spec 33 of 41), faults 3 of 3, 475 unit tests passed.
 
 The duty tracking added, against the run of 0720b65: the -40 C code table, the threshold sweep and
 the six ramp runs in the lane's model part at slow (345 CPU s against 198), bench threshold at four
@@ -94,6 +101,17 @@ that of 0720b65 with the same decks (trim 766 against 990 CPU s, dccmc 1552 agai
 put down to the machine's load in the two runs rather than to the change, so the whole run's 130.5
 CPU minutes against 136.1 is not a saving. On 2 cores the wall time has come to the CPU over 2 plus
 about 6 minutes, which puts this run near 71 minutes there; it was not timed under ``taskset``.
+
+Tracking through mode changes added, measured on the machine of 6665fd1, bench logic's 107
+mode-change cases (98 CPU s by hand against 59 without them, 103 in the sign-off run) and a larger
+logic for the flow (282 flops against 265). Against the 72 CPU minutes of 717434b's tree on a
+machine of this kind (each bench's CPU in the architecture, Verification), the sign-off run of
+6665fd1 read the flow at 17.6 CPU minutes against 9.4, the lane at 28.0 against 22.6, dccmc at 18.8
+against 14.9 and trim at 7.6 against 8.4. The lane's and dccmc's decks did not change, so we put
+most of their difference down to the machines and their load in the two runs, and the flow's to the
+larger logic and its idle threads (742 CPU s by hand on 4 threads with nothing beside it, 1156 with
+the unit tests running). The generated tables below still compare the runs of c7e1040 and 0720b65,
+since no run folder of this machine before the change was kept.
 
 So the run of e97472b took 64.6 % of the CPU of the run of 9bc9010 on the same machine. The rows'
 benches took 122.6 CPU minutes against 194.3, the faults' reruns 13.4 against 18.5, and build,
