@@ -16,8 +16,6 @@ CASES = ROOT / "tests" / "cases"
 SEARCH_RTL = ROOT / "rtl" / "dccsearch.sv"
 TRACK_RTL = ROOT / "rtl" / "dcctrack.sv"
 TOP_RTL = ROOT / "rtl" / "tx_logic.sv"
-# TRACK_INTERVAL at reset, in units of 4 word clocks
-DEFAULT_INTERVAL = 64
 
 # Corners whose tables the bench runs, and the duties at each
 CORNERS = ("typ", "fast")
@@ -154,6 +152,11 @@ def spread_limit(source=SEARCH_RTL):
 def track_reach(source=TRACK_RTL):
     """The tracking's TRACK_REACH, read from its RTL."""
     return rtl_parameter("TRACK_REACH", source)
+
+
+def step_wait(source=TOP_RTL):
+    """The settle before a decision, STEP_WAIT of tx_logic, read from its RTL."""
+    return rtl_parameter("STEP_WAIT", source)
 
 
 def search_nulls(table, sensor, offset_mv):
@@ -689,11 +692,6 @@ def mode_schedule(case, table, sensor, rows, offset, first_fail=None):
     raise calibrate.CalibrationError(f"unknown mode-change recipe {recipe!r}")
 
 
-def least_interval(case):
-    """Word clocks of the shortest tracking interval in force during the case."""
-    return 4 * (WALK_INTERVAL if case.recipe == "interval" else DEFAULT_INTERVAL)
-
-
 def judge_mode(case, result, rows, offset, settle):
     """Reasons a mode-change case missed, empty when it held."""
     track = result.track
@@ -706,8 +704,9 @@ def judge_mode(case, result, rows, offset, settle):
         problems.append(f"a vote {track.least_settle} word clocks after the applied code changed")
     if track.unparked:
         problems.append(f"DCC_FAIL with the code off the accepted one for {track.unparked} word clocks")
-    if 0 <= track.least_gap < least_interval(case):
-        problems.append(f"two steps {track.least_gap} word clocks apart")
+    # TRACK_INTERVAL as the run ends, the shortest in force, since the walk only ever shortens it
+    if 0 <= track.least_gap < 4 * track.interval:
+        problems.append(f"two steps {track.least_gap} word clocks apart, the interval is {4 * track.interval}")
     tracked = track.done and not track.fail and track.tracking and abs(track.code - track.null) <= NULL_LIMIT
     parked = track.fail and not track.done and track.code == track.accepted
     if case.expect == "track" and not tracked:
@@ -737,10 +736,10 @@ def mode_setup(loaded, thresholds, case):
     return table, sensor, sensor["offset_mv"] + case.offset_mv, thresholds[case.corner]
 
 
-def run_mode_case(folder, loaded, thresholds, case, simulators=("icarus", "verilator")):
-    """(result, misses, errors) of one mode-change case; a tool or model error leaves result None."""
+def run_mode_case(folder, loaded, thresholds, case, settle, simulators=("icarus", "verilator")):
+    """(result, misses, errors) of one mode-change case, `settle` the least word clocks allowed from a
+    change of the applied code to a vote; a tool or model error leaves result None."""
     table, sensor, offset, rows = mode_setup(loaded, thresholds, case)
-    settle = rtl_parameter("STEP_WAIT", TOP_RTL)
     results = {}
     for simulator in simulators:
         def run(schedule):
@@ -778,14 +777,16 @@ def walk_trace(folder, loaded, thresholds):
 
 def run_mode_cases(folder, loaded, thresholds):
     """The findings' cases in Icarus and Verilator, then the walk in Verilator; (case, result, misses, errors)."""
-    outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case) for case in mode_cases()]
+    settle = step_wait()
+    outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case, settle)
+               for case in mode_cases()]
     try:
         text, first_done = walk_trace(Path(folder) / "walk-trace", loaded, thresholds)
         points = walk_points(text)
     except WalkMiss as miss:
         walk = ModeCase("walk", "walk", WALK_CORNER, MODE_OFFSET_MV, "", "track")
         return outcome + [(walk, None, [str(miss)], [])], {}
-    outcome += [(case,) + run_mode_case(Path(folder) / "walk", loaded, thresholds, case, ("verilator",))
+    outcome += [(case,) + run_mode_case(Path(folder) / "walk", loaded, thresholds, case, settle, ("verilator",))
                 for case in walk_cases(points, first_done)]
     return outcome, points
 
@@ -891,7 +892,7 @@ def main(argv=None):
     print(f"Mode changes: register writes at given word clocks, the findings' cases in Icarus and Verilator, then "
           f"each write of the walk landing in each state of an undisturbed run at {WALK_CORNER} in Verilator "
           f"(first word clocks {', '.join(f'{state} {cycle}' for state, cycle in points.items()) or 'none'}). A vote under the "
-          f"DCC override, a vote within {rtl_parameter('STEP_WAIT', TOP_RTL)} word clocks of a change of the "
+          f"DCC override, a vote within {step_wait()} word clocks of a change of the "
           f"applied code, DCC_FAIL with the code unparked and steps closer than an interval are misses, listed "
           f"and not counted as failures.")
     print(f"{'case':44s} {'found':>5s} {'null':>7s} {'code':>4s} {'acc':>4s} {'thr':>3s} {'steps':>5s} {'gap':>5s} "
