@@ -91,9 +91,10 @@ is in doc/runtime.rst.
        (hot end) and the cold ones, 50,000 word clocks each way with calibration at the cold end, at
        the same offsets; a comparator stuck low and high from DCC_DONE, with the threshold search and
        with it skipped by the override; a restart during tracking; and a tracking load three codes
-       off the null with the threshold override that cancels the offset. Then 107 mode-change cases
+       off the null with the threshold override that cancels the offset. Then 123 mode-change cases
        of register writes at given word clocks (design.rst, Mode changes in the logic bench): the
-       design review's sequences at both corners in Icarus and Verilator, and a walk of nine writes
+       design review's sequences at both corners in Icarus and Verilator, the same at the bench's
+       noise in Verilator, and a walk of nine writes
        through each of ten states of an undisturbed run at typical, with a restart timed to the DAC
        search's end, in Verilator. The cases without
        noise run in Icarus and in Verilator, which must agree. A missed tracking or mode-change case

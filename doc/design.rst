@@ -386,8 +386,9 @@ The model takes a schedule of register writes and steps of the incoming duty at 
 counted from the release of reset or from the first DCC_DONE. It counts, from the release on, the
 votes taken while the DCC override holds the code, the least word clocks from a change of the applied
 code to a vote, the word clocks with DCC_FAIL and the code off the accepted one, and the least gap
-between steps. The bench runs the design review's sequences at typical and fast in Icarus and
-Verilator, without noise:
+between steps. The bench runs the design review's sequences at typical and fast without noise in
+Icarus and Verilator, and again at the bench's noise (1 mV a strobe and 0.39 mV in the filter), each
+with its own seed, in Verilator:
 
 .. list-table::
    :header-rows: 1
@@ -451,9 +452,12 @@ Run on the RTL before the mode-change rules, the findings' cases all missed but 
 39 of the 106 mode-change cases of that time missed in all (Design failures, Tracking through mode
 changes). A review of the mended RTL then found the threshold override acting on the DAC search and
 the restart's stale pass, which three walk cases miss on that RTL. On today's RTL none of the 107
-misses, and the calibration cases gave the same codes and word clocks as before. The tracking cases
-kept their codes, and took fewer steps where the interval is now counted from the end of a
-question.
+cases without noise misses, and the calibration cases gave the same codes and word clocks as before.
+Of the 16 noisy runs of the findings' sequences one misses: override-window at fast ends 1.06 codes
+from the null, with no vote under the override and none too soon after a change, because its
+threshold search found one trim step off under noise and the code sits at the edge of the tracking
+band, as in the fast hold cases (tracking-hold in signoff/pending). The tracking cases kept their
+codes, and took fewer steps where the interval is now counted from the end of a question.
 
 Model
 -----

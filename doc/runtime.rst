@@ -103,7 +103,8 @@ CPU minutes against 136.1 is not a saving. On 2 cores the wall time has come to 
 about 6 minutes, which puts this run near 71 minutes there; it was not timed under ``taskset``.
 
 Tracking through mode changes added, measured on the machine of 6665fd1, bench logic's 107
-mode-change cases (98 CPU s by hand against 59 without them, 103 in the sign-off run) and a larger
+mode-change cases (98 CPU s by hand against 59 without them, 103 in the sign-off run; the 16 noisy
+runs of the findings' sequences that followed 6665fd1 bring it to 111 by hand) and a larger
 logic for the flow (282 flops against 265). Against the 72 CPU minutes of 717434b's tree on a
 machine of this kind (each bench's CPU in the architecture, Verification), the sign-off run of
 6665fd1 read the flow at 17.6 CPU minutes against 9.4, the lane at 28.0 against 22.6, dccmc at 18.8

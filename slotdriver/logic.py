@@ -4,7 +4,7 @@ import argparse
 import re
 import shutil
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from scipy.stats import beta
@@ -534,7 +534,8 @@ def run_track_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv, reach):
 class ModeCase:
     """Register writes at given word clocks. `recipe` names the writes, `expect` the end: tracking within
     a code of the null ("track"), DCC_FAIL with the code parked ("fail"), or either ("either"). A walk
-    case's first write lands at reset-anchored word clock `at`, in the state `state`."""
+    case's first write lands at reset-anchored word clock `at`, in the state `state`. A noisy case runs
+    at the bench's comparator noise with its own seed, in Verilator alone."""
     name: str
     finding: str
     corner: str
@@ -545,6 +546,8 @@ class ModeCase:
     at: int = 0
     cycles: int = MODE_CYCLES
     stuck: int | None = None
+    noisy: bool = False
+    seed: int = 1
 
 
 def mode_cases():
@@ -563,6 +566,9 @@ def mode_cases():
             ModeCase(f"load-none-null-{corner}", "DR40", corner, MODE_OFFSET_MV, "load-none-null", "track"),
             ModeCase(f"load-none-off-{corner}", "DR40", corner, 0.0, "load-none-off", "fail"),
         ]
+    # The same sequences again at the bench's noise, each with seeds away from the other cases' blocks
+    found += [replace(case, name=f"{case.name}-noisy", noisy=True, seed=(200 + index) * SEED_BLOCK + 1)
+              for index, case in enumerate(found)]
     return found
 
 
@@ -736,17 +742,21 @@ def mode_setup(loaded, thresholds, case):
     return table, sensor, sensor["offset_mv"] + case.offset_mv, thresholds[case.corner]
 
 
-def run_mode_case(folder, loaded, thresholds, case, settle, simulators=("icarus", "verilator")):
+def run_mode_case(folder, loaded, thresholds, case, settle, simulators=("icarus", "verilator"), noise=(0.0, 0.0)):
     """(result, misses, errors) of one mode-change case, `settle` the least word clocks allowed from a
-    change of the applied code to a vote; a tool or model error leaves result None."""
+    change of the applied code to a vote, `noise` the strobe's and the filter's noise (mV rms) of a
+    noisy case; a tool or model error leaves result None."""
     table, sensor, offset, rows = mode_setup(loaded, thresholds, case)
+    if case.noisy:
+        simulators = ("verilator",)
+    noise_mv, slow_noise_mv = noise if case.noisy else (0.0, 0.0)
     results = {}
     for simulator in simulators:
         def run(schedule):
             tracking = calibrate.Tracking(threshold=rows, cycles=case.cycles, schedule=schedule,
                                           stuck_after=case.stuck)
             return calibrate.run(Path(folder) / simulator, table, sensor, offset, simulator=simulator,
-                                 tracking=tracking)
+                                 noise_mv=noise_mv, slow_noise_mv=slow_noise_mv, seed=case.seed, tracking=tracking)
         try:
             result = run(mode_schedule(case, table, sensor, rows, offset))
             if case.recipe == "reach-on-disable":
@@ -775,11 +785,12 @@ def walk_trace(folder, loaded, thresholds):
     return (Path(folder) / "dcc_top.log").read_text(), result.track.first_done
 
 
-def run_mode_cases(folder, loaded, thresholds):
-    """The findings' cases in Icarus and Verilator, then the walk in Verilator; (case, result, misses, errors)."""
+def run_mode_cases(folder, loaded, thresholds, noise_mv, slow_noise_mv):
+    """The findings' cases without noise in Icarus and Verilator and at the bench's noise in Verilator,
+    then the walk in Verilator; (case, result, misses, errors)."""
     settle = step_wait()
-    outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case, settle)
-               for case in mode_cases()]
+    outcome = [(case,) + run_mode_case(Path(folder) / "mode", loaded, thresholds, case, settle,
+                                       noise=(noise_mv, slow_noise_mv)) for case in mode_cases()]
     try:
         text, first_done = walk_trace(Path(folder) / "walk-trace", loaded, thresholds)
         points = walk_points(text)
@@ -824,7 +835,7 @@ def main(argv=None):
         outcome = run_cases(folder, loaded, noiseless)
         noisy = run_conditions(folder, loaded, conditions(noiseless), noise_mv, slow_noise_mv)
         tracked = run_track_cases(folder, track_loaded, thresholds, noise_mv, slow_noise_mv, reach)
-        changed, points = run_mode_cases(folder, track_loaded, thresholds)
+        changed, points = run_mode_cases(folder, track_loaded, thresholds, noise_mv, slow_noise_mv)
     except (calibrate.CalibrationError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -889,7 +900,8 @@ def main(argv=None):
             if result is not None and result.track is not None and case.kind == "hold" and result.track.least_gap >= 0]
 
     print()
-    print(f"Mode changes: register writes at given word clocks, the findings' cases in Icarus and Verilator, then "
+    print(f"Mode changes: register writes at given word clocks, the findings' cases without noise in Icarus and "
+          f"Verilator and at the noise above in Verilator, then "
           f"each write of the walk landing in each state of an undisturbed run at {WALK_CORNER} in Verilator "
           f"(first word clocks {', '.join(f'{state} {cycle}' for state, cycle in points.items()) or 'none'}). A vote under the "
           f"DCC override, a vote within {step_wait()} word clocks of a change of the "

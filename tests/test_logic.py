@@ -928,6 +928,11 @@ def test_walk_points_from_a_trace():
 def test_mode_cases_cover_the_findings():
     found = logic.mode_cases()
     assert {case.finding for case in found} == {"DR34", "DR35", "DR36", "DR38", "DR40"}
+    # Each sequence also at the bench's noise, with a seed of its own
+    quiet = [case for case in found if not case.noisy]
+    noisy = [case for case in found if case.noisy]
+    assert [case.name + "-noisy" for case in quiet] == [case.name for case in noisy]
+    assert len({case.seed for case in noisy}) == len(noisy)
     assert all(sum(case.finding == finding and case.corner == corner for case in found) >= 1
                for finding in ("DR34", "DR35", "DR36", "DR38", "DR40") for corner in logic.CORNERS)
     walk = logic.walk_cases({"settle": 3, "waiting": 1900})

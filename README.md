@@ -75,7 +75,8 @@ minus 10 mV. The same ramp with tracking off reads 20.2 ps, and before the tail-
 part calibrated cold sat about 85 ps from its null when hot (doc/design_review.rst, DR22). Tracking
 keeps its rules through every mode change that bring-up can make (DCC override, threshold override,
 tracking off, restart, tracking load): the logic bench writes each of them in each state of
-calibration and tracking, and none of its 107 mode-change cases misses (doc/design.rst, Mode changes).
+calibration and tracking, and none of its 107 noiseless mode-change cases misses (one of 16 noisy
+ones ends 1.06 codes from the null, at the tracking band's edge; doc/design.rst, Mode changes).
 
 The locked rows of the pre-cursor tap (three preshoot rows) and the 20 dB channel (five rows) are
 not built yet, so the slice is not signed off, and [signoff/pending](signoff/pending) lists them as
