@@ -302,7 +302,7 @@ that the threshold bench measured at each corner (1.32 mV a step at typical, 1.0
 offsets are 0 and plus and minus 10 mV (the larger of 10 mV and 4 sigma). The ramp runs between the
 slow tables (105 C) and the cold ones (-40 C), the same process and supply, which move the sensor
 null from code 49.6 to 57.3 and back over 50,000 word clocks each way. The figures below are from
-the logic bench of the clean-clone sign-off run of 6665fd1 (RTL on the model). Distance is the
+the logic bench of the clean-clone sign-off run of 4fd89cd (RTL on the model). Distance is the
 code's largest distance from the null at any word clock after DCC_DONE, excursion its largest
 distance from the accepted code, and gap the least word clocks between two steps.
 

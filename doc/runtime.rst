@@ -92,6 +92,12 @@ other only.
      - Tracking through every mode change, on an AMD EPYC machine of the same kind with 8 cores,
        not the Xeon of the runs above. clkmux SIGNOFF PASS, tx SIGNOFF OPEN on the same eight rows
        (spec 33 of 41), faults 3 of 3, 475 unit tests passed.
+   * - 4fd89cd
+     - 8
+     - 16.5
+     - 91.5
+     - 6665fd1 with the mode-change sequences also at the bench's noise (bench logic 115 CPU s), on
+       the same machine. The same verdicts and every row's figure the same as in the run of 6665fd1.
 
 The duty tracking added, against the run of 0720b65: the -40 C code table, the threshold sweep and
 the six ramp runs in the lane's model part at slow (345 CPU s against 198), bench threshold at four
@@ -104,7 +110,7 @@ about 6 minutes, which puts this run near 71 minutes there; it was not timed und
 
 Tracking through mode changes added, measured on the machine of 6665fd1, bench logic's 107
 mode-change cases (98 CPU s by hand against 59 without them, 103 in the sign-off run; the 16 noisy
-runs of the findings' sequences that followed 6665fd1 bring it to 111 by hand) and a larger
+runs of the findings' sequences in 4fd89cd bring it to 111 by hand and 115 in its sign-off run) and a larger
 logic for the flow (282 flops against 265). Against the 72 CPU minutes of 717434b's tree on a
 machine of this kind (each bench's CPU in the architecture, Verification), the sign-off run of
 6665fd1 read the flow at 17.6 CPU minutes against 9.4, the lane at 28.0 against 22.6, dccmc at 18.8

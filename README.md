@@ -19,7 +19,7 @@ difference at the pad, and background tracking holds that trim while the die mov
 
 ## Results
 
-The table gives every specification row built today, from the clean-clone sign-off run of 6665fd1
+The table gives every specification row built today, from the clean-clone sign-off run of 4fd89cd
 (`make test` on 8 cores). Run is the bench of `signoff run signoff/tx.toml` that printed the row,
 unless it names signoff/clkmux.toml. In View, extracted means clkmux extracted and every other block
 as its schematic with estimated wire loads. The logic rows are judged once, so their figure stands in
@@ -75,15 +75,17 @@ minus 10 mV. The same ramp with tracking off reads 20.2 ps, and before the tail-
 part calibrated cold sat about 85 ps from its null when hot (doc/design_review.rst, DR22). Tracking
 keeps its rules through every mode change that bring-up can make (DCC override, threshold override,
 tracking off, restart, tracking load): the logic bench writes each of them in each state of
-calibration and tracking, and none of its 107 noiseless mode-change cases misses (one of 16 noisy
-ones ends 1.06 codes from the null, at the tracking band's edge; doc/design.rst, Mode changes).
+calibration and tracking, and none of its 107 noiseless mode-change cases misses (one of the 16 run
+at the bench's noise ends 1.06 codes from the null, at the tracking band's edge; doc/design.rst, Mode
+changes).
 
 The locked rows of the pre-cursor tap (three preshoot rows) and the 20 dB channel (five rows) are
 not built yet, so the slice is not signed off, and [signoff/pending](signoff/pending) lists them as
 such.
 
-The far-end eye at typical comes from `make lane` on the code of that run (clkmux extracted, code 48,
-128 bits from 60 ns, 141.87 mV and 0.85 UI as in the sign-off run). Below it is the drawn clkmux, trim DAC on the left, clock
+The far-end eye at typical comes from `make lane` on the code of 6665fd1, whose lane is that of
+4fd89cd (clkmux extracted, code 48, 128 bits from 60 ns, 141.87 mV and 0.85 UI as in the sign-off
+run). Below it is the drawn clkmux, trim DAC on the left, clock
 buffer in the middle and final muxes on the right (`make layout-png`).
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
@@ -107,9 +109,9 @@ checks for the rest and calls `make test`. Two commands do the work on a fresh m
 Only a run of `signoff run signoff/tx.toml` or `signoff run signoff/clkmux.toml` whose last line is
 SIGNOFF PASS is signed off.
 
-A clean-clone `.ci/run` of 6665fd1 took 16.5 minutes and 93.8 CPU minutes on this machine's 8 cores
+A clean-clone `.ci/run` of 4fd89cd took 16.5 minutes and 91.5 CPU minutes on this machine's 8 cores
 (AMD EPYC), with the drawn block's configuration, the logic flow and the planted faults' reruns. It
-was not timed on 2 cores, where its CPU puts it near 53 minutes. Machines differ by nearly two: the
+was not timed on 2 cores, where its CPU puts it near 52 minutes. Machines differ by nearly two: the
 clean-clone run of c7e1040 took 23.7 minutes and 130.5 CPU minutes on the 2.0 GHz Xeon that made it,
 where the code before the duty tracking (9373a41) took 68.0 minutes under `taskset -c 0,1`. Both
 stay within the 30 and 110 minutes aimed at (doc/runtime.rst).
