@@ -26,10 +26,12 @@ XMD1 QN DP track VSS sg13_lv_nmos w=12u l=0.13u ng=4 m=1 as=2.7p ad=1.8p ps=19.8
 XMD2 QP DN track VSS sg13_lv_nmos w=12u l=0.13u ng=4 m=1 as=2.7p ad=1.8p ps=19.8u pd=13.2u
 
 * regenerative pair
-* loop gain about 3 at 0.3 mA a side; 2 fingers share the drain
-XMX1 QN QP hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=1.8p ad=0.9p ps=13.2u pd=6.6u
+* 10 um: the latch before this one opens on the edge on which this one closes, and its new bit arrives
+* about 100 ps after CK crosses with fast devices hot. A 6 um pair let the held level fall to 0.1 to 0.25 V
+* and latch 4 took the next bit (retime bench); 10 um holds it above 0.5 V. 2 fingers share the drain
+XMX1 QN QP hold VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.0p ad=1.5p ps=21.2u pd=10.6u
 * matches XMX1
-XMX2 QP QN hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=1.8p ad=0.9p ps=13.2u pd=6.6u
+XMX2 QP QN hold VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.0p ad=1.5p ps=21.2u pd=10.6u
 
 * loads
 * 1.0 kohm best case, 1.11 kohm typical

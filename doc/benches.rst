@@ -66,6 +66,15 @@ is in doc/runtime.rst.
        latches, and the predriver, driver and pads as the muxes' load (benches/handoff.spice), IREF
        on from the operating point and 10 clock periods from 16 ns.
      - setup_ps, hold_ps
+   * - retime (command)
+     - The whole slice (circuits/lane.spice, benches/retime.spice) with SER set so that E and O
+       toggle every CK period, a 50 % bench clock at the untrimmed code, IREF on from the operating
+       point and 24 closing edges of latches 3, 4 and 5 from 16 ns. A latch's bit is its input at
+       the middle of its transparent phase and its held bit its output at the next opening edge.
+       Hand runs take ``--duty`` and ``--code``. Also run with ``--vdd 1.14 --temp 105`` and
+       ``--vdd 1.26 --temp 105`` at the fast corner (row retime_wrong_holds_hot).
+     - wrong_holds (and for each latch latchN_wrong_holds, latchN_input_after_close_ps,
+       latchN_held_v), holds_judged
    * - dccmc (command, 20 mismatch samples at typical)
      - Each sample's code table, sensor zero and comparator offset, and its code from tx_logic's
        search on the model, whose row in the fine table is the trimmed figure. Described in

@@ -50,34 +50,46 @@ runs) after the DAC reference became a bias unit cascoded from LINEG with the la
 comparator got its threshold cells. Every decision of dutysense_tb stayed as it was, and at code 65
 the 42 % clock now reads 7 to 18 ps nearer its null, because the LSB is larger.
 
+latch_tb, clkmux_tb, div2cml_startup, mux2cmos_tb and handoff ran again (``--bench latch_tb --bench
+clkmux_tb --bench div2cml_startup --bench mux2cmos_tb --bench handoff``, the four crossings at once)
+after the retiming latches' regenerative pairs went from 6 to 10 um. The retime bench, which holds
+latches 3, 4 and 5 in the whole slice with a new input bit at each of their closing edges, ran at the
+four crossings with clkmux extracted, as its sign-off rows take it (``--bench retime --extracted
+build/extracted/clkmux_folded.spice``). Its least input change after close is the earliest that a
+latch's input moved after the CK edge on which the latch closes, at the mux clock pins, and its held
+level the least output a latch kept at the end of its hold phase.
+
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bench            figure                                needs          ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 bias_tb          NBIAS (V)                                            0.6473      0.663       0.5682       0.613
 bias_tb          NBIAS within 1 mV (ns)                under 45       31.29       20.32       22.68        19.50
-latch_tb         latch swing, CMOS input (V)           at least 0.55  0.5884      0.6618      0.7385       0.7356
-latch_tb         latch swing, CML input (V)            at least 0.55  0.6347      0.686       0.8288       0.7757
-latch_tb         latch CK to Q (ps)                                   105.5       104.8       125.8        115.3
+latch_tb         latch swing, CMOS input (V)           at least 0.55  0.628       0.7004      0.7423       0.7418
+latch_tb         latch swing, CML input (V)            at least 0.55  0.6534      0.6891      0.84         0.7725
+latch_tb         latch CK to Q (ps)                                   116.9       113         136.6        123.8
 div2cml_startup  divider from a bias ramp (MHz)        625            625.1       625         625          625
-div2cml_startup  divider swing (V)                     at least 0.55  0.579       0.5661      0.7079       0.6472
+div2cml_startup  divider swing (V)                     at least 0.55  0.5791      0.5673      0.7085       0.6483
 div_chain_tb     CK625 duty                            0.47 to 0.53   0.5054      0.497       0.5073       0.5051
 div_chain_tb     CK312 (MHz)                           312.5          312.5       312.5       312.5        312.5
-mux2cmos_tb      CK625 to E (ps)                                      128.6       192.4       107.9        127.9
-mux2cmos_tb      4:2 hold (ps)                         above 0        320.0       483.3       254.0        309.1
+mux2cmos_tb      CK625 to E (ps)                                      128.2       191.5       107.6        127.3
+mux2cmos_tb      4:2 hold (ps)                         above 0        320.7       483.7       254.9        309.8
 dutysense_tb     decision +1.4 mV, CHOP low            1              1.000       1.000       1.000        1.000
 dutysense_tb     decision +1.4 mV, CHOP high           0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP low            0              0.000       0.000       0.000        0.000
 dutysense_tb     decision -1.4 mV, CHOP high           1              1.000       1.000       1.000        1.000
 dutysense_tb     sensor slow pole (ns)                 at most 35     15.73       20.65       32.23        26.16
 dutysense_tb     sensor supply current (uA)            under 100      65.14       55.45       61.88        60.00
-clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -43.58      -57.74      -36.62       -47.00
+clkmux_tb        even/odd at code 65, 42 % clock (ps)                 -43.91      -58.08      -36.72       -47.17
 padesd_cap       pad capacitance (fF)                  about 200      188.8       183.8       211.2        197.1
 deemph           de-emphasis, code 13 (dB)             at least 6     6.678       6.750       6.761        6.826
 deemph           largest step (dB)                     at most 1      0.7522      0.7553      0.7515       0.7547
 deemph           reversals                             0              0           0           0            0
 rloss            return loss (dB)                      at least 12    17.29       19.3        18.1         20.18
-handoff          handoff setup (ps)                    above 0        417.2       300.2       455.9        424.8
-handoff          handoff hold (ps)                                    367.7       483.4       330.0        362.1
+handoff          handoff setup (ps)                    above 0        417.0       300.5       455.7        424.6
+handoff          handoff hold (ps)                                    368.2       483.1       330.3        362.5
+retime           wrong holds, latches 3 to 5, of 72    0              0           0           0            0
+retime           least held level (V)                                 0.515       0.536       0.688        0.633
+retime           least input change after close (ps)                 99.2        130.1       121.3        111
 threshold        threshold step (mV)                                  1.701       1.036       1.052        1.042
 threshold        threshold DNL (LSB)                   at most 0.5    0.012       0.008       0.006        0.006
 threshold        threshold at code 1 (mV)              at most -15    -25.52      -15.54      -15.77       -15.63
@@ -89,34 +101,41 @@ threshold        CMP at zero input, code 1 and 31      0 and 1        0 and 1   
 threshold        sensor current, full trim (uA)        under 100      63.1        55.7        61.2         59.6
 ===============  ====================================  =============  ==========  ==========  ===========  ============
 
-Every block works at every crossing, and the locked rows that these benches carry (deemphasis_max,
-deemphasis_step, deemphasis_monotonic, return_loss and handoff_setup) hold at all four, as do the
-threshold trim's own rows, so signoff/crossed.toml is not needed. The figures nearest their need
-are the divider's swing at ss-bcs-low (0.57 V against the 0.55 V a CML latch needs), the CMOS-input
-latch's swing at ff-hot-low (0.59 V), both where the best-case sheet and low supply meet, and the
-sensor filter's slow pole at ff-wcs-high (32.3 ns against 35 ns), where rhigh is at its worst-case
-sheet and cold. The even/odd of
-clkmux_tb is taken at a fixed code and says how far the trim must reach, which the trim bench judges
-at the locked corners. The threshold trim's range is least at ss-bcs-low (15.54 mV), where the
-cold slow process and the low sheet meet. Its step and its largest cell's margin are at their
-extremes at ff-hot-low (1.70 mV and 48 mV), where leakage also moves code 16 by 20 uV with TSIGN.
+Each block's shortest bench works at every crossing. Two benches hold a chain of blocks with moving
+data: handoff (the dividers and the CMOS tree into latches 1 and 2) and retime (latches 2 to 5 in
+the whole slice). The lane itself ran at one crossing only, ff at 1.14 V and 105 C by hand (Design
+failures, Post-cursor latch took the next bit with fast devices hot), and the sign-off row
+retime_wrong_holds_hot runs the retime bench with fast devices and best-case passives at 105 C at
+both supplies. The locked rows that these benches carry (deemphasis_max, deemphasis_step,
+deemphasis_monotonic, return_loss and handoff_setup) hold at all four crossings, as do the threshold
+trim's own rows and the retime rows, so signoff/crossed.toml is not needed. The figures nearest
+their need are the divider's swing at ss-bcs-low (0.57 V against the 0.55 V a CML latch needs), the
+CMOS-input latch's swing at ff-hot-low (0.63 V), both where the best-case sheet and low supply meet,
+and the sensor filter's slow pole at ff-wcs-high (32.3 ns against 35 ns), where rhigh is at its
+worst-case sheet and cold. The even/odd of clkmux_tb is taken at a fixed code and says how far the
+trim must reach, which the trim bench judges at the locked corners. The threshold trim's range is
+least at ss-bcs-low (15.54 mV), where the cold slow process and the low sheet meet. Its step and its
+largest cell's margin are at their extremes at ff-hot-low (1.70 mV and 48 mV), where leakage also
+moves code 16 by 20 uV with TSIGN.
 
 CPU time of each run in seconds, as each bench printed it (each crossing's runs one at a time; the
-last bias_tb, clkmux_tb and dutysense_tb runs four at a time beside other runs, which slows them):
+last bias_tb and dutysense_tb runs four at a time beside other runs, which slows them, and the last
+runs of the latch and retime benches four at a time on an otherwise quiet machine):
 
 ===============  ==========  ==========  ===========  ============
 bench            ff-hot-low  ss-bcs-low  ff-wcs-high  tt-cold-high
 ===============  ==========  ==========  ===========  ============
 bias_tb          5.3         4.8         5.1          5.5
-latch_tb         1.8         1.8         1.9          1.7
-div2cml_startup  30.1        29          26.5         28
+latch_tb         1.5         1.5         1.5          1.5
+div2cml_startup  19.4        19.6        21.5         19.2
 div_chain_tb     75.1        76.6        85.1         75.1
-mux2cmos_tb      36.2        39.3        33.9         36.8
+mux2cmos_tb      18.7        19.6        18.4         18.8
 dutysense_tb     271.9       279.4       269.5        268.3
-clkmux_tb        40          40.1        41.5         36.1
+clkmux_tb        13.8        14          13.8         14.1
 padesd_cap       0.3         0.3         0.2          0.2
 deemph           12.1        11.4        13.3         10.9
 rloss            0.6         1.3         0.8          0.7
-handoff          52.6        59.2        73.7         57.7
+handoff          22.9        23.7        24.9         24.4
+retime           45          46.8        48           48.3
 threshold        23.2        29.8        20           25.2
 ===============  ==========  ==========  ===========  ============

@@ -60,6 +60,14 @@ the final mux's select pair has handed over. This delay is deliberate. A mux inp
 the select edge pulls the output's next crossing, which put 17 ps of data-dependent even/odd on the
 lane at slow before the delay went in (doc/trim.rst, Mux data pattern).
 
+Latches 3, 4 and 5 each close on the CK edge on which the latch before them opens, so a new bit
+reaches them while their own delayed clock is still crossing. With fast devices and best-case
+passives at 105 C latch 2's new bit arrives about 100 ps after CK crosses, and the 10 um
+regenerative pair pulls the held output back within the hold phase. The retime bench runs the whole
+slice with E and O toggling every period, so that every closing edge of these latches meets a new
+bit, and counts the bits held wrong at the locked corners and with fast devices hot at both supplies
+(rows retime_wrong_holds and retime_wrong_holds_hot).
+
 Duty-cycle correction
 ---------------------
 

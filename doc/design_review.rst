@@ -425,3 +425,8 @@ list (signoff/pending).
      - The SWING 0 lane runs at typical for the energy, NBIASD is counted and the logic's power is
        printed beside it.
      - Not built yet, with the swing modes (swing-modes in signoff/pending).
+   * - Latch hand-over
+     - With fast devices hot, latch 4 took the next bit at 12 of 24 edges.
+     - Wrong post-cursor bits
+     - Regenerative pairs 10 um, not 6.
+     - Rows retime_wrong_holds and retime_wrong_holds_hot, fault weak-hold.

@@ -309,10 +309,46 @@ CK to E and O slower than planned (accepted)
 
 Latch tails short of headroom at cold (accepted)
    With 16 um clock pairs, needed for headroom elsewhere, the latch tail sits at about 0.2 V at cold
-   and gave 0.49 to 0.51 mA of its 0.6 mA. With the bias line copying the unit at the tails' Vds it
-   gives 0.54 to 0.58 mA at cold and 0.52 to 0.58 mA at slow, with 0.63 to 0.70 V of held swing, but
-   the tail still sits at 0.19 to 0.24 V. We accept it because the rows it bears on at cold are met,
-   and the headroom report tracks it.
+   and gave 0.49 to 0.51 mA of its 0.6 mA. With the bias line copying the unit at the tails' Vds and
+   the 10 um regenerative pairs of the next entry it gives 0.58 to 0.59 mA at cold and 0.59 mA at
+   slow, with 0.70 to 0.72 V of held swing, and the tail sits at 0.23 to 0.24 V (Headroom at the
+   operating point). We accept it because the rows it bears on at cold are met, and the headroom
+   report tracks it.
+
+Post-cursor latch took the next bit with fast devices hot
+   Latches 3, 4 and 5 each close on the CK edge on which the latch before them opens. With fast
+   devices and best-case passives at 105 C, latch 2's new bit reached latch 3 about 80 ps after CK
+   crossed at the mux clock pins, when latch 3's clock, 55 ps late through its 2.2 kohm, had only just
+   crossed. The 6 um regenerative pair could not pull back, and latch 3's held level sank to 0.12 to
+   0.24 V. From that level latch 3's output crossed 44 to 74 ps after the next rise instead of 120 to
+   136 ps, before latch 4, closing on that rise, held: latch 4 took the next bit at 12 of 24 edges,
+   at 1.14 and at 1.26 V, with the clock at 50 % at code 128 or at 42 % at code 57, and at none of the
+   locked corners (``python3 -m slotdriver.retime``, clkmux extracted). A 42 % clock at code 128
+   passed, as its longer low phase let latch 3 regenerate. The shortest benches at the crossings held
+   one latch each with a source as its input, so none had the chain with moving data. By hand at ff,
+   1.14 V, 105 C and best-case passives, the lane at code 56 kept all 128 bits but gave a far-end eye
+   of 33.1 mV and 0.48 UI, and the near-end fit of ``python3 -m slotdriver.taps`` 268 mV of main
+   cursor, -63 mV of post cursor and 35 mV rms left over.
+
+   Four changes were tried on the retime deck, fast devices and best-case passives at 105 C, by hand:
+   the first, second and fourth at both supplies with a 50 % clock and at 1.14 V with 42 % at code 57,
+   the third at 1.14 V with 42 % at codes 57 and 40.
+
+   1. Hold-side clock device 32 um against the 16 um track device, so that the hold side takes the
+      tail earlier: no wrong bit, latch 3's output 97 to 117 ps after the rise, but five more 16 um
+      gates on CK, whose edge is already short of its target (Clock edge target of 80 ps not met).
+   2. Latches 1 and 2 clocked through 3.3 kohm and latches 4 and 5 through 1.1 kohm, so that every
+      latch closes before the one feeding it opens: no wrong bit, 74 to 92 ps, but latches 4 and 5
+      then move about 30 ps sooner after the post mux's select edge (Final mux inputs moved during the
+      select edge).
+   3. Regenerative pair 8 um: no wrong bit, 108 to 114 ps, 108 ps with the trim past the null (a 42 %
+      clock at code 40, where the 6 um pair missed all 29 edges).
+   4. Regenerative pair 10 um: no wrong bit, 122 to 128 ps in every case and latch 3 held above
+      0.50 V. This went in: it adds no clock load, and the latches' clock to Q grew 8 to 11 ps at
+      the crossings (latch_tb). The rows retime_wrong_holds (the locked corners) and
+      retime_wrong_holds_hot (fast process and passives at 105 C, both supplies) hold it, and the
+      fault weak-hold puts the 6 um pair back. The lane at the same hand-run corner found code 56, kept all 128 bits, and gave
+      123.0 mV and 0.83 UI at the far end and 271 mV, -71 mV and 7.6 mV rms at the near end.
 
 Output stage
 ------------

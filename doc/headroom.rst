@@ -25,7 +25,9 @@ DAC steers no current into the clock buffer, so neither the drawing nor the DAC 
 cut from 25 to 23 uA moves these figures. The same command, run again once the driver's switched
 units had become segments, gave every other figure unchanged and the two segment rows below. Run
 again with the DAC's reference rebuilt as a bias unit on LINEG, it gave the same tables (cpu_s =
-56), the driver's 6-unit segment 1 mV lower in Vds - Vdsat at fast. The
+56), the driver's 6-unit segment 1 mV lower in Vds - Vdsat at fast. Run again after the retiming
+latches' regenerative pairs went from 6 to 10 um (cpu_s = 19), it gave the holding latches' rows
+below and moved no other figure by more than a unit of its last digit. The
 currents and Vds come from the PSP model's own operating-point outputs (``ids``, ``vds`` and
 ``vdss``). The swing is the difference between the two outputs of a pair in its held state.
 
@@ -46,10 +48,10 @@ mux2cml post                 1.20    1.33   1.13   1.24   1.51
 div2cml master               0.60    0.61   0.61   0.60   0.63
 div2cml slave                0.60    0.61   0.62   0.60   0.63
 cml2cmos                     0.40    0.34   0.27   0.29   0.40
-latch 1                      0.60    0.58   0.53   0.54   0.62
-latch 2                      0.60    0.58   0.53   0.54   0.62
+latch 1                      0.60    0.60   0.59   0.58   0.63
+latch 2                      0.60    0.60   0.59   0.58   0.63
 latch 3                      0.60    0.60   0.59   0.59   0.63
-latch 4                      0.60    0.58   0.53   0.54   0.62
+latch 4                      0.60    0.60   0.59   0.58   0.63
 latch 5                      0.60    0.60   0.59   0.59   0.63
 predriver main               4.25    4.45   3.90   4.10   4.87
 predriver post               1.15    1.23   1.25   1.21   1.28
@@ -79,16 +81,16 @@ mux2cml post                 0.226  0.163  0.159  0.296
 div2cml master               0.359  0.246  0.254  0.447
 div2cml slave                0.376  0.254  0.268  0.464
 cml2cmos                     0.206  0.141  0.127  0.290
-latch 1                      0.280  0.200  0.188  0.361
-latch 2                      0.280  0.200  0.188  0.361
+latch 1                      0.332  0.231  0.231  0.418
+latch 2                      0.332  0.231  0.231  0.418
 latch 3                      0.339  0.235  0.236  0.425
-latch 4                      0.280  0.200  0.188  0.361
+latch 4                      0.332  0.231  0.231  0.418
 latch 5                      0.339  0.235  0.236  0.425
 predriver main               0.249  0.180  0.169  0.322
 predriver post               0.391  0.255  0.282  0.487
 driver fixed units (35)      0.334  0.235  0.227  0.417
 driver segment of 1 on main  0.333  0.235  0.226  0.417
-driver segment of 6 on post  0.334  0.235  0.226  0.417
+driver segment of 6 on post  0.333  0.235  0.226  0.417
 ===========================  =====  =====  =====  =====
 
 Vds - Vdsat of each tail in V, with Vdsat from the model:
@@ -105,16 +107,16 @@ mux2cml post                 -0.105  -0.307  -0.120  0.024
 div2cml master               0.028   -0.224  -0.025  0.175
 div2cml slave                0.044   -0.216  -0.011  0.193
 cml2cmos                     -0.125  -0.329  -0.152  0.018
-latch 1                      -0.051  -0.270  -0.091  0.089
-latch 2                      -0.051  -0.270  -0.091  0.089
+latch 1                      0.001   -0.239  -0.048  0.146
+latch 2                      0.001   -0.239  -0.048  0.146
 latch 3                      0.008   -0.235  -0.043  0.153
-latch 4                      -0.051  -0.270  -0.091  0.089
+latch 4                      0.001   -0.239  -0.048  0.146
 latch 5                      0.008   -0.235  -0.043  0.153
 predriver main               -0.082  -0.290  -0.110  0.050
 predriver post               0.060   -0.215  0.003   0.215
 driver fixed units (35)      0.002   -0.235  -0.052  0.146
 driver segment of 1 on main  0.002   -0.235  -0.054  0.145
-driver segment of 6 on post  0.002   -0.235  -0.054  0.146
+driver segment of 6 on post  0.002   -0.235  -0.054  0.145
 ===========================  ======  ======  ======  =====
 
 Swing
@@ -128,13 +130,13 @@ output              design  typ    slow   cold   fast
 clkbuf first stage  0.36    0.352  0.376  0.365  0.331
 clkbuf limiter      0.55    0.546  0.641  0.605  0.509
 clkbuf output (CK)  0.64    0.679  0.712  0.716  0.639
-mux2cml main        0.66    0.728  0.681  0.744  0.738
-mux2cml post        0.66    0.728  0.681  0.744  0.738
+mux2cml main        0.66    0.728  0.682  0.744  0.738
+mux2cml post        0.66    0.728  0.682  0.744  0.738
 div2cml             0.66    0.671  0.757  0.719  0.629
-latch 1             0.66    0.634  0.641  0.645  0.611
-latch 2             0.66    0.634  0.641  0.645  0.611
+latch 1             0.66    0.659  0.712  0.695  0.621
+latch 2             0.66    0.659  0.712  0.695  0.621
 latch 3             0.66    0.661  0.720  0.699  0.622
-latch 4             0.66    0.634  0.641  0.645  0.611
+latch 4             0.66    0.659  0.712  0.695  0.621
 latch 5             0.66    0.661  0.720  0.699  0.622
 predriver main      0.67    0.706  0.683  0.709  0.699
 predriver post      0.67    0.725  0.816  0.779  0.678
@@ -151,7 +153,8 @@ The other tails sit lower, and lose current at slow and cold where NBIAS is high
 tails are the lowest, at 0.16 to 0.30 V under a select pair and a data pair. With data pairs of
 16 um they give 1.13 mA at slow and 1.24 mA at cold against 1.2 mA, which leaves the main mux 0.68
 V of swing at slow (8 um pairs gave 0.93 mA and 0.55 V there). The holding latches (1, 2 and 4 in
-this state) give 0.53 mA at slow, still with 0.64 V of swing. cml2cmos drops to 0.27 mA at slow,
+this state) give 0.59 mA at slow with 0.71 V of swing, since their 10 um regenerative pairs leave
+the tail 0.23 V. cml2cmos drops to 0.27 mA at slow,
 and the predriver's main tail to 3.9 mA. At fast the same tails run high: the muxes give 1.51 mA.
 
 Vds - Vdsat is the PSP model's own saturation voltage, and it is negative for most tails at slow

@@ -19,7 +19,9 @@ CROSSINGS = {
 # The driver is covered by deemph and rloss, which are shorter than driver_tb
 DECKS = ("bias_tb", "latch_tb", "div2cml_startup", "div_chain_tb", "mux2cmos_tb", "dutysense_tb", "clkmux_tb",
          "padesd_cap", "deemph", "rloss")
-COMMANDS = {"handoff": "slotdriver.handoff", "threshold": "slotdriver.threshold"}
+COMMANDS = {"handoff": "slotdriver.handoff", "threshold": "slotdriver.threshold", "retime": "slotdriver.retime"}
+# Benches without clkmux, which take no extracted netlist
+NO_CLKMUX = ("threshold",)
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -34,11 +36,13 @@ def figures(log):
     return found
 
 
-def command(bench, crossing, folder):
+def command(bench, crossing, folder, extracted=None):
+    """The run's command line; with `extracted`, clkmux comes from that netlist where the bench holds it."""
+    drawn = ["--extracted", str(extracted)] if extracted and bench not in NO_CLKMUX else []
     if bench in COMMANDS:
-        return [sys.executable, "-m", COMMANDS[bench], *CROSSINGS[crossing], "--out", str(folder)]
+        return [sys.executable, "-m", COMMANDS[bench], *CROSSINGS[crossing], "--out", str(folder), *drawn]
     return [sys.executable, "-m", "slotdriver.run", f"benches/{bench}.spice", *CROSSINGS[crossing],
-            "--out", str(folder)]
+            "--out", str(folder), *drawn]
 
 
 def main(argv=None):
@@ -46,6 +50,7 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="default: all four")
     parser.add_argument("--bench", action="append", choices=[*DECKS, *COMMANDS], help="default: every bench")
     parser.add_argument("--out", default=str(kit.ROOT / "build" / "run" / "crossed"))
+    parser.add_argument("--extracted", metavar="NETLIST", help="clkmux from this extracted netlist (default: its schematic)")
     options = parser.parse_args(argv)
 
     failed = []
@@ -53,7 +58,7 @@ def main(argv=None):
         for bench in options.bench or [*DECKS, *COMMANDS]:
             folder = Path(options.out) / crossing / bench
             folder.mkdir(parents=True, exist_ok=True)
-            line = command(bench, crossing, folder)
+            line = command(bench, crossing, folder, options.extracted)
             done = subprocess.run(line, cwd=kit.ROOT, capture_output=True, text=True)
             (folder / "output.txt").write_text(done.stdout + done.stderr)
             shown = " ".join(line[1:]).replace(str(kit.ROOT) + "/", "")

@@ -237,6 +237,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=CHECKED_BITS,
                         help=f"hand run with this many bits checked, the transient lengthened to match "
                              f"(sign-off checks {CHECKED_BITS})")
+    kit.add_crossing_options(parser)
     options = parser.parse_args(argv)
     if options.code is not None and not options.corner:
         parser.error("--code is for hand runs and needs --corner")
@@ -245,11 +246,13 @@ def main(argv=None):
 
     # Stage and progress lines go to stderr, which sign-off keeps as the bench's log, because every
     # "name = number" line on stdout is a figure
+    # A crossed corner keeps its --corner name for the logic's clock-to-output table and the model's drift
     corner = options.corner or os.environ.get("SIGNOFF_CORNER")
     saved = kit.progress_label, kit.progress_root
     kit.progress_label = "lane"
     try:
-        header, netlist, folder, vdd = kit.bench_inputs("lane", options.corner, options.out, options.extracted)
+        chosen = kit.chosen_corner(options) if options.corner else None
+        header, netlist, folder, vdd = kit.bench_inputs("lane", chosen, options.out, options.extracted)
         folder.mkdir(parents=True, exist_ok=True)
         kit.progress_root = folder
 
@@ -288,7 +291,7 @@ def main(argv=None):
         kit.progress_label, kit.progress_root = saved
 
     from . import plot
-    title = f"Far-end eye, lane at {options.corner or os.environ.get('SIGNOFF_CORNER')}, {kit.drawn_source(netlist)}"
+    title = f"Far-end eye, lane at {kit.corner_label(chosen) if chosen else corner}, {kit.drawn_source(netlist)}"
     plot.eye_png(vectors["time"], vectors["v(farp)"] - vectors["v(farn)"], UNIT_INTERVAL, CHECK_START,
                  check_stop(bits=options.bits), folder / "eye.png", title)
     if options.plot:

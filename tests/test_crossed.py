@@ -39,3 +39,11 @@ def test_commands_carry_the_crossing():
     assert line[1:5] == ["-m", "slotdriver.run", "benches/latch_tb.spice", "--corner"]
     assert line[5:10] == ["cold", "--res", "bcs", "--cap", "bcs"]
     assert crossed.command("handoff", "tt-cold-high", "out")[2] == "slotdriver.handoff"
+
+
+def test_extracted_clkmux_reaches_the_benches_that_hold_it():
+    line = crossed.command("retime", "ff-hot-low", "out", "build/extracted/clkmux_folded.spice")
+    assert line[1:3] == ["-m", "slotdriver.retime"]
+    assert line[-2:] == ["--extracted", "build/extracted/clkmux_folded.spice"]
+    assert "--extracted" not in crossed.command("threshold", "ff-hot-low", "out", "build/extracted/clkmux_folded.spice")
+    assert "--extracted" not in crossed.command("latch_tb", "ff-hot-low", "out")
