@@ -6,7 +6,8 @@ Retime: the five retiming latches of the lane with E and O toggling every CK per
 * cells make E and O toggle every CK period: latch 3's input then changes at every CK fall, where it
 * closes, and latches 4 and 5 take a new bit at every edge on which they close.
 * The trim leaves CK at about 50 % at the mux clock pins, so the bench clock is 50 % at the untrimmed
-* code (128). Hand runs (--duty 0.42 --code 57, and 0.58 at code 199) give the same latch timing.
+* code (128). Hand runs with fast devices hot at 42 % and code 57, and at 58 % and code 199, gave the
+* same latch timing within 2 ps.
 
 .param duty=0.5 period=800p edge=50p code=128
 .param ramp={edge/0.6}

@@ -243,7 +243,7 @@ list (signoff/pending).
        even/odd null now moves 4.8 codes, against 29.7, and the sensor null 7.7 codes. Row
        evenodd_drift (lane bench's model part at slow: its own 105 C and -40 C tables, a ramp from -40
        to 105 C and back over 100,000 word clocks each way with the logic bench's noise, offsets 0
-       and +-10 mV) reads 7.19 ps with tracking, against 20.23 ps for the same ramp with tracking off,
+       and +-10 mV) reads 6.29 ps with tracking, against 19.01 ps for the same ramp with tracking off,
        which the bench prints beside it. The logic bench's ramp case runs the same on the committed
        slow and cold tables (doc/design.rst, Tracking in the logic bench).
    * - DR23

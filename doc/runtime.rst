@@ -98,6 +98,13 @@ other only.
      - 91.5
      - 6665fd1 with the mode-change sequences also at the bench's noise (bench logic 115 CPU s), on
        the same machine. The same verdicts and every row's figure the same as in the run of 6665fd1.
+   * - c93e178
+     - 8
+     - 14.8
+     - 87.6
+     - With the retime bench and the 10 um regenerative pairs, on the same machine. clkmux SIGNOFF
+       PASS, tx SIGNOFF OPEN on the same eight rows (spec 35 of 43 with the two retime rows), faults
+       4 of 4, 487 unit tests passed.
 
 The duty tracking added, against the run of 0720b65: the -40 C code table, the threshold sweep and
 the six ramp runs in the lane's model part at slow (345 CPU s against 198), bench threshold at four
@@ -119,6 +126,11 @@ most of their difference down to the machines and their load in the two runs, an
 larger logic and its idle threads (742 CPU s by hand on 4 threads with nothing beside it, 1156 with
 the unit tests running). The generated tables below still compare the runs of c7e1040 and 0720b65,
 since no run folder of this machine before the change was kept.
+
+The retime bench added six runs of about a minute each to the rows (its four corners and the two
+hot ones, 382 CPU s in the sign-off run of c93e178) and two to the faults (weak-hold, 157 CPU s),
+about 9 CPU minutes, which the run's 87.6 CPU minutes against 91.5 for 4fd89cd does not show: the
+two runs differ by more than that on this machine.
 
 So the run of e97472b took 64.6 % of the CPU of the run of 9bc9010 on the same machine. The rows'
 benches took 122.6 CPU minutes against 194.3, the faults' reruns 13.4 against 18.5, and build,

@@ -19,7 +19,7 @@ difference at the pad, and background tracking holds that trim while the die mov
 
 ## Results
 
-The table gives every specification row built today, from the clean-clone sign-off run of 4fd89cd
+The table gives every specification row built today, from the clean-clone sign-off run of c93e178
 (`make test` on 8 cores). Run is the bench of `signoff run signoff/tx.toml` that printed the row,
 unless it names signoff/clkmux.toml. In View, extracted means clkmux extracted and every other block
 as its schematic with estimated wire loads. The logic rows are judged once, so their figure stands in
@@ -35,25 +35,25 @@ The rows after comparator_offset_sigma are the project's own, not the specificat
 | prbs_bits_typ, bits compared | 128 | | | | at least 127 | extracted | lane |
 | prbs_errors, far-end PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | extracted | lane |
 | prbs_bits, bits compared | 128 | 128 | 128 | 128 | at least 127 | extracted | lane |
-| eye_height, far-end eye height (mV) | 141.9 | 132.6 | 143.5 | 147.3 | at least 60, at slow | extracted | lane |
-| eye_width, far-end eye width (UI) | 0.85 | 0.84 | 0.86 | 0.87 | at least 0.55, at slow | extracted | lane |
-| evenodd_trimmed, worst of 20 samples (ps) | 5.76 | | | | at most 16 | extracted | dccmc |
-| evenodd_untrimmed, 20 samples (ps) | 137 to 172 | | | | printed | extracted | dccmc |
-| evenodd_trimmed_stretch (ps) | 5.76 | | | | at most 8, stretch | extracted | dccmc |
-| evenodd_drift, -40 to 105 C and back, tracking on (ps) | | 7.19 | | | at most 16, at slow | model | lane |
-| trim_range_42, least even/odd, 42 % clock (ps) | 0.47 | 0.12 | 0.39 | 0.27 | at most 5 | extracted | trim |
-| trim_range_58, least even/odd, 58 % clock (ps) | 0.62 | 0.28 | 0.71 | 0.49 | at most 5 | extracted | trim |
-| trim_step, largest trim step (ps) | 2.73 | 3.54 | 2.95 | 2.29 | at most 5 | extracted | trim |
+| eye_height, far-end eye height (mV) | 143.9 | 132.7 | 143.2 | 149.1 | at least 60, at slow | extracted | lane |
+| eye_width, far-end eye width (UI) | 0.86 | 0.83 | 0.86 | 0.87 | at least 0.55, at slow | extracted | lane |
+| evenodd_trimmed, worst of 20 samples (ps) | 4.99 | | | | at most 16 | extracted | dccmc |
+| evenodd_untrimmed, 20 samples (ps) | 137 to 173 | | | | printed | extracted | dccmc |
+| evenodd_trimmed_stretch (ps) | 4.99 | | | | at most 8, stretch | extracted | dccmc |
+| evenodd_drift, -40 to 105 C and back, tracking on (ps) | | 6.29 | | | at most 16, at slow | model | lane |
+| trim_range_42, least even/odd, 42 % clock (ps) | 0.43 | 1.05 | 0.52 | 0.40 | at most 5 | extracted | trim |
+| trim_range_58, least even/odd, 58 % clock (ps) | 0.17 | 0.39 | 0.43 | 0.97 | at most 5 | extracted | trim |
+| trim_step, largest trim step (ps) | 2.70 | 3.49 | 2.91 | 2.28 | at most 5 | extracted | trim |
 | trim_monotonic, trim reversals | 0 | 0 | 0 | 0 | 0 | extracted | trim |
 | deemphasis_max, at post code 13 (dB) | 6.78 | 6.60 | 6.68 | 6.76 | at least 6 | schematic | deemph |
 | deemphasis_step, largest step (dB) | 0.75 | 0.75 | 0.76 | 0.75 | at most 1 | schematic | deemph |
 | deemphasis_monotonic, reversals | 0 | 0 | 0 | 0 | 0 | schematic | deemph |
 | return_loss, to 1.25 GHz (dB) | 19.2 | 18.2 | 18.7 | 19.0 | at least 12 | schematic | rloss |
-| energy, block by block (pJ/bit) | 15.85 | 14.06 | 14.04 | 17.88 | at most 22, at typical | extracted | lane |
+| energy, block by block (pJ/bit) | 15.87 | 14.12 | 14.08 | 17.89 | at most 22, at typical | extracted | lane |
 | handoff_setup, CMOS-input latches (ps) | 393 | 286 | 289 | 467 | at least 0 | extracted | handoff |
 | calibration_time, reset to DCC_DONE (word clocks) | 1638 | 1638 | 1638 | 1638 | at most 4096 | model | lane |
-| model_agreement, eye height (%) | 5.5 | 9.5 | 1.1 | 2.1 | at most 20 | model against extracted | lane |
-| horizontal_margin at 1e-12, 1.2 ps rms jitter (UI) | 0.810 | 0.794 | 0.799 | 0.809 | at least 0, stretch | model | lane |
+| model_agreement, eye height (%) | 4.2 | 9.1 | 1.4 | 1.5 | at most 20 | model against extracted | lane |
+| horizontal_margin at 1e-12, 1.2 ps rms jitter (UI) | 0.812 | 0.792 | 0.799 | 0.814 | at least 0, stretch | model | lane |
 | logic_bench, failed checks | 0 | | | | 0 | RTL on the model | logic |
 | logic_reset, outputs unknown after reset | 0 | | | | 0 | RTL | reset |
 | logic_setup_slow, 5 % derate (ns) | 0.243 | | | | at least 0 | routed logic | flow |
@@ -66,12 +66,14 @@ The rows after comparator_offset_sigma are the project's own, not the specificat
 | threshold_dnl (LSB) | 0.011 | 0.016 | 0.008 | 0.006 | at most 0.5 | schematic | threshold |
 | threshold_monotonic, reversals | 0 | 0 | 0 | 0 | 0 | schematic | threshold |
 | dutysense_current (uA) | 59.1 | 68.6 | 56.4 | 61.9 | under 100 | schematic | threshold |
-| trim_range_42_drawn, least even/odd, 42 % clock (ps) | 0.47 | 0.12 | 0.39 | 0.27 | at most 5 | extracted | trim, signoff/clkmux.toml |
+| retime_wrong_holds, latches 3 to 5, 72 closing edges | 0 | 0 | 0 | 0 | 0 | extracted | retime |
+| retime_wrong_holds_hot, fast devices at 105 C, 1.14 and 1.26 V | | | | 0, 0 | 0 | extracted | retime |
+| trim_range_42_drawn, least even/odd, 42 % clock (ps) | 0.43 | 1.05 | 0.52 | 0.40 | at most 5 | extracted | trim, signoff/clkmux.toml |
 
 The trimmed even/odd holds over temperature: with tracking on, the lane bench's model part at the
 slow process and supply, calibrated at -40 C and taken to 105 C and back over 100,000 word clocks
-each way, never reads over 7.19 ps at the main mux output, at comparator offsets of 0 and plus and
-minus 10 mV. The same ramp with tracking off reads 20.2 ps, and before the tail-like DAC reference a
+each way, never reads over 6.29 ps at the main mux output, at comparator offsets of 0 and plus and
+minus 10 mV. The same ramp with tracking off reads 19.0 ps, and before the tail-like DAC reference a
 part calibrated cold sat about 85 ps from its null when hot (doc/design_review.rst, DR22). Tracking
 keeps its rules through every mode change that bring-up can make (DCC override, threshold override,
 tracking off, restart, tracking load): the logic bench writes each of them in each state of
@@ -83,10 +85,9 @@ The locked rows of the pre-cursor tap (three preshoot rows) and the 20 dB channe
 not built yet, so the slice is not signed off, and [signoff/pending](signoff/pending) lists them as
 such.
 
-The far-end eye at typical comes from `make lane` on the code of 6665fd1, whose lane is that of
-4fd89cd (clkmux extracted, code 48, 128 bits from 60 ns, 141.87 mV and 0.85 UI as in the sign-off
-run). Below it is the drawn clkmux, trim DAC on the left, clock
-buffer in the middle and final muxes on the right (`make layout-png`).
+The far-end eye at typical comes from `make lane` on the code of c93e178 (clkmux extracted, code 48,
+128 bits from 60 ns, 143.93 mV and 0.86 UI as in the sign-off run). Below it is the drawn clkmux,
+trim DAC on the left, clock buffer in the middle and final muxes on the right (`make layout-png`).
 
 ![Far-end eye at typical](doc/img/eye_typ.png)
 
@@ -109,9 +110,9 @@ checks for the rest and calls `make test`. Two commands do the work on a fresh m
 Only a run of `signoff run signoff/tx.toml` or `signoff run signoff/clkmux.toml` whose last line is
 SIGNOFF PASS is signed off.
 
-A clean-clone `.ci/run` of 4fd89cd took 16.5 minutes and 91.5 CPU minutes on this machine's 8 cores
+A clean-clone `.ci/run` of c93e178 took 14.8 minutes and 87.6 CPU minutes on this machine's 8 cores
 (AMD EPYC), with the drawn block's configuration, the logic flow and the planted faults' reruns. It
-was not timed on 2 cores, where its CPU puts it near 52 minutes. Machines differ by nearly two: the
+was not timed on 2 cores, where its CPU puts it near 50 minutes. Machines differ by nearly two: the
 clean-clone run of c7e1040 took 23.7 minutes and 130.5 CPU minutes on the 2.0 GHz Xeon that made it,
 where the code before the duty tracking (9373a41) took 68.0 minutes under `taskset -c 0,1`. Both
 stay within the 30 and 110 minutes aimed at (doc/runtime.rst).
