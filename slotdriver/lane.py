@@ -246,12 +246,12 @@ def main(argv=None):
 
     # Stage and progress lines go to stderr, which sign-off keeps as the bench's log, because every
     # "name = number" line on stdout is a figure
-    # A crossed corner keeps its --corner name for the logic's clock-to-output table and the model's drift
     corner = options.corner or os.environ.get("SIGNOFF_CORNER")
     saved = kit.progress_label, kit.progress_root
     kit.progress_label = "lane"
     try:
-        chosen = kit.chosen_corner(options) if options.corner else None
+        # A crossed corner keeps its --corner name for the logic's clock-to-output table and the model's drift
+        chosen = kit.chosen_corner(options)
         header, netlist, folder, vdd = kit.bench_inputs("lane", chosen, options.out, options.extracted)
         folder.mkdir(parents=True, exist_ok=True)
         kit.progress_root = folder
